@@ -1,0 +1,32 @@
+# duiforwardclock build, tests and benches
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+BIN := build/bin
+CORNER ?= tt
+SIGNOFF := signoff
+
+all: $(BIN)/loopmeas
+
+$(BIN)/loopmeas: tools/loopmeas.cpp tools/loopmeas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+$(BIN)/loopmeas_test: tests/loopmeas_test.cpp tools/loopmeas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+test: $(BIN)/loopmeas $(BIN)/loopmeas_test
+	tests/run
+
+# the transistor loop at one corner
+loop: all
+	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER) --out build/sim/loop-$(CORNER) -j 1
+
+# one block bench at one corner: make bench BENCH=cp CORNER=slow
+bench: all
+	$(SIGNOFF) sim signoff/pll.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER) -j 1
+
+signoff: all
+	$(SIGNOFF) run signoff/pll.toml
+
+.PHONY: all test loop bench signoff

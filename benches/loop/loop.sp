@@ -1,0 +1,38 @@
+* Bench body: supplies, controls, the pll, its loads and the starting state
+
+.param tref={1u/fref_mhz}
+.param bit0={band - 2*floor(band/2)} bit1={floor(band/2) - 2*floor(band/4)} bit2={floor(band/4) - 2*floor(band/8)}
+.param bit3={floor(band/8) - 2*floor(band/16)} bit4={floor(band/16) - 2*floor(band/32)}
+
+vdd vdd 0 {vdd}
+
+* reference from a 50 ohm source with 50 ps edges
+vref ref_src 0 pulse(0 {vdd} {ref_delay} 50p 50p {tref/2-50p} {tref})
+rref ref_src ref_in 50
+
+* logic controls, held
+vb0 band0 0 {vdd*bit0}
+vb1 band1 0 {vdd*bit1}
+vb2 band2 0 {vdd*bit2}
+vb3 band3 0 {vdd*bit3}
+vb4 band4 0 {vdd*bit4}
+vhold vc_hold 0 0
+vlo vc_lo 0 0
+vhi vc_hi 0 0
+vcpen cp_en 0 {vdd}
+vbias bias_en 0 {vdd}
+vrst fb4_rst_n 0 {vdd}
+
+xpll ref_in band0 band1 band2 band3 band4 vc_hold vc_lo vc_hi cp_en bias_en fb4_rst_n
++ clk_out_p clk_out_n clk_logic fb4 vdd 0 pll
+
+* output pads and logic inputs
+cload_p clk_out_p 0 120f
+cload_n clk_out_n 0 120f
+cload_logic clk_logic 0 10f
+cload_fb4 fb4 0 10f
+
+* starting state
+.ic v(xpll.vctrl)={vctrl0} v(xpll.xlpf.mid)={vctrl0}
+
+.tran 2.5p {tstop} 0 2.5p

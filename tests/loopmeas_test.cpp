@@ -1,0 +1,169 @@
+// Known-answer tests of the loop measurement
+#include "../tools/loopmeas.hpp"
+
+#include <cstdio>
+#include <functional>
+#include <iostream>
+#include <sstream>
+
+static int passed = 0, failed = 0;
+
+static void check(bool ok, const std::string &name)
+{
+    (ok ? passed : failed)++;
+    std::printf("%s %s\n", ok ? "ok  " : "FAIL", name.c_str());
+}
+
+static void near(double got, double want, double tolerance, const std::string &name)
+{
+    bool ok = std::fabs(got - want) <= tolerance;
+    if (!ok)
+        std::printf("     %s: got %.6g, want %.6g\n", name.c_str(), got, want);
+    check(ok, name);
+}
+
+static void throws(const std::function<void()> &body, const std::string &name)
+{
+    bool thrown = false;
+    try {
+        body();
+    } catch (const loopmeas::Failure &) {
+        thrown = true;
+    }
+    check(thrown, name);
+}
+
+// A reference clock with 30% duty, so a falling edge is 1.2 ns from a rising one,
+// and a feedback clock whose k-th rising edge is late by error(k).
+struct Signals {
+    double period = 4e-9, step = 2e-12, vdd = 1.2, edge = 40e-12;
+    int cycles = 30;
+    std::function<double(int)> error = [](int) { return 0.0; };
+    std::function<double(double)> current = [](double) { return -10e-3; };
+    int skipped_fb_cycle = -1;
+
+    static double square(double t, double rise, double high, double edge, double vdd)
+    {
+        double x = t - rise;
+        if (x < 0 || x > high + edge)
+            return 0;
+        if (x < edge)
+            return vdd * x / edge;
+        if (x < high)
+            return vdd;
+        return vdd * (1 - (x - high) / edge);
+    }
+
+    std::string text() const
+    {
+        std::ostringstream out;
+        out.precision(12);
+        out << " time v(ref) v(fb) i(vdd)\n";
+        double stop = (cycles + 1) * period;
+        for (double t = 0; t <= stop; t += step) {
+            double ref = 0, fb = 0;
+            for (int k = 0; k <= cycles; ++k) {
+                // Edges are centred on their 50% crossing
+                double start = k * period + period / 4 - edge / 2;
+                ref += square(t, start, 0.3 * period, edge, vdd);
+                if (k != skipped_fb_cycle)
+                    fb += square(t, start + error(k), 0.5 * period, edge, vdd);
+            }
+            out << t << " " << ref << " " << fb << " " << current(t) << "\n";
+        }
+        return out.str();
+    }
+
+    loopmeas::Result measure(int last = 10) const
+    {
+        std::istringstream in(text());
+        auto table = loopmeas::read_table(in, "signals");
+        loopmeas::Settings settings;
+        settings.vdd = vdd;
+        settings.fref_hz = 1 / period;
+        settings.last = last;
+        return loopmeas::measure(table, "v(ref)", "v(fb)", "i(vdd)", settings);
+    }
+};
+
+int main()
+{
+    // Settling error, fb late
+    {
+        Signals signals;
+        signals.error = [](int k) { return 150e-12 * std::exp(-k / 8.0); };
+        auto result = signals.measure();
+        near(result.start_error_ps, 150, 0.5, "start error of a late fb");
+        // last 10 of edges 0..30 start at edge 21
+        near(result.lock_error_ps, 150 * std::exp(-21 / 8.0), 0.5, "lock error is the largest of the last 10");
+        check(result.final_error_ps > 0, "late fb gives a positive error");
+        near(result.power_mw, 12.0, 0.01, "power of 10 mA at 1.2 V");
+        check(result.compared_edges == 31, "every reference edge compared");
+    }
+
+    // fb early, with the opposite sign
+    {
+        Signals signals;
+        signals.error = [](int k) { return -120e-12 * std::exp(-k / 8.0); };
+        auto result = signals.measure();
+        near(result.start_error_ps, 120, 0.5, "start error of an early fb");
+        check(result.final_error_ps < 0, "early fb gives a negative error");
+    }
+
+    // The worst of two unequal errors, in both orders
+    {
+        Signals first, second;
+        first.error = [](int k) { return k == 25 ? 8e-12 : k == 27 ? -12e-12 : 0.0; };
+        second.error = [](int k) { return k == 25 ? -12e-12 : k == 27 ? 8e-12 : 0.0; };
+        near(first.measure().lock_error_ps, 12, 0.3, "worst error, small one first");
+        near(second.measure().lock_error_ps, 12, 0.3, "worst error, large one first");
+    }
+
+    // Power over the judged cycles only: 20 mA before 21 periods, 5 mA after
+    {
+        Signals signals;
+        signals.current = [&](double t) { return t < 21 * signals.period + signals.period / 4 - 1e-10 ? -20e-3 : -5e-3; };
+        near(signals.measure().power_mw, 6.0, 0.05, "power counts only the last cycles");
+    }
+
+    // A skipped feedback edge in the judged window
+    {
+        Signals signals;
+        signals.skipped_fb_cycle = 26;
+        check(signals.measure().lock_error_ps >= 2000, "a cycle slip reads as half a period");
+    }
+
+    // Inputs that must fail
+    throws([] { loopmeas::read_table("tests/cases/no_such_file.txt"); }, "missing file fails");
+    throws([] { loopmeas::read_table("tests/cases/loopmeas_garbled.txt"); }, "garbled number fails");
+    throws([] { loopmeas::read_table("tests/cases/loopmeas_short_row.txt"); }, "short row fails");
+    throws([] { loopmeas::read_table("tests/cases/loopmeas_no_header.txt"); }, "missing header fails");
+    throws([] { loopmeas::read_table("tests/cases/loopmeas_time_falls.txt"); }, "falling time fails");
+    throws([] {
+        std::istringstream in(" time v(ref) v(fb) i(vdd)\n0 0 0 0\n1e-9 0 0 0\n");
+        auto table = loopmeas::read_table(in, "flat");
+        loopmeas::measure(table, "v(ref)", "v(fb)", "i(vdd)", loopmeas::Settings{});
+    }, "a run with no edges fails");
+    throws([] {
+        Signals signals;
+        std::istringstream in(signals.text());
+        auto table = loopmeas::read_table(in, "signals");
+        loopmeas::measure(table, "v(ref)", "v(xpll.fb)", "i(vdd)", loopmeas::Settings{});
+    }, "an unknown column fails");
+    throws([] {
+        Signals signals;
+        signals.cycles = 8;
+        signals.measure();
+    }, "too few reference edges fails");
+    throws([] {
+        Signals signals;
+        std::istringstream in(signals.text());
+        auto table = loopmeas::read_table(in, "signals");
+        loopmeas::Settings settings;
+        settings.fref_hz = 125e6;
+        loopmeas::measure(table, "v(ref)", "v(fb)", "i(vdd)", settings);
+    }, "a reference at the wrong frequency fails");
+
+    std::printf("loopmeas: %d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}

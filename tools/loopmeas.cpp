@@ -1,0 +1,78 @@
+// loopmeas: start and lock phase error and supply power of a loop run
+#include "loopmeas.hpp"
+
+#include <cstdio>
+#include <cstring>
+#include <iostream>
+
+static void usage()
+{
+    std::cerr << "usage: loopmeas TABLE --ref NAME --fb NAME --supply NAME --vdd V --fref-mhz F [--from S] [--last N] [--trace FILE]\n";
+    std::exit(2);
+}
+
+static double number(const char *text, const char *option)
+{
+    char *end = nullptr;
+    double value = std::strtod(text, &end);
+    if (end == text || *end != '\0' || !std::isfinite(value)) {
+        std::cerr << "loopmeas: " << option << " takes a number, not '" << text << "'\n";
+        std::exit(2);
+    }
+    return value;
+}
+
+int main(int argc, char **argv)
+{
+    std::string path, ref, fb, supply, trace;
+    loopmeas::Settings settings;
+    bool have_vdd = false, have_fref = false;
+    for (int i = 1; i < argc; ++i) {
+        std::string word = argv[i];
+        bool more = i + 1 < argc;
+        if (word == "--ref" && more)
+            ref = argv[++i];
+        else if (word == "--fb" && more)
+            fb = argv[++i];
+        else if (word == "--supply" && more)
+            supply = argv[++i];
+        else if (word == "--vdd" && more)
+            settings.vdd = number(argv[++i], "--vdd"), have_vdd = true;
+        else if (word == "--fref-mhz" && more)
+            settings.fref_hz = number(argv[++i], "--fref-mhz") * 1e6, have_fref = true;
+        else if (word == "--from" && more)
+            settings.from = number(argv[++i], "--from");
+        else if (word == "--trace" && more)
+            trace = argv[++i];
+        else if (word == "--last" && more)
+            settings.last = int(number(argv[++i], "--last"));
+        else if (word[0] != '-' && path.empty())
+            path = word;
+        else
+            usage();
+    }
+    if (path.empty() || ref.empty() || fb.empty() || supply.empty() || !have_vdd || !have_fref || settings.last < 1)
+        usage();
+
+    try {
+        auto table = loopmeas::read_table(path);
+        auto result = loopmeas::measure(table, ref, fb, supply, settings);
+        std::printf("start_error_ps = %.3f\n", result.start_error_ps);
+        std::printf("lock_error_ps = %.3f\n", result.lock_error_ps);
+        std::printf("final_error_ps = %.3f\n", result.final_error_ps);
+        std::printf("power_mw = %.4f\n", result.power_mw);
+        std::printf("compared_edges = %d\n", result.compared_edges);
+        if (!trace.empty()) {
+            std::ofstream out(trace);
+            out << "cycle ref_edge_ns error_ps\n";
+            for (size_t i = 0; i < result.errors.size(); ++i)
+                out << i << " " << result.edges[i] * 1e9 << " " << result.errors[i] * 1e12 << "\n";
+            if (!out)
+                throw loopmeas::Failure(trace + ": cannot write");
+        }
+    } catch (const loopmeas::Failure &failure) {
+        std::cerr << "loopmeas: " << failure.what() << "\n";
+        return 1;
+    }
+    return 0;
+}
