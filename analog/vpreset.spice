@@ -1,0 +1,25 @@
+* control voltage preset
+.subckt vpreset hold lo hi vctrl vdd vss
+* ladder enable, off unless a preset is asked for
+xnor on_b hold lo hi vdd vss sg13g2_nor3_1
+xinv on on_b vdd vss sg13g2_inv_1
+xhold_b hold_b hold vdd vss sg13g2_inv_1
+xlo_b lo_b lo vdd vss sg13g2_inv_1
+xhi_b hi_b hi vdd vss sg13g2_inv_1
+
+* ladder, 7:5:5:7 of 4.8k, taps 0.35, 0.60, 0.85 of vdd
+xhead top on_b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ wide, so the taps keep their ratios
+xr_top top tap_hi vss rppd w=2u l=10.6u
+xr_upper tap_hi tap_mid vss rppd w=2u l=7.7u
+xr_lower tap_mid tap_lo vss rppd w=2u l=7.7u
+xr_bottom tap_lo foot vss rppd w=2u l=10.6u
+xfoot foot on vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ matches the header
+
+* tap switches, Ron near 0.5k at slow, so C1 settles well inside 1 us
+xn_hi vctrl hi tap_hi vss sg13_lv_nmos w=16u l=0.13u ng=8
+xp_hi vctrl hi_b tap_hi vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xn_mid vctrl hold tap_mid vss sg13_lv_nmos w=16u l=0.13u ng=8
+xp_mid vctrl hold_b tap_mid vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xn_lo vctrl lo tap_lo vss sg13_lv_nmos w=16u l=0.13u ng=8
+xp_lo vctrl lo_b tap_lo vdd sg13_lv_pmos w=32u l=0.13u ng=16
+.ends vpreset

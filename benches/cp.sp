@@ -1,0 +1,148 @@
+cp: static up and down currents over vctrl, mismatch, disabled leakage, net charge per lock cycle
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* static pump, switch gates as DC levels, own supply sense
+vsense vdd vdd_cp 0
+iib vdd_cp ib 25u
+ven en 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vvc vctrl 0 0.6
+xcp up upb dn dnb en ib vctrl vdd_cp vss cp
+
+* pulsed pumps at three control voltages, each driven by its own detector with ref and fb
+* in phase, so up and dn are both on for the reset pulse every 4 ns as in lock
+vclock clock_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+
+rref_035 clock_src ref_035 50
+rfb_035 clock_src fb_035 50
+xpfd_035 ref_035 fb_035 up_035 upb_035 dn_035 dnb_035 vdd vss pfd
+cw_up_035 up_035 vss 4f $ wire
+cw_upb_035 upb_035 vss 4f $ wire
+cw_dn_035 dn_035 vss 4f $ wire
+cw_dnb_035 dnb_035 vss 4f $ wire
+iib_035 vdd ib_035 25u
+vvc_035 vctrl_035 0 0.35
+xcp_035 up_035 upb_035 dn_035 dnb_035 vdd ib_035 vctrl_035 vdd vss cp
+
+rref_060 clock_src ref_060 50
+rfb_060 clock_src fb_060 50
+xpfd_060 ref_060 fb_060 up_060 upb_060 dn_060 dnb_060 vdd vss pfd
+cw_up_060 up_060 vss 4f $ wire
+cw_upb_060 upb_060 vss 4f $ wire
+cw_dn_060 dn_060 vss 4f $ wire
+cw_dnb_060 dnb_060 vss 4f $ wire
+iib_060 vdd ib_060 25u
+vvc_060 vctrl_060 0 0.6
+xcp_060 up_060 upb_060 dn_060 dnb_060 vdd ib_060 vctrl_060 vdd vss cp
+
+rref_085 clock_src ref_085 50
+rfb_085 clock_src fb_085 50
+xpfd_085 ref_085 fb_085 up_085 upb_085 dn_085 dnb_085 vdd vss pfd
+cw_up_085 up_085 vss 4f $ wire
+cw_upb_085 upb_085 vss 4f $ wire
+cw_dn_085 dn_085 vss 4f $ wire
+cw_dnb_085 dnb_085 vss 4f $ wire
+iib_085 vdd ib_085 25u
+vvc_085 vctrl_085 0 0.85
+xcp_085 up_085 upb_085 dn_085 dnb_085 vdd ib_085 vctrl_085 vdd vss cp
+
+.control
+* idle supply of the static pump, ib included
+op
+let supply = i(vsense) * 1e6
+echo "supply_idle_ua = $&supply"
+let vsupply = v(vdd)
+set vsup = "$&vsupply"
+
+* up only, then dn only, over the control range
+alter vup dc = $vsup
+alter vupb dc = 0
+dc vvc 0.35 0.85 0.05
+let iup = i(vvc) * 1e6
+alter vup dc = 0
+alter vupb dc = $vsup
+alter vdn dc = $vsup
+alter vdnb dc = 0
+dc vvc 0.35 0.85 0.05
+let idn = -i(vvc) * 1e6
+let iup = dc1.iup
+let mismatch = 200 * (iup - idn) / (iup + idn)
+let vc = 0.35 + 0.05 * vector(11)
+
+let index = 0
+while index < length(vc)
+  let tag = floor(vc[index] * 100 + 0.5)
+  set tag = "0$&tag"
+  let up_now = iup[index]
+  let dn_now = idn[index]
+  let mismatch_now = mismatch[index]
+  echo "icp_up_ua_v$tag = $&up_now"
+  echo "icp_dn_ua_v$tag = $&dn_now"
+  echo "mismatch_pct_v$tag = $&mismatch_now"
+  let index = index + 1
+end
+let worst = vecmax(abs(mismatch))
+let low = vecmin(iup)
+let low2 = vecmin(idn)
+let high = vecmax(iup)
+let high2 = vecmax(idn)
+if low2 < low
+  let low = low2
+end
+if high2 > high
+  let high = high2
+end
+echo "mismatch_max_pct = $&worst"
+let icp_mid = (iup[5] + idn[5]) / 2
+set icp_mid = "$&icp_mid"
+echo "icp_min_ua = $&low"
+echo "icp_max_ua = $&high"
+
+* disabled, dn then up steering to vctrl
+alter ven dc = 0
+dc vvc 0.35 0.85 0.05
+let off_dn = abs(i(vvc))
+alter vup dc = $vsup
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $vsup
+dc vvc 0.35 0.85 0.05
+let off_up = abs(i(vvc))
+let off_dn = dc3.off_dn
+let leak = vecmax(off_up)
+if vecmax(off_dn) > leak
+  let leak = vecmax(off_dn)
+end
+let leak = leak * 1e9
+echo "i_disabled_na = $&leak"
+alter ven dc = $vsup
+alter vup dc = 0
+alter vupb dc = $vsup
+
+* lock-like pulses, charge over the last cycle
+tran 5p 32n
+let half = $vsup / 2
+set half = "$&half"
+let up_width = -1
+let dn_width = -1
+meas tran up_width trig v(up_060) val=$half rise=7 targ v(up_060) val=$half fall=7
+meas tran dn_width trig v(dn_060) val=$half rise=7 targ v(dn_060) val=$half fall=7
+let up_ns = up_width * 1e9
+let dn_ns = dn_width * 1e9
+echo "pulse_up_ns = $&up_ns"
+echo "pulse_dn_ns = $&dn_ns"
+foreach tag 035 060 085
+  let q_cycle = 1
+  meas tran q_cycle integ i(vvc_$tag) from=28n to=32n
+  let q_net = q_cycle * 1e15
+  let offset = q_cycle / ($icp_mid * 1e-6) * 1e12
+  echo "q_net_fc_v$tag = $&q_net"
+  echo "q_net_offset_ps_v$tag = $&offset"
+end
+.endc
+.end
