@@ -1,0 +1,49 @@
+* CML master-slave divide-by-2, clocked from the tank
+.subckt cmldiv2 inp inn outp outn ib vdd vss
+
+* tail mirrors, 20 x ib per latch
+* The tails sit near 0.1 V, so the mirrors are partly in triode and the clock swing
+* shares in setting the latch current (about 0.75 mA per latch at tt).
+xbias ib ib vss vss sg13_lv_nmos w=2u l=0.26u ng=1
+xtail_m tail_m ib vss vss sg13_lv_nmos w=40u l=0.26u ng=8
+xtail_s tail_s ib vss vss sg13_lv_nmos w=40u l=0.26u ng=8
+
+* clock bias near 0.8 vdd
+* The tank sits near 0.6 V, which leaves the clock pairs no headroom over a tail,
+* so the clock is AC coupled and rebiased here. rhigh keeps the bias divider small.
+xrck_top vdd vck vss rhigh w=0.5u l=2.3u
+xrck_bot vck vss vss rhigh w=0.5u l=9.3u
+xcck vss vck vss vss sg13_lv_nmos w=4u l=4u ng=1 $ decoupling
+xcc_p inp ckp cap_cmim w=6.5u l=6.5u $ 63 fF against 19 fF at the gates keeps the tank load near 16 fF
+xcc_n inn ckn cap_cmim w=6.5u l=6.5u
+xrb_p vck ckp vss rhigh w=0.5u l=14u
+xrb_n vck ckn vss rhigh w=0.5u l=14u
+
+* master, tracks while inp is high
+xm_clk_t mtrack ckp tail_m vss sg13_lv_nmos w=4u l=0.13u ng=2 $ sized with the coupling cap for the 20 fF tank budget
+xm_clk_h mhold ckn tail_m vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm_in_p mn outn mtrack vss sg13_lv_nmos w=10u l=0.13u ng=4 $ low current density for gain above 1 at slow
+xm_in_n mp outp mtrack vss sg13_lv_nmos w=10u l=0.13u ng=4
+xm_hold_p mn mp mhold vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm_hold_n mp mn mhold vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm_load_p vdd mp vss rppd w=1u l=3u $ 840 ohm
+xm_load_n vdd mn vss rppd w=1u l=3u
+
+* slave, tracks while inn is high
+xs_clk_t strack ckn tail_s vss sg13_lv_nmos w=4u l=0.13u ng=2
+xs_clk_h shold ckp tail_s vss sg13_lv_nmos w=4u l=0.13u ng=2
+xs_in_p outn mp strack vss sg13_lv_nmos w=10u l=0.13u ng=4
+xs_in_n outp mn strack vss sg13_lv_nmos w=10u l=0.13u ng=4
+xs_hold_p outn outp shold vss sg13_lv_nmos w=6u l=0.13u ng=2
+xs_hold_n outp outn shold vss sg13_lv_nmos w=6u l=0.13u ng=2
+xs_load_p vdd outp vss rppd w=1u l=3u
+xs_load_n vdd outn vss rppd w=1u l=3u
+
+* wire
+cw_inp inp vss 2f
+cw_inn inn vss 2f
+cw_ckp ckp vss 3f
+cw_ckn ckn vss 3f
+cw_mp mp vss 2f
+cw_mn mn vss 2f
+.ends cmldiv2
