@@ -5,17 +5,21 @@ BIN := build/bin
 CORNER ?= tt
 SIGNOFF := signoff
 
-all: $(BIN)/loopmeas
+all: $(BIN)/loopmeas $(BIN)/bandmeas
 
 $(BIN)/loopmeas: tools/loopmeas.cpp tools/loopmeas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-$(BIN)/loopmeas_test: tests/loopmeas_test.cpp tools/loopmeas.hpp
+$(BIN)/bandmeas: tools/bandmeas.cpp tools/bandmeas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: $(BIN)/loopmeas $(BIN)/loopmeas_test
+$(BIN)/%_test: tests/%_test.cpp tools/%.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test
 	tests/run
 
 # the transistor loop at one corner

@@ -9,7 +9,8 @@ xrefdiv ref clk_logic vdd vdd vss div4
 
 * detector, pump, filter
 xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb cp_en ib_cp vctrl vdd vss cp
+* Frequency falls as vctrl rises, so a late fb (up from the detector) must sink charge
+xcp dn dnb up upb cp_en ib_cp vctrl vdd vss cp
 xlpf vctrl vss lpf
 xpreset vc_hold vc_lo vc_hi vctrl vdd vss vpreset
 

@@ -19,7 +19,7 @@ vb4 band4 0 {vdd*bit4}
 vhold vc_hold 0 0
 vlo vc_lo 0 0
 vhi vc_hi 0 0
-vcpen cp_en 0 {vdd}
+vcpen cp_en 0 {vdd*pump_on}
 vbias bias_en 0 {vdd}
 vrst fb4_rst_n 0 {vdd}
 
@@ -33,6 +33,7 @@ cload_logic clk_logic 0 10f
 cload_fb4 fb4 0 10f
 
 * starting state
-.ic v(xpll.vctrl)={vctrl0} v(xpll.xlpf.mid)={vctrl0}
+* A 60 mV split across the coil starts it with about the inductor current of full swing.
+.ic v(xpll.vctrl)={vctrl0} v(xpll.xlpf.mid)={vctrl0} v(xpll.outp)=0.78 v(xpll.outn)=0.72
 
 .tran 2.5p {tstop} 0 2.5p

@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and the fix. The newest entries are at the end of each section.
+
+Oscillator
+----------
+
+Core starved of current
+  The first core (16 um NMOS and 32 um PMOS pairs over a 5 mA mirror) drew 0.8 mA with its tail at 20 mV. Two gate-source drops of sg13_lv devices take nearly the whole 1.2 V. We widened the pairs (48 um NMOS at 0.18 um, 128 um PMOS) and set a 2 mA tail, which the headroom can hold.
+
+Varactor rectifying on its junctions
+  With the channel AC-coupled to the tank and the gate on vctrl, the source and drain junctions forward-biased on the negative peaks and pulled the channel below ground, so the C-V curve sat near 0.9 V and the tank lost Q. The gates are now coupled to the tank and fed from vctrl through 51 kohm, with the channel on vss.
+
+Bank steps not binary at full swing
+  The bank was binary in small signal, but in the running oscillator the major carries were 0.24 LSB short at tt and 0.28 at slow. A lower-Q bit lowers the swing, and the core's capacitance moves with swing. The MIMs of bits 2 to 4 were enlarged by 1.1, 3.6 and 8.0 fF.
+
+Frequency measured too early
+  Measuring from 1 ns caught the swing still settling and hid part of the Kvco asymmetry. The tuning benches measure from 1.5 ns.
+
+Tank loads lighter than budgeted
+  The tuning bench's 45 fF stand-in load put 8.0 GHz at code 13. With the real output buffer and divider as loads the band bench puts it at code 16, so the loop's presets are taken from the band bench.
+
+Bias and buffers
+----------------
+
+Undersized mirror in the CTAT cell
+  A PMOS mirror of w/l 2 carried only 3 uA a square at 0.6 V, so the VGS/R loop pinned its gain node near vdd. The devices were resized from measured current densities.
+
+NMOS beta multiplier in strong inversion
+  Body effect and moderate inversion made the first beta multiplier move the same way as the VGS/R branch over corners (Icp x R -22% at slow, +21% at fast), so nothing cancelled. A PMOS beta multiplier in weak inversion, in its own well, gives the PTAT part.
+
+Supply sensitivity of the summing mirror
+  DIBL on the summing node moved Icp by 3.6% for a 5% supply step. A cascode on that node brings it to 1.3%.
+
+Trim set on the corners alone
+  A PTAT share near 9% met tt, slow and fast within 3% but left ff with bcs resistors at 125 C at -21%. The share was set near 30%, which is flat over temperature at tt.
+
+CML output buffer short of swing
+  The 25 fF input budget limits a CML input pair to about 10 um, which can't steer 2 mA, so a one- or two-stage CML buffer gave 0.44 V at tt. The buffer now has an inverter predriver.
+
+Predriver wired straight to the output pair
+  Both gates met at mid-rail at the crossings, the tail fell to 30 mV and slow gave 0.35 V. The predriver is AC-coupled to gates biased at 0.8 vdd.
+
+Detector and pump
+-----------------
+
+Reset pulse set by gate delay
+  A NAND and two inverters gave 0.546 ns at slow and 0.276 ns at fast, because gate delay doubles from fast to slow. An RC of rppd and gate capacitance on each flip-flop output now sets most of the delay, and the outputs are gated by the reset, so the pulse ends one gate after reset.
+
+Keepers slowing the splitters
+  Cross-coupled keepers as strong as the drivers stretched the output path to 166 ps at slow. They are now weak (0.3/0.45 um).
+
+Charge lost at the pump's switch crossings
+  With symmetric drivers each switch pair crossed at mid-rail, where the current sources lost headroom, giving -3.9 fC a cycle (-12 ps) at slow. The detector's output drivers are skewed so the PMOS pair crosses low and the NMOS pair high (make before break).
+
+Pump leakage when disabled at 125 C
+  The 66 um sink leaked 334 nA with its gate a few mV above ground. Enable switches under the sinks and under the ib diode bring it to 15.5 nA.
+
+Dividers
+--------
+
+Clock pair starved by the tank's common mode
+  With the clock pairs DC-coupled to the tank at 0.6 V, each latch passed only 0.43 mA and the tail mirror sat in triode at 50 mV. The clock is now AC-coupled through 63 fF of cap_cmim onto gates biased near 0.8 vdd.
+
+Latch gain below one
+  With 0.35 V of swing and the data pair in strong inversion, the divided output decayed to the balanced point within a few cycles. Wider data pairs (10 um) and 840 ohm loads give about 0.4 V a side.
+
+Balanced divider in simulation
+  A perfectly symmetric CML divider stays at its balanced operating point in ngspice and never toggles, so every bench and the loop deck set its state with .ic.
+
+Converter too slow at slow
+  A single current-mirror amplifier did not toggle at 4 GHz at slow, and AC-coupled self-biased inverters had a gain near one there with an initial state that depended on the corner. The converter is now a CML gain stage, two complementary mirror amplifiers and cross-coupled inverters, all DC coupled.
+
+Converter duty off by 20%
+  The restoring inverters' trip point sat above the middle of the amplifier's swing, giving 30 to 35% duty and lost pulses in the TSPC stages. Weaker PMOS devices in those inverters bring the duty to 52 to 54% at every corner.
+
+Floating TSPC nodes at the operating point
+  With its TSPC state nodes free, the operating point of a bench (and of the whole loop) failed to converge. Every TSPC state node is given an .ic.
+
+Loop
+----
+
+Loop polarity
+  The oscillator's frequency falls as vctrl rises, so the detector's up output drives the pump's sink in the top level.
+
+Frequency read with the pump running
+  The loop bench's first pass read the oscillator 70 MHz away from the band bench, because the detector's pulses during that pass moved vctrl. The first passes now run with the pump disabled, so vctrl holds its preset.
+
+Operating point of the whole loop
+  Forcing a split across the tank with .ic made the operating point fail at some presets, and without it the oscillator started from numerical noise at a time that moved with the reference edge. With every divider state node set as well, the 60 mV split converges and starts the tank at once.
