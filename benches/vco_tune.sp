@@ -1,0 +1,294 @@
+* vco_tune: oscillator frequency against band code and vctrl
+
+.include analog/vco.spice
+
+vdd vdd 0 {vdd}
+iib 0 ib dc 100u
+vctrl vctrl 0 dc 0.6
+vband0 band0 0 dc 0
+vband1 band1 0 dc 0
+vband2 band2 0 dc 0
+vband3 band3 0 dc 0
+vband4 band4 0 dc 0
+
+xvco outp outn vctrl band0 band1 band2 band3 band4 ib vdd 0 vco
+
+* stand-in load of outbuf and cmldiv2
+cload_outp outp 0 45f
+cload_outn outn 0 45f
+
+* small-signal probes for the start-up margin, idle in the transient runs
+iprobe_p 0 outp dc 0 ac 0.5
+iprobe_n outn 0 dc 0 ac 0.5
+
+* core replica on its own supply, held at the tank's common mode
+vdd_replica vdd_replica 0 {vdd}
+iib_replica 0 ib_replica dc 100u
+vcm_replica cm_replica 0 dc 0.6
+vdrive_p drive_p cm_replica dc 0 ac 0.5
+vdrive_n cm_replica drive_n dc 0 ac 0.5
+xreplica drive_p drive_n ib_replica vdd_replica 0 vco_core
+
+* The tank starts near its full swing and settles within 1.5 ns.
+.ic v(outp)=1.13 v(outn)=0.38
+.options method=trap
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set vsup = "$&supply"
+setplot const
+destroy all
+
+* Every vector that must outlive a run is made here, in the constants plot.
+let fmat = vector(96)*0
+let wanted = vector(96)*0
+let targets = vector(2)
+let targets[0] = 8.0
+let targets[1] = 7.75
+let best = vector(2)
+let amp = 0
+let failures = 0
+let idd = 0
+let pass = 1
+let index = 0
+let band = 0
+let point = 0
+let vc = 0
+let supply_level = $vsup
+let level0 = 0
+let level1 = 0
+let level2 = 0
+let level3 = 0
+let level4 = 0
+let rest = 0
+let fresult = 0
+let target = 0
+let x = 0
+let xl = 0
+let xu = 0
+let lower = 0
+let estimate = 0
+let near = 0
+let f0 = 0
+let f1 = 0
+let f2 = 0
+let slope = 0
+let curve = 0
+let u = 0
+let vlock = 0
+let kvco = 0
+let kvco_low = 0
+let kvco_high = 0
+let below = 0
+let above = 0
+let bank_step = 0
+let span_lsb = 0
+let amp_c0 = 0
+let amp_c31 = 0
+let vcm_c0 = 0
+let vcm_c31 = 0
+let g_total = 0
+let g_core = 0
+let margin = 0
+let tank_cm = 0
+
+foreach code 0 1 2 4 8 15 16 31
+  let wanted[$code*3] = 1
+  let wanted[$code*3+1] = 1
+  let wanted[$code*3+2] = 1
+end
+
+* pass 1 runs the fixed codes, pass 2 the neighbours of the codes nearest 8.0 and 7.75 GHz
+while pass le 2
+  let index = 0
+  while index lt 96
+    if wanted[index] eq 1
+      let band = floor(index/3)
+      let point = index - 3*band
+      let vc = 0.35 + 0.25*point
+      let rest = band
+      let level4 = floor(rest/16)
+      let rest = rest - 16*level4
+      let level3 = floor(rest/8)
+      let rest = rest - 8*level3
+      let level2 = floor(rest/4)
+      let rest = rest - 4*level2
+      let level1 = floor(rest/2)
+      let level0 = (rest - 2*level1)*supply_level
+      let level1 = level1*supply_level
+      let level2 = level2*supply_level
+      let level3 = level3*supply_level
+      let level4 = level4*supply_level
+      alter vband0 dc = $&level0
+      alter vband1 dc = $&level1
+      alter vband2 dc = $&level2
+      alter vband3 dc = $&level3
+      alter vband4 dc = $&level4
+      alter vctrl dc = $&vc
+      tran 2.2p 3.5n 0 2.2p
+      let vd = v(outp) - v(outn)
+      let t_first = -1
+      let t_last = -1
+      meas tran t_first when vd=0 rise=1 td=1.5n
+      meas tran t_last when vd=0 rise=13 td=1.5n
+      if t_first gt 1.5n and t_last gt t_first
+        let fresult = 12/(t_last - t_first)/1e9
+      else
+        let fresult = -1
+        let failures = failures + 1
+        echo "error: no oscillation at code $&band vctrl $&vc"
+      end
+      if band eq 0 and point eq 0
+        let amp_run = -1
+        let vcm_run = -1
+        meas tran amp_run max vd from=2.5n to=3.5n
+        meas tran vcm_run avg v(outp) from=1.5n to=3.5n
+        let amp_c0 = amp_run
+        let vcm_c0 = vcm_run
+      end
+      if band eq 31 and point eq 2
+        let amp_run = -1
+        let vcm_run = -1
+        meas tran amp_run max vd from=2.5n to=3.5n
+        meas tran vcm_run avg v(outp) from=1.5n to=3.5n
+        let amp_c31 = amp_run
+        let vcm_c31 = vcm_run
+      end
+      if band eq 16 and point eq 1
+        let amp_run = -1
+        let idd_run = 1
+        meas tran amp_run max vd from=2.5n to=3.5n
+        meas tran idd_run avg i(vdd) from=1.5n to=3.5n
+        let amp = amp_run
+        let idd = -idd_run*1e3
+      end
+      let fmat[index] = fresult
+      let wanted[index] = 2
+      setplot const
+      destroy all
+    end
+    let index = index + 1
+  end
+
+  if pass eq 1
+    * nearest code by linear interpolation in 1/f^2, which is linear in C
+    foreach t 0 1
+      let x = 1/targets[$t]^2
+      let lower = 0
+      let estimate = 31
+      foreach upper 1 2 4 8 15 16 31
+        let xl = 1/fmat[lower*3+1]^2
+        let xu = 1/fmat[$upper*3+1]^2
+        if x ge xl and x le xu
+          let estimate = lower + ($upper - lower)*(x - xl)/(xu - xl)
+        end
+        let lower = $upper
+      end
+      let best[$t] = floor(estimate + 0.5)
+      foreach step -1 0 1
+        let near = best[$t] + $step
+        if near ge 0 and near le 31
+          let wanted[near*3] = wanted[near*3] + (wanted[near*3] eq 0)
+          let wanted[near*3+1] = wanted[near*3+1] + (wanted[near*3+1] eq 0)
+          let wanted[near*3+2] = wanted[near*3+2] + (wanted[near*3+2] eq 0)
+        end
+      end
+    end
+  end
+  let pass = pass + 1
+end
+
+* fixed codes
+foreach code 0 1 2 4 8 15 16 31
+  let f0 = fmat[$code*3]
+  let f1 = fmat[$code*3+1]
+  let f2 = fmat[$code*3+2]
+  echo "f_c{$code}_v035_ghz = $&f0"
+  echo "f_c{$code}_v060_ghz = $&f1"
+  echo "f_c{$code}_v085_ghz = $&f2"
+end
+
+* lock points, Kvco and varactor span in bank steps, withheld after a failed run
+if failures gt 0
+  echo "error: $&failures runs did not oscillate"
+  quit
+end
+foreach t 0 1
+  let near = best[$t]
+  let target = targets[$t]
+  let f0 = fmat[near*3]
+  let f1 = fmat[near*3+1]
+  let f2 = fmat[near*3+2]
+  let slope = (f2 - f0)/0.5
+  let curve = (f2 - 2*f1 + f0)/(2*0.25^2)
+  let u = (target - f1)/slope
+  let u = u - (f1 + slope*u + curve*u^2 - target)/(slope + 2*curve*u)
+  let u = u - (f1 + slope*u + curve*u^2 - target)/(slope + 2*curve*u)
+  let vlock = 0.6 + u
+  let kvco = slope*1e3
+  let kvco_low = (f1 - f0)/0.25*1e3
+  let kvco_high = (f2 - f1)/0.25*1e3
+  let below = near - 1 + (near eq 0)
+  let above = near + 1 - (near eq 31)
+  let bank_step = (fmat[below*3+1] - fmat[above*3+1])/(above - below)*1e3
+  let span_lsb = (f0 - f2)*1e3/bank_step
+  if $t eq 0
+    set tag = 8000
+  else
+    set tag = 7750
+  end
+  echo "code_{$tag} = $&near"
+  echo "vctrl_{$tag}_v = $&vlock"
+  echo "kvco_{$tag}_mhz_per_v = $&kvco"
+  echo "kvco_low_{$tag}_mhz_per_v = $&kvco_low"
+  echo "kvco_high_{$tag}_mhz_per_v = $&kvco_high"
+  echo "bank_step_{$tag}_mhz = $&bank_step"
+  echo "span_lsb_{$tag} = $&span_lsb"
+end
+
+echo "amp_diff_c16_v060_v = $&amp"
+echo "amp_diff_c0_v035_v = $&amp_c0"
+echo "amp_diff_c31_v085_v = $&amp_c31"
+echo "vcm_c0_v035_v = $&vcm_c0"
+echo "vcm_c31_v085_v = $&vcm_c31"
+echo "idd_c16_v060_ma = $&idd"
+
+* Start-up margin is the replica core's negative conductance over the loss of the whole
+* oscillator without it, both at the idle operating point and the running frequency.
+foreach edge 0 31
+  if $edge eq 0
+    alter vband0 dc = 0
+    alter vband1 dc = 0
+    alter vband2 dc = 0
+    alter vband3 dc = 0
+    alter vband4 dc = 0
+    alter vctrl dc = 0.35
+    let fresult = fmat[0]
+  else
+    alter vband0 dc = $vsup
+    alter vband1 dc = $vsup
+    alter vband2 dc = $vsup
+    alter vband3 dc = $vsup
+    alter vband4 dc = $vsup
+    alter vctrl dc = 0.85
+    let fresult = fmat[95]
+  end
+  op
+  let tank_cm = v(outp)
+  alter vcm_replica dc = $&tank_cm
+  setplot const
+  destroy all
+  let fresult = fresult*1e9
+  set frequency = "$&fresult"
+  ac lin 1 $frequency $frequency
+  let g_total = real(0.5/(v(outp) - v(outn)))
+  let g_core = real(-i(vdrive_p))
+  let margin = -g_core/(g_total - g_core)
+  echo "startup_margin_c{$edge} = $&margin"
+  setplot const
+  destroy all
+end
+.endc
+.end
