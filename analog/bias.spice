@@ -38,7 +38,7 @@ xcas ps cc sn vss sg13_lv_nmos w=8u l=0.5u ng=2
 xps ps ps vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * outputs
-xocp ib_cp ps vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xocp ib_cp ps vdd vdd sg13_lv_pmos w=5.5u l=1u ng=2 $ 17.2 uA, 11/16 of the 25 uA fingers, so Icp near 227 uA suits Kvco near 360 MHz/V
 xocml ib_cml ps vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 xobuf ib_buf ps vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 xovco ib_vco ps vdd vdd sg13_lv_pmos w=32u l=1u ng=8

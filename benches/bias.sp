@@ -45,8 +45,9 @@ let ib_vco = i(vmvco)
 let r_filter = v(rf)/10u
 let icp_r = 13.2*ib_cp*r_filter
 * tt value of icp_r, to normalise the other corners
-let icp_r_norm = icp_r/3.7119
-let ib_cp_ratio = ib_cp/25u
+* normalised to the design value, 13.2 x 17.2 uA x 11 kohm
+let icp_r_norm = icp_r/2.4974
+let ib_cp_ratio = ib_cp/17.2u
 let ib_cml_ratio = ib_cml/50u
 let ib_buf_ratio = ib_buf/50u
 let ib_vco_ratio = ib_vco/100u

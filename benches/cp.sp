@@ -5,7 +5,7 @@ vss vss 0 0
 
 * static pump, switch gates as DC levels, own supply sense
 vsense vdd vdd_cp 0
-iib vdd_cp ib 25u
+iib vdd_cp ib 17.2u
 ven en 0 {vdd}
 vup up 0 0
 vupb upb 0 {vdd}
@@ -25,7 +25,7 @@ cw_up_035 up_035 vss 4f $ wire
 cw_upb_035 upb_035 vss 4f $ wire
 cw_dn_035 dn_035 vss 4f $ wire
 cw_dnb_035 dnb_035 vss 4f $ wire
-iib_035 vdd ib_035 25u
+iib_035 vdd ib_035 17.2u
 vvc_035 vctrl_035 0 0.35
 xcp_035 up_035 upb_035 dn_035 dnb_035 vdd ib_035 vctrl_035 vdd vss cp
 
@@ -36,7 +36,7 @@ cw_up_060 up_060 vss 4f $ wire
 cw_upb_060 upb_060 vss 4f $ wire
 cw_dn_060 dn_060 vss 4f $ wire
 cw_dnb_060 dnb_060 vss 4f $ wire
-iib_060 vdd ib_060 25u
+iib_060 vdd ib_060 17.2u
 vvc_060 vctrl_060 0 0.6
 xcp_060 up_060 upb_060 dn_060 dnb_060 vdd ib_060 vctrl_060 vdd vss cp
 
@@ -47,7 +47,7 @@ cw_up_085 up_085 vss 4f $ wire
 cw_upb_085 upb_085 vss 4f $ wire
 cw_dn_085 dn_085 vss 4f $ wire
 cw_dnb_085 dnb_085 vss 4f $ wire
-iib_085 vdd ib_085 25u
+iib_085 vdd ib_085 17.2u
 vvc_085 vctrl_085 0 0.85
 xcp_085 up_085 upb_085 dn_085 dnb_085 vdd ib_085 vctrl_085 vdd vss cp
 

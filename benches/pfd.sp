@@ -20,10 +20,10 @@ xlag ref_lag fb_lag up_lag upb_lag dn_lag dnb_lag vdd_lag vss pfd
 xlead ref_lead fb_lead up_lead upb_lead dn_lead dnb_lead vdd vss pfd
 
 * each detector drives a pump, vctrl held at mid range
-iib_lag vdd ib_lag 25u
+iib_lag vdd ib_lag 17.2u
 vvc_lag vctrl_lag 0 0.6
 xcp_lag up_lag upb_lag dn_lag dnb_lag vdd ib_lag vctrl_lag vdd vss cp
-iib_lead vdd ib_lead 25u
+iib_lead vdd ib_lead 17.2u
 vvc_lead vctrl_lead 0 0.6
 xcp_lead up_lead upb_lead dn_lead dnb_lead vdd ib_lead vctrl_lead vdd vss cp
 cw_up_lag up_lag vss 4f $ wire

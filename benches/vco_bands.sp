@@ -23,14 +23,21 @@ xcml outp outn div_p div_n ib_cml vdd 0 cmldiv2
 xconv div_p div_n div_out vdd 0 cml2cmos
 cconv div_out 0 5f
 
-.ic v(outp)=1.13 v(outn)=0.38
+* The tank starts from a 60 mV split about its own common mode, which the control block reads
+* from the operating point. A split about any other level moves the varactor gates through
+* their coupling caps, and they take several ns to settle back to vctrl.
+.param tank_cm=0.75
+.ic v(outp)={tank_cm+0.03} v(outn)={tank_cm-0.03}
 .options method=trap
 
 .control
 set num_threads=1
 op
 let supply = v(vdd)
+let common = v(outp)
 set vsup = "$&supply"
+alterparam tank_cm = $&common
+reset
 setplot const
 destroy all
 

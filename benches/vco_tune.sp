@@ -29,15 +29,20 @@ vdrive_p drive_p cm_replica dc 0 ac 0.5
 vdrive_n cm_replica drive_n dc 0 ac 0.5
 xreplica drive_p drive_n ib_replica vdd_replica 0 vco_core
 
-* The tank starts near its full swing and settles within 1.5 ns.
-.ic v(outp)=1.13 v(outn)=0.38
+* The tank starts from a 60 mV split about its own common mode, read from the operating point,
+* so the varactor gates start at vctrl and need not settle through their feed.
+.param tank_cm=0.75
+.ic v(outp)={tank_cm+0.03} v(outn)={tank_cm-0.03}
 .options method=trap
 
 .control
 set num_threads=1
 op
 let supply = v(vdd)
+let common = v(outp)
 set vsup = "$&supply"
+alterparam tank_cm = $&common
+reset
 setplot const
 destroy all
 

@@ -39,12 +39,12 @@ First review
      - Reset-to-Q of sg13g2_dfrbp_1 is 0.36 ns at slow, so a 150 to 250 ps reset pulse can't be met, and with 3% pump mismatch the static offset is 13.5 ps.
      - serious
      - Reset pulse 0.25 to 0.5 ns, pump mismatch under 1.5% at the lock point.
-     - PFDRESET
+     - Rows pfd_reset_lag, pfd_reset_lead (0.25 to 0.5 ns) and pump_mismatch (1.5%) of signoff/pll.toml, on the benches pfd and cp at tt, slow and fast. First figures: reset 0.34 to 0.36 ns at tt, 0.37 to 0.41 ns at slow, 0.30 to 0.31 ns at fast; mismatch 0.27% at tt, 0.53% at slow, 0.17% at fast. The pump's net charge a lock cycle is at most 5.9 ps of offset (slow, 0.35 V).
    * - DR-6
      - With no reset in the feedback dividers the loop deck's first fb edge falls anywhere within 2 ns, and a start error over 0.27 ns does not settle in 100 cycles at the 3 MHz floor.
      - serious
      - The loop deck sets the dividers' state with .ic and the phase error with the reference delay.
-     - LOOPSTART
+     - The loop bench sets every divider state node with .ic (benches/loop/state.spice), reads the first fb edge in a first pass, and sets the reference delay for a 150 ps lead. Row lock_start at every corner (150 ps at tt at both references).
    * - DR-7
      - The search never counts code 0, so with every band too slow it closes the loop on an unmeasured code and reports success.
      - serious
@@ -55,3 +55,28 @@ First review
      - moderate
      - The fault that moves a model row aims at lock_time at slow, the second circuit fault at the pump bench, and the model fits the tank from per-bit codes.
      - CI log, which prints the wall time of each configuration.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised two more cases. Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - A part calibrates at -40 °C, where the kept code may sit half a step plus a count from target, and then warms to 125 °C with the link running. The MOS varactor's threshold moves about -1 mV/K, so vctrl can leave 0.35 to 0.85 V and the loop loses lock, while every bench calibrates and runs at one temperature.
+     - serious
+     - The varactor channel is biased one threshold below a fixed fraction of vdd by a follower of the varactors' own length, so the C-V curve no longer moves with the threshold. The varactor's span was kept wide (about 3.4 bank steps at tt) and Icp was lowered to about 235 uA to hold the loop gain.
+     - Row drift_margin of signoff/pll.toml on the bench vco_drift at tt, slow and fast: the code kept at -40 °C run at 125 °C and the reverse, for 7.75 and 8.0 GHz. Before the fix the required vctrl left the range at every corner (down to -1.6 V of margin at fast); after it the margin is 124 mV or more (213 at tt, 124 at slow, 131 at fast), and 57 mV or more with the kept code half a step plus a count away.
+   * - R2-2
+     - A part with a dead pump is parked a few MHz off 8 GHz by vpreset. Each 256-cycle window adds 256 x 3/8000 = 0.1 count to the lock detector's sum, so after 4 windows it reads as locked, and loss of lock needs about 31 windows.
+     - serious
+     - Not built yet (logic). lock_detect must also require that no UP or DN pulse is longer than about 1 ns during its 4 windows. The logic bench must hold parked loops 1, 3 and 10 MHz off and a dead pump, none of which may read as locked.
+     - Not built yet: listed under the logic in the open items.

@@ -21,6 +21,21 @@ Frequency measured too early
 Tank loads lighter than budgeted
   The tuning bench's 45 fF stand-in load put 8.0 GHz at code 13. With the real output buffer and divider as loads the band bench puts it at code 16, so the loop's presets are taken from the band bench.
 
+Varactor following the threshold over temperature
+  With the varactor channel on vss, its C-V curve moved with the threshold voltage, so a part calibrated at -40 C and run at 125 C (or the reverse) needed vctrl outside 0.35 to 0.85 V at every corner. The channel now sits one follower threshold below a fixed fraction of vdd, with a follower of the varactors' own length and body at 1 uA, and part of the reference divider is rppd to trim the remaining drift.
+
+Benches reading the oscillator high
+  A tank started from a large .ic split leaves the varactor gates a quarter volt away from vctrl, and through a 51 kohm feed they took 25 ns to settle, so the tuning benches read the frequency about 20 MHz high and smeared Kvco. The benches now start the tank from a small split about its own common mode, read from the operating point.
+
+Drift bench stalling at its first time step
+  The drift bench first started the varactor gates a quarter volt off vctrl and nudged a stalled start, which left ngspice errors in the log and voided the run at fast. The bench now starts the tank from a small split about its common mode and the gates at vctrl.
+
+Varactor feed inside the loop
+  The first whole loop on transistors rang with about 70% overshoot at 5 MHz. The varactor gates were fed from vctrl through 51 kohm into about 0.5 pF, a pole near 6 MHz inside a loop of 4 to 5 MHz. The feed is now 8 kohm, which puts that pole near 40 MHz for about 2% of the tank's Q.
+
+Kvco above the plan
+  The threshold-tracking varactor gave Kvco near 400 MHz/V at tt and up to 570 MHz/V at slow. The varactor was narrowed from 29 to 22 um, which leaves about -360 MHz/V at tt, and ib_cp was cut to 11/16 of its first value (Icp near 235 uA) to hold the loop gain. The wider span also leaves room for temperature drift after calibration.
+
 Bias and buffers
 ----------------
 
