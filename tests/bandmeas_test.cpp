@@ -1,35 +1,14 @@
 // Known-answer tests of the band measurement
 #include "../tools/bandmeas.hpp"
+#include "check.hpp"
 
 #include <cstdio>
 #include <functional>
 #include <sstream>
 
-static int passed = 0, failed = 0;
-
-static void check(bool ok, const std::string &name)
-{
-    (ok ? passed : failed)++;
-    std::printf("%s %s\n", ok ? "ok  " : "FAIL", name.c_str());
-}
-
-static void near(double got, double want, double tolerance, const std::string &name)
-{
-    bool ok = std::fabs(got - want) <= tolerance;
-    if (!ok)
-        std::printf("     %s: got %.6g, want %.6g\n", name.c_str(), got, want);
-    check(ok, name);
-}
-
 static void throws(const std::function<void()> &body, const std::string &name)
 {
-    bool thrown = false;
-    try {
-        body();
-    } catch (const bandmeas::Failure &) {
-        thrown = true;
-    }
-    check(thrown, name);
+    throws<bandmeas::Failure>(body, name);
 }
 
 // Bands 100 MHz wide whose centres fall 50 MHz a code: 50% overlap everywhere

@@ -1,36 +1,15 @@
 // Known-answer tests of the loop measurement
 #include "../tools/loopmeas.hpp"
+#include "check.hpp"
 
 #include <cstdio>
 #include <functional>
 #include <iostream>
 #include <sstream>
 
-static int passed = 0, failed = 0;
-
-static void check(bool ok, const std::string &name)
-{
-    (ok ? passed : failed)++;
-    std::printf("%s %s\n", ok ? "ok  " : "FAIL", name.c_str());
-}
-
-static void near(double got, double want, double tolerance, const std::string &name)
-{
-    bool ok = std::fabs(got - want) <= tolerance;
-    if (!ok)
-        std::printf("     %s: got %.6g, want %.6g\n", name.c_str(), got, want);
-    check(ok, name);
-}
-
 static void throws(const std::function<void()> &body, const std::string &name)
 {
-    bool thrown = false;
-    try {
-        body();
-    } catch (const loopmeas::Failure &) {
-        thrown = true;
-    }
-    check(thrown, name);
+    throws<loopmeas::Failure>(body, name);
 }
 
 // A reference clock with 30% duty, so a falling edge is 1.2 ns from a rising one,
@@ -86,8 +65,48 @@ struct Signals {
     }
 };
 
+// A short open run: ref rises first at 2.1 ns (30% duty), fb at 0.55 ns, and the tank
+// swings differentially at the given frequency
+static std::string open_run(double tank_hz, double stop, bool with_fb = true)
+{
+    std::ostringstream out;
+    out.precision(12);
+    out << " time v(ref) v(fb) v(outp) v(outn)\n";
+    const double period = 4e-9, edge = 40e-12, step = 1e-12;
+    for (double t = 0; t <= stop; t += step) {
+        double ref = 0, fb = 0;
+        for (int k = 0; k < 3; ++k) {
+            ref += Signals::square(t, 2.1e-9 - edge / 2 + k * period, 0.3 * period, edge, 1.2);
+            if (with_fb)
+                fb += Signals::square(t, 0.55e-9 - edge / 2 + k * period, 0.5 * period, edge, 1.2);
+        }
+        double swing = 0.4 * std::sin(2 * M_PI * tank_hz * t);
+        out << t << " " << ref << " " << fb << " " << 0.75 + swing << " " << 0.75 - swing << "\n";
+    }
+    return out.str();
+}
+
+static loopmeas::Alignment align_run(const std::string &text)
+{
+    std::istringstream in(text);
+    auto table = loopmeas::read_table(in, "open run");
+    return loopmeas::align(table, "v(ref)", "v(fb)", "v(outp)", "v(outn)", 1.2, 2e-9);
+}
+
 int main()
 {
+    // First edges and tank frequency of a short open run
+    {
+        auto found = align_run(open_run(7.95e9, 8.8e-9));
+        near(found.first_ref_s * 1e12, 2100, 0.5, "first ref edge, rising not falling");
+        near(found.first_fb_s * 1e12, 550, 0.5, "first fb edge");
+        near(found.tank_hz / 1e6, 7950, 0.5, "tank frequency");
+        auto lower = align_run(open_run(7.75e9, 8.8e-9));
+        near(lower.tank_hz / 1e6, 7750, 0.5, "tank frequency, a second value");
+    }
+    throws([] { align_run(open_run(7.95e9, 3e-9)); }, "a tank with too few cycles after the start fails");
+    throws([] { align_run(open_run(7.95e9, 8.8e-9, false)); }, "an open run with no fb edge fails");
+
     // Settling error, fb late
     {
         Signals signals;

@@ -2,12 +2,15 @@
 #include "loopmeas.hpp"
 
 #include <cstdio>
+#include <cstdlib>
 #include <cstring>
+#include <fstream>
 #include <iostream>
 
 static void usage()
 {
-    std::cerr << "usage: loopmeas TABLE --ref NAME --fb NAME --supply NAME --vdd V --fref-mhz F [--from S] [--last N] [--trace FILE]\n";
+    std::cerr << "usage: loopmeas TABLE --ref NAME --fb NAME --supply NAME --vdd V --fref-mhz F [--from S] [--last N] [--trace FILE]\n"
+                 "       loopmeas TABLE --align --ref NAME --fb NAME --tank NAME NAME --vdd V [--from S]\n";
     std::exit(2);
 }
 
@@ -24,7 +27,8 @@ static double number(const char *text, const char *option)
 
 int main(int argc, char **argv)
 {
-    std::string path, ref, fb, supply, trace;
+    std::string path, ref, fb, supply, trace, tank_p, tank_n;
+    bool alignment = false;
     loopmeas::Settings settings;
     bool have_vdd = false, have_fref = false;
     for (int i = 1; i < argc; ++i) {
@@ -42,6 +46,10 @@ int main(int argc, char **argv)
             settings.fref_hz = number(argv[++i], "--fref-mhz") * 1e6, have_fref = true;
         else if (word == "--from" && more)
             settings.from = number(argv[++i], "--from");
+        else if (word == "--align")
+            alignment = true;
+        else if (word == "--tank" && i + 2 < argc)
+            tank_p = argv[++i], tank_n = argv[++i];
         else if (word == "--trace" && more)
             trace = argv[++i];
         else if (word == "--last" && more)
@@ -50,6 +58,22 @@ int main(int argc, char **argv)
             path = word;
         else
             usage();
+    }
+    if (alignment) {
+        if (path.empty() || ref.empty() || fb.empty() || tank_p.empty() || !have_vdd)
+            usage();
+        try {
+            auto table = loopmeas::read_table(path);
+            auto found = loopmeas::align(table, ref, fb, tank_p, tank_n, settings.vdd, settings.from);
+            std::printf("first_ref_s = %.15g\n", found.first_ref_s);
+            std::printf("first_fb_s = %.15g\n", found.first_fb_s);
+            std::printf("tank_ghz = %.9f\n", found.tank_hz / 1e9);
+            std::printf("tank_cycles = %d\n", found.tank_cycles);
+        } catch (const loopmeas::Failure &failure) {
+            std::cerr << "loopmeas: " << failure.what() << "\n";
+            return 1;
+        }
+        return 0;
     }
     if (path.empty() || ref.empty() || fb.empty() || supply.empty() || !have_vdd || !have_fref || settings.last < 1)
         usage();

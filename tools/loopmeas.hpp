@@ -202,4 +202,36 @@ inline Result measure(const Table &table, const std::string &ref_name, const std
     return result;
 }
 
+// Where a short open run puts the first ref and fb edges, and the tank's frequency there
+struct Alignment {
+    double first_ref_s, first_fb_s, tank_hz;
+    int tank_cycles;
+};
+
+inline Alignment align(const Table &table, const std::string &ref_name, const std::string &fb_name,
+                       const std::string &tank_p, const std::string &tank_n, double vdd, double from)
+{
+    const auto &time = table.columns[0];
+    auto ref = rising_edges(time, table.column(ref_name), vdd / 2);
+    auto fb = rising_edges(time, table.column(fb_name), vdd / 2);
+    if (ref.empty())
+        throw Failure("the reference has no rising edge");
+    if (fb.empty())
+        throw Failure("the feedback clock has no rising edge");
+
+    const auto &p = table.column(tank_p), &n = table.column(tank_n);
+    std::vector<double> difference(time.size());
+    for (size_t i = 0; i < time.size(); ++i)
+        difference[i] = p[i] - n[i];
+    std::vector<double> crossings;
+    for (double t : rising_edges(time, difference, 0))
+        if (t >= from)
+            crossings.push_back(t);
+    if (crossings.size() < 11)
+        throw Failure("the tank makes only " + std::to_string(crossings.size()) + " cycles after " +
+                      std::to_string(from * 1e9) + " ns, 11 needed");
+    int cycles = int(crossings.size()) - 1;
+    return {ref.front(), fb.front(), cycles / (crossings.back() - crossings.front()), cycles};
+}
+
 }  // namespace loopmeas

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Plots for the README: doc/plots.py tuning OUT.png LABEL=RUN_LOG ... | lock OUT.png LABEL=TRACE ..."""
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+
+def fail(text):
+    sys.exit(f"plots: {text}")
+
+
+def pairs(words):
+    found = []
+    for word in words:
+        label, _, path = word.partition("=")
+        if not label or not path:
+            fail(f"'{word}' is not LABEL=PATH")
+        try:
+            found.append((label, open(path).read()))
+        except OSError as error:
+            fail(f"{path}: {error.strerror}")
+    if not found:
+        fail("no input given")
+    return found
+
+
+def tuning(out, inputs):
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for (label, text), colour in zip(inputs, ["C0", "C3", "C2", "C1"]):
+        bands = {}
+        for code, point, value in re.findall(r"(?m)^f_c(\d+)_v(035|085)_ghz = (\S+)$", text):
+            bands.setdefault(int(code), {})[point] = float(value)
+        codes = sorted(bands)
+        if not codes or codes != list(range(len(codes))) or any(len(bands[c]) != 2 for c in codes):
+            fail(f"{label}: the log does not hold both points of every code")
+        axes.vlines(codes, [bands[c]["085"] for c in codes], [bands[c]["035"] for c in codes], colour, linewidth=3, alpha=0.6, label=label)
+    for level in (7.70, 8.05):
+        axes.axhline(level, color="k", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("band code")
+    axes.set_ylabel("frequency (GHz), vctrl 0.85 to 0.35 V")
+    axes.set_title("Oscillator bands, schematic, bench vco_bands", fontsize=10)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def lock(out, inputs):
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for label, text in inputs:
+        rows = [line.split() for line in text.strip().split("\n")[1:]]
+        try:
+            cycles, errors = [int(row[0]) for row in rows], [float(row[2]) for row in rows]
+        except (ValueError, IndexError):
+            fail(f"{label}: not a loopmeas trace")
+        axes.plot(cycles, errors, label=label, linewidth=1.2)
+    axes.axhspan(-20, 20, color="0.9")
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("phase error at the detector (ps)")
+    axes.set_title("Transistor loop from a 150 ps start, schematic, bench loop", fontsize=10)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+if len(sys.argv) < 4 or sys.argv[1] not in ("tuning", "lock"):
+    fail(__doc__)
+{"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], pairs(sys.argv[3:]))

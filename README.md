@@ -37,6 +37,12 @@ The phase error at the detector (ps, fb late positive) every 10 reference cycles
 | slow, 250 MHz | 150.0 | 40.9 | 14.6 | 17.9 | 19.3 | 13.4 | 8.5 | 6.6 | 5.6 | 4.3 | 3.1 |
 | fast, 250 MHz | 150.0 | 50.5 | -63.4 | -99.2 | -83.5 | -49.6 | -18.3 | 2.2 | 11.5 | 13.7 | 12.5 |
 
+![phase error of the transistor loop](doc/lock.png)
+
+![oscillator bands](doc/tuning.png)
+
+The two plots are made by `doc/plots.py` from the logs and traces of the runs above (`make plots` after those runs). At slow the feedback divider's first period from the preset state is half an oscillator cycle short, so the error falls from 150 ps to 84 ps in the first cycle without any correction from the loop. The loop therefore settles about 84 ps there, not 150 ps, although lock_start reads 150 ps on the first compared edge. At tt and fast the first period is a full 32 cycles.
+
 At tt the error overshoots to -52 ps and settles to a static offset of about 4 ps, which the detector's unequal up and down paths leave. The fast corner rings deepest (-99 ps) and is still settling at the end of the run, 13.7 ps out.
 
 Not built yet, so open: loop bandwidth, phase margin, jitter and cold-start time (the loop model), the reference spur (the pump's spur bench), the output duty cycle under mismatch (the buffer bench), the model's agreement with the transistors, the logic's rows and its flow.
@@ -113,7 +119,7 @@ The bank's switches follow the technique of Sadhu and Harjani, "Capacitor Bank D
 - Kvco is -335 MHz/V at tt, -436 at slow and -290 at fast (tuning bench, 8.0 GHz), above the plan's 250, and Icp was lowered to about 235 uA to match. With Icp x R within 5% of tt, the loop gain spreads about 1.36 to 0.82 of tt's over the corners, which puts the slow corner's bandwidth near the 6 MHz limit. The loop model will judge it.
 - The outbuf is an inverter predriver AC-coupled into a CML output pair, because a CML input pair within the 25 fF tank budget couldn't give 0.5 V. Its swing at slow is 0.53 V against 0.5 V.
 - The block benches' own measure lines (ngspice .meas in the decks of pfd, cp, bias and the rest) have no known-answer tests yet. The loop's and the band bench's measurements (`tools/loopmeas`, `tools/bandmeas`) have them.
-- No plots are committed yet.
+- The divider state that `benches/loop/state.spice` sets gives a first period half an oscillator cycle short at slow. That state needs another look.
 
 ## Files
 
@@ -124,4 +130,4 @@ The bank's switches follow the technique of Sadhu and Harjani, "Capacitor Bank D
 | `tools/` | `loopmeas` and `bandmeas` (C++), `setup` |
 | `tests/` | tests of the measurement code and the scripts, with own inputs in `tests/cases/` |
 | `signoff/` | `pll.toml`, the locked `pll.limits.toml` and the open items in `pending` |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures, and the plots with their generator `plots.py` |
