@@ -22,7 +22,7 @@ $(BIN)/%_test: tests/%_test.cpp tools/%.hpp tests/check.hpp
 test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test
 	tests/run
 
-# the transistor loop at one corner, both references at tt, about 35 minutes
+# the transistor loop at one corner, both references at tt, about 25 minutes
 loop: all
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER) --out build/sim/loop-$(CORNER) -j 2
 
