@@ -28,6 +28,15 @@ def pairs(words):
     return found
 
 
+def finish(figure, axes, out, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def tuning(out, inputs):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for (label, text), colour in zip(inputs, ["C0", "C3", "C2", "C1"]):
@@ -40,12 +49,7 @@ def tuning(out, inputs):
         axes.vlines(codes, [bands[c]["085"] for c in codes], [bands[c]["035"] for c in codes], colour, linewidth=3, alpha=0.6, label=label)
     for level in (7.70, 8.05):
         axes.axhline(level, color="k", linestyle=":", linewidth=0.8)
-    axes.set_xlabel("band code")
-    axes.set_ylabel("frequency (GHz), vctrl 0.85 to 0.35 V")
-    axes.set_title("Oscillator bands, schematic, bench vco_bands", fontsize=10)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axes, out, "band code", "frequency (GHz), vctrl 0.85 to 0.35 V", "Oscillator bands, schematic, bench vco_bands")
 
 
 def lock(out, inputs):
@@ -58,12 +62,7 @@ def lock(out, inputs):
             fail(f"{label}: not a loopmeas trace")
         axes.plot(cycles, errors, label=label, linewidth=1.2)
     axes.axhspan(-20, 20, color="0.9")
-    axes.set_xlabel("reference cycle")
-    axes.set_ylabel("phase error at the detector (ps)")
-    axes.set_title("Transistor loop from a 150 ps start, schematic, bench loop", fontsize=10)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axes, out, "reference cycle", "phase error at the detector (ps)", "Transistor loop from a 150 ps start, schematic, bench loop")
 
 
 if len(sys.argv) < 4 or sys.argv[1] not in ("tuning", "lock"):
