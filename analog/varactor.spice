@@ -5,13 +5,13 @@
 xc_outp outp gate_p cap_cmim w=16.3u l=16.3u $ 400 fF against 29 to 118 fF of varactor
 xc_outn outn gate_n cap_cmim w=16.3u l=16.3u
 * 8k with the gate's 0.5 pF puts the feed's pole near 40 MHz, well clear of the loop's 4 MHz.
-* At 51k that pole sat at 6 MHz and took about 35 deg of phase margin, and the loop rang.
+* At 51k that pole sat at 6 MHz, an estimated 35 deg of phase margin lost, and the loop rang.
 * The feed costs about 2% of the tank's Q.
 xr_outp gate_p vctrl vss rppd w=0.5u l=15.5u
 xr_outn gate_n vctrl vss rppd w=0.5u l=15.5u
 
 * varactors
-xn_outp channel gate_p channel vss sg13_lv_nmos w=22u l=0.35u ng=22 rfmode=1 $ Kvco near 290 MHz/V at tt, span near 2.8 bank steps
+xn_outp channel gate_p channel vss sg13_lv_nmos w=22u l=0.35u ng=22 rfmode=1 $ Kvco -335 MHz/V and a span of 3.4 bank steps at 8 GHz, tt
 xn_outn channel gate_n channel vss sg13_lv_nmos w=22u l=0.35u ng=22 rfmode=1
 
 * channel bias

@@ -59,27 +59,21 @@ int main(int argc, char **argv)
         else
             usage();
     }
-    if (alignment) {
-        if (path.empty() || ref.empty() || fb.empty() || tank_p.empty() || !have_vdd)
-            usage();
-        try {
-            auto table = loopmeas::read_table(path);
+    if (alignment ? tank_p.empty() : supply.empty() || !have_fref || settings.last < 1)
+        usage();
+    if (path.empty() || ref.empty() || fb.empty() || !have_vdd)
+        usage();
+
+    try {
+        auto table = loopmeas::read_table(path);
+        if (alignment) {
             auto found = loopmeas::align(table, ref, fb, tank_p, tank_n, settings.vdd, settings.from);
             std::printf("first_ref_s = %.15g\n", found.first_ref_s);
             std::printf("first_fb_s = %.15g\n", found.first_fb_s);
             std::printf("tank_ghz = %.9f\n", found.tank_hz / 1e9);
             std::printf("tank_cycles = %d\n", found.tank_cycles);
-        } catch (const loopmeas::Failure &failure) {
-            std::cerr << "loopmeas: " << failure.what() << "\n";
-            return 1;
+            return 0;
         }
-        return 0;
-    }
-    if (path.empty() || ref.empty() || fb.empty() || supply.empty() || !have_vdd || !have_fref || settings.last < 1)
-        usage();
-
-    try {
-        auto table = loopmeas::read_table(path);
         auto result = loopmeas::measure(table, ref, fb, supply, settings);
         std::printf("start_error_ps = %.3f\n", result.start_error_ps);
         std::printf("lock_error_ps = %.3f\n", result.lock_error_ps);
