@@ -28,7 +28,10 @@ struct Result {
     int overlap_worst_code;   // lower code of the pair with the smallest overlap
 };
 
-// Lines "f_c<code>_v035_ghz = <f>" and "f_c<code>_v085_ghz = <f>"; every other line is ignored
+constexpr int codes = 32;
+
+// Lines "f_c<code>_v035_ghz = <f>" and "f_c<code>_v085_ghz = <f>"; every other line is ignored.
+// Every code 0..31 must be there at both points, since a bench cut short still prints a tidy prefix.
 inline std::vector<Band> read_bands(std::istream &in, const std::string &source)
 {
     static const std::regex line_form(R"(^\s*f_c(\d+)_v(035|085)_ghz\s*=\s*(\S+)\s*$)");
@@ -49,15 +52,16 @@ inline std::vector<Band> read_bands(std::istream &in, const std::string &source)
         }
         if (used != match[3].str().size() || !std::isfinite(value) || value <= 0)
             throw Failure(source + ":" + std::to_string(number) + ": '" + match[3].str() + "' is no frequency");
-        int code = std::stoi(match[1].str());
+        int code = match[1].str().size() > 2 ? codes : std::stoi(match[1].str());
+        if (code >= codes)
+            throw Failure(source + ":" + std::to_string(number) + ": code " + match[1].str() + " is beyond the bank's " +
+                          std::to_string(codes - 1));
         if (found[code].count(match[2].str()))
             throw Failure(source + ":" + std::to_string(number) + ": code " + std::to_string(code) + " is given twice");
         found[code][match[2].str()] = value;
     }
-    if (found.size() < 2)
-        throw Failure(source + ": fewer than two band codes");
     std::vector<Band> bands;
-    for (int code = 0; code < int(found.size()); ++code) {
+    for (int code = 0; code < codes; ++code) {
         auto entry = found.find(code);
         if (entry == found.end() || !entry->second.count("035") || !entry->second.count("085"))
             throw Failure(source + ": code " + std::to_string(code) + " lacks a frequency at 0.35 or 0.85 V");
@@ -76,8 +80,8 @@ inline std::vector<Band> read_bands(const std::string &path)
 
 inline Result measure(const std::vector<Band> &bands)
 {
-    if (bands.size() < 2)
-        throw Failure("fewer than two band codes");
+    if (bands.size() != size_t(codes))
+        throw Failure(std::to_string(bands.size()) + " band codes, not " + std::to_string(codes));
     for (size_t code = 0; code < bands.size(); ++code)
         if (!(bands[code].top_ghz > bands[code].bottom_ghz))
             throw Failure("code " + std::to_string(code) + " does not fall in frequency as vctrl rises");
