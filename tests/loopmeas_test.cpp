@@ -53,7 +53,7 @@ struct Signals {
         return out.str();
     }
 
-    loopmeas::Result measure(int last = 10) const
+    loopmeas::Result measure(int last = 10, int compared = 0, double from = 0) const
     {
         std::istringstream in(text());
         auto table = loopmeas::read_table(in, "signals");
@@ -61,6 +61,8 @@ struct Signals {
         settings.vdd = vdd;
         settings.fref_hz = 1 / period;
         settings.last = last;
+        settings.cycles = compared;
+        settings.from = from;
         return loopmeas::measure(table, "v(ref)", "v(fb)", "i(vdd)", settings);
     }
 };
@@ -112,7 +114,7 @@ int main()
         Signals signals;
         signals.error = [](int k) { return 150e-12 * std::exp(-k / 8.0); };
         auto result = signals.measure();
-        near(result.start_error_ps, 150, 0.5, "start error of a late fb");
+        near(result.start_error_ps, 150, 0.5, "start error of a late fb, positive");
         // last 10 of edges 0..30 start at edge 21
         near(result.lock_error_ps, 150 * std::exp(-21 / 8.0), 0.5, "lock error is the largest of the last 10");
         check(result.final_error_ps > 0, "late fb gives a positive error");
@@ -125,8 +127,34 @@ int main()
         Signals signals;
         signals.error = [](int k) { return -120e-12 * std::exp(-k / 8.0); };
         auto result = signals.measure();
-        near(result.start_error_ps, 120, 0.5, "start error of an early fb");
+        near(result.start_error_ps, -120, 0.5, "start error of an early fb, negative");
         check(result.final_error_ps < 0, "early fb gives a negative error");
+    }
+
+    // The start is the first compared edge, not the largest, and keeps its sign
+    {
+        Signals signals;
+        signals.error = [](int k) { return k < 5 ? 0.0 : k == 5 ? -60e-12 : k == 6 ? 140e-12 : 0.0; };
+        near(signals.measure(10, 0, 5 * signals.period).start_error_ps, -60, 0.5, "start error at the first edge after --from");
+        near(signals.measure(10, 0, 6 * signals.period).start_error_ps, 140, 0.5, "start error one edge later");
+    }
+
+    // Trace keeps signs
+    {
+        Signals signals;
+        signals.error = [](int k) { return k % 2 ? 30e-12 : -45e-12; };
+        auto result = signals.measure();
+        near(result.errors[0] * 1e12, -45, 0.5, "trace error of an early edge");
+        near(result.errors[1] * 1e12, 30, 0.5, "trace error of a late edge");
+    }
+
+    // Cycle count: 31 edges compared, or 26 after --from
+    {
+        Signals signals;
+        check(signals.measure(10, 31).compared_edges == 31, "31 compared edges meet --cycles 31");
+        throws([&] { signals.measure(10, 32); }, "31 compared edges fail --cycles 32");
+        check(signals.measure(10, 26, 5 * signals.period).compared_edges == 26, "--from 5 periods leaves 26 edges");
+        throws([&] { signals.measure(10, 27, 5 * signals.period); }, "26 compared edges fail --cycles 27");
     }
 
     // The worst of two unequal errors, in both orders

@@ -1,6 +1,7 @@
 // loopmeas: start and lock phase error and supply power of a loop run
 #include "loopmeas.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -9,7 +10,7 @@
 
 static void usage()
 {
-    std::cerr << "usage: loopmeas TABLE --ref NAME --fb NAME --supply NAME --vdd V --fref-mhz F [--from S] [--last N] [--trace FILE]\n"
+    std::cerr << "usage: loopmeas TABLE --ref NAME --fb NAME --supply NAME --vdd V --fref-mhz F [--from S] [--last N] [--cycles N] [--trace FILE]\n"
                  "       loopmeas TABLE --align --ref NAME --fb NAME --tank NAME NAME --vdd V [--from S]\n";
     std::exit(2);
 }
@@ -25,12 +26,22 @@ static double number(const char *text, const char *option)
     return value;
 }
 
+static int whole(const char *text, const char *option)
+{
+    double value = number(text, option);
+    if (value != std::floor(value) || value < 1 || value > 1e6) {
+        std::cerr << "loopmeas: " << option << " takes a whole number from 1, not '" << text << "'\n";
+        std::exit(2);
+    }
+    return int(value);
+}
+
 int main(int argc, char **argv)
 {
     std::string path, ref, fb, supply, trace, tank_p, tank_n;
     bool alignment = false;
     loopmeas::Settings settings;
-    bool have_vdd = false, have_fref = false;
+    bool have_vdd = false, have_fref = false, have_cycles = false;
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
         bool more = i + 1 < argc;
@@ -53,13 +64,17 @@ int main(int argc, char **argv)
         else if (word == "--trace" && more)
             trace = argv[++i];
         else if (word == "--last" && more)
-            settings.last = int(number(argv[++i], "--last"));
+            settings.last = whole(argv[++i], "--last");
+        else if (word == "--cycles" && more)
+            settings.cycles = whole(argv[++i], "--cycles"), have_cycles = true;
         else if (word[0] != '-' && path.empty())
             path = word;
         else
             usage();
     }
     if (alignment ? tank_p.empty() : supply.empty() || !have_fref || settings.last < 1)
+        usage();
+    if (have_cycles && alignment)
         usage();
     if (path.empty() || ref.empty() || fb.empty() || !have_vdd)
         usage();

@@ -99,7 +99,7 @@ inline std::vector<double> rising_edges(const std::vector<double> &time, const s
 }
 
 struct Result {
-    double start_error_ps;    // |fb - ref| at the first compared reference edge
+    double start_error_ps;    // signed fb - ref at the first compared reference edge, fb late is positive
     double lock_error_ps;     // largest |fb - ref| over the last reference edges
     double power_mw;          // mean supply power over the same cycles
     double final_error_ps;    // signed fb - ref at the last reference edge, fb late is positive
@@ -112,6 +112,7 @@ struct Settings {
     double fref_hz = 250e6;
     double from = 0;          // reference edges before this time are not compared
     int last = 10;            // cycles judged for lock and power
+    int cycles = 0;           // fewest reference edges that must be compared
 };
 
 // Signed error fb - ref of the fb edge nearest each reference edge
@@ -174,6 +175,9 @@ inline Result measure(const Table &table, const std::string &ref_name, const std
         if (edge >= settings.from)
             ref.push_back(edge);
     auto fb = rising_edges(time, table.column(fb_name), threshold);
+    if (settings.cycles > 0 && ref.size() < size_t(settings.cycles))
+        throw Failure("only " + std::to_string(ref.size()) + " reference cycles compared, " +
+                      std::to_string(settings.cycles) + " needed");
     if (ref.size() < size_t(settings.last) + 2)
         throw Failure("only " + std::to_string(ref.size()) + " reference edges to compare, " +
                       std::to_string(settings.last + 2) + " needed");
@@ -184,7 +188,7 @@ inline Result measure(const Table &table, const std::string &ref_name, const std
     auto errors = edge_errors(ref, fb);
     Result result{};
     result.compared_edges = int(errors.size());
-    result.start_error_ps = std::fabs(errors.front()) * 1e12;
+    result.start_error_ps = errors.front() * 1e12;
     size_t first = errors.size() - settings.last;
     for (size_t i = first; i < errors.size(); ++i)
         result.lock_error_ps = std::max(result.lock_error_ps, std::fabs(errors[i]) * 1e12);
