@@ -5,7 +5,7 @@ BIN := build/bin
 CORNER ?= tt
 SIGNOFF := signoff
 
-all: $(BIN)/loopmeas $(BIN)/bandmeas
+all: $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas
 
 $(BIN)/loopmeas: tools/loopmeas.cpp tools/loopmeas.hpp
 	@mkdir -p $(BIN)
@@ -15,11 +15,15 @@ $(BIN)/bandmeas: tools/bandmeas.cpp tools/bandmeas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
+$(BIN)/driftmeas: tools/driftmeas.cpp tools/driftmeas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
 $(BIN)/%_test: tests/%_test.cpp tools/%.hpp tests/check.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test
+test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test
 	tests/run
 
 # the transistor loop at one corner, both references at tt, about 25 minutes

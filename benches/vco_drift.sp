@@ -45,7 +45,6 @@ let targets = vector(2)
 let targets[0] = 8.0
 let targets[1] = 7.75
 let kept = vector(4)*0
-let offset = vector(4)*0
 let failures = 0
 let fresh = 1
 let round = 0
@@ -71,17 +70,8 @@ let estimate = 0
 let nearest = 0
 let base = 0
 let other = 0
-let step = 0
-let fwant = 0
-let offset_now = 0
-let low_room = 0
-let high_room = 0
-let vsolve = 0
 let fa = 0
 let fb = 0
-let segment = 0
-let margin = 0
-let drift_margin_mv = 1e6
 let start_p = vector(2)*0
 let start_n = vector(2)*0
 let gate_p = 0
@@ -92,8 +82,6 @@ let error_now = 0
 let gate_error_max_mv = 0
 let attempt = 0
 let settled = 0
-let drift_margin_worst_mv = 1e6
-let shift_mv = 0
 
 * search seeds, both band ends at the mid tap
 foreach t 0 1
@@ -277,16 +265,27 @@ if failures gt 0
   quit
 end
 
-* Kinds of solution per case: 0 the target itself, 1 the calibration frequency, which is the
-* shift from temperature alone, 2 and 3 a kept code half a step plus one count fast or slow.
+* Every frequency measured goes to the log, and the post tool finds the kept codes and margins.
 foreach t 0 1
-  let other = 1 - $t
   if $t eq 0
-    set path = cold_hot
     set first = m40
   else
-    set path = hot_cold
     set first = 125
+  end
+  let index = 0
+  while index lt 288
+    if state[$t*288 + index] eq 2
+      let band = floor(index/9)
+      let point = index - 9*band
+      let fa = fmat[$t*288 + index]
+      if point eq 8
+        echo "f_mid_c{$&band}_at_{$first}_ghz = $&fa"
+      else
+        let vc = 250 + 100*point
+        echo "f_c{$&band}_at_{$first}_v{$&vc}_ghz = $&fa"
+      end
+    end
+    let index = index + 1
   end
   foreach g 0 1
     if $g eq 0
@@ -294,82 +293,17 @@ foreach t 0 1
     else
       set tag = 7750
     end
-    let target = targets[$g]
     let code = kept[$t*2 + $g]
-    let base = $t*288 + 8
-    let fcode = fmat[base + 9*code]
-    let lower = code - 1 + (code eq 0)
-    let upper = code + 1 - (code eq 31)
-    let step = (fmat[base + 9*lower] - fmat[base + 9*upper])/(upper - lower)
-    let offset[$t*2 + $g] = step/2 + 0.0156
-    let offset_now = offset[$t*2 + $g]*1e3
     echo "code_{$tag}_at_{$first} = $&code"
-    echo "f_mid_{$tag}_at_{$first}_ghz = $&fcode"
-    echo "offset_worst_{$tag}_at_{$first}_mhz = $&offset_now"
-    let step = step*1e3
-    echo "bank_step_{$tag}_at_{$first}_mhz = $&step"
-    let point = 0
-    while point lt 8
-      let fa = fmat[other*288 + 9*code + point]
-      let vc = 250 + 100*point
-      echo "f_{$tag}_{$path}_v{$&vc}_ghz = $&fa"
-      let point = point + 1
-    end
-    foreach kind 0 1 2 3
-      if $kind eq 0
-        let fwant = target
-      end
-      if $kind eq 1
-        let fwant = fcode
-      end
-      if $kind eq 2
-        let fwant = fcode - offset[$t*2 + $g]
-      end
-      if $kind eq 3
-        let fwant = fcode + offset[$t*2 + $g]
-      end
-      * Frequency falls with vctrl, so take the first segment whose lower end is at or
-      * below the wanted frequency, and extend the end segments beyond the sweep.
-      let base = other*288 + 9*code
-      let segment = 6
-      let point = 6
-      while point ge 0
-        if fmat[base + point + 1] le fwant
-          let segment = point
-        end
-        let point = point - 1
-      end
-      let fa = fmat[base + segment]
-      let fb = fmat[base + segment + 1]
-      let vsolve = 0.25 + 0.1*segment + 0.1*(fa - fwant)/(fa - fb)
-      let low_room = vsolve - 0.35
-      let high_room = 0.85 - vsolve
-      let margin = 1e3*((low_room lt high_room)*low_room + (low_room ge high_room)*high_room)
-      if $kind eq 0
-        echo "vctrl_{$tag}_{$path}_v = $&vsolve"
-        let drift_margin_mv = (margin lt drift_margin_mv)*margin + (margin ge drift_margin_mv)*drift_margin_mv
-      end
-      if $kind eq 1
-        let shift_mv = 1e3*(vsolve - vmid)
-        echo "shift_{$tag}_{$path}_mv = $&shift_mv"
-      end
-      if $kind eq 2
-        echo "vctrl_worst_fast_{$tag}_{$path}_v = $&vsolve"
-      end
-      if $kind eq 3
-        echo "vctrl_worst_slow_{$tag}_{$path}_v = $&vsolve"
-      end
-      if $kind ge 2
-        let drift_margin_worst_mv = (margin lt drift_margin_worst_mv)*margin + (margin ge drift_margin_worst_mv)*drift_margin_worst_mv
-      end
-    end
   end
 end
 
+foreach g 0 1
+  let target = targets[$g]
+  echo "target_ghz = $&target"
+end
 echo "vmid_v = $&vmid"
 echo "runs = $&run_count"
 echo "gate_error_max_mv = $&gate_error_max_mv"
-echo "drift_margin_mv = $&drift_margin_mv"
-echo "drift_margin_worst_mv = $&drift_margin_worst_mv"
 .endc
 .end
