@@ -1,0 +1,361 @@
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+namespace model {
+
+Plant make_plant(const Parameters &parameters, const NetworkValues &network)
+{
+    Plant plant;
+    plant.parameters = parameters;
+    plant.tank = Tank(parameters);
+    plant.network = network;
+    return plant;
+}
+
+Plant make_plant(const Parameters &parameters)
+{
+    auto fit = fit_network(parameters.admittance);
+    if (fit.worst_error > largest_fit_error) {
+        std::ostringstream what;
+        what << parameters.source << ": key 'vctrl_admittance' fits C0 and two R-C branches only within "
+             << 100 * fit.worst_error << "%, more than " << 100 * largest_fit_error << "%";
+        throw Failure(what.str());
+    }
+    auto plant = make_plant(parameters, fit.values);
+    plant.fit_error = fit.worst_error;
+    return plant;
+}
+
+Parameters edit_tank(const Parameters &parameters, const TankEdit &edit)
+{
+    Parameters edited = parameters;
+    for (auto &f : edited.tank_code0.y)
+        f *= edit.frequency_scale;
+    for (int k = 0; k < 5; ++k)
+        edited.tank_bits[k] = edit.bit_frequency[k] > 0 ? edit.bit_frequency[k] : parameters.tank_bits[k] * edit.frequency_scale;
+    return edited;
+}
+
+Loop::Loop(const Plant &plant, const Scenario &scenario, const InitialState &initial)
+    : plant_(plant), scenario_(scenario), network_(plant.network)
+{
+    const auto &p = plant_.parameters;
+    period_ = 1 / p.fref;
+    lock_window_ = scenario_.lock_window ? *scenario_.lock_window : p.lock_window;
+    state_ = Network::at_rest(initial.vctrl);
+    first_ref_ = next_ref_ = period_ / 2;
+    reset_cycles_left_ = initial.reset_cycles;
+
+    logic_.set_reset(true);
+    apply_logic();
+
+    // First fb edge at first_ref + fb_error at the starting frequency
+    if (initial.fb_error) {
+        double crossing = first_ref_ + *initial.fb_error - p.fbdiv_delay;
+        phase_ = p.divide - oscillator(initial.vctrl) * crossing;
+        if (crossing <= 0 || phase_ < 0)
+            throw Failure("the starting phase error must lie within half a reference period less the divider delay");
+    }
+}
+
+double Loop::oscillator(double vctrl) const
+{
+    if (scenario_.parked)
+        return plant_.parameters.target() + scenario_.parked->offset;
+    return plant_.tank.frequency(band_, vctrl);
+}
+
+double Loop::frequency() const
+{
+    return oscillator(vctrl());
+}
+
+// Detector up alone sinks, dn alone sources, and the reset overlap gives their difference
+double Loop::pump_current(double vctrl) const
+{
+    if (!cp_en_ || scenario_.dead_pump)
+        return 0;
+    double current = 0;
+    if (dn_)
+        current += plant_.parameters.icp_source.at(vctrl);
+    if (up_)
+        current -= plant_.parameters.icp_sink.at(vctrl);
+    return current;
+}
+
+double Loop::next_event() const
+{
+    double next = std::min(next_ref_, reset_at_);
+    if (!fb_pending_.empty())
+        next = std::min(next, fb_pending_.front());
+    if (!pulse_long_ && !outputs_.window_clear) {
+        if (up_)
+            next = std::min(next, up_since_ + lock_window_);
+        if (dn_)
+            next = std::min(next, dn_since_ + lock_window_);
+    }
+    return next;
+}
+
+void Loop::run_until(double end, const std::function<bool(const Loop &)> &stop)
+{
+    while (time_ < end && !overrun_) {
+        advance(std::min(end, next_event()));
+        if (overrun_)
+            break;
+
+        // Events due now, in a fixed order
+        const double now = time_ * (1 + 1e-15);
+        if (reset_at_ <= now) {
+            reset_at_ = never;
+            set_up(false);
+            set_dn(false);
+        }
+        while (!fb_pending_.empty() && fb_pending_.front() <= now) {
+            fb_pending_.pop_front();
+            fb_edge();
+        }
+        if (next_ref_ <= now) {
+            reference_edge();
+            next_ref_ += period_;
+        }
+        if (!pulse_long_ && !outputs_.window_clear
+            && ((up_ && up_since_ + lock_window_ <= now) || (dn_ && dn_since_ + lock_window_ <= now))) {
+            pulse_long_ = true;
+            logic_.set_pulse_long(true);
+            apply_logic();
+        }
+
+        if (stop && stop(*this))
+            break;
+    }
+}
+
+// Network by its exact solution, oscillator phase by Simpson's rule on
+// sub-steps of at most 1/64 of a reference period
+void Loop::advance(double target)
+{
+    const auto &p = plant_.parameters;
+    const double longest = period_ / 64;
+    while (time_ < target) {
+        double h = std::min(target - time_, longest);
+        double current = pump_current(state_.vctrl());
+        int taps = vc_hold_ + vc_lo_ + vc_hi_;
+        double conductance = taps / p.vpreset_ohm;
+        double tap = taps ? (vc_hold_ * p.tap_mid + vc_lo_ * p.tap_lo + vc_hi_ * p.tap_hi) / taps : 0;
+
+        auto middle = network_.advance(state_, h / 2, current, conductance, tap);
+        auto end = network_.advance(state_, h, current, conductance, tap);
+        double fa = oscillator(state_.vctrl()), fm = oscillator(middle.vctrl()), fb = oscillator(end.vctrl());
+        for (auto [share, f] : {std::pair{0.5, fm}, std::pair{1.0, fb}})
+            if (f > p.fbdiv_fmax) {
+                overrun_ = DividerOverrun{time_ + share * h, f};
+                return;
+            }
+
+        // f(s) quadratic through the three points, phase its integral
+        double b1 = -3 * fa + 4 * fm - fb, b2 = 2 * fa - 4 * fm + 2 * fb;
+        auto cycles = [&](double s) { return h * s * (fa + s * (b1 / 2 + s * b2 / 3)); };
+        double gained = cycles(1);
+        double needed = p.divide - phase_;
+        if (gained >= needed) {
+            double low = 0, high = 1;
+            for (int i = 0; i < 60; ++i) {
+                double s = (low + high) / 2;
+                (cycles(s) < needed ? low : high) = s;
+            }
+            double crossing = time_ + high * h;
+            double edge = crossing + p.fbdiv_delay;
+            fb_pending_.push_back(edge);
+            if (edge < time_ + h) {
+                // Stop at the new edge so that it is handled in order
+                double share = (edge - time_) / h;
+                phase_ += cycles(share) - p.divide;
+                state_ = network_.advance(state_, edge - time_, current, conductance, tap);
+                time_ = edge;
+                return;
+            }
+            phase_ += gained - p.divide;
+        } else {
+            phase_ += gained;
+        }
+        state_ = end;
+        time_ += h;
+    }
+}
+
+void Loop::set_up(bool level)
+{
+    if (level && !up_)
+        up_since_ = time_;
+    up_ = level;
+}
+
+void Loop::set_dn(bool level)
+{
+    if (level && !dn_)
+        dn_since_ = time_;
+    dn_ = level;
+}
+
+void Loop::reference_edge()
+{
+    for (const auto &stop : scenario_.reference_stops)
+        if (time_ >= stop.from && time_ < stop.until)
+            return;
+    ref_edges_.push_back(time_);
+    if (reset_at_ == never) {
+        set_up(true);
+        if (dn_)
+            reset_at_ = time_ + plant_.parameters.reset;
+    }
+
+    // div4 toggles on every second edge
+    if (++ref_count_ % 2 == 0)
+        clock_edge(!clk_);
+}
+
+void Loop::fb_edge()
+{
+    fb_edges_.push_back(time_);
+    if (reset_at_ == never) {
+        set_dn(true);
+        if (up_)
+            reset_at_ = time_ + plant_.parameters.reset;
+    }
+
+    if (!fb4_run_)
+        return;
+    if (++fb_count_ % 2 == 0) {
+        fb4_ = !fb4_;
+        if (fb4_)
+            fb4_edges_.push_back(time_);
+        logic_.set_fb4(fb4_);
+        apply_logic();
+    }
+}
+
+void Loop::clock_edge(bool level)
+{
+    clk_ = level;
+    if (!level) {
+        logic_.set_clock(false);
+        if (access_ == Access::fall) {
+            read_value_ = logic_.outputs().reg_rdata;
+            access_ = Access::done;
+        }
+        if (reset_cycles_left_ == 0) {
+            reset_cycles_left_ = -1;
+            reset_release_ = time_;
+            logic_.set_reset(false);
+        }
+        apply_logic();
+        return;
+    }
+
+    clk_edges_.push_back(time_);
+    logic_.set_clock(true);
+    if (reset_cycles_left_ > 0)
+        --reset_cycles_left_;
+    if (access_ == Access::edge) {
+        logic_.set_register_port({});
+        access_ = access_read_ ? Access::fall : Access::done;
+    }
+    apply_logic();
+}
+
+void Loop::apply_logic()
+{
+    bool was_locked = outputs_.lock;
+    outputs_ = logic_.outputs();
+    if (outputs_.lock && !was_locked && !lock_rise_ && reset_cycles_left_ < 0)
+        lock_rise_ = time_;
+
+    if (outputs_.window_clear && pulse_long_) {
+        pulse_long_ = false;
+        logic_.set_pulse_long(false);
+        outputs_ = logic_.outputs();
+    }
+
+    // fb4 is held low while its divider is in reset
+    fb4_run_ = outputs_.fb4_rst_n;
+    if (!fb4_run_) {
+        fb_count_ = 0;
+        if (fb4_) {
+            fb4_ = false;
+            logic_.set_fb4(false);
+            outputs_ = logic_.outputs();
+        }
+    }
+
+    if (scenario_.direct) {
+        const auto &held = *scenario_.direct;
+        band_ = held.band & 0x1f;
+        vc_hold_ = held.vc_hold, vc_lo_ = held.vc_lo, vc_hi_ = held.vc_hi, cp_en_ = held.cp_en;
+    } else {
+        band_ = outputs_.band;
+        vc_hold_ = outputs_.vc_hold, vc_lo_ = outputs_.vc_lo, vc_hi_ = outputs_.vc_hi, cp_en_ = outputs_.cp_en;
+    }
+}
+
+uint16_t Loop::access(const RegisterPort &port)
+{
+    if (access_ != Access::idle)
+        throw Failure("a register access is already under way");
+    access_ = Access::edge;
+    access_read_ = !port.write;
+    logic_.set_register_port(port);
+    run_until(time_ + 12 * period_, [](const Loop &loop) { return loop.access_ == Access::done; });
+    bool done = access_ == Access::done;
+    access_ = Access::idle;
+    if (!done) {
+        logic_.set_register_port({});
+        throw Failure("register access did not finish within three logic cycles (is the reference stopped?)");
+    }
+    return read_value_;
+}
+
+uint16_t Loop::read_register(int address)
+{
+    RegisterPort port;
+    port.enable = true;
+    port.address = address;
+    return access(port);
+}
+
+void Loop::write_register(int address, uint16_t value)
+{
+    RegisterPort port;
+    port.enable = true;
+    port.write = true;
+    port.address = address;
+    port.data = value;
+    access(port);
+}
+
+long Loop::fb4_edges_between(double from, double until) const
+{
+    auto first = std::lower_bound(fb4_edges_.begin(), fb4_edges_.end(), from);
+    auto last = std::lower_bound(fb4_edges_.begin(), fb4_edges_.end(), until);
+    return last - first;
+}
+
+std::vector<double> Loop::phase_errors() const
+{
+    std::vector<double> errors;
+    for (double edge : ref_edges_) {
+        auto next = std::lower_bound(fb_edges_.begin(), fb_edges_.end(), edge);
+        double best = never;
+        if (next != fb_edges_.end())
+            best = *next - edge;
+        if (next != fb_edges_.begin() && std::fabs(*(next - 1) - edge) < std::fabs(best))
+            best = *(next - 1) - edge;
+        errors.push_back(best);
+    }
+    return errors;
+}
+
+}

@@ -1,0 +1,155 @@
+// Event-driven loop: detector, pump, vctrl network, oscillator, dividers and the logic
+#pragma once
+
+#include "logic.hpp"
+#include "network.hpp"
+#include "parameters.hpp"
+#include "tank.hpp"
+
+#include <array>
+#include <deque>
+#include <functional>
+#include <limits>
+#include <optional>
+#include <vector>
+
+namespace model {
+
+// Everything the loop needs from one parameter file
+struct Plant {
+    Parameters parameters;
+    Tank tank;
+    NetworkValues network;
+    double fit_error = 0;
+};
+
+constexpr double largest_fit_error = 0.05;
+
+Plant make_plant(const Parameters &parameters);   // fits the network, fails above largest_fit_error
+Plant make_plant(const Parameters &parameters, const NetworkValues &network);
+
+// Scenario settings of a run
+
+struct ReferenceStop {
+    double from = 0, until = 0;   // s, reference edges in [from, until) are dropped
+};
+
+struct ParkedOscillator {
+    double offset = 0;   // Hz from the target, vctrl is ignored
+};
+
+// Applied to the parameters before make_plant
+struct TankEdit {
+    double frequency_scale = 1;   // every band faster (above 1) or slower
+    std::array<double, 5> bit_frequency{};   // Hz at the single-bit codes, 0 keeps the measured one
+};
+
+Parameters edit_tank(const Parameters &parameters, const TankEdit &edit);
+
+// Analog controls held by the run instead of the logic's outputs
+struct DirectControls {
+    int band = 16;
+    bool vc_hold = false, vc_lo = false, vc_hi = false;
+    bool cp_en = true;
+};
+
+struct Scenario {
+    std::vector<ReferenceStop> reference_stops;
+    bool dead_pump = false;   // the pump gives no current
+    std::optional<ParkedOscillator> parked;
+    std::optional<double> lock_window;   // s, replaces lock_window_ns
+    std::optional<DirectControls> direct;
+};
+
+struct InitialState {
+    double vctrl = 0;   // the network starts at rest here
+    std::optional<double> fb_error;   // s, places the first fb edge this far after the first reference edge
+    int reset_cycles = 4;   // logic cycles held in reset
+};
+
+struct DividerOverrun {
+    double time, frequency;
+};
+
+class Loop {
+public:
+    Loop(const Plant &plant, const Scenario &scenario = {}, const InitialState &initial = {});
+
+    // Runs to the given time, or until stop returns true (asked after each event)
+    void run_until(double time, const std::function<bool(const Loop &)> &stop = {});
+
+    double time() const { return time_; }
+    double vctrl() const { return state_.vctrl(); }
+    int band() const { return band_; }
+    double frequency() const;
+    bool lock() const { return outputs_.lock; }
+    bool lol() const { return outputs_.lol; }
+    const LogicOutputs &logic_outputs() const { return outputs_; }
+    bool pulse_long() const { return pulse_long_; }
+
+    // Register port of the logic; each access runs the loop for about two logic cycles
+    uint16_t read_register(int address);
+    void write_register(int address, uint16_t value);
+
+    double reset_release_time() const { return reset_release_; }
+    std::optional<double> lock_time() const { return lock_rise_; }   // first lock rise
+    const std::optional<DividerOverrun> &overrun() const { return overrun_; }
+
+    double first_reference() const { return first_ref_; }
+    double reference_period() const { return period_; }
+    const std::vector<double> &ref_edges() const { return ref_edges_; }
+    const std::vector<double> &fb_edges() const { return fb_edges_; }
+    const std::vector<double> &clk_rising_edges() const { return clk_edges_; }
+    long fb4_edges_between(double from, double until) const;   // true fb4 rising edges in [from, until)
+    std::vector<double> phase_errors() const;   // fb - ref of the nearest fb edge, per reference edge
+
+    Scenario &scenario() { return scenario_; }   // settings may change between runs
+
+private:
+    double next_event() const;
+    void advance(double target);
+    void reference_edge();
+    void fb_edge();
+    void set_up(bool level);
+    void set_dn(bool level);
+    void clock_edge(bool level);
+    void apply_logic();
+    double pump_current(double vctrl) const;
+    double oscillator(double vctrl) const;
+    uint16_t access(const RegisterPort &port);
+
+    Plant plant_;
+    Scenario scenario_;
+    Network network_;
+    Logic logic_;
+    LogicOutputs outputs_{};
+
+    double period_, lock_window_;
+    double time_ = 0;
+    NetworkState state_;
+    double phase_ = 0;   // oscillator cycles since the last fb crossing
+    std::deque<double> fb_pending_;
+
+    static constexpr double never = std::numeric_limits<double>::infinity();
+    double first_ref_, next_ref_;
+    long ref_count_ = 0, fb_count_ = 0;
+    bool up_ = false, dn_ = false;
+    double up_since_ = 0, dn_since_ = 0, reset_at_ = never;
+    bool pulse_long_ = false;
+    bool clk_ = false, fb4_ = false;
+
+    int band_ = 16;
+    bool cp_en_ = false, vc_hold_ = false, vc_lo_ = false, vc_hi_ = false, fb4_run_ = true;
+    int reset_cycles_left_;
+    double reset_release_ = 0;
+    std::optional<double> lock_rise_;
+    std::optional<DividerOverrun> overrun_;
+
+    enum class Access { idle, edge, fall, done } access_ = Access::idle;
+    bool access_read_ = false;
+    uint16_t read_value_ = 0;
+
+    std::vector<double> ref_edges_, fb_edges_, clk_edges_, fb4_edges_;
+};
+
+}

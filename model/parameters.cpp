@@ -1,0 +1,209 @@
+// Reader of the model parameter file
+#include "parameters.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+namespace model {
+
+double Curve::at(double where) const
+{
+    if (where <= x.front())
+        return y.front();
+    if (where >= x.back())
+        return y.back();
+    size_t i = std::upper_bound(x.begin(), x.end(), where) - x.begin();
+    double share = (where - x[i - 1]) / (x[i] - x[i - 1]);
+    return y[i - 1] + share * (y[i] - y[i - 1]);
+}
+
+namespace {
+
+struct Line {
+    int number;
+    std::vector<std::string> words;
+};
+
+class Reader {
+public:
+    Reader(const std::string &text, const std::string &source) : source_(source)
+    {
+        std::istringstream in(text);
+        std::string line;
+        for (int number = 1; std::getline(in, line); ++number) {
+            auto hash = line.find('#');
+            if (hash != std::string::npos)
+                line.erase(hash);
+            std::istringstream words(line);
+            std::string key;
+            if (!(words >> key))
+                continue;
+            Line item{number, {}};
+            for (std::string word; words >> word;)
+                item.words.push_back(word);
+            if (lines_.count(key))
+                fail(key, "appears twice (line " + std::to_string(number) + ")");
+            lines_[key] = item;
+        }
+    }
+
+    [[noreturn]] void fail(const std::string &key, const std::string &what) const
+    {
+        throw Failure(source_ + ": key '" + key + "' " + what);
+    }
+
+    const Line &line(const std::string &key)
+    {
+        auto found = lines_.find(key);
+        if (found == lines_.end())
+            fail(key, "is missing");
+        used_.push_back(key);
+        return found->second;
+    }
+
+    std::string word(const std::string &key)
+    {
+        const auto &item = line(key);
+        if (item.words.size() != 1)
+            fail(key, "takes one word");
+        return item.words[0];
+    }
+
+    std::vector<double> numbers(const std::string &key)
+    {
+        const auto &item = line(key);
+        std::vector<double> values;
+        for (const auto &word : item.words) {
+            size_t used = 0;
+            double value = NAN;
+            try {
+                value = std::stod(word, &used);
+            } catch (const std::exception &) {
+                used = 0;
+            }
+            if (used != word.size() || !std::isfinite(value))
+                fail(key, "has '" + word + "', not a number (line " + std::to_string(item.number) + ")");
+            values.push_back(value);
+        }
+        if (values.empty())
+            fail(key, "has no value");
+        return values;
+    }
+
+    double number(const std::string &key, bool positive = true)
+    {
+        auto values = numbers(key);
+        if (values.size() != 1)
+            fail(key, "takes one number");
+        if (positive && !(values[0] > 0))
+            fail(key, "must be positive");
+        return values[0];
+    }
+
+    // Pairs of (vctrl, value) with vctrl strictly rising
+    Curve curve(const std::string &key, double scale)
+    {
+        auto values = numbers(key);
+        if (values.size() % 2 != 0)
+            fail(key, "has an odd count of numbers, not pairs");
+        if (values.size() < 4)
+            fail(key, "needs at least two points");
+        Curve curve;
+        for (size_t i = 0; i < values.size(); i += 2) {
+            if (!curve.x.empty() && !(values[i] > curve.x.back()))
+                fail(key, "has vctrl that does not rise at " + std::to_string(values[i]));
+            if (!(values[i + 1] > 0))
+                fail(key, "has a value that is not positive");
+            curve.x.push_back(values[i]);
+            curve.y.push_back(values[i + 1] * scale);
+        }
+        return curve;
+    }
+
+    void check_unused()
+    {
+        for (const auto &entry : lines_)
+            if (std::find(used_.begin(), used_.end(), entry.first) == used_.end())
+                fail(entry.first, "is not a parameter (line " + std::to_string(entry.second.number) + ")");
+    }
+
+private:
+    std::string source_;
+    std::map<std::string, Line> lines_;
+    std::vector<std::string> used_;
+};
+
+}
+
+Parameters parse_parameters(const std::string &text, const std::string &source)
+{
+    Reader reader(text, source);
+    Parameters p;
+    p.source = source;
+    p.corner = reader.word("corner");
+    p.vdd = reader.number("vdd");
+    p.fref = reader.number("fref_mhz") * 1e6;
+
+    double divide = reader.number("divide");
+    if (divide != std::floor(divide) || divide < 2)
+        reader.fail("divide", "must be a whole number of at least 2");
+    p.divide = int(divide);
+
+    p.tank_code0 = reader.curve("tank_code0", 1e9);
+    auto bits = reader.numbers("tank_bits");
+    if (bits.size() != 6)
+        reader.fail("tank_bits", "takes VMID and five frequencies");
+    p.tank_vmid = bits[0];
+    for (int k = 0; k < 5; ++k) {
+        if (!(bits[k + 1] > 0))
+            reader.fail("tank_bits", "has a frequency that is not positive");
+        p.tank_bits[k] = bits[k + 1] * 1e9;
+    }
+
+    p.icp_source = reader.curve("icp_source_ua", 1e-6);
+    p.icp_sink = reader.curve("icp_sink_ua", 1e-6);
+    p.reset = reader.number("reset_ns") * 1e-9;
+    p.fbdiv_delay = reader.number("fbdiv_delay_ns", false) * 1e-9;
+    if (p.fbdiv_delay < 0)
+        reader.fail("fbdiv_delay_ns", "must not be negative");
+    p.fbdiv_fmax = reader.number("fbdiv_fmax_ghz") * 1e9;
+    p.lock_window = reader.number("lock_window_ns") * 1e-9;
+
+    auto samples = reader.numbers("vctrl_admittance");
+    if (samples.size() % 3 != 0)
+        reader.fail("vctrl_admittance", "needs triples of frequency, G and B");
+    if (samples.size() < 3 * 6)
+        reader.fail("vctrl_admittance", "needs at least six samples");
+    for (size_t i = 0; i < samples.size(); i += 3) {
+        AdmittanceSample sample{samples[i], samples[i + 1], samples[i + 2]};
+        if (!(sample.frequency > 0) || (!p.admittance.empty() && !(sample.frequency > p.admittance.back().frequency)))
+            reader.fail("vctrl_admittance", "has frequencies that are not positive and rising");
+        p.admittance.push_back(sample);
+    }
+
+    auto taps = reader.numbers("vpreset_taps");
+    if (taps.size() != 3 || !(taps[0] < taps[1] && taps[1] < taps[2]))
+        reader.fail("vpreset_taps", "takes three rising voltages");
+    p.tap_lo = taps[0];
+    p.tap_mid = taps[1];
+    p.tap_hi = taps[2];
+    p.vpreset_ohm = reader.number("vpreset_ohm");
+
+    reader.check_unused();
+    return p;
+}
+
+Parameters read_parameters(const std::string &path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Failure(path + ": cannot open");
+    std::stringstream text;
+    text << in.rdbuf();
+    return parse_parameters(text.str(), path);
+}
+
+}

@@ -1,0 +1,107 @@
+#include "tank.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace model {
+
+Tank::Tank(const Parameters &parameters) : Tank(parameters.tank_code0, parameters.tank_vmid, parameters.tank_bits) {}
+
+Tank::Tank(const Curve &code0, double vmid, const std::array<double, 5> &bits)
+{
+    v_ = code0.x;
+    for (double f : code0.y)
+        x_.push_back(1 / (f * f));
+    size_t n = v_.size();
+
+    // Fritsch-Carlson slopes, one-sided at the ends
+    std::vector<double> secant(n - 1);
+    for (size_t i = 0; i + 1 < n; ++i)
+        secant[i] = (x_[i + 1] - x_[i]) / (v_[i + 1] - v_[i]);
+    slope_.assign(n, 0);
+    slope_[0] = secant[0];
+    slope_[n - 1] = secant[n - 2];
+    for (size_t i = 1; i + 1 < n; ++i)
+        slope_[i] = secant[i - 1] * secant[i] <= 0 ? 0 : (secant[i - 1] + secant[i]) / 2;
+    for (size_t i = 0; i + 1 < n; ++i) {
+        if (secant[i] == 0) {
+            slope_[i] = slope_[i + 1] = 0;
+            continue;
+        }
+        double a = slope_[i] / secant[i], b = slope_[i + 1] / secant[i];
+        double radius = std::hypot(a, b);
+        if (radius > 3) {
+            slope_[i] = 3 * a / radius * secant[i];
+            slope_[i + 1] = 3 * b / radius * secant[i];
+        }
+    }
+
+    double xmid = x0(vmid);
+    for (int k = 0; k < 5; ++k)
+        bit_step[k] = 1 / (bits[k] * bits[k]) - xmid;
+}
+
+double Tank::x0(double vctrl) const
+{
+    if (vctrl <= v_.front())
+        return x_.front() + slope_.front() * (vctrl - v_.front());
+    if (vctrl >= v_.back())
+        return x_.back() + slope_.back() * (vctrl - v_.back());
+    size_t i = std::upper_bound(v_.begin(), v_.end(), vctrl) - v_.begin() - 1;
+    double h = v_[i + 1] - v_[i], s = (vctrl - v_[i]) / h;
+    double h00 = (1 + 2 * s) * (1 - s) * (1 - s), h10 = s * (1 - s) * (1 - s);
+    double h01 = s * s * (3 - 2 * s), h11 = s * s * (s - 1);
+    return h00 * x_[i] + h10 * h * slope_[i] + h01 * x_[i + 1] + h11 * h * slope_[i + 1];
+}
+
+double Tank::x0_slope(double vctrl) const
+{
+    if (vctrl <= v_.front())
+        return slope_.front();
+    if (vctrl >= v_.back())
+        return slope_.back();
+    size_t i = std::upper_bound(v_.begin(), v_.end(), vctrl) - v_.begin() - 1;
+    double h = v_[i + 1] - v_[i], s = (vctrl - v_[i]) / h;
+    double d00 = 6 * s * s - 6 * s, d10 = 3 * s * s - 4 * s + 1;
+    double d01 = -6 * s * s + 6 * s, d11 = 3 * s * s - 2 * s;
+    return (d00 * x_[i] + d01 * x_[i + 1]) / h + d10 * slope_[i] + d11 * slope_[i + 1];
+}
+
+double Tank::band_x(int band) const
+{
+    double x = 0;
+    for (int k = 0; k < 5; ++k)
+        if (band >> k & 1)
+            x += bit_step[k];
+    return x;
+}
+
+double Tank::frequency(int band, double vctrl) const
+{
+    double x = x0(vctrl) + band_x(band);
+    if (!(x > 0))
+        throw Failure("tank law gives no frequency at band " + std::to_string(band) + ", vctrl " + std::to_string(vctrl) + " V");
+    return 1 / std::sqrt(x);
+}
+
+double Tank::kvco(int band, double vctrl) const
+{
+    double f = frequency(band, vctrl);
+    return -0.5 * f * f * f * x0_slope(vctrl);
+}
+
+double Tank::vctrl_for(int band, double frequency) const
+{
+    // x0 rises with vctrl, so bisect on it over a wide span
+    double want = 1 / (frequency * frequency) - band_x(band);
+    double low = -2, high = 4;
+    if (!(x0(low) < want && want < x0(high)))
+        throw Failure("no vctrl gives " + std::to_string(frequency / 1e9) + " GHz at band " + std::to_string(band));
+    for (int i = 0; i < 100; ++i) {
+        double middle = (low + high) / 2;
+        (x0(middle) < want ? low : high) = middle;
+    }
+    return (low + high) / 2;
+}
+
+}
