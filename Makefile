@@ -26,6 +26,22 @@ $(BIN)/%_test: tests/%_test.cpp tools/%.hpp tests/check.hpp
 test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test
 	tests/run
 
+# logic: Verilator lint, a Yosys read with a latch check, and the Icarus reset test
+RTL := $(wildcard rtl/*.sv)
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module pll_logic $(RTL)
+	@mkdir -p build/logic
+	yosys -l build/logic/yosys.log -p 'read_slang $(RTL) --top pll_logic; synth -top pll_logic; select -assert-none t:$$_DLATCH*; stat' > /dev/null
+	@echo "rtl-lint: Verilator clean, Yosys read and synthesised pll_logic with no latch"
+
+logic-reset:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset_tb.vvp -s reset_tb tests/logic/reset_tb.sv $(RTL)
+	vvp -n build/logic/reset_tb.vvp
+
+.PHONY: rtl-lint logic-reset
+
 # the transistor loop at one corner, both references at tt, about 25 minutes
 loop: all
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER) --out build/sim/loop-$(CORNER) -j 2
