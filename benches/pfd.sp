@@ -59,28 +59,11 @@ foreach case lag lead
   meas tran dnb_fall when v(dnb_$case)=$half fall=1 td=20.5n
   meas tran dnb_rise when v(dnb_$case)=$half rise=1 td=20.5n
 
-  let start = up_rise
-  if dn_rise > up_rise
-    let start = dn_rise
+  * crossing times for the post tool, which forms the reset pulse, widths and skews
+  foreach edge up_rise up_fall dn_rise dn_fall upb_fall upb_rise dnb_fall dnb_rise
+    let time_now = $edge
+    echo "{$edge}_s_$case = $&time_now"
   end
-  let finish = up_fall
-  if dn_fall < up_fall
-    let finish = dn_fall
-  end
-  let reset = (finish - start) * 1e9
-  let up_width = (up_fall - up_rise) * 1e9
-  let dn_width = (dn_fall - dn_rise) * 1e9
-  let skew_up_on = (upb_fall - up_rise) * 1e12
-  let skew_up_off = (upb_rise - up_fall) * 1e12
-  let skew_dn_on = (dnb_fall - dn_rise) * 1e12
-  let skew_dn_off = (dnb_rise - dn_fall) * 1e12
-  echo "reset_ns_$case = $&reset"
-  echo "up_width_ns_$case = $&up_width"
-  echo "dn_width_ns_$case = $&dn_width"
-  echo "skew_up_on_ps_$case = $&skew_up_on"
-  echo "skew_up_off_ps_$case = $&skew_up_off"
-  echo "skew_dn_on_ps_$case = $&skew_dn_on"
-  echo "skew_dn_off_ps_$case = $&skew_dn_off"
 
   * level where each complementary pair crosses, low for up and high for dn by design
   let cross_up_on = -1
