@@ -179,6 +179,7 @@ void Loop::advance(double target)
                 return;
             }
             phase_ += gained - p.divide;
+            target = std::min(target, edge);
         } else {
             phase_ += gained;
         }

@@ -1,0 +1,267 @@
+// Known answers of the loop model
+#include "check.hpp"
+#include "linear.hpp"
+#include "loop.hpp"
+
+#include <complex>
+#include <fstream>
+#include <sstream>
+
+using namespace model;
+
+static const char *nominal_path = "tests/cases/model_nominal.params";
+
+// Samples of C0 with one series R-C, 20 a decade
+static std::vector<AdmittanceSample> textbook_samples(double r, double c1, double c2)
+{
+    NetworkValues values{c2, {{{2 * r, c1 / 2}, {2 * r, c1 / 2}}}};
+    std::vector<AdmittanceSample> samples;
+    for (int i = 0; i <= 100; ++i) {
+        double f = 1e4 * std::pow(10, i / 20.0);
+        auto y = values.admittance(f);
+        samples.push_back({f, y.real(), y.imag()});
+    }
+    return samples;
+}
+
+static void linear_textbook()
+{
+    double r = 11e3, c1 = 12.5e-12, c2 = 1e-12, kvco = -300e6;
+    int divide = 32;
+    for (double unity : {2e6, 4e6}) {
+        double w = 2 * M_PI * unity;
+        std::complex<double> s(0, w);
+        auto z = (1.0 + s * r * c1) / (s * (c1 + c2) * (1.0 + s * r * c1 * c2 / (c1 + c2)));
+        LinearLoop loop{w * divide / (std::fabs(kvco) * std::abs(z)), kvco, divide, 0, textbook_samples(r, c1, c2)};
+        auto figures = analyse_linear(loop);
+        double margin = (std::atan(w * r * c1) - std::atan(w * r * c1 * c2 / (c1 + c2))) * 180 / M_PI;
+        std::string name = "linear loop at " + std::to_string(int(unity / 1e6)) + " MHz: ";
+        near(figures.bandwidth, unity, 0.01 * unity, name + "unity gain");
+        near(figures.phase_margin, margin, 0.01 * margin, name + "margin");
+    }
+
+    // Delay lowers the margin by w * delay
+    double w = 2 * M_PI * 4e6;
+    std::complex<double> s(0, w);
+    auto z = (1.0 + s * r * c1) / (s * (c1 + c2) * (1.0 + s * r * c1 * c2 / (c1 + c2)));
+    LinearLoop plain{w * divide / (std::fabs(kvco) * std::abs(z)), kvco, divide, 0, textbook_samples(r, c1, c2)};
+    LinearLoop delayed = plain;
+    delayed.delay = 2e-9;
+    double lost = analyse_linear(plain).phase_margin - analyse_linear(delayed).phase_margin;
+    near(lost, w * 2e-9 * 180 / M_PI, 0.3, "linear loop: delay costs w times delay");
+
+    LinearLoop weak = plain;
+    weak.icp /= 1e6;
+    throws<Failure>([&] { analyse_linear(weak); }, "linear loop: unity gain below the samples fails");
+}
+
+static void network_exact()
+{
+    // Two equal branches act as one of R/2 and 2C
+    double c0 = 1e-12, r = 20e3, c = 5e-12, current = 100e-6;
+    Network network(NetworkValues{c0, {{{r, c}, {r, c}}}});
+    double req = r / 2, ceq = 2 * c, tau = req * c0 * ceq / (c0 + ceq);
+    for (double t : {3e-9, 20e-9, 200e-9}) {
+        auto state = network.advance(Network::at_rest(0), t, current, 0, 0);
+        double want = current * t / (c0 + ceq) + current * req * ceq * ceq / ((c0 + ceq) * (c0 + ceq)) * (1 - std::exp(-t / tau));
+        near(state.vctrl(), want, 1e-6 * want, "network step current at " + std::to_string(int(t * 1e9)) + " ns");
+    }
+
+    // Split steps give the same as one step
+    auto whole = network.advance(Network::at_rest(0.2), 50e-9, current, 0, 0);
+    auto half = network.advance(network.advance(Network::at_rest(0.2), 25e-9, current, 0, 0), 25e-9, current, 0, 0);
+    near(half.vctrl(), whole.vctrl(), 1e-9, "network steps compose");
+
+    // A source through a conductance settles at source + I/G
+    auto settled = network.advance(Network::at_rest(0), 1e-3, -20e-6, 1 / 3000.0, 0.6);
+    near(settled.vctrl(), 0.6 - 20e-6 * 3000, 1e-9, "network settles at the tap less I*R");
+    near(settled.v[1], settled.vctrl(), 1e-9, "network branch capacitor settles with the node");
+}
+
+static void network_fit()
+{
+    auto p = read_parameters(nominal_path);
+    auto fit = fit_network(p.admittance);
+    check(fit.worst_error < 0.01, "fit of the nominal admittance within 1%");
+    near(fit.values.branches[0].resistance, 11e3, 110, "fit finds the filter's 11k");
+    near(fit.values.branches[0].capacitance, 12.5e-12, 0.125e-12, "fit finds the filter's 12.5p");
+    near(fit.values.branches[1].resistance, 8e3, 80, "fit finds the gates' 8k feed");
+    near(fit.values.c0, 1.15e-12, 0.02e-12, "fit finds 1.15 pF on the node");
+}
+
+static void tank_law()
+{
+    // x = 1/f^2 is 0.01 at 0.3 V and 0.016 at 0.9 V (GHz), linear between
+    Curve code0{{0.3, 0.9}, {10e9, 1e9 / std::sqrt(0.016)}};
+    std::array<double, 5> bits;
+    for (int k = 0; k < 5; ++k)
+        bits[k] = 1e9 / std::sqrt(0.013 + 0.0001 * (1 << k));
+    Tank tank(code0, 0.6, bits);
+    near(tank.frequency(0, 0.6), 1e9 / std::sqrt(0.013), 1e3, "tank code 0 at mid");
+    near(tank.frequency(0, 0.45), 1e9 / std::sqrt(0.0115), 1e3, "tank code 0 between points");
+    near(tank.frequency(6, 0.6), 1e9 / std::sqrt(0.0136), 1e3, "tank code 6 adds bits 1 and 2");
+    near(tank.frequency(31, 0.9), 1e9 / std::sqrt(0.0191), 1e3, "tank code 31 at the top");
+    near(tank.frequency(0, 0.0), 1e9 / std::sqrt(0.007), 1e3, "tank extrapolates linearly below the table");
+    double f = tank.frequency(1, 0.6);
+    near(tank.kvco(1, 0.6), -0.5 * f * f * f * 0.01e-18, 1e3, "tank Kvco is -f^3/2 dx/dv");
+    near(tank.vctrl_for(5, tank.frequency(5, 0.7)), 0.7, 1e-9, "tank inverse");
+}
+
+static void reader()
+{
+    auto p = read_parameters(nominal_path);
+    near(p.fref, 250e6, 1, "reader: fref");
+    check(p.tank_code0.x.size() == 5 && p.admittance.size() == 41, "reader: table sizes");
+    near(p.icp_sink.at(0.6), 235e-6, 1e-9, "reader: sink at mid in A");
+
+    auto fails_with = [](const std::string &path, const std::string &words) {
+        try {
+            read_parameters(path);
+        } catch (const Failure &failure) {
+            std::string what = failure.what();
+            return what.find(path) != std::string::npos && what.find(words) != std::string::npos;
+        }
+        return false;
+    };
+    check(fails_with("tests/cases/model_missing_key.params", "key 'reset_ns' is missing"), "reader fails on a missing key");
+    check(fails_with("tests/cases/model_garbled.params", "key 'fbdiv_delay_ns' has '0.2x'"), "reader fails on a garbled number");
+    check(fails_with("tests/cases/model_odd_table.params", "key 'icp_sink_ua' has an odd count"), "reader fails on an odd table");
+    check(fails_with("tests/cases/model_unsorted.params", "key 'tank_code0' has vctrl that does not rise"), "reader fails on unsorted vctrl");
+    check(fails_with("tests/cases/no_such_file.params", "cannot open"), "reader fails on a missing file");
+}
+
+// The node alone holds the charge: the branches sit behind 1 Gohm
+static Plant pump_plant(double icp)
+{
+    auto p = read_parameters(nominal_path);
+    p.icp_source = Curve{{0.3, 0.9}, {icp, icp}};
+    p.icp_sink = p.icp_source;
+    return make_plant(p, NetworkValues{2e-12, {{{1e9, 1e-12}, {1e9, 1e-12}}}});
+}
+
+static void pump_sign()
+{
+    double icp = 235e-6, c0 = 2e-12;
+    auto plant = pump_plant(icp);
+    for (double error : {200e-12, -300e-12}) {
+        Scenario scenario;
+        scenario.direct = DirectControls{15, false, false, false, true};
+        InitialState initial;
+        initial.vctrl = 0.6;
+        initial.fb_error = error;
+        Loop loop(plant, scenario, initial);
+        check(loop.phase_errors().empty(), "no edge before the start");
+        loop.run_until(loop.first_reference() + loop.reference_period() / 2);
+
+        std::string side = error > 0 ? "late fb" : "early fb";
+        near(loop.phase_errors().at(0), error, 1e-15, side + ": first error placed");
+        check(error > 0 ? loop.vctrl() < 0.6 : loop.vctrl() > 0.6, side + (error > 0 ? " sinks" : " sources"));
+        near(std::fabs(loop.vctrl() - 0.6), icp * std::fabs(error) / c0, 0.01 * icp * std::fabs(error) / c0, side + ": charge of one pulse");
+    }
+}
+
+// Continuous loop with R, C1 and C2: E(s) = e0 s (1 + s t2) / (t2 s^3 + s^2 + K t1 s + K)
+static double analytic_error(double t, double e0, double k, double t1, double t2)
+{
+    using complex = std::complex<double>;
+    double a[3] = {1 / t2, k * t1 / t2, k / t2};   // monic s^3 + a0 s^2 + a1 s + a2
+    auto d = [&](complex s) { return ((s + a[0]) * s + a[1]) * s + a[2]; };
+    complex roots[3] = {complex(0.4, 0.9), complex(0.4, 0.9) * complex(0.4, 0.9), complex(0.4, 0.9) * complex(0.4, 0.9) * complex(0.4, 0.9)};
+    double scale = std::cbrt(k / t2);
+    for (auto &root : roots)
+        root *= scale;
+    for (int iteration = 0; iteration < 500; ++iteration)
+        for (int i = 0; i < 3; ++i) {
+            complex denominator = 1;
+            for (int j = 0; j < 3; ++j)
+                if (j != i)
+                    denominator *= roots[i] - roots[j];
+            roots[i] -= d(roots[i]) / denominator;
+        }
+    complex sum = 0;
+    for (auto p : roots) {
+        complex derivative = 3.0 * t2 * p * p + 2.0 * p + k * t1;
+        sum += p * (1.0 + p * t2) / derivative * std::exp(p * t);
+    }
+    return e0 * sum.real();
+}
+
+static void phase_step()
+{
+    // Slow loop (unity gain near 500 kHz) on two equal branches acting as R, C1
+    double r = 2.4e3, c1 = 400e-12, c2 = 20e-12, vctrl = 0.6, e0 = 100e-12;
+    auto p = read_parameters(nominal_path);
+    NetworkValues values{c2, {{{2 * r, c1 / 2}, {2 * r, c1 / 2}}}};
+    Tank tank(p);
+    double kvco = std::fabs(tank.kvco(15, vctrl));
+    double icp = 40e-6;
+    p.icp_source = Curve{{0.3, 0.9}, {icp, icp}};
+    p.icp_sink = p.icp_source;
+    auto plant = make_plant(p, values);
+
+    Scenario scenario;
+    scenario.direct = DirectControls{15, false, false, false, true};
+    InitialState initial;
+    initial.vctrl = tank.vctrl_for(15, p.target());
+    initial.fb_error = e0;
+    Loop loop(plant, scenario, initial);
+    loop.run_until(loop.first_reference() + 4000.5 * loop.reference_period());
+    auto errors = loop.phase_errors();
+
+    double k = icp * kvco / (p.divide * (c1 + c2)), t1 = r * c1, t2 = r * c1 * c2 / (c1 + c2);
+    for (int cycle : {100, 250, 500, 1000, 2000}) {
+        double t = cycle * loop.reference_period();
+        double want = analytic_error(t, e0, k, t1, t2);
+        std::printf("     cycle %d: model %.2f ps, continuous %.2f ps\n", cycle, errors.at(cycle) * 1e12, want * 1e12);
+        near(errors.at(cycle), want, 0.03 * e0, "phase step at cycle " + std::to_string(cycle) + " against the continuous loop");
+    }
+}
+
+static void monitor_count()
+{
+    auto plant = make_plant(read_parameters(nominal_path));
+    for (double share : {1.004, 0.99}) {
+        Scenario scenario;
+        scenario.dead_pump = true;
+        scenario.parked = ParkedOscillator{(share - 1) * plant.parameters.target()};
+        Loop loop(plant, scenario);
+        loop.run_until(70e-6);
+        double count = loop.read_register(3) & 0xfff;
+        double want = 1024 * share;
+        std::string name = "monitor count at " + std::to_string(share) + " of target";
+        near(count, want, 2, name);
+    }
+}
+
+static void divider_range()
+{
+    auto p = read_parameters(nominal_path);
+    p.fbdiv_fmax = 8.5e9;
+    auto plant = make_plant(p, fit_network(p.admittance).values);
+    Scenario scenario;
+    scenario.direct = DirectControls{0, false, false, false, false};
+    Loop loop(plant, scenario, InitialState{0.6, {}, 4});
+    loop.run_until(1e-6);
+    check(loop.overrun().has_value(), "divider overrun is reported");
+    check(loop.overrun() && loop.overrun()->frequency > 8.5e9, "divider overrun gives the frequency");
+
+    scenario.direct->band = 15;
+    Loop slow(plant, scenario, InitialState{0.6, {}, 4});
+    slow.run_until(1e-6);
+    check(!slow.overrun(), "no overrun below the range");
+}
+
+int main()
+{
+    linear_textbook();
+    network_exact();
+    network_fit();
+    tank_law();
+    reader();
+    pump_sign();
+    phase_step();
+    monitor_count();
+    divider_range();
+    std::printf("model tests: %d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}
