@@ -44,7 +44,6 @@ Loop::Loop(const Plant &plant, const Scenario &scenario, const InitialState &ini
 {
     const auto &p = plant_.parameters;
     period_ = 1 / p.fref;
-    lock_window_ = scenario_.lock_window ? *scenario_.lock_window : p.lock_window;
     state_ = Network::at_rest(initial.vctrl);
     first_ref_ = next_ref_ = period_ / 2;
     reset_cycles_left_ = initial.reset_cycles;
@@ -73,6 +72,28 @@ double Loop::frequency() const
     return oscillator(vctrl());
 }
 
+// Outside its measured range the pump runs out of headroom, so the source
+// current falls linearly to zero at vdd and the sink current at ground.
+static double source_current(const Parameters &p, double vctrl)
+{
+    const auto &curve = p.icp_source;
+    if (vctrl <= curve.x.back())
+        return curve.at(vctrl);
+    if (vctrl >= p.vdd)
+        return 0;
+    return curve.y.back() * (p.vdd - vctrl) / (p.vdd - curve.x.back());
+}
+
+static double sink_current(const Parameters &p, double vctrl)
+{
+    const auto &curve = p.icp_sink;
+    if (vctrl >= curve.x.front())
+        return curve.at(vctrl);
+    if (vctrl <= 0)
+        return 0;
+    return curve.y.front() * vctrl / curve.x.front();
+}
+
 // Detector up alone sinks, dn alone sources, and the reset overlap gives their difference
 double Loop::pump_current(double vctrl) const
 {
@@ -80,9 +101,9 @@ double Loop::pump_current(double vctrl) const
         return 0;
     double current = 0;
     if (dn_)
-        current += plant_.parameters.icp_source.at(vctrl);
+        current += source_current(plant_.parameters, vctrl);
     if (up_)
-        current -= plant_.parameters.icp_sink.at(vctrl);
+        current -= sink_current(plant_.parameters, vctrl);
     return current;
 }
 
@@ -93,15 +114,21 @@ double Loop::next_event() const
         next = std::min(next, fb_pending_.front());
     if (!pulse_long_ && !outputs_.window_clear) {
         if (up_)
-            next = std::min(next, up_since_ + lock_window_);
+            next = std::min(next, up_since_ + lock_window());
         if (dn_)
-            next = std::min(next, dn_since_ + lock_window_);
+            next = std::min(next, dn_since_ + lock_window());
     }
     return next;
 }
 
+double Loop::lock_window() const
+{
+    return scenario_.lock_window ? *scenario_.lock_window : plant_.parameters.lock_window;
+}
+
 void Loop::run_until(double end, const std::function<bool(const Loop &)> &stop)
 {
+    apply_logic();
     while (time_ < end && !overrun_) {
         advance(std::min(end, next_event()));
         if (overrun_)
@@ -123,7 +150,7 @@ void Loop::run_until(double end, const std::function<bool(const Loop &)> &stop)
             next_ref_ += period_;
         }
         if (!pulse_long_ && !outputs_.window_clear
-            && ((up_ && up_since_ + lock_window_ <= now) || (dn_ && dn_since_ + lock_window_ <= now))) {
+            && ((up_ && up_since_ + lock_window() <= now) || (dn_ && dn_since_ + lock_window() <= now))) {
             pulse_long_ = true;
             logic_.set_pulse_long(true);
             apply_logic();

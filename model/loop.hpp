@@ -103,7 +103,7 @@ public:
     long fb4_edges_between(double from, double until) const;   // true fb4 rising edges in [from, until)
     std::vector<double> phase_errors() const;   // fb - ref of the nearest fb edge, per reference edge
 
-    Scenario &scenario() { return scenario_; }   // settings may change between runs
+    Scenario &scenario() { return scenario_; }   // changes take effect at the next run_until
 
 private:
     double next_event() const;
@@ -115,6 +115,7 @@ private:
     void clock_edge(bool level);
     void apply_logic();
     double pump_current(double vctrl) const;
+    double lock_window() const;
     double oscillator(double vctrl) const;
     uint16_t access(const RegisterPort &port);
 
@@ -124,7 +125,7 @@ private:
     Logic logic_;
     LogicOutputs outputs_{};
 
-    double period_, lock_window_;
+    double period_;
     double time_ = 0;
     NetworkState state_;
     double phase_ = 0;   // oscillator cycles since the last fb crossing

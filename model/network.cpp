@@ -224,31 +224,48 @@ const Network::Modes &Network::modes(double conductance) const
     return cache_[conductance] = modes;
 }
 
-NetworkState Network::advance(const NetworkState &state, double dt, double current, double conductance, double source) const
+// Most sub-steps share a few lengths, so their matrices are kept
+const Network::Step &Network::step(double conductance, double dt) const
 {
+    for (const auto &kept : steps_)
+        if (kept.dt == dt && kept.conductance == conductance)
+            return kept;
+
     const auto &m = modes(conductance);
     std::array<double, 3> root{std::sqrt(values_.c0), std::sqrt(values_.branches[0].capacitance), std::sqrt(values_.branches[1].capacitance)};
-    std::array<double, 3> drive{(current + conductance * source) / root[0], 0, 0};
-
-    NetworkState next;
-    std::array<double, 3> z{};
+    std::array<double, 3> decay, gain;
     for (int j = 0; j < 3; ++j) {
-        double z0 = 0, w = 0;
-        for (int i = 0; i < 3; ++i) {
-            z0 += m.q[i][j] * root[i] * state.v[i];
-            w += m.q[i][j] * drive[i];
-        }
         double rate = m.rate[j];
-        double decay = std::exp(-rate * dt);
-        double gain = std::fabs(rate * dt) < 1e-9 ? dt : -std::expm1(-rate * dt) / rate;
-        z[j] = decay * z0 + gain * w;
+        decay[j] = std::exp(-rate * dt);
+        gain[j] = std::fabs(rate * dt) < 1e-9 ? dt : -std::expm1(-rate * dt) / rate;
     }
+
+    Step &made = steps_[next_step_];
+    next_step_ = (next_step_ + 1) % steps_.size();
+    made.conductance = conductance;
+    made.dt = dt;
     for (int i = 0; i < 3; ++i) {
-        double y = 0;
+        for (int k = 0; k < 3; ++k) {
+            double sum = 0;
+            for (int j = 0; j < 3; ++j)
+                sum += m.q[i][j] * decay[j] * m.q[k][j];
+            made.transition[i][k] = sum * root[k] / root[i];
+        }
+        double sum = 0;
         for (int j = 0; j < 3; ++j)
-            y += m.q[i][j] * z[j];
-        next.v[i] = y / root[i];
+            sum += m.q[i][j] * gain[j] * m.q[0][j];
+        made.drive[i] = sum / (root[i] * root[0]);
     }
+    return made;
+}
+
+NetworkState Network::advance(const NetworkState &state, double dt, double current, double conductance, double source) const
+{
+    const auto &s = step(conductance, dt);
+    double input = current + conductance * source;
+    NetworkState next;
+    for (int i = 0; i < 3; ++i)
+        next.v[i] = s.transition[i][0] * state.v[0] + s.transition[i][1] * state.v[1] + s.transition[i][2] * state.v[2] + s.drive[i] * input;
     return next;
 }
 

@@ -51,10 +51,19 @@ private:
         std::array<std::array<double, 3>, 3> q;   // eigenvectors in columns
         std::array<double, 3> rate;
     };
+    // x(t) = transition x(0) + drive (I + G Vs), for one step length
+    struct Step {
+        double conductance, dt;
+        std::array<std::array<double, 3>, 3> transition;
+        std::array<double, 3> drive;
+    };
     const Modes &modes(double conductance) const;
+    const Step &step(double conductance, double dt) const;
 
     NetworkValues values_{};
     mutable std::map<double, Modes> cache_;
+    mutable std::array<Step, 8> steps_{};
+    mutable size_t next_step_ = 0;
 };
 
 }

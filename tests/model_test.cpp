@@ -89,6 +89,14 @@ static void network_fit()
     near(fit.values.c0, 1.15e-12, 0.02e-12, "fit finds 1.15 pF on the node");
 }
 
+static void fit_failure()
+{
+    auto p = read_parameters(nominal_path);
+    for (auto &sample : p.admittance)
+        sample.conductance += 20e-6;
+    throws<Failure>([&] { make_plant(p); }, "fit fails on a node with a conductance to ground");
+}
+
 static void tank_law()
 {
     // x = 1/f^2 is 0.01 at 0.3 V and 0.016 at 0.9 V (GHz), linear between
@@ -233,6 +241,48 @@ static void monitor_count()
     }
 }
 
+static void scenarios()
+{
+    auto plant = make_plant(read_parameters(nominal_path));
+    Scenario held;
+    held.direct = DirectControls{15, false, false, false, false};
+
+    Scenario stopped = held;
+    stopped.reference_stops.push_back({1e-6, 2e-6});
+    Loop gap(plant, stopped, InitialState{0.6, {}, 4});
+    gap.run_until(3e-6);
+    long inside = 0, after = 0;
+    for (double edge : gap.ref_edges()) {
+        inside += edge >= 1e-6 && edge < 2e-6;
+        after += edge >= 2e-6;
+    }
+    check(inside == 0 && after == 250, "reference stop drops its edges and only those");
+
+    Scenario parked = held;
+    parked.parked = ParkedOscillator{0.004 * plant.parameters.target()};
+    Loop counted(plant, parked, InitialState{0.6, {}, 4});
+    counted.run_until(25e-6);
+    const auto &clk = counted.clk_rising_edges();
+    near(counted.fb4_edges_between(clk.at(200), clk.at(1224)), 1024 * 1.004, 1, "true fb4 count of a 1024-cycle window");
+    near(counted.frequency(), 1.004 * plant.parameters.target(), 1, "parked oscillator ignores vctrl");
+
+    Scenario dead = held;
+    dead.direct->cp_en = true;
+    dead.dead_pump = true;
+    Loop idle(plant, dead, InitialState{0.6, 300e-12, 4});
+    idle.run_until(1e-6);
+    near(idle.vctrl(), 0.6, 1e-12, "dead pump leaves vctrl alone");
+
+    // A 1.5 ns late fb gives an up pulse of 1.85 ns with the reset
+    for (double window : {1.7e-9, 2.0e-9}) {
+        Scenario widened = held;
+        widened.lock_window = window;
+        Loop wide(plant, widened, InitialState{0.6, 1.5e-9, 4});
+        wide.run_until(wide.first_reference() + wide.reference_period() / 2);
+        check(wide.pulse_long() == (window < 1.85e-9), "lock_window of " + std::to_string(window * 1e9) + " ns");
+    }
+}
+
 static void divider_range()
 {
     auto p = read_parameters(nominal_path);
@@ -256,11 +306,13 @@ int main()
     linear_textbook();
     network_exact();
     network_fit();
+    fit_failure();
     tank_law();
     reader();
     pump_sign();
     phase_step();
     monitor_count();
+    scenarios();
     divider_range();
     std::printf("model tests: %d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
