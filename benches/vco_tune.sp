@@ -76,20 +76,6 @@ let xu = 0
 let lower = 0
 let estimate = 0
 let near = 0
-let f0 = 0
-let f1 = 0
-let f2 = 0
-let slope = 0
-let curve = 0
-let u = 0
-let vlock = 0
-let kvco = 0
-let kvco_low = 0
-let kvco_high = 0
-let below = 0
-let above = 0
-let bank_step = 0
-let span_lsb = 0
 let amp_c0 = 0
 let amp_c31 = 0
 let vcm_c0 = 0
@@ -205,52 +191,26 @@ while pass le 2
   let pass = pass + 1
 end
 
-* fixed codes
-foreach code 0 1 2 4 8 15 16 31
-  let f0 = fmat[$code*3]
-  let f1 = fmat[$code*3+1]
-  let f2 = fmat[$code*3+2]
-  echo "f_c{$code}_v035_ghz = $&f0"
-  echo "f_c{$code}_v060_ghz = $&f1"
-  echo "f_c{$code}_v085_ghz = $&f2"
+* every code measured, for the post tool, which finds the lock points, Kvco and span
+let index = 0
+while index lt 96
+  if wanted[index] eq 2
+    let band = floor(index/3)
+    let point = index - 3*band
+    let vc = 35 + 25*point
+    let fresult = fmat[index]
+    echo "f_c{$&band}_v0{$&vc}_ghz = $&fresult"
+  end
+  let index = index + 1
+end
+foreach t 0 1
+  let target = targets[$t]
+  echo "target_ghz = $&target"
 end
 
-* lock points, Kvco and varactor span in bank steps, withheld after a failed run
 if failures gt 0
   echo "error: $&failures runs did not oscillate"
   quit
-end
-foreach t 0 1
-  let near = best[$t]
-  let target = targets[$t]
-  let f0 = fmat[near*3]
-  let f1 = fmat[near*3+1]
-  let f2 = fmat[near*3+2]
-  let slope = (f2 - f0)/0.5
-  let curve = (f2 - 2*f1 + f0)/(2*0.25^2)
-  let u = (target - f1)/slope
-  let u = u - (f1 + slope*u + curve*u^2 - target)/(slope + 2*curve*u)
-  let u = u - (f1 + slope*u + curve*u^2 - target)/(slope + 2*curve*u)
-  let vlock = 0.6 + u
-  let kvco = slope*1e3
-  let kvco_low = (f1 - f0)/0.25*1e3
-  let kvco_high = (f2 - f1)/0.25*1e3
-  let below = near - 1 + (near eq 0)
-  let above = near + 1 - (near eq 31)
-  let bank_step = (fmat[below*3+1] - fmat[above*3+1])/(above - below)*1e3
-  let span_lsb = (f0 - f2)*1e3/bank_step
-  if $t eq 0
-    set tag = 8000
-  else
-    set tag = 7750
-  end
-  echo "code_{$tag} = $&near"
-  echo "vctrl_{$tag}_v = $&vlock"
-  echo "kvco_{$tag}_mhz_per_v = $&kvco"
-  echo "kvco_low_{$tag}_mhz_per_v = $&kvco_low"
-  echo "kvco_high_{$tag}_mhz_per_v = $&kvco_high"
-  echo "bank_step_{$tag}_mhz = $&bank_step"
-  echo "span_lsb_{$tag} = $&span_lsb"
 end
 
 echo "amp_diff_c16_v060_v = $&amp"

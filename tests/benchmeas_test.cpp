@@ -58,6 +58,41 @@ struct Edges {
     }
 };
 
+// Codes whose mid frequency falls 50 MHz a code from 8.512 GHz, each on the parabola
+// f = mid + slope (v - 0.6) + curve (v - 0.6)^2, so 8.0 GHz keeps code 10 and 7.75 GHz code 15
+struct Tuning {
+    std::map<int, double> mid;
+    double slope = -0.3, curve = 0.2;
+    std::vector<int> measured = {0, 1, 2, 4, 8, 9, 10, 11, 14, 15, 16, 30, 31};
+    std::vector<double> targets = {8.0, 7.75};
+
+    Tuning()
+    {
+        for (int code = 0; code < 32; ++code)
+            mid[code] = 8.512 - 0.05 * code;
+    }
+
+    std::string text() const
+    {
+        std::ostringstream out;
+        out.precision(12);
+        for (int code : measured)
+            for (auto [tag, volts] : {std::pair{"035", 0.35}, {"060", 0.6}, {"085", 0.85}})
+                out << "f_c" << code << "_v" << tag << "_ghz = "
+                    << mid.at(code) + slope * (volts - 0.6) + curve * (volts - 0.6) * (volts - 0.6) << "\n";
+        for (double target : targets)
+            out << "target_ghz = " << target << "\n";
+        return out.str();
+    }
+
+    // the root nearest 0.6 V by the textbook formula
+    double vctrl(int code, double target) const
+    {
+        double c = mid.at(code) - target;
+        return 0.6 + (-slope - std::sqrt(slope * slope - 4 * curve * c)) / (2 * curve);
+    }
+};
+
 int main()
 {
     // Pump: 1% mismatch at one point, on either side and at either end
@@ -100,6 +135,45 @@ int main()
         near(early.skew_dn_on_ps, -10, 1e-6, "complement early keeps its sign");
     }
 
+    // Tuning: lock codes, the lock point on the parabola, slopes, step and span
+    {
+        Tuning bench;
+        auto result = benchmeas::tuning(log_of(bench.text()));
+        check(result.size() == 2, "two targets");
+        check(result[0].tag == 8000 && result[0].code == 10, "8.0 GHz keeps code 10");
+        check(result[1].tag == 7750 && result[1].code == 15, "7.75 GHz keeps code 15");
+        near(result[0].vctrl_v, bench.vctrl(10, 8.0), 1e-9, "lock point of 8.0 GHz");
+        near(result[0].vctrl_v, 0.641127, 1e-6, "lock point 41 mV above mid");
+        near(result[0].kvco_mhz_per_v, -300, 1e-6, "Kvco over the whole range");
+        near(result[0].kvco_low_mhz_per_v, -350, 1e-6, "Kvco of the lower half");
+        near(result[0].kvco_high_mhz_per_v, -250, 1e-6, "Kvco of the upper half");
+        near(result[0].bank_step_mhz, 50, 1e-6, "bank step");
+        near(result[0].span_lsb, 3.0, 1e-9, "span of 150 MHz over 50 MHz steps");
+    }
+    {
+        Tuning bench;
+        bench.mid[9] += 0.02;
+        near(benchmeas::tuning(log_of(bench.text()))[0].bank_step_mhz, 60, 1e-6, "step over both neighbours");
+    }
+    {
+        // 4 MHz on one side of the target against 10 MHz on the other
+        Tuning above, below;
+        above.mid[10] = 8.004;
+        above.mid[11] = 7.990;
+        below.mid[10] = 8.010;
+        below.mid[11] = 7.996;
+        below.measured.push_back(12);
+        check(benchmeas::tuning(log_of(above.text()))[0].code == 10, "nearer code above the target wins");
+        check(benchmeas::tuning(log_of(below.text()))[0].code == 11, "nearer code below the target wins");
+    }
+    {
+        Tuning bench;
+        bench.targets = {8.6};
+        auto result = benchmeas::tuning(log_of(bench.text()));
+        check(result[0].code == 0, "code 0 at the top");
+        near(result[0].bank_step_mhz, 50, 1e-6, "one-sided step at code 0");
+    }
+
     // Inputs that must fail
     throws([] { benchmeas::read_log("tests/cases/no_such_file.txt"); }, "missing file fails");
     throws([] { benchmeas::pump(log_of(replaced(pump_log(0, 0, 0), "icp_up_ua_v085", "icp_up_ua_v090"))); }, "a pump point missing fails");
@@ -119,6 +193,34 @@ int main()
         Edges lag{21.00, 20.90, 21.10, 21.52, 21.01, 21.51, 21.12, 21.54};
         benchmeas::detector(log_of(lag.text("lag")), "lag");
     }, "up falling before it rises fails");
+
+    throws([] {
+        Tuning bench;
+        benchmeas::tuning(log_of(replaced(bench.text(), "f_c10_v085", "f_c10_v090")));
+    }, "a lock code without its 0.85 V point fails");
+    throws([] {
+        Tuning bench;
+        bench.measured = {0, 1, 2, 4, 8, 10, 11, 14, 15, 16};
+        benchmeas::tuning(log_of(bench.text()));
+    }, "a lock code without a measured neighbour fails");
+    throws([] {
+        Tuning bench;
+        bench.targets.clear();
+        benchmeas::tuning(log_of(bench.text()));
+    }, "no target fails");
+    throws([] {
+        Tuning bench;
+        benchmeas::tuning(log_of(bench.text() + "f_c32_v060_ghz = 6.9\n"));
+    }, "a code beyond 31 fails");
+    throws([] {
+        Tuning bench;
+        benchmeas::tuning(log_of(replaced(bench.text(), "f_c31_v060_ghz = ", "f_c31_v060_ghz = -1\nx = ")));
+    }, "a failed run's -1 fails");
+    throws([] {
+        Tuning bench;
+        bench.targets = {5.0};
+        benchmeas::tuning(log_of(bench.text()));
+    }, "a target the parabola never reaches fails");
 
     std::printf("benchmeas: %d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;

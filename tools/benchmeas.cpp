@@ -1,4 +1,4 @@
-// benchmeas: judged figures of the detector and pump benches from their logs
+// benchmeas: figures of the detector, pump and tuning benches from their logs
 #include "benchmeas.hpp"
 
 #include <cstdio>
@@ -8,7 +8,7 @@
 
 static void usage()
 {
-    std::cerr << "usage: benchmeas pfd|cp RUN_LOG\n";
+    std::cerr << "usage: benchmeas pfd|cp|vco_tune RUN_LOG\n";
     std::exit(2);
 }
 
@@ -17,7 +17,7 @@ int main(int argc, char **argv)
     if (argc != 3)
         usage();
     std::string bench = argv[1];
-    if (bench != "pfd" && bench != "cp")
+    if (bench != "pfd" && bench != "cp" && bench != "vco_tune")
         usage();
 
     try {
@@ -28,6 +28,19 @@ int main(int argc, char **argv)
             std::printf("mismatch_worst_v = %.2f\n", pump.worst_v);
             std::printf("icp_min_ua = %.6g\n", pump.icp_min_ua);
             std::printf("icp_max_ua = %.6g\n", pump.icp_max_ua);
+            return 0;
+        }
+        if (bench == "vco_tune") {
+            for (const auto &item : benchmeas::tuning(log)) {
+                int tag = item.tag;
+                std::printf("code_%d = %d\n", tag, item.code);
+                std::printf("vctrl_%d_v = %.5f\n", tag, item.vctrl_v);
+                std::printf("kvco_%d_mhz_per_v = %.2f\n", tag, item.kvco_mhz_per_v);
+                std::printf("kvco_low_%d_mhz_per_v = %.2f\n", tag, item.kvco_low_mhz_per_v);
+                std::printf("kvco_high_%d_mhz_per_v = %.2f\n", tag, item.kvco_high_mhz_per_v);
+                std::printf("bank_step_%d_mhz = %.3f\n", tag, item.bank_step_mhz);
+                std::printf("span_lsb_%d = %.4f\n", tag, item.span_lsb);
+            }
             return 0;
         }
         for (std::string name : {"lag", "lead"}) {

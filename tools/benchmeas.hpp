@@ -1,4 +1,4 @@
-// Judged figures of the detector and pump benches, from the values their decks print
+// Figures of the detector, pump and tuning benches, from the values their decks print
 #pragma once
 
 #include <algorithm>
@@ -29,7 +29,21 @@ struct Log {
             throw Failure(source + ": no line '" + name + " = number'");
         if (found->second.size() != 1)
             throw Failure(source + ": " + name + " is printed " + std::to_string(found->second.size()) + " times");
-        const std::string &word = found->second.front();
+        return parse(name, found->second.front());
+    }
+
+    std::vector<double> numbers(const std::string &name) const
+    {
+        std::vector<double> values;
+        auto found = words.find(name);
+        if (found != words.end())
+            for (const auto &word : found->second)
+                values.push_back(parse(name, word));
+        return values;
+    }
+
+    double parse(const std::string &name, const std::string &word) const
+    {
         size_t used = 0;
         double value = 0;
         try {
@@ -124,6 +138,79 @@ inline Detector detector(const Log &log, const std::string &name)
     result.skew_up_off_ps = (upb_rise - up_fall) * 1e12;
     result.skew_dn_on_ps = (dnb_fall - dn_rise) * 1e12;
     result.skew_dn_off_ps = (dnb_rise - dn_fall) * 1e12;
+    return result;
+}
+
+// Oscillator tuning: the code nearest each target at vctrl 0.6 V and its curve there, from
+// frequencies at 0.35, 0.6 and 0.85 V. The lock point solves the parabola through the three.
+struct Tuning {
+    int tag, code;
+    double vctrl_v;
+    double kvco_mhz_per_v, kvco_low_mhz_per_v, kvco_high_mhz_per_v;
+    double bank_step_mhz, span_lsb;
+};
+
+inline std::vector<Tuning> tuning(const Log &log)
+{
+    static const std::regex name_form(R"(f_c(\d+)_v(035|060|085)_ghz)");
+    std::map<int, std::map<std::string, double>> found;
+    for (const auto &[name, words] : log.words) {
+        std::smatch match;
+        if (!std::regex_match(name, match, name_form))
+            continue;
+        int code = match[1].str().size() > 2 ? 32 : std::stoi(match[1]);
+        if (code > 31)
+            throw Failure(log.source + ": code " + match[1].str() + " is beyond the bank");
+        double ghz = log.number(name);
+        if (!(ghz > 0))
+            throw Failure(log.source + ": " + name + " = " + words.front() + " is no oscillation");
+        found[code][match[2]] = ghz;
+    }
+    auto targets = log.numbers("target_ghz");
+    if (targets.empty())
+        throw Failure(log.source + ": no line 'target_ghz = number'");
+
+    auto mid = [&](int code) {
+        auto entry = found.find(code);
+        if (entry == found.end() || !entry->second.count("060"))
+            throw Failure(log.source + ": code " + std::to_string(code) + " has no frequency at 0.6 V");
+        return entry->second.at("060");
+    };
+    std::vector<Tuning> result;
+    for (double target : targets) {
+        int code = -1;
+        for (const auto &[candidate, points] : found)
+            if (points.count("060") && (code < 0 || std::fabs(points.at("060") - target) < std::fabs(mid(code) - target)))
+                code = candidate;
+        if (code < 0)
+            throw Failure(log.source + ": no code measured at 0.6 V");
+        const auto &points = found.at(code);
+        if (points.size() != 3)
+            throw Failure(log.source + ": code " + std::to_string(code) + " lacks a frequency at 0.35 or 0.85 V");
+        int below = std::max(code - 1, 0), above = std::min(code + 1, 31);
+        double step = (mid(below) - mid(above)) / (above - below);
+        if (!(step > 0))
+            throw Failure(log.source + ": the codes around " + std::to_string(code) + " do not fall in frequency");
+
+        double f0 = points.at("035"), f1 = points.at("060"), f2 = points.at("085");
+        double slope = (f2 - f0) / 0.5, curve = (f2 - 2 * f1 + f0) / (2 * 0.25 * 0.25);
+        // root of curve u^2 + slope u + (f1 - target) nearest u = 0, in the form that stays exact for small curve
+        double discriminant = slope * slope - 4 * curve * (f1 - target);
+        if (discriminant < 0 || slope == 0)
+            throw Failure(log.source + ": code " + std::to_string(code) + " never reaches " + std::to_string(target) + " GHz");
+        double u = -2 * (f1 - target) / (slope + std::copysign(std::sqrt(discriminant), slope));
+
+        Tuning item;
+        item.tag = int(std::lround(target * 1000));
+        item.code = code;
+        item.vctrl_v = 0.6 + u;
+        item.kvco_mhz_per_v = slope * 1e3;
+        item.kvco_low_mhz_per_v = (f1 - f0) / 0.25 * 1e3;
+        item.kvco_high_mhz_per_v = (f2 - f1) / 0.25 * 1e3;
+        item.bank_step_mhz = step * 1e3;
+        item.span_lsb = (f0 - f2) / step;
+        result.push_back(item);
+    }
     return result;
 }
 
