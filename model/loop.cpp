@@ -168,7 +168,8 @@ void Loop::advance(double target)
     const auto &p = plant_.parameters;
     const double longest = period_ / 64;
     while (time_ < target) {
-        double h = std::min(target - time_, longest);
+        double next = target - time_ <= longest ? target : time_ + longest;
+        double h = next - time_;
         double current = pump_current(state_.vctrl());
         int taps = vc_hold_ + vc_lo_ + vc_hi_;
         double conductance = taps / p.vpreset_ohm;
@@ -197,7 +198,7 @@ void Loop::advance(double target)
             double crossing = time_ + high * h;
             double edge = crossing + p.fbdiv_delay;
             fb_pending_.push_back(edge);
-            if (edge < time_ + h) {
+            if (edge < next) {
                 // Stop at the new edge so that it is handled in order
                 double share = (edge - time_) / h;
                 phase_ += cycles(share) - p.divide;
@@ -211,7 +212,7 @@ void Loop::advance(double target)
             phase_ += gained;
         }
         state_ = end;
-        time_ += h;
+        time_ = next;
     }
 }
 

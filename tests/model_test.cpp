@@ -196,11 +196,12 @@ static double analytic_error(double t, double e0, double k, double t1, double t2
 
 static void phase_step()
 {
-    // Slow loop (unity gain near 500 kHz) on two equal branches acting as R, C1
-    double r = 2.4e3, c1 = 400e-12, c2 = 20e-12, vctrl = 0.6, e0 = 100e-12;
+    // Slow loop (unity gain near 200 kHz) on two equal branches acting as R, C1
+    double r = 2.4e3, c1 = 400e-12, c2 = 20e-12, e0 = 100e-12;
     auto p = read_parameters(nominal_path);
     NetworkValues values{c2, {{{2 * r, c1 / 2}, {2 * r, c1 / 2}}}};
     Tank tank(p);
+    double vctrl = tank.vctrl_for(15, p.target());
     double kvco = std::fabs(tank.kvco(15, vctrl));
     double icp = 40e-6;
     p.icp_source = Curve{{0.3, 0.9}, {icp, icp}};
@@ -210,7 +211,7 @@ static void phase_step()
     Scenario scenario;
     scenario.direct = DirectControls{15, false, false, false, true};
     InitialState initial;
-    initial.vctrl = tank.vctrl_for(15, p.target());
+    initial.vctrl = vctrl;
     initial.fb_error = e0;
     Loop loop(plant, scenario, initial);
     loop.run_until(loop.first_reference() + 4000.5 * loop.reference_period());
@@ -225,19 +226,19 @@ static void phase_step()
     }
 }
 
+// The logic runs its search, but the oscillator sits at a fixed band and vctrl
 static void monitor_count()
 {
     auto plant = make_plant(read_parameters(nominal_path));
-    for (double share : {1.004, 0.99}) {
+    double vctrl = plant.parameters.tap_mid;
+    for (int band : {15, 31}) {
         Scenario scenario;
-        scenario.dead_pump = true;
-        scenario.parked = ParkedOscillator{(share - 1) * plant.parameters.target()};
-        Loop loop(plant, scenario);
+        scenario.direct = DirectControls{band, true, false, false, false};
+        Loop loop(plant, scenario, InitialState{vctrl, {}, 4});
         loop.run_until(70e-6);
         double count = loop.read_register(3) & 0xfff;
-        double want = 1024 * share;
-        std::string name = "monitor count at " + std::to_string(share) + " of target";
-        near(count, want, 2, name);
+        double want = 1024 * plant.tank.frequency(band, vctrl) / plant.parameters.target();
+        near(count, want, 2, "monitor count at band " + std::to_string(band));
     }
 }
 
