@@ -34,8 +34,16 @@ Parameters edit_tank(const Parameters &parameters, const TankEdit &edit)
     Parameters edited = parameters;
     for (auto &f : edited.tank_code0.y)
         f *= edit.frequency_scale;
-    for (int k = 0; k < 5; ++k)
-        edited.tank_bits[k] = edit.bit_frequency[k] > 0 ? edit.bit_frequency[k] : parameters.tank_bits[k] * edit.frequency_scale;
+    for (auto &f : edited.tank_bits)
+        f *= edit.frequency_scale;
+
+    double xmid = Tank(edited).x0(edited.tank_vmid);
+    for (int k = 0; k < 5; ++k) {
+        double step = 1 / (edited.tank_bits[k] * edited.tank_bits[k]) - xmid;
+        edited.tank_bits[k] = 1 / std::sqrt(xmid + edit.bit_scale[k] * step);
+        if (edit.bit_frequency[k] > 0)
+            edited.tank_bits[k] = edit.bit_frequency[k];
+    }
     return edited;
 }
 

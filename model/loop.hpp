@@ -41,7 +41,8 @@ struct ParkedOscillator {
 // Applied to the parameters before make_plant
 struct TankEdit {
     double frequency_scale = 1;   // every band faster (above 1) or slower
-    std::array<double, 5> bit_frequency{};   // Hz at the single-bit codes, 0 keeps the measured one
+    std::array<double, 5> bit_scale{1, 1, 1, 1, 1};   // each bit's step in 1/f^2 (1.5 on bit 4 opens a gap)
+    std::array<double, 5> bit_frequency{};   // Hz at the single-bit codes, 0 keeps the scaled one
 };
 
 Parameters edit_tank(const Parameters &parameters, const TankEdit &edit);

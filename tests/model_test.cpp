@@ -222,7 +222,7 @@ static void phase_step()
         double t = cycle * loop.reference_period();
         double want = analytic_error(t, e0, k, t1, t2);
         std::printf("     cycle %d: model %.2f ps, continuous %.2f ps\n", cycle, errors.at(cycle) * 1e12, want * 1e12);
-        near(errors.at(cycle), want, 0.03 * e0, "phase step at cycle " + std::to_string(cycle) + " against the continuous loop");
+        near(errors.at(cycle), want, 0.01 * e0, "phase step at cycle " + std::to_string(cycle) + " against the continuous loop");
     }
 }
 
@@ -284,6 +284,28 @@ static void scenarios()
     }
 }
 
+static void tank_edits()
+{
+    auto p = read_parameters(nominal_path);
+    Tank plain(p);
+    TankEdit faster;
+    faster.frequency_scale = 1.1;
+    Tank fast(edit_tank(p, faster));
+    near(fast.frequency(21, 0.5), 1.1 * plain.frequency(21, 0.5), 1e3, "tank edit scales every band");
+
+    TankEdit gap;
+    gap.bit_scale[4] = 1.5;
+    Tank wide(edit_tank(p, gap));
+    near(1 / std::pow(wide.frequency(16, 0.6), 2) - 1 / std::pow(wide.frequency(0, 0.6), 2),
+         1.5 * (1 / std::pow(plain.frequency(16, 0.6), 2) - 1 / std::pow(plain.frequency(0, 0.6), 2)), 1e-26, "tank edit widens bit 4");
+    near(wide.frequency(15, 0.6), plain.frequency(15, 0.6), 1e3, "tank edit leaves the other bits");
+
+    TankEdit crossed;
+    crossed.bit_scale[3] = 0.8;
+    Tank bent(edit_tank(p, crossed));
+    check(bent.frequency(8, 0.6) > bent.frequency(7, 0.6) && plain.frequency(8, 0.6) < plain.frequency(7, 0.6), "tank edit makes code 8 faster than code 7");
+}
+
 static void divider_range()
 {
     auto p = read_parameters(nominal_path);
@@ -314,6 +336,7 @@ int main()
     phase_step();
     monitor_count();
     scenarios();
+    tank_edits();
     divider_range();
     std::printf("model tests: %d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
