@@ -79,6 +79,7 @@ public:
     // Runs to the given time, or until stop returns true (asked after each event)
     void run_until(double time, const std::function<bool(const Loop &)> &stop = {});
 
+    const Plant &plant() const { return plant_; }
     double time() const { return time_; }
     double vctrl() const { return state_.vctrl(); }
     int band() const { return band_; }
@@ -88,7 +89,8 @@ public:
     const LogicOutputs &logic_outputs() const { return outputs_; }
     bool pulse_long() const { return pulse_long_; }
 
-    // Register port of the logic; each access runs the loop for about two logic cycles
+    // Register port of the logic. Each access runs the loop for about two logic
+    // cycles, and fails while the reference is stopped.
     uint16_t read_register(int address);
     void write_register(int address, uint16_t value);
 

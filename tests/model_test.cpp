@@ -267,6 +267,13 @@ static void scenarios()
     near(counted.fb4_edges_between(clk.at(200), clk.at(1224)), 1024 * 1.004, 1, "true fb4 count of a 1024-cycle window");
     near(counted.frequency(), 1.004 * plant.parameters.target(), 1, "parked oscillator ignores vctrl");
 
+    Loop port(plant, held, InitialState{0.6, {}, 4});
+    port.run_until(1e-6);
+    int reset_value = port.read_register(4) & 0x1f;
+    port.write_register(4, 9);
+    int written = port.read_register(4) & 0x1f;
+    check(reset_value == 6 && written == 9, "register port reads REACH's reset value and then the value written");
+
     Scenario dead = held;
     dead.direct->cp_en = true;
     dead.dead_pump = true;
