@@ -107,23 +107,9 @@ int analyse(const std::string &path)
 int pick(const std::string &path)
 {
     auto parameters = read_parameters(path);
-    Tank tank(parameters);
-    int best = -1;
-    double best_vctrl = 0;
-    for (int band = 0; band < 32; ++band) {
-        double vctrl;
-        try {
-            vctrl = tank.vctrl_for(band, parameters.target());
-        } catch (const Failure &) {
-            continue;
-        }
-        if (best < 0 || std::fabs(vctrl - middle_vctrl) < std::fabs(best_vctrl - middle_vctrl))
-            best = band, best_vctrl = vctrl;
-    }
-    if (best < 0)
-        throw Failure(path + ": no band reaches the target frequency");
-    std::printf("pick_band = %d\n", best);
-    std::printf("pick_vctrl_v = %.4f\n", best_vctrl);
+    auto best = Tank(parameters).pick(parameters.target(), middle_vctrl);
+    std::printf("pick_band = %d\n", best.band);
+    std::printf("pick_vctrl_v = %.4f\n", best.vctrl);
     return 0;
 }
 

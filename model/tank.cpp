@@ -104,4 +104,22 @@ double Tank::vctrl_for(int band, double frequency) const
     return (low + high) / 2;
 }
 
+BandPick Tank::pick(double frequency, double middle) const
+{
+    BandPick best{-1, 0};
+    for (int band = 0; band < 32; ++band) {
+        double vctrl;
+        try {
+            vctrl = vctrl_for(band, frequency);
+        } catch (const Failure &) {
+            continue;
+        }
+        if (best.band < 0 || std::fabs(vctrl - middle) < std::fabs(best.vctrl - middle))
+            best = {band, vctrl};
+    }
+    if (best.band < 0)
+        throw Failure("no band reaches " + std::to_string(frequency / 1e9) + " GHz");
+    return best;
+}
+
 }

@@ -9,6 +9,11 @@
 namespace model {
 
 // x = 1/f^2 is additive in capacitance, so each bit adds a fixed step in x
+struct BandPick {
+    int band;
+    double vctrl;
+};
+
 class Tank {
 public:
     Tank() = default;
@@ -20,6 +25,7 @@ public:
     double frequency(int band, double vctrl) const;
     double kvco(int band, double vctrl) const;   // Hz/V, negative
     double vctrl_for(int band, double frequency) const;   // inverse, on the extrapolated law
+    BandPick pick(double frequency, double middle) const;   // the band whose vctrl lies nearest middle
 
     std::array<double, 5> bit_step{};   // added x of each bit
 

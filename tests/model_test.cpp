@@ -113,6 +113,17 @@ static void tank_law()
     double f = tank.frequency(1, 0.6);
     near(tank.kvco(1, 0.6), -0.5 * f * f * f * 0.01e-18, 1e3, "tank Kvco is -f^3/2 dx/dv");
     near(tank.vctrl_for(5, tank.frequency(5, 0.7)), 0.7, 1e-9, "tank inverse");
+
+    // One code moves vctrl by 0.1 V here: the pick must take the nearer side either way
+    for (int k = 0; k < 5; ++k)
+        bits[k] = 1e9 / std::sqrt(0.013 + 0.001 * (1 << k));
+    tank = Tank(code0, 0.6, bits);
+    auto above = tank.pick(tank.frequency(6, 0.64), 0.6);
+    check(above.band == 6 && std::fabs(above.vctrl - 0.64) < 1e-9, "tank pick nearest mid from above");
+    auto below = tank.pick(tank.frequency(6, 0.56), 0.6);
+    check(below.band == 6 && std::fabs(below.vctrl - 0.56) < 1e-9, "tank pick nearest mid from below");
+    auto flip = tank.pick(tank.frequency(6, 0.66), 0.6);
+    check(flip.band == 7 && std::fabs(flip.vctrl - 0.56) < 1e-6, "tank pick moves to the next code past half a step");
 }
 
 static void reader()
