@@ -77,6 +77,7 @@ module band_search #(
             state         <= IDLE;
             band          <= 5'd16;
             window_enable <= 1'b0;
+            window_long   <= 1'b0;
             done          <= 1'b0;
         end else begin
             done <= 1'b0;
