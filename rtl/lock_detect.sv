@@ -60,9 +60,9 @@ module lock_detect (
     logic [6:0] windows;
     logic       previous_long;
 
-    // We judge a window two cycles after it ends. By then the synchroniser holds
-    // pulse_long as it was just before this window's clear, so no pulse is lost
-    // between the end of the window and the clear.
+    // We judge a window three cycles after it ends. The synchroniser then holds
+    // pulse_long as it was just before the next window's clear, so a pulse between
+    // the end of the window and the clear is not lost.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             window_enable <= 1'b0;

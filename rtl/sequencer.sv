@@ -1,8 +1,7 @@
-// Sequencer for calibration, lock and self-test. A calibration waits 128 cycles with vctrl
-// held at mid, runs the band search, holds vctrl at the tap on the far side of the lock
-// point for 16 cycles and then closes the loop and waits for lock. A failed calibration
-// leaves the pump off and vctrl at mid; a self-test on request is followed by a new
-// calibration.
+// The sequencer runs calibration, lock and self-test. A calibration waits 128 cycles with
+// vctrl held at mid, runs the band search, holds vctrl at the tap beyond the lock point for
+// 16 cycles and then closes the loop and waits for lock. When it fails we leave the pump
+// off and vctrl at mid. A self-test runs only on request and is followed by a new calibration.
 
 module sequencer #(
     parameter int BIAS_CYCLES  = 128,

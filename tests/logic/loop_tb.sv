@@ -1,6 +1,4 @@
-// Behavioural loop around pll_logic for a quick check of the sequences in Icarus.
-// Run one case with +case=NAME: nominal, slow_bank, fast_bank, dead_pump, self_test,
-// bad_bank, ref_stop, long_pulse, drift.
+// Behavioural loop around pll_logic in Icarus, one case a run (+case=NAME)
 
 `timescale 1ns / 1ps
 
@@ -67,7 +65,6 @@ module loop_tb;
     bit  dn = 0;
     real up_start = 0.0;
     real dn_start = 0.0;
-    longint fb4_rises = 0;
 
     always #(STEP) begin
         real now;
@@ -97,7 +94,6 @@ module loop_tb;
                 fb_edges = 0;
             end else if (fb_edges % 2 == 0) begin
                 fb4 = ~fb4;
-                if (fb4) fb4_rises++;
             end
             if (up) up = 0;
             else if (!dn) begin dn = 1; dn_start = now; end
