@@ -373,6 +373,15 @@ void Loop::write_register(int address, uint16_t value)
     access(port);
 }
 
+void Loop::assert_reset(int cycles)
+{
+    if (cycles < 1)
+        throw Failure("a reset must last at least one logic cycle");
+    logic_.set_reset(true);
+    reset_cycles_left_ = cycles;
+    apply_logic();
+}
+
 long Loop::fb4_edges_between(double from, double until) const
 {
     auto first = std::lower_bound(fb4_edges_.begin(), fb4_edges_.end(), from);

@@ -94,6 +94,9 @@ public:
     uint16_t read_register(int address);
     void write_register(int address, uint16_t value);
 
+    // Asserts rst_n now and releases it after the given number of logic cycles;
+    // reset_release_time then gives the new release
+    void assert_reset(int cycles);
     double reset_release_time() const { return reset_release_; }
     std::optional<double> lock_time() const { return lock_rise_; }   // first lock rise
     const std::optional<DividerOverrun> &overrun() const { return overrun_; }
