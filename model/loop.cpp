@@ -379,6 +379,7 @@ void Loop::assert_reset(int cycles)
         throw Failure("a reset must last at least one logic cycle");
     logic_.set_reset(true);
     reset_cycles_left_ = cycles;
+    lock_rise_.reset();
     apply_logic();
 }
 

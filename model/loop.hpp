@@ -94,8 +94,8 @@ public:
     uint16_t read_register(int address);
     void write_register(int address, uint16_t value);
 
-    // Asserts rst_n now and releases it after the given number of logic cycles;
-    // reset_release_time then gives the new release
+    // Asserts rst_n now and releases it after the given number of logic cycles.
+    // reset_release_time and lock_time then refer to the new release.
     void assert_reset(int cycles);
     double reset_release_time() const { return reset_release_; }
     std::optional<double> lock_time() const { return lock_rise_; }   // first lock rise
