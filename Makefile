@@ -44,7 +44,7 @@ logic-reset:
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset_tb.vvp -s reset_tb tests/logic/reset_tb.sv $(RTL)
 	vvp -n build/logic/reset_tb.vvp
 
-# behavioural loop cases of the logic in Icarus, about 12 minutes
+# behavioural loop cases of the logic in Icarus, about 6 minutes
 LOOP_CASES := nominal slow_bank fast_bank dead_pump ref_stop long_pulse drift self_test bad_bank
 
 logic-loop:
