@@ -23,6 +23,7 @@ module band_search #(
     // The band reaches the bank one cycle after this register and the monitor samples
     // fb4 two cycles late, so we open the window three cycles after the settle time.
     localparam int WAIT_CYCLES = SETTLE_CYCLES + 3;
+    localparam int TIMER_BITS  = $clog2(WAIT_CYCLES);
 
     localparam logic [11:0] SHORT_TARGET = 12'd256;
     localparam logic [11:0] LONG_TARGET  = 12'd1024;
@@ -34,12 +35,12 @@ module band_search #(
         FINISHED
     } state_type;
 
-    state_type   state;
-    logic [4:0]  timer;
-    logic [2:0]  bit_index;
-    logic [4:0]  code;
-    logic        second;
-    logic [11:0] first_count;
+    state_type             state;
+    logic [TIMER_BITS-1:0] timer;
+    logic [2:0]            bit_index;
+    logic [4:0]            code;
+    logic                  second;
+    logic [11:0]           first_count;
 
     function automatic logic [11:0] distance(input logic [11:0] count);
         return (count >= LONG_TARGET) ? count - LONG_TARGET : LONG_TARGET - count;
@@ -95,7 +96,7 @@ module band_search #(
                 end
 
                 SETTLE: begin
-                    timer <= timer + 5'd1;
+                    timer <= timer + TIMER_BITS'(1);
                     if (int'(timer) == WAIT_CYCLES - 1) begin
                         state         <= COUNT;
                         window_enable <= 1'b1;

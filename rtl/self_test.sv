@@ -24,6 +24,7 @@ module self_test #(
 
     // Same allowance as the band search for the output register and monitor pipeline
     localparam int WAIT_CYCLES = SETTLE_CYCLES + 3;
+    localparam int TIMER_BITS  = $clog2(WAIT_CYCLES);
 
     typedef enum logic [1:0] {
         IDLE,
@@ -32,12 +33,12 @@ module self_test #(
         FINISHED
     } state_type;
 
-    state_type   state;
-    logic [4:0]  timer;
-    logic [5:0]  index;
-    logic [11:0] last_low;
-    logic [11:0] last_high;
-    logic [11:0] results [64];
+    state_type             state;
+    logic [TIMER_BITS-1:0] timer;
+    logic [5:0]            index;
+    logic [11:0]           last_low;
+    logic [11:0]           last_high;
+    logic [11:0]           results [64];
 
     assign band       = index[5:1];
     assign tap_high   = index[0];
@@ -75,7 +76,7 @@ module self_test #(
                 end
 
                 SETTLE: begin
-                    timer <= timer + 5'd1;
+                    timer <= timer + TIMER_BITS'(1);
                     if (int'(timer) == WAIT_CYCLES - 1) begin
                         state         <= COUNT;
                         window_enable <= 1'b1;

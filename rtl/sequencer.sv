@@ -68,8 +68,10 @@ module sequencer #(
         SELF_TEST
     } state_type;
 
-    state_type  state;
-    logic [6:0] timer;
+    localparam int TIMER_BITS = $clog2(BIAS_CYCLES > CLOSE_CYCLES ? BIAS_CYCLES : CLOSE_CYCLES);
+
+    state_type             state;
+    logic [TIMER_BITS-1:0] timer;
     logic [4:0] kept_band;
     logic       close_low;
 
@@ -134,7 +136,7 @@ module sequencer #(
         end else begin
             case (state)
                 SETTLE: begin
-                    timer <= timer + 7'd1;
+                    timer <= timer + TIMER_BITS'(1);
                     if (int'(timer) == BIAS_CYCLES - 1) state <= SEARCH;
                 end
 
@@ -155,7 +157,7 @@ module sequencer #(
                 end
 
                 CLOSE: begin
-                    timer <= timer + 7'd1;
+                    timer <= timer + TIMER_BITS'(1);
                     if (int'(timer) == CLOSE_CYCLES - 1) state <= LOCK_WAIT;
                 end
 
