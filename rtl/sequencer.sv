@@ -72,8 +72,8 @@ module sequencer #(
 
     state_type             state;
     logic [TIMER_BITS-1:0] timer;
-    logic [4:0] kept_band;
-    logic       close_low;
+    logic [4:0]            kept_band;
+    logic                  close_low;
 
     // Watchdog, clk side
     logic [1:0] alarm_sync;
