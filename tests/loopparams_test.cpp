@@ -1,0 +1,127 @@
+// Known-answer tests of the parameter extraction
+#include "../tools/loopparams.hpp"
+#include "check.hpp"
+
+#include <cstdio>
+#include <functional>
+#include <sstream>
+
+using namespace loopparams;
+
+static void throws(const std::function<void()> &body, const std::string &name)
+{
+    throws<Failure>(body, name);
+}
+
+static Table table(const std::string &text)
+{
+    std::istringstream in(text);
+    return read_table(in, "test");
+}
+
+// A differential tank at a set frequency, common mode and swing, sampled every 2.5 ps
+static Table tank(double hz, double common, double from, double to)
+{
+    std::ostringstream out;
+    out.precision(12);
+    out << "time v(outp) v(outn)\n";
+    for (double t = from; t <= to + 1e-15; t += 2.5e-12) {
+        double half = 0.4 * std::sin(2 * M_PI * hz * t + 0.3);
+        out << t << " " << common + half << " " << common - half << "\n";
+    }
+    return table(out.str());
+}
+
+// A DC sweep with a set current law
+static Table sweep(double from, double to, double step, const std::function<double(double)> &current)
+{
+    std::ostringstream out;
+    out.precision(12);
+    out << "v-sweep v(vctrl) iout\n";
+    for (int k = 0; from + k * step <= to + 1e-9; ++k) {
+        double v = from + k * step;
+        out << v << " " << v << " " << current(v) << "\n";
+    }
+    return table(out.str());
+}
+
+int main()
+{
+    // tank frequency and common mode
+    auto eight = tank(8e9, 0.71, 15e-9, 18e-9);
+    near(tank_frequency(eight, "v(outp)", "v(outn)", 15e-9, 18e-9) / 1e9, 8.0, 1e-4, "8 GHz tank reads 8 GHz");
+    near(tank_frequency(tank(7.3e9, 0.7, 15e-9, 18e-9), "v(outp)", "v(outn)", 15e-9, 18e-9) / 1e9, 7.3, 1e-4, "7.3 GHz tank reads 7.3 GHz");
+    near(common_mode(eight, "v(outp)", "v(outn)", 15e-9, 18e-9), 0.71, 1e-6, "common mode of the tank");
+    throws([&] { tank_frequency(eight, "v(outp)", "v(outn)", 15e-9, 20e-9); }, "a window past the run's end fails");
+    throws([&] { tank_frequency(eight, "v(outp)", "v(outn)", 15e-9, 15.5e-9); }, "too few cycles fail");
+    throws([&] { tank_frequency(eight, "v(outp)", "v(nope)", 15e-9, 18e-9); }, "a missing column fails");
+
+    // pump currents keep their direction
+    auto source = sweep(0.35, 0.85, 0.05, [](double v) { return 250e-6 - 20e-6 * v; });
+    auto sink = sweep(0.35, 0.85, 0.05, [](double v) { return -(230e-6 + 10e-6 * v); });
+    auto up = pump_current(source, "v(vctrl)", "iout", true);
+    auto down = pump_current(sink, "v(vctrl)", "iout", false);
+    near(up.microamps.front(), 243, 1e-6, "source current at 0.35 V");
+    near(down.microamps.back(), 238.5, 1e-6, "sink current at 0.85 V, as a positive number");
+    check(up.volts.size() == 11, "eleven pump points");
+    throws([&] { pump_current(source, "v(vctrl)", "iout", false); }, "a sourcing pump read as a sink fails");
+    throws([&] { pump_current(sweep(0.35, 0.8, 0.05, [](double) { return 1e-4; }), "v(vctrl)", "iout", true); }, "a short sweep fails");
+
+    // preset tap: 0.6 V behind 520 ohm
+    auto mid = thevenin(sweep(0.2, 1.0, 0.01, [](double v) { return (0.6 - v) / 520; }), "v(vctrl)", "iout");
+    near(mid.volts, 0.6, 1e-6, "tap voltage");
+    near(mid.ohms, 520, 1e-3, "tap resistance");
+    throws([&] { thevenin(sweep(0.2, 1.0, 0.01, [](double v) { return (1.1 - v) / 520; }), "v(vctrl)", "iout"); },
+           "a tap outside the sweep fails");
+
+    // logs
+    std::istringstream log("reset_ns_lag = 3.8e-01\nnoise line\nreset_ns_lead = 0.36\nreset_ns_lag = 0.38\n");
+    auto values = read_values(log, "log");
+    near(value(values, "reset_ns_lead", "log"), 0.36, 1e-12, "a value from a log");
+    throws([&] { value(values, "delay_ns", "log"); }, "a missing value fails");
+    std::istringstream garbled("delay_ns = 0.4x\n");
+    throws([&] { read_values(garbled, "log"); }, "a garbled value fails");
+    std::istringstream twice("delay_ns = 0.4\ndelay_ns = 0.5\nfmax_ghz = 11\n");
+    auto repeated = read_values(twice, "log");
+    near(value(repeated, "fmax_ghz", "log"), 11, 1e-12, "a value beside a repeated one");
+    throws([&] { value(repeated, "delay_ns", "log"); }, "a value printed twice differently fails");
+
+    // tank law: code 0 at 8 GHz, bit 0 alone at 7.9 GHz, both at mid; code 3 adds bits 0 and 1
+    std::istringstream parameters("tank_code0 0.35 8.4 0.6 8.0 0.85 7.6 # GHz\ntank_bits 0.6 7.9 7.8 7.6 7.2 6.5\n");
+    auto law = read_tank(parameters, "params");
+    near(law.frequency_ghz(0, 0.6), 8.0, 1e-12, "code 0 at mid");
+    near(law.frequency_ghz(1, 0.6), 7.9, 1e-12, "bit 0 at mid");
+    double x = 1 / (7.9 * 7.9) + 1 / (7.8 * 7.8) - 1 / 64.0;
+    near(law.frequency_ghz(3, 0.6), 1 / std::sqrt(x), 1e-12, "code 3 adds its bits' capacitance");
+    check(law.slope_ghz_per_volt(16, 0.6) < 0, "frequency falls as vctrl rises");
+    std::istringstream no_bits("tank_code0 0.35 8.4 0.6 8.0\n");
+    throws([&] { read_tank(no_bits, "params"); }, "a parameter file without tank_bits fails");
+
+    // trim: one pass along the law's slope, two along their own
+    double slope = law.slope_ghz_per_volt(0, 0.6);
+    near(trim(law, 0, 8.0, {{0.6, 8.02}}), 0.6 - 0.02 / slope, 1e-9, "one pass moves along the law's slope");
+    near(trim(law, 0, 8.0, {{0.5, 8.1}, {0.6, 8.05}}), 0.7, 1e-9, "two passes move along their own slope");
+    near(trim(law, 0, 8.0, {{0.5, 8.1}, {0.6, 8.15}}), 0.6 - 0.15 / slope, 1e-9, "a slope of the wrong sign is not taken");
+    throws([&] { trim(law, 0, 9.5, {{0.6, 8.0}}); }, "a target out of reach fails");
+
+    // start: fb edges every 4 ns from 1.3 ns, the pass's reference at 0.5 ns reaching the
+    // detector 60 ps later; the first fb edge after 18 ns is at 21.3 ns
+    std::vector<double> fb;
+    for (int k = 0; k < 6; ++k)
+        fb.push_back(1.3e-9 + 4e-9 * k);
+    auto found = start({0.56e-9, 4.56e-9}, 0.5e-9, fb, 18e-9, 150e-12, 4e-9);
+    near(found.compared_ref_s, 21.15e-9, 1e-15, "compared edge 150 ps ahead of fb");
+    near(found.ref_delay_s + 0.06e-9 + found.preroll_cycles * 4e-9, 21.15e-9, 1e-15, "the delay puts a reference edge there");
+    check(found.ref_delay_s >= 0 && found.ref_delay_s < 4e-9, "the delay lies inside one period");
+    auto late = start({0.56e-9}, 0.5e-9, fb, 18e-9, -150e-12, 4e-9);
+    near(late.compared_ref_s - late.fb_s, 150e-12, 1e-15, "a negative lead puts the reference after fb");
+    throws([&] { start({0.56e-9}, 0.5e-9, fb, 30e-9, 150e-12, 4e-9); }, "no fb edge after the pre-roll fails");
+
+    // tables
+    throws([] { table("time v(a)\n0 1\n1e-9 x\n"); }, "a garbled table fails");
+    throws([] { table("time v(a)\n0 1\n0 2\n"); }, "a scale that does not rise fails");
+    throws([] { read_table("tests/cases/no_such_table.txt"); }, "a missing table fails");
+
+    std::printf("loopparams: %d passed, %d failed\n", passed, failed);
+    return failed != 0;
+}

@@ -1,0 +1,263 @@
+// loopparams: model parameter lines and loop start settings from the bench's own runs
+#include "loopparams.hpp"
+
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+
+using namespace loopparams;
+
+static const double divide = 32;
+
+static void usage()
+{
+    std::cerr << "usage: loopparams cm TABLE --tank P N --from S --to S\n"
+                 "       loopparams frequency TABLE --tank P N --from S --to S [--fref-mhz F]\n"
+                 "       loopparams tank --tank P N --from S --to S --point CODE VCTRL TABLE ...\n"
+                 "       loopparams pump SOURCE_TABLE SINK_TABLE --volts NAME --current NAME\n"
+                 "       loopparams vpreset LO_TABLE MID_TABLE HI_TABLE --volts NAME --current NAME\n"
+                 "       loopparams reset LOG | fbdiv LOG | window LOG\n"
+                 "       loopparams admittance TABLE\n"
+                 "       loopparams trim PARAMS --band B --fref-mhz F --pass VCTRL GHZ [--pass VCTRL GHZ]\n"
+                 "       loopparams start TABLE --ref NAME --fb NAME --vdd V --ref-delay S --after S --lead-ps P --fref-mhz F --cycles N\n";
+    std::exit(2);
+}
+
+struct Arguments {
+    std::vector<std::string> files;
+    std::map<std::string, std::vector<std::string>> options;
+
+    bool has(const std::string &name) const { return options.count(name) != 0; }
+
+    std::string text(const std::string &name, size_t index = 0) const
+    {
+        auto found = options.find(name);
+        if (found == options.end() || found->second.size() <= index)
+            throw Failure("missing " + name);
+        return found->second[index];
+    }
+
+    double number(const std::string &name, size_t index = 0) const { return parse_number(text(name, index), name); }
+};
+
+// Options and how many values each takes; --point and --pass may repeat
+static Arguments parse(int argc, char **argv)
+{
+    static const std::map<std::string, int> counts = {
+        {"--tank", 2}, {"--from", 1}, {"--to", 1}, {"--point", 3}, {"--volts", 1},
+        {"--current", 1}, {"--band", 1}, {"--pass", 2}, {"--ref", 1}, {"--fb", 1}, {"--vdd", 1},
+        {"--ref-delay", 1}, {"--after", 1}, {"--lead-ps", 1}, {"--fref-mhz", 1}, {"--cycles", 1}};
+    Arguments arguments;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) != 0) {
+            arguments.files.push_back(word);
+            continue;
+        }
+        auto count = counts.find(word);
+        if (count == counts.end())
+            throw Failure("unknown option " + word);
+        if (i + count->second >= argc)
+            throw Failure(word + " takes " + std::to_string(count->second) + " values");
+        bool repeats = word == "--point" || word == "--pass";
+        if (arguments.has(word) && !repeats)
+            throw Failure(word + " is given twice");
+        for (int k = 0; k < count->second; ++k)
+            arguments.options[word].push_back(argv[++i]);
+    }
+    return arguments;
+}
+
+static void one_file(const Arguments &arguments, size_t count)
+{
+    if (arguments.files.size() != count)
+        throw Failure("expected " + std::to_string(count) + " files, got " + std::to_string(arguments.files.size()));
+}
+
+static void print_line(const std::string &key, const std::vector<double> &numbers)
+{
+    std::printf("%s", key.c_str());
+    for (double number : numbers)
+        std::printf(" %.9g", number);
+    std::printf("\n");
+}
+
+static int run(const std::string &command, const Arguments &arguments)
+{
+    if (command == "cm" || command == "frequency") {
+        one_file(arguments, 1);
+        auto table = read_table(arguments.files[0]);
+        std::string p = arguments.text("--tank", 0), n = arguments.text("--tank", 1);
+        double from = arguments.number("--from"), to = arguments.number("--to");
+        if (command == "cm") {
+            std::printf("tank_cm = %.6f\n", common_mode(table, p, n, from, to));
+            return 0;
+        }
+        double ghz = tank_frequency(table, p, n, from, to) / 1e9;
+        std::printf("tank_ghz = %.9f\n", ghz);
+        if (arguments.has("--fref-mhz"))
+            std::printf("offset_mhz = %.3f\n", ghz * 1e3 - divide * arguments.number("--fref-mhz"));
+        return 0;
+    }
+
+    if (command == "tank") {
+        one_file(arguments, 0);
+        std::string p = arguments.text("--tank", 0), n = arguments.text("--tank", 1);
+        double from = arguments.number("--from"), to = arguments.number("--to");
+        const auto &points = arguments.options.count("--point") ? arguments.options.at("--point") : std::vector<std::string>{};
+        std::map<double, double> code0;
+        std::map<int, std::pair<double, double>> bits;
+        for (size_t k = 0; k < points.size(); k += 3) {
+            double code = parse_number(points[k], "--point code"), volts = parse_number(points[k + 1], "--point vctrl");
+            double ghz = tank_frequency(read_table(points[k + 2]), p, n, from, to) / 1e9;
+            int whole = int(code);
+            if (whole != code || (whole != 0 && (whole & (whole - 1))) || whole > 16 || whole < 0)
+                throw Failure("--point: code " + points[k] + " is neither 0 nor a single bit");
+            if (whole == 0 ? code0.count(volts) != 0 : bits.count(whole) != 0)
+                throw Failure("--point: code " + points[k] + " at " + points[k + 1] + " V is given twice");
+            if (whole == 0)
+                code0[volts] = ghz;
+            else
+                bits[whole] = {volts, ghz};
+        }
+        if (code0.size() < 2)
+            throw Failure("code 0 needs at least two vctrl points");
+        if (bits.size() != 5)
+            throw Failure("every single-bit code (1, 2, 4, 8, 16) needs a point");
+        double mid = bits.begin()->second.first;
+        std::vector<double> line;
+        for (auto [volts, ghz] : code0)
+            line.insert(line.end(), {volts, ghz});
+        print_line("tank_code0", line);
+        line = {mid};
+        for (auto [code, point] : bits) {
+            if (point.first != mid)
+                throw Failure("the single-bit codes must share one vctrl");
+            line.push_back(point.second);
+        }
+        print_line("tank_bits", line);
+        return 0;
+    }
+
+    if (command == "pump") {
+        one_file(arguments, 2);
+        std::string volts = arguments.text("--volts"), current = arguments.text("--current");
+        auto source = pump_current(read_table(arguments.files[0]), volts, current, true);
+        auto sink = pump_current(read_table(arguments.files[1]), volts, current, false);
+        std::vector<double> line;
+        for (size_t k = 0; k < source.volts.size(); ++k)
+            line.insert(line.end(), {source.volts[k], source.microamps[k]});
+        print_line("icp_source_ua", line);
+        line.clear();
+        for (size_t k = 0; k < sink.volts.size(); ++k)
+            line.insert(line.end(), {sink.volts[k], sink.microamps[k]});
+        print_line("icp_sink_ua", line);
+        return 0;
+    }
+
+    if (command == "vpreset") {
+        one_file(arguments, 3);
+        std::string volts = arguments.text("--volts"), current = arguments.text("--current");
+        std::vector<double> taps;
+        double ohms = 0;
+        for (const auto &file : arguments.files) {
+            auto tap = thevenin(read_table(file), volts, current);
+            taps.push_back(tap.volts);
+            ohms = std::max(ohms, tap.ohms);
+        }
+        if (!(taps[0] < taps[1] && taps[1] < taps[2]))
+            throw Failure("the taps are not in the order low, mid, high");
+        print_line("vpreset_taps", taps);
+        // The model takes one resistance for every tap, so it gets the slowest
+        print_line("vpreset_ohm", {ohms});
+        return 0;
+    }
+
+    if (command == "reset" || command == "fbdiv" || command == "window") {
+        one_file(arguments, 1);
+        const auto &log = arguments.files[0];
+        auto values = read_values(log);
+        if (command == "reset") {
+            double lag = value(values, "reset_ns_lag", log), lead = value(values, "reset_ns_lead", log);
+            print_line("reset_ns", {(lag + lead) / 2});
+        } else if (command == "fbdiv") {
+            print_line("fbdiv_delay_ns", {value(values, "delay_ns", log)});
+            print_line("fbdiv_fmax_ghz", {value(values, "fmax_ghz", log)});
+        } else {
+            double up = value(values, "threshold_up_ns", log), dn = value(values, "threshold_dn_ns", log);
+            print_line("lock_window_ns", {std::min(up, dn)});
+        }
+        return 0;
+    }
+
+    if (command == "admittance") {
+        one_file(arguments, 1);
+        auto table = read_table(arguments.files[0]);
+        if (table.names.size() != 3)
+            throw Failure(table.source + ": expected three columns, frequency, G and B");
+        if (!(table.scale().front() > 0))
+            throw Failure(table.source + ": frequencies must be positive");
+        std::vector<double> line;
+        for (size_t k = 0; k < table.scale().size(); ++k) {
+            if (!(table.columns[2][k] > 0))
+                throw Failure(table.source + ": B is not capacitive at " + std::to_string(table.scale()[k]) + " Hz");
+            line.insert(line.end(), {table.scale()[k], table.columns[1][k], table.columns[2][k]});
+        }
+        print_line("vctrl_admittance", line);
+        return 0;
+    }
+
+    if (command == "trim") {
+        one_file(arguments, 1);
+        std::ifstream in(arguments.files[0]);
+        if (!in)
+            throw Failure(arguments.files[0] + ": cannot open");
+        auto tank = read_tank(in, arguments.files[0]);
+        double band = arguments.number("--band");
+        if (band != std::floor(band))
+            throw Failure("--band takes a whole number");
+        std::vector<std::pair<double, double>> passes;
+        const auto &words = arguments.options.count("--pass") ? arguments.options.at("--pass") : std::vector<std::string>{};
+        for (size_t k = 0; k < words.size(); k += 2)
+            passes.push_back({parse_number(words[k], "--pass vctrl"), parse_number(words[k + 1], "--pass GHz")});
+        std::printf("vctrl = %.5f\n", trim(tank, int(band), divide * arguments.number("--fref-mhz") / 1e3, passes));
+        return 0;
+    }
+
+    if (command == "start") {
+        one_file(arguments, 1);
+        auto table = read_table(arguments.files[0]);
+        double vdd = arguments.number("--vdd"), period = 1e-6 / arguments.number("--fref-mhz");
+        auto ref = crossings(table.scale(), table.column(arguments.text("--ref")), vdd / 2, true);
+        auto fb = crossings(table.scale(), table.column(arguments.text("--fb")), vdd / 2, true);
+        auto found = start(ref, arguments.number("--ref-delay"), fb, arguments.number("--after"),
+                           arguments.number("--lead-ps") * 1e-12, period);
+        double cycles = arguments.number("--cycles");
+        if (cycles != std::floor(cycles) || cycles < 2)
+            throw Failure("--cycles takes a whole number from 2");
+        // The pump comes on 1 ns ahead of the first compared edge, and the run ends 0.6 of a
+        // period after the last one, so its fb edge is in even when fb is late.
+        std::printf("ref_delay_s = %.15g\n", found.ref_delay_s);
+        std::printf("compared_ref_s = %.15g\n", found.compared_ref_s);
+        std::printf("compared_fb_s = %.15g\n", found.fb_s);
+        std::printf("preroll_cycles = %d\n", found.preroll_cycles);
+        std::printf("pump_on_s = %.15g\n", found.compared_ref_s - 1e-9);
+        std::printf("compare_from_s = %.15g\n", found.compared_ref_s - period / 2);
+        std::printf("stop_s = %.15g\n", found.compared_ref_s + (cycles - 0.4) * period);
+        return 0;
+    }
+    usage();
+    return 2;
+}
+
+int main(int argc, char **argv)
+{
+    if (argc < 2)
+        usage();
+    try {
+        return run(argv[1], parse(argc, argv));
+    } catch (const Failure &failure) {
+        std::cerr << "loopparams " << argv[1] << ": " << failure.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,389 @@
+// Model parameters from the block runs of the loop and model benches
+#pragma once
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace loopparams {
+
+struct Failure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Table {
+    std::string source;
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double> &column(const std::string &name) const
+    {
+        for (size_t i = 0; i < names.size(); ++i)
+            if (names[i] == name)
+                return columns[i];
+        throw Failure(source + ": no column '" + name + "'");
+    }
+    const std::vector<double> &scale() const { return columns[0]; }
+};
+
+inline double parse_number(const std::string &word, const std::string &where)
+{
+    size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(word, &used);
+    } catch (const std::exception &) {
+        used = 0;
+    }
+    if (used == 0 || used != word.size() || !std::isfinite(value))
+        throw Failure(where + ": '" + word + "' is not a number");
+    return value;
+}
+
+// An ngspice wrdata table with wr_vecnames and wr_singlescale: a line of names, the scale
+// first, then one row of numbers a point. The scale must rise.
+inline Table read_table(std::istream &in, const std::string &source)
+{
+    Table table;
+    table.source = source;
+    std::string line;
+    if (!std::getline(in, line))
+        throw Failure(source + ": empty file");
+    std::istringstream header(line);
+    for (std::string name; header >> name;)
+        table.names.push_back(name);
+    if (table.names.size() < 2)
+        throw Failure(source + ": the first line must name the columns");
+    table.columns.resize(table.names.size());
+
+    size_t number = 1;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos)
+            continue;
+        std::istringstream row(line);
+        std::string where = source + ":" + std::to_string(number);
+        for (size_t i = 0; i < table.names.size(); ++i) {
+            std::string word;
+            if (!(row >> word))
+                throw Failure(where + ": too few values");
+            table.columns[i].push_back(parse_number(word, where));
+        }
+        std::string extra;
+        if (row >> extra)
+            throw Failure(where + ": too many values");
+    }
+    const auto &scale = table.columns[0];
+    if (scale.size() < 2)
+        throw Failure(source + ": fewer than two rows");
+    for (size_t i = 1; i < scale.size(); ++i)
+        if (!(scale[i] > scale[i - 1]))
+            throw Failure(source + ": " + table.names[0] + " does not rise at row " + std::to_string(i + 1));
+    return table;
+}
+
+inline Table read_table(const std::string &path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Failure(path + ": cannot open");
+    return read_table(in, path);
+}
+
+// Crossings of a level in one direction, placed by linear interpolation
+inline std::vector<double> crossings(const std::vector<double> &time, const std::vector<double> &value, double level, bool rising)
+{
+    std::vector<double> found;
+    for (size_t i = 1; i < time.size(); ++i) {
+        double before = value[i - 1] - level, after = value[i] - level;
+        if (rising ? (before < 0 && after >= 0) : (before > 0 && after <= 0))
+            found.push_back(time[i - 1] + before / (before - after) * (time[i] - time[i - 1]));
+    }
+    return found;
+}
+
+inline void covers(const Table &table, double from, double to)
+{
+    const auto &time = table.scale();
+    if (!(to > from))
+        throw Failure(table.source + ": an empty window");
+    // A run saved from tstart begins at its first step after it, so allow 1% of the window
+    double slack = 0.01 * (to - from);
+    if (time.front() > from + slack || time.back() < to - slack)
+        throw Failure(table.source + ": the run covers " + std::to_string(time.front() * 1e9) + " to " +
+                      std::to_string(time.back() * 1e9) + " ns, not the window " + std::to_string(from * 1e9) +
+                      " to " + std::to_string(to * 1e9) + " ns (an ngspice run can stop early without a word)");
+}
+
+// Rising crossings of the differential tank voltage inside [from, to]
+inline std::vector<double> tank_crossings(const Table &table, const std::string &p, const std::string &n, double from, double to)
+{
+    covers(table, from, to);
+    const auto &time = table.scale(), &plus = table.column(p), &minus = table.column(n);
+    std::vector<double> difference(time.size());
+    for (size_t i = 0; i < time.size(); ++i)
+        difference[i] = plus[i] - minus[i];
+    std::vector<double> inside;
+    for (double t : crossings(time, difference, 0, true))
+        if (t >= from && t <= to)
+            inside.push_back(t);
+    if (inside.size() < 11)
+        throw Failure(table.source + ": the tank makes " + std::to_string(inside.size() ? inside.size() - 1 : 0) +
+                      " cycles between " + std::to_string(from * 1e9) + " and " + std::to_string(to * 1e9) + " ns, 10 needed");
+    return inside;
+}
+
+// Mean frequency over the whole cycles of the window, Hz
+inline double tank_frequency(const Table &table, const std::string &p, const std::string &n, double from, double to)
+{
+    auto edges = tank_crossings(table, p, n, from, to);
+    return (edges.size() - 1) / (edges.back() - edges.front());
+}
+
+// Time average of (p + n) / 2 over the whole cycles of the window
+inline double common_mode(const Table &table, const std::string &p, const std::string &n, double from, double to)
+{
+    auto edges = tank_crossings(table, p, n, from, to);
+    const auto &time = table.scale(), &plus = table.column(p), &minus = table.column(n);
+    double start = edges.front(), stop = edges.back(), area = 0;
+    for (size_t i = 1; i < time.size(); ++i) {
+        double a = std::max(time[i - 1], start), b = std::min(time[i], stop);
+        if (b <= a)
+            continue;
+        auto at = [&](double t) {
+            double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
+            return 0.5 * ((plus[i - 1] + minus[i - 1]) + share * ((plus[i] + minus[i]) - (plus[i - 1] + minus[i - 1])));
+        };
+        area += 0.5 * (at(a) + at(b)) * (b - a);
+    }
+    return area / (stop - start);
+}
+
+// Pump current against vctrl from a DC sweep of the source that holds vctrl. ngspice gives a
+// source's current flowing into its + node, which is the pump's output current.
+struct Curve {
+    std::vector<double> volts, microamps;
+};
+
+inline Curve pump_current(const Table &table, const std::string &volts, const std::string &current, bool source)
+{
+    Curve curve;
+    const auto &v = table.column(volts), &i = table.column(current);
+    for (size_t k = 0; k < v.size(); ++k) {
+        double value = (source ? i[k] : -i[k]) * 1e6;
+        if (!(value > 0))
+            throw Failure(table.source + ": the pump " + (source ? "sources " : "sinks ") + std::to_string(value) +
+                          " uA at vctrl " + std::to_string(v[k]) + " V, which is no current in its direction");
+        curve.volts.push_back(v[k]);
+        curve.microamps.push_back(value);
+    }
+    for (size_t k = 1; k < curve.volts.size(); ++k)
+        if (!(curve.volts[k] > curve.volts[k - 1]))
+            throw Failure(table.source + ": vctrl does not rise");
+    if (curve.volts.size() != 11 || std::fabs(curve.volts.front() - 0.35) > 1e-3 || std::fabs(curve.volts.back() - 0.85) > 1e-3)
+        throw Failure(table.source + ": the sweep must have 11 points from 0.35 to 0.85 V");
+    return curve;
+}
+
+// Open-circuit voltage and resistance of a tap, from a sweep of the source on vctrl
+struct Thevenin {
+    double volts, ohms;
+};
+
+inline Thevenin thevenin(const Table &table, const std::string &volts, const std::string &current)
+{
+    const auto &v = table.column(volts), &i = table.column(current);
+    for (size_t k = 1; k < v.size(); ++k) {
+        if (!(i[k - 1] > 0 && i[k] <= 0))
+            continue;
+        double share = i[k - 1] / (i[k - 1] - i[k]);
+        double open = v[k - 1] + share * (v[k] - v[k - 1]);
+        double slope = (i[k] - i[k - 1]) / (v[k] - v[k - 1]);
+        if (!(slope < 0))
+            break;
+        return {open, -1 / slope};
+    }
+    throw Failure(table.source + ": the tap's current does not fall through zero inside the sweep");
+}
+
+// The lines "name = number" of a log, every value printed under each name
+using Values = std::map<std::string, std::vector<double>>;
+
+inline Values read_values(std::istream &in, const std::string &source)
+{
+    Values values;
+    std::string line;
+    while (std::getline(in, line)) {
+        auto equals = line.find(" = ");
+        if (equals == std::string::npos)
+            continue;
+        std::istringstream left(line.substr(0, equals)), right(line.substr(equals + 3));
+        std::string name, word, extra;
+        if (!(left >> name) || (left >> extra) || !(right >> word) || (right >> extra))
+            continue;
+        if (name.find_first_not_of("abcdefghijklmnopqrstuvwxyz0123456789_") != std::string::npos)
+            continue;
+        values[name].push_back(parse_number(word, source + ": " + name));
+    }
+    return values;
+}
+
+inline Values read_values(const std::string &path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Failure(path + ": cannot open");
+    return read_values(in, path);
+}
+
+// A value taken from a log must be printed once, or always the same
+inline double value(const Values &values, const std::string &name, const std::string &source)
+{
+    auto found = values.find(name);
+    if (found == values.end())
+        throw Failure(source + " prints no " + name);
+    for (double other : found->second)
+        if (other != found->second.front())
+            throw Failure(source + ": " + name + " is printed twice with different values");
+    return found->second.front();
+}
+
+// Tank law: 1/f^2 adds up over the bank's bits
+struct Tank {
+    std::vector<double> volts, ghz;   // code 0
+    double mid_volts = 0;
+    std::vector<double> bits_ghz;     // codes 1, 2, 4, 8, 16 at mid_volts
+
+    static double inverse_square(double ghz) { return 1 / (ghz * ghz); }
+
+    double code0_inverse_square(double v) const
+    {
+        size_t k = 1;
+        while (k + 1 < volts.size() && v > volts[k])
+            ++k;
+        double share = (v - volts[k - 1]) / (volts[k] - volts[k - 1]);
+        double low = inverse_square(ghz[k - 1]), high = inverse_square(ghz[k]);
+        return low + share * (high - low);
+    }
+
+    double frequency_ghz(int band, double v) const
+    {
+        if (band < 0 || band > 31)
+            throw Failure("band " + std::to_string(band) + " is not a 5-bit code");
+        double x = code0_inverse_square(v), mid = code0_inverse_square(mid_volts);
+        for (int bit = 0; bit < 5; ++bit)
+            if (band >> bit & 1)
+                x += inverse_square(bits_ghz[bit]) - mid;
+        return 1 / std::sqrt(x);
+    }
+
+    double slope_ghz_per_volt(int band, double v) const
+    {
+        double step = 0.01;
+        return (frequency_ghz(band, v + step) - frequency_ghz(band, v - step)) / (2 * step);
+    }
+};
+
+// The tank lines of a parameter file
+inline Tank read_tank(std::istream &in, const std::string &source)
+{
+    Tank tank;
+    bool code0 = false, bits = false;
+    std::string line;
+    while (std::getline(in, line)) {
+        line = line.substr(0, line.find('#'));
+        std::istringstream words(line);
+        std::string key, word;
+        if (!(words >> key) || (key != "tank_code0" && key != "tank_bits"))
+            continue;
+        std::vector<double> numbers;
+        while (words >> word)
+            numbers.push_back(parse_number(word, source + ": " + key));
+        if (key == "tank_code0") {
+            if (numbers.size() < 4 || numbers.size() % 2)
+                throw Failure(source + ": tank_code0 needs pairs of vctrl and GHz");
+            for (size_t k = 0; k < numbers.size(); k += 2) {
+                tank.volts.push_back(numbers[k]);
+                tank.ghz.push_back(numbers[k + 1]);
+                if (k && !(numbers[k] > numbers[k - 2]))
+                    throw Failure(source + ": tank_code0's vctrl does not rise");
+            }
+            code0 = true;
+        } else {
+            if (numbers.size() != 6)
+                throw Failure(source + ": tank_bits needs vctrl and five frequencies");
+            tank.mid_volts = numbers[0];
+            tank.bits_ghz.assign(numbers.begin() + 1, numbers.end());
+            bits = true;
+        }
+    }
+    if (!code0 || !bits)
+        throw Failure(source + ": no " + std::string(code0 ? "tank_bits" : "tank_code0") + " line");
+    for (double f : tank.ghz)
+        if (!(f > 0))
+            throw Failure(source + ": a tank frequency is not positive");
+    for (double f : tank.bits_ghz)
+        if (!(f > 0))
+            throw Failure(source + ": a tank frequency is not positive");
+    return tank;
+}
+
+// vctrl that brings the tank to target, from one pump-off pass along the tank law's slope at
+// that band, or from two passes along their own slope when it has the law's sign
+inline double trim(const Tank &tank, int band, double target_ghz, const std::vector<std::pair<double, double>> &passes)
+{
+    if (passes.empty() || passes.size() > 2)
+        throw Failure("trim takes one or two passes");
+    auto [volts, ghz] = passes.back();
+    double slope = tank.slope_ghz_per_volt(band, volts);
+    if (passes.size() == 2) {
+        auto [first_volts, first_ghz] = passes.front();
+        if (first_volts != volts) {
+            double measured = (ghz - first_ghz) / (volts - first_volts);
+            if (measured * slope > 0)
+                slope = measured;
+        }
+    }
+    if (!(std::fabs(slope) > 0))
+        throw Failure("the tank law is flat at band " + std::to_string(band));
+    double next = volts + (target_ghz - ghz) / slope;
+    if (!(next > 0.3 && next < 0.9))
+        throw Failure("band " + std::to_string(band) + " can't reach " + std::to_string(target_ghz) +
+                      " GHz inside 0.3 to 0.9 V (vctrl would be " + std::to_string(next) + " V)");
+    return next;
+}
+
+// Reference delay for a set lead at the first compared edge. In a pump-off pass the fb edges
+// don't depend on the reference, so the lock run, with the same start and the pump held off,
+// repeats them up to that edge.
+struct Start {
+    double ref_delay_s;       // delay of the reference source
+    double compared_ref_s;    // first compared reference edge at the detector
+    double fb_s;              // fb edge that it is compared with
+    int preroll_cycles;       // reference edges before it
+};
+
+inline Start start(const std::vector<double> &ref_edges, double pass_ref_delay_s, const std::vector<double> &fb_edges,
+                   double after_s, double lead_s, double period_s)
+{
+    if (ref_edges.empty())
+        throw Failure("the pass shows no reference edge at the detector");
+    auto fb = std::lower_bound(fb_edges.begin(), fb_edges.end(), after_s);
+    if (fb == fb_edges.end())
+        throw Failure("the pass shows no fb edge after " + std::to_string(after_s * 1e9) + " ns");
+    double path = ref_edges.front() - pass_ref_delay_s;
+    if (!(path > 0 && path < period_s))
+        throw Failure("the reference path's delay is not inside one period");
+    double wanted = *fb - lead_s - path;
+    int cycles = int(std::floor(wanted / period_s));
+    if (cycles < 1)
+        throw Failure("the chosen fb edge comes before the first reference period");
+    return {wanted - cycles * period_s, *fb - lead_s, *fb, cycles};
+}
+
+}  // namespace loopparams
