@@ -556,6 +556,7 @@ void reference_stop(Bench &bench, Checks &checks)
     run.loop.run_until(from);
     const auto &clk = run.loop.clk_rising_edges();
     double last_clk = clk.back();
+    double last_reference = run.loop.ref_edges().back();
     size_t start = run.changes.size();
     run.watch_vctrl();
     run.references(stop_cycles);
@@ -570,10 +571,9 @@ void reference_stop(Bench &bench, Checks &checks)
         auto resumed = run.find(dropped->index, [](const LogicOutputs &pins) { return pins.cp_en; });
         checks.expect(!resumed || resumed->time >= until, "the pump came back on while the reference was stopped");
     }
-    long exit = run.vctrl_exit ? run.loop.fb4_edges_between(last_clk, *run.vctrl_exit) : 0;
     checks.expect(!run.vctrl_exit, format("vctrl spans %.3f to %.3f V while the reference is stopped, leaving the range "
-                                          "%.0f ns (%ld fb4 cycles) after the last clk edge",
-                                          run.vctrl_low, run.vctrl_high, run.vctrl_exit ? (*run.vctrl_exit - last_clk) * 1e9 : 0.0, exit));
+                                          "%.1f ns after the last reference edge", run.vctrl_low, run.vctrl_high,
+                                          run.vctrl_exit ? (*run.vctrl_exit - last_reference) * 1e9 : 0.0));
 
     // Back: a new calibration and lock
     run.cycles(8);
