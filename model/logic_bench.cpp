@@ -642,7 +642,8 @@ std::vector<long> self_test_windows(const Run &run, size_t from, Checks &checks,
     for (int index = 0; index < 64; ++index) {
         size_t i = first + index;
         bool right = i + 1 < settings.size() && settings[i].band == index / 2 && settings[i].lo == !(index & 1)
-                     && settings[i].hi == bool(index & 1) && !settings[i].hold;
+                     && settings[i].hi == bool(index & 1) && !settings[i].hold
+                     && (index < 63 || settings[i + 1].hold);
         if (!right) {
             checks.expect(false, format("%s: the self-test did not step to code %d at tap %d", where.c_str(), index / 2, index & 1));
             return {};
@@ -665,8 +666,13 @@ Status self_test(Bench &bench, Run &run, Checks &checks, const std::string &wher
     });
     auto s = run.read_status();
     checks.expect(s.st_done && !s.st_busy, format("%s: self-test not done after %ld logic cycles", where.c_str(), limit));
-    checks.expect(!run.find(from + 1, [](const LogicOutputs &pins) { return pins.cp_en && !pins.vc_hold && (pins.vc_lo || pins.vc_hi); }),
-                  where + ": pump on during the self-test");
+    auto first = run.find(from, [](const LogicOutputs &pins) { return pins.band == 0 && pins.vc_lo; });
+    auto last = first ? run.find(first->index, [](const LogicOutputs &pins) { return pins.vc_hold; }) : std::nullopt;
+    for (size_t i = first ? first->index : 0; last && i < last->index; ++i)
+        if (run.changes[i].pins.cp_en) {
+            checks.expect(false, where + ": pump on during the self-test");
+            break;
+        }
 
     auto ends = self_test_windows(run, from, checks, where);
     if (ends.empty())
@@ -741,6 +747,9 @@ void self_tests(Bench &bench, Checks &checks)
         auto shape = bank_shape(plant);
         checks.expect(shape.gap == bank.gap && shape.nonmonotonic == bank.nonmonotonic,
                       bank.name + ": the tank law gives other flags than the bank is meant to have");
+        checks.expect(shape.gap_margin > monitor_tolerance && shape.step_margin > monitor_tolerance,
+                      format("%s: a gap or step within %.1f counts of its threshold leaves the flags to chance",
+                             bank.name.c_str(), std::min(shape.gap_margin, shape.step_margin)));
         Run run(plant);
         if (!cold_start_lock(run, checks, bank.name))
             continue;
