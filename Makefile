@@ -5,7 +5,7 @@ BIN := build/bin
 CORNER ?= tt
 SIGNOFF := signoff
 
-all: $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas
+all: $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/model
 
 $(BIN)/loopmeas: tools/loopmeas.cpp tools/loopmeas.hpp
 	@mkdir -p $(BIN)
@@ -27,7 +27,7 @@ $(BIN)/%_test: tests/%_test.cpp tools/%.hpp tests/check.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test
+test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/model_test
 	tests/run
 
 # logic: Verilator lint, a Yosys read with a latch check, and the Icarus reset test
@@ -73,7 +73,44 @@ plots:
 	python3 doc/plots.py tuning doc/tuning.png $(foreach c,tt slow fast,$(c)=$(RUNS)/vco_bands-$(c)/spec/vco_bands/$(c)/run.log)
 	python3 doc/plots.py lock doc/lock.png $(foreach c,tt slow fast,$(c)=$(wildcard $(RUNS)/loop-$(c)/spec/loop/*_250*/trace.txt))
 
+# loop model around the Verilated logic
+LOGIC_SV ?= $(wildcard rtl/*.sv)
+LOGIC_DIR := build/obj_logic
+VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+MODEL_HEADERS := $(wildcard model/*.hpp)
+MODEL_OBJECTS := $(patsubst %,build/obj_model/%.o,parameters tank network linear logic loop)
+MODEL_FLAGS := $(CXXFLAGS) -Imodel -I$(LOGIC_DIR) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+LOGIC_LIBS := $(LOGIC_DIR)/libVpll_logic.a $(LOGIC_DIR)/libverilated.a -pthread
+
+$(LOGIC_DIR)/libVpll_logic.a: $(LOGIC_SV)
+	@test -n "$(LOGIC_SV)" || { echo "make: no SystemVerilog in rtl/ for the model's logic" >&2; exit 1; }
+	rm -rf $(LOGIC_DIR)
+	verilator --cc --top-module pll_logic -Mdir $(LOGIC_DIR) $(LOGIC_SV)
+	$(MAKE) -C $(LOGIC_DIR) -f Vpll_logic.mk OPT_FAST=-O2 CXX=$(CXX)
+
+build/obj_model/%.o: model/%.cpp $(MODEL_HEADERS) $(LOGIC_DIR)/libVpll_logic.a
+	@mkdir -p build/obj_model
+	$(CXX) $(MODEL_FLAGS) -c -o $@ $<
+
+$(BIN)/model: build/obj_model/main.o $(MODEL_OBJECTS)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LOGIC_LIBS)
+
+$(BIN)/model_test: tests/model_test.cpp tests/check.hpp $(MODEL_OBJECTS)
+	@mkdir -p $(BIN)
+	$(CXX) $(MODEL_FLAGS) -o $@ $< $(MODEL_OBJECTS) $(LOGIC_LIBS)
+
+# CPU time of a cold start and of a 100-cycle phase step on the nominal set (a
+# benchmark, not a test: the step runs against a flat trace only for its time)
+bench-model: $(BIN)/model
+	@mkdir -p build/bench-model
+	awk 'BEGIN { print "cycle ref_edge_ns error_ps"; for (k = 0; k < 100; k++) print k, 2 + 4 * k, 0 }' > build/bench-model/flat_trace.txt
+	/usr/bin/time -f "model analyse: %U s user, %S s system" $(BIN)/model analyse tests/cases/model_nominal.params
+	$(BIN)/model pick tests/cases/model_nominal.params
+	/usr/bin/time -f "model step: %U s user, %S s system" $(BIN)/model step tests/cases/model_nominal.params \
+	    --band 15 --vctrl 0.65 --start-error-ps 150 --start-offset-mhz 0 --cycles 100 --trace build/bench-model/flat_trace.txt
+
 signoff: all
 	$(SIGNOFF) run signoff/pll.toml
 
-.PHONY: all test loop bench plots signoff
+.PHONY: all test loop bench plots signoff bench-model
