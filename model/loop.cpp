@@ -15,12 +15,19 @@ Plant make_plant(const Parameters &parameters, const NetworkValues &network)
     return plant;
 }
 
+// Two branches (the filter, the varactor gates' feed), and a third where the
+// node's switches show above a few hundred MHz and two leave more than 1%
 Plant make_plant(const Parameters &parameters)
 {
-    auto fit = fit_network(parameters.admittance);
+    auto fit = fit_network(parameters.admittance, 2);
+    if (fit.worst_error > 0.01) {
+        auto wider = fit_network(parameters.admittance, 3);
+        if (wider.worst_error < fit.worst_error)
+            fit = wider;
+    }
     if (fit.worst_error > largest_fit_error) {
         std::ostringstream what;
-        what << parameters.source << ": key 'vctrl_admittance' fits C0 and two R-C branches only within "
+        what << parameters.source << ": key 'vctrl_admittance' fits C0 and up to three R-C branches only within "
              << 100 * fit.worst_error << "%, more than " << 100 * largest_fit_error << "%";
         throw Failure(what.str());
     }

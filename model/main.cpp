@@ -64,6 +64,7 @@ int analyse(const std::string &path)
 {
     auto plant = make_plant(read_parameters(path));
     std::printf("vctrl_fit_error_pct = %.3f\n", 100 * plant.fit_error);
+    std::printf("vctrl_fit_branches = %zu\n", plant.network.branches.size());
 
     Loop loop(plant);
     double end = loop.first_reference() + cold_start_cycles * loop.reference_period();
@@ -190,6 +191,7 @@ int step(int argc, char **argv)
 
     auto plant = make_plant(read_parameters(path));
     std::printf("vctrl_fit_error_pct = %.3f\n", 100 * plant.fit_error);
+    std::printf("vctrl_fit_branches = %zu\n", plant.network.branches.size());
     double start = plant.tank.vctrl_for(int(band), plant.parameters.target() + offset);
     std::printf("model_start_vctrl_v = %.4f\n", start);
     if (std::fabs(start - vctrl) > 0.05)

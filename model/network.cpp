@@ -16,18 +16,21 @@ std::complex<double> NetworkValues::admittance(double frequency) const
 
 namespace {
 
-using Vector5 = std::array<double, 5>;
+using Vector = std::vector<double>;
 
-NetworkValues unpack(const Vector5 &logs)
+// Logs of C0, then R and C of each branch
+NetworkValues unpack(const Vector &logs)
 {
-    NetworkValues values{std::exp(logs[0]), {{{std::exp(logs[1]), std::exp(logs[2])}, {std::exp(logs[3]), std::exp(logs[4])}}}};
+    NetworkValues values{std::exp(logs[0]), {}};
+    for (size_t i = 1; i + 1 < logs.size(); i += 2)
+        values.branches.push_back({std::exp(logs[i]), std::exp(logs[i + 1])});
     return values;
 }
 
-std::vector<double> residuals(const Vector5 &logs, const std::vector<AdmittanceSample> &samples)
+Vector residuals(const Vector &logs, const std::vector<AdmittanceSample> &samples)
 {
     auto values = unpack(logs);
-    std::vector<double> r;
+    Vector r;
     for (const auto &sample : samples) {
         std::complex<double> measured(sample.conductance, sample.susceptance);
         auto error = (values.admittance(sample.frequency) - measured) / std::abs(measured);
@@ -37,7 +40,7 @@ std::vector<double> residuals(const Vector5 &logs, const std::vector<AdmittanceS
     return r;
 }
 
-double cost(const std::vector<double> &r)
+double cost(const Vector &r)
 {
     double sum = 0;
     for (double value : r)
@@ -46,7 +49,7 @@ double cost(const std::vector<double> &r)
 }
 
 // Solve a small dense system by Gaussian elimination with pivoting
-std::vector<double> solve(std::vector<std::vector<double>> a, std::vector<double> b)
+Vector solve(std::vector<Vector> a, Vector b)
 {
     size_t n = b.size();
     for (size_t col = 0; col < n; ++col) {
@@ -63,7 +66,7 @@ std::vector<double> solve(std::vector<std::vector<double>> a, std::vector<double
             b[row] -= factor * b[col];
         }
     }
-    std::vector<double> x(n);
+    Vector x(n);
     for (size_t i = n; i-- > 0;) {
         double sum = b[i];
         for (size_t k = i + 1; k < n; ++k)
@@ -74,13 +77,14 @@ std::vector<double> solve(std::vector<std::vector<double>> a, std::vector<double
 }
 
 // Levenberg-Marquardt on the log parameters
-Vector5 refine(Vector5 logs, const std::vector<AdmittanceSample> &samples)
+Vector refine(Vector logs, const std::vector<AdmittanceSample> &samples)
 {
+    size_t n = logs.size();
     auto r = residuals(logs, samples);
     double current = cost(r), damping = 1e-3;
     for (int iteration = 0; iteration < 200; ++iteration) {
-        std::vector<std::vector<double>> jacobian(5);
-        for (int k = 0; k < 5; ++k) {
+        std::vector<Vector> jacobian(n);
+        for (size_t k = 0; k < n; ++k) {
             auto moved = logs;
             moved[k] += 1e-6;
             auto rk = residuals(moved, samples);
@@ -88,10 +92,10 @@ Vector5 refine(Vector5 logs, const std::vector<AdmittanceSample> &samples)
             for (size_t i = 0; i < r.size(); ++i)
                 jacobian[k][i] = (rk[i] - r[i]) / 1e-6;
         }
-        std::vector<std::vector<double>> normal(5, std::vector<double>(5));
-        std::vector<double> gradient(5);
-        for (int a = 0; a < 5; ++a) {
-            for (int b = 0; b < 5; ++b)
+        std::vector<Vector> normal(n, Vector(n));
+        Vector gradient(n);
+        for (size_t a = 0; a < n; ++a) {
+            for (size_t b = 0; b < n; ++b)
                 for (size_t i = 0; i < r.size(); ++i)
                     normal[a][b] += jacobian[a][i] * jacobian[b][i];
             for (size_t i = 0; i < r.size(); ++i)
@@ -101,11 +105,11 @@ Vector5 refine(Vector5 logs, const std::vector<AdmittanceSample> &samples)
         bool improved = false;
         while (damping < 1e8) {
             auto damped = normal;
-            for (int a = 0; a < 5; ++a)
+            for (size_t a = 0; a < n; ++a)
                 damped[a][a] *= 1 + damping;
             auto step = solve(damped, gradient);
-            Vector5 trial = logs;
-            for (int a = 0; a < 5; ++a)
+            auto trial = logs;
+            for (size_t a = 0; a < n; ++a)
                 trial[a] += std::clamp(step[a], -2.0, 2.0);
             auto rt = residuals(trial, samples);
             double trial_cost = cost(rt);
@@ -136,10 +140,12 @@ double worst_error(const NetworkValues &values, const std::vector<AdmittanceSamp
 
 }
 
-NetworkFit fit_network(const std::vector<AdmittanceSample> &samples)
+NetworkFit fit_network(const std::vector<AdmittanceSample> &samples, int branch_count)
 {
-    if (samples.size() < 6)
-        throw Failure("the vctrl admittance needs at least six samples to fit");
+    if (branch_count < 1 || branch_count > most_branches)
+        throw Failure("the vctrl network takes 1 to " + std::to_string(most_branches) + " branches");
+    if (samples.size() < size_t(2 + 2 * branch_count))
+        throw Failure("the vctrl admittance has too few samples to fit");
 
     // Total capacitance from the lowest sample, C0 from the highest
     const auto &low = samples.front(), &high = samples.back();
@@ -150,24 +156,53 @@ NetworkFit fit_network(const std::vector<AdmittanceSample> &samples)
     c0 = std::min(c0, 0.5 * total);
     double rest = total - c0;
 
-    NetworkFit best{};
-    double best_cost = INFINITY;
+    // Starts on a grid for the first two branches; a third starts small and fast
+    std::vector<Vector> starts;
     for (double r1 : {1e3, 3e3, 1e4, 3e4, 1e5})
         for (double r2 : {1e3, 3e3, 1e4, 3e4, 1e5})
             for (double share : {0.95, 0.7}) {
-                Vector5 start{std::log(c0), std::log(r1), std::log(share * rest), std::log(r2), std::log((1 - share) * rest)};
-                auto logs = refine(start, samples);
-                double value = cost(residuals(logs, samples));
-                if (value < best_cost) {
-                    best_cost = value;
-                    best.values = unpack(logs);
-                }
+                Vector start{std::log(c0), std::log(r1), std::log(share * rest)};
+                if (branch_count >= 2)
+                    start.insert(start.end(), {std::log(r2), std::log((1 - share) * rest)});
+                if (branch_count == 3)
+                    start.insert(start.end(), {std::log(300.0), std::log(0.2 * c0)});
+                starts.push_back(start);
+                if (branch_count == 1)
+                    break;
             }
+
+    NetworkFit best{};
+    double best_cost = INFINITY;
+    for (const auto &start : starts) {
+        auto logs = refine(start, samples);
+        double value = cost(residuals(logs, samples));
+        if (value < best_cost) {
+            best_cost = value;
+            best.values = unpack(logs);
+        }
+    }
     auto &branches = best.values.branches;
-    if (branches[1].capacitance > branches[0].capacitance)
-        std::swap(branches[0], branches[1]);
+    std::sort(branches.begin(), branches.end(), [](const Branch &a, const Branch &b) { return a.capacitance > b.capacitance; });
     best.worst_error = worst_error(best.values, samples);
     return best;
+}
+
+Network::Network(const NetworkValues &values) : values_(values), size_(1 + int(values.branches.size()))
+{
+    if (values.branches.empty() || int(values.branches.size()) > most_branches)
+        throw Failure("the vctrl network takes 1 to " + std::to_string(most_branches) + " branches");
+    for (auto &kept : steps_)
+        kept.dt = NAN;
+    root_[0] = std::sqrt(values.c0);
+    for (size_t i = 0; i < values.branches.size(); ++i)
+        root_[i + 1] = std::sqrt(values.branches[i].capacitance);
+}
+
+NetworkState Network::at_rest(double vctrl)
+{
+    NetworkState state;
+    state.v.fill(vctrl);
+    return state;
 }
 
 // Cyclic Jacobi rotations on the symmetric matrix C^-1/2 G C^-1/2
@@ -177,37 +212,48 @@ const Network::Modes &Network::modes(double conductance) const
     if (found != cache_.end())
         return found->second;
 
-    double g1 = 1 / values_.branches[0].resistance, g2 = 1 / values_.branches[1].resistance;
-    std::array<double, 3> c{values_.c0, values_.branches[0].capacitance, values_.branches[1].capacitance};
-    double g[3][3] = {{g1 + g2 + conductance, -g1, -g2}, {-g1, g1, 0}, {-g2, 0, g2}};
-    double s[3][3], q[3][3] = {{1, 0, 0}, {0, 1, 0}, {0, 0, 1}};
-    for (int i = 0; i < 3; ++i)
-        for (int j = 0; j < 3; ++j)
-            s[i][j] = g[i][j] / std::sqrt(c[i] * c[j]);
+    int n = size_;
+    Matrix s{}, q{};
+    s[0][0] = conductance;
+    for (int i = 1; i < n; ++i) {
+        double g = 1 / values_.branches[i - 1].resistance;
+        s[0][0] += g;
+        s[i][i] = g;
+        s[0][i] = s[i][0] = -g;
+    }
+    for (int i = 0; i < n; ++i) {
+        q[i][i] = 1;
+        for (int j = 0; j < n; ++j)
+            s[i][j] /= root_[i] * root_[j];
+    }
 
     for (int sweep = 0; sweep < 50; ++sweep) {
-        double off = std::fabs(s[0][1]) + std::fabs(s[0][2]) + std::fabs(s[1][2]);
-        double scale = std::fabs(s[0][0]) + std::fabs(s[1][1]) + std::fabs(s[2][2]);
+        double off = 0, scale = 0;
+        for (int i = 0; i < n; ++i) {
+            scale += std::fabs(s[i][i]);
+            for (int j = i + 1; j < n; ++j)
+                off += std::fabs(s[i][j]);
+        }
         if (off <= 1e-15 * scale)
             break;
-        for (int p = 0; p < 2; ++p)
-            for (int r = p + 1; r < 3; ++r) {
+        for (int p = 0; p + 1 < n; ++p)
+            for (int r = p + 1; r < n; ++r) {
                 if (s[p][r] == 0)
                     continue;
                 double theta = (s[r][r] - s[p][p]) / (2 * s[p][r]);
                 double t = (theta >= 0 ? 1 : -1) / (std::fabs(theta) + std::sqrt(theta * theta + 1));
                 double cs = 1 / std::sqrt(t * t + 1), sn = t * cs;
-                for (int k = 0; k < 3; ++k) {
+                for (int k = 0; k < n; ++k) {
                     double a = s[k][p], b = s[k][r];
                     s[k][p] = cs * a - sn * b;
                     s[k][r] = sn * a + cs * b;
                 }
-                for (int k = 0; k < 3; ++k) {
+                for (int k = 0; k < n; ++k) {
                     double a = s[p][k], b = s[r][k];
                     s[p][k] = cs * a - sn * b;
                     s[r][k] = sn * a + cs * b;
                 }
-                for (int k = 0; k < 3; ++k) {
+                for (int k = 0; k < n; ++k) {
                     double a = q[k][p], b = q[k][r];
                     q[k][p] = cs * a - sn * b;
                     q[k][r] = sn * a + cs * b;
@@ -215,12 +261,10 @@ const Network::Modes &Network::modes(double conductance) const
             }
     }
 
-    Modes modes;
-    for (int i = 0; i < 3; ++i) {
+    Modes modes{};
+    modes.q = q;
+    for (int i = 0; i < n; ++i)
         modes.rate[i] = s[i][i];
-        for (int j = 0; j < 3; ++j)
-            modes.q[i][j] = q[i][j];
-    }
     return cache_[conductance] = modes;
 }
 
@@ -231,10 +275,10 @@ const Network::Step &Network::step(double conductance, double dt) const
         if (kept.dt == dt && kept.conductance == conductance)
             return kept;
 
+    int n = size_;
     const auto &m = modes(conductance);
-    std::array<double, 3> root{std::sqrt(values_.c0), std::sqrt(values_.branches[0].capacitance), std::sqrt(values_.branches[1].capacitance)};
-    std::array<double, 3> decay, gain;
-    for (int j = 0; j < 3; ++j) {
+    std::array<double, 1 + most_branches> decay{}, gain{};
+    for (int j = 0; j < n; ++j) {
         double rate = m.rate[j];
         decay[j] = std::exp(-rate * dt);
         gain[j] = std::fabs(rate * dt) < 1e-9 ? dt : -std::expm1(-rate * dt) / rate;
@@ -242,19 +286,20 @@ const Network::Step &Network::step(double conductance, double dt) const
 
     Step &made = steps_[next_step_];
     next_step_ = (next_step_ + 1) % steps_.size();
+    made = Step{};
     made.conductance = conductance;
     made.dt = dt;
-    for (int i = 0; i < 3; ++i) {
-        for (int k = 0; k < 3; ++k) {
+    for (int i = 0; i < n; ++i) {
+        for (int k = 0; k < n; ++k) {
             double sum = 0;
-            for (int j = 0; j < 3; ++j)
+            for (int j = 0; j < n; ++j)
                 sum += m.q[i][j] * decay[j] * m.q[k][j];
-            made.transition[i][k] = sum * root[k] / root[i];
+            made.transition[i][k] = sum * root_[k] / root_[i];
         }
         double sum = 0;
-        for (int j = 0; j < 3; ++j)
+        for (int j = 0; j < n; ++j)
             sum += m.q[i][j] * gain[j] * m.q[0][j];
-        made.drive[i] = sum / (root[i] * root[0]);
+        made.drive[i] = sum / (root_[i] * root_[0]);
     }
     return made;
 }
@@ -264,8 +309,12 @@ NetworkState Network::advance(const NetworkState &state, double dt, double curre
     const auto &s = step(conductance, dt);
     double input = current + conductance * source;
     NetworkState next;
-    for (int i = 0; i < 3; ++i)
-        next.v[i] = s.transition[i][0] * state.v[0] + s.transition[i][1] * state.v[1] + s.transition[i][2] * state.v[2] + s.drive[i] * input;
+    for (int i = 0; i < size_; ++i) {
+        double sum = s.drive[i] * input;
+        for (int k = 0; k < size_; ++k)
+            sum += s.transition[i][k] * state.v[k];
+        next.v[i] = sum;
+    }
     return next;
 }
 

@@ -1,4 +1,4 @@
-// The vctrl node: C0 plus two series R-C branches, fitted to its measured admittance
+// The vctrl node: C0 plus series R-C branches, fitted to its measured admittance
 #pragma once
 
 #include "parameters.hpp"
@@ -16,7 +16,7 @@ struct Branch {
 
 struct NetworkValues {
     double c0;
-    std::array<Branch, 2> branches;   // the larger capacitance first
+    std::vector<Branch> branches;   // the larger capacitance first
 
     std::complex<double> admittance(double frequency) const;
 };
@@ -26,41 +26,46 @@ struct NetworkFit {
     double worst_error;   // largest |Y_fit - Y| / |Y| over the samples
 };
 
-NetworkFit fit_network(const std::vector<AdmittanceSample> &samples);
+constexpr int most_branches = 3;
+
+NetworkFit fit_network(const std::vector<AdmittanceSample> &samples, int branch_count = 2);
 
 // Node voltage and each branch capacitor's voltage
 struct NetworkState {
-    std::array<double, 3> v{};
+    std::array<double, 1 + most_branches> v{};
     double vctrl() const { return v[0]; }
 };
 
 class Network {
 public:
     Network() = default;
-    explicit Network(const NetworkValues &values) : values_(values) {}
+    explicit Network(const NetworkValues &values);
 
     const NetworkValues &values() const { return values_; }
-    static NetworkState at_rest(double vctrl) { return {{vctrl, vctrl, vctrl}}; }
+    static NetworkState at_rest(double vctrl);
 
     // Exact solution over dt for a constant current into the node and a
     // constant conductance to a source voltage (the preset tap)
     NetworkState advance(const NetworkState &state, double dt, double current, double conductance, double source) const;
 
 private:
+    using Matrix = std::array<std::array<double, 1 + most_branches>, 1 + most_branches>;
     struct Modes {
-        std::array<std::array<double, 3>, 3> q;   // eigenvectors in columns
-        std::array<double, 3> rate;
+        Matrix q;   // eigenvectors in columns
+        std::array<double, 1 + most_branches> rate;
     };
     // x(t) = transition x(0) + drive (I + G Vs), for one step length
     struct Step {
         double conductance, dt;
-        std::array<std::array<double, 3>, 3> transition;
-        std::array<double, 3> drive;
+        Matrix transition;
+        std::array<double, 1 + most_branches> drive;
     };
     const Modes &modes(double conductance) const;
     const Step &step(double conductance, double dt) const;
 
     NetworkValues values_{};
+    int size_ = 0;
+    std::array<double, 1 + most_branches> root_{};   // square roots of the capacitances
     mutable std::map<double, Modes> cache_;
     mutable std::array<Step, 8> steps_{};
     mutable size_t next_step_ = 0;

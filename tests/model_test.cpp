@@ -57,6 +57,15 @@ static void linear_textbook()
 
 static void network_exact()
 {
+    // One branch: a step current into C0 with R-C behind it
+    {
+        double c0 = 1e-12, r = 10e3, c = 10e-12, current = 50e-6;
+        Network single(NetworkValues{c0, {{r, c}}});
+        double tau = r * c0 * c / (c0 + c), t = 15e-9;
+        double want = current * t / (c0 + c) + current * r * c * c / ((c0 + c) * (c0 + c)) * (1 - std::exp(-t / tau));
+        near(single.advance(Network::at_rest(0), t, current, 0, 0).vctrl(), want, 1e-6 * want, "network of one branch, step current");
+    }
+
     // Two equal branches act as one of R/2 and 2C
     double c0 = 1e-12, r = 20e3, c = 5e-12, current = 100e-6;
     Network network(NetworkValues{c0, {{{r, c}, {r, c}}}});
@@ -93,8 +102,21 @@ static void fit_failure()
 {
     auto p = read_parameters(nominal_path);
     for (auto &sample : p.admittance)
-        sample.conductance += 20e-6;
-    throws<Failure>([&] { make_plant(p); }, "fit fails on a node with a conductance to ground");
+        sample.conductance = -sample.conductance;
+    throws<Failure>([&] { make_plant(p); }, "fit fails on a node with a negative conductance");
+
+    // A small fast branch on top of the nominal node needs the third branch
+    p = read_parameters(nominal_path);
+    NetworkValues extra{1e-13, {{300, 0.3e-12}}};
+    for (auto &sample : p.admittance) {
+        auto y = extra.admittance(sample.frequency);
+        sample.conductance += y.real();
+        sample.susceptance += y.imag();
+    }
+    check(fit_network(p.admittance, 2).worst_error > 0.02, "two branches miss a fast third one");
+    auto plant = make_plant(p);
+    check(plant.network.branches.size() == 3 && plant.fit_error < 0.01, "the plant takes a third branch when the node needs it");
+    near(plant.network.branches[2].resistance, 300, 3, "third branch's resistance");
 }
 
 static void tank_law()
