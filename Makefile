@@ -100,6 +100,13 @@ $(BIN)/model_test: tests/model_test.cpp tests/check.hpp $(MODEL_OBJECTS)
 	@mkdir -p $(BIN)
 	$(CXX) $(MODEL_FLAGS) -o $@ $< $(MODEL_OBJECTS) $(LOGIC_LIBS)
 
+# logic bench cases on the Verilated logic inside the loop model
+all: $(BIN)/logic_bench
+
+$(BIN)/logic_bench: build/obj_model/logic_bench.o $(MODEL_OBJECTS)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LOGIC_LIBS)
+
 # CPU time of a cold start and of a 100-cycle phase step on the nominal set (a
 # benchmark, not a test: the step runs against a flat trace only for its time)
 bench-model: $(BIN)/model
