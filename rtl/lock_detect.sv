@@ -1,8 +1,8 @@
 // Lock detector on back-to-back 256-cycle windows while the loop is closed. We add up
 // (count - 256) over the windows, which is the phase of fb4 against clk in fb4 cycles.
-// Lock is declared when the sum stays within 1 of its value at the start of 4 windows in
-// which pulse_long was never seen, and lost when the sum drifts by 3 from its value at
-// lock or pulse_long is seen in two windows in a row.
+// Lock is declared when the sum has stayed within 1 of its value at the start of the last
+// 4 windows and pulse_long was not seen in the last 7, and lost when the sum drifts by 3
+// from its value at lock or pulse_long is seen in two windows in a row.
 
 module lock_detect (
     input  logic        clk,
@@ -24,6 +24,11 @@ module lock_detect (
     localparam logic [15:0] WINDOW_TARGET = 16'd256;
     localparam int          LOCK_WINDOWS  = 4;
     localparam int          WINDOW_LIMIT  = 64;
+
+    // An oscillator stuck 0.5 MHz off walks its phase by only 1 ns in 4 windows, which a
+    // 1.5 ns lock_window threshold can miss. We wait for 7 quiet windows (29 us at 250 MHz
+    // against the 24 us the phase needs to cross 1.5 ns) to avoid calling that locked.
+    localparam int          QUIET_WINDOWS = 7;
 
     // pulse_long synchroniser
     logic pulse_meta;
@@ -57,8 +62,18 @@ module lock_detect (
     logic       done_delayed;
     logic       judge;
     logic [2:0] stable;
+    logic [2:0] quiet;
     logic [6:0] windows;
     logic       previous_long;
+
+    // Runs of steady and quiet windows
+    logic [2:0] stable_next;
+    logic [2:0] quiet_next;
+    logic       lock_now;
+
+    assign stable_next = !steady ? '0 : (int'(stable) < LOCK_WINDOWS ? stable + 3'd1 : stable);
+    assign quiet_next  = pulse_sync ? '0 : (int'(quiet) < QUIET_WINDOWS ? quiet + 3'd1 : quiet);
+    assign lock_now    = int'(stable_next) == LOCK_WINDOWS && int'(quiet_next) == QUIET_WINDOWS;
 
     // We judge a window three cycles after it ends. The synchroniser then holds
     // pulse_long as it was just before the next window's clear, so a pulse between
@@ -73,6 +88,7 @@ module lock_detect (
             anchor        <= '0;
             lock_sum      <= '0;
             stable        <= '0;
+            quiet         <= '0;
             windows       <= '0;
             previous_long <= 1'b0;
             lock          <= 1'b0;
@@ -86,6 +102,7 @@ module lock_detect (
             phase_sum     <= '0;
             anchor        <= '0;
             stable        <= '0;
+            quiet         <= '0;
             windows       <= '0;
             previous_long <= 1'b0;
             lock          <= 1'b0;
@@ -104,29 +121,27 @@ module lock_detect (
                 previous_long <= pulse_sync;
 
                 if (!lock) begin
-                    if (steady && !pulse_sync) begin
-                        stable <= stable + 3'd1;
-                        if (int'(stable) == LOCK_WINDOWS - 1) begin
-                            lock     <= 1'b1;
-                            lock_sum <= sum_next;
-                            stable   <= '0;
-                        end
-                    end else begin
-                        anchor <= sum_next;
-                        stable <= '0;
+                    stable <= stable_next;
+                    quiet  <= quiet_next;
+                    if (!steady) anchor <= sum_next;
+
+                    if (lock_now) begin
+                        lock     <= 1'b1;
+                        lock_sum <= sum_next;
                     end
 
                     if (int'(windows) < WINDOW_LIMIT) begin
                         windows <= windows + 7'd1;
                     end
-                    if (int'(windows) == WINDOW_LIMIT - 1
-                        && !(steady && !pulse_sync && int'(stable) == LOCK_WINDOWS - 1)) begin
+                    if (int'(windows) == WINDOW_LIMIT - 1 && !lock_now) begin
                         timeout <= 1'b1;
                     end
                 end else if (drifted || (pulse_sync && previous_long)) begin
                     lock   <= 1'b0;
                     lost   <= 1'b1;
                     anchor <= sum_next;
+                    stable <= '0;
+                    quiet  <= '0;
                 end
             end
         end
