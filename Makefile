@@ -45,7 +45,7 @@ logic-reset:
 	vvp -n build/logic/reset_tb.vvp
 
 # behavioural loop cases of the logic in Icarus, about 6 minutes
-LOOP_CASES := nominal slow_bank fast_bank dead_pump ref_stop long_pulse drift self_test bad_bank
+LOOP_CASES := nominal slow_bank fast_bank dead_pump parked ref_stop long_pulse drift self_test bad_bank
 
 logic-loop:
 	@mkdir -p build/logic

@@ -12,7 +12,6 @@ module loop_tb;
     localparam real R_FILTER   = 11e3;
     localparam real C_FILTER   = 36e-12;
     localparam real TAU_PRESET = 200.0;   // ns
-    localparam real LONG_NS    = 1.0;
 
     string case_name;
 
@@ -20,6 +19,8 @@ module loop_tb;
     real code0_ghz = 8.98;
     real bit_ghz [5] = '{0.054, 0.108, 0.216, 0.432, 0.864};
     bit  pump_dead = 1'b0;
+    real parked_mhz = 0.0;                // nonzero: the oscillator ignores band and vctrl
+    real long_ns = 1.0;                   // lock_window threshold
     bit  ref_on = 1'b1;
     bit  force_long = 1'b0;
     bit  window_off = 1'b0;
@@ -50,6 +51,7 @@ module loop_tb;
 
     function automatic real vco_ghz(input logic [4:0] code, input real vctrl);
         real f = code0_ghz - KVCO_GHZ * (vctrl - 0.6);
+        if (parked_mhz != 0.0) return REF_GHZ * DIVIDE + parked_mhz * 1e-3;
         for (int k = 0; k < 5; k++) if (code[k]) f -= bit_ghz[k];
         return f;
     endfunction
@@ -103,7 +105,7 @@ module loop_tb;
         if (window_clear === 1'b1) pulse_long = 1'b0;
         else if (force_long) pulse_long = 1'b1;
         else if (window_off) pulse_long = 1'b0;
-        else if ((up && now - up_start > LONG_NS) || (dn && now - dn_start > LONG_NS)) pulse_long = 1'b1;
+        else if ((up && now - up_start > long_ns) || (dn && now - dn_start > long_ns)) pulse_long = 1'b1;
 
         // Pump, filter and preset
         current = (cp_en === 1'b1 && !pump_dead) ? ICP * ((dn ? 1.0 : 0.0) - (up ? 1.0 : 0.0)) : 0.0;
@@ -179,6 +181,10 @@ module loop_tb;
         if (case_name == "slow_bank") code0_ghz = 7.9;
         if (case_name == "fast_bank") code0_ghz = 10.8;
         if (case_name == "dead_pump") pump_dead = 1'b1;
+        if (case_name == "parked") begin
+            parked_mhz = 0.5;
+            long_ns    = 1.5;
+        end
         if (case_name == "bad_bank") begin
             bit_ghz[0] = 0.0;
             bit_ghz[3] = 0.60;
@@ -203,7 +209,7 @@ module loop_tb;
             $display("COUNT %0d, expected %0.2f", value, 1024.0 * vco_ghz(band, vctrl) / DIVIDE / REF_GHZ);
             expect_true($abs(real'(value) - 1024.0 * vco_ghz(band, vctrl) / DIVIDE / REF_GHZ) <= 1.0,
                         "COUNT within 1 of the true count");
-        end else if (case_name == "dead_pump") begin
+        end else if (case_name == "dead_pump" || case_name == "parked") begin
             expect_true(status[4] && status[6:5] == 2'd2, "calibration fails with no lock");
             expect_true(!lock_seen, "lock never seen");
             expect_true(vc_hold === 1'b1 && cp_en === 1'b0, "pump off and vctrl at mid");
