@@ -1,5 +1,9 @@
 * Bench body: supplies, controls, the pll, its loads and the starting state
 
+.include analog/vco.spice
+.include analog/fbdiv.spice
+.include analog/pll.spice
+
 .param tref={1u/fref_mhz}
 .param bit0={band - 2*floor(band/2)} bit1={floor(band/2) - 2*floor(band/4)} bit2={floor(band/4) - 2*floor(band/8)}
 .param bit3={floor(band/8) - 2*floor(band/16)} bit4={floor(band/16) - 2*floor(band/32)}
@@ -19,7 +23,8 @@ vb4 band4 0 {vdd*bit4}
 vhold vc_hold 0 0
 vlo vc_lo 0 0
 vhi vc_hi 0 0
-vcpen cp_en 0 {vdd*pump_on}
+* The pump stays off through the pre-roll, so the detector and the oscillator settle first.
+vcpen cp_en 0 pwl(0 0 {pump_on} 0 {pump_on+50p} {vdd})
 vbias bias_en 0 {vdd}
 vrst fb4_rst_n 0 {vdd}
 
@@ -33,7 +38,11 @@ cload_logic clk_logic 0 10f
 cload_fb4 fb4 0 10f
 
 * starting state
-* A 60 mV split across the coil starts it with about the inductor current of full swing.
-.ic v(xpll.vctrl)={vctrl0} v(xpll.xlpf.mid)={vctrl0} v(xpll.outp)=0.78 v(xpll.outn)=0.72
+* A 60 mV split across the coil starts it with about the inductor current of full swing. The
+* tank starts at its oscillating common mode and the varactor gates at vctrl, their average
+* while oscillating, so the coupling capacitors hold their settled charge from the start.
+.ic v(xpll.vctrl)={vctrl0} v(xpll.xlpf.mid)={vctrl0}
+.ic v(xpll.outp)={tank_cm+0.03} v(xpll.outn)={tank_cm-0.03}
+.ic v(xpll.xvco.xvaractor.gate_p)={vctrl0} v(xpll.xvco.xvaractor.gate_n)={vctrl0}
 
 .tran 2.5p {tstop} 0 2.5p
