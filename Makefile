@@ -89,6 +89,7 @@ LOGIC_LIBS := $(LOGIC_DIR)/libVpll_logic.a $(LOGIC_DIR)/libverilated.a -pthread
 $(LOGIC_DIR)/libVpll_logic.a: $(LOGIC_SV)
 	@test -n "$(LOGIC_SV)" || { echo "make: no SystemVerilog in rtl/ for the model's logic" >&2; exit 1; }
 	rm -rf $(LOGIC_DIR)
+	@mkdir -p build
 	verilator --cc --top-module pll_logic -Mdir $(LOGIC_DIR) $(LOGIC_SV)
 	$(MAKE) -C $(LOGIC_DIR) -f Vpll_logic.mk OPT_FAST=-O2 CXX=$(CXX)
 

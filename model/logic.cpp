@@ -15,6 +15,11 @@ Logic::Logic() : context_(new VerilatedContext), top_(new Vpll_logic(context_.ge
     top_->reg_we = 0;
     top_->reg_addr = 0;
     top_->reg_wdata = 0;
+
+    // Verilated flops start at zero and see no falling reset edge unless we make one
+    top_->rst_n = 1;
+    evaluate();
+    top_->rst_n = 0;
     evaluate();
 }
 

@@ -1,6 +1,6 @@
 // PLL control logic on clk (ref/4), with the monitor's counter and the watchdog on fb4.
-// The watchdog gates lock, lol and cp_en directly at the pins, because when the reference
-// stops nothing on clk can move them.
+// The watchdog gates lock, lol, cp_en and the vctrl taps directly at the pins, because when
+// the reference stops nothing on clk can move them.
 
 module pll_logic (
     input  logic        clk,
@@ -171,6 +171,9 @@ module pll_logic (
     logic       st_busy;
     logic       st_done;
     logic       ref_lost;
+    logic       vc_hold_request;
+    logic       vc_lo_request;
+    logic       vc_hi_request;
 
     sequencer control (
         .clk                 (clk),
@@ -197,9 +200,9 @@ module pll_logic (
         .test_band           (test_band),
         .test_tap_high       (test_tap_high),
         .band                (band),
-        .vc_hold             (vc_hold),
-        .vc_lo               (vc_lo),
-        .vc_hi               (vc_hi),
+        .vc_hold             (vc_hold_request),
+        .vc_lo               (vc_lo_request),
+        .vc_hi               (vc_hi_request),
         .cp_en               (cp_enable),
         .bias_en             (bias_en),
         .fb4_rst_n           (fb4_rst_n),
@@ -214,9 +217,14 @@ module pll_logic (
     );
 
     // Pins forced by the watchdog
-    assign lock  = lock_flag && !stopped;
-    assign lol   = lol_flag || stopped;
-    assign cp_en = cp_enable && !stopped;
+    // With the reference gone the detector's dn stays high after the next fb edge and the
+    // pump lifts vctrl to the rail within tens of ns, so the taps take vctrl back to mid.
+    assign lock    = lock_flag && !stopped;
+    assign lol     = lol_flag || stopped;
+    assign cp_en   = cp_enable && !stopped;
+    assign vc_hold = vc_hold_request || stopped;
+    assign vc_lo   = vc_lo_request && !stopped;
+    assign vc_hi   = vc_hi_request && !stopped;
 
     // Registers
     logic [11:0] status;
