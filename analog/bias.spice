@@ -1,4 +1,4 @@
-* bias: PTAT beta multiplier plus VGS/R branch, summed so that Icp x R tracks rppd
+* bias: PTAT beta multiplier and VGS/R branch, summed for the blocks, VGS/R alone for the pump
 .subckt bias en ib_cp ib_cml ib_buf ib_vco vdd vss
 
 * enable
@@ -38,10 +38,17 @@ xcas ps cc sn vss sg13_lv_nmos w=8u l=0.5u ng=2
 xps ps ps vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * outputs
-xocp ib_cp ps vdd vdd sg13_lv_pmos w=5.5u l=1u ng=2 $ 17.2 uA, 11/16 of the 25 uA fingers, so Icp near 227 uA suits Kvco near 360 MHz/V
 xocml ib_cml ps vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 xobuf ib_buf ps vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 xovco ib_vco ps vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+
+* pump bias
+* The pump takes the VGS/R branch alone, whose current falls 16% at slow (hot) and rises 11%
+* at fast (cold). That offsets part of Kvco's +30% and -13% over the same corners.
+xcp_copy cp_src ca vss vss sg13_lv_nmos w=12u l=1u ng=3
+xcp_cas cp_diode cc cp_src vss sg13_lv_nmos w=8u l=0.5u ng=2
+xcp_diode cp_diode cp_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xocp ib_cp cp_diode vdd vdd sg13_lv_pmos w=11.6u l=1u ng=2 $ 25 uA at tt
 
 * disable
 xoff1 pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -50,4 +57,5 @@ xoff3 cd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xoff4 ca enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoff5 cc enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoff6 ps en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoff7 cp_diode en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends

@@ -2,17 +2,17 @@
 .subckt cp up upb dn dnb en ib vctrl vdd vss
 * enable, a low en shorts ib and pulls vbp to vdd
 xen_inv en_b en vdd vss sg13g2_inv_1
-xib_off ib en_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ holds ib at a few mV against the 25u from bias
+xib_off ib en_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ holds ib at a few mV against the 21 to 27u from bias
 xvbp_off vbp en vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * bias from ib
-xib ib ib ib_foot vss sg13_lv_nmos w=5u l=2u $ 25u reference diode, long for output resistance over vctrl
+xib ib ib ib_foot vss sg13_lv_nmos w=5u l=2u $ reference diode, 25u at tt, long for output resistance over vctrl
 xib_en ib_foot en vss vss sg13_lv_nmos w=1.5u l=0.13u $ same drop as the sink's enable switch
-xbias_n vbpb ib vss vss sg13_lv_nmos w=5u l=2u $ 25u for the amplifiers' PMOS tails
+xbias_n vbpb ib vss vss sg13_lv_nmos w=5u l=2u $ a copy of ib for the amplifiers' PMOS tails
 xbias_p vbpb vbpb vdd vdd sg13_lv_pmos w=10u l=1u
 
 * down current, 13.2 x ib
-xdn_src dn_tail ib dn_foot vss sg13_lv_nmos w=66u l=2u ng=12 $ 330u, Vdsat under 0.2 V for vctrl down to 0.35
+xdn_src dn_tail ib dn_foot vss sg13_lv_nmos w=66u l=2u ng=12 $ 330u at tt, 275u at slow, 375u at fast, Vdsat under 0.2 V for vctrl down to 0.35
 * The enable switch under the sink cuts its leakage at 125 C from about 0.3 uA to a few nA.
 xdn_en dn_foot en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ wide, a small drop under the sink
 xdn_sw vctrl dn dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4 $ about 30 mV drop at vctrl 0.35

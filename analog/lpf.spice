@@ -1,10 +1,16 @@
 * loop filter
 .subckt lpf vctrl vss
-* zero resistor, 11k
-xr vctrl mid vss rppd w=1u l=42.6u
-* C1 12.5p as two plates
+* zero resistor, 8.5k
+xr vctrl mid vss rppd w=1u l=32.9u
+
+* C1 26p as four plates
 xc1a mid vss cap_cmim w=64.5u l=64.5u
 xc1b mid vss cap_cmim w=64.5u l=64.5u
-* ripple pole, 1p
-xc2 vctrl vss cap_cmim w=25.8u l=25.8u
+xc1c mid vss cap_cmim w=64.5u l=64.5u
+xc1d mid vss cap_cmim w=64.5u l=64.5u
+
+* The varactor gates, about 1 pF behind their 8k feed, already act as the ripple capacitor, so
+* the drawn one is only 0.2p, which softens the pump's switching steps. Every 0.1 pF more costs
+* about 1.5 deg of phase margin at slow.
+xc2 vctrl vss cap_cmim w=11.5u l=11.5u
 .ends lpf

@@ -3,7 +3,7 @@
 
 * tail mirror, 1:20 from ib
 xn_diode ib ib vss vss sg13_lv_nmos w=4u l=0.3u ng=2
-xr_filter ib tail_gate vss rppd w=0.5u l=20u $ 10k, with c_filter a 16 kHz pole on the mirror noise
+xr_filter ib tail_gate vss rppd w=0.5u l=20u $ 10.3k, with c_filter a 15 MHz pole on the mirror noise
 xc_filter tail_gate vss cap_cmim w=26u l=26u $ 1 pF
 xn_tail tail tail_gate vss vss sg13_lv_nmos w=80u l=0.3u ng=40 $ 2 mA, wide for a low vdsat
 

@@ -7,7 +7,7 @@ xhold_b hold_b hold vdd vss sg13g2_inv_1
 xlo_b lo_b lo vdd vss sg13g2_inv_1
 xhi_b hi_b hi vdd vss sg13g2_inv_1
 
-* ladder, 7:5:5:7 of 4.8k, taps 0.35, 0.60, 0.85 of vdd
+* ladder, 7:5:5:7 of 4.8k, taps at 0.29, 0.50 and 0.71 of vdd (0.35, 0.60, 0.85 V at 1.2 V)
 xhead top on_b vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ wide, so the taps keep their ratios
 xr_top top tap_hi vss rppd w=2u l=10.6u
 xr_upper tap_hi tap_mid vss rppd w=2u l=7.7u
@@ -15,7 +15,9 @@ xr_lower tap_mid tap_lo vss rppd w=2u l=7.7u
 xr_bottom tap_lo foot vss rppd w=2u l=10.6u
 xfoot foot on vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ matches the header
 
-* tap switches, Ron near 0.5k at slow, so C1 settles well inside 1 us
+* tap switches
+* A tap through its switch measures 1.0 to 1.8k over corners. C1 settles mostly through the
+* filter's own 8.5k, in 0.9 to 1.4 us, inside the logic's 2.1 us of bias settle.
 xn_hi vctrl hi tap_hi vss sg13_lv_nmos w=16u l=0.13u ng=8
 xp_hi vctrl hi_b tap_hi vdd sg13_lv_pmos w=32u l=0.13u ng=16
 xn_mid vctrl hold tap_mid vss sg13_lv_nmos w=16u l=0.13u ng=8

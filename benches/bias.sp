@@ -33,7 +33,7 @@ xdrbuf rbuf rbuf 0 0 sg13_lv_nmos w=4u l=0.5u
 xdrvco rvco rvco 0 0 sg13_lv_nmos w=8u l=0.5u
 
 * rppd of the loop filter's zero resistor, read with 10 uA
-xrf rf 0 0 rppd w=1u l=42.6u
+xrf rf 0 0 rppd w=1u l=32.9u
 irf 0 rf 10u
 
 .control
@@ -44,10 +44,9 @@ let ib_buf = i(vmbuf)
 let ib_vco = i(vmvco)
 let r_filter = v(rf)/10u
 let icp_r = 13.2*ib_cp*r_filter
-* tt value of icp_r, to normalise the other corners
-* normalised to the design value, 13.2 x 17.2 uA x 11 kohm
-let icp_r_norm = icp_r/2.4974
-let ib_cp_ratio = ib_cp/17.2u
+* normalised to the design value, 13.2 x 25 uA x 8.5 kohm
+let icp_r_norm = icp_r/2.805
+let ib_cp_ratio = ib_cp/25u
 let ib_cml_ratio = ib_cml/50u
 let ib_buf_ratio = ib_buf/50u
 let ib_vco_ratio = ib_vco/100u

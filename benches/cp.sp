@@ -3,10 +3,13 @@ cp: static up and down currents over vctrl, mismatch, disabled leakage, net char
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* Every pump takes ib from its own bias block, so Icp carries the bias's shape over corners.
+* The bias outputs the pump doesn't use are left open.
+ven en 0 {vdd}
+
 * static pump, switch gates as DC levels, own supply sense
 vsense vdd vdd_cp 0
-iib vdd_cp ib 17.2u
-ven en 0 {vdd}
+xbias vdd ib ib_cml ib_buf ib_vco vdd vss bias
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
@@ -25,7 +28,7 @@ cw_up_035 up_035 vss 4f $ wire
 cw_upb_035 upb_035 vss 4f $ wire
 cw_dn_035 dn_035 vss 4f $ wire
 cw_dnb_035 dnb_035 vss 4f $ wire
-iib_035 vdd ib_035 17.2u
+xbias_035 vdd ib_035 ib_cml_035 ib_buf_035 ib_vco_035 vdd vss bias
 vvc_035 vctrl_035 0 0.35
 xcp_035 up_035 upb_035 dn_035 dnb_035 vdd ib_035 vctrl_035 vdd vss cp
 
@@ -36,7 +39,7 @@ cw_up_060 up_060 vss 4f $ wire
 cw_upb_060 upb_060 vss 4f $ wire
 cw_dn_060 dn_060 vss 4f $ wire
 cw_dnb_060 dnb_060 vss 4f $ wire
-iib_060 vdd ib_060 17.2u
+xbias_060 vdd ib_060 ib_cml_060 ib_buf_060 ib_vco_060 vdd vss bias
 vvc_060 vctrl_060 0 0.6
 xcp_060 up_060 upb_060 dn_060 dnb_060 vdd ib_060 vctrl_060 vdd vss cp
 
@@ -47,12 +50,12 @@ cw_up_085 up_085 vss 4f $ wire
 cw_upb_085 upb_085 vss 4f $ wire
 cw_dn_085 dn_085 vss 4f $ wire
 cw_dnb_085 dnb_085 vss 4f $ wire
-iib_085 vdd ib_085 17.2u
+xbias_085 vdd ib_085 ib_cml_085 ib_buf_085 ib_vco_085 vdd vss bias
 vvc_085 vctrl_085 0 0.85
 xcp_085 up_085 upb_085 dn_085 dnb_085 vdd ib_085 vctrl_085 vdd vss cp
 
 .control
-* idle supply of the static pump, ib included
+* idle supply of the static pump, its ib excluded
 op
 let supply = i(vsense) * 1e6
 echo "supply_idle_ua = $&supply"
@@ -100,6 +103,7 @@ end
 echo "mismatch_max_pct = $&worst"
 let icp_mid = (iup[5] + idn[5]) / 2
 set icp_mid = "$&icp_mid"
+echo "icp_mid_ua = $&icp_mid"
 echo "icp_min_ua = $&low"
 echo "icp_max_ua = $&high"
 

@@ -16,6 +16,16 @@ xlpf_hi vctrl_hi vss lpf
 xoff vss vss vss vctrl_off vdd vss vpreset
 voff vctrl_off 0 0.6
 
+* one tap held on for each, driven by a test current, for the Thevenin resistance through its
+* switch; own supply, so the presets' supply figure stays as it was
+vdd_th vdd_th 0 {vdd}
+xth_lo vss vdd_th vss vctrl_th_lo vdd_th vss vpreset
+xth_mid vdd_th vss vss vctrl_th_mid vdd_th vss vpreset
+xth_hi vss vss vdd_th vctrl_th_hi vdd_th vss vpreset
+ith_lo 0 vctrl_th_lo dc 0 ac 1
+ith_mid 0 vctrl_th_mid dc 0 ac 1
+ith_hi 0 vctrl_th_hi dc 0 ac 1
+
 * filter alone, for its element values
 vac filter 0 dc 0 ac 1
 xlpf_ac filter vss lpf
@@ -65,6 +75,10 @@ let c_total = c_low[0] * 1e12
 let lpf_c2 = c_high[length(frequency)-1] * 1e12
 let lpf_c1 = c_total - lpf_c2
 let lpf_r = r_high[length(frequency)-1] / 1e3
+foreach tap lo mid hi
+  let r_tap = real(v(vctrl_th_$tap)[0])
+  echo "r_tap_{$tap}_ohm = $&r_tap"
+end
 echo "lpf_r_kohm = $&lpf_r"
 echo "lpf_c1_pf = $&lpf_c1"
 echo "lpf_c2_pf = $&lpf_c2"
