@@ -1,6 +1,6 @@
 * forwarded-clock PLL, top level
 .subckt pll ref_in band0 band1 band2 band3 band4 vc_hold vc_lo vc_hi cp_en bias_en fb4_rst_n
-+ clk_out_p clk_out_n clk_logic fb4 vdd vss
++ window_clear pulse_long clk_out_p clk_out_n clk_logic fb4 vdd vss
 xbias bias_en ib_cp ib_cml ib_buf ib_vco vdd vss bias
 
 * reference path
@@ -13,6 +13,8 @@ xpfd ref fb up upb dn dnb vdd vss pfd
 xcp dn dnb up upb cp_en ib_cp vctrl vdd vss cp
 xlpf vctrl vss lpf
 xpreset vc_hold vc_lo vc_hi vctrl vdd vss vpreset
+* The window watches the detector's own outputs, ahead of the swap into the pump
+xwindow up dn window_clear pulse_long vdd vss lock_window
 
 * oscillator and its taps
 xvco outp outn vctrl band0 band1 band2 band3 band4 ib_vco vdd vss vco
@@ -27,6 +29,7 @@ cw_up up vss 4f $ wire
 cw_upb upb vss 4f $ wire
 cw_dn dn vss 4f $ wire
 cw_dnb dnb vss 4f $ wire
+cw_pulse_long pulse_long vss 10f $ wire, lock_window to the logic
 cw_vctrl vctrl vss 15f $ wire, pump, filter and preset to the varactor
 cw_outp outp vss 8f $ wire, tank to outbuf and cmldiv2
 cw_outn outn vss 8f $ wire, tank to outbuf and cmldiv2

@@ -27,15 +27,18 @@ vhi vc_hi 0 0
 vcpen cp_en 0 pwl(0 0 {pump_on} 0 {pump_on+50p} {vdd})
 vbias bias_en 0 {vdd}
 vrst fb4_rst_n 0 {vdd}
+* window_clear is held low, so the flag runs free with no logic to clear it
+vclear window_clear 0 0
 
 xpll ref_in band0 band1 band2 band3 band4 vc_hold vc_lo vc_hi cp_en bias_en fb4_rst_n
-+ clk_out_p clk_out_n clk_logic fb4 vdd 0 pll
++ window_clear pulse_long clk_out_p clk_out_n clk_logic fb4 vdd 0 pll
 
 * output pads and logic inputs
 cload_p clk_out_p 0 120f
 cload_n clk_out_n 0 120f
 cload_logic clk_logic 0 10f
 cload_fb4 fb4 0 10f
+cload_pulse_long pulse_long 0 10f
 
 * starting state
 * A 60 mV split across the coil starts it with about the inductor current of full swing. The
