@@ -42,11 +42,4 @@ cw_ib_vco ib_vco 0 10f $ wire
 .ic v(xvco.xvaractor.gate_p)={vc} v(xvco.xvaractor.gate_n)={vc}
 .ic v(outp)={tank_cm+0.03} v(outn)={tank_cm-0.03}
 
-* Divider state as in the divider bench. Left free, its latches sent the operating point to
-* ngspice's transient fallback, and the transient then failed at its first time point.
-.ic v(xfbdiv.xcml.mp)={vdd} v(xfbdiv.xcml.mn)={vdd-0.4} v(xfbdiv.c2p)={vdd-0.4} v(xfbdiv.c2n)={vdd}
-.ic v(xfbdiv.xdiv2.q)={vdd} v(xfbdiv.xdiv2.s1)=0 v(xfbdiv.xdiv2.s2)={vdd}
-.ic v(xfbdiv.xdiv8.x1.q)={vdd} v(xfbdiv.xdiv8.x1.s1)=0 v(xfbdiv.xdiv8.x1.s2)={vdd}
-.ic v(xfbdiv.xdiv8.x2.q)={vdd} v(xfbdiv.xdiv8.x2.s1)=0 v(xfbdiv.xdiv8.x2.s2)={vdd}
-.ic v(xfbdiv.xdiv8.x3.q)={vdd} v(xfbdiv.xdiv8.x3.s1)=0 v(xfbdiv.xdiv8.x3.s2)={vdd}
 .options method=trap
