@@ -74,6 +74,10 @@ int main()
     throws([&] { thevenin(sweep(0.2, 1.0, 0.01, [](double v) { return (1.1 - v) / 520; }), "v(vctrl)", "iout"); },
            "a tap outside the sweep fails");
 
+    near(preset_ohms({{0.35, 800}, {0.6, 1500}, {0.85, 700}}), 1500, 1e-9, "the preset takes the highest tap resistance");
+    near(preset_ohms({{0.35, 1500}, {0.6, 800}, {0.85, 700}}), 1500, 1e-9, "the highest tap resistance, other order");
+    throws([] { preset_ohms({{0.6, 800}, {0.35, 1500}, {0.85, 700}}); }, "taps out of order fail");
+
     // logs
     std::istringstream log("reset_ns_lag = 3.8e-01\nnoise line\nreset_ns_lead = 0.36\nreset_ns_lag = 0.38\n");
     auto values = read_values(log, "log");

@@ -158,17 +158,11 @@ static int run(const std::string &command, const Arguments &arguments)
     if (command == "vpreset") {
         one_file(arguments, 3);
         std::string volts = arguments.text("--volts"), current = arguments.text("--current");
-        std::vector<double> taps;
-        double ohms = 0;
-        for (const auto &file : arguments.files) {
-            auto tap = thevenin(read_table(file), volts, current);
-            taps.push_back(tap.volts);
-            ohms = std::max(ohms, tap.ohms);
-        }
-        if (!(taps[0] < taps[1] && taps[1] < taps[2]))
-            throw Failure("the taps are not in the order low, mid, high");
-        print_line("vpreset_taps", taps);
-        // The model takes one resistance for every tap, so it gets the slowest
+        std::vector<Thevenin> taps;
+        for (const auto &file : arguments.files)
+            taps.push_back(thevenin(read_table(file), volts, current));
+        double ohms = preset_ohms(taps);
+        print_line("vpreset_taps", {taps[0].volts, taps[1].volts, taps[2].volts});
         print_line("vpreset_ohm", {ohms});
         return 0;
     }

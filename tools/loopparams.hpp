@@ -211,6 +211,19 @@ inline Thevenin thevenin(const Table &table, const std::string &volts, const std
     throw Failure(table.source + ": the tap's current does not fall through zero inside the sweep");
 }
 
+// The model takes one resistance for every tap, so it gets the highest
+inline double preset_ohms(const std::vector<Thevenin> &taps)
+{
+    if (taps.size() != 3)
+        throw Failure("the preset needs its low, mid and high taps");
+    if (!(taps[0].volts < taps[1].volts && taps[1].volts < taps[2].volts))
+        throw Failure("the taps are not in the order low, mid, high");
+    double ohms = 0;
+    for (const auto &tap : taps)
+        ohms = std::max(ohms, tap.ohms);
+    return ohms;
+}
+
 // The lines "name = number" of a log, every value printed under each name
 using Values = std::map<std::string, std::vector<double>>;
 
