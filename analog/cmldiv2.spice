@@ -1,12 +1,12 @@
 * CML master-slave divide-by-2, clocked from the tank
 .subckt cmldiv2 inp inn outp outn ib vdd vss
 
-* tail mirrors, 20 x ib per latch
+* tail mirrors, 24 x ib per latch
 * The tails sit near 0.1 V, so the mirrors are partly in triode and the clock swing
-* shares in setting the latch current (about 0.75 mA per latch at tt).
+* shares in setting the latch current (about 0.8 mA per latch at tt).
 xbias ib ib vss vss sg13_lv_nmos w=2u l=0.26u ng=1
-xtail_m tail_m ib vss vss sg13_lv_nmos w=40u l=0.26u ng=8
-xtail_s tail_s ib vss vss sg13_lv_nmos w=40u l=0.26u ng=8
+xtail_m tail_m ib vss vss sg13_lv_nmos w=48u l=0.26u ng=8
+xtail_s tail_s ib vss vss sg13_lv_nmos w=48u l=0.26u ng=8
 
 * clock bias near 0.8 vdd
 * The tank sits near 0.6 V, which leaves the clock pairs no headroom over a tail,
@@ -14,24 +14,26 @@ xtail_s tail_s ib vss vss sg13_lv_nmos w=40u l=0.26u ng=8
 xrck_top vdd vck vss rhigh w=0.5u l=2.3u
 xrck_bot vck vss vss rhigh w=0.5u l=9.3u
 xcck vss vck vss vss sg13_lv_nmos w=4u l=4u ng=1 $ decoupling
-xcc_p inp ckp cap_cmim w=6.5u l=6.5u $ 63 fF against 19 fF at the gates keeps the tank load near 16 fF
+xcc_p inp ckp cap_cmim w=6.5u l=6.5u $ 63 fF against 28 fF at the gates, about 20 fF of tank load a side
 xcc_n inn ckn cap_cmim w=6.5u l=6.5u
 xrb_p vck ckp vss rhigh w=0.5u l=14u
 xrb_n vck ckn vss rhigh w=0.5u l=14u
 
 * master, tracks while inp is high
-xm_clk_t mtrack ckp tail_m vss sg13_lv_nmos w=4u l=0.13u ng=2 $ sized with the coupling cap for the 20 fF tank budget
-xm_clk_h mhold ckn tail_m vss sg13_lv_nmos w=4u l=0.13u ng=2
+* Wide clock pairs steer the whole tail current at 11 GHz. With 4u they left half the
+* output swing there at slow.
+xm_clk_t mtrack ckp tail_m vss sg13_lv_nmos w=6u l=0.13u ng=3
+xm_clk_h mhold ckn tail_m vss sg13_lv_nmos w=6u l=0.13u ng=3
 xm_in_p mn outn mtrack vss sg13_lv_nmos w=10u l=0.13u ng=4 $ low current density for gain above 1 at slow
 xm_in_n mp outp mtrack vss sg13_lv_nmos w=10u l=0.13u ng=4
 xm_hold_p mn mp mhold vss sg13_lv_nmos w=6u l=0.13u ng=2
 xm_hold_n mp mn mhold vss sg13_lv_nmos w=6u l=0.13u ng=2
-xm_load_p vdd mp vss rppd w=1u l=3u $ 840 ohm
+xm_load_p vdd mp vss rppd w=1u l=3u $ 840 ohm, since 760 ohm let the latch run free at 7.1 GHz with a 0.33 V clock
 xm_load_n vdd mn vss rppd w=1u l=3u
 
 * slave, tracks while inn is high
-xs_clk_t strack ckn tail_s vss sg13_lv_nmos w=4u l=0.13u ng=2
-xs_clk_h shold ckp tail_s vss sg13_lv_nmos w=4u l=0.13u ng=2
+xs_clk_t strack ckn tail_s vss sg13_lv_nmos w=6u l=0.13u ng=3
+xs_clk_h shold ckp tail_s vss sg13_lv_nmos w=6u l=0.13u ng=3
 xs_in_p outn mp strack vss sg13_lv_nmos w=10u l=0.13u ng=4
 xs_in_n outp mn strack vss sg13_lv_nmos w=10u l=0.13u ng=4
 xs_hold_p outn outp shold vss sg13_lv_nmos w=6u l=0.13u ng=2
