@@ -7,7 +7,7 @@ xany pulse_b up dn vdd vss sg13g2_nor2_1
 * The node charges through the resistor only while a pulse lasts and is emptied by a bare
 * NMOS as soon as it ends, so a train of reset pulses can't add up.
 xcharge top pulse_b vdd vdd sg13_lv_pmos w=2u l=0.13u $ about 1k on, small beside the resistor
-xr top ramp vss rppd w=0.5u l=27u $ 13.5k
+xr top ramp vss rppd w=0.5u l=27u $ 14k
 xc ramp vss cap_cmim w=7.2u l=7.2u $ 80 fF
 xdischarge ramp pulse_b vss vss sg13_lv_nmos w=1u l=0.13u $ empties the node in tens of ps
 
