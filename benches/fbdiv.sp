@@ -1,6 +1,7 @@
 * fbdiv bench: divide by 32 at the tank's swing, start state, delay, power and speed range
-* The top of the band swings 0.44 to 0.52 V a side around 0.6 vdd (band bench, code 0 at
-* vctrl 0.35 V), so 0.4 V is the low end. 25 ohm a side is near the tank's sqrt(L/C).
+* At the top of the band (code 0, vctrl 0.35 V, the tank with its real loads) each side swings
+* 0.44 to 0.52 V around 0.6 vdd over the corners, so 0.4 V is the low end. 25 ohm a side is
+* near the tank's sqrt(L/C).
 .param fin=8g amp=0.4 vcm={0.6*vdd}
 
 vdd vdd 0 {vdd}
