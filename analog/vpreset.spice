@@ -17,7 +17,7 @@ xfoot foot on vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ matches the header
 
 * tap switches
 * A tap through its switch measures 1.0 to 1.8k over corners. C1 settles mostly through the
-* filter's own 8.5k, in 0.9 to 1.4 us, inside the logic's 2.1 us of bias settle.
+* filter's own 8.5k, in 0.8 to 1.3 us, inside the logic's 2.1 us of bias settle.
 xn_hi vctrl hi tap_hi vss sg13_lv_nmos w=16u l=0.13u ng=8
 xp_hi vctrl hi_b tap_hi vdd sg13_lv_pmos w=32u l=0.13u ng=16
 xn_mid vctrl hold tap_mid vss sg13_lv_nmos w=16u l=0.13u ng=8

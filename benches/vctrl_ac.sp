@@ -38,14 +38,19 @@ cload_logic clk_logic 0 10f
 cload_fb4 fb4 0 10f
 cload_long pulse_long 0 10f
 
-* A source on vctrl sets the operating point at 0.6 V and carries the test signal, and Y is the
-* current it drives. A small current held by a large resistor is no good here, because the
-* transient operating point never settles C1 through megohms.
+* A source on vctrl sets the operating point at exactly 0.6 V and carries the test signal, and
+* Y is the current it drives, so no hold element is left in the table.
 vset xpll.vctrl 0 dc 0.6 ac 1
 
-* 1 Tohm from every node, since the operating point fails to converge without it. It adds 1 pS,
-* nothing against the uS of vctrl.
-.option rshunt=1e12
+* The bias block has a state with no current, so its nodes start from their running values at
+* tt. Without that hint the operating point falls back on a transient run, which fails. The
+* 1 Gohm from every node is needed as well (at 1 Tohm the operating point still failed now and
+* then). Its 1 nS on vctrl is taken out of G in the table, and elsewhere it is nothing against
+* the uS of vctrl.
+.nodeset v(xpll.xbias.pg)=0.822 v(xpll.xbias.ng)=0.384 v(xpll.xbias.ps2)=1.116
+.nodeset v(xpll.xbias.ca)=0.313 v(xpll.xbias.cc)=0.730 v(xpll.xbias.cd)=0.651
+.nodeset v(xpll.xbias.sn)=0.329 v(xpll.xbias.ps)=0.575 v(xpll.xbias.cp_diode)=0.627
+.option rshunt=1e9
 
 .control
 set wr_singlescale
@@ -56,7 +61,7 @@ option numdgt=10
 ac dec 20 10k 1g
 let admittance = -i(vset)
 let hz = real(frequency)
-let g = real(admittance)
+let g = real(admittance) - 1e-9
 let b = imag(admittance)
 wrdata vctrl_ac.txt g b
 
