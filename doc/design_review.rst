@@ -80,3 +80,68 @@ A second reading of the plan and the specification raised two more cases. Each w
      - serious
      - Not built yet (logic). lock_detect must also require that no UP or DN pulse is longer than about 1 ns during its 4 windows. The logic bench must hold parked loops 1, 3 and 10 MHz off and a dead pump, none of which may read as locked.
      - Not built yet: listed under the logic in the open items.
+
+Third review
+------------
+
+After the first transistor loop landed, the plan's second edition was read against its netlists, benches and waveforms, and the benches were audited. Short ngspice runs and linear loop estimates backed each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - vctrl carries about 2.2 pF, not the lpf's 1 pF, because the varactor gates sit behind their 8 kohm feed and the pump, preset and amplifier junctions add more. The landed loop had about 43 deg of margin and undershot the 150 ps step to -52 ps at tt.
+     - serious
+     - FILTER_FIX
+     - Rows loop_bandwidth and phase_margin at tt, slow and fast and both references on bench model, which measures the vctrl admittance of the whole PLL (benches/vctrl_ac.sp) and uses it in the model. FILTER_FIGURES
+   * - R3-2
+     - At slow the divider chain stopped at 8.5 GHz while code 0 reaches 9.31 GHz, so the search and the self-test would drive it past its range and a dropped pulse makes the loop run away.
+     - serious
+     - DIVIDER_FIX
+     - Own row fbdiv_range (fbdiv.fmax_ghz at least 10.3) at every corner. The model fails a run that puts the oscillator above the measured range, and the logic bench holds a case with code 0 above it. DIVIDER_FIGURES
+   * - R3-3
+     - An off bit's drains pulled to vdd take most of the tank swing through the MIM and peak at 1.62 to 1.71 V at fast, over the kit's 1.6 V limits for sg13_lv.
+     - serious
+     - Not built yet. It comes with the bank's redesign and layout.
+     - Not built yet: listed in the open items.
+   * - R3-4
+     - The transistor loop was not a clean step: at slow the preset divider state gave a first period half a cycle short, and the oscillator was read before its varactor gates had settled, so the lock run started 8 to 13 MHz off frequency.
+     - serious
+     - START_FIX
+     - Row lock_start (signed) at every corner, the printed start_offset_mhz of each loop run, fbdiv's first_period_cycles, and model_agreement, whose model starts from the same signed error and offset. START_FIGURES
+   * - R3-5
+     - A dead pump parked within about 1 MHz could read as locked, and loss of lock from the sum alone took 0.77 ms at 0.5 MHz.
+     - moderate
+     - The logic closes the loop from the preset tap on the far side of the lock point, and pulse_long in two successive windows also sets lol.
+     - Logic bench cases with loops parked 0.5, 1, 3 and 10 MHz off and a dead pump, each at 0.8 and 1.5 ns of lock_window's threshold.
+   * - R3-6
+     - The logic runs on ref/4, so a reference that stops in lock froze lock at 1 while the pump drove vctrl out of range.
+     - moderate
+     - A watchdog in the fb/4 domain drops lock, sets lol and turns the pump off when clk_logic stops.
+     - Logic bench case with the reference stopped for 20 us.
+   * - R3-7
+     - With the model fitted inside the loop bench, CI would need about 290 CPU-minutes and a loaded loop run near 48 minutes.
+     - moderate
+     - CI_FIX
+     - CI log (each configuration's and each bench's wall time) and the wall times in the README.
+   * - R3-8
+     - Benches that judge rows fed blocks from ideal bias currents and loaded the tank with lossless stand-ins, and vco_bands lacked the top level's tank wires.
+     - moderate
+     - Not built yet. It comes with the bank's redesign, when the band benches are rebuilt on the extracted bank.
+     - Not built yet: listed in the open items.
+   * - R3-9
+     - bandmeas passed a log without code 31, loopmeas judged a run with 12 compared edges, the start error lost its sign, drift_margin judged the best case, pump_mismatch had no mismatch samples, and the decks' own arithmetic had no known-answer tests.
+     - moderate
+     - MEAS_FIX
+     - MEAS_TESTS
+   * - R3-10
+     - The start-up margin of 1.21 at slow, code 31, was taken with a lossless load, and every bench kicks the tank with a 60 mV split.
+     - moderate
+     - Not built yet. It comes with the bank's redesign.
+     - Not built yet: listed in the open items.

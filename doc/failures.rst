@@ -69,6 +69,9 @@ Keepers slowing the splitters
 Charge lost at the pump's switch crossings
   With symmetric drivers each switch pair crossed at mid-rail, where the current sources lost headroom, giving -3.9 fC a cycle (-12 ps) at slow. The detector's output drivers are skewed so the PMOS pair crosses low and the NMOS pair high (make before break).
 
+Pump mismatch under device mismatch
+  With 2 um NMOS and 0.5 um PMOS current sources the kit's mismatch samples took the pump's up/down mismatch to 2.27% at tt, 2.48% at slow and 1.78% at fast, against 1.5%. The sources and the replica are now twice as long and two to four times wider.
+
 Pump leakage when disabled at 125 C
   The 66 um sink leaked 334 nA with its gate a few mV above ground. Enable switches under the sinks and under the ib diode bring it to 15.5 nA.
 
@@ -104,3 +107,39 @@ Frequency read with the pump running
 
 Operating point of the whole loop
   Forcing a split across the tank with .ic made the operating point fail at some presets, and without it the oscillator started from numerical noise at a time that moved with the reference edge. With every divider state node set as well, the 60 mV split converges and starts the tank at once.
+
+Reference loss pulling vctrl to the rail
+  The review's estimate was that a lost reference lets the pump drive vctrl out of range in about 15 us. In the model it takes 8 ns: the next fb edge sets the detector's dn, nothing resets it, and the pump's full current lifts vctrl through the filter resistor at once. No logic on either clock can act that fast, so the watchdog now forces the pump off and holds vctrl at the mid tap, and vctrl is back in range within a few us of the stop.
+
+Logic
+-----
+
+Lock windows 1024 cycles long
+  After the nearer-of-two step the band search left its long-window flag high, so every lock window lasted 1024 cycles, the sum grew by 768 a window and the loop never read locked. The flag is now cleared whenever the search is idle.
+
+Parked oscillator read as locked
+  With 4 quiet windows an oscillator parked 0.5 MHz off read as locked at a 1.5 ns lock_window threshold, because its phase walks only 1 ns in 4 windows and the phase-count sum moves 0.016 count a window. Closing from the far tap does not help a parked oscillator. lock_detect now needs 7 windows without pulse_long (and the sum within one count over the last 4), which costs about 12 us of cold start.
+
+Model
+-----
+
+Feedback edges placed at the next reference edge
+  The model's integrator queued each fb edge but stepped on to the end of its interval, so every edge was handled at the next reference edge and the phase error read 0 ps. The integrator now stops at any edge that falls inside its interval.
+
+Pump current flat past the rails
+  With the measured pump tables held flat outside 0.35 to 0.85 V, vctrl ran to 11 V with the reference stopped. The source current now falls to zero at vdd and the sink current at ground.
+
+Verilated flops at zero until the first clock
+  The Verilated logic saw no falling reset edge at power-up, so its flops sat at zero (band 0, no preset tap) until the first clk edge. The wrapper now raises and drops reset once when it is built.
+
+Two branches short of the measured vctrl node
+  C0 with two series R-C branches fitted the measured vctrl admittance only within 5.7% at tt, missing extra conductance above 400 MHz from the pump and preset switches. The model adds a third branch when two leave more than 1%.
+
+Lock window
+-----------
+
+Comparison read as redirection
+  The threshold bench's first control line compared with `>`, which ngspice takes as output redirection, so every trial counted as flagged. The bench compares with gt, lt and le.
+
+Threshold too long at slow
+  An 18k delay resistor gave 1.41 ns at tt, and slow runs about 1.25 times longer, past 1.5 ns. At about 14k the threshold is 1.09 to 1.10 ns at tt and 0.87 to 1.38 ns over the corners.
