@@ -37,6 +37,8 @@ Tank::Tank(const Curve &code0, double vmid, const std::array<double, 5> &bits)
     }
 
     double xmid = x0(vmid);
+    vmid_ = vmid;
+    f0_mid_ = 1 / std::sqrt(xmid);
     for (int k = 0; k < 5; ++k)
         bit_step[k] = 1 / (bits[k] * bits[k]) - xmid;
 }
@@ -76,25 +78,35 @@ double Tank::band_x(int band) const
     return x;
 }
 
+double Tank::band_frequency(int band) const
+{
+    double x = 1 / (f0_mid_ * f0_mid_) + band_x(band);
+    if (!(x > 0))
+        throw Failure("tank law gives no frequency at band " + std::to_string(band));
+    return 1 / std::sqrt(x);
+}
+
 double Tank::frequency(int band, double vctrl) const
 {
-    double x = x0(vctrl) + band_x(band);
+    double x = x0(vctrl);
     if (!(x > 0))
-        throw Failure("tank law gives no frequency at band " + std::to_string(band) + ", vctrl " + std::to_string(vctrl) + " V");
-    return 1 / std::sqrt(x);
+        throw Failure("tank law gives no frequency at vctrl " + std::to_string(vctrl) + " V");
+    return band_frequency(band) + 1 / std::sqrt(x) - f0_mid_;
 }
 
 double Tank::kvco(int band, double vctrl) const
 {
-    double f = frequency(band, vctrl);
-    return -0.5 * f * f * f * x0_slope(vctrl);
+    (void)band;
+    double f0 = 1 / std::sqrt(x0(vctrl));
+    return -0.5 * f0 * f0 * f0 * x0_slope(vctrl);
 }
 
 double Tank::vctrl_for(int band, double frequency) const
 {
-    // x0 rises with vctrl, so bisect on it over a wide span
-    double want = 1 / (frequency * frequency) - band_x(band);
+    // code 0's own frequency for the same shift; x0 rises with vctrl, so bisect on it over a wide span
+    double f0 = frequency - band_frequency(band) + f0_mid_;
     double low = -2, high = 4;
+    double want = f0 > 0 ? 1 / (f0 * f0) : -1;
     if (!(x0(low) < want && want < x0(high)))
         throw Failure("no vctrl gives " + std::to_string(frequency / 1e9) + " GHz at band " + std::to_string(band));
     for (int i = 0; i < 100; ++i) {

@@ -130,22 +130,26 @@ static void tank_law()
     near(tank.frequency(0, 0.6), 1e9 / std::sqrt(0.013), 1e3, "tank code 0 at mid");
     near(tank.frequency(0, 0.45), 1e9 / std::sqrt(0.0115), 1e3, "tank code 0 between points");
     near(tank.frequency(6, 0.6), 1e9 / std::sqrt(0.0136), 1e3, "tank code 6 adds bits 1 and 2");
-    near(tank.frequency(31, 0.9), 1e9 / std::sqrt(0.0191), 1e3, "tank code 31 at the top");
+    near(tank.frequency(31, 0.9), 1e9 * (1 / std::sqrt(0.0161) + 1 / std::sqrt(0.016) - 1 / std::sqrt(0.013)), 1e3,
+         "tank code 31 at the top adds code 0's shift in frequency");
     near(tank.frequency(0, 0.0), 1e9 / std::sqrt(0.007), 1e3, "tank extrapolates linearly below the table");
-    double f = tank.frequency(1, 0.6);
-    near(tank.kvco(1, 0.6), -0.5 * f * f * f * 0.01e-18, 1e3, "tank Kvco is -f^3/2 dx/dv");
+    double f = 1e9 / std::sqrt(0.013);
+    near(tank.kvco(1, 0.6), -0.5 * f * f * f * 0.01e-18, 1e3, "tank Kvco is code 0's -f^3/2 dx/dv");
+    near(tank.kvco(31, 0.6), tank.kvco(0, 0.6), 1e-3, "tank Kvco is the same at every code");
     near(tank.vctrl_for(5, tank.frequency(5, 0.7)), 0.7, 1e-9, "tank inverse");
 
-    // One code moves vctrl by 0.1 V here: the pick must take the nearer side either way
+    // One code moves vctrl by about 0.06 V here: the pick must take the nearer side either way
     for (int k = 0; k < 5; ++k)
         bits[k] = 1e9 / std::sqrt(0.013 + 0.001 * (1 << k));
     tank = Tank(code0, 0.6, bits);
-    auto above = tank.pick(tank.frequency(6, 0.64), 0.6);
-    check(above.band == 6 && std::fabs(above.vctrl - 0.64) < 1e-9, "tank pick nearest mid from above");
-    auto below = tank.pick(tank.frequency(6, 0.56), 0.6);
-    check(below.band == 6 && std::fabs(below.vctrl - 0.56) < 1e-9, "tank pick nearest mid from below");
-    auto flip = tank.pick(tank.frequency(6, 0.66), 0.6);
-    check(flip.band == 7 && std::fabs(flip.vctrl - 0.56) < 1e-6, "tank pick moves to the next code past half a step");
+    double step = tank.vctrl_for(6, tank.frequency(7, 0.6)) - 0.6;
+    check(step > 0.05 && step < 0.07, "tank pick case: one code is about 0.06 V");
+    auto above = tank.pick(tank.frequency(6, 0.6 + 0.4 * step), 0.6);
+    check(above.band == 6 && std::fabs(above.vctrl - (0.6 + 0.4 * step)) < 1e-9, "tank pick nearest mid from above");
+    auto below = tank.pick(tank.frequency(6, 0.6 - 0.4 * step), 0.6);
+    check(below.band == 6 && std::fabs(below.vctrl - (0.6 - 0.4 * step)) < 1e-9, "tank pick nearest mid from below");
+    auto flip = tank.pick(tank.frequency(6, 0.6 + 0.6 * step), 0.6);
+    check(flip.band == 7 && std::fabs(flip.vctrl - (0.6 - 0.4 * step)) < 2e-3, "tank pick moves to the next code past half a step");
 }
 
 static void reader()
