@@ -98,6 +98,8 @@ int main()
     double x = 1 / (7.9 * 7.9) + 1 / (7.8 * 7.8) - 1 / 64.0;
     near(law.frequency_ghz(3, 0.6), 1 / std::sqrt(x), 1e-12, "code 3 adds its bits' capacitance");
     check(law.slope_ghz_per_volt(16, 0.6) < 0, "frequency falls as vctrl rises");
+    near(law.slope_ghz_per_volt(16, 0.5), law.slope_ghz_per_volt(0, 0.5), 1e-9, "the varactor's slope is the same at every code");
+    near(law.frequency_ghz(16, 0.35) - law.frequency_ghz(16, 0.6), 8.4 - 8.0, 1e-9, "the varactor's shift adds in frequency");
     std::istringstream no_bits("tank_code0 0.35 8.4 0.6 8.0\n");
     throws([&] { read_tank(no_bits, "params"); }, "a parameter file without tank_bits fails");
 

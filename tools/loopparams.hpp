@@ -266,7 +266,8 @@ inline double value(const Values &values, const std::string &name, const std::st
     return found->second.front();
 }
 
-// Tank law: 1/f^2 adds up over the bank's bits
+// Tank law as the model has it: the bits' capacitance adds up in 1/f^2 at mid vctrl, and the
+// varactor's shift from mid adds in frequency, the same at every code
 struct Tank {
     std::vector<double> volts, ghz;   // code 0
     double mid_volts = 0;
@@ -288,11 +289,11 @@ struct Tank {
     {
         if (band < 0 || band > 31)
             throw Failure("band " + std::to_string(band) + " is not a 5-bit code");
-        double x = code0_inverse_square(v), mid = code0_inverse_square(mid_volts);
+        double mid = code0_inverse_square(mid_volts), x = mid;
         for (int bit = 0; bit < 5; ++bit)
             if (band >> bit & 1)
                 x += inverse_square(bits_ghz[bit]) - mid;
-        return 1 / std::sqrt(x);
+        return 1 / std::sqrt(x) + 1 / std::sqrt(code0_inverse_square(v)) - 1 / std::sqrt(mid);
     }
 
     double slope_ghz_per_volt(int band, double v) const
