@@ -107,7 +107,7 @@ int analyse(const std::string &path)
 
 int pick(const std::string &path)
 {
-    auto parameters = read_parameters(path);
+    auto parameters = read_tank_parameters(path);
     auto best = Tank(parameters).pick(parameters.target(), middle_vctrl);
     std::printf("pick_band = %d\n", best.band);
     std::printf("pick_vctrl_v = %.4f\n", best.vctrl);

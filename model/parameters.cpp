@@ -138,11 +138,11 @@ private:
 
 }
 
-Parameters parse_parameters(const std::string &text, const std::string &source)
+namespace {
+
+// The frequency plan and the tank, which a band pick needs alone
+void read_tank(Reader &reader, Parameters &p)
 {
-    Reader reader(text, source);
-    Parameters p;
-    p.source = source;
     p.corner = reader.word("corner");
     p.vdd = reader.number("vdd");
     p.fref = reader.number("fref_mhz") * 1e6;
@@ -162,6 +162,25 @@ Parameters parse_parameters(const std::string &text, const std::string &source)
             reader.fail("tank_bits", "has a frequency that is not positive");
         p.tank_bits[k] = bits[k + 1] * 1e9;
     }
+}
+
+}
+
+Parameters parse_tank_parameters(const std::string &text, const std::string &source)
+{
+    Reader reader(text, source);
+    Parameters p;
+    p.source = source;
+    read_tank(reader, p);
+    return p;
+}
+
+Parameters parse_parameters(const std::string &text, const std::string &source)
+{
+    Reader reader(text, source);
+    Parameters p;
+    p.source = source;
+    read_tank(reader, p);
 
     p.icp_source = reader.curve("icp_source_ua", 1e-6);
     p.icp_sink = reader.curve("icp_sink_ua", 1e-6);
@@ -196,14 +215,24 @@ Parameters parse_parameters(const std::string &text, const std::string &source)
     return p;
 }
 
-Parameters read_parameters(const std::string &path)
+static std::string read_text(const std::string &path)
 {
     std::ifstream in(path);
     if (!in)
         throw Failure(path + ": cannot open");
     std::stringstream text;
     text << in.rdbuf();
-    return parse_parameters(text.str(), path);
+    return text.str();
+}
+
+Parameters read_parameters(const std::string &path)
+{
+    return parse_parameters(read_text(path), path);
+}
+
+Parameters read_tank_parameters(const std::string &path)
+{
+    return parse_tank_parameters(read_text(path), path);
 }
 
 }

@@ -46,4 +46,9 @@ struct Parameters {
 Parameters read_parameters(const std::string &path);
 Parameters parse_parameters(const std::string &text, const std::string &source);
 
+// The frequency plan and tank keys alone, for a band pick before the blocks are measured.
+// Other keys are not read.
+Parameters read_tank_parameters(const std::string &path);
+Parameters parse_tank_parameters(const std::string &text, const std::string &source);
+
 }
