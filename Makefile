@@ -75,7 +75,7 @@ bench: all
 RUNS := build/sim
 plots:
 	python3 doc/plots.py tuning doc/tuning.png $(foreach c,tt slow fast,$(c)=$(RUNS)/vco_bands-$(c)/spec/vco_bands/$(c)/run.log)
-	python3 doc/plots.py lock doc/lock.png $(foreach c,tt slow fast,$(c)=$(wildcard $(RUNS)/loop-$(c)/spec/loop/*_250*/trace.txt))
+	python3 doc/plots.py lock doc/lock.png $(foreach c,tt slow fast,"$(c)=$(wildcard $(RUNS)/loop-$(c)/spec/loop/*_250*/trace.txt)" "$(c) model=$(wildcard $(RUNS)/loop-$(c)/spec/loop/*_250*/model_trace.txt)")
 
 # loop model around the Verilated logic
 LOGIC_SV ?= $(wildcard rtl/*.sv)

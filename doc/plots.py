@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Plots for the README: doc/plots.py tuning OUT.png LABEL=RUN_LOG ... | lock OUT.png LABEL=TRACE ..."""
+"""Plots for the README: doc/plots.py tuning OUT.png LABEL=RUN_LOG ... | lock OUT.png LABEL=TRACE ...
+
+In lock, a label that ends in 'model' is drawn dashed in the colour of the trace before it."""
 import re
 import sys
 
@@ -54,15 +56,22 @@ def tuning(out, inputs):
 
 def lock(out, inputs):
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for label, text in inputs:
+    colour = None
+    for index, (label, text) in enumerate(inputs):
         rows = [line.split() for line in text.strip().split("\n")[1:]]
         try:
             cycles, errors = [int(row[0]) for row in rows], [float(row[2]) for row in rows]
         except (ValueError, IndexError):
-            fail(f"{label}: not a loopmeas trace")
-        axes.plot(cycles, errors, label=label, linewidth=1.2)
+            fail(f"{label}: not a loopmeas or model trace")
+        model = label.endswith("model")
+        if model and colour is None:
+            fail(f"{label}: a model trace must follow its transistor trace")
+        if not model:
+            colour = f"C{index}"
+        axes.plot(cycles, errors, label=label, linewidth=1.2, color=colour, linestyle="--" if model else "-")
     axes.axhspan(-20, 20, color="0.9")
-    finish(figure, axes, out, "reference cycle", "phase error at the detector (ps)", "Transistor loop from a 150 ps start, schematic, bench loop")
+    finish(figure, axes, out, "reference cycle", "phase error at the detector (ps)",
+           "150 ps step at 250 MHz: transistors (schematic, bench loop) and the model")
 
 
 if len(sys.argv) < 4 or sys.argv[1] not in ("tuning", "lock"):
