@@ -6,13 +6,13 @@ xib_off ib en_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ holds ib at a few mV ag
 xvbp_off vbp en vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * bias from ib
-xib ib ib ib_foot vss sg13_lv_nmos w=5u l=2u $ reference diode, 25u at tt, long for output resistance over vctrl
+xib ib ib ib_foot vss sg13_lv_nmos w=10u l=4u ng=2 $ reference diode, 25u at tt, long for output resistance over vctrl and for matching
 xib_en ib_foot en vss vss sg13_lv_nmos w=1.5u l=0.13u $ same drop as the sink's enable switch
-xbias_n vbpb ib vss vss sg13_lv_nmos w=5u l=2u $ a copy of ib for the amplifiers' PMOS tails
+xbias_n vbpb ib vss vss sg13_lv_nmos w=10u l=4u ng=2 $ a copy of ib for the amplifiers' PMOS tails
 xbias_p vbpb vbpb vdd vdd sg13_lv_pmos w=10u l=1u
 
 * down current, 13.2 x ib
-xdn_src dn_tail ib dn_foot vss sg13_lv_nmos w=66u l=2u ng=12 $ 330u at tt, 275u at slow, 375u at fast, Vdsat under 0.2 V for vctrl down to 0.35
+xdn_src dn_tail ib dn_foot vss sg13_lv_nmos w=132u l=4u ng=24 $ 330u at tt, 275u at slow, 375u at fast, Vdsat under 0.2 V for vctrl down to 0.35, 4u long for matching
 * The enable switch under the sink cuts its leakage at 125 C from about 0.3 uA to a few nA.
 xdn_en dn_foot en vss vss sg13_lv_nmos w=20u l=0.13u ng=4 $ wide, a small drop under the sink
 xdn_sw vctrl dn dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4 $ about 30 mV drop at vctrl 0.35
@@ -23,13 +23,14 @@ xup_src up_tail vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ sized for 0.29 V o
 xup_sw vctrl upb up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ matches the NMOS switch drop
 xup_dump idle up up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8
 
-* Quarter-size replica with both switches on. The servo pulls its node to vctrl, so up
-* matches down at whatever vctrl the loop sits.
-xrep_dn_src rep_dn_tail ib rep_dn_foot vss sg13_lv_nmos w=16.5u l=2u ng=3
-xrep_dn_en rep_dn_foot en vss vss sg13_lv_nmos w=5u l=0.13u
-xrep_dn_sw replica vdd rep_dn_tail vss sg13_lv_nmos w=2u l=0.13u
-xrep_up_src rep_up_tail vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xrep_up_sw replica vss rep_up_tail vdd sg13_lv_pmos w=4u l=0.13u
+* Half-size replica with both switches on. The servo pulls its node to vctrl, so up
+* matches down at whatever vctrl the loop sits. The replica's sources set most of the pump's
+* mismatch, so it is half the main size rather than a quarter.
+xrep_dn_src rep_dn_tail ib rep_dn_foot vss sg13_lv_nmos w=66u l=4u ng=12
+xrep_dn_en rep_dn_foot en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xrep_dn_sw replica vdd rep_dn_tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+xrep_up_src rep_up_tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+xrep_up_sw replica vss rep_up_tail vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xservo replica vctrl vbp ib vbpb vdd vss cp_amp
 xcomp vbp replica cap_cmim w=26u l=26u $ 1p Miller, splits the poles at vbp and replica
 
@@ -41,19 +42,19 @@ xidle_cap idle vss cap_cmim w=26u l=26u $ 1p holds idle through unequal pulses
 * rail-to-rail input amplifier, both pairs fold into one output
 .subckt cp_amp inp inn out vbn vbpb vdd vss
 xn_tail n_src vbn vss vss sg13_lv_nmos w=4u l=2u
-xn_p a inp n_src vss sg13_lv_nmos w=4u l=0.5u
-xn_n b inn n_src vss sg13_lv_nmos w=4u l=0.5u
+xn_p a inp n_src vss sg13_lv_nmos w=8u l=1u ng=2 $ pairs and mirrors 1u long for a few mV of offset
+xn_n b inn n_src vss sg13_lv_nmos w=8u l=1u ng=2
 xp_tail p_src vbpb vdd vdd sg13_lv_pmos w=8u l=1u
-xp_p c inp p_src vdd sg13_lv_pmos w=8u l=0.5u
-xp_n e inn p_src vdd sg13_lv_pmos w=8u l=0.5u
+xp_p c inp p_src vdd sg13_lv_pmos w=16u l=1u ng=4
+xp_n e inn p_src vdd sg13_lv_pmos w=16u l=1u ng=4
 
 * mirrors
-xa a a vdd vdd sg13_lv_pmos w=4u l=0.5u
-xa_out out a vdd vdd sg13_lv_pmos w=4u l=0.5u
-xb b b vdd vdd sg13_lv_pmos w=4u l=0.5u
-xb_out c b vdd vdd sg13_lv_pmos w=4u l=0.5u
-xc c c vss vss sg13_lv_nmos w=2u l=0.5u
-xc_out out c vss vss sg13_lv_nmos w=2u l=0.5u
-xe e e vss vss sg13_lv_nmos w=2u l=0.5u
-xe_out a e vss vss sg13_lv_nmos w=2u l=0.5u
+xa a a vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xa_out out a vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xb b b vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xb_out c b vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xc c c vss vss sg13_lv_nmos w=4u l=1u
+xc_out out c vss vss sg13_lv_nmos w=4u l=1u
+xe e e vss vss sg13_lv_nmos w=4u l=1u
+xe_out a e vss vss sg13_lv_nmos w=4u l=1u
 .ends cp_amp
