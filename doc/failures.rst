@@ -70,7 +70,7 @@ Charge lost at the pump's switch crossings
   With symmetric drivers each switch pair crossed at mid-rail, where the current sources lost headroom, giving -3.9 fC a cycle (-12 ps) at slow. The detector's output drivers are skewed so the PMOS pair crosses low and the NMOS pair high (make before break).
 
 Pump mismatch under device mismatch
-  With 2 um NMOS and 0.5 um PMOS current sources the kit's mismatch samples took the pump's up/down mismatch to 2.27% at tt, 2.48% at slow and 1.78% at fast, against 1.5%. The sources and the replica are now twice as long and two to four times wider.
+  With a quarter-size replica, 2 um NMOS sources and small servo amplifier pairs, the kit's mismatch samples took the pump's up/down mismatch to 1.90% at tt, 2.48% at slow and 1.78% at fast, against 1.5%. The replica's sources against the main ones were the largest share, and near 0.85 V at slow the servo amplifier's offset. Making the PMOS sources 1 um long and two to four times wider added gate capacitance on vbp, and the replica servo then rang at about 25 MHz in the closed loop, so that was taken back. The replica is now half the main size, the NMOS sources are 4 um long at the same W/L, and the servo and follower amplifiers have 1 um pairs and mirrors. The worst of eight samples is 1.33% at tt and slow and 1.29% at fast.
 
 Pump leakage when disabled at 125 C
   The 66 um sink leaked 334 nA with its gate a few mV above ground. Enable switches under the sinks and under the ib diode bring it to 15.5 nA.
