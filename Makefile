@@ -48,22 +48,9 @@ logic-reset:
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset_tb.vvp -s reset_tb tests/logic/reset_tb.sv $(RTL)
 	vvp -n build/logic/reset_tb.vvp
 
-# behavioural loop cases of the logic in Icarus, about 6 minutes
-LOOP_CASES := nominal slow_bank fast_bank dead_pump parked ref_stop long_pulse drift self_test bad_bank
+.PHONY: rtl-lint logic-reset
 
-logic-loop:
-	@mkdir -p build/logic
-	iverilog -g2012 -Wall -Wno-timescale -o build/logic/loop_tb.vvp -s loop_tb tests/logic/loop_tb.sv $(RTL)
-	@for name in $(LOOP_CASES); do \
-	    vvp -n build/logic/loop_tb.vvp +case=$$name > build/logic/loop_$$name.log || exit 1; \
-	    grep -q '^errors = 0$$' build/logic/loop_$$name.log \
-	        || { grep FAIL build/logic/loop_$$name.log; echo "logic-loop: case $$name failed"; exit 1; }; \
-	    echo "logic-loop: case $$name passed"; \
-	done
-
-.PHONY: rtl-lint logic-reset logic-loop
-
-# the transistor loop at one corner, both references at tt, about 25 minutes
+# the model and the transistor loop at one corner, both references at tt, about 40 minutes each
 loop: all
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER) --out build/sim/loop-$(CORNER) -j 2
 
