@@ -19,17 +19,17 @@ First review
      - A plain binary search ends on the largest code still faster than target, so at slow the target can sit a step plus a count below that band's centre, past the varactor's reach, and vctrl runs past the pump's 0.85 V compliance.
      - serious
      - Binary search with 256-cycle counts, then codes c and c+1 counted over 1024 cycles and the nearer kept (worst pull half a step plus a count, about 46 MHz at slow, inside a half-span of about 62 MHz).
-     - Not built yet (logic). The logic bench will hold a case with the target one count from a major carry, and lock_time and lock_corners at slow.
+     - Logic bench case near_carry (code 16's mid frequency one count either side of the target, locking inside 0.35 to 0.85 V), and lock_time and lock_corners at slow.
    * - DR-2
      - Lock detect on one 256-cycle window with a tolerance of one count is a 31 MHz window, so a loop parked 16 MHz off reads as locked.
      - serious
      - Sum of (count - 256) over successive windows, a phase count. Lock when the sum stays within one count over 4 windows, loss of lock when it drifts by 3.
-     - Not built yet (logic). The logic bench will hold a parked loop 8 MHz off that must never read locked.
+     - Logic bench cases with oscillators parked 0.5, 1, 3 and 10 MHz off either way, which must never read locked.
    * - DR-3
      - Icp x R spread of 15% and Kvco of 150 to 250 MHz/V put the unity-gain frequency at 2.5 MHz at slow and 7.75 GHz.
      - serious
      - A CTAT branch in the bias holds Icp x R within 10%, and Kvco's slope is held within 15% over 0.35 to 0.85 V.
-     - Bias bench at tt, slow and fast (Icp x R); the loop model's bandwidth and phase-margin rows once the model exists.
+     - Bias bench at tt, slow and fast (Icp x R), and rows loop_bandwidth and phase_margin on bench model at every corner and both references.
    * - DR-4
      - At slow the bank's steps grow with cap_cmim while the varactor's span does not, so a 2 LSB span gives 26 to 28% overlap.
      - serious
@@ -49,7 +49,7 @@ First review
      - The search never counts code 0, so with every band too slow it closes the loop on an unmeasured code and reports success.
      - serious
      - The nearer-of-two step counts codes 0 and 1 when the search ends at 0, and calibration fails when the kept code is out of reach or lock is not reached in 64 windows.
-     - Not built yet (logic). The logic bench will hold cases with every band too slow and every band too fast.
+     - Logic bench case out_of_reach, with every band too slow and every band too fast, each ending in cal_fail with reason 1.
    * - DR-8
      - CI needs 300 to 350 CPU-minutes with planted faults, about 40 minutes on 8 cores against a 30-minute aim.
      - moderate
@@ -74,12 +74,12 @@ A second reading of the plan and the specification raised two more cases. Each w
      - A part calibrates at -40 °C, where the kept code may sit half a step plus a count from target, and then warms to 125 °C with the link running. The MOS varactor's threshold moves about -1 mV/K, so vctrl can leave 0.35 to 0.85 V and the loop loses lock, while every bench calibrates and runs at one temperature.
      - serious
      - The varactor channel is biased one threshold below a fixed fraction of vdd by a follower of the varactors' own length, so the C-V curve no longer moves with the threshold. The varactor's span was kept wide (about 3.4 bank steps at tt) and Icp was lowered to about 235 uA to hold the loop gain.
-     - Row drift_margin of signoff/pll.toml on the bench vco_drift at tt, slow and fast: the code kept at -40 °C run at 125 °C and the reverse, for 7.75 and 8.0 GHz. Before the fix the required vctrl left the range at every corner (down to -1.6 V of margin at fast); after it the margin is 124 mV or more (213 at tt, 124 at slow, 131 at fast), and 57 mV or more with the kept code half a step plus a count away.
+     - Row drift_margin of signoff/pll.toml on the bench vco_drift at tt, slow and fast: the code kept at -40 °C run at 125 °C and the reverse, for 7.75 and 8.0 GHz. Before the fix the required vctrl left the range at every corner (down to -1.6 V of margin at fast); after it the margin for the target alone is 124 mV or more (213 at tt, 124 at slow, 131 at fast). The row judges the worst case, the kept code half a step plus two counts away, at 96, 84 and 57 mV.
    * - R2-2
      - A part with a dead pump is parked a few MHz off 8 GHz by vpreset. Each 256-cycle window adds 256 x 3/8000 = 0.1 count to the lock detector's sum, so after 4 windows it reads as locked, and loss of lock needs about 31 windows.
      - serious
-     - Not built yet (logic). lock_detect must also require that no UP or DN pulse is longer than about 1 ns during its 4 windows. The logic bench must hold parked loops 1, 3 and 10 MHz off and a dead pump, none of which may read as locked.
-     - Not built yet: listed under the logic in the open items.
+     - lock_detect requires that pulse_long, set by block lock_window on any up or dn pulse over 0.8 to 1.5 ns, stays clear during its windows.
+     - Logic bench cases with oscillators parked 0.5, 1, 3 and 10 MHz off and a dead pump, at 0.8 and 1.5 ns of threshold, and rows lock_window_up and lock_window_dn at every corner.
 
 Third review
 ------------
@@ -98,13 +98,13 @@ After the first transistor loop landed, the plan's second edition was read again
    * - R3-1
      - vctrl carries about 2.2 pF, not the lpf's 1 pF, because the varactor gates sit behind their 8 kohm feed and the pump, preset and amplifier junctions add more. The landed loop had about 43 deg of margin and undershot the 150 ps step to -52 ps at tt.
      - serious
-     - FILTER_FIX
-     - Rows loop_bandwidth and phase_margin at tt, slow and fast and both references on bench model, which measures the vctrl admittance of the whole PLL (benches/vctrl_ac.sp) and uses it in the model. FILTER_FIGURES
+     - The filter is sized against the measured admittance of the whole vctrl node (bench vctrl_ac): R 8.5 kohm, C1 22 pF and a drawn C2 of 0.2 pF, since the varactor gates behind their feed already act as C2. ib_cp now comes from the bias block's VGS/R branch alone, so Icp falls at hot and slow (275 uA) and rises at cold and fast (375 uA, 330 uA at tt), which narrows the spread of Icp x R x Kvco over corners from 1.36 to 0.82 of tt's to 1.23 to 0.86.
+     - Rows loop_bandwidth and phase_margin at tt, slow and fast and both references on bench model, which measures the vctrl admittance of the whole PLL (benches/vctrl_ac.sp) and uses it in the model. The model gives 4.3 MHz with 58 deg at tt, 4.9 MHz with 55 deg at slow and 3.9 MHz with 59 deg at fast (bench model at 250 MHz, signoff sim during design).
    * - R3-2
      - At slow the divider chain stopped at 8.5 GHz while code 0 reaches 9.31 GHz, so the search and the self-test would drive it past its range and a dropped pulse makes the loop run away.
      - serious
-     - DIVIDER_FIX
-     - Own row fbdiv_range (fbdiv.fmax_ghz at least 10.3) at every corner. The model fails a run that puts the oscillator above the measured range, and the logic bench holds a case with code 0 above it. DIVIDER_FIGURES
+     - Wider CML clock pairs with 24x tails, a converter AC-coupled from a CML gain stage into inverters, and a faster first TSPC stage. The bench drives the chain at the tank's swing and common mode from the bias block.
+     - Own row fbdiv_range (fbdiv.fmax_ghz at least 10.3) at every corner. The model fails a run that puts the oscillator above the measured range, and the logic bench holds a case with code 0 above it. fmax_ghz is 10.44 at slow and above 14 at tt and fast (bench fbdiv). At slow the tank swings only 0.17 V a side at code 31 and 0.85 V, where the chain needs about 0.25 V, which stays open with R3-10.
    * - R3-3
      - An off bit's drains pulled to vdd take most of the tank swing through the MIM and peak at 1.62 to 1.71 V at fast, over the kit's 1.6 V limits for sg13_lv.
      - serious
@@ -113,8 +113,8 @@ After the first transistor loop landed, the plan's second edition was read again
    * - R3-4
      - The transistor loop was not a clean step: at slow the preset divider state gave a first period half a cycle short, and the oscillator was read before its varactor gates had settled, so the lock run started 8 to 13 MHz off frequency.
      - serious
-     - START_FIX
-     - Row lock_start (signed) at every corner, the printed start_offset_mhz of each loop run, fbdiv's first_period_cycles, and model_agreement, whose model starts from the same signed error and offset. START_FIGURES
+     - The loop bench picks its band from the tank runs at the corner and trims vctrl with up to three pump-off passes of the whole PLL, each started at the tank's oscillating common mode with the varactor gates at vctrl and read after 14 ns. A new divider state gives a 32-cycle first period at every corner, and the lock run holds the pump off through a pre-roll, measures its own start offset and prints the signed start error.
+     - Row lock_start (signed) at every corner, the printed start_offset_mhz of each loop run, fbdiv's first_period_cycles, and model_agreement, whose model starts from the same signed error and offset. At tt the run started 0.66 MHz off with a 150.05 ps error (bench loop, signoff sim during design). The same run shows that the pump needs about eight reference cycles to act after cp_en rises, which the model does not hold, so model_agreement is 50% at tt and stays open.
    * - R3-5
      - A dead pump parked within about 1 MHz could read as locked, and loss of lock from the sum alone took 0.77 ms at 0.5 MHz.
      - moderate
@@ -128,7 +128,7 @@ After the first transistor loop landed, the plan's second edition was read again
    * - R3-7
      - With the model fitted inside the loop bench, CI would need about 290 CPU-minutes and a loaded loop run near 48 minutes.
      - moderate
-     - CI_FIX
+     - The loop bench picks its band from the tank runs alone, and the block runs that only the comparison needs go on beside the pump-off passes and the lock run. The model bench runs its block measurements beside its tank runs. Each bench run's wall time is printed by CI.
      - CI log (each configuration's and each bench's wall time) and the wall times in the README.
    * - R3-8
      - Benches that judge rows fed blocks from ideal bias currents and loaded the tank with lossless stand-ins, and vco_bands lacked the top level's tank wires.
@@ -138,8 +138,8 @@ After the first transistor loop landed, the plan's second edition was read again
    * - R3-9
      - bandmeas passed a log without code 31, loopmeas judged a run with 12 compared edges, the start error lost its sign, drift_margin judged the best case, pump_mismatch had no mismatch samples, and the decks' own arithmetic had no known-answer tests.
      - moderate
-     - MEAS_FIX
-     - MEAS_TESTS
+     - bandmeas requires every code at both points. loopmeas takes --cycles and fails on fewer compared cycles, and prints the start error signed. drift_margin judges the worst case (driftmeas, kept code half a step plus two counts away). pump_mismatch_samples runs eight fixed-seed mismatch samples. The pfd, cp, vco_tune and vco_drift figures come from tested C++ (benchmeas, driftmeas), and what is still computed in decks is listed in the open items.
+     - make test: bandmeas without code 31, loopmeas with 13 cycles and with fb late and early, driftmeas known answers in both orders, benchmeas known answers, and row pump_mismatch_samples at tt, slow and fast.
    * - R3-10
      - The start-up margin of 1.21 at slow, code 31, was taken with a lossless load, and every bench kicks the tank with a 60 mV split.
      - moderate
