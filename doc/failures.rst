@@ -123,6 +123,9 @@ Parked oscillator read as locked
 Model
 -----
 
+Model against the transistor loop
+  The first comparison at tt gave 19.3%, but its two pump-off passes had left the loop 10 MHz off target, because the trim's tank law read Kvco at -251 MHz/V where the passes measured -391 to -411, so it was not a clean step. With up to three passes trimming along their own slope the run started 0.66 MHz off, and the model then differed from the transistors by 50.3% of the 150 ps step. The transistor trace holds its error for about eight reference cycles after cp_en rises at the end of the pre-roll, while the pump's replica servo and reference diode come out of their disabled state, and the model corrects from the first edge. The fix still to be made is a pre-roll with the pump already running and the reference aligned, followed by a 150 ps step of the reference itself, or the pump's enable time measured and given to the model.
+
 Feedback edges placed at the next reference edge
   The model's integrator queued each fb edge but stepped on to the end of its interval, so every edge was handled at the next reference edge and the phase error read 0 ps. The integrator now stops at any edge that falls inside its interval.
 
