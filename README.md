@@ -1,133 +1,216 @@
 # duiforwardclock
 
-duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 1.2 V ±5%, -40 to 125 °C) that multiplies a 242.1875 or 250 MHz reference by 32 to 7.75 or 8.0 GHz. It sources the forwarded clock of a half-rate 15.5 or 16 Gb/s die-to-die lane. An LC oscillator with a 5-bit switched-capacitor bank covers the band, and the bank's switches are sized by tank Q at the frequency where each bit switches in, rather than in proportion to the capacitors. Every analog block is a hand-written SPICE subcircuit on kit devices.
+duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 1.2 V ±5%, -40 to 125 °C) that multiplies a 242.1875 or 250 MHz reference by 32 to 7.75 or 8.0 GHz. It sources the forwarded clock of a half-rate 15.5 or 16 Gb/s die-to-die lane. An LC oscillator with a 5-bit switched-capacitor bank covers the band, and the bank's switches are sized by tank Q at the frequency where each bit switches in, rather than in proportion to the capacitors. Every analog block is a hand-written SPICE subcircuit on kit devices. The SystemVerilog logic, clocked by ref/4, searches the band at start-up, closes the loop, detects lock and loss of lock, counts the feedback clock and runs a self-test of the bank.
 
 ```
  ref_in ─► refbuf ─┬────────► pfd ─► cp ─┬─► vctrl ─► vco: core, coil, varactor, bank ─┬─► outbuf ─► clk_out_p/n
-                   │           ▲     lpf, vpreset                ▲ band[4:0]           │
+                   │           ▲  │  lpf, vpreset                ▲ band[4:0]           │
+                   │           │  └► lock_window ─► pulse_long   │                     │
                    │           fb ◄─ tspc_div8 ◄─ tspc_div2 ◄─ cml2cmos ◄─ cmldiv2 ◄───┘
                    ▼           ▼
-      clk_logic ◄─ div4       div4 ─► fb4 ─► logic (not built yet)
+      clk_logic ◄─ div4       div4 ─► fb4 ─► logic: sequencer, band search, lock detect,
+                                             monitor, self-test, registers, watchdog
  bias ─► cp, cmldiv2, outbuf, vco tail
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it. Runs are `signoff sim signoff/pll.toml BENCH --corner CORNER`, or `signoff run signoff/pll.toml` for the whole table. The loop model, the logic and the layout are not built yet, so the rows that need them are open (see `signoff/pending`).
+Every figure below is from the schematic (no block is drawn yet). The figures are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit a532a0b, whose only later changes are to comments and documents. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's rows come from the whole PLL on transistors (bench `loop`). The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`.
 
-| Row | Limit | tt | slow | fast | Run |
+| Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| lock_start: phase error at the first compared edge (ps) | at least 100 | 150.0 (250 MHz), 150.0 (242.19 MHz) | 150.0 | 150.0 | loop |
-| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 3.95 (250 MHz), 4.13 (242.19 MHz) | 4.13 | 13.67 | loop |
-| power: supply power of every analog block in lock (mW) | at most 36 | 12.37 (250 MHz), 12.26 (242.19 MHz) | 9.05 | 15.56 | loop |
-| band_low_edge: code 31 at vctrl 0.85 V (GHz) | at most 7.70 | 7.219 | 7.125 | 7.240 | vco_bands |
-| band_high_edge: code 0 at vctrl 0.35 V (GHz) | at least 8.05 | 9.064 | 9.313 | 8.809 | vco_bands |
-| band_overlap: smallest overlap of adjacent codes (%) | at least 30 | 62.4 | 62.9 | 63.3 | vco_bands |
-| band_order: smallest step between codes (MHz) | at least 0 | 41.8 | 48.9 | 36.4 | vco_bands |
-| pfd_reset_lag, pfd_reset_lead: detector reset pulse (ns), own row | 0.25 to 0.5 | 0.358, 0.340 | 0.404, 0.374 | 0.309, 0.300 | pfd |
-| pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.25 | 0.61 | 0.18 | cp |
-| drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other (mV), own row | at least 0 | 213 | 124 | 131 | vco_drift |
+| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.32 (250 MHz), 4.43 (242.19 MHz) | 4.94, 4.88 | 3.89, 4.06 | model |
+| phase_margin (deg) | at least 50 | 57.9, 57.6 | 55.1, 55.2 | 58.7, 58.5 | model |
+| lock_time: cold start to lock, band search included (us) | at most 110 | | 86.7 (250 MHz), 89.5 (242.19 MHz) | | model |
+| lock_start: signed phase error at the first compared edge (ps) | at least 100 | 150.0 (250 MHz), 150.1 (242.19 MHz) | 150.0 | 149.9 | schematic, loop |
+| start frequency offset of the lock run (MHz), printed | | -0.66, 0.20 | 1.40 | 0.84 | schematic, loop |
+| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 1.55, 1.12 | 3.45 | 2.97 | schematic, loop |
+| power: supply power of every analog block in lock (mW) | at most 36 | 13.21, 13.12 | 9.83 | 16.43 | schematic, loop |
+| model_agreement: largest model-transistor difference over the step (% of the start error) | at most 20 | 50.3 | 63.9 | 52.0 | model and schematic, loop (open) |
+| logic_bench: failed checks | 0 | 0 | | | logic (RTL) |
+| monitor_accuracy: largest monitor error (counts) | at most 2 | 0 | | | logic (RTL) |
+| logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | | logic (RTL) |
+| band_low_edge: code 31 at vctrl 0.85 V (GHz) | at most 7.70 | 7.206 | 7.113 | 7.231 | schematic, vco_bands |
+| band_high_edge: code 0 at vctrl 0.35 V (GHz) | at least 8.05 | 9.042 | 9.288 | 8.790 | schematic, vco_bands |
+| band_overlap: smallest overlap of adjacent codes (%) | at least 30 | 62.4 | 62.9 | 63.4 | schematic, vco_bands |
+| band_order: smallest step between codes (MHz) | at least 0 | 41.6 | 48.7 | 36.3 | schematic, vco_bands |
+| fbdiv_range: highest input the chain divides by 32 (GHz), own row | at least 10.3 | above 14 (the sweep's top) | 10.44 | above 14 | schematic, fbdiv |
+| lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.091, 1.104 | 1.368, 1.377 | 0.868, 0.881 | schematic, lock_window |
+| pfd_reset_lag, pfd_reset_lead: detector reset pulse (ns), own rows | 0.25 to 0.5 | 0.358, 0.340 | 0.405, 0.374 | 0.309, 0.300 | schematic, pfd |
+| pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.20 | 0.61 | 0.11 | schematic, cp |
+| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.33 | | | schematic, cp |
+| drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other, kept code half a step plus two counts away (mV), own row | at least 0 | 95.6 | 83.6 | 57.4 | schematic, vco_drift |
 
-The phase error at the detector (ps, fb late positive) every 10 reference cycles of the same runs:
+The phase error at the detector (ps, fb late positive) every 10 reference cycles of the same loop runs:
 
-| Cycle | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 | 80 | 90 | 100 |
+| Cycle | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 | 80 | 90 | 99 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 250 MHz | 150.0 | 61.3 | -32.8 | -52.0 | -33.1 | -12.1 | -0.5 | 3.5 | 3.7 | 3.9 | 3.9 |
-| tt, 242.1875 MHz | 150.0 | 54.3 | -41.4 | -53.2 | -29.3 | -8.1 | 1.4 | 3.7 | 3.7 | 3.8 | 4.1 |
-| slow, 250 MHz | 150.0 | 40.9 | 14.6 | 17.9 | 19.3 | 13.4 | 8.5 | 6.6 | 5.6 | 4.3 | 3.1 |
-| fast, 250 MHz | 150.0 | 50.5 | -63.4 | -99.2 | -83.5 | -49.6 | -18.3 | 2.2 | 11.5 | 13.7 | 12.5 |
+| tt, 250 MHz | 150.0 | 122.0 | -44.3 | -28.8 | -16.2 | -8.4 | -4.2 | -1.9 | -0.4 | 0.8 | 1.6 |
+| tt, 242.1875 MHz | 150.1 | 113.7 | -51.7 | -34.4 | -19.6 | -10.3 | -5.5 | -2.8 | -1.0 | 0.2 | 1.1 |
+| slow, 250 MHz | 150.0 | 123.6 | 36.5 | 11.3 | -4.2 | -8.6 | -7.0 | -5.4 | -4.3 | -3.4 | -2.8 |
+| fast, 250 MHz | 149.9 | 115.1 | 64.0 | 14.9 | -13.4 | -20.0 | -16.6 | -10.0 | -4.1 | 0.3 | 3.0 |
 
-![phase error of the transistor loop](doc/lock.png)
+pump_mismatch_samples runs at tt, where signoff draws its samples. The design runs of the same eight seeds at slow and fast gave 1.33% and 1.29%.
+
+![phase step of the transistor loop and of the model](doc/lock.png)
 
 ![oscillator bands](doc/tuning.png)
 
-The two plots are made by `doc/plots.py` from the logs and traces of the runs above (`make plots` after those runs). At slow the feedback divider's first period from the preset state is half an oscillator cycle short, so the error falls from 150 ps to 84 ps in the first cycle without any correction from the loop. The loop therefore settles about 84 ps there, not 150 ps, although lock_start reads 150 ps on the first compared edge. At tt and fast the first period is a full 32 cycles.
-
-At tt the error overshoots to -52 ps and settles to a static offset of about 4 ps. The fast corner rings deepest (-99 ps) and is still settling at the end of the run, 13.7 ps out.
-
-Not built yet, so open: loop bandwidth, phase margin, jitter and cold-start time (the loop model), the reference spur (the pump's spur bench), the output duty cycle under mismatch (the buffer bench), the model's agreement with the transistors, the logic's rows and its flow.
+The lock plot shows the 150 ps step at 250 MHz on transistors (solid) and in the model started from the same signed error and frequency offset (dashed). The transistor loop holds its error for about eight reference cycles after cp_en rises at the end of the pre-roll, while the pump leaves its disabled state, and the model corrects from the first edge. That is why model_agreement stays open at 50 to 64%. After those cycles the transistor loop settles with a 44 to 52 ps undershoot at tt, against -52 ps for the landed loop with its 43 deg of margin, and every corner is inside 4 ps by cycle 90. The band plot is from the band bench. Both are made by `doc/plots.py` from the traces and logs of the runs named above.
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 PDK under `PDK_ROOT`. `signoff run signoff/pll.toml` is the project's sign-off, and only its last line SIGNOFF PASS means signed off. Until the whole specification is built it ends in SIGNOFF OPEN, with every open item listed in `signoff/pending`.
-
-On a fresh machine, these two commands do all the set-up and then run the main job and the tests:
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 PDK under `PDK_ROOT`. `signoff run signoff/pll.toml` is the project's sign-off, and only its last line SIGNOFF PASS means signed off. Until the whole specification is built it ends in SIGNOFF OPEN, with every open item listed in `signoff/pending`. `tools/setup` installs what the build needs (g++, make, Verilator, Icarus) where it is missing.
 
 ```
-tools/setup && make loop     # the whole transistor loop at tt, both references, about 25 minutes
-tools/setup && make test     # tests of the measurement code and the bench scripts
+tools/setup && make test      # tests of the measurement code, the model and the scripts
+make loop CORNER=slow         # the model and the whole transistor loop at one corner
+make bench BENCH=cp CORNER=slow
+make bench-model              # CPU time of the model's cold start and phase step
+make rtl-lint logic-reset     # Verilator lint, Yosys read, Icarus reset test
 ```
 
-`make bench BENCH=cp CORNER=slow` runs one block bench at one corner, and `make signoff` runs the whole sign-off. CI (`.ci/run`) builds, runs the tests, runs `signoff run` on every configuration in `signoff/` and prints the open items.
+CI (`.ci/run`) builds, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints each bench run's wall time and the open items.
+
+## Logic
+
+The logic (`rtl/`) runs on clk_logic, ref/4 (60.5 or 62.5 MHz). fb4 clocks only the monitor's Gray counter, which the logic samples through two flops, and the watchdog. Every count is of fb4 edges over logic cycles, so the target equals the window's length at either reference: 256 in a 256-cycle window and 1024 in a 1024-cycle window.
+
+After reset the sequencer holds vctrl at mid for 128 cycles while the bias settles. The band search then tries each bit from the top with a 16-cycle settle and a 256-cycle count, and keeps the bit while the count is above 256. Codes c and c+1 are counted over 1024 cycles and the nearer is kept. Calibration fails when that count is further from 1024 than REACH. The loop is closed from the tap on the far side of the lock point, held for 16 cycles, so a dead pump stays many counts off. lock_detect sums (count - 256) over 256-cycle windows and sets lock when the sum has stayed within one count over 4 windows and pulse_long has not been seen in the last 7. Calibration fails when lock has not come within 64 windows. Loss of lock (the sum drifting by 3, or pulse_long in two successive windows) sets the sticky lol and, with auto_recal, starts a new calibration. When clk_logic stops for 32 fb4 cycles, the watchdog turns the pump off, holds vctrl at mid and sets lol. The self-test counts every code at both taps and flags a gap or a non-monotonic step.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | clk_logic, ref/4 |
+| rst_n | in | 1 | asynchronous reset, released through two flops in each clock domain |
+| fb4 | in | 1 | fb/4, for the monitor and the watchdog |
+| pulse_long | in | 1 | from lock_window: an up or dn pulse over its threshold since the last clear |
+| window_clear | out | 1 | clears lock_window once a lock window |
+| band | out | 5 | band code |
+| vc_hold, vc_lo, vc_hi | out | 1 each | vpreset taps mid, bottom, top |
+| cp_en, bias_en, fb4_rst_n | out | 1 each | pump enable, bias enable, reset of the feedback div4 |
+| lock, lol | out | 1 each | lock flag, sticky loss of lock |
+| reg_en, reg_we, reg_addr, reg_wdata | in | 1, 1, 4, 16 | register port, synchronous to clk |
+| reg_rdata | out | 16 | read data, valid the cycle after reg_en |
+
+| Address | Register | Access | Fields |
+|---|---|---|---|
+| 0 | CTRL | rw | [0] recal (self-clearing), [1] auto_recal, [2] selftest (self-clearing), [3] clear_lol (self-clearing); reads back auto_recal |
+| 1 | STATUS | ro | [0] lock, [1] lol, [2] cal_busy, [3] cal_done, [4] cal_fail, [6:5] fail reason (1 out of reach, 2 no lock in 64 windows), [7] st_busy, [8] st_done, [9] st_gap, [10] st_nonmono, [11] ref_lost |
+| 2 | BAND | ro | [4:0] band in use |
+| 3 | COUNT | ro | [11:0] latest 1024-cycle monitor count |
+| 4 | REACH | rw | [4:0] reach of a band in counts, reset value 6 |
+| 5 | ST_INDEX | rw | [5:0] self-test entry, 2 x code + tap (0 for 0.35, 1 for 0.85 of the range) |
+| 6 | ST_COUNT | ro | [11:0] self-test count at ST_INDEX |
+| 7 | LOCK_SUM | ro | lock_detect's phase-count sum |
+
+In the CI run the model's cold start took 86.7 to 93.7 us over the corners and both references. The 7-window rule costs about 12 us over the plan's 4 windows (see `doc/failures.rst`).
+
+The logic bench (`benches/logic/run`, bench `logic`) runs the Verilated logic inside the loop model on a nominal tt parameter set (`tests/cases/model_nominal.params`), with these cases: cold start at both references; the target one count either side of the carry from code 15 to 16; every band too slow and every band too fast; oscillators parked 0.5, 1, 3 and 10 MHz off either way and a dead pump, each at 0.8 and 1.5 ns of lock_window's threshold; loss of lock and auto_recal; the reference stopped for 20 us; reset in the middle of a search; the self-test on a good bank, a bank with a gap and one with a non-monotonic step; code 0 above the divider's range; register reads and writes. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts X or Z bits on every output after reset. In the CI run it gave 0 failed checks, a largest monitor error of 0 counts and 0 unknown outputs.
+
+## Loop model
+
+The model (`model/`) is event driven: reference and feedback edges, pump on and off, and logic clock edges. Between events the vctrl network follows its exact solution for a constant pump current, and the oscillator's phase integrates f(band, vctrl). The Verilated logic runs on the model's clk and fb4 edges. Its parameters are measured at the corner by bench `model` (`benches/loop/run model`):
+
+| Parameter | Measured by |
+|---|---|
+| tank: code 0 at five vctrl points and the single-bit codes at mid, read from 15 to 18 ns after a settle run | `benches/loop/tank.sp`, oscillator with its top-level loads, fed by the bias block |
+| pump source and sink current against vctrl | `benches/loop/pump.sp` |
+| vctrl admittance of the whole PLL, pump and preset off, 10 kHz to 1 GHz | `benches/vctrl_ac.sp` |
+| detector reset pulse | `benches/pfd.sp` |
+| divider delay and range | `benches/fbdiv.sp` |
+| lock_window threshold | `benches/lock_window.sp` |
+| vpreset taps and their resistance | `benches/loop/preset.sp` |
+
+The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same MHz/V at every code. The network is fitted to the measured admittance as C0 and up to three series R-C branches (within 2.5% in the CI run, where each corner took three), and the linear analysis uses the measured samples directly. The open-loop gain is (Icp/2π) Z(jω) 2π|Kvco| / (jω N) with a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law.
 
 ## The loop bench
 
-The bench `loop` (`benches/loop/run`) runs the whole PLL of `analog/pll.spice` on transistors. Only the reference source, the supply, the held logic controls and the output pads belong to the bench.
+Bench `loop` (`benches/loop/run loop`) runs the whole PLL of `analog/pll.spice` on transistors at the corner and compares it with the model.
 
-1. The band code and vctrl come from `benches/loop/presets`, which holds for each corner and reference the code whose vctrl for the target lies nearest mid-range on the band bench.
-2. The feedback dividers have no reset, so `benches/loop/state.spice` sets the CML master and every TSPC stage with `.ic`. The tank starts from a 60 mV split, which puts about the full-swing current in the coil.
-3. Two passes of two reference periods each, with the pump disabled, read the oscillator's frequency, and vctrl is trimmed by the offset over Kvco and then over the slope between the two passes. A third pass reads the first ref and fb edges at the detector.
-4. The reference delay is set so that ref leads the first fb edge by 150 ps, and the loop runs for 100 reference cycles with trap at 2.5 ps steps (50 a cycle at 8 GHz).
-5. `tools/loopmeas` reads ref and fb at the detector and the supply current. It prints `start_error_ps` (the first compared edge), `lock_error_ps` (the largest error over the last 10 cycles) and `power_mw` (the mean supply power over those cycles).
+1. The tank runs above give the model's band pick, and up to three pump-off passes of the whole PLL trim vctrl to within 2 MHz of 32 x fref. Each pass starts the tank at its oscillating common mode and the varactor gates at vctrl, and reads the frequency from 14 to 18 ns.
+2. The feedback dividers have no reset, so `benches/loop/state.spice` sets their state with `.ic`. Their first feedback period is 32 oscillator cycles at every corner (bench fbdiv prints it).
+3. The lock run repeats the last pass with the reference running and the pump held off for a pre-roll of about 18 ns. The reference delay puts ref 150 ps ahead of fb at the first compared edge, cp_en rises 1 ns before it, and the loop runs for 100 compared cycles with trap at 2.5 ps steps. The start frequency offset is read in the lock run itself, over the pre-roll.
+4. `tools/loopmeas` prints the signed start error (fb late positive), the largest error over the last 10 cycles and the supply power over them. The block runs the comparison needs go on beside the lock run, and `model step` starts the model from the same band, signed error and offset and prints the largest difference over the 100 cycles as a share of the start error.
 
-The loop bench's wall time, on one ngspice thread, for 100 reference cycles with the three first passes, in the clean-clone CI run (`.ci/run`, four loop runs and the other benches in parallel on 8 cores, 23 minutes for the whole of CI):
+The arithmetic of both benches (tank frequency and common mode, pump curves, tap resistance, trims, the start alignment) is in `tools/loopparams`, with tests.
 
-| Run | Wall time |
-|---|---|
-| tt, 250 MHz | 21.6 min |
-| tt, 242.1875 MHz | 21.6 min |
-| slow, 250 MHz | 20.2 min |
-| fast, 250 MHz | 22.9 min |
+Wall times of the benches in the clean-clone CI run, on one ngspice thread a simulation, with the model and loop runs, the block benches and the mismatch samples sharing 8 cores (the loop's lock run is the 100 compared cycles alone):
 
-Each corner stays under 30 minutes, so the whole transistor loop runs at every corner and the two-run form is not needed yet. The margin is thin, though: with other simulations sharing the machine the same runs took 30 to 34 minutes. The run is about 10 to 16 ms a time step for roughly 470 devices, nearly all of it in evaluating the PSP transistor models. If a later change pushes a corner past 30 minutes, the plan is the two-run form that the specification allows: a settling run of 100 cycles with a behavioural oscillator and dividers fitted to their benches at that corner (`benches/behavioural/loop_pump.sp` already closes the loop this way on transistor bias, detector, pump and filter, in about 4 minutes), and ten reference cycles on transistors alone, started in lock, which show the right count and a correction of the right sign.
+| Run | model bench | loop bench | of which the lock run |
+|---|---|---|---|
+| tt, 250 MHz | 22.0 min | 50.3 min | 29.5 min |
+| tt, 242.1875 MHz | 21.9 min | 43.9 min | 28.7 min |
+| slow, 250 MHz | 22.7 min | 48.9 min | 28.6 min |
+| slow, 242.1875 MHz | 22.1 min | | |
+| fast, 250 MHz | 19.7 min | 43.7 min | 29.6 min |
+| fast, 242.1875 MHz | 21.7 min | | |
+
+The block benches in the same run:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| cp | 2.7 min, and 1.9 to 2.3 min for each of the 8 mismatch samples | 2.6 min | 2.4 min |
+| fbdiv | 2.5 min | 5.6 min | 2.5 min |
+| lock_window | 10.1 min | 9.8 min | 8.9 min |
+| pfd | 1.7 min | 2.0 min | 1.7 min |
+| vco_bands | 6.9 min | 6.5 min | 6.8 min |
+| vco_drift | 2.0 min | 1.8 min | 1.8 min |
+| logic (no corners) | 0.6 min | | |
+
+The whole of CI took 75 minutes (4499 s), 7.8 of them for the two planted faults, which were both caught. The loop bench runs past 30 minutes a corner in CI. About 9 to 15 minutes of that goes before the lock run: the tank runs for the band pick and up to three pump-off passes, slowed by the other benches sharing the machine. The lock run alone is near 29 minutes, about 10 ms for each of its 168,000 time steps. The model bench spends most of its time in the lock_window threshold search (8 to 9 minutes quiet), which runs beside its tank and block runs. The specification's two-run form (a settling run on behavioural oscillator and dividers fitted at the corner, and ten cycles on transistors started in lock) is not built yet.
 
 ## Blocks
 
-Each block is one file in `analog/`, with its own bench in `benches/`. The figures are the first ones against the plan's first-cut targets, from the block benches at tt, slow and fast.
+Each block is one file in `analog/`, with its own bench in `benches/`. Figures are from the block benches at tt, slow and fast (`signoff sim signoff/pll.toml BENCH --corner CORNER`).
 
 | Block | Target | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| bias | Icp x R within ±10% over corners (against tt) | 1.000 | 1.043 | 0.946 | bias |
-| bias | every output at its nominal current (17.2, 50, 50, 100 uA) | 1.02 to 1.04 | 0.95 to 0.97 | 1.08 to 1.11 | bias |
+| bias | Icp x R over corners, against its design value | 0.988 | 0.933 | 0.981 | bias |
+| bias | ib_cp from the VGS/R branch alone (25 uA at tt), falling at hot | 24.6 uA | 20.8 uA | 27.4 uA | bias |
 | refbuf | sharp edges into the detector and div4 | 74.5 ps delay, 25 ps edges | 99.6 ps, 35 ps | 57.3 ps, 19 ps | refbuf |
-| pfd | reset pulse 0.25 to 0.5 ns | 0.34 to 0.36 ns | 0.37 to 0.40 ns | 0.30 to 0.31 ns | pfd |
-| cp | Icp over 0.35 to 0.85 V, 13.2 x ib_cp (17.2 uA from an ideal source) | 225 to 237 uA | 222 to 232 uA | 228 to 245 uA | cp |
-| cp | up/down mismatch under 1.5% | 0.25% | 0.61% | 0.18% | cp |
-| lpf | R 11 kohm, C1 12.5 pF, C2 1 pF | 11.0k, 12.5p, 1.01p | 12.4k, 13.8p, 1.11p | 9.8k, 11.3p, 0.91p | vpreset |
-| vpreset | taps 0.35, 0.60, 0.85 V at 1.2 V, settles C1 in 1 us | 0.349, 0.599, 0.848 V, 725 ns | 0.333, 0.569, 0.804 V (1.14 V), 902 ns | 0.367, 0.630, 0.892 V (1.26 V), 577 ns | vpreset |
+| pfd | reset pulse 0.25 to 0.5 ns (own rows) | 0.34 to 0.36 ns | 0.37 to 0.40 ns | 0.30 to 0.31 ns | pfd |
+| cp | Icp at 0.6 V, 13.2 x ib_cp from the bias block | 332 uA | 276 uA | 375 uA | cp |
+| cp | up/down mismatch over 0.35 to 0.85 V under 1.5% (own rows), nominal and worst of 8 mismatch samples | 0.20%, 1.33% | 0.61%, 1.33% | 0.11%, 1.29% | cp |
+| lpf | R 8.5 kohm, C1 22 pF, drawn C2 0.2 pF | 8.52k, 22.0p, 0.204p | 9.55k, 24.2p, 0.224p | 7.61k, 19.8p, 0.185p | vpreset |
+| vctrl node | capacitance of the whole node, pump and preset off, at 10 kHz, 1 MHz and 4 MHz | 23.4, 10.6, 2.33 pF | 25.7, 9.26, 2.15 pF | 21.1, 11.7, 2.55 pF | vctrl_ac |
+| vpreset | taps, and C1 settled to 99% from 0 V within the 2.1 us bias settle | 0.349, 0.599, 0.848 V, 1.02 us | 0.333, 0.569, 0.804 V, 1.27 us | 0.367, 0.630, 0.892 V, 0.81 us | vpreset |
 | vco_core | start-up margin 2 at slow, coil Q 10 | 4.3 (code 0), 2.05 (code 31) | 3.0 (code 0), 1.21 (code 31) | 5.5, 2.9 | vco_tune |
 | varactor | span at least 2.4 LSB at tt, 2.2 at slow (at 8.0 GHz) | 3.39 | 3.86 | 3.20 | vco_tune |
-| varactor | Kvco about 250 MHz/V, slope within ±15% (whole range, then each half) | -335 (-338 / -333) | -436 (-442 / -431) | -290 (-297 / -284) | vco_tune |
-| bank | steps binary within ±0.2 LSB (first varactor) | -0.06 / +0.10 | -0.14 / +0.21 | -0.05 / +0.10 | vco_bands |
-| cmldiv2 | 8 GHz with 30% margin at slow (10.4 GHz) | 12 GHz | 8.5 GHz | 14 GHz | fbdiv |
-| cml2cmos | duty 50 ±5% at 4 GHz | 53.1% | 53.6% | 51.9% | fbdiv |
-| fbdiv | divides by 32 at 8 GHz | 250.0 MHz out | 250.0 MHz | 250.0 MHz | fbdiv |
+| varactor | Kvco at 8.0 GHz | -335 MHz/V | -436 MHz/V | -290 MHz/V | vco_tune |
+| cmldiv2, fbdiv | divides by 32 up to at least 10.3 GHz at the tank's swing (own row fbdiv_range) | above 14 GHz | 10.44 GHz | above 14 GHz | fbdiv |
+| fbdiv | delay from the tank's crossing to fb, first period from the loop's state | 0.648 ns, 31.99 cycles | 0.859 ns, 32.00 | 0.500 ns, 31.99 | fbdiv |
+| cml2cmos | duty 50 ±5% at 4 GHz | 50.5% | 50.6% | 51.3% | fbdiv |
+| lock_window | shortest up and dn pulse flagged, 0.8 to 1.5 ns (own rows) | 1.091, 1.104 ns | 1.367, 1.377 ns | 0.867, 0.881 ns | lock_window |
+| lock_window | reset pulses flagged over 32 lock-like cycles, load on up and dn | 0, 3.6 fF | 0, 3.4 fF | 0, 3.8 fF | lock_window |
 | outbuf | 0.5 V peak differential into 120 fF a side | 0.68 V | 0.53 V | 0.77 V | outbuf |
 | outbuf | tank load at most 25 fF a side | 21.3 fF | 19.4 fF | 23.9 fF | outbuf |
 | div4 | ref/4 starts without reset | 62.5 MHz | 62.5 MHz | 62.5 MHz | div4 |
 
-Power at tt from the block benches: vco_core 2.2 mW (a 2 mA tail, which the headroom of two stacked gate-source drops sets, not the plan's 5 mA), cmldiv2 with cml2cmos 4.3 mW, TSPC dividers 0.34 mW, outbuf 5.6 mW, cp 0.53 mW, bias 0.34 mW. The tuning bench (vco_tune) loads the tank with 45 fF a side in place of the buffer and divider, and the band bench (vco_bands) with the real blocks. The bank's carry error was measured with the first varactor and has not been measured again since the varactor changed.
+Power at tt from the block benches: vco_core 2.2 mW (a 2 mA tail, which the headroom of two stacked gate-source drops sets), cmldiv2 with cml2cmos 4.6 mW, TSPC dividers 0.48 mW, outbuf 5.6 mW, cp 0.81 mW idle, bias 0.34 mW. The tuning bench (vco_tune) loads the tank with 45 fF a side in place of the buffer and divider, and the band bench (vco_bands) with the real blocks. The band bench at slow after the divider change gives 7.113 to 9.288 GHz with 62.9% overlap.
 
 The bank's switches follow the technique of Sadhu and Harjani, "Capacitor Bank Design for Wide Tuning Range LC VCOs: 850MHz-7.1GHz (157%)", Section IV.a. Each bit's switch is sized so that tank Q at the code where that bit first switches in keeps phase noise within 1 dB of code 0 (switch Q of 14, 14, 11.5, 9.6 and 8.7 for bits 0 to 4). The switches hold 87 fF of off capacitance a side against 143 fF for proportional sizing, so 57 fF (40%) is saved, and each bit's MIM is corrected for its switch's off capacitance.
 
 ## Open items
 
-- The rows that need the loop model, the logic, its flow, the spur and buffer benches and the bank's layout are open, with their reasons, in `signoff/pending`.
-- The loop takes 20 to 23 minutes a corner in CI, close enough to 30 that the two-run form above is planned, not built.
-- The feedback divider chain divides up to 8.5 GHz at slow, short of the plan's 30% speed margin (10.4 GHz). The converter (cml2cmos) sets that limit.
-- The oscillator's start-up margin at slow is 1.2 at code 31, against the plan's 2. It still starts in every bench and loop run.
-- Kvco is -335 MHz/V at tt, -436 at slow and -290 at fast (tuning bench, 8.0 GHz), above the plan's 250, and Icp was lowered to about 235 uA to match. With Icp x R within 5% of tt, the loop gain spreads about 1.36 to 0.82 of tt's over the corners, which puts the slow corner's bandwidth near the 6 MHz limit. The loop model will judge it.
-- The outbuf is an inverter predriver AC-coupled into a CML output pair, because a CML input pair within the 25 fF tank budget couldn't give 0.5 V. Its swing at slow is 0.53 V against 0.5 V.
-- The block benches' own measure lines (ngspice .meas in the decks of pfd, cp, bias and the rest) have no known-answer tests yet. The loop's and the band bench's measurements (`tools/loopmeas`, `tools/bandmeas`) have them.
-- The divider state that `benches/loop/state.spice` sets gives a first period half an oscillator cycle short at slow. That state needs another look.
+- The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`, together with R3-3, R3-8 and R3-10 of the third review.
+- model_agreement is 50.3% at tt, 63.9% at slow and 52.0% at fast against 20%. The transistor pump needs about eight reference cycles after cp_en rises to act, and the model does not hold that. The fix is a pre-roll with the pump running and the reference aligned, followed by a 150 ps step of the reference itself, or the pump's enable time measured and given to the model.
+- The loop bench takes 44 to 50 minutes a corner in CI and the lock run alone about 29, so CI runs past its 30-minute aim. The two-run form that the specification allows is not built yet.
+- At slow the tank swings only 0.17 V a side at code 31 and vctrl 0.85 V, and the divider chain needs about 0.25 V there, so the self-test's top tap on code 31 would miscount at slow. It comes with the start-up work of R3-10.
+- The divider's range at slow is 10.44 GHz, 1.3% over its row. The first TSPC stage, fed by the converter's distorted duty near 5.5 GHz, sets that limit.
+- The oscillator's start-up margin at slow is 1.2 at code 31, against the plan's 2.
+- lock_detect needs 7 windows without pulse_long, not the plan's 4, so an oscillator parked 0.5 MHz off is never called locked at a 1.5 ns threshold. An oscillator parked 0.3 MHz off can still read as locked, and no case of the logic bench holds that.
+- A lost reference leaves the detector's dn high, and the pump lifts vctrl to the rail within about 8 ns, long before the watchdog (about 0.5 us) turns the pump off and holds vctrl at mid.
+- Some figures are still computed in the decks rather than in tested code. They are listed under deck_arithmetic in `signoff/pending`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block, the coil model and the parents `vco.spice`, `fbdiv.spice`, `pll.spice` |
-| `benches/` | block benches, the band bench, the loop bench and the behavioural stand-ins used to close the loop first |
-| `tools/` | `loopmeas` and `bandmeas` (C++), `setup` |
-| `tests/` | tests of the measurement code and the scripts, with own inputs in `tests/cases/` |
-| `signoff/` | `pll.toml`, the locked `pll.limits.toml` and the open items in `pending` |
+| `rtl/` | the logic in SystemVerilog |
+| `model/` | the event-driven loop model around the Verilated logic, and the logic bench's cases |
+| `benches/` | block benches, the band and drift benches, the model and loop script (`benches/loop/`), the logic bench and the behavioural stand-ins used to close the loop first |
+| `tools/` | measurement code in C++ (`loopmeas`, `loopparams`, `bandmeas`, `benchmeas`, `driftmeas`), `setup` |
+| `tests/` | tests of the measurement code, the model and the scripts, own inputs in `tests/cases/`, the Icarus reset test in `tests/logic/`, planted faults in `tests/faults/` |
+| `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `bank.limits.toml`, and the open items in `pending` |
 | `doc/` | design review table, design failures, and the plots with their generator `plots.py` |
