@@ -1,13 +1,13 @@
 * current-steering charge pump
 .subckt cp up upb dn dnb en ib vctrl vdd vss
-* enable, a low en shorts ib and pulls vbp to vdd
+* enable
+* A low en opens the main sources' foot and head switches only. The bias, the replica servo
+* and the idle follower keep running, so the pump comes on balanced within a cycle.
 xen_inv en_b en vdd vss sg13g2_inv_1
-xib_off ib en_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ holds ib at a few mV against the 21 to 27u from bias
-xvbp_off vbp en vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * bias from ib
 xib ib ib ib_foot vss sg13_lv_nmos w=10u l=4u ng=2 $ reference diode, 25u at tt, long for output resistance over vctrl and for matching
-xib_en ib_foot en vss vss sg13_lv_nmos w=1.5u l=0.13u $ same drop as the sink's enable switch
+xib_on ib_foot vdd vss vss sg13_lv_nmos w=1.5u l=0.13u $ always on, the same drop as the sink's enable switch
 xbias_n vbpb ib vss vss sg13_lv_nmos w=10u l=4u ng=2 $ a copy of ib for the amplifiers' PMOS tails
 xbias_p vbpb vbpb vdd vdd sg13_lv_pmos w=10u l=1u
 
@@ -19,7 +19,8 @@ xdn_sw vctrl dn dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4 $ about 30 mV drop at
 xdn_dump idle dnb dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * up current, gate set by the replica loop
-xup_src up_tail vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ sized for 0.29 V of headroom at vctrl 0.85 and slow
+xup_en up_head en_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 $ about 10 mV at 375u
+xup_src up_tail vbp up_head vdd sg13_lv_pmos w=64u l=0.5u ng=16 $ sized for 0.29 V of headroom at vctrl 0.85 and slow
 xup_sw vctrl upb up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ matches the NMOS switch drop
 xup_dump idle up up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8
 
@@ -27,9 +28,10 @@ xup_dump idle up up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8
 * matches down at whatever vctrl the loop sits. The replica's sources set most of the pump's
 * mismatch, so it is half the main size rather than a quarter.
 xrep_dn_src rep_dn_tail ib rep_dn_foot vss sg13_lv_nmos w=66u l=4u ng=12
-xrep_dn_en rep_dn_foot en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xrep_dn_on rep_dn_foot vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 xrep_dn_sw replica vdd rep_dn_tail vss sg13_lv_nmos w=4u l=0.13u ng=2
-xrep_up_src rep_up_tail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+xrep_up_on rep_up_head vss vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4
+xrep_up_src rep_up_tail vbp rep_up_head vdd sg13_lv_pmos w=32u l=0.5u ng=8
 xrep_up_sw replica vss rep_up_tail vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xservo replica vctrl vbp ib vbpb vdd vss cp_amp
 xcomp vbp replica cap_cmim w=26u l=26u $ 1p Miller, splits the poles at vbp and replica

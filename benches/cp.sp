@@ -54,6 +54,22 @@ xbias_085 vdd ib_085 ib_cml_085 ib_buf_085 ib_vco_085 vdd vss bias
 vvc_085 vctrl_085 0 0.85
 xcp_085 up_085 upb_085 dn_085 dnb_085 vdd ib_085 vctrl_085 vdd vss cp
 
+* pump switched on at 4 ns while its detector runs in phase, into the loop's 22 pF; 1 Gohm
+* keeps the node's operating point while the pump is off
+rref_en clock_src ref_en 50
+rfb_en clock_src fb_en 50
+xpfd_en ref_en fb_en up_en upb_en dn_en dnb_en vdd vss pfd
+cw_up_en up_en vss 4f $ wire
+cw_upb_en upb_en vss 4f $ wire
+cw_dn_en dn_en vss 4f $ wire
+cw_dnb_en dnb_en vss 4f $ wire
+xbias_en vdd ib_en ib_cml_en ib_buf_en ib_vco_en vdd vss bias
+ven_late en_late 0 pwl(0 0 4n 0 4.05n {vdd})
+xcp_en up_en upb_en dn_en dnb_en en_late ib_en vctrl_en vdd vss cp
+cfilter_en vctrl_en vss 22p
+vhold_en hold_en 0 0.6
+rhold_en hold_en vctrl_en 1g
+
 .control
 * idle supply of the static pump, its ib excluded
 op
@@ -128,8 +144,14 @@ alter ven dc = $vsup
 alter vup dc = 0
 alter vupb dc = $vsup
 
-* lock-like pulses, charge over the last cycle
-tran 5p 32n
+* lock-like pulses, charge over the last cycle, and the enabled pump's first ten cycles
+tran 5p 44n
+let enable_before = -1
+let enable_after = -1
+meas tran enable_before find v(vctrl_en) at=4n
+meas tran enable_after find v(vctrl_en) at=44n
+echo "enable_vctrl_before_v = $&enable_before"
+echo "enable_vctrl_after_v = $&enable_after"
 let half = $vsup / 2
 set half = "$&half"
 let up_width = -1

@@ -126,6 +126,9 @@ Model
 Model against the transistor loop
   The first comparison at tt gave 19.3%, but its two pump-off passes had left the loop 10 MHz off target, because the trim's tank law read Kvco at -251 MHz/V where the passes measured -391 to -411, so it was not a clean step. With up to three passes trimming along their own slope the run started 0.66 MHz off, and the model then differed from the transistors by 50.3% of the 150 ps step. The transistor trace holds its error for about eight reference cycles after cp_en rises at the end of the pre-roll, while the pump's replica servo and reference diode come out of their disabled state, and the model corrects from the first edge. The fix still to be made is a pre-roll with the pump already running and the reference aligned, followed by a 150 ps step of the reference itself, or the pump's enable time measured and given to the model.
 
+Pump enable kick, third attempt at the comparison
+  The third attempt ran a pre-roll in lock (reference aligned with fb, pump on 1 ns after that pair, 16 cycles) and then stepped the reference 150 ps earlier. At tt and 250 MHz (signoff sim, loop bench) the model differed by 380%: in the pre-roll vctrl fell from 0.53 to 0.41 V over about ten cycles, about 48 MHz, because a low cp_en shorted ib and pulled the up source's gate to vdd, so on enable the sink woke ahead of the servoed up source. The pump now opens only a foot and a head switch of its main sources when disabled, and its bias, replica servo and follower keep running; the cp bench's new enable case moves vctrl 0.7 mV over ten cycles at tt (row pump_enable_step). With that fix and 8 cycles in lock before the step, the same run at tt gave 29.7% at 250 MHz (start 145.8 ps, 2.28 MHz off, lock error 1.42 ps, 2066 s wall). The rest is the model's tank law, whose Kvco at band 16 reads about 12% below the pump-off passes' measured slope; model_agreement stays open with this best figure.
+
 Feedback edges placed at the next reference edge
   The model's integrator queued each fb edge but stepped on to the end of its interval, so every edge was handled at the next reference edge and the phase error read 0 ps. The integrator now stops at any edge that falls inside its interval.
 

@@ -23,6 +23,7 @@ constexpr double middle_vctrl = 0.6;
 {
     std::cerr << "usage: model analyse PARAMS\n"
                  "       model pick PARAMS\n"
+                 "       model law PARAMS --band B\n"
                  "       model step PARAMS --band B --vctrl V --start-error-ps E --start-offset-mhz F --cycles N --trace FILE [--out FILE]\n";
     std::exit(2);
 }
@@ -111,6 +112,25 @@ int pick(const std::string &path)
     auto best = Tank(parameters).pick(parameters.target(), middle_vctrl);
     std::printf("pick_band = %d\n", best.band);
     std::printf("pick_vctrl_v = %.4f\n", best.vctrl);
+    return 0;
+}
+
+// The oscillator's law at one band as a table, for the settling run's behavioural oscillator:
+// its offset from the target, f(band, vctrl) - N fref, from 0.25 to 0.95 V in 10 mV steps
+int law(const std::string &path, const std::string &option, const std::string &text)
+{
+    if (option != "--band")
+        usage();
+    double band = number(text, option);
+    if (band != std::floor(band) || band < 0 || band > 31)
+        throw Failure("--band takes a code from 0 to 31");
+    auto parameters = read_tank_parameters(path);
+    Tank tank(parameters);
+    std::printf("vctrl_v offset_hz\n");
+    for (int k = 25; k <= 95; ++k) {
+        double vctrl = k / 100.0;
+        std::printf("%.2f %.1f\n", vctrl, tank.frequency(int(band), vctrl) - parameters.target());
+    }
     return 0;
 }
 
@@ -242,6 +262,8 @@ int main(int argc, char **argv)
             return analyse(argv[2]);
         if (command == "pick" && argc == 3)
             return pick(argv[2]);
+        if (command == "law" && argc == 5)
+            return law(argv[2], argv[3], argv[4]);
         if (command == "step")
             return step(argc, argv);
     } catch (const Failure &failure) {

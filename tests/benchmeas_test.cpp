@@ -174,6 +174,14 @@ int main()
         near(result[0].bank_step_mhz, 50, 1e-6, "one-sided step at code 0");
     }
 
+    // Pump enable: the move keeps its sign, and the judged size is the same either way
+    {
+        near(benchmeas::enable_step_mv(log_of("enable_vctrl_before_v = 0.6\nenable_vctrl_after_v = 0.4812\n")), -118.8, 1e-9,
+             "a fall of 118.8 mV");
+        near(benchmeas::enable_step_mv(log_of("enable_vctrl_before_v = 0.5990\nenable_vctrl_after_v = 0.6011\n")), 2.1, 1e-9,
+             "a rise of 2.1 mV");
+    }
+
     // Inputs that must fail
     throws([] { benchmeas::read_log("tests/cases/no_such_file.txt"); }, "missing file fails");
     throws([] { benchmeas::pump(log_of(replaced(pump_log(0, 0, 0), "icp_up_ua_v085", "icp_up_ua_v090"))); }, "a pump point missing fails");
@@ -181,6 +189,9 @@ int main()
            "a garbled current fails");
     throws([] { benchmeas::pump(log_of(pump_log(0, 0, 0) + "icp_up_ua_v060 = 231\n")); }, "a current printed twice fails");
     throws([] { benchmeas::pump(log_of(pump_log(600, -230.12, 0))); }, "a dead up switch fails");
+    throws([] { benchmeas::enable_step_mv(log_of("enable_vctrl_before_v = 0.6\n")); }, "a missing enable point fails");
+    throws([] { benchmeas::enable_step_mv(log_of("enable_vctrl_before_v = 0.6\nenable_vctrl_after_v = -1\n")); },
+           "a failed enable measure, printed as -1, fails");
     throws([] {
         Edges lag{21.00, 21.50, 21.10, 21.52, 21.01, 21.51, 21.12, 21.54};
         benchmeas::detector(log_of(lag.text("lag")), "lead");

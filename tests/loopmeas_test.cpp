@@ -53,7 +53,7 @@ struct Signals {
         return out.str();
     }
 
-    loopmeas::Result measure(int last = 10, int compared = 0, double from = 0) const
+    loopmeas::Result measure(int last = 10, int compared = 0, double from = 0, double to = HUGE_VAL) const
     {
         std::istringstream in(text());
         auto table = loopmeas::read_table(in, "signals");
@@ -63,6 +63,7 @@ struct Signals {
         settings.last = last;
         settings.cycles = compared;
         settings.from = from;
+        settings.to = to;
         return loopmeas::measure(table, "v(ref)", "v(fb)", "i(vdd)", settings);
     }
 };
@@ -139,6 +140,21 @@ int main()
         near(signals.measure(10, 0, 6 * signals.period).start_error_ps, 140, 0.5, "start error one edge later");
     }
 
+    // Correction: the share of the first error removed by the last compared edge, with its sign
+    {
+        Signals late, early, growing, overshoot, tiny;
+        late.error = [](int k) { return 150e-12 * std::exp(-k / 8.0); };
+        near(late.measure().correction_pct, 100 * (1 - std::exp(-30 / 8.0)), 0.5, "a late fb that decays is corrected");
+        early.error = [](int k) { return -120e-12 * std::exp(-k / 16.0); };
+        near(early.measure().correction_pct, 100 * (1 - std::exp(-30 / 16.0)), 0.5, "an early fb that decays is corrected");
+        growing.error = [](int k) { return 10e-12 * (1 + k / 10.0); };
+        near(growing.measure().correction_pct, -300, 1, "an error that grows gives a negative correction");
+        overshoot.error = [](int k) { return k == 30 ? -50e-12 : 100e-12; };
+        near(overshoot.measure().correction_pct, 150, 1, "an error that crosses zero is corrected by more than it was");
+        tiny.error = [](int) { return 0.4e-12; };
+        check(std::isnan(tiny.measure().correction_pct), "a first error under 1 ps reads no correction");
+    }
+
     // Trace keeps signs
     {
         Signals signals;
@@ -155,6 +171,17 @@ int main()
         throws([&] { signals.measure(10, 32); }, "31 compared edges fail --cycles 32");
         check(signals.measure(10, 26, 5 * signals.period).compared_edges == 26, "--from 5 periods leaves 26 edges");
         throws([&] { signals.measure(10, 27, 5 * signals.period); }, "26 compared edges fail --cycles 27");
+        auto window = signals.measure(4, 10, 5 * signals.period, 14.5 * signals.period);
+        check(window.compared_edges == 10, "--from 5 and --to 14.5 periods leave 10 edges");
+        throws([&] { signals.measure(4, 11, 5 * signals.period, 14.5 * signals.period); }, "10 compared edges fail --cycles 11");
+    }
+
+    // --to ends the judged window: a 50 ps error at edge 12 is in the last 4 up to edge 14, not up to 30
+    {
+        Signals signals;
+        signals.error = [](int k) { return k == 12 ? 50e-12 : 2e-12; };
+        near(signals.measure(4, 0, 0, 14.5 * signals.period).lock_error_ps, 50, 0.5, "the last 4 edges up to --to");
+        near(signals.measure(4).lock_error_ps, 2, 0.5, "the last 4 edges of the run");
     }
 
     // The worst of two unequal errors, in both orders

@@ -45,6 +45,20 @@ static Table sweep(double from, double to, double step, const std::function<doub
     return table(out.str());
 }
 
+// A tank at a set frequency beside a 250 MHz fb square wave with 40 ps edges, sampled every 2.5 ps
+static Table divided(double hz, double stop)
+{
+    std::ostringstream out;
+    out.precision(12);
+    out << "time v(outp) v(outn) v(fb)\n";
+    for (double t = 0; t <= stop + 1e-15; t += 2.5e-12) {
+        double half = 0.4 * std::sin(2 * M_PI * hz * t + 0.3);
+        double x = std::fmod(t + 1e-9, 4e-9), fb = x < 40e-12 ? 1.2 * x / 40e-12 : x < 2e-9 ? 1.2 : x < 2.04e-9 ? 1.2 * (2.04e-9 - x) / 40e-12 : 0;
+        out << t << " " << 0.7 + half << " " << 0.7 - half << " " << fb << "\n";
+    }
+    return table(out.str());
+}
+
 int main()
 {
     // tank frequency and common mode
@@ -122,6 +136,40 @@ int main()
     auto late = start({0.56e-9}, 0.5e-9, fb, 18e-9, -150e-12, 4e-9);
     near(late.compared_ref_s - late.fb_s, 150e-12, 1e-15, "a negative lead puts the reference after fb");
     throws([&] { start({0.56e-9}, 0.5e-9, fb, 30e-9, 150e-12, 4e-9); }, "no fb edge after the pre-roll fails");
+
+    // phase step: aligned at 21.3 ns, 16 cycles in lock, then the reference 150 ps earlier
+    auto aligned = start({0.56e-9}, 0.5e-9, fb, 18e-9, 0, 4e-9);
+    near(aligned.compared_ref_s, 21.3e-9, 1e-15, "aligned with fb");
+    auto step = phase_step(aligned, 16, 150e-12, 4e-9, 100);
+    near(step.compared_ref_s, 21.3e-9 + 64e-9 - 150e-12, 1e-15, "the step's edge leads fb's 16 periods on by 150 ps");
+    near(step.ref_lead_delay_s + 0.06e-9 + (aligned.preroll_cycles + 16 - 1) * 4e-9, step.compared_ref_s, 1e-15,
+         "the leading source has an edge at the step");
+    near(step.switch_s, aligned.ref_delay_s + (aligned.preroll_cycles + 16) * 4e-9 - 150e-12 - 1e-9, 1e-15,
+         "the sources switch a quarter period before the leading edge");
+    check(step.switch_s > step.ref_lead_delay_s, "the leading source has started before the switch");
+    near(step.pump_on_s, 22.3e-9, 1e-15, "the pump comes on 1 ns after the aligned pair");
+    near(step.compare_from_s, step.compared_ref_s - 2e-9, 1e-15, "comparison from half a period before the step");
+    near(step.stop_s, step.compared_ref_s + 99.6e-9 * 4, 1e-15, "the run ends 0.6 period after its 100th edge");
+    throws([&] { phase_step(aligned, 2, 150e-12, 4e-9, 100); }, "too few cycles in lock fails");
+    throws([&] { phase_step(aligned, 16, -150e-12, 4e-9, 100); }, "a negative lead fails");
+    throws([&] { phase_step(aligned, 16, 1.5e-9, 4e-9, 100); }, "a lead over a quarter period fails");
+
+    // frequency offset from a phase in cycles: 2 MHz, then -3 MHz
+    auto phase = table("time v(dphase)\n0 0\n1e-6 2\n2e-6 -1\n");
+    near(phase_offset(phase, "v(dphase)", 0.25e-6, 0.75e-6) / 1e6, 2, 1e-9, "a phase that gains 2 cycles a microsecond is 2 MHz fast");
+    near(phase_offset(phase, "v(dphase)", 1.25e-6, 1.75e-6) / 1e6, -3, 1e-9, "a phase that loses 3 cycles a microsecond is 3 MHz slow");
+    throws([&] { phase_offset(phase, "v(dphase)", 1.5e-6, 2.5e-6); }, "an offset window past the run's end fails");
+    throws([&] { phase_offset(phase, "v(nope)", 0.25e-6, 0.75e-6); }, "an offset of a missing column fails");
+
+    // tank cycles in each fb period: 32 at 8 GHz, 31 at 7.75 GHz, 33 at 8.25 GHz
+    auto right = count_cycles(divided(8e9, 41e-9), "v(outp)", "v(outn)", "v(fb)", 1.2, 0, 41e-9, 32);
+    check(right.periods == 9 && right.errors == 0 && right.fewest == 32 && right.most == 32, "8 GHz counts 32 in each of 9 periods");
+    auto slow = count_cycles(divided(7.75e9, 41e-9), "v(outp)", "v(outn)", "v(fb)", 1.2, 0, 41e-9, 32);
+    check(slow.errors == 9 && slow.most == 31, "7.75 GHz counts 31, an error in every period");
+    auto fast = count_cycles(divided(8.25e9, 41e-9), "v(outp)", "v(outn)", "v(fb)", 1.2, 0, 41e-9, 32);
+    check(fast.errors == 9 && fast.fewest == 33, "8.25 GHz counts 33, an error in every period");
+    throws([] { count_cycles(divided(8e9, 41e-9), "v(outp)", "v(outn)", "v(fb)", 1.2, 0, 4.5e-9, 32); }, "a window with one fb edge fails");
+    throws([] { count_cycles(divided(8e9, 41e-9), "v(outp)", "v(outn)", "v(fb)", 1.2, 0, 60e-9, 32); }, "a count window past the run fails");
 
     // tables
     throws([] { table("time v(a)\n0 1\n1e-9 x\n"); }, "a garbled table fails");

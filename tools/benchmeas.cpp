@@ -1,4 +1,5 @@
 // benchmeas: figures of the detector, pump and tuning benches from their logs
+#include <cmath>
 #include "benchmeas.hpp"
 
 #include <cstdio>
@@ -28,6 +29,9 @@ int main(int argc, char **argv)
             std::printf("mismatch_worst_v = %.2f\n", pump.worst_v);
             std::printf("icp_min_ua = %.6g\n", pump.icp_min_ua);
             std::printf("icp_max_ua = %.6g\n", pump.icp_max_ua);
+            double step = benchmeas::enable_step_mv(log);
+            std::printf("enable_step_mv = %.4g\n", step);
+            std::printf("enable_step_abs_mv = %.4g\n", std::fabs(step));
             return 0;
         }
         if (bench == "vco_tune") {

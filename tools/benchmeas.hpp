@@ -110,6 +110,15 @@ inline Pump pump(const Log &log)
     return result;
 }
 
+// vctrl's move over the first ten cycles after en rises, the detector running in phase, in mV
+inline double enable_step_mv(const Log &log)
+{
+    double before = log.number("enable_vctrl_before_v"), after = log.number("enable_vctrl_after_v");
+    if (!(before > 0 && before < 1.5) || !(after > 0 && after < 1.5))
+        throw Failure(log.source + ": the enable run's vctrl is not a voltage inside the supply");
+    return 1e3 * (after - before);
+}
+
 // Detector: the crossings of up, dn and their complements in one cycle, in seconds
 struct Detector {
     double reset_ns;                      // both outputs high

@@ -10,7 +10,7 @@
 
 static void usage()
 {
-    std::cerr << "usage: loopmeas TABLE --ref NAME --fb NAME --supply NAME --vdd V --fref-mhz F [--from S] [--last N] [--cycles N] [--trace FILE]\n"
+    std::cerr << "usage: loopmeas TABLE --ref NAME --fb NAME --supply NAME --vdd V --fref-mhz F [--from S] [--to S] [--last N] [--cycles N] [--trace FILE] [--correction]\n"
                  "       loopmeas TABLE --align --ref NAME --fb NAME --tank NAME NAME --vdd V [--from S]\n";
     std::exit(2);
 }
@@ -39,7 +39,7 @@ static int whole(const char *text, const char *option)
 int main(int argc, char **argv)
 {
     std::string path, ref, fb, supply, trace, tank_p, tank_n;
-    bool alignment = false;
+    bool alignment = false, correction = false;
     loopmeas::Settings settings;
     bool have_vdd = false, have_fref = false, have_cycles = false;
     for (int i = 1; i < argc; ++i) {
@@ -57,8 +57,12 @@ int main(int argc, char **argv)
             settings.fref_hz = number(argv[++i], "--fref-mhz") * 1e6, have_fref = true;
         else if (word == "--from" && more)
             settings.from = number(argv[++i], "--from");
+        else if (word == "--to" && more)
+            settings.to = number(argv[++i], "--to");
         else if (word == "--align")
             alignment = true;
+        else if (word == "--correction")
+            correction = true;
         else if (word == "--tank" && i + 2 < argc)
             tank_p = argv[++i], tank_n = argv[++i];
         else if (word == "--trace" && more)
@@ -95,6 +99,11 @@ int main(int argc, char **argv)
         std::printf("final_error_ps = %.3f\n", result.final_error_ps);
         std::printf("power_mw = %.4f\n", result.power_mw);
         std::printf("compared_edges = %d\n", result.compared_edges);
+        if (correction) {
+            if (std::isnan(result.correction_pct))
+                throw loopmeas::Failure("the first compared error is under 1 ps, so no correction can be read");
+            std::printf("correction_pct = %.2f\n", result.correction_pct);
+        }
         if (!trace.empty()) {
             std::ofstream out(trace);
             out << "cycle ref_edge_ns error_ps\n";

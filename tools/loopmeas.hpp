@@ -103,6 +103,7 @@ struct Result {
     double lock_error_ps;     // largest |fb - ref| over the last reference edges
     double power_mw;          // mean supply power over the same cycles
     double final_error_ps;    // signed fb - ref at the last reference edge, fb late is positive
+    double correction_pct;    // share of the first error removed by the last edge, negative if it grew; NaN under 1 ps
     int compared_edges;
     std::vector<double> edges, errors;
 };
@@ -111,6 +112,7 @@ struct Settings {
     double vdd = 1.2;
     double fref_hz = 250e6;
     double from = 0;          // reference edges before this time are not compared
+    double to = HUGE_VAL;     // nor are those after this time
     int last = 10;            // cycles judged for lock and power
     int cycles = 0;           // fewest reference edges that must be compared
 };
@@ -172,7 +174,7 @@ inline Result measure(const Table &table, const std::string &ref_name, const std
 
     std::vector<double> ref;
     for (double edge : rising_edges(time, table.column(ref_name), threshold))
-        if (edge >= settings.from)
+        if (edge >= settings.from && edge <= settings.to)
             ref.push_back(edge);
     auto fb = rising_edges(time, table.column(fb_name), threshold);
     if (settings.cycles > 0 && ref.size() < size_t(settings.cycles))
@@ -193,6 +195,9 @@ inline Result measure(const Table &table, const std::string &ref_name, const std
     for (size_t i = first; i < errors.size(); ++i)
         result.lock_error_ps = std::max(result.lock_error_ps, std::fabs(errors[i]) * 1e12);
     result.final_error_ps = errors.back() * 1e12;
+    // 100 sign(e0) (e0 - e_last) / |e0|: positive when the loop moves fb toward the reference
+    double e0 = errors.front();
+    result.correction_pct = std::fabs(e0) < 1e-12 ? NAN : 100 * (e0 - errors.back()) / e0;
     result.edges = ref;
     result.errors = errors;
 

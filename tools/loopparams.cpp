@@ -19,7 +19,9 @@ static void usage()
                  "       loopparams reset LOG | fbdiv LOG | window LOG\n"
                  "       loopparams admittance TABLE\n"
                  "       loopparams trim PARAMS --band B --fref-mhz F --pass VCTRL GHZ [--pass VCTRL GHZ]\n"
-                 "       loopparams start TABLE --ref NAME --fb NAME --vdd V --ref-delay S --after S --lead-ps P --fref-mhz F --cycles N\n";
+                 "       loopparams offset TABLE --phase NAME --from S --to S\n"
+                 "       loopparams count TABLE --tank P N --fb NAME --vdd V --from S --to S\n"
+                 "       loopparams start TABLE --ref NAME --fb NAME --vdd V --ref-delay S --after S --lead-ps P --step-cycles K --fref-mhz F --cycles N\n";
     std::exit(2);
 }
 
@@ -46,7 +48,7 @@ static Arguments parse(int argc, char **argv)
     static const std::map<std::string, int> counts = {
         {"--tank", 2}, {"--from", 1}, {"--to", 1}, {"--point", 3}, {"--volts", 1},
         {"--current", 1}, {"--band", 1}, {"--pass", 2}, {"--ref", 1}, {"--fb", 1}, {"--vdd", 1},
-        {"--ref-delay", 1}, {"--after", 1}, {"--lead-ps", 1}, {"--fref-mhz", 1}, {"--cycles", 1}};
+        {"--ref-delay", 1}, {"--after", 1}, {"--lead-ps", 1}, {"--step-cycles", 1}, {"--phase", 1}, {"--fref-mhz", 1}, {"--cycles", 1}};
     Arguments arguments;
     for (int i = 2; i < argc; ++i) {
         std::string word = argv[i];
@@ -218,26 +220,47 @@ static int run(const std::string &command, const Arguments &arguments)
         return 0;
     }
 
+    if (command == "offset") {
+        one_file(arguments, 1);
+        auto table = read_table(arguments.files[0]);
+        double hz = phase_offset(table, arguments.text("--phase"), arguments.number("--from"), arguments.number("--to"));
+        std::printf("offset_mhz = %.3f\n", hz / 1e6);
+        return 0;
+    }
+
+    if (command == "count") {
+        one_file(arguments, 1);
+        auto table = read_table(arguments.files[0]);
+        auto count = count_cycles(table, arguments.text("--tank", 0), arguments.text("--tank", 1), arguments.text("--fb"),
+                                  arguments.number("--vdd"), arguments.number("--from"), arguments.number("--to"), divide);
+        std::printf("count_periods = %d\n", count.periods);
+        std::printf("count_errors = %d\n", count.errors);
+        std::printf("count_fewest = %d\n", count.fewest);
+        std::printf("count_most = %d\n", count.most);
+        return 0;
+    }
+
     if (command == "start") {
         one_file(arguments, 1);
         auto table = read_table(arguments.files[0]);
         double vdd = arguments.number("--vdd"), period = 1e-6 / arguments.number("--fref-mhz");
         auto ref = crossings(table.scale(), table.column(arguments.text("--ref")), vdd / 2, true);
         auto fb = crossings(table.scale(), table.column(arguments.text("--fb")), vdd / 2, true);
-        auto found = start(ref, arguments.number("--ref-delay"), fb, arguments.number("--after"),
-                           arguments.number("--lead-ps") * 1e-12, period);
-        double cycles = arguments.number("--cycles");
-        if (cycles != std::floor(cycles) || cycles < 2)
-            throw Failure("--cycles takes a whole number from 2");
-        // The pump comes on 1 ns ahead of the first compared edge, and the run ends 0.6 of a
-        // period after the last one, so its fb edge is in even when fb is late.
-        std::printf("ref_delay_s = %.15g\n", found.ref_delay_s);
-        std::printf("compared_ref_s = %.15g\n", found.compared_ref_s);
-        std::printf("compared_fb_s = %.15g\n", found.fb_s);
-        std::printf("preroll_cycles = %d\n", found.preroll_cycles);
-        std::printf("pump_on_s = %.15g\n", found.compared_ref_s - 1e-9);
-        std::printf("compare_from_s = %.15g\n", found.compared_ref_s - period / 2);
-        std::printf("stop_s = %.15g\n", found.compared_ref_s + (cycles - 0.4) * period);
+        auto aligned = start(ref, arguments.number("--ref-delay"), fb, arguments.number("--after"), 0, period);
+        double cycles = arguments.number("--cycles"), step_cycles = arguments.number("--step-cycles");
+        if (cycles != std::floor(cycles) || step_cycles != std::floor(step_cycles))
+            throw Failure("--cycles and --step-cycles take whole numbers");
+        auto step = phase_step(aligned, int(step_cycles), arguments.number("--lead-ps") * 1e-12, period, int(cycles));
+        std::printf("ref_delay_s = %.15g\n", aligned.ref_delay_s);
+        std::printf("ref_lead_delay_s = %.15g\n", step.ref_lead_delay_s);
+        std::printf("switch_s = %.15g\n", step.switch_s);
+        std::printf("preroll_cycles = %d\n", aligned.preroll_cycles);
+        std::printf("step_cycles = %d\n", int(step_cycles));
+        std::printf("pump_on_s = %.15g\n", step.pump_on_s);
+        std::printf("compared_ref_s = %.15g\n", step.compared_ref_s);
+        std::printf("compare_from_s = %.15g\n", step.compare_from_s);
+        std::printf("offset_from_s = %.15g\n", step.offset_from_s);
+        std::printf("stop_s = %.15g\n", step.stop_s);
         return 0;
     }
     usage();

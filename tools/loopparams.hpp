@@ -380,6 +380,7 @@ struct Start {
     double compared_ref_s;    // first compared reference edge at the detector
     double fb_s;              // fb edge that it is compared with
     int preroll_cycles;       // reference edges before it
+    double path_s;            // from the reference source to the detector
 };
 
 inline Start start(const std::vector<double> &ref_edges, double pass_ref_delay_s, const std::vector<double> &fb_edges,
@@ -397,7 +398,93 @@ inline Start start(const std::vector<double> &ref_edges, double pass_ref_delay_s
     int cycles = int(std::floor(wanted / period_s));
     if (cycles < 1)
         throw Failure("the chosen fb edge comes before the first reference period");
-    return {wanted - cycles * period_s, *fb - lead_s, *fb, cycles};
+    return {wanted - cycles * period_s, *fb - lead_s, *fb, cycles, path};
+}
+
+// The lock run's phase step. The reference is aligned with fb at the first compared edge, the
+// pump comes on 1 ns after that pair has reset the detector, and the loop runs step_cycles
+// periods in lock, so the pump's servo has left its disabled state before the step. The
+// reference then moves lead_s earlier: a second source, lead_s ahead, takes over a quarter
+// period before its first edge, while both are low.
+struct Step {
+    double ref_lead_delay_s;  // delay of the leading source, one period on so it is positive
+    double switch_s;          // time at which the leading source takes over
+    double pump_on_s;         // cp_en rises
+    double compared_ref_s;    // first compared reference edge at the detector, the step's
+    double compare_from_s;    // reference edges before this time are not compared
+    double offset_from_s;     // the start frequency offset is read from here to compare_from_s
+    double stop_s;            // end of the run
+};
+
+inline Step phase_step(const Start &aligned, int step_cycles, double lead_s, double period_s, int cycles)
+{
+    if (step_cycles < 4)
+        throw Failure("the step needs at least 4 cycles in lock before it");
+    if (!(lead_s > 0 && lead_s < period_s / 4))
+        throw Failure("the step's lead must be positive and under a quarter period");
+    if (cycles < 2)
+        throw Failure("the run compares at least 2 cycles");
+    Step step;
+    double source_edge = aligned.ref_delay_s + (aligned.preroll_cycles + step_cycles) * period_s;
+    step.ref_lead_delay_s = aligned.ref_delay_s - lead_s + period_s;
+    step.switch_s = source_edge - lead_s - period_s / 4;
+    step.pump_on_s = aligned.fb_s + 1e-9;
+    step.compared_ref_s = aligned.compared_ref_s + step_cycles * period_s - lead_s;
+    step.compare_from_s = step.compared_ref_s - period_s / 2;
+    step.offset_from_s = step.compare_from_s - 4 * period_s;
+    // The run ends 0.6 of a period after the last compared edge, so its fb edge is in even when fb is late.
+    step.stop_s = step.compared_ref_s + (cycles - 0.4) * period_s;
+    return step;
+}
+
+// Mean frequency offset over [from, to] of a phase in cycles, Hz
+inline double phase_offset(const Table &table, const std::string &phase, double from, double to)
+{
+    covers(table, from, to);
+    const auto &time = table.scale(), &cycles = table.column(phase);
+    auto at = [&](double t) {
+        size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+        i = std::min(std::max<size_t>(i, 1), time.size() - 1);
+        double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
+        return cycles[i - 1] + share * (cycles[i] - cycles[i - 1]);
+    };
+    return (at(to) - at(from)) / (to - from);
+}
+
+// Tank cycles in each fb period: rising zero crossings of p - n from one rising fb edge up to
+// the next, for the fb edges inside [from, to]
+struct Count {
+    int periods = 0, errors = 0, fewest = 0, most = 0;
+};
+
+inline Count count_cycles(const Table &table, const std::string &p, const std::string &n, const std::string &fb,
+                          double vdd, double from, double to, int divide)
+{
+    covers(table, from, to);
+    const auto &time = table.scale(), &plus = table.column(p), &minus = table.column(n);
+    std::vector<double> difference(time.size());
+    for (size_t i = 0; i < time.size(); ++i)
+        difference[i] = plus[i] - minus[i];
+    auto tank = crossings(time, difference, 0, true);
+    std::vector<double> edges;
+    for (double t : crossings(time, table.column(fb), vdd / 2, true))
+        if (t >= from && t <= to)
+            edges.push_back(t);
+    if (edges.size() < 2)
+        throw Failure(table.source + ": fewer than two fb edges between " + std::to_string(from * 1e9) + " and " +
+                      std::to_string(to * 1e9) + " ns");
+
+    Count count;
+    for (size_t k = 1; k < edges.size(); ++k) {
+        auto first = std::lower_bound(tank.begin(), tank.end(), edges[k - 1]);
+        auto last = std::lower_bound(tank.begin(), tank.end(), edges[k]);
+        int cycles = int(last - first);
+        count.fewest = k == 1 ? cycles : std::min(count.fewest, cycles);
+        count.most = k == 1 ? cycles : std::max(count.most, cycles);
+        count.errors += cycles != divide;
+        ++count.periods;
+    }
+    return count;
 }
 
 }  // namespace loopparams

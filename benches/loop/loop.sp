@@ -10,8 +10,11 @@
 
 vdd vdd 0 {vdd}
 
-* reference from a 50 ohm source with 50 ps edges
-vref ref_src 0 pulse(0 {vdd} {ref_delay} 50p 50p {tref/2-50p} {tref})
+* Reference from a 50 ohm source with 50 ps edges. The phase step: a second source leads by
+* ref_lead and takes over at ref_switch, while both are low (a pass never reaches it).
+vref ref_lag 0 pulse(0 {vdd} {ref_delay} 50p 50p {tref/2-50p} {tref})
+vref_lead ref_lead 0 pulse(0 {vdd} {ref_lead_delay} 50p 50p {tref/2-50p} {tref})
+bref ref_src 0 v = time < ref_switch ? v(ref_lag) : v(ref_lead)
 rref ref_src ref_in 50
 
 * logic controls, held
@@ -23,7 +26,8 @@ vb4 band4 0 {vdd*bit4}
 vhold vc_hold 0 0
 vlo vc_lo 0 0
 vhi vc_hi 0 0
-* The pump stays off through the pre-roll, so the detector and the oscillator settle first.
+* The pump stays off until the first compared pair has reset the detector, so the detector and
+* the oscillator settle first.
 vcpen cp_en 0 pwl(0 0 {pump_on} 0 {pump_on+50p} {vdd})
 vbias bias_en 0 {vdd}
 vrst fb4_rst_n 0 {vdd}
