@@ -1,7 +1,7 @@
 // benchmeas: figures of the detector, pump and tuning benches from their logs
-#include <cmath>
 #include "benchmeas.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>
