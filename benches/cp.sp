@@ -54,8 +54,8 @@ xbias_085 vdd ib_085 ib_cml_085 ib_buf_085 ib_vco_085 vdd vss bias
 vvc_085 vctrl_085 0 0.85
 xcp_085 up_085 upb_085 dn_085 dnb_085 vdd ib_085 vctrl_085 vdd vss cp
 
-* pump switched on at 4 ns while its detector runs in phase, into the loop's 22 pF; 1 Gohm
-* keeps the node's operating point while the pump is off
+* pump switched on at 4 ns while its detector runs in phase, into the loop's 22 pF, from 0.6 V
+* (the .ic); 1 Gohm alone let the disabled pump's leakage set the node at 0.93 V at slow
 rref_en clock_src ref_en 50
 rfb_en clock_src fb_en 50
 xpfd_en ref_en fb_en up_en upb_en dn_en dnb_en vdd vss pfd
@@ -69,6 +69,7 @@ xcp_en up_en upb_en dn_en dnb_en en_late ib_en vctrl_en vdd vss cp
 cfilter_en vctrl_en vss 22p
 vhold_en hold_en 0 0.6
 rhold_en hold_en vctrl_en 1g
+.ic v(vctrl_en)=0.6
 
 .control
 * idle supply of the static pump, its ib excluded

@@ -129,6 +129,9 @@ Model against the transistor loop
 Pump enable kick, third attempt at the comparison
   The third attempt ran a pre-roll in lock (reference aligned with fb, pump on 1 ns after that pair, 16 cycles) and then stepped the reference 150 ps earlier. At tt and 250 MHz (signoff sim, loop bench) the model differed by 380%: in the pre-roll vctrl fell from 0.53 to 0.41 V over about ten cycles, about 48 MHz, because a low cp_en shorted ib and pulled the up source's gate to vdd, so on enable the sink woke ahead of the servoed up source. The pump now opens only a foot and a head switch of its main sources when disabled, and its bias, replica servo and follower keep running; the cp bench's new enable case moves vctrl 0.7 mV over ten cycles at tt (row pump_enable_step). With that fix and 8 cycles in lock before the step, the same run at tt gave 29.7% at 250 MHz (start 145.8 ps, 2.28 MHz off, lock error 1.42 ps, 2066 s wall). The rest is the model's tank law, whose Kvco at band 16 reads about 12% below the pump-off passes' measured slope; model_agreement stays open with this best figure.
 
+Pump enable case started off its voltage at slow
+  In the first clean-clone CI run after the pump enable fix, pump_enable_step read 15.45 mV at slow (0.71 mV at tt, within 5 mV at fast): the 1 Gohm hold alone did not set the node, so the disabled pump's leakage put vctrl at 0.93 V, above the 0.85 V that the up source's headroom is sized for. The case now starts vctrl at 0.6 V with an .ic; `signoff sim signoff/pll.toml cp --corner slow` then gave 0.60 mV.
+
 Feedback edges placed at the next reference edge
   The model's integrator queued each fb edge but stepped on to the end of its interval, so every edge was handled at the next reference edge and the phase error read 0 ps. The integrator now stops at any edge that falls inside its interval.
 
