@@ -50,9 +50,13 @@ logic-reset:
 
 .PHONY: rtl-lint logic-reset
 
-# the model and the transistor loop at one corner, both references at tt, about 40 minutes each
+# the loop bench at one corner, both references at tt: the settling and in-lock runs
 loop: all
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER) --out build/sim/loop-$(CORNER) -j 2
+
+# the same with the whole settling on transistors, outside CI (over 30 minutes a corner)
+loop-long: all
+	LOOP_FORM=long $(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER) --out build/sim/loop-long-$(CORNER) -j 2
 
 # one block bench at one corner: make bench BENCH=cp CORNER=slow
 bench: all
@@ -112,4 +116,4 @@ bench-model: $(BIN)/model
 signoff: all
 	$(SIGNOFF) run signoff/pll.toml
 
-.PHONY: all test loop bench plots signoff bench-model
+.PHONY: all test loop loop-long bench plots signoff bench-model
