@@ -114,7 +114,7 @@ After the first transistor loop landed, the plan's second edition was read again
      - The transistor loop was not a clean step: at slow the preset divider state gave a first period half a cycle short, and the oscillator was read before its varactor gates had settled, so the lock run started 8 to 13 MHz off frequency.
      - serious
      - The loop bench picks its band from the tank runs at the corner and trims vctrl with up to three pump-off passes of the whole PLL, each started at the tank's oscillating common mode with the varactor gates at vctrl and read after 14 ns. A new divider state gives a 32-cycle first period at every corner, and the lock run holds the pump off through a pre-roll, measures its own start offset and prints the signed start error.
-     - Row lock_start (signed) at every corner, the printed start_offset_mhz of each loop run, fbdiv's first_period_cycles, and model_agreement, whose model starts from the same signed error and offset. At tt the run started 0.66 MHz off with a 150.05 ps error (bench loop, signoff sim during design). The same run shows that the pump needs about eight reference cycles to act after cp_en rises, which the model does not hold, so model_agreement is 50% at tt and stays open.
+     - Row lock_start (signed) at every corner, the printed start_offset_mhz of each loop run, fbdiv's first_period_cycles, and model_agreement, whose model starts from the same signed error and offset. In the two-run form the settling run starts at the tank law's lock point and reads its offset from the oscillator's phase (-0.63 to 3.40 MHz over the corners and references), and the in-lock run starts at the vctrl of the pump-off passes. The pump's slow enable that once held the error for eight cycles is fixed (row pump_enable_step), and model_agreement stays open for the reason given in the failure notes.
    * - R3-5
      - A dead pump parked within about 1 MHz could read as locked, and loss of lock from the sum alone took 0.77 ms at 0.5 MHz.
      - moderate
@@ -128,8 +128,8 @@ After the first transistor loop landed, the plan's second edition was read again
    * - R3-7
      - With the model fitted inside the loop bench, CI would need about 290 CPU-minutes and a loaded loop run near 48 minutes.
      - moderate
-     - The loop bench picks its band from the tank runs alone, and the block runs that only the comparison needs go on beside the pump-off passes and the lock run. The model bench runs its block measurements beside its tank runs. Each bench run's wall time is printed by CI.
-     - CI log (each configuration's and each bench's wall time) and the wall times in the README.
+     - The loop bench picks its band from the tank runs alone, and the block runs that only the comparison needs go on beside its own runs. Because the whole settling on transistors still took about 34 minutes a corner, the bench now uses the specification's two-run form. A settling run has the detector, pump, filter, presets, bias and reference path on transistors, with a behavioural oscillator and divider from the tank's fit at the corner, and prints the lock rows and the comparison with the model. Beside it ten cycles on transistors, started in lock and stepped 150 ps, give the power, the tank cycles in every fb period and the share of the step corrected. The long form stays as `make loop-long`, outside CI.
+     - Own rows loop_count and loop_correction at every corner. The bench took 869 s at tt and 1046 to 1049 s at slow and fast, both references at once (signoff sim at each corner), against about 2066 s at tt before. CI's and each bench's wall time are in the README.
    * - R3-8
      - Benches that judge rows fed blocks from ideal bias currents and loaded the tank with lossless stand-ins, and vco_bands lacked the top level's tank wires.
      - moderate

@@ -71,7 +71,7 @@ def lock(out, inputs):
         axes.plot(cycles, errors, label=label, linewidth=1.2, color=colour, linestyle="--" if model else "-")
     axes.axhspan(-20, 20, color="0.9")
     finish(figure, axes, out, "reference cycle", "phase error at the detector (ps)",
-           "150 ps step at 250 MHz: transistors (schematic, bench loop) and the model")
+           "150 ps step at 250 MHz: settling run (schematic, bench loop) and the model")
 
 
 if len(sys.argv) < 4 or sys.argv[1] not in ("tuning", "lock"):

@@ -15,18 +15,20 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The figures are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit a532a0b, whose only later changes are to comments and documents. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's rows come from the whole PLL on transistors (bench `loop`). The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet). The model's, the logic's and the block rows are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit a532a0b. The loop's rows are from bench `loop` in its two-run form, run once at each corner with `signoff sim signoff/pll.toml loop --corner CORNER` on the commit that brought that form in. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, behavioural oscillator and divider from the tank's fit at the corner), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
 | loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.32 (250 MHz), 4.43 (242.19 MHz) | 4.94, 4.88 | 3.89, 4.06 | model |
 | phase_margin (deg) | at least 50 | 57.9, 57.6 | 55.1, 55.2 | 58.7, 58.5 | model |
 | lock_time: cold start to lock, band search included (us) | at most 110 | | 86.7 (250 MHz), 89.5 (242.19 MHz) | | model |
-| lock_start: signed phase error at the first compared edge (ps) | at least 100 | 150.0 (250 MHz), 150.1 (242.19 MHz) | 150.0 | 149.9 | schematic, loop |
-| start frequency offset of the lock run (MHz), printed | | -0.66, 0.20 | 1.40 | 0.84 | schematic, loop |
-| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 1.55, 1.12 | 3.45 | 2.97 | schematic, loop |
-| power: supply power of every analog block in lock (mW) | at most 36 | 13.21, 13.12 | 9.83 | 16.43 | schematic, loop |
-| model_agreement: largest model-transistor difference over the step (% of the start error) | at most 20 | 50.3 | 63.9 | 52.0 | model and schematic, loop (open) |
+| lock_start: signed phase error at the first compared edge (ps) | at least 100 | 146.5 (250 MHz), 147.1 (242.19 MHz) | 145.9, 145.3 | 148.9, 148.6 | schematic, loop (settling run) |
+| start frequency offset of the settling run (MHz), printed | | 1.10, 0.77 | 3.40, 3.30 | -0.63, -0.62 | schematic, loop (settling run) |
+| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 9.75, 9.53 | 7.20, 7.22 | 9.41, 9.87 | schematic, loop (settling run) |
+| power: supply power of every analog block in lock (mW) | at most 36 | 12.88, 12.79 | 9.54, 9.47 | 16.07, 15.94 | schematic, loop (in-lock run) |
+| loop_count: fb periods of other than 32 tank cycles, own row | 0 | 0 of 16, 0 of 16 | 0, 0 | 0, 0 | schematic, loop (in-lock run) |
+| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 39.7, 43.1 | 47.4, 38.0 | 39.8, 43.3 | schematic, loop (in-lock run) |
+| model_agreement: largest model-settling run difference over the step (% of the start error) | at most 20 | 23.6, 22.3 | 35.4, 35.0 | 16.6, 15.7 | model and schematic, loop (open) |
 | logic_bench: failed checks | 0 | 0 | | | logic (RTL) |
 | monitor_accuracy: largest monitor error (counts) | at most 2 | 0 | | | logic (RTL) |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | | logic (RTL) |
@@ -39,16 +41,28 @@ Every figure below is from the schematic (no block is drawn yet). The figures ar
 | pfd_reset_lag, pfd_reset_lead: detector reset pulse (ns), own rows | 0.25 to 0.5 | 0.358, 0.340 | 0.405, 0.374 | 0.309, 0.300 | schematic, pfd |
 | pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.20 | 0.61 | 0.11 | schematic, cp |
 | pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.33 | | | schematic, cp |
+| pump_enable_step: move of vctrl over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 0.71 | 0.60 | met | schematic, cp (signoff sim at tt and slow; fast from the clean-clone CI run on a837d17) |
 | drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other, kept code half a step plus two counts away (mV), own row | at least 0 | 95.6 | 83.6 | 57.4 | schematic, vco_drift |
 
-The phase error at the detector (ps, fb late positive) every 10 reference cycles of the same loop runs:
+The phase error at the detector (ps, fb late positive) every 10 reference cycles of the same settling runs, and of the model started from the same signed error and offset:
 
 | Cycle | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 | 80 | 90 | 99 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 250 MHz | 150.0 | 122.0 | -44.3 | -28.8 | -16.2 | -8.4 | -4.2 | -1.9 | -0.4 | 0.8 | 1.6 |
-| tt, 242.1875 MHz | 150.1 | 113.7 | -51.7 | -34.4 | -19.6 | -10.3 | -5.5 | -2.8 | -1.0 | 0.2 | 1.1 |
-| slow, 250 MHz | 150.0 | 123.6 | 36.5 | 11.3 | -4.2 | -8.6 | -7.0 | -5.4 | -4.3 | -3.4 | -2.8 |
-| fast, 250 MHz | 149.9 | 115.1 | 64.0 | 14.9 | -13.4 | -20.0 | -16.6 | -10.0 | -4.1 | 0.3 | 3.0 |
+| tt, 250 MHz | 146.5 | 72.2 | 7.5 | -19.1 | -24.7 | -22.6 | -18.8 | -15.1 | -12.1 | -9.8 | -8.2 |
+| tt, 250 MHz, model | 146.5 | 39.7 | -19.5 | -27.7 | -22.1 | -16.3 | -12.1 | -9.2 | -7.0 | -5.3 | -4.1 |
+| tt, 242.1875 MHz | 147.1 | 67.8 | 2.3 | -21.9 | -25.3 | -22.1 | -18.0 | -14.4 | -11.6 | -9.5 | -8.1 |
+| slow, 250 MHz | 145.9 | 72.0 | 7.6 | -14.6 | -16.6 | -14.2 | -11.8 | -10.0 | -8.4 | -7.2 | -6.3 |
+| slow, 250 MHz, model | 145.9 | 23.7 | -32.7 | -29.6 | -20.1 | -15.4 | -12.7 | -10.5 | -8.6 | -7.0 | -5.8 |
+| fast, 250 MHz | 148.9 | 77.3 | 11.8 | -20.3 | -30.4 | -29.5 | -24.4 | -18.5 | -13.4 | -9.4 | -6.8 |
+| fast, 250 MHz, model | 148.9 | 54.0 | -7.6 | -25.4 | -24.7 | -19.1 | -13.6 | -9.2 | -6.1 | -4.0 | -2.7 |
+
+The in-lock runs on transistors, over the ten cycles after the same step at 250 MHz:
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 145.8 | 145.8 | 143.5 | 138.8 | 132.2 | 124.4 | 115.8 | 106.8 | 97.4 | 87.9 |
+| slow | 140.9 | 138.8 | 135.0 | 129.6 | 122.7 | 114.4 | 105.1 | 95.1 | 84.7 | 74.2 |
+| fast | 143.6 | 142.5 | 139.1 | 133.7 | 127.1 | 119.7 | 111.8 | 103.5 | 94.9 | 86.4 |
 
 pump_mismatch_samples runs at tt, where signoff draws its samples. The design runs of the same eight seeds at slow and fast gave 1.33% and 1.29%.
 
@@ -56,7 +70,7 @@ pump_mismatch_samples runs at tt, where signoff draws its samples. The design ru
 
 ![oscillator bands](doc/tuning.png)
 
-The lock plot shows the 150 ps step at 250 MHz on transistors (solid) and in the model started from the same signed error and frequency offset (dashed). The transistor loop holds its error for about eight reference cycles after cp_en rises at the end of the pre-roll, while the pump leaves its disabled state, and the model corrects from the first edge. That is why model_agreement stays open at 50 to 64%. After those cycles the transistor loop settles with a 44 to 52 ps undershoot at tt, against -52 ps for the landed loop with its 43 deg of margin, and every corner is inside 4 ps by cycle 90. The band plot is from the band bench. Both are made by `doc/plots.py` from the traces and logs of the runs named above.
+The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model started from the same signed error and frequency offset (dashed). The model corrects faster in the first ten cycles and undershoots further, so model_agreement stays open at 16 to 35%. The in-lock transistor runs correct at the settling runs' rate over the same ten cycles, so the difference lies in the model, as the failure notes explain. Every corner ends within 10 ps, with a slow tail from the varactor feed and the filter's zero. The band plot is from the band bench. Both are made by `doc/plots.py` from the traces and logs of the runs named above.
 
 ## Getting started
 
@@ -64,7 +78,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ```
 tools/setup && make test      # tests of the measurement code, the model and the scripts
-make loop CORNER=slow         # the model and the whole transistor loop at one corner
+make loop CORNER=slow         # the loop bench at one corner (settling and in-lock runs)
+make loop-long CORNER=slow    # the whole settling on transistors, outside CI
 make bench BENCH=cp CORNER=slow
 make bench-model              # CPU time of the model's cold start and phase step
 make rtl-lint logic-reset     # Verilator lint, Yosys read, Icarus reset test
@@ -125,18 +140,32 @@ The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shi
 
 ## The loop bench
 
-Bench `loop` (`benches/loop/run loop`) runs the whole PLL of `analog/pll.spice` on transistors at the corner and compares it with the model.
+Bench `loop` (`benches/loop/run loop`) runs the loop at the corner in two runs, as the specification allows where the whole settling on transistors takes over 30 minutes a corner (it took about 34 minutes at tt).
 
-1. The tank runs above give the model's band pick, and up to three pump-off passes of the whole PLL trim vctrl to within 2 MHz of 32 x fref. Each pass starts the tank at its oscillating common mode and the varactor gates at vctrl, and reads the frequency from 14 to 18 ns.
-2. The feedback dividers have no reset, so `benches/loop/state.spice` sets their state with `.ic`. Their first feedback period is 32 oscillator cycles at every corner (bench fbdiv prints it).
-3. The lock run repeats the last pass with the reference running and the pump held off for a pre-roll of about 18 ns. The reference delay puts ref 150 ps ahead of fb at the first compared edge, cp_en rises 1 ns before it, and the loop runs for 100 compared cycles with trap at 2.5 ps steps. The start frequency offset is read in the lock run itself, over the pre-roll.
-4. `tools/loopmeas` prints the signed start error (fb late positive), the largest error over the last 10 cycles and the supply power over them. The block runs the comparison needs go on beside the lock run, and `model step` starts the model from the same band, signed error and offset and prints the largest difference over the 100 cycles as a share of the start error.
+1. The tank runs above give the model's band pick and the tank's law at that band, f(band, vctrl) - 32 fref in 10 mV steps (`model law`).
+2. The settling run (`benches/loop/settle.sp`) has the bias block, reference buffer and ref/4 divider, detector, pump, filter, presets, lock_window, fb/4 divider and varactor on transistors, wired and loaded as in `analog/pll.spice`. The varactor's tank side is held at the oscillating common mode, so its gate feed loads vctrl as in the loop. The oscillator is a phase node whose rate is the tank's law at vctrl, and fb rises once every 32 of its cycles through 100 ohm with edges of about 50 ps. A pump-off pass gives the alignment. The run starts at the law's lock point, turns the pump on after the first compared pair, runs 8 cycles in lock and then steps the reference 150 ps earlier. `tools/loopmeas` prints the signed start error (fb late positive) and the largest error over the last 10 of 100 cycles. The start offset is read from the oscillator's phase over the four cycles before the step.
+3. Beside it, up to three pump-off passes of the whole PLL on transistors trim vctrl to within 2 MHz of 32 x fref. Each pass starts the tank at its oscillating common mode and the varactor gates at vctrl, and reads the frequency from 14 to 18 ns. The feedback dividers have no reset, so `benches/loop/state.spice` sets their state with `.ic`, and their first period is 32 oscillator cycles at every corner.
+4. The in-lock run repeats the last pass with the same alignment, pump turn-on and 8 cycles in lock, and then ten cycles after the same 150 ps step. It prints the supply power over the last four cycles before the step, the tank cycles in every fb period from the pump's turn-on (`loopparams count`), and the share of the step corrected by the tenth cycle (`loopmeas --correction`).
+5. The block runs that the model needs go on beside these, and `model step` starts the model from the band, signed error and offset of the settling run and prints the largest difference over the 100 cycles as a share of the start error.
+
+`LOOP_FORM=long` (`make loop-long`) runs the earlier form instead, with 100 compared cycles of the whole PLL on transistors. It was last run before the two-run form came in, and not since it moved under that switch.
 
 The arithmetic of both benches (tank frequency and common mode, pump curves, tap resistance, trims, the start alignment) is in `tools/loopparams`, with tests.
 
-Wall times of the benches in the clean-clone CI run, on one ngspice thread a simulation, with the model and loop runs, the block benches and the mismatch samples sharing 8 cores (the loop's lock run is the 100 compared cycles alone):
+Wall times of the loop bench in the two-run form, from the `signoff sim` runs named above, with both references of a corner sharing the machine with one other corner:
 
-| Run | model bench | loop bench | of which the lock run |
+| Run | loop bench | settling run | in-lock run | lock_window search beside them |
+|---|---|---|---|---|
+| tt, 250 MHz | 13.1 min | 7.3 min | 4.9 min | 7.2 min |
+| tt, 242.1875 MHz | 14.5 min | 7.4 min | 5.2 min | 7.3 min |
+| slow, 250 MHz | 16.9 min | 8.2 min | 5.0 min | 10.8 min |
+| slow, 242.1875 MHz | 17.4 min | 8.7 min | 5.0 min | 10.2 min |
+| fast, 250 MHz | 17.2 min | 7.9 min | 5.4 min | 10.3 min |
+| fast, 242.1875 MHz | 17.5 min | 8.2 min | 5.5 min | 10.8 min |
+
+Wall times of the model bench and the earlier loop form in the clean-clone CI run on a532a0b, on one ngspice thread a simulation, with the model and loop runs, the block benches and the mismatch samples sharing 8 cores (the lock run is the 100 compared cycles alone):
+
+| Run | model bench | loop bench, earlier form | of which the lock run |
 |---|---|---|---|
 | tt, 250 MHz | 22.0 min | 50.3 min | 29.5 min |
 | tt, 242.1875 MHz | 21.9 min | 43.9 min | 28.7 min |
@@ -157,7 +186,7 @@ The block benches in the same run:
 | vco_drift | 2.0 min | 1.8 min | 1.8 min |
 | logic (no corners) | 0.6 min | | |
 
-The whole of CI took 75 minutes (4499 s), 7.8 of them for the two planted faults, which were both caught. The loop bench runs past 30 minutes a corner in CI. About 9 to 15 minutes of that goes before the lock run: the tank runs for the band pick and up to three pump-off passes, slowed by the other benches sharing the machine. The lock run alone is near 29 minutes, about 10 ms for each of its 168,000 time steps. The model bench spends most of its time in the lock_window threshold search (8 to 9 minutes quiet), which runs beside its tank and block runs. The specification's two-run form (a settling run on behavioural oscillator and dividers fitted at the corner, and ten cycles on transistors started in lock) is not built yet.
+The whole of CI took 75 minutes (4499 s) on a532a0b, 7.8 of them for the two planted faults, which were both caught, and 84 minutes (5043 s) on a837d17. The loop bench took over 30 minutes a corner in those runs, most of it in the 29-minute lock run. In the two-run form no loop run takes more than 9 minutes, and the tank runs before the pick (5 to 7 minutes) and the lock_window search beside them set the bench's time. The model bench spends most of its time in the lock_window threshold search (8 to 9 minutes quiet), which runs beside its tank and block runs.
 
 ## Blocks
 
@@ -193,8 +222,8 @@ The bank's switches follow the technique of Sadhu and Harjani, "Capacitor Bank D
 ## Open items
 
 - The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`, together with R3-3, R3-8 and R3-10 of the third review.
-- model_agreement is 50.3% at tt, 63.9% at slow and 52.0% at fast against 20%. The transistor pump needs about eight reference cycles after cp_en rises to act, and the model does not hold that. The fix is a pre-roll with the pump running and the reference aligned, followed by a 150 ps step of the reference itself, or the pump's enable time measured and given to the model.
-- The loop bench takes 44 to 50 minutes a corner in CI and the lock run alone about 29, so CI runs past its 30-minute aim. The two-run form that the specification allows is not built yet.
+- model_agreement is 23.6% at tt, 35.4% at slow and 16.6% at fast against 20% (250 MHz). The model corrects faster than the settling run in the first ten cycles after the step, and the in-lock transistor run corrects at the settling run's rate. The model's pump is an ideal current into the idle vctrl node's admittance, while the node's admittance with the pump switched on is far from the idle one. Four attempts and this analysis are in `doc/failures.rst`.
+- The settling run's lock error is 7 to 10 ps, against 1.0 to 5.0 ps in the whole-transistor runs of the earlier form (clean-clone CI on a837d17), because its tail after the undershoot decays more slowly. The rows hold with 10 ps of margin, and the tail's cause has not been found yet.
 - At slow the tank swings only 0.17 V a side at code 31 and vctrl 0.85 V, and the divider chain needs about 0.25 V there, so the self-test's top tap on code 31 would miscount at slow. It comes with the start-up work of R3-10.
 - The divider's range at slow is 10.44 GHz, 1.3% over its row. The first TSPC stage, fed by the converter's distorted duty near 5.5 GHz, sets that limit.
 - The oscillator's start-up margin at slow is 1.2 at code 31, against the plan's 2.
