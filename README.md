@@ -15,20 +15,20 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The model's, the logic's and the block rows are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit a532a0b. The loop's rows are from bench `loop` in its two-run form, run once at each corner with `signoff sim signoff/pll.toml loop --corner CORNER` on the commit that brought that form in. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, behavioural oscillator and divider from the tank's fit at the corner), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet). The figures are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit f65d579, whose only later changes are to documents. The `signoff sim` runs of bench `loop` at each corner on the same sources gave the same loop figures. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, behavioural oscillator and divider from the tank's fit at the corner), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
 | loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.32 (250 MHz), 4.43 (242.19 MHz) | 4.94, 4.88 | 3.89, 4.06 | model |
-| phase_margin (deg) | at least 50 | 57.9, 57.6 | 55.1, 55.2 | 58.7, 58.5 | model |
+| phase_margin (deg) | at least 50 | 57.5, 57.2 | 54.5, 54.6 | 58.0, 57.8 | model |
 | lock_time: cold start to lock, band search included (us) | at most 110 | | 86.7 (250 MHz), 89.5 (242.19 MHz) | | model |
-| lock_start: signed phase error at the first compared edge (ps) | at least 100 | 146.5 (250 MHz), 147.1 (242.19 MHz) | 145.9, 145.3 | 148.9, 148.6 | schematic, loop (settling run) |
-| start frequency offset of the settling run (MHz), printed | | 1.10, 0.77 | 3.40, 3.30 | -0.63, -0.62 | schematic, loop (settling run) |
-| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 9.75, 9.53 | 7.20, 7.22 | 9.41, 9.87 | schematic, loop (settling run) |
-| power: supply power of every analog block in lock (mW) | at most 36 | 12.88, 12.79 | 9.54, 9.47 | 16.07, 15.94 | schematic, loop (in-lock run) |
-| loop_count: fb periods of other than 32 tank cycles, own row | 0 | 0 of 16, 0 of 16 | 0, 0 | 0, 0 | schematic, loop (in-lock run) |
-| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 39.7, 43.1 | 47.4, 38.0 | 39.8, 43.3 | schematic, loop (in-lock run) |
-| model_agreement: largest model-settling run difference over the step (% of the start error) | at most 20 | 23.6, 22.3 | 35.4, 35.0 | 16.6, 15.7 | model and schematic, loop (open) |
+| lock_start: signed phase error at the first compared edge (ps) | at least 100 | 146.5 (250 MHz), 147.1 (242.19 MHz) | 145.9 | 148.9 | schematic, loop (settling run) |
+| start frequency offset of the settling run (MHz), printed | | 1.10, 0.77 | 3.40 | -0.63 | schematic, loop (settling run) |
+| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 9.75, 9.53 | 7.20 | 9.41 | schematic, loop (settling run) |
+| power: supply power of every analog block in lock (mW) | at most 36 | 12.88, 12.79 | 9.54 | 16.07 | schematic, loop (in-lock run) |
+| loop_count: fb periods of other than 32 tank cycles, own row | 0 | 0 of 16, 0 of 16 | 0 of 16 | 0 of 16 | schematic, loop (in-lock run) |
+| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 39.7, 43.1 | 47.4 | 39.8 | schematic, loop (in-lock run) |
+| model_agreement: largest model-settling run difference over the step (% of the start error) | at most 20 | 23.6, 22.3 | 35.4 | 16.6 | model and schematic, loop (open) |
 | logic_bench: failed checks | 0 | 0 | | | logic (RTL) |
 | monitor_accuracy: largest monitor error (counts) | at most 2 | 0 | | | logic (RTL) |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | | logic (RTL) |
@@ -39,9 +39,9 @@ Every figure below is from the schematic (no block is drawn yet). The model's, t
 | fbdiv_range: highest input the chain divides by 32 (GHz), own row | at least 10.3 | above 14 (the sweep's top) | 10.44 | above 14 | schematic, fbdiv |
 | lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.091, 1.104 | 1.368, 1.377 | 0.868, 0.881 | schematic, lock_window |
 | pfd_reset_lag, pfd_reset_lead: detector reset pulse (ns), own rows | 0.25 to 0.5 | 0.358, 0.340 | 0.405, 0.374 | 0.309, 0.300 | schematic, pfd |
-| pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.20 | 0.61 | 0.11 | schematic, cp |
-| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.33 | | | schematic, cp |
-| pump_enable_step: move of vctrl over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 0.71 | 0.60 | met | schematic, cp (signoff sim at tt and slow; fast from the clean-clone CI run on a837d17) |
+| pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.19 | 0.56 | 0.10 | schematic, cp |
+| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.40 | | | schematic, cp |
+| pump_enable_step: move of vctrl over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 0.66 | 0.60 | 0.85 | schematic, cp |
 | drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other, kept code half a step plus two counts away (mV), own row | at least 0 | 95.6 | 83.6 | 57.4 | schematic, vco_drift |
 
 The phase error at the detector (ps, fb late positive) every 10 reference cycles of the same settling runs, and of the model started from the same signed error and offset:
@@ -64,13 +64,13 @@ The in-lock runs on transistors, over the ten cycles after the same step at 250 
 | slow | 140.9 | 138.8 | 135.0 | 129.6 | 122.7 | 114.4 | 105.1 | 95.1 | 84.7 | 74.2 |
 | fast | 143.6 | 142.5 | 139.1 | 133.7 | 127.1 | 119.7 | 111.8 | 103.5 | 94.9 | 86.4 |
 
-pump_mismatch_samples runs at tt, where signoff draws its samples. The design runs of the same eight seeds at slow and fast gave 1.33% and 1.29%.
+pump_mismatch_samples runs at tt, where signoff draws its samples. A design run of the same eight seeds at slow after the pump's enable change gave 1.77% for one sample, over the row's 1.5%, which no row judges. It has not been run at fast since that change.
 
-![phase step of the transistor loop and of the model](doc/lock.png)
+![phase step of the settling run and of the model](doc/lock.png)
 
 ![oscillator bands](doc/tuning.png)
 
-The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model started from the same signed error and frequency offset (dashed). The model corrects faster in the first ten cycles and undershoots further, so model_agreement stays open at 16 to 35%. The in-lock transistor runs correct at the settling runs' rate over the same ten cycles, so the difference lies in the model, as the failure notes explain. Every corner ends within 10 ps, with a slow tail from the varactor feed and the filter's zero. The band plot is from the band bench. Both are made by `doc/plots.py` from the traces and logs of the runs named above.
+The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model started from the same signed error and frequency offset (dashed). The model corrects faster in the first ten cycles and undershoots further, so model_agreement stays open at 16 to 35%. The in-lock transistor runs correct at the settling runs' rate over the same ten cycles, so the difference lies in the model, as the failure notes explain. Every corner ends within 10 ps after a slow tail. The band plot is from the band bench. Both are made by `doc/plots.py` from the traces and logs of the runs named above.
 
 ## Getting started
 
@@ -136,7 +136,7 @@ The model (`model/`) is event driven: reference and feedback edges, pump on and 
 | lock_window threshold | `benches/lock_window.sp` |
 | vpreset taps and their resistance | `benches/loop/preset.sp` |
 
-The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same MHz/V at every code. The network is fitted to the measured admittance as C0 and up to three series R-C branches (within 2.5% in the CI run, where each corner took three), and the linear analysis uses the measured samples directly. The open-loop gain is (Icp/2π) Z(jω) 2π|Kvco| / (jω N) with a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law.
+The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same MHz/V at every code. The network is fitted to the measured admittance as C0 and up to three series R-C branches (within 2.7 to 3.8% in the CI run, where each corner took three), and the linear analysis uses the measured samples directly. The open-loop gain is (Icp/2π) Z(jω) 2π|Kvco| / (jω N) with a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law.
 
 ## The loop bench
 
@@ -152,41 +152,32 @@ Bench `loop` (`benches/loop/run loop`) runs the loop at the corner in two runs, 
 
 The arithmetic of both benches (tank frequency and common mode, pump curves, tap resistance, trims, the start alignment) is in `tools/loopparams`, with tests.
 
-Wall times of the loop bench in the two-run form, from the `signoff sim` runs named above, with both references of a corner sharing the machine with one other corner:
+Wall times of the model and loop benches in the clean-clone CI run on f65d579, on one ngspice thread a simulation, with the benches and mismatch samples sharing 8 cores (a load of 14 to 23 for most of the run):
 
-| Run | loop bench | settling run | in-lock run | lock_window search beside them |
-|---|---|---|---|---|
-| tt, 250 MHz | 13.1 min | 7.3 min | 4.9 min | 7.2 min |
-| tt, 242.1875 MHz | 14.5 min | 7.4 min | 5.2 min | 7.3 min |
-| slow, 250 MHz | 16.9 min | 8.2 min | 5.0 min | 10.8 min |
-| slow, 242.1875 MHz | 17.4 min | 8.7 min | 5.0 min | 10.2 min |
-| fast, 250 MHz | 17.2 min | 7.9 min | 5.4 min | 10.3 min |
-| fast, 242.1875 MHz | 17.5 min | 8.2 min | 5.5 min | 10.8 min |
+| Run | model bench | loop bench | tank runs | settling run | in-lock run |
+|---|---|---|---|---|---|
+| tt, 250 MHz | 26.1 min | 44.3 min | 16.4 min | 22.6 min | 14.8 min |
+| tt, 242.1875 MHz | 25.0 min | 35.9 min | 14.3 min | 14.0 min | 8.3 min |
+| slow, 250 MHz | 26.7 min | 44.2 min | 17.2 min | 22.4 min | 13.7 min |
+| slow, 242.1875 MHz | 25.9 min | | | | |
+| fast, 250 MHz | 28.4 min | 34.5 min | 16.7 min | 13.7 min | 7.7 min |
+| fast, 242.1875 MHz | 25.5 min | | | | |
 
-Wall times of the model bench and the earlier loop form in the clean-clone CI run on a532a0b, on one ngspice thread a simulation, with the model and loop runs, the block benches and the mismatch samples sharing 8 cores (the lock run is the 100 compared cycles alone):
-
-| Run | model bench | loop bench, earlier form | of which the lock run |
-|---|---|---|---|
-| tt, 250 MHz | 22.0 min | 50.3 min | 29.5 min |
-| tt, 242.1875 MHz | 21.9 min | 43.9 min | 28.7 min |
-| slow, 250 MHz | 22.7 min | 48.9 min | 28.6 min |
-| slow, 242.1875 MHz | 22.1 min | | |
-| fast, 250 MHz | 19.7 min | 43.7 min | 29.6 min |
-| fast, 242.1875 MHz | 21.7 min | | |
+On a machine running one corner beside it, the loop bench took 13.1 to 14.5 min at tt and 16.9 to 17.5 min at slow and fast (`signoff sim`, both references at once), with the settling run 7.3 to 8.7 min and the in-lock run 4.9 to 5.5 min. The earlier form took 44 to 50 min a corner in CI, 29 of them in its lock run.
 
 The block benches in the same run:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| cp | 2.7 min, and 1.9 to 2.3 min for each of the 8 mismatch samples | 2.6 min | 2.4 min |
-| fbdiv | 2.5 min | 5.6 min | 2.5 min |
-| lock_window | 10.1 min | 9.8 min | 8.9 min |
-| pfd | 1.7 min | 2.0 min | 1.7 min |
-| vco_bands | 6.9 min | 6.5 min | 6.8 min |
-| vco_drift | 2.0 min | 1.8 min | 1.8 min |
-| logic (no corners) | 0.6 min | | |
+| cp | 6.3 min, and 5.1 to 5.8 min for each of the 8 mismatch samples | 7.0 min | 6.6 min |
+| fbdiv | 4.0 min | 6.8 min | 2.8 min |
+| lock_window | 11.1 min | 10.9 min | 9.6 min |
+| pfd | 4.2 min | 3.6 min | 3.7 min |
+| vco_bands | 6.9 min | 6.3 min | 7.3 min |
+| vco_drift | 3.0 min | 2.9 min | 3.0 min |
+| logic (no corners) | 0.7 min | | |
 
-The whole of CI took 75 minutes (4499 s) on a532a0b, 7.8 of them for the two planted faults, which were both caught, and 84 minutes (5043 s) on a837d17. The loop bench took over 30 minutes a corner in those runs, most of it in the 29-minute lock run. In the two-run form no loop run takes more than 9 minutes, and the tank runs before the pick (5 to 7 minutes) and the lock_window search beside them set the bench's time. The model bench spends most of its time in the lock_window threshold search (8 to 9 minutes quiet), which runs beside its tank and block runs.
+The whole of CI took 74 minutes (4462 s), 11 of them for the two planted faults, which were both caught. The spec benches took 62 minutes, and the loop benches set that time, since every bench of every corner runs at once and the machine is loaded about twofold. In the two-run form no loop run takes more than 9 minutes on a lightly loaded machine, and the tank runs before the band pick and the lock_window search beside them set the bench's time. CI still runs past its 30-minute aim.
 
 ## Blocks
 
