@@ -1,8 +1,6 @@
 * Settling run: detector, pump, filter, presets, bias and reference path on transistors, with a behavioural oscillator and divider
 
 .param tref={1u/fref_mhz}
-.param bit0={band - 2*floor(band/2)} bit1={floor(band/2) - 2*floor(band/4)} bit2={floor(band/4) - 2*floor(band/8)}
-.param bit3={floor(band/8) - 2*floor(band/16)} bit4={floor(band/16) - 2*floor(band/32)}
 
 vdd vdd 0 {vdd}
 
