@@ -131,8 +131,8 @@ Pump enable kick, third attempt at the comparison
 
 Model against the settling run, fourth attempt
   The loop bench now runs in the specification's two-run form, and the model is compared with the settling run, whose oscillator follows the same tank law. In `signoff sim signoff/pll.toml loop` at each corner (250 MHz) the model differed by 23.6% at tt, 35.4% at slow and 16.6% at fast. The late tail agrees within 1 ps at slow, but in the first ten cycles after the step the model corrects about 1.4 times faster and undershoots to -33 ps where the settling run reaches -17 ps. The in-lock transistor run corrects at the settling run's rate (8.6 to 9.5 ps a cycle at tt against 8.3 to 8.9), so the settling run stands in for the transistors and the model is what is off.
-  Three causes were ruled out with scratch decks built from the slow run's folder, which are not kept. The behavioural oscillator follows the law within 0.1 MHz. Into a stiff 0.53 V source the detector and pump deliver 321 uA times the phase error, within 3% of the DC current that the model uses, and all of it within 0.6 ns. The idle pump's output admittance matches the disabled one that bench vctrl_ac measures (25.7 against 25.8 pF at 10 kHz).
-  In the loop, though, vctrl moves only about half as far in the 3 ns after a pulse as the measured network predicts (an area of about 58 mV ns against 127). With the pump switched on, the vctrl node's admittance is far from the idle one: 23.0 pF at 10 kHz, and 12.3 kohm at +2.8 deg at 4 MHz against 8.4 kohm at -28.6 deg. The pump's output is therefore active during its pulses, and an ideal current source into the idle network overstates the proportional kick. The next step is to give the model the pump's pulse response into the real vctrl network, measured by a detector and pump bench at the corner, in place of a DC current. model_agreement stays open with these figures.
+  Three causes were ruled out with scratch decks built from the loop runs' folders, which are not kept. The behavioural oscillator follows the law within 0.1 MHz at slow. At tt and into a stiff 0.53 V source the detector and pump deliver 321 uA times the phase error, within 3% of the DC current that the model uses, and all of it within 0.6 ns. The idle pump's output admittance at slow matches the disabled one that bench vctrl_ac measures (25.7 against 25.8 pF at 10 kHz).
+  In the slow settling run, though, vctrl moves only about half as far in the 3 ns after a pulse as the measured network predicts (an area of about 58 mV ns against 127). With the pump switched on, the vctrl node's admittance is far from the idle one: 23.0 pF at 10 kHz, and 12.3 kohm at +2.8 deg at 4 MHz against 8.4 kohm at -28.6 deg. The pump's output is therefore active during its pulses, and an ideal current source into the idle network overstates the proportional kick. The next step is to give the model the pump's pulse response into the real vctrl network, measured by a detector and pump bench at the corner, in place of a DC current. model_agreement stays open with these figures.
 
 Pump enable case started off its voltage at slow
   In the first clean-clone CI run after the pump enable fix, pump_enable_step read 15.45 mV at slow (0.71 mV at tt, within 5 mV at fast): the 1 Gohm hold alone did not set the node, so the disabled pump's leakage put vctrl at 0.93 V, above the 0.85 V that the up source's headroom is sized for. The case now starts vctrl at 0.6 V with an .ic; `signoff sim signoff/pll.toml cp --corner slow` then gave 0.60 mV.
