@@ -15,7 +15,7 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The figures are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit f65d579, whose only later changes are to documents. The `signoff sim` runs of bench `loop` at each corner on the same sources gave the same loop figures. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, behavioural oscillator and divider from the tank's fit at the corner), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet). The figures are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit f65d579. Its later changes are to documents and two unused parameter lines of the settling deck, after which a `signoff sim` of bench `loop` at fast gave the same figures. The `signoff sim` runs of bench `loop` at each corner on the same sources gave the same loop figures. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, behavioural oscillator and divider from the tank's fit at the corner), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
