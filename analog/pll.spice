@@ -8,12 +8,13 @@ xrefbuf ref_in ref vdd vss refbuf
 xrefdiv ref clk_logic vdd vdd vss div4
 
 * detector, pump, filter
-xpfd ref fb up upb dn dnb vdd vss pfd
-* Frequency falls as vctrl rises, so a late fb (up from the detector) must sink charge
-xcp dn dnb up upb cp_en ib_cp vctrl vdd vss cp
+* Frequency falls as vctrl rises, so a late fb must sink charge. The detector's inputs are
+* swapped for that, which keeps its outputs wired straight into the pump and each switch pair
+* making before it breaks, as the drivers' skew is sized for.
+xpfd fb ref up upb dn dnb vdd vss pfd
+xcp up upb dn dnb cp_en ib_cp vctrl vdd vss cp
 xlpf vctrl vss lpf
 xpreset vc_hold vc_lo vc_hi vctrl vdd vss vpreset
-* The window watches the detector's own outputs, ahead of the swap into the pump
 xwindow up dn window_clear pulse_long vdd vss lock_window
 
 * oscillator and its taps

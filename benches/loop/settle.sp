@@ -23,8 +23,8 @@ vclear window_clear 0 0
 xbias bias_en ib_cp ib_cml ib_buf ib_vco vdd 0 bias
 xrefbuf ref_in ref vdd 0 refbuf
 xrefdiv ref clk_logic vdd vdd 0 div4
-xpfd ref fb up upb dn dnb vdd 0 pfd
-xcp dn dnb up upb cp_en ib_cp vctrl vdd 0 cp
+xpfd fb ref up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb cp_en ib_cp vctrl vdd 0 cp
 xlpf vctrl 0 lpf
 xpreset vc_hold vc_lo vc_hi vctrl vdd 0 vpreset
 xwindow up dn window_clear pulse_long vdd 0 lock_window
