@@ -107,11 +107,11 @@ $(BIN)/logic_bench: build/obj_model/logic_bench.o $(MODEL_OBJECTS)
 # benchmark, not a test: the step runs against a flat trace only for its time)
 bench-model: $(BIN)/model
 	@mkdir -p build/bench-model
-	awk 'BEGIN { print "cycle ref_edge_ns error_ps"; for (k = 0; k < 100; k++) print k, 2 + 4 * k, 0 }' > build/bench-model/flat_trace.txt
+	awk 'BEGIN { print "cycle ref_edge_ns error_ps"; for (k = 0; k < 108; k++) print k, 20 + 4 * k - (k >= 8 ? 0.15 : 0), 0 }' > build/bench-model/flat_trace.txt
 	/usr/bin/time -f "model analyse: %U s user, %S s system" $(BIN)/model analyse tests/cases/model_nominal.params
 	$(BIN)/model pick tests/cases/model_nominal.params
 	/usr/bin/time -f "model step: %U s user, %S s system" $(BIN)/model step tests/cases/model_nominal.params \
-	    --band 15 --vctrl 0.65 --start-error-ps 150 --start-offset-mhz 0 --cycles 100 --trace build/bench-model/flat_trace.txt
+	    --band 15 --vctrl 0.65 --pump-on-s 21e-9 --step-ref-s 51.85e-9 --lead-ps 150 --cycles 100 --trace build/bench-model/flat_trace.txt
 
 signoff: all
 	$(SIGNOFF) run signoff/pll.toml

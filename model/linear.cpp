@@ -6,24 +6,51 @@
 
 namespace model {
 
-// Log magnitude and phase of Y are interpolated in log frequency
-std::complex<double> LinearLoop::impedance(double frequency) const
+namespace {
+
+// Log magnitude and phase interpolated in log frequency
+std::complex<double> interpolate(const std::vector<double> &frequencies, const std::vector<std::complex<double>> &values,
+                                 double frequency, const char *what)
 {
-    if (!(frequency >= samples.front().frequency && frequency <= samples.back().frequency)) {
-        std::ostringstream what;
-        what << "no admittance sample brackets " << frequency / 1e6 << " MHz";
-        throw Failure(what.str());
+    if (!(frequency >= frequencies.front() && frequency <= frequencies.back())) {
+        std::ostringstream text;
+        text << "no " << what << " sample brackets " << frequency / 1e6 << " MHz";
+        throw Failure(text.str());
     }
     size_t i = 1;
-    while (i + 1 < samples.size() && samples[i].frequency < frequency)
+    while (i + 1 < frequencies.size() && frequencies[i] < frequency)
         ++i;
-    const auto &a = samples[i - 1], &b = samples[i];
-    std::complex<double> ya(a.conductance, a.susceptance), yb(b.conductance, b.susceptance);
-    double share = std::log(frequency / a.frequency) / std::log(b.frequency / a.frequency);
-    double magnitude = std::exp(std::log(std::abs(ya)) + share * (std::log(std::abs(yb)) - std::log(std::abs(ya))));
-    double turn = std::remainder(std::arg(yb) - std::arg(ya), 2 * M_PI);
-    double angle = std::arg(ya) + share * turn;
-    return 1.0 / std::polar(magnitude, angle);
+    auto a = values[i - 1], b = values[i];
+    double share = std::log(frequency / frequencies[i - 1]) / std::log(frequencies[i] / frequencies[i - 1]);
+    double magnitude = std::exp(std::log(std::abs(a)) + share * (std::log(std::abs(b)) - std::log(std::abs(a))));
+    double turn = std::remainder(std::arg(b) - std::arg(a), 2 * M_PI);
+    return std::polar(magnitude, std::arg(a) + share * turn);
+}
+
+}
+
+std::complex<double> LinearLoop::impedance(double frequency) const
+{
+    std::vector<double> frequencies;
+    std::vector<std::complex<double>> values;
+    for (const auto &sample : samples) {
+        frequencies.push_back(sample.frequency);
+        values.emplace_back(sample.conductance, sample.susceptance);
+    }
+    return 1.0 / interpolate(frequencies, values, frequency, "admittance");
+}
+
+std::complex<double> LinearLoop::feed_transfer(double frequency) const
+{
+    if (feed.empty())
+        return 1;
+    std::vector<double> frequencies;
+    std::vector<std::complex<double>> values;
+    for (const auto &sample : feed) {
+        frequencies.push_back(sample.frequency);
+        values.emplace_back(sample.real, sample.imag);
+    }
+    return interpolate(frequencies, values, frequency, "varactor feed");
 }
 
 // The half reference period stands for the detector's sampling: a sampled
@@ -32,7 +59,8 @@ std::complex<double> LinearLoop::open_loop(double frequency) const
 {
     double w = 2 * M_PI * frequency;
     std::complex<double> j(0, 1);
-    return icp / (2 * M_PI) * impedance(frequency) * (2 * M_PI * std::fabs(kvco)) / (j * w * double(divide)) * std::exp(-j * w * delay);
+    return icp / (2 * M_PI) * impedance(frequency) * feed_transfer(frequency) * (2 * M_PI * std::fabs(kvco)) / (j * w * double(divide))
+           * std::exp(-j * w * delay);
 }
 
 LoopFigures analyse_linear(const LinearLoop &loop)

@@ -14,8 +14,10 @@ struct LinearLoop {
     int divide;
     double delay;   // s
     std::vector<AdmittanceSample> samples;
+    std::vector<TransferSample> feed;   // v(gate)/v(vctrl), none for an oscillator on vctrl itself
 
     std::complex<double> impedance(double frequency) const;
+    std::complex<double> feed_transfer(double frequency) const;
     std::complex<double> open_loop(double frequency) const;
 };
 

@@ -574,8 +574,8 @@ void reference_stop(Bench &bench, Checks &checks)
         std::fprintf(stderr, "logic_bench: watchdog fired %ld fb4 cycles after the last clk edge\n", fb4);
     }
 
-    // With the reference gone the detector's dn stays high, so vctrl leaves the range within
-    // ns; only its return to mid through the taps is judged.
+    // With the reference gone the detector's fb-first output stays high, so vctrl leaves the
+    // range within ns; only its return to mid through the taps is judged.
     long settle_part = reference_cycles(p, 2);
     run.references(settle_part);
     std::fprintf(stderr, "logic_bench: vctrl spanned %.3f to %.3f V before the taps took it back, leaving the range "

@@ -12,6 +12,16 @@ Plant make_plant(const Parameters &parameters, const NetworkValues &network)
     plant.parameters = parameters;
     plant.tank = Tank(parameters);
     plant.network = network;
+
+    auto feed = fit_feed(parameters.feed);
+    if (feed.worst_error > largest_feed_error) {
+        std::ostringstream what;
+        what << parameters.source << ": key 'vctrl_feed' fits a single pole (best at " << 1e-6 / (2 * M_PI * feed.tau)
+             << " MHz) only within " << 100 * feed.worst_error << "%, more than " << 100 * largest_feed_error << "%";
+        throw Failure(what.str());
+    }
+    plant.feed_tau = feed.tau;
+    plant.feed_fit_error = feed.worst_error;
     return plant;
 }
 
@@ -34,6 +44,19 @@ Plant make_plant(const Parameters &parameters)
     auto plant = make_plant(parameters, fit.values);
     plant.fit_error = fit.worst_error;
     return plant;
+}
+
+LinearLoop linear_at(const Plant &plant, int band, double vctrl)
+{
+    const auto &p = plant.parameters;
+    LinearLoop loop;
+    loop.icp = (p.icp_source.at(vctrl) + p.icp_sink.at(vctrl)) / 2 * p.charge_fraction.at(vctrl);
+    loop.kvco = plant.tank.kvco(band, vctrl);
+    loop.divide = p.divide;
+    loop.delay = 0.5 / p.fref + p.fbdiv_delay;
+    loop.samples = p.admittance;
+    loop.feed = p.feed;
+    return loop;
 }
 
 Parameters edit_tank(const Parameters &parameters, const TankEdit &edit)
@@ -60,6 +83,7 @@ Loop::Loop(const Plant &plant, const Scenario &scenario, const InitialState &ini
     const auto &p = plant_.parameters;
     period_ = 1 / p.fref;
     state_ = Network::at_rest(initial.vctrl);
+    gate_ = initial.vctrl;
     first_ref_ = next_ref_ = period_ / 2;
     reset_cycles_left_ = initial.reset_cycles;
 
@@ -75,16 +99,16 @@ Loop::Loop(const Plant &plant, const Scenario &scenario, const InitialState &ini
     }
 }
 
-double Loop::oscillator(double vctrl) const
+double Loop::oscillator(double gate) const
 {
     if (scenario_.parked)
         return plant_.parameters.target() + scenario_.parked->offset;
-    return plant_.tank.frequency(band_, vctrl);
+    return plant_.tank.frequency(band_, gate);
 }
 
 double Loop::frequency() const
 {
-    return oscillator(vctrl());
+    return oscillator(gate_);
 }
 
 // Outside its measured range the pump runs out of headroom, so the source
@@ -109,17 +133,20 @@ static double sink_current(const Parameters &p, double vctrl)
     return curve.y.front() * vctrl / curve.x.front();
 }
 
-// Detector up alone sinks, dn alone sources, and the reset overlap gives their difference
+// A late fb means a slow oscillator, and frequency falls as vctrl rises, so a reference edge
+// first sinks and an fb edge first sources. The reset overlap gives their difference. Each
+// pulse delivers only the measured share of its charge into the real node.
 double Loop::pump_current(double vctrl) const
 {
     if (!cp_en_ || scenario_.dead_pump)
         return 0;
+    const auto &p = plant_.parameters;
     double current = 0;
-    if (dn_)
-        current += source_current(plant_.parameters, vctrl);
-    if (up_)
-        current -= sink_current(plant_.parameters, vctrl);
-    return current;
+    if (fb_first_)
+        current += source_current(p, vctrl);
+    if (ref_first_)
+        current -= sink_current(p, vctrl);
+    return current * p.charge_fraction.at(vctrl);
 }
 
 double Loop::next_event() const
@@ -128,10 +155,10 @@ double Loop::next_event() const
     if (!fb_pending_.empty())
         next = std::min(next, fb_pending_.front());
     if (!pulse_long_ && !outputs_.window_clear) {
-        if (up_)
-            next = std::min(next, up_since_ + lock_window());
-        if (dn_)
-            next = std::min(next, dn_since_ + lock_window());
+        if (ref_first_)
+            next = std::min(next, ref_first_since_ + lock_window());
+        if (fb_first_)
+            next = std::min(next, fb_first_since_ + lock_window());
     }
     return next;
 }
@@ -153,8 +180,8 @@ void Loop::run_until(double end, const std::function<bool(const Loop &)> &stop)
         const double now = time_ * (1 + 1e-15);
         if (reset_at_ <= now) {
             reset_at_ = never;
-            set_up(false);
-            set_dn(false);
+            set_ref_first(false);
+            set_fb_first(false);
         }
         while (!fb_pending_.empty() && fb_pending_.front() <= now) {
             fb_pending_.pop_front();
@@ -163,9 +190,14 @@ void Loop::run_until(double end, const std::function<bool(const Loop &)> &stop)
         if (next_ref_ <= now) {
             reference_edge();
             next_ref_ += period_;
+            const auto &step = scenario_.reference_step;
+            if (step && !stepped_ && next_ref_ >= step->from) {
+                next_ref_ -= step->lead;
+                stepped_ = true;
+            }
         }
         if (!pulse_long_ && !outputs_.window_clear
-            && ((up_ && up_since_ + lock_window() <= now) || (dn_ && dn_since_ + lock_window() <= now))) {
+            && ((ref_first_ && ref_first_since_ + lock_window() <= now) || (fb_first_ && fb_first_since_ + lock_window() <= now))) {
             pulse_long_ = true;
             logic_.set_pulse_long(true);
             apply_logic();
@@ -176,8 +208,9 @@ void Loop::run_until(double end, const std::function<bool(const Loop &)> &stop)
     }
 }
 
-// Network by its exact solution, oscillator phase by Simpson's rule on
-// sub-steps of at most 1/64 of a reference period
+// Network by its exact solution, the gates by theirs for vctrl linear over each half
+// sub-step, and the oscillator phase by Simpson's rule on sub-steps of at most 1/64 of a
+// reference period
 void Loop::advance(double target)
 {
     const auto &p = plant_.parameters;
@@ -192,7 +225,15 @@ void Loop::advance(double target)
 
         auto middle = network_.advance(state_, h / 2, current, conductance, tap);
         auto end = network_.advance(state_, h, current, conductance, tap);
-        double fa = oscillator(state_.vctrl()), fm = oscillator(middle.vctrl()), fb = oscillator(end.vctrl());
+        double va = state_.vctrl(), vm = middle.vctrl(), vb = end.vctrl();
+        double tau = plant_.feed_tau;
+        double gm = feed_step(tau, gate_, va, vm, h / 2), gb = feed_step(tau, gm, vm, vb, h / 2);
+        auto gate_at = [&](double share) {
+            if (share <= 0.5)
+                return feed_step(tau, gate_, va, va + (vm - va) * 2 * share, share * h);
+            return feed_step(tau, gm, vm, vm + (vb - vm) * (2 * share - 1), (share - 0.5) * h);
+        };
+        double fa = oscillator(gate_), fm = oscillator(gm), fb = oscillator(gb);
         for (auto [share, f] : {std::pair{0.5, fm}, std::pair{1.0, fb}})
             if (f > p.fbdiv_fmax) {
                 overrun_ = DividerOverrun{time_ + share * h, f};
@@ -217,7 +258,9 @@ void Loop::advance(double target)
                 // Stop at the new edge so that it is handled in order
                 double share = (edge - time_) / h;
                 phase_ += cycles(share) - p.divide;
+                cycles_ += cycles(share);
                 state_ = network_.advance(state_, edge - time_, current, conductance, tap);
+                gate_ = gate_at(share);
                 time_ = edge;
                 return;
             }
@@ -226,23 +269,25 @@ void Loop::advance(double target)
         } else {
             phase_ += gained;
         }
+        cycles_ += gained;
         state_ = end;
+        gate_ = gb;
         time_ = next;
     }
 }
 
-void Loop::set_up(bool level)
+void Loop::set_ref_first(bool level)
 {
-    if (level && !up_)
-        up_since_ = time_;
-    up_ = level;
+    if (level && !ref_first_)
+        ref_first_since_ = time_;
+    ref_first_ = level;
 }
 
-void Loop::set_dn(bool level)
+void Loop::set_fb_first(bool level)
 {
-    if (level && !dn_)
-        dn_since_ = time_;
-    dn_ = level;
+    if (level && !fb_first_)
+        fb_first_since_ = time_;
+    fb_first_ = level;
 }
 
 void Loop::reference_edge()
@@ -252,8 +297,8 @@ void Loop::reference_edge()
             return;
     ref_edges_.push_back(time_);
     if (reset_at_ == never) {
-        set_up(true);
-        if (dn_)
+        set_ref_first(true);
+        if (fb_first_)
             reset_at_ = time_ + plant_.parameters.reset;
     }
 
@@ -266,8 +311,8 @@ void Loop::fb_edge()
 {
     fb_edges_.push_back(time_);
     if (reset_at_ == never) {
-        set_dn(true);
-        if (up_)
+        set_fb_first(true);
+        if (ref_first_)
             reset_at_ = time_ + plant_.parameters.reset;
     }
 

@@ -1,6 +1,7 @@
 // Event-driven loop: detector, pump, vctrl network, oscillator, dividers and the logic
 #pragma once
 
+#include "linear.hpp"
 #include "logic.hpp"
 #include "network.hpp"
 #include "parameters.hpp"
@@ -21,17 +22,30 @@ struct Plant {
     Tank tank;
     NetworkValues network;
     double fit_error = 0;
+    double feed_tau = 0;   // s, 0 lets the oscillator follow vctrl itself
+    double feed_fit_error = 0;
 };
 
 constexpr double largest_fit_error = 0.05;
+constexpr double largest_feed_error = 0.05;
 
-Plant make_plant(const Parameters &parameters);   // fits the network, fails above largest_fit_error
+// Both fit the varactor's feed and fail above largest_feed_error. The first also fits the
+// network and fails above largest_fit_error.
+Plant make_plant(const Parameters &parameters);
 Plant make_plant(const Parameters &parameters, const NetworkValues &network);
+
+// The linear loop at a lock point, with the pump's measured charge share there
+LinearLoop linear_at(const Plant &plant, int band, double vctrl);
 
 // Scenario settings of a run
 
 struct ReferenceStop {
     double from = 0, until = 0;   // s, reference edges in [from, until) are dropped
+};
+
+// Reference edges due at or after from come lead earlier, as in the loop bench's phase step
+struct ReferenceStep {
+    double from = 0, lead = 0;   // s
 };
 
 struct ParkedOscillator {
@@ -56,6 +70,7 @@ struct DirectControls {
 
 struct Scenario {
     std::vector<ReferenceStop> reference_stops;
+    std::optional<ReferenceStep> reference_step;
     bool dead_pump = false;   // the pump gives no current
     std::optional<ParkedOscillator> parked;
     std::optional<double> lock_window;   // s, replaces lock_window_ns
@@ -63,7 +78,7 @@ struct Scenario {
 };
 
 struct InitialState {
-    double vctrl = 0;   // the network starts at rest here
+    double vctrl = 0;   // the network and the varactor's gates start at rest here
     std::optional<double> fb_error;   // s, places the first fb edge this far after the first reference edge
     int reset_cycles = 4;   // logic cycles held in reset
 };
@@ -82,8 +97,10 @@ public:
     const Plant &plant() const { return plant_; }
     double time() const { return time_; }
     double vctrl() const { return state_.vctrl(); }
+    double gate() const { return gate_; }   // the varactor's gates, which the oscillator follows
     int band() const { return band_; }
     double frequency() const;
+    double cycles() const { return cycles_; }   // oscillator cycles since the start
     bool lock() const { return outputs_.lock; }
     bool lol() const { return outputs_.lol; }
     const LogicOutputs &logic_outputs() const { return outputs_; }
@@ -116,13 +133,13 @@ private:
     void advance(double target);
     void reference_edge();
     void fb_edge();
-    void set_up(bool level);
-    void set_dn(bool level);
+    void set_ref_first(bool level);
+    void set_fb_first(bool level);
     void clock_edge(bool level);
     void apply_logic();
     double pump_current(double vctrl) const;
     double lock_window() const;
-    double oscillator(double vctrl) const;
+    double oscillator(double gate) const;
     uint16_t access(const RegisterPort &port);
 
     Plant plant_;
@@ -134,14 +151,19 @@ private:
     double period_;
     double time_ = 0;
     NetworkState state_;
+    double gate_ = 0;
     double phase_ = 0;   // oscillator cycles since the last fb crossing
+    double cycles_ = 0;
     std::deque<double> fb_pending_;
 
     static constexpr double never = std::numeric_limits<double>::infinity();
     double first_ref_, next_ref_;
+    bool stepped_ = false;
     long ref_count_ = 0, fb_count_ = 0;
-    bool up_ = false, dn_ = false;
-    double up_since_ = 0, dn_since_ = 0, reset_at_ = never;
+    // The detector's outputs by which edge came first: the detector ties them to its pins
+    // the other way round (its 'up' rises on fb), so the model names them by meaning.
+    bool ref_first_ = false, fb_first_ = false;
+    double ref_first_since_ = 0, fb_first_since_ = 0, reset_at_ = never;
     bool pulse_long_ = false;
     bool clk_ = false, fb4_ = false;
 

@@ -24,7 +24,7 @@ constexpr double middle_vctrl = 0.6;
     std::cerr << "usage: model analyse PARAMS\n"
                  "       model pick PARAMS\n"
                  "       model law PARAMS --band B\n"
-                 "       model step PARAMS --band B --vctrl V --start-error-ps E --start-offset-mhz F --cycles N --trace FILE [--out FILE]\n";
+                 "       model step PARAMS --band B --vctrl V --pump-on-s T --step-ref-s T --lead-ps L --cycles N --trace FILE [--out FILE]\n";
     std::exit(2);
 }
 
@@ -42,6 +42,14 @@ double number(const std::string &text, const std::string &option)
     return value;
 }
 
+void print_plant(const Plant &plant)
+{
+    std::printf("vctrl_fit_error_pct = %.3f\n", 100 * plant.fit_error);
+    std::printf("vctrl_fit_branches = %zu\n", plant.network.branches.size());
+    std::printf("feed_pole_mhz = %.3f\n", 1e-6 / (2 * M_PI * plant.feed_tau));
+    std::printf("feed_fit_error_pct = %.3f\n", 100 * plant.feed_fit_error);
+}
+
 void print_overrun(const Loop &loop, const Plant &plant)
 {
     const auto &overrun = *loop.overrun();
@@ -49,23 +57,10 @@ void print_overrun(const Loop &loop, const Plant &plant)
                  overrun.frequency / 1e9, overrun.time * 1e6, plant.parameters.fbdiv_fmax / 1e9);
 }
 
-LinearLoop linear_at(const Plant &plant, int band, double vctrl)
-{
-    const auto &p = plant.parameters;
-    LinearLoop loop;
-    loop.icp = (p.icp_source.at(vctrl) + p.icp_sink.at(vctrl)) / 2;
-    loop.kvco = plant.tank.kvco(band, vctrl);
-    loop.divide = p.divide;
-    loop.delay = 0.5 / p.fref + p.fbdiv_delay;
-    loop.samples = p.admittance;
-    return loop;
-}
-
 int analyse(const std::string &path)
 {
     auto plant = make_plant(read_parameters(path));
-    std::printf("vctrl_fit_error_pct = %.3f\n", 100 * plant.fit_error);
-    std::printf("vctrl_fit_branches = %zu\n", plant.network.branches.size());
+    print_plant(plant);
 
     Loop loop(plant);
     double end = loop.first_reference() + cold_start_cycles * loop.reference_period();
@@ -102,6 +97,7 @@ int analyse(const std::string &path)
     std::printf("bandwidth_mhz = %.4f\n", figures.bandwidth / 1e6);
     std::printf("phase_margin_deg = %.3f\n", figures.phase_margin);
     std::printf("kvco_mhz_per_v = %.2f\n", linear.kvco / 1e6);
+    std::printf("pump_charge_pct = %.2f\n", 100 * plant.parameters.charge_fraction.at(vctrl));
     std::printf("icp_ua = %.2f\n", linear.icp * 1e6);
     return 0;
 }
@@ -172,7 +168,7 @@ std::vector<TraceRow> read_trace(const std::string &path)
 int step(int argc, char **argv)
 {
     std::string path = argv[2], trace, out;
-    double band = NAN, vctrl = NAN, error = NAN, offset = NAN, cycles = NAN;
+    double band = NAN, vctrl = NAN, pump_on = NAN, step_ref = NAN, lead = NAN, cycles = NAN;
     for (int i = 3; i < argc; ++i) {
         std::string word = argv[i];
         if (i + 1 >= argc)
@@ -182,10 +178,12 @@ int step(int argc, char **argv)
             band = number(value, word);
         else if (word == "--vctrl")
             vctrl = number(value, word);
-        else if (word == "--start-error-ps")
-            error = number(value, word) * 1e-12;
-        else if (word == "--start-offset-mhz")
-            offset = number(value, word) * 1e6;
+        else if (word == "--pump-on-s")
+            pump_on = number(value, word);
+        else if (word == "--step-ref-s")
+            step_ref = number(value, word);
+        else if (word == "--lead-ps")
+            lead = number(value, word) * 1e-12;
         else if (word == "--cycles")
             cycles = number(value, word);
         else if (word == "--trace")
@@ -195,55 +193,101 @@ int step(int argc, char **argv)
         else
             usage();
     }
-    if (std::isnan(band) || std::isnan(vctrl) || std::isnan(error) || std::isnan(offset) || std::isnan(cycles) || trace.empty())
+    if (std::isnan(band) || std::isnan(vctrl) || std::isnan(pump_on) || std::isnan(step_ref) || std::isnan(lead) || std::isnan(cycles)
+        || trace.empty())
         usage();
     if (band != std::floor(band) || band < 0 || band > 31)
         throw Failure("--band takes a code from 0 to 31");
     if (cycles != std::floor(cycles) || cycles < 2)
         throw Failure("--cycles takes a whole number of at least 2");
-    if (error == 0)
-        throw Failure("--start-error-ps must not be zero, since the result is a share of it");
     int count = int(cycles);
 
-    auto rows = read_trace(trace);
-    if (int(rows.size()) < count)
-        throw Failure(trace + ": has " + std::to_string(rows.size()) + " cycles, fewer than " + std::to_string(count));
-
     auto plant = make_plant(read_parameters(path));
-    std::printf("vctrl_fit_error_pct = %.3f\n", 100 * plant.fit_error);
-    std::printf("vctrl_fit_branches = %zu\n", plant.network.branches.size());
-    double start = plant.tank.vctrl_for(int(band), plant.parameters.target() + offset);
-    std::printf("model_start_vctrl_v = %.4f\n", start);
-    if (std::fabs(start - vctrl) > 0.05)
-        std::fprintf(stderr, "model: the model starts at %.4f V, %.0f mV from the given %.4f V\n", start, 1e3 * (start - vctrl), vctrl);
+    const double period = 1 / plant.parameters.fref;
+    if (!(lead > 0 && lead < period / 4))
+        throw Failure("--lead-ps must be positive and under a quarter period, since the result is a share of it");
 
-    // The logic is out of the way: pump on, presets off
+    // The trace's first row is the first compared pair, and every time is taken from its edge
+    auto rows = read_trace(trace);
+    if (rows.size() < 2)
+        throw Failure(trace + ": has fewer than two cycles");
+    double origin = rows[0].ref_edge;
+    int step_row = -1;
+    for (size_t k = 0; k < rows.size(); ++k)
+        if (std::fabs(rows[k].ref_edge - step_ref) < period / 4)
+            step_row = int(k);
+    std::ostringstream at;
+    at << step_ref * 1e9 << " ns";
+    if (step_row < 0)
+        throw Failure(trace + ": has no row at the step's reference edge, " + at.str());
+    if (step_row < 5)
+        throw Failure(trace + ": the step at " + at.str() + " comes before the fifth cycle, so no offset can be read before it");
+    double spacing = rows[step_row].ref_edge - rows[step_row - 1].ref_edge;
+    if (std::fabs(spacing - (period - lead)) > 20e-12)
+        throw Failure(trace + ": the reference does not step " + std::to_string(lead * 1e12) + " ps earlier at " + at.str());
+    if (int(rows.size()) < step_row + count)
+        throw Failure(trace + ": has " + std::to_string(rows.size() - step_row) + " cycles from the step, fewer than " + std::to_string(count));
+    double pump_delay = pump_on - origin;
+    double step_delay = step_row * period - lead;
+    if (!(pump_delay > 0 && pump_delay < step_delay - 4.5 * period))
+        throw Failure("--pump-on-s must lie after the first compared edge and before the four cycles ahead of the step");
+
+    print_plant(plant);
+    std::printf("model_start_vctrl_v = %.4f\n", vctrl);
+    std::printf("model_first_error_ps = %.3f\n", rows[0].error * 1e12);
+    std::printf("model_step_row = %d\n", step_row);
+
+    // The logic is out of the way: presets off, the pump held off until the run's turn-on
     Scenario scenario;
-    scenario.direct = DirectControls{int(band), false, false, false, true};
+    scenario.direct = DirectControls{int(band), false, false, false, false};
     InitialState initial;
-    initial.vctrl = start;
-    initial.fb_error = error;
+    initial.vctrl = vctrl;
+    initial.fb_error = rows[0].error;
     Loop loop(plant, scenario, initial);
-    loop.run_until(loop.first_reference() + (count - 0.5) * loop.reference_period());
-    if (loop.overrun()) {
-        print_overrun(loop, plant);
-        return 1;
-    }
+    double first = loop.first_reference();
+    loop.scenario().reference_step = ReferenceStep{first + (step_row - 0.5) * period, lead};
 
+    auto run = [&](double until) {
+        loop.run_until(until);
+        if (loop.overrun()) {
+            print_overrun(loop, plant);
+            std::exit(1);
+        }
+    };
+    run(first + pump_delay);
+    loop.scenario().direct->cp_en = true;
+
+    // Mean offset over the four cycles before the step, as the run's is read
+    double compare_from = first + step_delay - period / 2;
+    run(compare_from - 4 * period);
+    double before = loop.cycles();
+    run(compare_from);
+    double offset = (loop.cycles() - before) / (4 * period) - plant.parameters.target();
+    std::printf("model_start_offset_mhz = %.3f\n", offset / 1e6);
+
+    run(first + step_delay + (count - 0.5) * period);
     auto errors = loop.phase_errors();
-    if (int(errors.size()) < count)
+    const auto &edges = loop.ref_edges();
+    int compared = step_row + count;
+    if (int(errors.size()) < compared)
         throw Failure("the model compared fewer reference edges than asked");
+    for (int k = 0; k < compared; ++k)
+        if (std::fabs(edges[k] - first - (rows[k].ref_edge - origin)) > 20e-12)
+            throw Failure(trace + ": cycle " + std::to_string(k) + "'s reference edge is off the reference period, so it is not one run's trace");
+
     double worst = 0;
-    for (int k = 0; k < count; ++k)
+    for (int k = step_row; k < compared; ++k)
         worst = std::max(worst, std::fabs(errors[k] - rows[k].error));
-    std::printf("model_error_pct = %.3f\n", 100 * worst / std::fabs(error));
+    std::printf("model_step_error_ps = %.3f\n", errors[step_row] * 1e12);
+    std::printf("model_error_pct = %.3f\n", 100 * worst / lead);
     std::printf("compared_cycles = %d\n", count);
 
     if (!out.empty()) {
         std::ofstream file(out);
         file << "cycle ref_edge_ns error_ps\n";
-        for (int k = 0; k < count; ++k)
-            file << k << " " << loop.ref_edges()[k] * 1e9 << " " << errors[k] * 1e12 << "\n";
+        file.precision(12);
+        for (int k = 0; k < compared; ++k)
+            file << k << " " << (edges[k] - first + origin) * 1e9 << " " << errors[k] * 1e12 << "\n";
         if (!file)
             throw Failure(out + ": cannot write");
     }

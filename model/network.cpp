@@ -187,6 +187,60 @@ NetworkFit fit_network(const std::vector<AdmittanceSample> &samples, int branch_
     return best;
 }
 
+namespace {
+
+double feed_cost(double tau, const std::vector<TransferSample> &samples, double *worst)
+{
+    double sum = 0;
+    if (worst)
+        *worst = 0;
+    for (const auto &sample : samples) {
+        std::complex<double> fit = 1.0 / std::complex<double>(1, 2 * M_PI * sample.frequency * tau);
+        double error = std::abs(fit - std::complex<double>(sample.real, sample.imag));
+        sum += error * error;
+        if (worst)
+            *worst = std::max(*worst, error);
+    }
+    return sum;
+}
+
+}
+
+// A grid in log tau, then golden-section search around the best point
+FeedFit fit_feed(const std::vector<TransferSample> &samples)
+{
+    if (samples.size() < 2)
+        throw Failure("the varactor's feed has too few samples to fit");
+    const double lowest = std::log(1e-13), highest = std::log(1e-5);
+    const int points = 400;
+    double step = (highest - lowest) / points, best = lowest, best_cost = INFINITY;
+    for (int i = 0; i <= points; ++i) {
+        double at = lowest + i * step, value = feed_cost(std::exp(at), samples, nullptr);
+        if (value < best_cost)
+            best_cost = value, best = at;
+    }
+    double a = best - step, b = best + step;
+    const double golden = (std::sqrt(5.0) - 1) / 2;
+    for (int i = 0; i < 100; ++i) {
+        double left = b - golden * (b - a), right = a + golden * (b - a);
+        if (feed_cost(std::exp(left), samples, nullptr) < feed_cost(std::exp(right), samples, nullptr))
+            b = right;
+        else
+            a = left;
+    }
+    FeedFit fit{std::exp((a + b) / 2), 0};
+    feed_cost(fit.tau, samples, &fit.worst_error);
+    return fit;
+}
+
+double feed_step(double tau, double gate, double start, double end, double dt)
+{
+    if (tau <= 0)
+        return end;
+    double slope = (end - start) / dt, decay = std::exp(-dt / tau);
+    return start + (gate - start) * decay + slope * (dt + tau * std::expm1(-dt / tau));
+}
+
 Network::Network(const NetworkValues &values) : values_(values), size_(1 + int(values.branches.size()))
 {
     if (values.branches.empty() || int(values.branches.size()) > most_branches)

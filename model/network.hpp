@@ -28,6 +28,17 @@ struct NetworkFit {
 
 constexpr int most_branches = 3;
 
+// The varactor's gate feed as one pole, 1 / (1 + s tau), fitted to its measured transfer
+struct FeedFit {
+    double tau;   // s
+    double worst_error;   // largest |H_fit - H| over the samples
+};
+
+FeedFit fit_feed(const std::vector<TransferSample> &samples);
+
+// Gate voltage after dt from gate, with vctrl moving linearly from start to end over dt
+double feed_step(double tau, double gate, double start, double end, double dt);
+
 NetworkFit fit_network(const std::vector<AdmittanceSample> &samples, int branch_count = 2);
 
 // Node voltage and each branch capacitor's voltage

@@ -184,6 +184,10 @@ Parameters parse_parameters(const std::string &text, const std::string &source)
 
     p.icp_source = reader.curve("icp_source_ua", 1e-6);
     p.icp_sink = reader.curve("icp_sink_ua", 1e-6);
+    p.charge_fraction = reader.curve("pump_charge_pct", 0.01);
+    for (double share : p.charge_fraction.y)
+        if (share > 1.5)
+            reader.fail("pump_charge_pct", "has a share over 150%, which no pump delivers");
     p.reset = reader.number("reset_ns") * 1e-9;
     p.fbdiv_delay = reader.number("fbdiv_delay_ns", false) * 1e-9;
     if (p.fbdiv_delay < 0)
@@ -201,6 +205,20 @@ Parameters parse_parameters(const std::string &text, const std::string &source)
         if (!(sample.frequency > 0) || (!p.admittance.empty() && !(sample.frequency > p.admittance.back().frequency)))
             reader.fail("vctrl_admittance", "has frequencies that are not positive and rising");
         p.admittance.push_back(sample);
+    }
+
+    auto feed = reader.numbers("vctrl_feed");
+    if (feed.size() % 3 != 0)
+        reader.fail("vctrl_feed", "needs triples of frequency, real and imaginary part");
+    if (feed.size() < 3 * 6)
+        reader.fail("vctrl_feed", "needs at least six samples");
+    for (size_t i = 0; i < feed.size(); i += 3) {
+        TransferSample sample{feed[i], feed[i + 1], feed[i + 2]};
+        if (!(sample.frequency > 0) || (!p.feed.empty() && !(sample.frequency > p.feed.back().frequency)))
+            reader.fail("vctrl_feed", "has frequencies that are not positive and rising");
+        if (std::hypot(sample.real, sample.imag) == 0)
+            reader.fail("vctrl_feed", "has a zero sample");
+        p.feed.push_back(sample);
     }
 
     auto taps = reader.numbers("vpreset_taps");

@@ -23,6 +23,12 @@ struct AdmittanceSample {
     double conductance, susceptance;   // S
 };
 
+// v(gate)/v(vctrl) of the varactor's gate feed
+struct TransferSample {
+    double frequency;   // Hz
+    double real, imag;
+};
+
 struct Parameters {
     std::string source;
     std::string corner;
@@ -33,10 +39,12 @@ struct Parameters {
     double tank_vmid = 0;
     std::array<double, 5> tank_bits{};   // Hz at codes 1, 2, 4, 8, 16
     Curve icp_source, icp_sink;   // V against A
+    Curve charge_fraction;   // V against the share of Icp times the pulse delivered into vctrl
     double reset = 0, fbdiv_delay = 0;   // s
     double fbdiv_fmax = 0;   // Hz
     double lock_window = 0;   // s
     std::vector<AdmittanceSample> admittance;
+    std::vector<TransferSample> feed;
     double tap_lo = 0, tap_mid = 0, tap_hi = 0;
     double vpreset_ohm = 0;
 

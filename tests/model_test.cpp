@@ -176,11 +176,12 @@ static void reader()
 }
 
 // The node alone holds the charge: the branches sit behind 1 Gohm
-static Plant pump_plant(double icp)
+static Plant pump_plant(double icp, double share = 1)
 {
     auto p = read_parameters(nominal_path);
     p.icp_source = Curve{{0.3, 0.9}, {icp, icp}};
     p.icp_sink = p.icp_source;
+    p.charge_fraction = Curve{{0.3, 0.9}, {share, share}};
     return make_plant(p, NetworkValues{2e-12, {{{1e9, 1e-12}, {1e9, 1e-12}}}});
 }
 
@@ -188,6 +189,18 @@ static void pump_sign()
 {
     double icp = 235e-6, c0 = 2e-12;
     auto plant = pump_plant(icp);
+    auto weak = pump_plant(icp, 0.8);
+    for (double error : {200e-12, -300e-12}) {
+        Scenario scenario;
+        scenario.direct = DirectControls{15, false, false, false, true};
+        InitialState initial;
+        initial.vctrl = 0.6;
+        initial.fb_error = error;
+        Loop loop(weak, scenario, initial);
+        loop.run_until(loop.first_reference() + loop.reference_period() / 2);
+        near(std::fabs(loop.vctrl() - 0.6), 0.8 * icp * std::fabs(error) / c0, 0.002 * icp * std::fabs(error) / c0,
+             std::string(error > 0 ? "late" : "early") + " fb: 80% of the charge of one pulse");
+    }
     for (double error : {200e-12, -300e-12}) {
         Scenario scenario;
         scenario.direct = DirectControls{15, false, false, false, true};
@@ -243,7 +256,9 @@ static void phase_step()
     double icp = 40e-6;
     p.icp_source = Curve{{0.3, 0.9}, {icp, icp}};
     p.icp_sink = p.icp_source;
+    p.charge_fraction = Curve{{0.3, 0.9}, {1, 1}};
     auto plant = make_plant(p, values);
+    plant.feed_tau = 0;
 
     Scenario scenario;
     scenario.direct = DirectControls{15, false, false, false, true};
@@ -368,6 +383,141 @@ static void divider_range()
     check(!slow.overrun(), "no overrun below the range");
 }
 
+// Transfer samples of a single pole, 20 a decade
+static std::vector<TransferSample> pole_samples(double pole)
+{
+    std::vector<TransferSample> samples;
+    for (int i = 0; i <= 100; ++i) {
+        double f = 1e4 * std::pow(10, i / 20.0);
+        auto h = 1.0 / std::complex<double>(1, f / pole);
+        samples.push_back({f, h.real(), h.imag()});
+    }
+    return samples;
+}
+
+static void feed_linear()
+{
+    double r = 11e3, c1 = 12.5e-12, c2 = 1e-12, kvco = -300e6, pole = 20e6;
+    LinearLoop plain{100e-6, kvco, 32, 2e-9, textbook_samples(r, c1, c2)};
+    LinearLoop fed = plain;
+    fed.feed = pole_samples(pole);
+    for (double f : {1e6, 3e6, 7e6, 15e6}) {
+        double lost = std::arg(plain.open_loop(f) / fed.open_loop(f)) * 180 / M_PI;
+        near(lost, std::atan(f / pole) * 180 / M_PI, 0.05, "feed costs atan(f/fp) at " + std::to_string(int(f / 1e6)) + " MHz");
+    }
+
+    // The nominal set's 40 MHz feed reaches the open loop through linear_at
+    auto plant = make_plant(read_parameters(nominal_path));
+    auto loop = linear_at(plant, 15, 0.6);
+    auto bare = loop;
+    bare.feed.clear();
+    near(std::arg(bare.open_loop(4e6) / loop.open_loop(4e6)) * 180 / M_PI, std::atan(0.1) * 180 / M_PI, 0.05,
+         "linear_at carries the measured feed");
+    near(1 / (2 * M_PI * plant.feed_tau), 40e6, 0.04e6, "feed fit finds the nominal 40 MHz pole");
+
+    auto fit = fit_feed(pole_samples(pole));
+    near(fit.tau, 1 / (2 * M_PI * pole), 1e-3 / (2 * M_PI * pole), "feed fit of a 20 MHz pole");
+    check(fit.worst_error < 1e-6, "feed fit of a single pole is exact");
+
+    // Two poles close together are no single pole
+    auto p = read_parameters(nominal_path);
+    for (auto &sample : p.feed) {
+        auto h = 1.0 / (std::complex<double>(1, sample.frequency / 20e6) * std::complex<double>(1, sample.frequency / 25e6));
+        sample.real = h.real(), sample.imag = h.imag();
+    }
+    bool failed = false;
+    try {
+        make_plant(p);
+    } catch (const Failure &failure) {
+        failed = std::string(failure.what()).find("key 'vctrl_feed' fits a single pole") != std::string::npos;
+    }
+    check(failed, "a feed of two poles fails its fit");
+}
+
+// vctrl steps to the mid tap within picoseconds, and the gates follow with the feed's time constant
+static void feed_step_response()
+{
+    auto p = read_parameters(nominal_path);
+    p.vpreset_ohm = 1;
+    double tap = p.tap_mid, start = 0.45;
+    for (double tau : {2.5e-9, 5e-9}) {
+        auto plant = make_plant(p, NetworkValues{1e-12, {{1e9, 1e-12}}});
+        plant.feed_tau = tau;
+        Scenario scenario;
+        scenario.direct = DirectControls{15, true, false, false, false};
+        Loop loop(plant, scenario, InitialState{start, {}, 4});
+        double cycles = 0, previous = 0;
+        auto gate = [&](double t) { return tap + (start - tap) * std::exp(-t / tau); };
+        std::string name = "feed of " + std::to_string(tau * 1e9).substr(0, 3) + " ns: ";
+        for (double t : {0.5 * tau, tau, 2 * tau, 4 * tau}) {
+            // cycles by Simpson's rule on the expected gate
+            const int parts = 2000;
+            double h = (t - previous) / parts, sum = 0;
+            for (int i = 0; i <= parts; ++i) {
+                double weight = i == 0 || i == parts ? 1 : (i % 2 ? 4 : 2);
+                sum += weight * plant.tank.frequency(15, gate(previous + i * h));
+            }
+            cycles += sum * h / 3;
+            previous = t;
+            loop.run_until(t);
+            near(loop.vctrl(), tap, 1e-6, name + "vctrl is at the tap");
+            near(loop.gate(), gate(t), 1e-3, name + "gate at " + std::to_string(t / tau).substr(0, 3) + " tau");
+            near(loop.frequency(), plant.tank.frequency(15, gate(t)), 0.5e6, name + "oscillator follows the gate");
+            near(loop.cycles(), cycles, 0.01, name + "oscillator phase follows the gate");
+        }
+    }
+}
+
+// 80% of the charge acts as a pump 0.8 times as strong
+static void charge_share()
+{
+    auto p = read_parameters(nominal_path);
+    auto full = p, share = p, scaled = p;
+    full.charge_fraction = share.charge_fraction = scaled.charge_fraction = Curve{{0.3, 0.9}, {1, 1}};
+    share.charge_fraction.y = {0.8, 0.8};
+    for (auto *curve : {&scaled.icp_source, &scaled.icp_sink})
+        for (auto &current : curve->y)
+            current *= 0.8;
+    auto network = fit_network(p.admittance).values;
+    auto full_plant = make_plant(full, network), share_plant = make_plant(share, network), scaled_plant = make_plant(scaled, network);
+    auto full_figures = analyse_linear(linear_at(full_plant, 15, 0.6));
+    auto share_figures = analyse_linear(linear_at(share_plant, 15, 0.6));
+    auto scaled_figures = analyse_linear(linear_at(scaled_plant, 15, 0.6));
+    near(share_figures.bandwidth, scaled_figures.bandwidth, 1e-6 * scaled_figures.bandwidth, "80% charge: bandwidth of a pump 0.8 as strong");
+    near(share_figures.phase_margin, scaled_figures.phase_margin, 1e-6, "80% charge: margin of a pump 0.8 as strong");
+    check(share_figures.bandwidth < 0.9 * full_figures.bandwidth, "80% charge lowers the bandwidth");
+
+    // The first cycle's correction of a phase step
+    double vctrl = full_plant.tank.vctrl_for(15, p.target());
+    double corrected[2];
+    int i = 0;
+    for (const auto *plant : {&full_plant, &share_plant}) {
+        Scenario scenario;
+        scenario.direct = DirectControls{15, false, false, false, true};
+        Loop loop(*plant, scenario, InitialState{vctrl, 150e-12, 4});
+        loop.run_until(loop.first_reference() + 1.5 * loop.reference_period());
+        auto errors = loop.phase_errors();
+        corrected[i++] = errors.at(0) - errors.at(1);
+    }
+    check(corrected[0] > 1e-12, "a late fb is corrected in the first cycle");
+    near(corrected[1] / corrected[0], 0.8, 0.008, "80% charge: 0.8 of the first cycle's correction");
+}
+
+static void reference_step()
+{
+    auto plant = make_plant(read_parameters(nominal_path));
+    Scenario scenario;
+    scenario.direct = DirectControls{15, false, false, false, false};
+    Loop loop(plant, scenario, InitialState{0.6, {}, 4});
+    double period = loop.reference_period(), first = loop.first_reference();
+    loop.scenario().reference_step = ReferenceStep{first + 7.5 * period, 150e-12};
+    loop.run_until(first + 12 * period);
+    const auto &edges = loop.ref_edges();
+    near(edges.at(7) - edges.at(6), period, 1e-15, "reference before the step keeps its period");
+    near(edges.at(8) - edges.at(7), period - 150e-12, 1e-15, "reference steps 150 ps earlier at the step");
+    near(edges.at(11) - edges.at(8), 3 * period, 1e-15, "reference keeps its period after the step");
+}
+
 int main()
 {
     linear_textbook();
@@ -382,6 +532,10 @@ int main()
     scenarios();
     tank_edits();
     divider_range();
+    feed_linear();
+    feed_step_response();
+    charge_share();
+    reference_step();
     std::printf("model tests: %d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }
