@@ -65,6 +65,13 @@ let g = real(admittance) - 1e-9
 let b = imag(admittance)
 wrdata vctrl_ac.txt g b
 
+* The oscillator sees vctrl through the varactor's gate feed. With 1 V AC on vctrl the mean
+* of the two gates is the feed's transfer.
+let gate = (v(xpll.xvco.xvaractor.gate_p) + v(xpll.xvco.xvaractor.gate_n)) / 2
+let feed_re = real(gate)
+let feed_im = imag(gate)
+wrdata vctrl_feed.txt feed_re feed_im
+
 * spot figures
 let omega = 2 * pi * hz
 let c_pf = b / omega * 1e12

@@ -2,6 +2,7 @@
 #include "../tools/loopparams.hpp"
 #include "check.hpp"
 
+#include <complex>
 #include <cstdio>
 #include <functional>
 #include <sstream>
@@ -91,6 +92,21 @@ int main()
     near(preset_ohms({{0.35, 800}, {0.6, 1500}, {0.85, 700}}), 1500, 1e-9, "the preset takes the highest tap resistance");
     near(preset_ohms({{0.35, 1500}, {0.6, 800}, {0.85, 700}}), 1500, 1e-9, "the highest tap resistance, other order");
     throws([] { preset_ohms({{0.6, 800}, {0.35, 1500}, {0.85, 700}}); }, "taps out of order fail");
+
+    // the varactor's feed: a 40 MHz pole, a table of vctrl itself, and a short table
+    auto pole = [](double f) { return 1.0 / std::complex<double>(1, f / 40e6); };
+    std::string text = "frequency feed_re feed_im\n", flat = text;
+    for (int k = 0; k <= 10; ++k) {
+        double f = 1e4 * std::pow(10, 0.5 * k);
+        text += std::to_string(f) + " " + std::to_string(pole(f).real()) + " " + std::to_string(pole(f).imag()) + "\n";
+        flat += std::to_string(f) + " 1 0\n";
+    }
+    auto feed = feed_samples(table(text));
+    check(feed.size() == 33, "feed: a triple for each frequency");
+    near(feed[3 * 6], 1e7, 1e-3, "feed: frequency first");
+    near(feed[3 * 6 + 2], pole(1e7).imag(), 1e-6, "feed: imaginary part third");
+    throws([&] { feed_samples(table(flat)); }, "a feed that never falls fails");
+    throws([&] { feed_samples(table("frequency a b\n1e4 1 0\n1e5 1 0\n")); }, "a feed of two frequencies fails");
 
     // logs
     std::istringstream log("reset_ns_lag = 3.8e-01\nnoise line\nreset_ns_lead = 0.36\nreset_ns_lag = 0.38\n");

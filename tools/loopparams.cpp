@@ -17,7 +17,7 @@ static void usage()
                  "       loopparams pump SOURCE_TABLE SINK_TABLE --volts NAME --current NAME\n"
                  "       loopparams vpreset LO_TABLE MID_TABLE HI_TABLE --volts NAME --current NAME\n"
                  "       loopparams reset LOG | fbdiv LOG | window LOG\n"
-                 "       loopparams admittance TABLE\n"
+                 "       loopparams admittance TABLE | feed TABLE\n"
                  "       loopparams trim PARAMS --band B --fref-mhz F --pass VCTRL GHZ [--pass VCTRL GHZ]\n"
                  "       loopparams offset TABLE --phase NAME --from S --to S\n"
                  "       loopparams count TABLE --tank P N --fb NAME --vdd V --from S --to S\n"
@@ -200,6 +200,12 @@ static int run(const std::string &command, const Arguments &arguments)
             line.insert(line.end(), {table.scale()[k], table.columns[1][k], table.columns[2][k]});
         }
         print_line("vctrl_admittance", line);
+        return 0;
+    }
+
+    if (command == "feed") {
+        one_file(arguments, 1);
+        print_line("vctrl_feed", feed_samples(read_table(arguments.files[0])));
         return 0;
     }
 

@@ -224,6 +224,34 @@ inline double preset_ohms(const std::vector<Thevenin> &taps)
     return ohms;
 }
 
+// The varactor's feed, v(gate)/v(vctrl), as triples of frequency, real and imaginary part. A
+// table that starts far from 1 or never falls under 0.7 holds some other node than the gates.
+inline std::vector<double> feed_samples(const Table &table)
+{
+    if (table.names.size() != 3)
+        throw Failure(table.source + ": expected three columns, frequency, real and imaginary part");
+    const auto &f = table.scale(), &re = table.columns[1], &im = table.columns[2];
+    if (f.size() < 6)
+        throw Failure(table.source + ": fewer than six frequencies");
+    if (!(f.front() > 0))
+        throw Failure(table.source + ": frequencies must be positive");
+    for (size_t k = 1; k < f.size(); ++k)
+        if (!(f[k] > f[k - 1]))
+            throw Failure(table.source + ": frequencies do not rise");
+    if (std::fabs(std::hypot(re.front(), im.front()) - 1) > 0.02)
+        throw Failure(table.source + ": the transfer is " + std::to_string(std::hypot(re.front(), im.front())) +
+                      " at the lowest frequency, not 1");
+    bool falls = false;
+    std::vector<double> line;
+    for (size_t k = 0; k < f.size(); ++k) {
+        falls = falls || std::hypot(re[k], im[k]) < 0.7;
+        line.insert(line.end(), {f[k], re[k], im[k]});
+    }
+    if (!falls)
+        throw Failure(table.source + ": the transfer never falls under 0.7, so the feed's pole lies outside the sweep");
+    return line;
+}
+
 // The lines "name = number" of a log, every value printed under each name
 using Values = std::map<std::string, std::vector<double>>;
 
