@@ -164,6 +164,7 @@ int main()
          "the sources switch a quarter period before the leading edge");
     check(step.switch_s > step.ref_lead_delay_s, "the leading source has started before the switch");
     near(step.pump_on_s, 22.3e-9, 1e-15, "the pump comes on 1 ns after the aligned pair");
+    near(step.first_from_s, 19.3e-9, 1e-15, "the whole run is compared from half a period before the aligned pair");
     near(step.compare_from_s, step.compared_ref_s - 2e-9, 1e-15, "comparison from half a period before the step");
     near(step.stop_s, step.compared_ref_s + 99.6e-9 * 4, 1e-15, "the run ends 0.6 period after its 100th edge");
     throws([&] { phase_step(aligned, 2, 150e-12, 4e-9, 100); }, "too few cycles in lock fails");

@@ -263,6 +263,7 @@ static int run(const std::string &command, const Arguments &arguments)
         std::printf("preroll_cycles = %d\n", aligned.preroll_cycles);
         std::printf("step_cycles = %d\n", int(step_cycles));
         std::printf("pump_on_s = %.15g\n", step.pump_on_s);
+        std::printf("first_from_s = %.15g\n", step.first_from_s);
         std::printf("compared_ref_s = %.15g\n", step.compared_ref_s);
         std::printf("compare_from_s = %.15g\n", step.compare_from_s);
         std::printf("offset_from_s = %.15g\n", step.offset_from_s);

@@ -438,6 +438,7 @@ struct Step {
     double ref_lead_delay_s;  // delay of the leading source, one period on so it is positive
     double switch_s;          // time at which the leading source takes over
     double pump_on_s;         // cp_en rises
+    double first_from_s;      // the whole run is compared from here, half a period before the aligned pair
     double compared_ref_s;    // first compared reference edge at the detector, the step's
     double compare_from_s;    // reference edges before this time are not compared
     double offset_from_s;     // the start frequency offset is read from here to compare_from_s
@@ -457,6 +458,7 @@ inline Step phase_step(const Start &aligned, int step_cycles, double lead_s, dou
     step.ref_lead_delay_s = aligned.ref_delay_s - lead_s + period_s;
     step.switch_s = source_edge - lead_s - period_s / 4;
     step.pump_on_s = aligned.fb_s + 1e-9;
+    step.first_from_s = aligned.compared_ref_s - period_s / 2;
     step.compared_ref_s = aligned.compared_ref_s + step_cycles * period_s - lead_s;
     step.compare_from_s = step.compared_ref_s - period_s / 2;
     step.offset_from_s = step.compare_from_s - 4 * period_s;
