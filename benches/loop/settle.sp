@@ -42,7 +42,9 @@ xdbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=0.5u
 xdvco ib_vco ib_vco 0 0 sg13_lv_nmos w=8u l=0.5u
 
 * Oscillator phase against the target, in tank cycles: the run adds the source blaw, whose
-* current is 1 nA per hertz of f(band, vctrl) - 32 fref from the tank's fit at this corner.
+* current is 1 nA per hertz of f(band, v) - 32 fref from the tank's fit at this corner. The
+* oscillator follows the varactor's gates behind their feed, not vctrl, so v is the gates' mean.
+bgate gate 0 v = (v(xvaractor.gate_p) + v(xvaractor.gate_n)) / 2
 cphase dphase 0 1n
 rphase dphase 0 1e15
 
