@@ -160,8 +160,8 @@ private:
     double first_ref_, next_ref_;
     bool stepped_ = false;
     long ref_count_ = 0, fb_count_ = 0;
-    // The detector's outputs by which edge came first: the detector ties them to its pins
-    // the other way round (its 'up' rises on fb), so the model names them by meaning.
+    // Detector outputs named by the edge that came first, since the detector's own 'up' pin
+    // rises on fb in the product's wiring
     bool ref_first_ = false, fb_first_ = false;
     double ref_first_since_ = 0, fb_first_since_ = 0, reset_at_ = never;
     bool pulse_long_ = false;
