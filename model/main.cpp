@@ -24,7 +24,7 @@ constexpr double middle_vctrl = 0.6;
     std::cerr << "usage: model analyse PARAMS\n"
                  "       model pick PARAMS\n"
                  "       model law PARAMS --band B\n"
-                 "       model step PARAMS --band B --vctrl V --pump-on-s T --step-ref-s T --lead-ps L --cycles N --trace FILE [--out FILE]\n";
+                 "       model step PARAMS --band B (--vctrl V | --start-offset-mhz F) --pump-on-s T --step-ref-s T --lead-ps L --cycles N --trace FILE [--out FILE]\n";
     std::exit(2);
 }
 
@@ -168,7 +168,7 @@ std::vector<TraceRow> read_trace(const std::string &path)
 int step(int argc, char **argv)
 {
     std::string path = argv[2], trace, out;
-    double band = NAN, vctrl = NAN, pump_on = NAN, step_ref = NAN, lead = NAN, cycles = NAN;
+    double band = NAN, vctrl = NAN, start_offset = NAN, pump_on = NAN, step_ref = NAN, lead = NAN, cycles = NAN;
     for (int i = 3; i < argc; ++i) {
         std::string word = argv[i];
         if (i + 1 >= argc)
@@ -178,6 +178,8 @@ int step(int argc, char **argv)
             band = number(value, word);
         else if (word == "--vctrl")
             vctrl = number(value, word);
+        else if (word == "--start-offset-mhz")
+            start_offset = number(value, word) * 1e6;
         else if (word == "--pump-on-s")
             pump_on = number(value, word);
         else if (word == "--step-ref-s")
@@ -193,7 +195,9 @@ int step(int argc, char **argv)
         else
             usage();
     }
-    if (std::isnan(band) || std::isnan(vctrl) || std::isnan(pump_on) || std::isnan(step_ref) || std::isnan(lead) || std::isnan(cycles)
+    if (std::isnan(vctrl) == std::isnan(start_offset))
+        usage();
+    if (std::isnan(band) || std::isnan(pump_on) || std::isnan(step_ref) || std::isnan(lead) || std::isnan(cycles)
         || trace.empty())
         usage();
     if (band != std::floor(band) || band < 0 || band > 31)
@@ -231,6 +235,11 @@ int step(int argc, char **argv)
     double step_delay = step_row * period - lead;
     if (!(pump_delay > 0 && pump_delay < step_delay - 4.5 * period))
         throw Failure("--pump-on-s must lie after the first compared edge and before the four cycles ahead of the step");
+
+    // A transistor run starts at its own trimmed vctrl, where the tank law can be several MHz off
+    // the real oscillator, so the model starts there at the run's measured frequency instead.
+    if (!std::isnan(start_offset))
+        vctrl = plant.tank.vctrl_for(int(band), plant.parameters.target() + start_offset);
 
     print_plant(plant);
     std::printf("model_start_vctrl_v = %.4f\n", vctrl);
