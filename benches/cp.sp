@@ -1,4 +1,4 @@
-cp: static up and down currents over vctrl, mismatch, disabled leakage, net charge per lock cycle
+cp: static up and down currents over vctrl, mismatch, disabled leakage, enable step, net charge and fref current in lock
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -23,7 +23,7 @@ vclock clock_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 
 rref_035 clock_src ref_035 50
 rfb_035 clock_src fb_035 50
-xpfd_035 ref_035 fb_035 up_035 upb_035 dn_035 dnb_035 vdd vss pfd
+xpfd_035 fb_035 ref_035 up_035 upb_035 dn_035 dnb_035 vdd vss pfd
 cw_up_035 up_035 vss 4f $ wire
 cw_upb_035 upb_035 vss 4f $ wire
 cw_dn_035 dn_035 vss 4f $ wire
@@ -34,7 +34,7 @@ xcp_035 up_035 upb_035 dn_035 dnb_035 vdd ib_035 vctrl_035 vdd vss cp
 
 rref_060 clock_src ref_060 50
 rfb_060 clock_src fb_060 50
-xpfd_060 ref_060 fb_060 up_060 upb_060 dn_060 dnb_060 vdd vss pfd
+xpfd_060 fb_060 ref_060 up_060 upb_060 dn_060 dnb_060 vdd vss pfd
 cw_up_060 up_060 vss 4f $ wire
 cw_upb_060 upb_060 vss 4f $ wire
 cw_dn_060 dn_060 vss 4f $ wire
@@ -45,7 +45,7 @@ xcp_060 up_060 upb_060 dn_060 dnb_060 vdd ib_060 vctrl_060 vdd vss cp
 
 rref_085 clock_src ref_085 50
 rfb_085 clock_src fb_085 50
-xpfd_085 ref_085 fb_085 up_085 upb_085 dn_085 dnb_085 vdd vss pfd
+xpfd_085 fb_085 ref_085 up_085 upb_085 dn_085 dnb_085 vdd vss pfd
 cw_up_085 up_085 vss 4f $ wire
 cw_upb_085 upb_085 vss 4f $ wire
 cw_dn_085 dn_085 vss 4f $ wire
@@ -54,11 +54,13 @@ xbias_085 vdd ib_085 ib_cml_085 ib_buf_085 ib_vco_085 vdd vss bias
 vvc_085 vctrl_085 0 0.85
 xcp_085 up_085 upb_085 dn_085 dnb_085 vdd ib_085 vctrl_085 vdd vss cp
 
-* pump switched on at 4 ns while its detector runs in phase, into the loop's 22 pF, from 0.6 V
-* (the .ic); 1 Gohm alone let the disabled pump's leakage set the node at 0.93 V at slow
+* pump switched on at 4 ns while its detector runs in phase, into the real vctrl network
+* (filter, preset with its taps open, varactor with its tank side at the oscillating common
+* mode, wire), every node of it started at 0.6 V
+.param tank_cm=0.75
 rref_en clock_src ref_en 50
 rfb_en clock_src fb_en 50
-xpfd_en ref_en fb_en up_en upb_en dn_en dnb_en vdd vss pfd
+xpfd_en fb_en ref_en up_en upb_en dn_en dnb_en vdd vss pfd
 cw_up_en up_en vss 4f $ wire
 cw_upb_en upb_en vss 4f $ wire
 cw_dn_en dn_en vss 4f $ wire
@@ -66,10 +68,12 @@ cw_dnb_en dnb_en vss 4f $ wire
 xbias_en vdd ib_en ib_cml_en ib_buf_en ib_vco_en vdd vss bias
 ven_late en_late 0 pwl(0 0 4n 0 4.05n {vdd})
 xcp_en up_en upb_en dn_en dnb_en en_late ib_en vctrl_en vdd vss cp
-cfilter_en vctrl_en vss 22p
-vhold_en hold_en 0 0.6
-rhold_en hold_en vctrl_en 1g
-.ic v(vctrl_en)=0.6
+xlpf_en vctrl_en vss lpf
+xpreset_en vss vss vss vctrl_en vdd vss vpreset
+xvaractor_en tank_en tank_en vctrl_en vdd vss varactor
+vtank_en tank_en 0 {tank_cm}
+cw_vctrl_en vctrl_en vss 15f $ wire
+.ic v(vctrl_en)=0.6 v(xlpf_en.mid)=0.6 v(xvaractor_en.gate_p)=0.6 v(xvaractor_en.gate_n)=0.6
 
 .control
 * idle supply of the static pump, its ib excluded
@@ -163,13 +167,17 @@ let up_ns = up_width * 1e9
 let dn_ns = dn_width * 1e9
 echo "pulse_up_ns = $&up_ns"
 echo "pulse_dn_ns = $&dn_ns"
-foreach tag 035 060 085
-  let q_cycle = 1
-  meas tran q_cycle integ i(vvc_$tag) from=28n to=32n
-  let q_net = q_cycle * 1e15
-  let offset = q_cycle / ($icp_mid * 1e-6) * 1e12
-  echo "q_net_fc_v$tag = $&q_net"
-  echo "q_net_offset_ps_v$tag = $&offset"
-end
+
+* pump currents in lock, four whole cycles from 28 ns, for the post's charge and fref figures
+echo "fref_mhz = 250"
+echo "lock_from_s = 28e-9"
+echo "lock_to_s = 44e-9"
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+let i_035 = i(vvc_035)
+let i_060 = i(vvc_060)
+let i_085 = i(vvc_085)
+wrdata cp_lock.txt i_035 i_060 i_085
 .endc
 .end

@@ -233,6 +233,39 @@ int main()
         benchmeas::tuning(log_of(bench.text()));
     }, "a target the parabola never reaches fails");
 
+    // Ripple: 3 uA peak at 250 MHz on 2 uA of DC, sampled every 5 ps from 0 to 40 ns
+    {
+        std::vector<double> time, current;
+        for (int k = 0; k <= 8000; ++k) {
+            time.push_back(k * 5e-12);
+            current.push_back(2e-6 + 3e-6 * std::sin(2 * M_PI * 250e6 * k * 5e-12 + 0.7));
+        }
+        auto found = benchmeas::ripple(time, current, 250e6, 28e-9, 40e-9, "sine");
+        near(found.fref_amplitude_a, 3e-6, 1e-9, "a 3 uA sine at fref reads 3 uA");
+        near(found.charge_per_cycle_c, 2e-6 * 4e-9, 1e-18, "2 uA of DC gives 8 fC a cycle");
+        std::vector<double> steady(current.size(), 2e-6);
+        near(benchmeas::ripple(time, steady, 250e6, 28e-9, 40e-9, "dc").fref_amplitude_a, 0, 1e-12,
+             "DC alone has no fref component");
+        // at half the frequency the window holds the same whole periods of the wrong tone
+        near(benchmeas::ripple(time, current, 125e6, 24e-9, 40e-9, "half").fref_amplitude_a, 0, 0.05e-6,
+             "a sine at fref reads nothing at fref/2");
+        throws([&] { benchmeas::ripple(time, current, 250e6, 28e-9, 39e-9, "part"); },
+               "a window of part of a period fails");
+        throws([&] { benchmeas::ripple(time, current, 242.1875e6, 28e-9, 40e-9, "wrong"); },
+               "a window that is not whole periods of fref fails");
+        throws([&] { benchmeas::ripple(time, current, 250e6, 32e-9, 44e-9, "long"); },
+               "a window past the trace fails");
+    }
+    throws([] {
+        std::istringstream in("time i_035\n0 1e-6\n5e-12 1e-6x\n");
+        benchmeas::read_table(in, "garbled");
+    }, "a garbled table fails");
+    throws([] {
+        std::istringstream in("time i_035\n0 1e-6\n5e-12 1e-6\n");
+        benchmeas::read_table(in, "table").column("i_060");
+    }, "a missing column fails");
+    throws([] { benchmeas::read_table("tests/cases/no_such_file.txt"); }, "a missing table fails");
+
     std::printf("benchmeas: %d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }

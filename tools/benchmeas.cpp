@@ -32,6 +32,21 @@ int main(int argc, char **argv)
             double step = benchmeas::enable_step_mv(log);
             std::printf("enable_step_mv = %.4g\n", step);
             std::printf("enable_step_abs_mv = %.4g\n", std::fabs(step));
+
+            // pulsed pumps in lock, from the table beside the log
+            std::string log_path = argv[2];
+            size_t slash = log_path.find_last_of('/');
+            std::string table_path = (slash == std::string::npos ? std::string() : log_path.substr(0, slash + 1)) + "cp_lock.txt";
+            auto table = benchmeas::read_table(table_path);
+            double fref_hz = log.number("fref_mhz") * 1e6;
+            double from = log.number("lock_from_s"), to = log.number("lock_to_s");
+            double icp_mid = 0.5 * (log.number("icp_up_ua_v060") + log.number("icp_dn_ua_v060")) * 1e-6;
+            for (std::string tag : {"035", "060", "085"}) {
+                auto found = benchmeas::ripple(table.columns[0], table.column("i_" + tag), fref_hz, from, to, table.source);
+                std::printf("q_net_fc_v%s = %.4g\n", tag.c_str(), found.charge_per_cycle_c * 1e15);
+                std::printf("q_net_offset_ps_v%s = %.4g\n", tag.c_str(), found.charge_per_cycle_c / icp_mid * 1e12);
+                std::printf("i_fref_ua_v%s = %.4g\n", tag.c_str(), found.fref_amplitude_a * 1e6);
+            }
             return 0;
         }
         if (bench == "vco_tune") {

@@ -7,6 +7,7 @@
 #include <fstream>
 #include <map>
 #include <regex>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -117,6 +118,108 @@ inline double enable_step_mv(const Log &log)
     if (!(before > 0 && before < 1.5) || !(after > 0 && after < 1.5))
         throw Failure(log.source + ": the enable run's vctrl is not a voltage inside the supply");
     return 1e3 * (after - before);
+}
+
+// A wrdata table (wr_vecnames, wr_singlescale): one line of names starting with time, then rows
+struct Table {
+    std::string source;
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double> &column(const std::string &name) const
+    {
+        for (size_t i = 0; i < names.size(); ++i)
+            if (names[i] == name)
+                return columns[i];
+        throw Failure(source + ": no column '" + name + "'");
+    }
+};
+
+inline Table read_table(std::istream &in, const std::string &source)
+{
+    Table table;
+    table.source = source;
+    std::string line;
+    if (!std::getline(in, line))
+        throw Failure(source + ": empty file");
+    std::istringstream header(line);
+    for (std::string name; header >> name;)
+        table.names.push_back(name);
+    if (table.names.size() < 2 || table.names[0] != "time")
+        throw Failure(source + ": the first line must name the columns, starting with 'time'");
+    table.columns.resize(table.names.size());
+    Log parser{source, {}};
+    size_t number = 1;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos)
+            continue;
+        std::istringstream row(line);
+        for (size_t i = 0; i < table.names.size(); ++i) {
+            std::string word;
+            if (!(row >> word))
+                throw Failure(source + ":" + std::to_string(number) + ": too few values");
+            table.columns[i].push_back(parser.parse("line " + std::to_string(number), word));
+        }
+    }
+    const auto &time = table.columns[0];
+    if (time.size() < 2)
+        throw Failure(source + ": fewer than two time points");
+    for (size_t i = 1; i < time.size(); ++i)
+        if (!(time[i] > time[i - 1]))
+            throw Failure(source + ": time does not rise at row " + std::to_string(i + 1));
+    return table;
+}
+
+inline Table read_table(const std::string &path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Failure(path + ": cannot open");
+    return read_table(in, path);
+}
+
+// Pump output in lock: net charge per reference cycle and the current's component at fref,
+// both over whole cycles from `from`
+struct Ripple {
+    double charge_per_cycle_c;
+    double fref_amplitude_a;   // peak
+};
+
+inline Ripple ripple(const std::vector<double> &time, const std::vector<double> &current, double fref_hz,
+                     double from, double to, const std::string &source)
+{
+    double cycles = (to - from) * fref_hz;
+    if (!(fref_hz > 0) || !(cycles >= 0.999) || std::fabs(cycles - std::round(cycles)) > 1e-6)
+        throw Failure(source + ": the window is not a whole number of reference periods");
+    if (from < time.front() || to > time.back())
+        throw Failure(source + ": the window runs past the trace, which ends at " + std::to_string(time.back() * 1e9) + " ns");
+
+    // trapezoids on the trace's own steps, with the window's ends interpolated
+    auto value_at = [&](double when) {
+        size_t i = std::upper_bound(time.begin(), time.end(), when) - time.begin();
+        if (i == 0)
+            return current.front();
+        if (i == time.size())
+            return current.back();
+        double share = (when - time[i - 1]) / (time[i] - time[i - 1]);
+        return current[i - 1] + share * (current[i] - current[i - 1]);
+    };
+    std::vector<double> t = {from}, v = {value_at(from)};
+    for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] > from && time[i] < to)
+            t.push_back(time[i]), v.push_back(current[i]);
+    t.push_back(to), v.push_back(value_at(to));
+
+    double charge = 0, cosine = 0, sine = 0, omega = 2 * M_PI * fref_hz;
+    for (size_t i = 1; i < t.size(); ++i) {
+        double step = t[i] - t[i - 1];
+        charge += 0.5 * (v[i] + v[i - 1]) * step;
+        cosine += 0.5 * (v[i] * std::cos(omega * t[i]) + v[i - 1] * std::cos(omega * t[i - 1])) * step;
+        sine += 0.5 * (v[i] * std::sin(omega * t[i]) + v[i - 1] * std::sin(omega * t[i - 1])) * step;
+    }
+    double span = to - from;
+    return {charge / std::round(cycles), 2 / span * std::hypot(cosine, sine)};
 }
 
 // Detector: the crossings of up, dn and their complements in one cycle, in seconds
