@@ -1,18 +1,24 @@
 * loop filter
 .subckt lpf vctrl vss
-* zero resistor, 8.5k
-xr vctrl mid vss rppd w=1u l=32.9u
+* zero resistor, 4.25k
+xr vctrl mid vss rppd w=1u l=16.45u
 
-* C1 22p as four plates
-* At 26p the margin was 1 deg better, but the tail after a phase step was slower, and so was
-* the preset, which charges C1 through the zero resistor.
-xc1a mid vss cap_cmim w=60.5u l=60.5u
-xc1b mid vss cap_cmim w=60.5u l=60.5u
-xc1c mid vss cap_cmim w=60.5u l=60.5u
-xc1d mid vss cap_cmim w=60.5u l=60.5u
+* C1 65p as eight plates
+* The preset charges C1 through the zero resistor, so R times C1 stays near 280 ns to settle
+* inside the logic's 2.1 us of bias settle at slow.
+xc1a mid vss cap_cmim w=73.5u l=73.5u
+xc1b mid vss cap_cmim w=73.5u l=73.5u
+xc1c mid vss cap_cmim w=73.5u l=73.5u
+xc1d mid vss cap_cmim w=73.5u l=73.5u
+xc1e mid vss cap_cmim w=73.5u l=73.5u
+xc1f mid vss cap_cmim w=73.5u l=73.5u
+xc1g mid vss cap_cmim w=73.5u l=73.5u
+xc1h mid vss cap_cmim w=73.5u l=73.5u
 
-* The varactor gates, about 1 pF behind their 8k feed, already act as the ripple capacitor, so
-* the drawn one is only 0.2p, which softens the pump's switching steps. Every 0.1 pF more costs
-* about 1.5 deg of phase margin at slow.
-xc2 vctrl vss cap_cmim w=11.5u l=11.5u
+* C2 0.8p
+* The pump's switched tail nodes share charge with vctrl on every switch edge, so the node needs
+* real capacitance of its own. The pump's idle follower adds about 0.5 pF of input capacitance
+* here, and the varactor gates sit behind their 8k feed. Each 0.1 pF more costs about half a
+* degree of phase margin at slow.
+xc2 vctrl vss cap_cmim w=23.1u l=23.1u
 .ends lpf
