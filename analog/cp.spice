@@ -38,10 +38,11 @@ xcomp vbp replica cap_cmim w=26u l=26u $ 1p Miller, splits the poles at vbp and 
 
 * idle node follows vctrl, so steering moves no charge
 * During a lone up or dn pulse the other source's whole current lands on idle, and the far tail
-* carries that step into vctrl when its switch closes at reset. The 8p cap keeps the step near
-* 5 mV, and the follower, ten times the servo's amplifier, pulls idle back within a cycle.
+* carries that step into vctrl when its switch closes at reset. The 16p cap keeps the step near
+* 3 mV, and the follower, ten times the servo's amplifier, pulls idle back within a cycle. At 8p
+* the follower's loop peaked near 90 MHz at fast, which showed as a dip in vctrl's conductance.
 xfollow vctrl idle idle ib vbpb vdd vss cp_follower
-xidle_cap idle vss cap_cmim w=73u l=73u $ 8p
+xidle_cap idle vss cap_cmim w=103u l=103u $ 16p
 .ends cp
 
 * rail-to-rail input amplifier, both pairs fold into one output

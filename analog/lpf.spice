@@ -15,10 +15,10 @@ xc1f mid vss cap_cmim w=73.5u l=73.5u
 xc1g mid vss cap_cmim w=73.5u l=73.5u
 xc1h mid vss cap_cmim w=73.5u l=73.5u
 
-* C2 0.8p
+* C2 0.4p
 * The pump's switched tail nodes share charge with vctrl on every switch edge, so the node needs
 * real capacitance of its own. The pump's idle follower adds about 0.5 pF of input capacitance
 * here, and the varactor gates sit behind their 8k feed. Each 0.1 pF more costs about half a
 * degree of phase margin at slow.
-xc2 vctrl vss cap_cmim w=23.1u l=23.1u
+xc2 vctrl vss cap_cmim w=16.3u l=16.3u
 .ends lpf
