@@ -145,3 +145,58 @@ After the first transistor loop landed, the plan's second edition was read again
      - moderate
      - Not built yet. It comes with the bank's redesign.
      - Not built yet: listed in the open items.
+
+Fourth review
+-------------
+
+After the logic, the model and the two-run loop landed, a clean clone was run through CI, the model's parameter files were put through an independent linear loop, short ngspice runs measured the pump's delivered charge, and AC runs audited the bank's switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The pump delivered only 70 to 93% of its DC charge per pulse into the real vctrl node, since vctrl's own capacitance was about 0.57 pF and the pump's switched nodes kept part of each kick. With that share and the feed, the loop sat near 3.3, 4.4 and 2.4 MHz with 54, 49 and 52 deg at tt, slow and fast.
+     - serious
+     - The pump runs at twice the current (about 660 uA at tt) with an idle capacitor of 16 pF and a stronger idle follower, the filter is re-sized around it (R 4.25 kohm, C1 65 pF, C2 0.4 pF), and the model takes the charge share that bench pump measures at each vctrl. The share still misses 90% at every corner, most at the ends of the control range, where the sources leave saturation. Three attempts and the charge accounting are in the failure notes.
+     - Bench pump and own row pump_charge at every corner (open, with its figures in the open items); rows loop_bandwidth and phase_margin, with the measured share in the model: 3.95 and 4.13 MHz with 58.2 and 57.4 deg at tt (250 and 242.1875 MHz, signoff sim, bench model), and 4.63 and 4.48 MHz with 52.4 and 53.1 deg at slow and 3.53 and 3.65 MHz with 60.7 and 60.3 deg at fast (the model on each corner's block runs with the final vctrl admittance and charge share).
+   * - R4-2
+     - The varactor's gate feed (a pole near 34 to 48 MHz) was outside the model and the settling run, which cost 7 to 8 deg at the loop's bandwidth.
+     - serious
+     - Bench vctrl_ac prints v(gate)/v(vctrl). The model's oscillator follows a single pole fitted to it, its open-loop gain carries the measured transfer, and the settling run's law reads the gate node.
+     - Model tests: a known RC feed lowers the open-loop phase by atan(f/fp) within 0.05 deg at 1 to 15 MHz, and the oscillator lags a vctrl step by the feed's time constant. Rows phase_margin and loop_bandwidth at every corner and both references.
+   * - R4-3
+     - The comparison did not start from one state. The settling run stepped while still 1.1 to 3.4 MHz off, and the model started from the error and offset alone, so the filter's and the feed's states differed. The pump's enable step was measured into a stiff 22 pF.
+     - serious
+     - The model runs over the settling run's own time from its first compared pair, with the run's start vctrl, first error, pump turn-on and step, and is compared from the step on. The enable step is measured into the real vctrl network. The turn-on still moves vctrl about as much as the step itself does, which the model does not hold.
+     - Row model_agreement at every corner: 15.7% at tt, 21.0% at slow (open) and 13.2% at fast at 250 MHz (signoff sim, bench loop), and the printed offsets at the step. Row pump_enable_step in the real network (2.1, 0.46 and 2.5 mV at tt, slow and fast). Tests of model step in make test.
+   * - R4-4
+     - The top level swapped up and dn at the pump's inputs, which undid the detector's make-before-break skew, while every bench wired them straight.
+     - moderate
+     - The top level and the settling run feed the detector fb and ref in swapped order and wire its outputs straight into the pump, as every bench does.
+     - The pump rows re-run in that wiring at every corner. In phase at slow the cp bench gives a net charge of +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) and 1.84, 2.23 and 6.54 uA at fref at vctrl 0.35, 0.6 and 0.85 V (signoff sim, bench cp at slow).
+   * - R4-5
+     - The output buffer was judged with a drive the tank never gives.
+     - serious
+     - Not built yet. It comes next, with the buffer driven at the tank's own swing and common mode.
+     - Not built yet: listed in the open items.
+   * - R4-6
+     - CI took 59 to 74 minutes before the remaining benches were in.
+     - serious
+     - Not built yet. It comes next, with short block measurements for the model.
+     - Not built yet: listed in the open items.
+   * - R4-7
+     - A reference lost during the self-test left counts that span the stop and flagged a good bank.
+     - moderate
+     - Not built yet. It comes next, with a logic bench case.
+     - Not built yet: listed in the open items.
+   * - R4-8
+     - The bank's sizing was documented as keeping phase noise within 1 dB of code 0, which holds only at a fixed swing.
+     - moderate
+     - Not built yet. It comes next, with each switch-in code's estimated phase noise against code 31's.
+     - Not built yet: listed in the open items.

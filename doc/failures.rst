@@ -75,6 +75,22 @@ Pump mismatch under device mismatch
 Pump leakage when disabled at 125 C
   The 66 um sink leaked 334 nA with its gate a few mV above ground. Enable switches under the sinks and under the ib diode bring it to 15.5 nA.
 
+Charge lost per pulse into the real vctrl node
+  Bench pump drives the detector and pump into the real vctrl network with fb 150 ps late for three edges, against an ideal pulse of the pump's own DC current into the same network. The landed pump (332 uA, 0.2 pF of C2) delivered 73.8, 79.7 and 74.5% at vctrl 0.35, 0.6 and 0.85 V at tt, 61.4, 81.5 and 60.9% at slow and 75.2, 75.6 and 72.1% at fast (signoff sim, bench pump). Three attempts followed, each at every corner.
+  First, more C2 alone. With 2 pF more on vctrl the pump reached 86 to 91% at tt, and even with 20 pF only 88 to 93%, because during a lone pulse the other source's whole current lands on the idle node, which jumped about 40 mV, and the far tail carried that step into vctrl when its switch closed at reset.
+  Second, a pump at twice the current with every device doubled, an 8 pF idle capacitor and an idle follower of ten times the servo amplifier's widths, with the filter re-sized around it (R 4.25 kohm, C1 65 pF, C2 0.8 pF). The follower with the old small input pairs left about 12 mV of offset at 0.35 V and slow, which every tail carried into vctrl at its switch edges (54.9% there), so its pairs were scaled too. R 4.5 kohm with C1 70 pF left C1 settling in 2.1 us at slow, so the preset's ladder and switches were doubled. This gave 83.7, 90.3 and 84.6% at tt, 67.8, 91.6 and 74.6% at slow and 84.9, 88.9 and 84.8% at fast.
+  Third, an accounting of the missing charge from probes at every switch, source and the follower's output (hand-run copies of bench pump, not kept), and seven resizings of sources and switches. Idle held exactly at vctrl by an ideal follower changed almost nothing (slow 67.0, 95.4 and 76.1%), while ideal current sources gave 90.6 to 101.6%, so the loss is in the sources. At slow and 0.35 V the sink leaves saturation as its tail falls to 0.26 V (its current drops from 535 to about 480 uA during the kick). At slow and 0.85 V the up source has about 0.21 V of headroom and carries more than the sink through the reset overlap. At fast about 10 points are the sources' drain capacitance on the switched tails. Wider switches lifted slow to 87 to 89% at 0.35 V but dropped fast to 74.5 to 76.5% at 0.85 V, and larger sources lost at fast what they gained at slow, so no resizing met 90% at every corner and point.
+  The pump then took a 16 pF idle capacitor (see below) and C2 went down to 0.4 pF for the phase margin at slow, which gives 80.3, 89.6 and 83.2% at tt, 62.2, 90.7 and 72.3% at slow and 83.0, 87.6 and 83.8% at fast (signoff sim, bench pump, 250 MHz). pump_charge stays open with these figures. The fix the accounting points to is a cascode whose gate tracks the corner and vctrl, on sources of lower saturation voltage, so that the sources keep their headroom at the ends of the range while their drains are shielded from the switched tails. The model takes the measured share at each vctrl, so the loop rows are judged with the charge the pump really delivers.
+
+Idle follower peaking at fast
+  With the 8 pF idle capacitor the follower's loop peaked near 90 MHz at fast, which showed as a dip in vctrl's conductance there. The model's R-C fit of the vctrl admittance then missed by 7.1% (limit 5%), and bench model failed at fast. Four branches did not help, since a passive R-C network can't make that dip. A 16 pF idle capacitor slows the follower enough, and the fit is within 3.3% at fast.
+
+Pump enable kick in the loop
+  Into the real vctrl network the cp bench's enable case moves vctrl 2.1 mV at tt, 0.46 mV at slow and 2.5 mV at fast over ten cycles (row pump_enable_step), about as much as the settled move that the 150 ps step itself makes (1.2 to 1.9 mV), so the plan's aim of a step small against the loop's is not met. In the loop runs the turn-on also lifts vctrl by about 13 mV within a nanosecond at slow (0.570 to 0.583 V in the settling run), a charge of about 25 fC on vctrl's fast node that settles into C1 and reaches the oscillator through the feed. The loop then pulls it back, and the settling run is still 2.2 to 3.3 MHz off when the reference steps (signoff sim, bench loop, 250 MHz). The model starts from the same state but has no enable kick, and that difference is part of model_agreement's remainder at slow.
+
+Pump bench tables under one name
+  The pump bench first wrote its three tables with `wrdata pump_v$tag.txt`, which ngspice reads as a file named pump_v. The variable must be written as `{$tag}`.
+
 Dividers
 --------
 
@@ -133,6 +149,9 @@ Model against the settling run, fourth attempt
   The loop bench now runs in the specification's two-run form, and the model is compared with the settling run, whose oscillator follows the same tank law. In `signoff sim signoff/pll.toml loop` at each corner (250 MHz) the model differed by 23.6% at tt, 35.4% at slow and 16.6% at fast. The late tail agrees within 1 ps at slow, but in the first ten cycles after the step the model corrects about 1.4 times faster and undershoots to -33 ps where the settling run reaches -17 ps. The in-lock transistor run corrects at the settling run's rate (8.6 to 9.5 ps a cycle at tt against 8.3 to 8.9), so the settling run stands in for the transistors and the model is what is off.
   Three causes were ruled out with scratch decks built from the loop runs' folders, which are not kept. The behavioural oscillator follows the law within 0.1 MHz at slow. At tt and into a stiff 0.53 V source the detector and pump deliver 321 uA times the phase error, within 3% of the DC current that the model uses, and all of it within 0.6 ns. The idle pump's output admittance at slow matches the disabled one that bench vctrl_ac measures (25.7 against 25.8 pF at 10 kHz).
   In the slow settling run, though, vctrl moves only about half as far in the 3 ns after a pulse as the measured network predicts (an area of about 58 mV ns against 127). With the pump switched on, the vctrl node's admittance is far from the idle one: 23.0 pF at 10 kHz, and 12.3 kohm at +2.8 deg at 4 MHz against 8.4 kohm at -28.6 deg. The pump's output is therefore active during its pulses, and an ideal current source into the idle network overstates the proportional kick. The next step is to give the model the pump's pulse response into the real vctrl network, measured by a detector and pump bench at the corner, in place of a DC current. model_agreement stays open with these figures.
+
+Model against the settling run, fifth attempt
+  The model now follows the varactor's gate through the measured feed, takes the pump's measured charge share, and runs over the settling run's own time from its first compared pair, with the run's start vctrl, first error, pump turn-on and step. On the landed filter at tt this gave 4.25% (signoff sim, bench loop, 250 MHz). On the re-sized pump and filter it gives 15.7% at tt, 21.0% at slow and 13.2% at fast at 250 MHz, and 16.8% at tt at 242.1875 MHz (signoff sim, bench loop). At slow the run drifts by a few ps in the eight cycles after the pump's turn-on and is 3.1 MHz off at the step, where the model is 0.02 MHz off, since the model has no enable kick. After the step the settling run corrects more slowly than the model in the first twenty cycles and its tail stays about 3 ps further below zero. The in-lock transistor runs agree with the model within 6.9 to 10.3% over their ten cycles after the step when the model starts at the last pass's measured offset. model_agreement stays open at slow with 21.0%. The next step is the pump's turn-on kick, made small or given to the model.
 
 Pump enable case started off its voltage at slow
   In the first clean-clone CI run after the pump enable fix, pump_enable_step read 15.45 mV at slow (0.71 mV at tt, within 5 mV at fast): the 1 Gohm hold alone did not set the node, so the disabled pump's leakage put vctrl at 0.93 V, above the 0.85 V that the up source's headroom is sized for. The case now starts vctrl at 0.6 V with an .ic; `signoff sim signoff/pll.toml cp --corner slow` then gave 0.60 mV.

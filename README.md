@@ -124,29 +124,30 @@ The logic bench (`benches/logic/run`, bench `logic`) runs the Verilated logic in
 
 ## Loop model
 
-The model (`model/`) is event driven: reference and feedback edges, pump on and off, and logic clock edges. Between events the vctrl network follows its exact solution for a constant pump current, and the oscillator's phase integrates f(band, vctrl). The Verilated logic runs on the model's clk and fb4 edges. Its parameters are measured at the corner by bench `model` (`benches/loop/run model`):
+The model (`model/`) is event driven: reference and feedback edges, pump on and off, and logic clock edges. Between events the vctrl network follows its exact solution for a constant pump current, and the oscillator's phase integrates f(band, v_gate), where v_gate is the varactor feed's capacitor voltage, itself integrated exactly over each sub-step. The Verilated logic runs on the model's clk and fb4 edges. Its parameters are measured at the corner by bench `model` (`benches/loop/run model`):
 
 | Parameter | Measured by |
 |---|---|
 | tank: code 0 at five vctrl points and the single-bit codes at mid, read from 15 to 18 ns after a settle run | `benches/loop/tank.sp`, oscillator with its top-level loads, fed by the bias block |
 | pump source and sink current against vctrl | `benches/loop/pump.sp` |
-| vctrl admittance of the whole PLL, pump and preset off, 10 kHz to 1 GHz | `benches/vctrl_ac.sp` |
+| vctrl admittance of the whole PLL, pump and preset off, 10 kHz to 1 GHz, and the varactor feed's transfer v(gate)/v(vctrl) | `benches/vctrl_ac.sp` |
+| the pump's charge per pulse into the real vctrl network at 0.35, 0.6 and 0.85 V, as a share of its DC current times the error | `benches/pump.sp` |
 | detector reset pulse | `benches/pfd.sp` |
 | divider delay and range | `benches/fbdiv.sp` |
 | lock_window threshold | `benches/lock_window.sp` |
 | vpreset taps and their resistance | `benches/loop/preset.sp` |
 
-The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same MHz/V at every code. The network is fitted to the measured admittance as C0 and up to three series R-C branches (within 2.7 to 3.8% in the CI run, where each corner took three), and the linear analysis uses the measured samples directly. The open-loop gain is (Icp/2π) Z(jω) 2π|Kvco| / (jω N) with a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law.
+The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same MHz/V at every code. The network is fitted to the measured admittance as C0 and up to three series R-C branches, and the linear analysis uses the measured samples directly. The varactor's gates see vctrl through their 8 kohm feed, so the oscillator follows a single pole fitted to the measured v(gate)/v(vctrl) (34 MHz at slow, 40 MHz at tt and 48 MHz at fast), and the open-loop gain carries the measured transfer itself. The pump delivers its DC current times the share of its charge that bench pump measures at that vctrl, interpolated between the three points. The open-loop gain is (Icp s/2π) Z(jω) H(jω) 2π|Kvco| / (jω N), with s the charge share and H the feed's transfer, and a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law. A known RC feed must lower the open-loop phase by atan(f/fp) within 0.05 deg at 1 to 15 MHz, and the oscillator must lag a vctrl step by the feed's time constant. An 80% charge share must act as a pump 0.8 times as strong.
 
 ## The loop bench
 
 Bench `loop` (`benches/loop/run loop`) runs the loop at the corner in two runs, as the specification allows where the whole settling on transistors takes over 30 minutes a corner (it took about 34 minutes at tt).
 
 1. The tank runs above give the model's band pick and the tank's law at that band, f(band, vctrl) - 32 fref in 10 mV steps (`model law`).
-2. The settling run (`benches/loop/settle.sp`) has the bias block, reference buffer and ref/4 divider, detector, pump, filter, presets, lock_window, fb/4 divider and varactor on transistors, wired and loaded as in `analog/pll.spice`. The varactor's tank side is held at the oscillating common mode, so its gate feed loads vctrl as in the loop. The oscillator is a phase node whose rate is the tank's law at vctrl, and fb rises once every 32 of its cycles through 100 ohm with edges of about 50 ps. A pump-off pass gives the alignment. The run starts at the law's lock point, turns the pump on after the first compared pair, runs 8 cycles in lock and then steps the reference 150 ps earlier. `tools/loopmeas` prints the signed start error (fb late positive) and the largest error over the last 10 of 100 cycles. The start offset is read from the oscillator's phase over the four cycles before the step.
+2. The settling run (`benches/loop/settle.sp`) has the bias block, reference buffer and ref/4 divider, detector, pump, filter, presets, lock_window, fb/4 divider and varactor on transistors, wired and loaded as in `analog/pll.spice`. The varactor's tank side is held at the oscillating common mode, so its gate feed loads vctrl as in the loop. The oscillator is a phase node whose rate is the tank's law at the varactor's gates (the mean of both), not at vctrl, and fb rises once every 32 of its cycles through 100 ohm with edges of about 50 ps. A pump-off pass gives the alignment. The run starts at the law's lock point, turns the pump on after the first compared pair, runs 8 cycles in lock and then steps the reference 150 ps earlier. `tools/loopmeas` prints the signed start error (fb late positive) and the largest error over the last 10 of 100 cycles. The start offset is read from the oscillator's phase over the four cycles before the step.
 3. Beside it, up to three pump-off passes of the whole PLL on transistors trim vctrl to within 2 MHz of 32 x fref. Each pass starts the tank at its oscillating common mode and the varactor gates at vctrl, and reads the frequency from 14 to 18 ns. The feedback dividers have no reset, so `benches/loop/state.spice` sets their state with `.ic`, and their first period is 32 oscillator cycles at every corner.
-4. The in-lock run repeats the last pass with the same alignment, pump turn-on and 8 cycles in lock, and then ten cycles after the same 150 ps step. It prints the supply power over the last four cycles before the step, the tank cycles in every fb period from the pump's turn-on (`loopparams count`), and the share of the step corrected by the tenth cycle (`loopmeas --correction`).
-5. The block runs that the model needs go on beside these, and `model step` starts the model from the band, signed error and offset of the settling run and prints the largest difference over the 100 cycles as a share of the start error.
+4. The in-lock run repeats the last pass with the same alignment, pump turn-on and 8 cycles in lock, and then ten cycles after the same 150 ps step. It prints the supply power over the last four cycles before the step, the tank cycles in every fb period from the pump's turn-on (`loopparams count`), and the share of the step corrected by the tenth cycle (`loopmeas --correction`). The model runs beside it from the same start and prints its largest difference over the ten cycles after the step (inlock_model_error_pct), which judges no row. Because the tank law can be several MHz off the transistor oscillator at the trimmed vctrl, this model starts at the law's vctrl for the last pass's measured offset.
+5. The block runs that the model needs go on beside these. `model step` then runs the model over the settling run's own time from its first compared pair: the network at rest at the run's start vctrl, the first fb edge at the run's measured error, the pump off until the run's turn-on, 8 cycles in lock and the same 150 ps step. It prints the largest difference over the 100 cycles from the step as a share of the step (model_error_pct), and its own offset at the step beside the run's.
 
 `LOOP_FORM=long` (`make loop-long`) runs the earlier form instead, with 100 compared cycles of the whole PLL on transistors. It was last run before the two-run form came in, and not since it moved under that switch.
 
