@@ -15,20 +15,21 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The figures are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit f65d579. Its later changes are to documents and two unused parameter lines of the settling deck, after which a `signoff sim` of bench `loop` at fast gave the same figures. The `signoff sim` runs of bench `loop` at each corner on the same sources gave the same loop figures. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, behavioural oscillator and divider from the tank's fit at the corner), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`.
+Every figure below is from the schematic (no block is drawn yet). The figures are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit 5b653e1, and the `signoff sim` runs of the same benches on the same sources gave the same figures. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, behavioural oscillator and divider from the tank's fit at the corner), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`, and so are pump_charge and model_agreement at slow.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.32 (250 MHz), 4.43 (242.19 MHz) | 4.94, 4.88 | 3.89, 4.06 | model |
-| phase_margin (deg) | at least 50 | 57.5, 57.2 | 54.5, 54.6 | 58.0, 57.8 | model |
+| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 3.95 (250 MHz), 4.13 (242.19 MHz) | 4.63, 4.48 | 3.53, 3.65 | model |
+| phase_margin (deg) | at least 50 | 58.2, 57.4 | 52.4, 53.1 | 60.7, 60.3 | model |
 | lock_time: cold start to lock, band search included (us) | at most 110 | | 86.7 (250 MHz), 89.5 (242.19 MHz) | | model |
-| lock_start: signed phase error at the first compared edge (ps) | at least 100 | 146.5 (250 MHz), 147.1 (242.19 MHz) | 145.9 | 148.9 | schematic, loop (settling run) |
-| start frequency offset of the settling run (MHz), printed | | 1.10, 0.77 | 3.40 | -0.63 | schematic, loop (settling run) |
-| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 9.75, 9.53 | 7.20 | 9.41 | schematic, loop (settling run) |
-| power: supply power of every analog block in lock (mW) | at most 36 | 12.88, 12.79 | 9.54 | 16.07 | schematic, loop (in-lock run) |
+| lock_start: signed phase error at the first compared edge after the step (ps) | at least 100 | 142.4 (250 MHz), 143.0 (242.19 MHz) | 145.3 | 144.2 | schematic, loop (settling run) |
+| offset of the settling run at the step (MHz), run and model, printed | | 3.26 and -0.01, 3.02 and 0.03 | 3.08 and 0.02 | 2.18 and 0.01 | schematic and model, loop |
+| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 16.1, 15.5 | 8.3 | 18.7 | schematic, loop (settling run) |
+| power: supply power of every analog block in lock (mW) | at most 36 | 13.49, 13.40 | 10.03 | 16.81 | schematic, loop (in-lock run) |
 | loop_count: fb periods of other than 32 tank cycles, own row | 0 | 0 of 16, 0 of 16 | 0 of 16 | 0 of 16 | schematic, loop (in-lock run) |
-| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 39.7, 43.1 | 47.4 | 39.8 | schematic, loop (in-lock run) |
-| model_agreement: largest model-settling run difference over the step (% of the start error) | at most 20 | 23.6, 22.3 | 35.4 | 16.6 | model and schematic, loop (open) |
+| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 40.2, 43.3 | 49.4 | 40.0 | schematic, loop (in-lock run) |
+| model_agreement: largest model-settling run difference over the 100 cycles from the step (% of the step) | at most 20 | 15.7, 16.8 | 21.0 (open) | 13.2 | model and schematic, loop |
+| in-lock model difference over the ten cycles after the step (% of the step), printed, judges no row | | 8.0, 10.3 | 6.9 | 9.7 | model and schematic, loop (in-lock run) |
 | logic_bench: failed checks | 0 | 0 | | | logic (RTL) |
 | monitor_accuracy: largest monitor error (counts) | at most 2 | 0 | | | logic (RTL) |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | | logic (RTL) |
@@ -37,40 +38,57 @@ Every figure below is from the schematic (no block is drawn yet). The figures ar
 | band_overlap: smallest overlap of adjacent codes (%) | at least 30 | 62.4 | 62.9 | 63.4 | schematic, vco_bands |
 | band_order: smallest step between codes (MHz) | at least 0 | 41.6 | 48.7 | 36.3 | schematic, vco_bands |
 | fbdiv_range: highest input the chain divides by 32 (GHz), own row | at least 10.3 | above 14 (the sweep's top) | 10.44 | above 14 | schematic, fbdiv |
-| lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.091, 1.104 | 1.368, 1.377 | 0.868, 0.881 | schematic, lock_window |
-| pfd_reset_lag, pfd_reset_lead: detector reset pulse (ns), own rows | 0.25 to 0.5 | 0.358, 0.340 | 0.405, 0.374 | 0.309, 0.300 | schematic, pfd |
+| lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.103, 1.107 | 1.375, 1.382 | 0.876, 0.884 | schematic, lock_window |
+| pfd_reset_lag, pfd_reset_lead: detector reset pulse (ns), own rows | 0.25 to 0.5 | 0.361, 0.326 | 0.410, 0.354 | 0.311, 0.291 | schematic, pfd |
 | pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.19 | 0.56 | 0.10 | schematic, cp |
-| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.40 | | | schematic, cp |
-| pump_enable_step: move of vctrl over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 0.66 | 0.60 | 0.85 | schematic, cp |
+| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.29 | | | schematic, cp |
+| pump_enable_step: move of vctrl in the real vctrl network over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 2.07 | 0.46 | 2.45 | schematic, cp |
+| pump_charge: charge per pulse into the real vctrl network as a share of the pump's own DC current times the error, worst of 0.35, 0.6 and 0.85 V (%), own row | at least 90 | 80.2 (open) | 62.2 (open) | 82.9 (open) | schematic, pump |
 | drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other, kept code half a step plus two counts away (mV), own row | at least 0 | 95.6 | 83.6 | 57.4 | schematic, vco_drift |
 
-The phase error at the detector (ps, fb late positive) every 10 reference cycles of the same settling runs, and of the model started from the same signed error and offset:
+The pump's charge share at each point (%, 250 MHz, the model interpolates between them):
+
+| vctrl | 0.35 V | 0.6 V | 0.85 V |
+|---|---|---|---|
+| tt | 80.3 | 89.6 | 83.2 |
+| slow | 62.2 | 90.7 | 72.3 |
+| fast | 83.0 | 87.6 | 83.8 |
+
+The phase error at the detector (ps, fb late positive) every 10 reference cycles from the step of the same settling runs, and of the model run over the same time from the run's own start:
 
 | Cycle | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 | 80 | 90 | 99 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 250 MHz | 146.5 | 72.2 | 7.5 | -19.1 | -24.7 | -22.6 | -18.8 | -15.1 | -12.1 | -9.8 | -8.2 |
-| tt, 250 MHz, model | 146.5 | 39.7 | -19.5 | -27.7 | -22.1 | -16.3 | -12.1 | -9.2 | -7.0 | -5.3 | -4.1 |
-| tt, 242.1875 MHz | 147.1 | 67.8 | 2.3 | -21.9 | -25.3 | -22.1 | -18.0 | -14.4 | -11.6 | -9.5 | -8.1 |
-| slow, 250 MHz | 145.9 | 72.0 | 7.6 | -14.6 | -16.6 | -14.2 | -11.8 | -10.0 | -8.4 | -7.2 | -6.3 |
-| slow, 250 MHz, model | 145.9 | 23.7 | -32.7 | -29.6 | -20.1 | -15.4 | -12.7 | -10.5 | -8.6 | -7.0 | -5.8 |
-| fast, 250 MHz | 148.9 | 77.3 | 11.8 | -20.3 | -30.4 | -29.5 | -24.4 | -18.5 | -13.4 | -9.4 | -6.8 |
-| fast, 250 MHz, model | 148.9 | 54.0 | -7.6 | -25.4 | -24.7 | -19.1 | -13.6 | -9.2 | -6.1 | -4.0 | -2.7 |
+| tt, 250 MHz | 142.4 | 78.0 | 10.7 | -18.4 | -24.7 | -23.5 | -21.1 | -19.1 | -17.5 | -16.1 | -15.1 |
+| tt, 250 MHz, model | 150.1 | 58.3 | -6.9 | -19.5 | -17.5 | -14.4 | -12.0 | -10.1 | -8.5 | -7.2 | -6.2 |
+| tt, 242.1875 MHz | 143.0 | 73.9 | 5.3 | -21.0 | -24.8 | -22.7 | -20.3 | -18.4 | -16.8 | -15.5 | -14.5 |
+| tt, 242.1875 MHz, model | 150.1 | 51.6 | -11.4 | -19.7 | -16.2 | -13.1 | -10.9 | -9.2 | -7.7 | -6.5 | -5.6 |
+| slow, 250 MHz | 145.3 | 78.1 | 9.4 | -14.4 | -15.2 | -12.5 | -10.9 | -9.9 | -9.1 | -8.3 | -7.7 |
+| slow, 250 MHz, model | 150.1 | 53.7 | -16.9 | -19.7 | -11.6 | -9.0 | -8.3 | -7.5 | -6.6 | -5.7 | -5.1 |
+| fast, 250 MHz | 144.2 | 81.2 | 14.4 | -19.4 | -30.0 | -30.2 | -27.3 | -24.0 | -21.1 | -18.7 | -17.0 |
+| fast, 250 MHz, model | 150.1 | 63.2 | 0.9 | -19.1 | -22.1 | -19.8 | -16.4 | -13.3 | -10.6 | -8.4 | -6.8 |
 
-The in-lock runs on transistors, over the ten cycles after the same step at 250 MHz:
+The in-lock runs on transistors over the ten cycles after the same step at 250 MHz, and the model started from the same state at the last pump-off pass's measured offset:
 
 | Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 145.8 | 145.8 | 143.5 | 138.8 | 132.2 | 124.4 | 115.8 | 106.8 | 97.4 | 87.9 |
-| slow | 140.9 | 138.8 | 135.0 | 129.6 | 122.7 | 114.4 | 105.1 | 95.1 | 84.7 | 74.2 |
-| fast | 143.6 | 142.5 | 139.1 | 133.7 | 127.1 | 119.7 | 111.8 | 103.5 | 94.9 | 86.4 |
+| tt | 141.1 | 139.9 | 137.0 | 132.2 | 126.0 | 118.7 | 110.6 | 102.1 | 93.3 | 84.4 |
+| tt, model | 152.5 | 151.1 | 146.5 | 139.0 | 129.5 | 118.7 | 107.1 | 95.3 | 83.6 | 72.4 |
+| slow | 137.0 | 134.4 | 130.1 | 124.3 | 116.9 | 108.5 | 99.2 | 89.5 | 79.4 | 69.3 |
+| slow, model | 144.8 | 143.0 | 138.2 | 130.5 | 120.6 | 109.3 | 96.9 | 84.2 | 71.5 | 59.0 |
+| fast | 137.9 | 136.5 | 133.2 | 128.2 | 121.8 | 114.7 | 107.0 | 98.9 | 90.8 | 82.7 |
+| fast, model | 146.8 | 144.6 | 139.2 | 131.2 | 121.5 | 110.9 | 99.9 | 89.0 | 78.3 | 68.1 |
 
-pump_mismatch_samples runs at tt, where signoff draws its samples. A design run of the same eight seeds at slow after the pump's enable change gave 1.77% for one sample, over the row's 1.5%, which no row judges. It has not been run at fast since that change.
+pump_mismatch_samples runs at tt, where signoff draws its samples. Design runs of the same seeds on the final pump gave 1.76% for one sample at slow, over the row's 1.5%, and at most 1.25% over three samples at fast, which no row judges. In two of the eight samples at tt the enable step into the real network is 5.2 and 6.8 mV, over pump_enable_step's 5 mV, which that row judges only on the nominal circuit.
+
+In phase at slow the pump's net charge is +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) at vctrl 0.35, 0.6 and 0.85 V, and its output current at fref is 1.84, 2.23 and 6.54 uA (bench cp).
+
+`make loop-long CORNER=tt`, the whole settling on transistors against the model from the same start, has not given figures on the new filter. Its one run was started at low priority beside the CI run and was stopped by the bench's 45-minute time-out while still in its tank and lock window runs, so it judges nothing and no figure of it is given here.
 
 ![phase step of the settling run and of the model](doc/lock.png)
 
 ![oscillator bands](doc/tuning.png)
 
-The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model started from the same signed error and frequency offset (dashed). The model corrects faster in the first ten cycles and undershoots further, so model_agreement stays open at 16 to 35%. The in-lock transistor runs correct at the settling runs' rate over the same ten cycles, so the difference lies in the model, as the failure notes explain. Every corner ends within 10 ps after a slow tail. The band plot is from the band bench. Both are made by `doc/plots.py` from the traces and logs of the runs named above.
+The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model run over the same time from the run's own start (dashed), with the eight cycles in lock before the step. The settling runs leave a slower tail below zero than the model (-8 to -17 ps against -5 to -7 ps by the hundredth cycle), and at slow the model also undershoots further in its first twenty cycles, so model_agreement stays open at slow with 21.0%. The band plot is from the band bench. Both are made by `doc/plots.py` from the traces and logs of the runs named above.
 
 ## Getting started
 
@@ -153,32 +171,33 @@ Bench `loop` (`benches/loop/run loop`) runs the loop at the corner in two runs, 
 
 The arithmetic of both benches (tank frequency and common mode, pump curves, tap resistance, trims, the start alignment) is in `tools/loopparams`, with tests.
 
-Wall times of the model and loop benches in the clean-clone CI run on f65d579, on one ngspice thread a simulation, with the benches and mismatch samples sharing 8 cores (a load of 14 to 23 for most of the run):
+Wall times in the clean-clone CI run on 5b653e1, on one ngspice thread a simulation, with every bench and mismatch sample sharing 8 cores:
 
 | Run | model bench | loop bench | tank runs | settling run | in-lock run |
 |---|---|---|---|---|---|
-| tt, 250 MHz | 26.1 min | 44.3 min | 16.4 min | 22.6 min | 14.8 min |
-| tt, 242.1875 MHz | 25.0 min | 35.9 min | 14.3 min | 14.0 min | 8.3 min |
-| slow, 250 MHz | 26.7 min | 44.2 min | 17.2 min | 22.4 min | 13.7 min |
-| slow, 242.1875 MHz | 25.9 min | | | | |
-| fast, 250 MHz | 28.4 min | 34.5 min | 16.7 min | 13.7 min | 7.7 min |
-| fast, 242.1875 MHz | 25.5 min | | | | |
+| tt, 250 MHz | 25.7 min | 37.7 min | 16.7 min | 17.7 min | 11.0 min |
+| tt, 242.1875 MHz | 25.4 min | 29.6 min | 13.4 min | 12.0 min | 6.4 min |
+| slow, 250 MHz | 25.7 min | 37.6 min | 16.2 min | 18.0 min | 10.3 min |
+| slow, 242.1875 MHz | 26.1 min | | | | |
+| fast, 250 MHz | 25.5 min | 28.4 min | 13.8 min | 11.5 min | 7.0 min |
+| fast, 242.1875 MHz | 25.8 min | | | | |
 
-On a machine running one corner beside it, the loop bench took 13.1 to 14.5 min at tt and 16.9 to 17.5 min at slow and fast (`signoff sim`, both references at once), with the settling run 7.3 to 8.7 min and the in-lock run 4.9 to 5.5 min. The earlier form took 44 to 50 min a corner in CI, 29 of them in its lock run.
+The pump's charge run inside every model and loop run took 3.7 to 4.9 min. On a machine running the three corners' loop benches and one model bench at once (`signoff sim`), the loop bench took 23.8 to 25.8 min a corner.
 
 The block benches in the same run:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| cp | 6.3 min, and 5.1 to 5.8 min for each of the 8 mismatch samples | 7.0 min | 6.6 min |
-| fbdiv | 4.0 min | 6.8 min | 2.8 min |
-| lock_window | 11.1 min | 10.9 min | 9.6 min |
-| pfd | 4.2 min | 3.6 min | 3.7 min |
-| vco_bands | 6.9 min | 6.3 min | 7.3 min |
-| vco_drift | 3.0 min | 2.9 min | 3.0 min |
-| logic (no corners) | 0.7 min | | |
+| cp | 6.6 min, and 4.6 to 6.6 min for each of the 8 mismatch samples | 6.9 min | 7.0 min |
+| pump (both references at once) | 2.3 min | 4.3 min | 2.6 min |
+| fbdiv | 2.4 min | 5.4 min | 2.5 min |
+| lock_window | 8.3 min | 8.3 min | 8.1 min |
+| pfd | 2.2 min | 2.1 min | 2.4 min |
+| vco_bands | 6.5 min | 6.4 min | 6.8 min |
+| vco_drift | 2.3 min | 2.1 min | 2.1 min |
+| logic (no corners) | 0.8 min | | |
 
-The whole of CI took 74 minutes (4462 s), 11 of them for the two planted faults, which were both caught. The spec benches took 62 minutes, and the loop benches set that time, since every bench of every corner runs at once and the machine is loaded about twofold. In the two-run form no loop run takes more than 9 minutes on a lightly loaded machine, and the tank runs before the band pick and the lock_window search beside them set the bench's time. CI still runs past its 30-minute aim.
+The whole of CI took 67 minutes (4026 s), of which the spec benches took 58 minutes and the two planted faults 8 minutes, both caught. The loop and model benches set that time. CI still runs past its 30-minute aim.
 
 ## Blocks
 
@@ -189,38 +208,42 @@ Each block is one file in `analog/`, with its own bench in `benches/`. Figures a
 | bias | Icp x R over corners, against its design value | 0.988 | 0.933 | 0.981 | bias |
 | bias | ib_cp from the VGS/R branch alone (25 uA at tt), falling at hot | 24.6 uA | 20.8 uA | 27.4 uA | bias |
 | refbuf | sharp edges into the detector and div4 | 74.5 ps delay, 25 ps edges | 99.6 ps, 35 ps | 57.3 ps, 19 ps | refbuf |
-| pfd | reset pulse 0.25 to 0.5 ns (own rows) | 0.34 to 0.36 ns | 0.37 to 0.40 ns | 0.30 to 0.31 ns | pfd |
-| cp | Icp at 0.6 V, 13.2 x ib_cp from the bias block | 332 uA | 276 uA | 375 uA | cp |
-| cp | up/down mismatch over 0.35 to 0.85 V under 1.5% (own rows), nominal and worst of 8 mismatch samples | 0.20%, 1.33% | 0.61%, 1.33% | 0.11%, 1.29% | cp |
-| lpf | R 8.5 kohm, C1 22 pF, drawn C2 0.2 pF | 8.52k, 22.0p, 0.204p | 9.55k, 24.2p, 0.224p | 7.61k, 19.8p, 0.185p | vpreset |
-| vctrl node | capacitance of the whole node, pump and preset off, at 10 kHz, 1 MHz and 4 MHz | 23.4, 10.6, 2.33 pF | 25.7, 9.26, 2.15 pF | 21.1, 11.7, 2.55 pF | vctrl_ac |
-| vpreset | taps, and C1 settled to 99% from 0 V within the 2.1 us bias settle | 0.349, 0.599, 0.848 V, 1.02 us | 0.333, 0.569, 0.804 V, 1.27 us | 0.367, 0.630, 0.892 V, 0.81 us | vpreset |
+| pfd | reset pulse 0.25 to 0.5 ns (own rows) | 0.33 to 0.36 ns | 0.35 to 0.41 ns | 0.29 to 0.31 ns | pfd |
+| cp | Icp over 0.35 to 0.85 V, 26.4 x ib_cp from the bias block | 645 to 669 uA | 534 to 558 uA | 722 to 757 uA | cp |
+| cp | up/down mismatch over 0.35 to 0.85 V under 1.5% (own rows), nominal and worst of 8 mismatch samples | 0.19%, 1.29% | 0.56%, 1.76% (design run) | 0.10%, 1.25% of 3 (design run) | cp |
+| cp | charge per pulse into the real vctrl network, worst of 0.35, 0.6 and 0.85 V (own row pump_charge, at least 90%) | 80.2% | 62.2% | 82.9% | pump |
+| lpf | R 4.25 kohm, C1 65 pF, drawn C2 0.4 pF | 4.30k, 64.9p, 0.404p | 4.81k, 71.4p, 0.444p | 3.84k, 58.4p, 0.365p | vpreset |
+| vctrl node | capacitance of the whole node, pump and preset off, at 10 kHz, 1 MHz and 4 MHz | 67.4, 18.4, 3.76 pF | 74.0, 15.3, 3.56 pF | 60.7, 21.8, 4.05 pF | vctrl_ac |
+| varactor feed | pole of v(gate)/v(vctrl), fitted | 40.4 MHz | 34.2 MHz | 47.7 MHz | vctrl_ac |
+| vpreset | taps, and C1 settled to 99% from 0 V within the 2.1 us bias settle (worst tap) | 0.349, 0.599, 0.848 V, 1.51 us | 0.333, 0.568, 0.804 V, 1.88 us | 0.367, 0.630, 0.892 V, 1.21 us | vpreset |
 | vco_core | start-up margin 2 at slow, coil Q 10 | 4.3 (code 0), 2.05 (code 31) | 3.0 (code 0), 1.21 (code 31) | 5.5, 2.9 | vco_tune |
 | varactor | span at least 2.4 LSB at tt, 2.2 at slow (at 8.0 GHz) | 3.39 | 3.86 | 3.20 | vco_tune |
 | varactor | Kvco at 8.0 GHz | -335 MHz/V | -436 MHz/V | -290 MHz/V | vco_tune |
 | cmldiv2, fbdiv | divides by 32 up to at least 10.3 GHz at the tank's swing (own row fbdiv_range) | above 14 GHz | 10.44 GHz | above 14 GHz | fbdiv |
 | fbdiv | delay from the tank's crossing to fb, first period from the loop's state | 0.648 ns, 31.99 cycles | 0.859 ns, 32.00 | 0.500 ns, 31.99 | fbdiv |
 | cml2cmos | duty 50 ±5% at 4 GHz | 50.5% | 50.6% | 51.3% | fbdiv |
-| lock_window | shortest up and dn pulse flagged, 0.8 to 1.5 ns (own rows) | 1.091, 1.104 ns | 1.367, 1.377 ns | 0.867, 0.881 ns | lock_window |
+| lock_window | shortest up and dn pulse flagged, 0.8 to 1.5 ns (own rows) | 1.103, 1.107 ns | 1.375, 1.382 ns | 0.876, 0.884 ns | lock_window |
 | lock_window | reset pulses flagged over 32 lock-like cycles, load on up and dn | 0, 3.6 fF | 0, 3.4 fF | 0, 3.8 fF | lock_window |
 | outbuf | 0.5 V peak differential into 120 fF a side | 0.68 V | 0.53 V | 0.77 V | outbuf |
 | outbuf | tank load at most 25 fF a side | 21.3 fF | 19.4 fF | 23.9 fF | outbuf |
 | div4 | ref/4 starts without reset | 62.5 MHz | 62.5 MHz | 62.5 MHz | div4 |
 
-Power at tt from the block benches: vco_core 2.2 mW (a 2 mA tail, which the headroom of two stacked gate-source drops sets), cmldiv2 with cml2cmos 4.6 mW, TSPC dividers 0.48 mW, outbuf 5.6 mW, cp 0.81 mW idle, bias 0.34 mW. The tuning bench (vco_tune) loads the tank with 45 fF a side in place of the buffer and divider, and the band bench (vco_bands) with the real blocks. The band bench at slow after the divider change gives 7.113 to 9.288 GHz with 62.9% overlap.
+Power at tt from the block benches: vco_core 2.2 mW (a 2 mA tail, which the headroom of two stacked gate-source drops sets), cmldiv2 with cml2cmos 4.6 mW, TSPC dividers 0.48 mW, outbuf 5.6 mW, cp about 2.2 mW idle (1.82 mA, since the pump runs at twice its earlier current with a follower of ten times its amplifier's current), bias 0.34 mW. The tuning bench (vco_tune) loads the tank with 45 fF a side in place of the buffer and divider, and the band bench (vco_bands) with the real blocks. The band bench at slow after the divider change gives 7.113 to 9.288 GHz with 62.9% overlap.
 
 The bank's switches follow the technique of Sadhu and Harjani, "Capacitor Bank Design for Wide Tuning Range LC VCOs: 850MHz-7.1GHz (157%)", Section IV.a. Each bit's switch is sized so that tank Q at the code where that bit first switches in keeps phase noise within 1 dB of code 0 (switch Q of 14, 14, 11.5, 9.6 and 8.7 for bits 0 to 4). The switches hold 87 fF of off capacitance a side against 143 fF for proportional sizing, so 57 fF (40%) is saved, and each bit's MIM is corrected for its switch's off capacitance.
 
 ## Open items
 
-- The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`, together with R3-3, R3-8 and R3-10 of the third review.
-- model_agreement is 23.6% at tt, 35.4% at slow and 16.6% at fast against 20% (250 MHz). The model corrects faster than the settling run in the first ten cycles after the step, and the in-lock transistor run corrects at the settling run's rate. The model's pump is an ideal current into the idle vctrl node's admittance, while the node's admittance with the pump switched on is far from the idle one. Four attempts and this analysis are in `doc/failures.rst`.
-- The settling run's lock error is 7 to 10 ps, against 1.0 to 5.0 ps in the whole-transistor runs of the earlier form (clean-clone CI on a837d17), because its tail after the undershoot decays more slowly. The rows hold with 10 ps of margin, and the tail's cause has not been found yet.
+- The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`, together with R3-3, R3-8 and R3-10 of the third review and R4-5 to R4-8 of the fourth.
+- pump_charge is 80.2% at tt, 62.2% at slow and 82.9% at fast against 90%. At the ends of the control range the pump's sources leave saturation, and at fast their drain capacitance on the switched tails takes the rest. Three attempts and the charge accounting are in `doc/failures.rst`. The model takes the measured share, so the loop rows are judged with the charge the pump delivers.
+- model_agreement is 21.0% at slow against 20% (15.7% at tt and 13.2% at fast). The pump's turn-on lifts vctrl about 13 mV within a nanosecond, which the model does not hold, so the settling run is 2.2 to 3.3 MHz off at the step while the model is on target. pump_enable_step (2.1, 0.46 and 2.5 mV) is about as large as the move of the step itself, not small against it.
+- The settling run's lock error is 8 to 19 ps (18.7 ps at fast against 20), because its tail below zero decays more slowly than the model's. The cause has not been found yet.
+- The phase margin at slow is 52.4 deg, above the row's 50 deg but under the plan's aim of 55 deg. C2 went from 0.8 to 0.4 pF for it, at a cost of 2 to 6 points of pump_charge.
 - At slow the tank swings only 0.17 V a side at code 31 and vctrl 0.85 V, and the divider chain needs about 0.25 V there, so the self-test's top tap on code 31 would miscount at slow. It comes with the start-up work of R3-10.
 - The divider's range at slow is 10.44 GHz, 1.3% over its row. The first TSPC stage, fed by the converter's distorted duty near 5.5 GHz, sets that limit.
 - The oscillator's start-up margin at slow is 1.2 at code 31, against the plan's 2.
 - lock_detect needs 7 windows without pulse_long, not the plan's 4, so an oscillator parked 0.5 MHz off is never called locked at a 1.5 ns threshold. An oscillator parked 0.3 MHz off can still read as locked, and no case of the logic bench holds that.
-- A lost reference leaves the detector's dn high, and the pump lifts vctrl to the rail within about 8 ns, long before the watchdog (about 0.5 us) turns the pump off and holds vctrl at mid.
+- A lost reference leaves the detector's fb flip-flop set, and the pump lifts vctrl to the rail within about 8 ns, long before the watchdog (about 0.5 us) turns the pump off and holds vctrl at mid.
 - Some figures are still computed in the decks rather than in tested code. They are listed under deck_arithmetic in `signoff/pending`.
 
 ## Files
