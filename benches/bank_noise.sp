@@ -39,6 +39,7 @@ xreplica drive_p drive_n ib_replica vdd_replica 0 vco_core
 * Bit replicas, with the MIM and switch sizes of the bank. Each on branch (MIM and switch to
 * ground, gate at vdd) gives the bit's switch Q, and each off switch, its drain at vdd as in
 * the bank, gives its off capacitance. The proportional switches are 8.9u x 2^k.
+* The sizes are copied, so they must follow any change to the bank.
 .subckt bit_on drive vdd mim=1u w=1u ng=1
 xc drive sw cap_cmim w={mim} l={mim}
 xn sw vdd 0 0 sg13_lv_nmos w={w} l=0.13u ng={ng}
@@ -77,6 +78,7 @@ xprop2 prop2 0 0 0 sg13_lv_nmos w=35.6u l=0.13u ng=16
 xprop3 prop3 0 0 0 sg13_lv_nmos w=71.2u l=0.13u ng=32
 xprop4 prop4 0 0 0 sg13_lv_nmos w=142.4u l=0.13u ng=64
 
+* 60 mV start about the tank's common mode, read from the operating point
 .param tank_cm=0.75
 .ic v(outp)={tank_cm+0.03} v(outn)={tank_cm-0.03}
 .options method=trap
