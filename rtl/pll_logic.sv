@@ -170,6 +170,7 @@ module pll_logic (
     logic [1:0] fail_reason;
     logic       st_busy;
     logic       st_done;
+    logic       st_abort;
     logic       ref_lost;
     logic       vc_hold_request;
     logic       vc_lo_request;
@@ -213,6 +214,7 @@ module pll_logic (
         .fail_reason         (fail_reason),
         .st_busy             (st_busy),
         .st_done             (st_done),
+        .st_abort            (st_abort),
         .ref_lost            (ref_lost)
     );
 
@@ -227,9 +229,9 @@ module pll_logic (
     assign vc_hi   = vc_hi_request && !stopped;
 
     // Registers
-    logic [11:0] status;
+    logic [12:0] status;
 
-    assign status = {ref_lost, test_nonmonotonic, test_gap, st_done, st_busy,
+    assign status = {st_abort, ref_lost, test_nonmonotonic, test_gap, st_done, st_busy,
                      fail_reason, cal_fail, cal_done, cal_busy, lol_flag, lock_flag};
 
     registers register_file (

@@ -17,7 +17,7 @@ module registers (
     output logic        clear_lol,
     output logic [4:0]  reach,
     output logic [5:0]  st_index,
-    input  logic [11:0] status,
+    input  logic [12:0] status,
     input  logic [4:0]  band,
     input  logic [11:0] monitor_count,
     input  logic [11:0] st_count,
@@ -41,7 +41,7 @@ module registers (
     always_comb begin
         case (reg_addr)
             CTRL:     read_value = {14'd0, auto_recal, 1'b0};
-            STATUS:   read_value = {4'd0, status};
+            STATUS:   read_value = {3'd0, status};
             BAND:     read_value = {11'd0, band};
             COUNT:    read_value = {4'd0, monitor_count};
             REACH:    read_value = {11'd0, reach};

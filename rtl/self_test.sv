@@ -2,7 +2,7 @@
 // vctrl at the low tap and then the high tap, settle, count 1024 cycles and store the
 // count at 2*code + tap. A gap is flagged when code k+1 at the low tap counts below code
 // k at the high tap, and a non-monotonic step when code k+1 does not count below code k
-// at the same tap.
+// at the same tap. Entries the test has not reached read 0.
 
 module self_test #(
     parameter int SETTLE_CYCLES = 16
@@ -73,6 +73,9 @@ module self_test #(
                     index        <= '0;
                     gap          <= 1'b0;
                     nonmonotonic <= 1'b0;
+                    for (int i = 0; i < 64; i++) begin
+                        results[i] <= '0;
+                    end
                 end
 
                 SETTLE: begin

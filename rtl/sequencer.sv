@@ -1,7 +1,8 @@
 // The sequencer runs calibration, lock and self-test. A calibration waits 128 cycles with
 // vctrl held at mid, runs the band search, holds vctrl at the tap beyond the lock point for
 // 16 cycles and then closes the loop and waits for lock. When it fails we leave the pump
-// off and vctrl at mid. A self-test runs only on request and is followed by a new calibration.
+// off and vctrl at mid. A self-test runs only on request and is followed by a new calibration,
+// also when a lost reference aborts it.
 
 module sequencer #(
     parameter int BIAS_CYCLES  = 128,
@@ -51,6 +52,7 @@ module sequencer #(
     output logic [1:0]  fail_reason,
     output logic        st_busy,
     output logic        st_done,
+    output logic        st_abort,
     output logic        ref_lost
 );
 
@@ -97,6 +99,7 @@ module sequencer #(
     logic test_allowed;
     logic start_calibration;
     logic start_test;
+    logic test_abort;
 
     assign test_allowed      = state == TRACK || state == FAILED;
     assign start_calibration = state != SELF_TEST
@@ -104,6 +107,11 @@ module sequencer #(
                                    || (ref_event && auto_recal)
                                    || (state == TRACK && lock_lost && auto_recal));
     assign start_test        = selftest && test_allowed && !start_calibration;
+
+    // A lost reference ends the self-test. The alarm passes two flops as the monitor's
+    // samples do and a count takes one register more, so the test has stopped before a
+    // count that spans the stop can reach it.
+    assign test_abort        = state == SELF_TEST && ref_event;
 
     assign search_enable = state == SEARCH;
     assign lock_enable   = state == LOCK_WAIT || state == TRACK;
@@ -123,16 +131,24 @@ module sequencer #(
             cal_fail    <= 1'b0;
             fail_reason <= '0;
             st_done     <= 1'b0;
-        end else if (start_calibration || (state == SELF_TEST && test_done)) begin
+            st_abort    <= 1'b0;
+        end else if (start_calibration || test_abort || (state == SELF_TEST && test_done)) begin
             state       <= SETTLE;
             timer       <= '0;
             cal_done    <= 1'b0;
             cal_fail    <= 1'b0;
             fail_reason <= '0;
-            if (state == SELF_TEST) st_done <= 1'b1;
+
+            // The last window can close just after the reference returns, so done and the
+            // abort may come together. The abort wins.
+            if (state == SELF_TEST) begin
+                st_done  <= !test_abort;
+                st_abort <= test_abort;
+            end
         end else if (start_test) begin
-            state   <= SELF_TEST;
-            st_done <= 1'b0;
+            state    <= SELF_TEST;
+            st_done  <= 1'b0;
+            st_abort <= 1'b0;
         end else begin
             case (state)
                 SETTLE: begin
