@@ -25,13 +25,13 @@ constexpr uint16_t recal_bit = 1 << 0, auto_recal_bit = 1 << 1, selftest_bit = 1
 struct Status {
     bool lock, lol, cal_busy, cal_done, cal_fail;
     int fail_reason;
-    bool st_busy, st_done, st_gap, st_nonmono, ref_lost;
+    bool st_busy, st_done, st_gap, st_nonmono, ref_lost, st_abort;
 };
 
 Status decode(uint16_t word)
 {
     auto bit = [&](int k) { return bool(word >> k & 1); };
-    return {bit(0), bit(1), bit(2), bit(3), bit(4), word >> 5 & 3, bit(7), bit(8), bit(9), bit(10), bit(11)};
+    return {bit(0), bit(1), bit(2), bit(3), bit(4), word >> 5 & 3, bit(7), bit(8), bit(9), bit(10), bit(11), bit(12)};
 }
 
 // Limits
@@ -633,15 +633,15 @@ void reset_in_search(Bench &bench, Checks &checks)
     checks.expect(!run.pins().lol, "lol high after the reset");
 }
 
-// The end of each self-test window, from the band and tap pins. The pins move two
-// cycles after a window ends, and three after the last one.
-std::vector<long> self_test_windows(const Run &run, size_t from, Checks &checks, const std::string &where)
+// Band and tap settings of the pins from a change on, with the clk edge of each
+struct Setting {
+    int band;
+    bool lo, hi, hold;
+    long edge;
+};
+
+std::vector<Setting> pin_settings(const Run &run, size_t from)
 {
-    struct Setting {
-        int band;
-        bool lo, hi, hold;
-        long edge;
-    };
     std::vector<Setting> settings;
     for (size_t i = from; i < run.changes.size(); ++i) {
         const auto &pins = run.changes[i].pins;
@@ -650,6 +650,14 @@ std::vector<long> self_test_windows(const Run &run, size_t from, Checks &checks,
             || settings.back().hi != next.hi || settings.back().hold != next.hold)
             settings.push_back(next);
     }
+    return settings;
+}
+
+// The end of each self-test window, from the band and tap pins. The pins move two
+// cycles after a window ends, and three after the last one.
+std::vector<long> self_test_windows(const Run &run, size_t from, Checks &checks, const std::string &where)
+{
+    auto settings = pin_settings(run, from);
     std::vector<long> ends;
     size_t first = 0;
     while (first < settings.size() && !(settings[first].band == 0 && settings[first].lo))
@@ -779,7 +787,136 @@ void self_tests(Bench &bench, Checks &checks)
     }
 }
 
-// 9. A code above the divider's range, visited by the search and by the self-test
+// The clk edge at which the pins moved to each self-test entry, in order, until they
+// leave the test's taps
+std::vector<long> self_test_entries(const Run &run, size_t from)
+{
+    auto settings = pin_settings(run, from);
+    size_t first = 0;
+    while (first < settings.size() && !(settings[first].band == 0 && settings[first].lo))
+        ++first;
+    std::vector<long> entries;
+    for (size_t i = first; i < settings.size() && entries.size() < 64; ++i) {
+        int index = int(entries.size());
+        const auto &setting = settings[i];
+        if (setting.hold || setting.band != index / 2 || setting.lo == bool(index & 1) || setting.hi != bool(index & 1))
+            break;
+        entries.push_back(setting.edge);
+    }
+    return entries;
+}
+
+// Where a reference stop falls in the self-test: the entry (2 x code + tap), and the logic
+// cycles from the last clk edge before the stop to the edge that takes the entry's count
+struct TestStop {
+    int entry;
+    long cycles_left;
+};
+
+// 9. Reference stopped for 20 us during the self-test on a good bank
+void self_test_stops(Bench &bench, Checks &checks)
+{
+    // The middle of a count and of a settle, then a window's last cycles. From 4 cycles left
+    // the count takes in the fb4 edges of the stop, and with 1 it is stored before the alarm
+    // reaches the logic.
+    const std::vector<TestStop> stops = {
+        {32, long_window / 2}, {9, long_window + 8}, {3, 1}, {4, 2}, {5, 3}, {6, 4}, {7, 5}};
+    const auto &p = bench.nominal;
+    long stop_cycles = reference_cycles(p, 20);
+
+    Run run(bench.plant);
+    if (!cold_start_lock(run, checks, "cold start"))
+        return;
+
+    for (const auto &stop : stops) {
+        std::string where = format("stop %ld cycles before the count of code %d at tap %d", stop.cycles_left,
+                                   stop.entry / 2, stop.entry & 1);
+
+        // Entry 0 settles a cycle longer than the rest, so the spacing is taken from 1 to 2
+        size_t from = run.changes.size();
+        run.write(ctrl, selftest_bit);
+        run.cycles(4 * long_window, [&] { return run.pins().band == 1 && run.pins().vc_lo; });
+        auto entries = self_test_entries(run, from);
+        if (entries.size() < 3) {
+            checks.expect(false, where + ": the self-test did not reach code 1");
+            return;
+        }
+        long spacing = entries[2] - entries[1];
+        long first_count = entries[1] - 2;
+        auto count_edge = [=](int entry) { return first_count + entry * spacing; };
+        long last_edge = count_edge(stop.entry) - stop.cycles_left;
+        run.cycles(last_edge + 1 - run.edges());
+        if (run.edges() - 1 != last_edge) {
+            checks.expect(false, format("%s: the run stopped after clk edge %ld, not %ld", where.c_str(), run.edges() - 1,
+                                        last_edge));
+            return;
+        }
+
+        // Stop from just after this clk edge
+        double period = run.loop.reference_period();
+        double start = run.loop.time() + period / 2;
+        double until = start + stop_cycles * period;
+        run.loop.scenario().reference_stops.push_back({start, until});
+        run.references(stop_cycles + 1);
+        run.cycles(8);
+        const auto &clk = run.loop.clk_rising_edges();
+        checks.expect(long(clk.size()) > last_edge + 1 && clk[last_edge + 1] >= until,
+                      where + ": a clk edge came during the stop, or none after it");
+
+        auto shown = self_test_entries(run, from);
+        bool regular = long(shown.size()) == stop.entry + 1;
+        for (size_t k = 1; k < shown.size(); ++k)
+            regular &= shown[k] == first_count + 2 + long(k - 1) * spacing;
+        checks.expect(regular, format("%s: the pins showed %zu entries, not %d at a spacing of %ld cycles", where.c_str(),
+                                      shown.size(), stop.entry + 1, spacing));
+
+        auto s = run.read_status();
+        checks.expect(s.st_abort && !s.st_done && !s.st_busy && !s.st_gap && !s.st_nonmono && s.ref_lost && s.cal_busy,
+                      format("%s: STATUS st_abort %d st_done %d st_busy %d st_gap %d st_nonmono %d ref_lost %d cal_busy %d",
+                             where.c_str(), s.st_abort, s.st_done, s.st_busy, s.st_gap, s.st_nonmono, s.ref_lost,
+                             s.cal_busy));
+
+        // Stored entries: counts of windows that closed before the stop, then zeros
+        int stored = 0;
+        bool zeros = true;
+        for (int index = 0; index < 64; ++index) {
+            run.write(st_index, uint16_t(index));
+            long count = run.read(st_count) & 0xfff;
+            if (count == 0 || stored != index || index > stop.entry) {
+                zeros &= count == 0;
+                continue;
+            }
+            ++stored;
+            long edge = count_edge(index);
+            if (edge - 3 > last_edge) {
+                checks.expect(false, format("%s: entry %d holds %ld, though its window had not closed before the stop",
+                                            where.c_str(), index, count));
+                continue;
+            }
+            long truth = true_count(run.loop, edge);
+            checks.expect(std::labs(count - truth) <= monitor_tolerance,
+                          format("%s: entry %d stored %ld against %ld fb4 edges", where.c_str(), index, count, truth));
+        }
+        checks.expect(zeros && (stored == stop.entry || stored == stop.entry + 1),
+                      format("%s: %d entries stored before a zero, %s after them", where.c_str(), stored,
+                             zeros ? "zeros" : "counts"));
+        std::fprintf(stderr, "logic_bench: a stop %ld cycles before the count of entry %d left %d entries stored, "
+                     "st_abort %d\n", stop.cycles_left, stop.entry, stored, s.st_abort);
+
+        // A new calibration without auto_recal
+        if (!cold_start_lock(run, checks, where + ", after the reference returned", until))
+            return;
+        run.write(ctrl, clear_lol_bit);
+        run.cycles(2);
+    }
+
+    auto s = self_test(bench, run, checks, "after the stops");
+    checks.expect(s.st_done && !s.st_abort && !s.st_gap && !s.st_nonmono && !s.ref_lost,
+                  format("after the stops: STATUS st_done %d st_abort %d st_gap %d st_nonmono %d ref_lost %d", s.st_done,
+                         s.st_abort, s.st_gap, s.st_nonmono, s.ref_lost));
+}
+
+// 10. A code above the divider's range, visited by the search and by the self-test
 void divider_range(Bench &bench, Checks &checks)
 {
     const auto &p = bench.nominal;
@@ -830,7 +967,7 @@ void divider_range(Bench &bench, Checks &checks)
     }
 }
 
-// 10. Register access
+// 11. Register access
 void registers(Bench &bench, Checks &checks)
 {
     Run run(bench.plant);
@@ -902,6 +1039,7 @@ int main(int argc, char **argv)
         bench.run_case("reference_stop", [&](Checks &c) { reference_stop(bench, c); });
         bench.run_case("reset_in_search", [&](Checks &c) { reset_in_search(bench, c); });
         bench.run_case("self_test", [&](Checks &c) { self_tests(bench, c); });
+        bench.run_case("self_test_reference_stop", [&](Checks &c) { self_test_stops(bench, c); });
         bench.run_case("divider_range", [&](Checks &c) { divider_range(bench, c); });
         bench.run_case("registers", [&](Checks &c) { registers(bench, c); });
 
