@@ -15,7 +15,8 @@ module freq_monitor (
     output logic        window_start,
     output logic        window_done,
     output logic [11:0] window_count,
-    output logic [11:0] monitor_count
+    output logic [11:0] monitor_count,
+    output logic        reference_gap
 );
 
     localparam logic [10:0] SHORT_WINDOW = 11'd256;
@@ -43,6 +44,7 @@ module freq_monitor (
     logic [11:0] gray_sync;
     logic [11:0] sync_binary;
     logic [11:0] edges;
+    logic [11:0] step;
 
     always_comb begin
         for (int i = 0; i < 12; i++) begin
@@ -61,6 +63,13 @@ module freq_monitor (
             edges     <= sync_binary;
         end
     end
+
+    // fb4 stays below 1.2 times clk over the bank, so the count moves by 0 to 2 a cycle,
+    // and a step of 4 or more means clk stood still while fb4 ran on. We leave the flag
+    // unregistered, so it comes with the watchdog's alarm and a cycle ahead of the count
+    // that spans the gap.
+    assign step          = sync_binary - edges;
+    assign reference_gap = step > 12'd3;
 
     // Requested windows
     logic        active;

@@ -47,6 +47,7 @@ module pll_logic (
     logic        window_done;
     logic [11:0] window_count;
     logic [11:0] monitor_count;
+    logic        reference_gap;
 
     logic        search_enable;
     logic        search_window_enable;
@@ -87,7 +88,8 @@ module pll_logic (
         .window_start  (window_start),
         .window_done   (window_done),
         .window_count  (window_count),
-        .monitor_count (monitor_count)
+        .monitor_count (monitor_count),
+        .reference_gap (reference_gap)
     );
 
     logic [4:0] reach;
@@ -186,6 +188,7 @@ module pll_logic (
         .heartbeat           (heartbeat),
         .alarm               (alarm),
         .acknowledge         (acknowledge),
+        .reference_gap       (reference_gap),
         .search_enable       (search_enable),
         .search_done         (search_done),
         .search_out_of_reach (search_out_of_reach),

@@ -19,6 +19,7 @@ module sequencer #(
     output logic        heartbeat,
     input  logic        alarm,
     output logic        acknowledge,
+    input  logic        reference_gap,
 
     output logic        search_enable,
     input  logic        search_done,
@@ -108,10 +109,11 @@ module sequencer #(
                                    || (state == TRACK && lock_lost && auto_recal));
     assign start_test        = selftest && test_allowed && !start_calibration;
 
-    // A lost reference ends the self-test. The alarm passes two flops as the monitor's
-    // samples do and a count takes one register more, so the test has stopped before a
-    // count that spans the stop can reach it.
-    assign test_abort        = state == SELF_TEST && ref_event;
+    // A lost reference ends the self-test, whether the watchdog reports it or the monitor's
+    // count jumps over a stop too short for the watchdog. Both come through two flops as the
+    // monitor's samples do, and a count takes one register more, so the test has stopped
+    // before a count that spans the stop can reach it.
+    assign test_abort        = state == SELF_TEST && (ref_event || reference_gap);
 
     assign search_enable = state == SEARCH;
     assign lock_enable   = state == LOCK_WAIT || state == TRACK;
