@@ -43,7 +43,10 @@ constexpr long search_cycles = 4096;   // bias settle, search and nearer of two,
 constexpr long watchdog_fb4_cycles = 36;   // 3 to see the heartbeat stop, 32 idle, 1 spare
 constexpr long lol_windows = 3;
 constexpr long monitor_tolerance = 2;
+constexpr long normal_step = 2;   // fb4 edges in one logic cycle, 4 is a reference gap
 constexpr double park_lol_offset = 20e6;
+constexpr double second_reference = 242.1875e6;
+constexpr double fastest_code = 9.3e9;   // code 0 at the low tap, top of the tuning range
 
 std::string format(const char *pattern, ...)
 {
@@ -697,6 +700,19 @@ Status self_test(Bench &bench, Run &run, Checks &checks, const std::string &wher
             break;
         }
 
+    // fb4 edges in one logic cycle, which the monitor takes as a reference gap from 4
+    if (first && last) {
+        const auto &clk = run.loop.clk_rising_edges();
+        long largest = 0;
+        for (long k = first->edge + 1; k <= last->edge; ++k)
+            largest = std::max(largest, run.loop.fb4_edges_between(clk[k - 1], clk[k]));
+        std::fprintf(stderr, "logic_bench: %s self-test at most %ld fb4 edges in one logic cycle\n", where.c_str(),
+                     largest);
+        checks.expect(largest <= normal_step,
+                      format("%s: %ld fb4 edges in one logic cycle, above %ld", where.c_str(), largest, normal_step));
+    }
+    checks.expect(!s.st_abort, where + ": the self-test aborted");
+
     auto ends = self_test_windows(run, from, checks, where);
     if (ends.empty())
         return s;
@@ -755,8 +771,9 @@ void self_tests(Bench &bench, Checks &checks)
         std::string name;
         TankEdit edit;
         bool gap, nonmonotonic;
+        double fref = 0;   // Hz, 0 keeps the nominal reference
     };
-    std::vector<Bank> banks(3);
+    std::vector<Bank> banks(4);
     banks[0].name = "good bank";
     banks[1].name = "bank with a gap";
     banks[1].edit.bit_scale[4] = 1.5;
@@ -765,8 +782,15 @@ void self_tests(Bench &bench, Checks &checks)
     banks[2].edit.bit_scale[4] = 0.8;
     banks[2].nonmonotonic = true;
 
+    // The top of the tuning range against the slower reference gives fb4's largest
+    // step per logic cycle
+    banks[3].name = "9.3 GHz bank at 242 MHz";
+    banks[3].edit.frequency_scale = fastest_code / bench.plant.tank.frequency(0, bench.nominal.tap_lo);
+    banks[3].fref = second_reference;
+
     for (auto &bank : banks) {
-        auto plant = bench.plant_for(edit_tank(bench.nominal, bank.edit));
+        auto p = bank.fref > 0 ? bench.at_reference(bank.fref) : bench.nominal;
+        auto plant = bench.plant_for(edit_tank(p, bank.edit));
         auto shape = bank_shape(plant);
         checks.expect(shape.gap == bank.gap && shape.nonmonotonic == bank.nonmonotonic,
                       bank.name + ": the tank law gives other flags than the bank is meant to have");
@@ -806,31 +830,48 @@ std::vector<long> self_test_entries(const Run &run, size_t from)
     return entries;
 }
 
-// Where a reference stop falls in the self-test: the entry (2 x code + tap), and the logic
-// cycles from the last clk edge before the stop to the edge that takes the entry's count
+// Where a reference stop falls in the self-test: the entry (2 x code + tap), the logic
+// cycles from the last clk edge before the stop to the edge that takes the entry's count,
+// and the stop's length. A stop at the wrap instead waits in a count until the monitor's
+// Gray counter is about to wrap, and finds its entry from there.
 struct TestStop {
     int entry;
     long cycles_left;
+    double microseconds;
+    bool at_wrap = false;
 };
 
-// 9. Reference stopped for 20 us during the self-test on a good bank
+// The monitor's fb4 Gray counter just after a time. It starts on the third fb4 edge,
+// since the first two release its reset.
+constexpr long gray_modulus = 4096;
+
+long gray_counter(const Loop &loop, double time)
+{
+    long count = loop.fb4_edges_between(0, time) - 2;
+    return count < 0 ? 0 : count % gray_modulus;
+}
+
+// 9. Reference stopped during the self-test on a good bank
 void self_test_stops(Bench &bench, Checks &checks)
 {
-    // The middle of a count and of a settle, then a window's last cycles. From 4 cycles left
-    // the count takes in the fb4 edges of the stop, and with 1 it is stored before the alarm
-    // reaches the logic.
+    // The long stops reach the watchdog, the short ones only the monitor's jump. Each
+    // group covers the middle of a count and of a settle, then a window's last cycles.
+    // From 4 cycles left the count takes in the fb4 edges of the stop, and with 1 it is
+    // stored before the abort reaches the test.
     const std::vector<TestStop> stops = {
-        {32, long_window / 2}, {9, long_window + 8}, {3, 1}, {4, 2}, {5, 3}, {6, 4}, {7, 5}};
+        {32, long_window / 2, 20}, {9, long_window + 8, 20}, {3, 1, 20}, {4, 2, 20}, {5, 3, 20}, {6, 4, 20}, {7, 5, 20},
+        {32, long_window / 2, 0.3}, {20, 300, 0.1}, {2, long_window + 8, 0.3},
+        {3, 1, 0.1}, {4, 2, 0.1}, {5, 3, 0.1}, {6, 4, 0.1}, {7, 5, 0.1},
+        {0, 0, 0.3, true}};
     const auto &p = bench.nominal;
-    long stop_cycles = reference_cycles(p, 20);
 
     Run run(bench.plant);
     if (!cold_start_lock(run, checks, "cold start"))
         return;
 
     for (const auto &stop : stops) {
-        std::string where = format("stop %ld cycles before the count of code %d at tap %d", stop.cycles_left,
-                                   stop.entry / 2, stop.entry & 1);
+        long stop_cycles = reference_cycles(p, stop.microseconds);
+        bool lost = stop.microseconds > 1;
 
         // Entry 0 settles a cycle longer than the rest, so the spacing is taken from 1 to 2
         size_t from = run.changes.size();
@@ -838,13 +879,39 @@ void self_test_stops(Bench &bench, Checks &checks)
         run.cycles(4 * long_window, [&] { return run.pins().band == 1 && run.pins().vc_lo; });
         auto entries = self_test_entries(run, from);
         if (entries.size() < 3) {
-            checks.expect(false, where + ": the self-test did not reach code 1");
+            checks.expect(false, format("%.1f us stop: the self-test did not reach code 1", stop.microseconds));
             return;
         }
         long spacing = entries[2] - entries[1];
         long first_count = entries[1] - 2;
         auto count_edge = [=](int entry) { return first_count + entry * spacing; };
-        long last_edge = count_edge(stop.entry) - stop.cycles_left;
+
+        int entry = stop.entry;
+        long cycles_left = stop.cycles_left;
+        if (stop.at_wrap) {
+            // Step towards the wrap, and on to the next one while the stop would not fall
+            // well inside a count
+            const long near = gray_modulus - 16;
+            run.cycles(count_edge(4) - long_window / 2 - run.edges());
+            for (;;) {
+                long last = run.edges() - 1;
+                long value = gray_counter(run.loop, run.loop.clk_rising_edges()[last]);
+                entry = int((last - first_count) / spacing + 1);
+                cycles_left = count_edge(entry) - last;
+                if (entry > 60) {
+                    checks.expect(false, "stop at the wrap: no wrap of the Gray counter fell inside a count");
+                    return;
+                }
+                if (value >= near && value < near + 8 && cycles_left >= 16 && cycles_left <= long_window - 16)
+                    break;
+                long to_go = value < near ? near - value : gray_modulus - value + near;
+                run.cycles(std::max(1L, to_go / 2));
+            }
+        }
+        std::string where = format("%.1f us stop %ld cycles before the count of code %d at tap %d%s", stop.microseconds,
+                                   cycles_left, entry / 2, entry & 1, stop.at_wrap ? " at the wrap" : "");
+
+        long last_edge = count_edge(entry) - cycles_left;
         run.cycles(last_edge + 1 - run.edges());
         if (run.edges() - 1 != last_edge) {
             checks.expect(false, format("%s: the run stopped after clk edge %ld, not %ld", where.c_str(), run.edges() - 1,
@@ -862,19 +929,22 @@ void self_test_stops(Bench &bench, Checks &checks)
         const auto &clk = run.loop.clk_rising_edges();
         checks.expect(long(clk.size()) > last_edge + 1 && clk[last_edge + 1] >= until,
                       where + ": a clk edge came during the stop, or none after it");
-
-        auto shown = self_test_entries(run, from);
-        bool regular = long(shown.size()) == stop.entry + 1;
-        for (size_t k = 1; k < shown.size(); ++k)
-            regular &= shown[k] == first_count + 2 + long(k - 1) * spacing;
-        checks.expect(regular, format("%s: the pins showed %zu entries, not %d at a spacing of %ld cycles", where.c_str(),
-                                      shown.size(), stop.entry + 1, spacing));
+        if (stop.at_wrap) {
+            long before = gray_counter(run.loop, start);
+            long after = before + run.loop.fb4_edges_between(start, until);
+            checks.expect(before < gray_modulus - 4 && after >= gray_modulus + 4,
+                          format("%s: the Gray counter went from %ld to %ld, not across its wrap", where.c_str(), before,
+                                 after));
+            std::fprintf(stderr, "logic_bench: %s: the Gray counter went from %ld to %ld\n", where.c_str(), before,
+                         after % gray_modulus);
+        }
 
         auto s = run.read_status();
-        checks.expect(s.st_abort && !s.st_done && !s.st_busy && !s.st_gap && !s.st_nonmono && s.ref_lost && s.cal_busy,
-                      format("%s: STATUS st_abort %d st_done %d st_busy %d st_gap %d st_nonmono %d ref_lost %d cal_busy %d",
-                             where.c_str(), s.st_abort, s.st_done, s.st_busy, s.st_gap, s.st_nonmono, s.ref_lost,
-                             s.cal_busy));
+        checks.expect(s.st_abort && !s.st_done && !s.st_busy && !s.st_gap && !s.st_nonmono && s.ref_lost == lost
+                          && s.lol == lost && s.cal_busy,
+                      format("%s: STATUS st_abort %d st_done %d st_busy %d st_gap %d st_nonmono %d ref_lost %d lol %d "
+                             "cal_busy %d", where.c_str(), s.st_abort, s.st_done, s.st_busy, s.st_gap, s.st_nonmono,
+                             s.ref_lost, s.lol, s.cal_busy));
 
         // Stored entries: counts of windows that closed before the stop, then zeros
         int stored = 0;
@@ -882,7 +952,7 @@ void self_test_stops(Bench &bench, Checks &checks)
         for (int index = 0; index < 64; ++index) {
             run.write(st_index, uint16_t(index));
             long count = run.read(st_count) & 0xfff;
-            if (count == 0 || stored != index || index > stop.entry) {
+            if (count == 0 || stored != index || index > entry) {
                 zeros &= count == 0;
                 continue;
             }
@@ -897,11 +967,26 @@ void self_test_stops(Bench &bench, Checks &checks)
             checks.expect(std::labs(count - truth) <= monitor_tolerance,
                           format("%s: entry %d stored %ld against %ld fb4 edges", where.c_str(), index, count, truth));
         }
-        checks.expect(zeros && (stored == stop.entry || stored == stop.entry + 1),
+        checks.expect(zeros && (stored == entry || stored == entry + 1),
                       format("%s: %d entries stored before a zero, %s after them", where.c_str(), stored,
                              zeros ? "zeros" : "counts"));
-        std::fprintf(stderr, "logic_bench: a stop %ld cycles before the count of entry %d left %d entries stored, "
-                     "st_abort %d\n", stop.cycles_left, stop.entry, stored, s.st_abort);
+
+        // A count stored just after the stop can move the pins on to the next entry until
+        // the abort takes them to hold, unless the watchdog holds them already
+        auto shown = self_test_entries(run, from);
+        bool next_shown = long(shown.size()) == entry + 2 && stored == entry + 1 && !lost;
+        bool regular = long(shown.size()) == entry + 1 || next_shown;
+        for (size_t k = 1; k < shown.size(); ++k)
+            regular &= shown[k] == first_count + 2 + long(k - 1) * spacing;
+        checks.expect(regular, format("%s: the pins showed %zu entries, not %d at a spacing of %ld cycles", where.c_str(),
+                                      shown.size(), entry + 1, spacing));
+        auto hold = run.find(from, [](const LogicOutputs &pins) { return pins.vc_hold; });
+        checks.expect(hold && hold->edge <= last_edge + 4,
+                      format("%s: the pins went to hold %ld cycles after the last clk edge before the stop, limit 4",
+                             where.c_str(), hold ? hold->edge - last_edge : -1L));
+        std::fprintf(stderr, "logic_bench: a %.1f us stop %ld cycles before the count of entry %d left %d entries "
+                     "stored, next entry shown %d, hold after %ld cycles, st_abort %d ref_lost %d\n", stop.microseconds,
+                     cycles_left, entry, stored, next_shown, hold ? hold->edge - last_edge : -1L, s.st_abort, s.ref_lost);
 
         // A new calibration without auto_recal
         if (!cold_start_lock(run, checks, where + ", after the reference returned", until))
@@ -1027,7 +1112,6 @@ int main(int argc, char **argv)
     }
     try {
         Bench bench(read_parameters(argv[1]));
-        const double second_reference = 242.1875e6;
 
         bench.run_case("cold_start_250", [&](Checks &c) { cold_start(bench, c, bench.nominal.fref); });
         bench.run_case("cold_start_242", [&](Checks &c) { cold_start(bench, c, second_reference); });
