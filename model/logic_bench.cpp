@@ -984,9 +984,11 @@ void self_test_stops(Bench &bench, Checks &checks)
         checks.expect(hold && hold->edge <= last_edge + 4,
                       format("%s: the pins went to hold %ld cycles after the last clk edge before the stop, limit 4",
                              where.c_str(), hold ? hold->edge - last_edge : -1L));
-        std::fprintf(stderr, "logic_bench: a %.1f us stop %ld cycles before the count of entry %d left %d entries "
-                     "stored, next entry shown %d, hold after %ld cycles, st_abort %d ref_lost %d\n", stop.microseconds,
-                     cycles_left, entry, stored, next_shown, hold ? hold->edge - last_edge : -1L, s.st_abort, s.ref_lost);
+        long step = run.loop.fb4_edges_between(clk[last_edge], clk[last_edge + 1]);
+        std::fprintf(stderr, "logic_bench: a %.1f us stop %ld cycles before the count of entry %d took %ld fb4 edges "
+                     "into one logic cycle and left %d entries stored, next entry shown %d, hold after %ld cycles, "
+                     "st_abort %d ref_lost %d\n", stop.microseconds, cycles_left, entry, step, stored, next_shown,
+                     hold ? hold->edge - last_edge : -1L, s.st_abort, s.ref_lost);
 
         // A new calibration without auto_recal
         if (!cold_start_lock(run, checks, where + ", after the reference returned", until))
