@@ -47,6 +47,7 @@ module pll_logic (
     logic        window_done;
     logic [11:0] window_count;
     logic [11:0] monitor_count;
+    logic        reference_gap;
 
     logic        search_enable;
     logic        search_window_enable;
@@ -87,7 +88,8 @@ module pll_logic (
         .window_start  (window_start),
         .window_done   (window_done),
         .window_count  (window_count),
-        .monitor_count (monitor_count)
+        .monitor_count (monitor_count),
+        .reference_gap (reference_gap)
     );
 
     logic [4:0] reach;
@@ -170,6 +172,7 @@ module pll_logic (
     logic [1:0] fail_reason;
     logic       st_busy;
     logic       st_done;
+    logic       st_abort;
     logic       ref_lost;
     logic       vc_hold_request;
     logic       vc_lo_request;
@@ -185,6 +188,7 @@ module pll_logic (
         .heartbeat           (heartbeat),
         .alarm               (alarm),
         .acknowledge         (acknowledge),
+        .reference_gap       (reference_gap),
         .search_enable       (search_enable),
         .search_done         (search_done),
         .search_out_of_reach (search_out_of_reach),
@@ -213,6 +217,7 @@ module pll_logic (
         .fail_reason         (fail_reason),
         .st_busy             (st_busy),
         .st_done             (st_done),
+        .st_abort            (st_abort),
         .ref_lost            (ref_lost)
     );
 
@@ -227,9 +232,9 @@ module pll_logic (
     assign vc_hi   = vc_hi_request && !stopped;
 
     // Registers
-    logic [11:0] status;
+    logic [12:0] status;
 
-    assign status = {ref_lost, test_nonmonotonic, test_gap, st_done, st_busy,
+    assign status = {st_abort, ref_lost, test_nonmonotonic, test_gap, st_done, st_busy,
                      fail_reason, cal_fail, cal_done, cal_busy, lol_flag, lock_flag};
 
     registers register_file (
