@@ -193,10 +193,10 @@ After the logic, the model and the two-run loop landed, a clean clone was run th
    * - R4-7
      - A reference lost during the self-test left counts that span the stop and flagged a good bank.
      - moderate
-     - Not built yet. It comes next, with a logic bench case.
-     - Not built yet: listed in the open items.
+     - The self-test aborts on the watchdog's alarm, or when the monitor's count jumps by 4 or more in one logic cycle (a reference gap shorter than the watchdog's timeout). It sets st_abort (STATUS bit 12) in place of st_done, raises no flag from the interrupted entry and starts a new calibration. Entries it did not reach read 0.
+     - Logic bench case self_test_reference_stop: stops of 20, 0.3 and 0.1 us in a count, in a settle, 1 to 5 cycles before a window ends and across the Gray counter's wrap on a good bank, each giving st_abort with no gap or non-monotonic flag, and a clean self-test afterwards. Case self_test: at most 2 fb4 edges a logic cycle up to a 9.3 GHz code 0 on the 242.1875 MHz reference (signoff sim, bench logic, RTL in the loop model, 0 failures).
    * - R4-8
      - The bank's sizing was documented as keeping phase noise within 1 dB of code 0, which holds only at a fixed swing.
      - moderate
-     - Not built yet. It comes next, with each switch-in code's estimated phase noise against code 31's.
-     - Not built yet: listed in the open items.
+     - The bank and the README state the specification's criterion, phase noise near the worst case (code 31) at each bit's switch-in frequency. Bench bank_noise estimates each switch-in code's phase noise by Leeson from the measured tank Q and the oscillator's own swing and frequency, and prints the off capacitance saved. The estimate stands until the oscillator's simulated phase noise exists.
+     - Bench bank_noise at tt, slow and fast (signoff sim, schematic, it judges no row): the switch-in codes come out 1.1 to 2.8, 3.6 to 6.9 and 0.8 to 1.8 dB under code 31, and 84.0 fF of off capacitance against 137.5 fF is 38.9% saved at tt. Tests of banknoise in make test.

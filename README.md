@@ -111,6 +111,10 @@ The logic (`rtl/`) runs on clk_logic, ref/4 (60.5 or 62.5 MHz). fb4 clocks only 
 
 After reset the sequencer holds vctrl at mid for 128 cycles while the bias settles. The band search then tries each bit from the top with a 16-cycle settle and a 256-cycle count, and keeps the bit while the count is above 256. Codes c and c+1 are counted over 1024 cycles and the nearer is kept. Calibration fails when that count is further from 1024 than REACH. The loop is closed from the tap on the far side of the lock point, held for 16 cycles, so a dead pump stays many counts off. lock_detect sums (count - 256) over 256-cycle windows and sets lock when the sum has stayed within one count over 4 windows and pulse_long has not been seen in the last 7. Calibration fails when lock has not come within 64 windows. Loss of lock (the sum drifting by 3, or pulse_long in two successive windows) sets the sticky lol and, with auto_recal, starts a new calibration. When clk_logic stops for 32 fb4 cycles, the watchdog turns the pump off, holds vctrl at mid and sets lol. The self-test counts every code at both taps and flags a gap or a non-monotonic step.
 
+When the reference is lost during a self-test, we abort the test rather than repeat the entry, because a count that spans the stop means nothing and the loop must be calibrated again anyway. STATUS then shows st_abort instead of st_done, no flag is raised from the interrupted entry, and a new calibration starts as after a finished test. st_gap and st_nonmono cover only the entries counted before the stop, and the entries not reached read 0.
+
+Two detectors can abort the test. The watchdog sees a stop of 32 fb4 cycles or more and also sets ref_lost. A shorter stop halts clk_logic while fb4 runs on, and the monitor's synchronised count then jumps. Over the whole tuning range fb4 stays below 1.2 times clk, so normal running moves the count by 0 to 2 a cycle, and we take a step of 4 or more as a reference gap. Every stop longer than about 75 ns is caught this way. A gap sets st_abort but not ref_lost or lol, which tells it apart from a long stop. A stop shorter than about 75 ns can go unseen and adds at most 2 counts to one entry. The band search and the lock detector don't use the gap flag yet, so a short stop during calibration is seen only through the counts it spoils.
+
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | in | 1 | clk_logic, ref/4 |
@@ -128,17 +132,17 @@ After reset the sequencer holds vctrl at mid for 128 cycles while the bias settl
 | Address | Register | Access | Fields |
 |---|---|---|---|
 | 0 | CTRL | rw | [0] recal (self-clearing), [1] auto_recal, [2] selftest (self-clearing), [3] clear_lol (self-clearing); reads back auto_recal |
-| 1 | STATUS | ro | [0] lock, [1] lol, [2] cal_busy, [3] cal_done, [4] cal_fail, [6:5] fail reason (1 out of reach, 2 no lock in 64 windows), [7] st_busy, [8] st_done, [9] st_gap, [10] st_nonmono, [11] ref_lost |
+| 1 | STATUS | ro | [0] lock, [1] lol, [2] cal_busy, [3] cal_done, [4] cal_fail, [6:5] fail reason (1 out of reach, 2 no lock in 64 windows), [7] st_busy, [8] st_done, [9] st_gap, [10] st_nonmono, [11] ref_lost, [12] st_abort (the last self-test was stopped by a lost reference or a reference gap) |
 | 2 | BAND | ro | [4:0] band in use |
 | 3 | COUNT | ro | [11:0] latest 1024-cycle monitor count |
 | 4 | REACH | rw | [4:0] reach of a band in counts, reset value 6 |
 | 5 | ST_INDEX | rw | [5:0] self-test entry, 2 x code + tap (0 for 0.35, 1 for 0.85 of the range) |
-| 6 | ST_COUNT | ro | [11:0] self-test count at ST_INDEX |
+| 6 | ST_COUNT | ro | [11:0] self-test count at ST_INDEX, 0 for an entry the last self-test did not reach |
 | 7 | LOCK_SUM | ro | lock_detect's phase-count sum |
 
 In the CI run the model's cold start took 86.7 to 93.7 us over the corners and both references. The 7-window rule costs about 12 us over the plan's 4 windows (see `doc/failures.rst`).
 
-The logic bench (`benches/logic/run`, bench `logic`) runs the Verilated logic inside the loop model on a nominal tt parameter set (`tests/cases/model_nominal.params`), with these cases: cold start at both references; the target one count either side of the carry from code 15 to 16; every band too slow and every band too fast; oscillators parked 0.5, 1, 3 and 10 MHz off either way and a dead pump, each at 0.8 and 1.5 ns of lock_window's threshold; loss of lock and auto_recal; the reference stopped for 20 us; reset in the middle of a search; the self-test on a good bank, a bank with a gap and one with a non-monotonic step; code 0 above the divider's range; register reads and writes. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts X or Z bits on every output after reset. In the CI run it gave 0 failed checks, a largest monitor error of 0 counts and 0 unknown outputs.
+The logic bench (`benches/logic/run`, bench `logic`) runs the Verilated logic inside the loop model on a nominal tt parameter set (`tests/cases/model_nominal.params`), with these cases: cold start at both references; the target one count either side of the carry from code 15 to 16; every band too slow and every band too fast; oscillators parked 0.5, 1, 3 and 10 MHz off either way and a dead pump, each at 0.8 and 1.5 ns of lock_window's threshold; loss of lock and auto_recal; the reference stopped for 20 us; reset in the middle of a search; the self-test on a good bank, a bank with a gap, one with a non-monotonic step and a good bank whose code 0 reaches 9.3 GHz on the 242 MHz reference, each with at most 2 fb4 edges in any logic cycle; the reference stopped during a self-test for 20, 0.3 and 0.1 us (in a count, in a settle, 1 to 5 cycles before a window ends, and across the wrap of the monitor's Gray counter), followed by a clean self-test; code 0 above the divider's range; register reads and writes. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts X or Z bits on every output after reset. In the CI run it gave 0 failed checks, a largest monitor error of 0 counts and 0 unknown outputs.
 
 ## Loop model
 
@@ -230,7 +234,40 @@ Each block is one file in `analog/`, with its own bench in `benches/`. Figures a
 
 Power at tt from the block benches: vco_core 2.2 mW (a 2 mA tail, which the headroom of two stacked gate-source drops sets), cmldiv2 with cml2cmos 4.6 mW, TSPC dividers 0.48 mW, outbuf 5.6 mW, cp about 2.2 mW idle (1.82 mA, since the pump runs at twice its earlier current with a follower of ten times its amplifier's current), bias 0.34 mW. The tuning bench (vco_tune) loads the tank with 45 fF a side in place of the buffer and divider, and the band bench (vco_bands) with the real blocks. The band bench at slow after the divider change gives 7.113 to 9.288 GHz with 62.9% overlap.
 
-The bank's switches follow the technique of Sadhu and Harjani, "Capacitor Bank Design for Wide Tuning Range LC VCOs: 850MHz-7.1GHz (157%)", Section IV.a. Each bit's switch is sized so that tank Q at the code where that bit first switches in keeps phase noise within 1 dB of code 0 (switch Q of 14, 14, 11.5, 9.6 and 8.7 for bits 0 to 4). The switches hold 87 fF of off capacitance a side against 143 fF for proportional sizing, so 57 fF (40%) is saved, and each bit's MIM is corrected for its switch's off capacitance.
+The bank's switches follow the technique of Sadhu and Harjani, "Capacitor Bank Design for Wide Tuning Range LC VCOs: 850MHz-7.1GHz (157%)", Section IV.a. Each bit's switch is sized so that the oscillator's phase noise at the frequency where the bit switches in (code 2^k at vctrl 0.35 V) stays near the band's worst case, which is code 31 at vctrl 0.85 V. Larger bits switch in at lower frequency, where a MIM's Q is higher for the same switch, so their switches are smaller than proportional. The switches hold 84.0 fF of off capacitance a side against 137.5 fF for proportional switches (8.9 um x 2^k), so 53.5 fF (38.9%) is saved at tt. At slow the figures are 86.3 against 141.4 fF (39.0%), and at fast 81.9 against 134.1 fF (38.9%). Each bit's MIM is corrected for its switch's off capacitance.
+
+Bench bank_noise measures each switch-in code and both ends of code 31 with the tank's real loads. Tank Q comes from the AC admittance of the oscillator with the core's conductance taken out, using a replica core at the same bias, so the core's capacitance stays in the tank. Swing and frequency come from a 10 ns transient, read from 4 to 10 ns, and the post tool (`tools/banknoise`) fails if the swing moves by more than 1% within that window. Phase noise is estimated with Leeson's formula, L = 10 log10(2FkT/Psig (f0/(2QΔf))²), with Psig = Vrms²/Rp and Rp = 2π f0 L Q. Between codes F, k, T, Δf and the coil's inductance cancel, which leaves 30 log10 f0 − 10 log10 Q − 20 log10 V. The noise factor is taken as equal at every code. These figures are estimates from simulated tank Q and swing, not simulated phase noise, and stand until the oscillator's simulated phase noise replaces them. Bit replicas with the bank's sizes give each switch's Q and off capacitance.
+
+The figures below are from the schematic (signoff sim, bench bank_noise at tt, slow and fast, commit 85a6f2e, before the output buffer's redesign). Swing is the fundamental of the differential voltage (peak), and switch Q is the on branch's (MIM and switch) at the code's own frequency. Phase noise is the estimate against code 31 at 0.85 V, the noisier end of code 31 at every corner, and against code 0.
+
+| Corner | Code | vctrl (V) | Bit switched in | f (GHz) | Switch Q | Tank Q | Swing (V) | Against code 31 (dB) | Against code 0 (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.35 | 0 | 8.981 | 14.60 | 9.99 | 1.003 | -2.75 | +0.07 |
+| tt | 2 | 0.35 | 1 | 8.914 | 15.04 | 9.80 | 0.993 | -2.68 | +0.14 |
+| tt | 4 | 0.35 | 2 | 8.784 | 11.95 | 9.32 | 0.970 | -2.45 | +0.37 |
+| tt | 8 | 0.35 | 3 | 8.540 | 10.00 | 8.47 | 0.921 | -1.95 | +0.86 |
+| tt | 16 | 0.35 | 4 | 8.097 | 8.99 | 7.31 | 0.830 | -1.10 | +1.72 |
+| tt | 0 | 0.35 | - | 9.049 | - | 10.19 | 1.012 | -2.82 | +0.00 |
+| tt | 31 | 0.35 | - | 7.377 | - | 6.56 | 0.723 | -0.64 | +2.18 |
+| tt | 31 | 0.85 | - | 7.214 | - | 6.09 | 0.674 | +0.00 | +2.82 |
+| slow | 1 | 0.35 | 0 | 9.212 | 9.47 | 9.22 | 0.916 | -6.90 | +0.15 |
+| slow | 2 | 0.35 | 1 | 9.131 | 9.75 | 8.96 | 0.903 | -6.76 | +0.29 |
+| slow | 4 | 0.35 | 2 | 8.980 | 7.77 | 8.32 | 0.869 | -6.32 | +0.73 |
+| slow | 8 | 0.35 | 3 | 8.698 | 6.53 | 7.28 | 0.797 | -5.40 | +1.65 |
+| slow | 16 | 0.35 | 4 | 8.180 | 5.92 | 5.99 | 0.652 | -3.61 | +3.44 |
+| slow | 0 | 0.35 | - | 9.294 | - | 9.53 | 0.930 | -7.05 | +0.00 |
+| slow | 31 | 0.35 | - | 7.320 | - | 5.29 | 0.462 | -1.53 | +5.52 |
+| slow | 31 | 0.85 | - | 7.113 | - | 5.01 | 0.381 | +0.00 | +7.05 |
+| fast | 1 | 0.35 | 0 | 8.741 | 19.73 | 10.81 | 1.034 | -1.84 | +0.04 |
+| fast | 2 | 0.35 | 1 | 8.686 | 20.33 | 10.65 | 1.027 | -1.79 | +0.08 |
+| fast | 4 | 0.35 | 2 | 8.579 | 16.13 | 10.27 | 1.009 | -1.64 | +0.23 |
+| fast | 8 | 0.35 | 3 | 8.374 | 13.44 | 9.55 | 0.972 | -1.32 | +0.55 |
+| fast | 16 | 0.35 | 4 | 7.997 | 12.00 | 8.46 | 0.905 | -0.78 | +1.10 |
+| fast | 0 | 0.35 | - | 8.797 | - | 10.96 | 1.041 | -1.87 | +0.00 |
+| fast | 31 | 0.35 | - | 7.380 | - | 7.68 | 0.827 | -0.62 | +1.25 |
+| fast | 31 | 0.85 | - | 7.237 | - | 7.01 | 0.783 | +0.00 | +1.87 |
+
+At tt the switch-in codes come out 1.1 to 2.8 dB under code 31, at fast 0.8 to 1.8 dB and at slow 3.6 to 6.9 dB. Against code 0 they are 0.07 to 1.72 dB worse at tt and up to 3.44 dB worse at slow. At a fixed swing the same frequencies and tank Q would put every switch-in code within 0.35 dB of code 0 at every corner, and code 31 0.55 to 0.75 dB under code 0. The oscillator's swing falls with tank Q, though (1.01 V at code 0 to 0.67 V at code 31 at tt, 0.93 to 0.38 V at slow), so code 31 is the noisiest code. The bench judges no row, so `signoff run` leaves it out. It takes about 1.3 minutes a corner (`make bench BENCH=bank_noise CORNER=tt`).
 
 ## Open items
 
