@@ -9,7 +9,7 @@
 
 static void usage()
 {
-    std::cerr << "usage: benchmeas pfd|cp|vco_tune RUN_LOG\n";
+    std::cerr << "usage: benchmeas pfd|cp|cp_lock|vco_tune RUN_LOG\n";
     std::exit(2);
 }
 
@@ -18,7 +18,7 @@ int main(int argc, char **argv)
     if (argc != 3)
         usage();
     std::string bench = argv[1];
-    if (bench != "pfd" && bench != "cp" && bench != "vco_tune")
+    if (bench != "pfd" && bench != "cp" && bench != "cp_lock" && bench != "vco_tune")
         usage();
 
     try {
@@ -29,9 +29,16 @@ int main(int argc, char **argv)
             std::printf("mismatch_worst_v = %.2f\n", pump.worst_v);
             std::printf("icp_min_ua = %.6g\n", pump.icp_min_ua);
             std::printf("icp_max_ua = %.6g\n", pump.icp_max_ua);
+            return 0;
+        }
+        if (bench == "cp_lock") {
             double step = benchmeas::enable_step_mv(log);
             std::printf("enable_step_mv = %.4g\n", step);
             std::printf("enable_step_abs_mv = %.4g\n", std::fabs(step));
+
+            double icp_mid = 0.5 * (log.number("icp_up_ua_v060") + log.number("icp_dn_ua_v060")) * 1e-6;
+            if (!(icp_mid > 0))
+                throw benchmeas::Failure(log.source + ": the static pump gives no current at 0.6 V");
 
             // pulsed pumps in lock, from the table beside the log
             std::string log_path = argv[2];
@@ -40,7 +47,6 @@ int main(int argc, char **argv)
             auto table = benchmeas::read_table(table_path);
             double fref_hz = log.number("fref_mhz") * 1e6;
             double from = log.number("lock_from_s"), to = log.number("lock_to_s");
-            double icp_mid = 0.5 * (log.number("icp_up_ua_v060") + log.number("icp_dn_ua_v060")) * 1e-6;
             for (std::string tag : {"035", "060", "085"}) {
                 auto found = benchmeas::ripple(table.columns[0], table.column("i_" + tag), fref_hz, from, to, table.source);
                 std::printf("q_net_fc_v%s = %.4g\n", tag.c_str(), found.charge_per_cycle_c * 1e15);
