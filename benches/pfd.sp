@@ -36,11 +36,12 @@ cw_dn_lead dn_lead vss 4f $ wire
 cw_dnb_lead dnb_lead vss 4f $ wire
 
 .control
-tran 2p 30n
+tran 2p 11n
 let half = v(vdd)[0] / 2
 set half = "$&half"
 
-* sixth cycle, from 21 ns
+* Third cycle, from 9 ns. From the second cycle on each figure repeats within 0.15 ps at
+* tt and slow, so the run stops after it.
 foreach case lag lead
   let up_rise = -1
   let up_fall = -1
@@ -50,14 +51,14 @@ foreach case lag lead
   let upb_rise = -1
   let dnb_fall = -1
   let dnb_rise = -1
-  meas tran up_rise when v(up_$case)=$half rise=1 td=20.5n
-  meas tran up_fall when v(up_$case)=$half fall=1 td=20.5n
-  meas tran dn_rise when v(dn_$case)=$half rise=1 td=20.5n
-  meas tran dn_fall when v(dn_$case)=$half fall=1 td=20.5n
-  meas tran upb_fall when v(upb_$case)=$half fall=1 td=20.5n
-  meas tran upb_rise when v(upb_$case)=$half rise=1 td=20.5n
-  meas tran dnb_fall when v(dnb_$case)=$half fall=1 td=20.5n
-  meas tran dnb_rise when v(dnb_$case)=$half rise=1 td=20.5n
+  meas tran up_rise when v(up_$case)=$half rise=1 td=8.5n
+  meas tran up_fall when v(up_$case)=$half fall=1 td=8.5n
+  meas tran dn_rise when v(dn_$case)=$half rise=1 td=8.5n
+  meas tran dn_fall when v(dn_$case)=$half fall=1 td=8.5n
+  meas tran upb_fall when v(upb_$case)=$half fall=1 td=8.5n
+  meas tran upb_rise when v(upb_$case)=$half rise=1 td=8.5n
+  meas tran dnb_fall when v(dnb_$case)=$half fall=1 td=8.5n
+  meas tran dnb_rise when v(dnb_$case)=$half rise=1 td=8.5n
 
   * crossing times for the post tool, which forms the reset pulse, widths and skews
   foreach edge up_rise up_fall dn_rise dn_fall upb_fall upb_rise dnb_fall dnb_rise
@@ -70,17 +71,17 @@ foreach case lag lead
   let cross_up_off = -1
   let cross_dn_on = -1
   let cross_dn_off = -1
-  meas tran cross_up_on find v(up_$case) when v(up_$case)=v(upb_$case) cross=1 td=20.5n
-  meas tran cross_up_off find v(up_$case) when v(up_$case)=v(upb_$case) cross=2 td=20.5n
-  meas tran cross_dn_on find v(dn_$case) when v(dn_$case)=v(dnb_$case) cross=1 td=20.5n
-  meas tran cross_dn_off find v(dn_$case) when v(dn_$case)=v(dnb_$case) cross=2 td=20.5n
+  meas tran cross_up_on find v(up_$case) when v(up_$case)=v(upb_$case) cross=1 td=8.5n
+  meas tran cross_up_off find v(up_$case) when v(up_$case)=v(upb_$case) cross=2 td=8.5n
+  meas tran cross_dn_on find v(dn_$case) when v(dn_$case)=v(dnb_$case) cross=1 td=8.5n
+  meas tran cross_dn_off find v(dn_$case) when v(dn_$case)=v(dnb_$case) cross=2 td=8.5n
   echo "cross_up_on_v_$case = $&cross_up_on"
   echo "cross_up_off_v_$case = $&cross_up_off"
   echo "cross_dn_on_v_$case = $&cross_dn_on"
   echo "cross_dn_off_v_$case = $&cross_dn_off"
 end
 
-meas tran i_pfd avg i(vsense) from=10n to=30n
+meas tran i_pfd avg i(vsense) from=3n to=11n
 let supply = i_pfd * 1e6
 echo "supply_ua = $&supply"
 .endc
