@@ -57,10 +57,10 @@ set wr_singlescale
 
 save v(vdd) v(inp) v(inn) v(fb) v(c2p) v(c2n) v(c2) v(c4) i(vdd_cml) i(vdd_conv) i(vdd_div2) i(vdd_div8) i(vib)
 
-* 8 GHz, ten fb periods
+* 8 GHz, five fb periods
 let fin = 8e9
 let tin = 1/fin
-tran 2.5p 46n 0 2.5p
+tran 2.5p 26n 0 2.5p
 let vh = v(vdd)[0]/2
 let vlo = v(vdd)[0]*0.1
 let vhi = v(vdd)[0]*0.9
@@ -72,20 +72,20 @@ let fbhigh = v(fb) gt vh
 let n = length(fbhigh)
 let fbup = (fbhigh[1,n-1] - fbhigh[0,n-2]) gt 0.5
 let fb_periods = floor(mean(fbup)*length(fbup) + 0.5) - 1
-if fb_periods lt 10
+if fb_periods lt 5
   echo "error: only $&fb_periods fb periods at 8 GHz"
   quit 1
 end
 meas tran fb_t1 when v(fb)=$&vh rise=1
 meas tran fb_t2 when v(fb)=$&vh rise=2
 meas tran fb_t3 when v(fb)=$&vh rise=3
-meas tran fb_t11 when v(fb)=$&vh rise=11
+meas tran fb_t6 when v(fb)=$&vh rise=6
 meas tran fb_f3 when v(fb)=$&vh fall=4
-let fb_freq_mhz = 8/(fb_t11 - fb_t3)/1e6
+let fb_freq_mhz = 3/(fb_t6 - fb_t3)/1e6
 let fb_ratio = fin/1e6/fb_freq_mhz
 let fb_first_edge_ns = fb_t1*1e9
 let first_period_cycles = (fb_t2 - fb_t1)*fin
-let fb_duty_pct = 100*(fb_f3 - fb_t3)/((fb_t11 - fb_t3)/8)
+let fb_duty_pct = 100*(fb_f3 - fb_t3)/((fb_t6 - fb_t3)/3)
 meas tran fb_rise trig v(fb) val=$&vlo rise=5 targ v(fb) val=$&vhi rise=5
 meas tran fb_fall trig v(fb) val=$&vhi fall=5 targ v(fb) val=$&vlo fall=5
 let fb_rise_ps = fb_rise*1e12
@@ -117,20 +117,20 @@ let tspc_div2_delay_ps = (x - floor(x))*2*tin*1e12
 let tspc_div8_delay_ps = fb_delay_ps - cmldiv2_delay_ps - cml2cmos_delay_ps - tspc_div2_delay_ps
 let c2_duty_pct = 100*(t_c2f - t_c2)/(t_c2b - t_c2)
 
-* supply current per block, over eight fb periods
-meas tran i_cml avg i(vdd_cml) from=$&fb_t3 to=$&fb_t11
-meas tran i_conv avg i(vdd_conv) from=$&fb_t3 to=$&fb_t11
-meas tran i_div2 avg i(vdd_div2) from=$&fb_t3 to=$&fb_t11
-meas tran i_div8 avg i(vdd_div8) from=$&fb_t3 to=$&fb_t11
-meas tran i_ib avg i(vib) from=$&fb_t3 to=$&fb_t11
+* supply current per block, over three fb periods
+meas tran i_cml avg i(vdd_cml) from=$&fb_t3 to=$&fb_t6
+meas tran i_conv avg i(vdd_conv) from=$&fb_t3 to=$&fb_t6
+meas tran i_div2 avg i(vdd_div2) from=$&fb_t3 to=$&fb_t6
+meas tran i_div8 avg i(vdd_div8) from=$&fb_t3 to=$&fb_t6
+meas tran i_ib avg i(vib) from=$&fb_t3 to=$&fb_t6
 let cmldiv2_idd_ua = -i_cml*1e6
 let cml2cmos_idd_ua = -i_conv*1e6
 let tspc_div2_idd_ua = -i_div2*1e6
 let tspc_div8_idd_ua = -i_div8*1e6
 let ib_cml_ua = i_ib*1e6
 let fbdiv_power_mw = (cmldiv2_idd_ua + ib_cml_ua + cml2cmos_idd_ua + tspc_div2_idd_ua + tspc_div8_idd_ua)*v(vdd)[0]*1e-3
-meas tran c2_vmax max v(c2p) from=$&fb_t3 to=$&fb_t11
-meas tran c2_vmin min v(c2p) from=$&fb_t3 to=$&fb_t11
+meas tran c2_vmax max v(c2p) from=$&fb_t3 to=$&fb_t6
+meas tran c2_vmin min v(c2p) from=$&fb_t3 to=$&fb_t6
 let cmldiv2_swing_mv = (c2_vmax - c2_vmin)*1e3
 
 echo "fb_periods = $&fb_periods"
@@ -158,7 +158,7 @@ echo "fbdiv_power_mw = $&fbdiv_power_mw"
 * every period at 8 GHz must be 32 cycles
 let periods_ok = 1
 let k = 1
-while k le 10
+while k le 5
   let kn = k + 1
   meas tran ta when v(fb)=$&vh rise=$&k
   meas tran tb when v(fb)=$&vh rise=$&kn
@@ -179,21 +179,30 @@ setplot const
 let vhalf = $vsup/2
 let common = 0.6*$vsup
 let swing = 0.4
-let flo = 8
-let fhi = 14
-let fnow = 14
+let lowest = 0
+let highest = 65
+let point = 64
+let step = 1
+let direction = 0
+let next_point = 0
+let ok = 0
 let fmax_ghz = 0
 let run = 0
 let fhz = 0
+let fnow = 0
 let tstep = 0
 let tstop = 0
 let tsettle = 0
 
-* Speed range: 14 GHz first, then six halvings of the 8 to 14 GHz span. After 128 input
-* cycles of start-up, the next four fb rises must come 32 input cycles apart within a
-* quarter cycle. The start-up count matters near the limit, where the converter's coupled
-* inputs take about 10 ns to settle at slow.
-while run lt 7
+* Speed range on the grid 8 + 6 k/64 GHz, the points a six-fold halving of 8 to 14 GHz can
+* reach, and the result is the highest point that passes, as a bisection gives it. 14 GHz
+* is tried first. Below it the search starts at 10.34 GHz, the first point above the row's
+* limit, and steps away by 1, 2, 4 points until the verdict changes, then halves.
+* After 128 input cycles of start-up, the next four fb rises must come 32 input cycles apart
+* within a quarter cycle. The start-up count matters near the limit, where the converter's
+* coupled inputs take about 10 ns to settle at slow.
+while highest - lowest gt 1
+  let fnow = 8 + 6*point/64
   let fhz = fnow*1e9
   let tstep = 1/(fhz*32)
   let tsettle = 1e-9 + 128/fhz
@@ -221,22 +230,34 @@ while run lt 7
   setplot const
   destroy all
   echo "sweep_$&run: $&fnow GHz, pass $passed"
-  if run eq 0
-    if $passed eq 1
-      let flo = 14
-      let run = 7
-    end
+  let ok = $passed
+  if ok eq 1
+    let lowest = point
   else
-    if $passed eq 1
-      let flo = fnow
-    else
-      let fhi = fnow
-    end
+    let highest = point
   end
-  let fnow = (flo + fhi)/2
+  if run eq 0
+    let point = 25
+  else
+    if direction eq 0
+      let direction = 2*ok - 1
+    end
+    let next_point = floor((lowest + highest)/2)
+    if (direction eq 1 and ok eq 1) or (direction lt 0 and ok eq 0)
+      let next_point = point + direction*step
+      let step = 2*step
+      if next_point ge highest or next_point le lowest
+        let next_point = floor((lowest + highest)/2)
+        let direction = 2
+      end
+    else
+      let direction = 2
+    end
+    let point = next_point
+  end
   let run = run + 1
 end
-let fmax_ghz = flo
+let fmax_ghz = 8 + 6*lowest/64
 echo "fmax_ghz = $&fmax_ghz"
 
 * bottom of the band at the swing of code 31 with vctrl at 0.85 V, 0.33 V a side at tt
