@@ -41,7 +41,7 @@ let half = v(vdd)[0] / 2
 set half = "$&half"
 
 * Third cycle, from 9 ns. From the second cycle on each figure repeats within 0.15 ps at
-* tt and slow, so the run stops after it.
+* every corner, so the run stops after it.
 foreach case lag lead
   let up_rise = -1
   let up_fall = -1
