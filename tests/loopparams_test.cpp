@@ -120,6 +120,19 @@ int main()
     near(value(repeated, "fmax_ghz", "log"), 11, 1e-12, "a value beside a repeated one");
     throws([&] { value(repeated, "delay_ns", "log"); }, "a value printed twice differently fails");
 
+    // lock window: the shorter threshold, whichever side it is on
+    auto window = [](const std::string &text) {
+        std::istringstream in(text);
+        return lock_window_ns(read_values(in, "log"), "log");
+    };
+    near(window("threshold_up_ns = 1.10\nthreshold_dn_ns = 0.93\n"), 0.93, 1e-12, "lock window from a shorter dn");
+    near(window("threshold_up_ns = 0.93\nthreshold_dn_ns = 1.10\n"), 0.93, 1e-12, "lock window from a shorter up");
+    throws([&] { window("threshold_up_ns = 1.10\n"); }, "a lock window without dn fails");
+    throws([&] { window("threshold_dn_ns = 1.10\n"); }, "a lock window without up fails");
+    throws([&] { window("threshold_up_ns = 1.1ns\nthreshold_dn_ns = 0.93\n"); }, "a garbled lock window threshold fails");
+    throws([&] { window("threshold_up_ns = -1\nthreshold_dn_ns = 0.93\n"); }, "a negative lock window threshold fails");
+    throws([&] { window("threshold_up_ns = 1.1\nthreshold_dn_ns = 0\n"); }, "a zero lock window threshold fails");
+
     // tank law: code 0 at 8 GHz, bit 0 alone at 7.9 GHz, both at mid; code 3 adds bits 0 and 1
     std::istringstream parameters("tank_code0 0.35 8.4 0.6 8.0 0.85 7.6 # GHz\ntank_bits 0.6 7.9 7.8 7.6 7.2 6.5\n");
     auto law = read_tank(parameters, "params");

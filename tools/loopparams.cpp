@@ -180,8 +180,7 @@ static int run(const std::string &command, const Arguments &arguments)
             print_line("fbdiv_delay_ns", {value(values, "delay_ns", log)});
             print_line("fbdiv_fmax_ghz", {value(values, "fmax_ghz", log)});
         } else {
-            double up = value(values, "threshold_up_ns", log), dn = value(values, "threshold_dn_ns", log);
-            print_line("lock_window_ns", {std::min(up, dn)});
+            print_line("lock_window_ns", {lock_window_ns(values, log)});
         }
         return 0;
     }

@@ -294,6 +294,16 @@ inline double value(const Values &values, const std::string &name, const std::st
     return found->second.front();
 }
 
+// Lock window threshold from the bench's log, ns: the shorter of the up and dn thresholds, since
+// either pulse sets pulse_long
+inline double lock_window_ns(const Values &values, const std::string &source)
+{
+    double up = value(values, "threshold_up_ns", source), dn = value(values, "threshold_dn_ns", source);
+    if (!(up > 0 && dn > 0))
+        throw Failure(source + ": a lock window threshold that is not positive");
+    return std::min(up, dn);
+}
+
 // Tank law as the model has it: the bits' capacitance adds up in 1/f^2 at mid vctrl, and the
 // varactor's shift from mid adds in frequency, the same at every code
 struct Tank {
