@@ -97,7 +97,7 @@ while run le $halvings
   set fb_points = ( $&fb_wave )
   alter @vref_trial[pwl] = [ $ref_points ]
   alter @vfb_trial[pwl] = [ $fb_points ]
-  tran 5p 13n
+  tran 10p 13n
 
   foreach side 0 1
     if $side eq 0
@@ -181,7 +181,7 @@ alter @vclear_trial[pwl] = [ 0 0 4.4e-9 0 4.5e-9 0 8e-9 0 8.1e-9 0 8.4e-9 0 ]
 alter @vref_lock[pulse] = [ 0 $supply 1e-9 50e-12 50e-12 1.95e-9 4e-9 ]
 alter @vfb_lock[pulse] = [ 0 $supply 0.84e-9 50e-12 50e-12 1.95e-9 4.02e-9 ]
 alter @vclear_lock[pulse] = [ 0 $supply 3.4e-9 100e-12 100e-12 0.4e-9 4e-9 ]
-tran 5p 72n
+tran 10p 72n
 let flags = 0
 let cycle = 2
 while cycle lt 18
