@@ -1,36 +1,45 @@
 * output buffer on the tank
 .subckt outbuf inp inn outp outn ib vdd vss
 
-* tail mirror
+* tail mirrors, 24 and 80 x ib
 xdiode ib ib vss vss sg13_lv_nmos w=4u l=0.3u ng=2
-* The tail node sits near 0.1 V, below saturation, so the tail carries 4.0 mA at tt and
-* 3.0 mA at slow rather than the full 84 x ib_buf.
-xtail tail ib vss vss sg13_lv_nmos w=336u l=0.3u ng=84
+xtail_pre tail_pre ib vss vss sg13_lv_nmos w=96u l=0.3u ng=24
+xtail tail ib vss vss sg13_lv_nmos w=320u l=0.3u ng=80
 
-* predriver
-* The tank's swing is nearly rail to rail, so inverters take it with little gate area and
-* keep the load on the tank under 25 fF a side.
-xinvp1 dn inp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ 16 fF on the tank at tt and 19 fF at fast, wire not included
-xinvn1 dn inp vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xinvp2 dp inn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xinvn2 dp inn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* gate bias, 0.84 vdd for the pair and 0.8 vdd for the predriver
+xdiv_top vdd vpair vss rppd w=0.5u l=16u
+xdiv_mid vpair vpre vss rppd w=0.5u l=4u
+xdiv_bot vpre vss vss rppd w=0.5u l=80u
+xdecap_pair vpair vss cap_cmim w=10u l=10u
+xdecap_pre vpre vss cap_cmim w=10u l=10u
+
+* ac coupling from the tank
+* The tank sits 0.65 to 0.83 V over the corners and swings only 0.17 V a side at code 31
+* at slow, so the predriver takes its gates from its own bias and not from the tank.
+xcin_p inp gp cap_cmim w=9u l=9u $ 22 to 24 fF of tank load a side with the 5 fF wire
+xcin_n inn gn cap_cmim w=9u l=9u
+xrin_p vpre gp vss rhigh w=0.5u l=14u
+xrin_n vpre gn vss rhigh w=0.5u l=14u
+
+* cml predriver
+xpre_p dn gp tail_pre vss sg13_lv_nmos w=12u l=0.13u ng=6
+xpre_n dp gn tail_pre vss sg13_lv_nmos w=12u l=0.13u ng=6
+xrpre_n vdd dn vss rppd w=2u l=7u $ 980 ohm, the pair's gates are ac coupled so only gain sets it
+xrpre_p vdd dp vss rppd w=2u l=7u
 cw_dn dn vss 2f $ wire
 cw_dp dp vss 2f $ wire
 
-* ac coupling to a raised gate level
-* The pair's gates sit near 0.8 vdd. Driven straight from the inverters, both gates met at
-* mid-rail at every crossing, the tail node fell to 30 mV and slow gave 0.35 V of swing.
-xcoupn dn gn cap_cmim w=10u l=10u
-xcoupp dp gp cap_cmim w=10u l=10u
-xbiasn gn vgate vss rppd w=0.5u l=10u
-xbiasp gp vgate vss rppd w=0.5u l=10u
-xdivt vdd vgate vss rppd w=0.5u l=20u
-xdivb vgate vss vss rppd w=0.5u l=80u $ 0.85 vdd gave 2% more swing at slow but lifted the pair's peak gate-source above 1.3 V at fast
-xdecap vgate vss cap_cmim w=10u l=10u
+* ac coupling to the pair
+* At 0.84 vdd the pair leaves its tail in saturation at slow and keeps its drains out of
+* triode at tt. 0.87 vdd gave 2% less swing at tt, and 0.8 vdd starved the tail at slow.
+xcpair_p dp hp cap_cmim w=13u l=13u
+xcpair_n dn hn cap_cmim w=13u l=13u
+xrpair_p vpair hp vss rppd w=0.5u l=10u
+xrpair_n vpair hn vss rppd w=0.5u l=10u
 
 * output pair and loads
-xpairn outn gp tail vss sg13_lv_nmos w=16u l=0.13u ng=8 $ wider only added drain load, 16u swings most at slow
-xpairp outp gn tail vss sg13_lv_nmos w=16u l=0.13u ng=8
-xloadn vdd outn vss rppd w=4u l=4.2u $ 280 ohm, pole near the carrier with 140 fF
-xloadp vdd outp vss rppd w=4u l=4.2u
+xpair_p outp hn tail vss sg13_lv_nmos w=16u l=0.13u ng=8
+xpair_n outn hp tail vss sg13_lv_nmos w=16u l=0.13u ng=8
+xload_p vdd outp vss rppd w=4u l=4.2u $ 280 ohm
+xload_n vdd outn vss rppd w=4u l=4.2u
 .ends
