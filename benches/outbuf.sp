@@ -75,16 +75,18 @@ reset
 setplot const
 destroy all
 
-* pick of the worst, in both orders
+* picks of the worst, in both orders
 let pair = vector(2)
 let pair[0] = 0.3
 let pair[1] = 0.6
-let first = vecmin(pair)
+let low_first = vecmin(pair)
+let high_first = vecmax(pair)
 let pair[0] = 0.6
 let pair[1] = 0.3
-let second = vecmin(pair)
-if first ne 0.3 or second ne 0.3
-  echo "error: the worst of two cases is not their smaller value"
+let low_second = vecmin(pair)
+let high_second = vecmax(pair)
+if low_first ne 0.3 or low_second ne 0.3 or high_first ne 0.6 or high_second ne 0.6
+  echo "error: the worst of two values is not picked in both orders"
 end
 
 * lock code
@@ -174,28 +176,46 @@ while k lt 2
   meas tran tank_cm avg cm from=$&t_from to=$&t_stop
   meas tran out_peak max vo from=$&t_from to=$&t_stop
   meas tran out_trough min vo from=$&t_from to=$&t_stop
-  let swing_now = out_peak
-  if -out_trough lt out_peak
-    let swing_now = -out_trough
-  end
+  let pair[0] = out_peak
+  let pair[1] = -out_trough
+  let swing_now = vecmin(pair)
 
-  * duty from the output's crossings over eight cycles
-  meas tran t_rise1 when vo=0 rise=1 td=$&t_from
-  meas tran t_fall1 when vo=0 fall=1 td=$&t_rise1
-  meas tran t_rise9 when vo=0 rise=9 td=$&t_from
-  meas tran t_fall9 when vo=0 fall=1 td=$&t_rise9
-  let period = (t_rise9 - t_rise1)/8
-  let duty = 50*((t_fall1 - t_rise1) + (t_fall9 - t_rise9))/period
+  * duty over eight cycles, of the output and of a known 45% pulse
+  let signal = 0
+  while signal lt 2
+    if signal eq 0
+      let crossing = vo
+    else
+      let crossing = v(duty_ref)
+    end
+    meas tran t_rise1 when crossing=0 rise=1 td=$&t_from
+    meas tran t_fall1 when crossing=0 fall=1 td=$&t_rise1
+    meas tran t_rise9 when crossing=0 rise=9 td=$&t_from
+    meas tran t_fall9 when crossing=0 fall=1 td=$&t_rise9
+    let cycle = (t_rise9 - t_rise1)/8
+    let duty_now = 50*((t_fall1 - t_rise1) + (t_fall9 - t_rise9))/cycle
+    if signal eq 0
+      let period = cycle
+      let duty = duty_now
+      let from_cycle = t_rise1
+      let to_cycle = t_rise9
+    else
+      echo "meter_duty_pct = $&duty_now"
+      if abs(duty_now - 45) gt 0.2
+        echo "error: the duty meter reads $&duty_now % against 45 %"
+      end
+    end
+    let signal = signal + 1
+  end
   let freq = 1e-9/period
 
-  * tank load a side, from the fundamental of the metered current against the tank's voltage
+  * tank load a side, from the fundamental of the metered current against the tank's voltage,
+  * and of a known 20 fF and 5 kohm
   let w = 2*pi/period
   let cos_w = cos(w*time)
   let sin_w = sin(w*time)
-  let y_c = 0
-  let y_r = 0
-  let load_c = 0
-  let load_r = 0
+  let side_c = vector(2)
+  let side_r = vector(2)
   let side = 0
   while side lt 3
     if side eq 0
@@ -214,40 +234,28 @@ while k lt 2
     let vs_int = v_side*sin_w
     let ic_int = i_side*cos_w
     let is_int = i_side*sin_w
-    meas tran a_vc integ vc_int from=$&t_rise1 to=$&t_rise9
-    meas tran a_vs integ vs_int from=$&t_rise1 to=$&t_rise9
-    meas tran a_ic integ ic_int from=$&t_rise1 to=$&t_rise9
-    meas tran a_is integ is_int from=$&t_rise1 to=$&t_rise9
-    let y_c = (a_ic*a_vs - a_is*a_vc)/(a_vc^2 + a_vs^2)
-    let y_r = (a_ic*a_vc + a_is*a_vs)/(a_vc^2 + a_vs^2)
-    if side eq 2
-      let c_ref = 1e15*y_c/w
-      let r_ref = 1/y_r
-      echo "meter_ref_ff = $&c_ref"
-      if abs(c_ref - 20) gt 0.4 or abs(r_ref - 5k) gt 100
-        echo "error: the load meter reads $&c_ref fF and $&r_ref ohm against 20 fF and 5 kohm"
-      end
+    meas tran a_vc integ vc_int from=$&from_cycle to=$&to_cycle
+    meas tran a_vs integ vs_int from=$&from_cycle to=$&to_cycle
+    meas tran a_ic integ ic_int from=$&from_cycle to=$&to_cycle
+    meas tran a_is integ is_int from=$&from_cycle to=$&to_cycle
+    let c_now = 1e15*(a_ic*a_vs - a_is*a_vc)/(a_vc^2 + a_vs^2)/w
+    let r_now = (a_vc^2 + a_vs^2)/(a_ic*a_vc + a_is*a_vs)
+    if side lt 2
+      let side_c[side] = c_now
+      let side_r[side] = r_now
     else
-      if 1e15*y_c/w gt load_c
-        let load_c = 1e15*y_c/w
-        let load_r = 1/y_r
+      echo "meter_ref_ff = $&c_now"
+      if abs(c_now - 20) gt 0.4 or abs(r_now - 5k) gt 100
+        echo "error: the load meter reads $&c_now fF and $&r_now ohm against 20 fF and 5 kohm"
       end
     end
     let side = side + 1
   end
-
-  * the duty meter on its known pulse, whose period it is given
-  meas tran d_rise1 when v(duty_ref)=0 rise=1 td=$&t_from
-  meas tran d_fall1 when v(duty_ref)=0 fall=1 td=$&d_rise1
-  meas tran d_rise2 when v(duty_ref)=0 rise=2 td=$&t_from
-  let duty_check = 100*(d_fall1 - d_rise1)/(d_rise2 - d_rise1)
-  if abs(duty_check - 45) gt 0.2
-    echo "error: the duty meter reads $&duty_check % against 45 %"
-  end
+  let load_c = vecmax(side_c)
+  let load_kohm = vecmin(side_r)/1k
 
   meas tran i_buf avg i(vdd_buf) from=$&t_from to=$&t_stop
   let current = -1000*i_buf
-  let load_kohm = load_r/1k
 
   let swings[k] = swing_now
   let duties[k] = duty
