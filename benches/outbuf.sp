@@ -46,8 +46,8 @@ cw_ib_cml ib_cml 0 10f $ wire
 cw_ib_buf ib_buf 0 10f $ wire
 cw_ib_vco ib_vco 0 10f $ wire
 
-* Known answers for the meters, driven from the tank's own voltage: 20 fF in parallel with
-* 5 kohm, and a 45% pulse of 0.3 V at the tank's period.
+* Known answers for the meters: 20 fF in parallel with 5 kohm, driven from the tank's own
+* voltage, and a 45% pulse of 0.3 V at 8 GHz.
 .param fpulse=8e9
 eref ref 0 bufp 0 1
 vmeas_ref ref ref_load 0
