@@ -37,9 +37,32 @@ xcpair_n dn hn cap_cmim w=13u l=13u
 xrpair_p vpair hp vss rppd w=0.5u l=10u
 xrpair_n vpair hn vss rppd w=0.5u l=10u
 
-* output pair and loads
+* output pair
 xpair_p outp hn tail vss sg13_lv_nmos w=16u l=0.13u ng=8
 xpair_n outn hp tail vss sg13_lv_nmos w=16u l=0.13u ng=8
-xload_p vdd outp vss rppd w=4u l=4.2u $ 280 ohm
-xload_n vdd outn vss rppd w=4u l=4.2u
+
+* peaked loads
+* Each side is 56 ohm in series with a 4 nH coil, which nearly doubles the swing at slow
+* against plain 280 ohm loads over 7 to 8 GHz. The shared 90 ohm holds the loads 0.3 V
+* under vdd at fast, so the drains, which rise above their common mode by half the output,
+* stay under the kit's 1.6 V.
+xload_cm vdd vload vss rppd w=12u l=3.9u
+xload_p vload load_p vss rppd w=4u l=0.6u
+xload_n vload load_n vss rppd w=4u l=0.6u
+xcoil_p load_p outp vss outbuf_coil
+xcoil_n load_n outn vss outbuf_coil
 .ends
+
+* Peaking coil, pi model
+* About 4.5 turns of 3 um top metal, 130 um across. Q is 8 at 8 GHz and each end carries
+* 3.5 fF a nH to the substrate.
+.subckt outbuf_coil a b vss inductance=4n
+.param winding_r={6.283185*8e9*inductance/8}
+.param end_c={inductance*3.5e-6}
+l_winding a tap {inductance}
+r_winding tap b {winding_r}
+c_oxide_a a sub_a {end_c}
+r_sub_a sub_a vss 50
+c_oxide_b b sub_b {end_c}
+r_sub_b sub_b vss 50
+.ends outbuf_coil
