@@ -1,4 +1,4 @@
-outbuf bench: the buffer on the oscillator at the lock code and at code 31, swing, duty, tank load and current
+outbuf bench: the buffer on the oscillator at the lock code and at code 31, swing, duty, tank load, current and drain peak
 
 .include analog/vco.spice
 
@@ -152,6 +152,7 @@ let swings = vector(2)
 let duties = vector(2)
 let loads = vector(2)
 let currents = vector(2)
+let drains = vector(2)
 let k = 0
 let t_stop = 6n
 let t_from = 4.5n
@@ -179,6 +180,33 @@ while k lt 2
   let pair[0] = out_peak
   let pair[1] = -out_trough
   let swing_now = vecmin(pair)
+
+  * highest drain, of both outputs and of the known pulse
+  * The coils let the drains rise above vdd, and the kit's limit of 1.6 V from drain to bulk
+  * is not checked by the models.
+  let node = 0
+  while node lt 3
+    if node eq 0
+      let top = v(clk_p)
+    end
+    if node eq 1
+      let top = v(clk_n)
+    end
+    if node eq 2
+      let top = v(duty_ref)
+    end
+    meas tran top_max max top from=$&t_from to=$&t_stop
+    if node lt 2
+      let pair[node] = top_max
+    else
+      echo "meter_top_v = $&top_max"
+      if abs(top_max - 0.3) gt 1m
+        echo "error: the peak meter reads $&top_max V against 0.3 V"
+      end
+    end
+    let node = node + 1
+  end
+  let drain_now = vecmax(pair)
 
   * duty over eight cycles, of the output and of a known 45% pulse
   let signal = 0
@@ -261,6 +289,7 @@ while k lt 2
   let duties[k] = duty
   let loads[k] = load_c
   let currents[k] = current
+  let drains[k] = drain_now
   if k eq 0
     echo "tank_cm_lock_v = $&tank_cm"
     echo "tank_peak_lock_v = $&tank_peak"
@@ -270,6 +299,7 @@ while k lt 2
     echo "tank_load_lock_ff = $&load_c"
     echo "tank_load_r_lock_kohm = $&load_kohm"
     echo "i_supply_lock_ma = $&current"
+    echo "drain_peak_lock_v = $&drain_now"
   else
     echo "tank_cm_c31_v = $&tank_cm"
     echo "tank_peak_c31_v = $&tank_peak"
@@ -279,6 +309,7 @@ while k lt 2
     echo "tank_load_c31_ff = $&load_c"
     echo "tank_load_r_c31_kohm = $&load_kohm"
     echo "i_supply_c31_ma = $&current"
+    echo "drain_peak_c31_v = $&drain_now"
   end
   setplot const
   destroy all
@@ -291,6 +322,7 @@ let tank_load_max_ff = vecmax(loads)
 let duty_low_pct = vecmin(duties)
 let duty_high_pct = vecmax(duties)
 let i_supply_max_ma = vecmax(currents)
-print swing_min_v tank_load_max_ff duty_low_pct duty_high_pct i_supply_max_ma
+let drain_peak_max_v = vecmax(drains)
+print swing_min_v tank_load_max_ff duty_low_pct duty_high_pct i_supply_max_ma drain_peak_max_v
 .endc
 .end
