@@ -57,6 +57,30 @@ CML output buffer short of swing
 Predriver wired straight to the output pair
   Both gates met at mid-rail at the crossings, the tail fell to 30 mV and slow gave 0.35 V. The predriver is AC-coupled to gates biased at 0.8 vdd.
 
+Output buffer judged with an ideal drive
+  The buffer's bench drove it at vdd/2 with 0.5 V a side, and the inverter predriver was DC coupled to the tank. On the oscillator the tank sits at 0.69 V at slow with 0.29 V a side (0.17 V at code 31), the inverters hardly crossed their trip point, and the output was 0.20 V at slow and 0.43 V at tt. The predriver is now AC coupled from the tank onto its own bias, and the bench hangs the buffer on the oscillator at the lock code and at code 31.
+
+AC-coupled self-biased inverters as the predriver
+  Inverters held at their own trip point through a feedback resistor had a gain of 0.75 at 8 GHz at slow when driving the output pair through its coupling capacitors (7.7 at DC), and the predriver swung only 0.4 V peak to peak. At slow the trip point is close to both thresholds, so the inverters carry little current. A CML predriver with its tail set by the bias block replaced them.
+
+CML predriver DC coupled into the output pair
+  A CML predriver feeding the output pair directly put the pair's gates at vdd less half the predriver's drop. At slow that left the output tail at 0.09 V, in triode, with 2.6 mA. The pair is now AC coupled onto 0.84 vdd, which keeps its tail in saturation at slow.
+
+Two CML stages before the output pair
+  At slow each stage gave a gain of only 0.9 to 1.3 at 7 to 8 GHz, because its gm over the next stage's gate capacitance is that low at ss and 125 C. A single wide predriver (16 um) loaded the tank with 26.5 fF a side. One stage with more current (32 x ib into 735 ohm) gave the most swing, 0.39 V at slow, still short of 0.5 V with 280 ohm loads.
+
+Negative resistance in the predriver's load
+  A cross-coupled pair across the predriver's outputs lowered the swing at slow from 0.40 to 0.36 V with a 12 x tail, because its own capacitance and the extra drop on the loads cost more than the cancelled loss.
+
+Shunt peaking at its usual value
+  A 4 nH coil in series with each 255 ohm output load (L near 0.4 R^2 C with about 150 fF a side) lifted the swing at slow only from 0.40 and 0.33 V to 0.45 and 0.38 V (lock code and code 31). Flat-band peaking extends the bandwidth by less than two, and the output must run at 7 to 8 GHz with about 150 fF. The series resistance is now 56 ohm a side plus a shared 90 ohm, so the 4 nH coil resonates with the output below the band, which nearly doubles the load at 7 to 8 GHz.
+
+Peaked loads straight from vdd
+  With 4 nH and 81 ohm a side tied to vdd, slow gave 0.78 and 0.68 V, but the drains peaked at 1.81 V at fast, over the kit's 1.6 V from drain to bulk, which the models do not flag. Raising each side's resistance to bring the drains down cut slow to 0.48 to 0.50 V at code 31. A shared 90 ohm from vdd now lowers the loads' common mode by 0.3 V at fast without touching the differential load, and the bench prints the drains' peak (1.40 V at fast).
+
+Lower load resistance with more tail current
+  Loads of 140 ohm with twice the output tail (8.4 mW at tt) gave 0.38 and 0.30 V at slow, lower than the 280 ohm loads, because the pair's gate drive does not steer the whole tail at slow.
+
 Detector and pump
 -----------------
 
@@ -136,6 +160,9 @@ Lock windows 1024 cycles long
 Parked oscillator read as locked
   With 4 quiet windows an oscillator parked 0.5 MHz off read as locked at a 1.5 ns lock_window threshold, because its phase walks only 1 ns in 4 windows and the phase-count sum moves 0.016 count a window. Closing from the far tap does not help a parked oscillator. lock_detect now needs 7 windows without pulse_long (and the sum within one count over the last 4), which costs about 12 us of cold start.
 
+Self-test run on through a lost reference
+  A reference stopped for 20 us in the middle of a self-test left an entry of 2263 counts against about 1025, and STATUS flagged a non-monotonic step on a good bank. The self-test now aborts on the watchdog's alarm and sets st_abort. A 0.3 us stop, shorter than the watchdog's timeout, still added 19 counts to one entry and flagged the good bank, so the self-test also aborts when the monitor's count jumps by 4 or more in one logic cycle.
+
 Model
 -----
 
@@ -176,3 +203,6 @@ Comparison read as redirection
 
 Threshold too long at slow
   An 18k delay resistor gave 1.41 ns at tt, and slow runs about 1.25 times longer, past 1.5 ns. At about 14k the threshold is 1.09 to 1.10 ns at tt and 0.87 to 1.38 ns over the corners.
+
+Search bracket too narrow
+  The first short threshold search put its bracket 320 ps below the flag's rise, but the flag rises 0.37 ns after the threshold at tt (0.52 ns at slow), so every trial was flagged and the bench stopped with its error. The bracket now reaches 1.024 ns below the flag's rise.

@@ -228,11 +228,12 @@ Each block is one file in `analog/`, with its own bench in `benches/`. Figures a
 | cml2cmos | duty 50 ±5% at 4 GHz | 50.5% | 50.6% | 51.3% | fbdiv |
 | lock_window | shortest up and dn pulse flagged, 0.8 to 1.5 ns (own rows) | 1.103, 1.107 ns | 1.375, 1.382 ns | 0.876, 0.884 ns | lock_window |
 | lock_window | reset pulses flagged over 32 lock-like cycles, load on up and dn | 0, 3.6 fF | 0, 3.4 fF | 0, 3.8 fF | lock_window |
-| outbuf | 0.5 V peak differential into 120 fF a side | 0.68 V | 0.53 V | 0.77 V | outbuf |
-| outbuf | tank load at most 25 fF a side | 21.3 fF | 19.4 fF | 23.9 fF | outbuf |
+| outbuf | 0.5 V peak differential into 120 fF a side, hung on the oscillator at the lock code / code 31 at 0.85 V (own row outbuf_swing) | 0.937 / 0.984 V | 0.711 / 0.623 V | 1.026 / 1.083 V | outbuf |
+| outbuf | tank load at most 25 fF a side, lock code / code 31 | 23.0 / 23.9 fF | 22.9 / 23.5 fF | 23.2 / 24.2 fF | outbuf |
+| outbuf | output drain peak under the kit's 1.6 V (not a row) | 1.29 V | 1.12 V | 1.40 V | outbuf |
 | div4 | ref/4 starts without reset | 62.5 MHz | 62.5 MHz | 62.5 MHz | div4 |
 
-Power at tt from the block benches: vco_core 2.2 mW (a 2 mA tail, which the headroom of two stacked gate-source drops sets), cmldiv2 with cml2cmos 4.6 mW, TSPC dividers 0.48 mW, outbuf 5.6 mW, cp about 2.2 mW idle (1.82 mA, since the pump runs at twice its earlier current with a follower of ten times its amplifier's current), bias 0.34 mW. The tuning bench (vco_tune) loads the tank with 45 fF a side in place of the buffer and divider, and the band bench (vco_bands) with the real blocks. The band bench at slow after the divider change gives 7.113 to 9.288 GHz with 62.9% overlap.
+Power at tt from the block benches: vco_core 2.2 mW (a 2 mA tail, which the headroom of two stacked gate-source drops sets), cmldiv2 with cml2cmos 4.6 mW, TSPC dividers 0.48 mW, outbuf 5.86 mW (4.88 mA at the lock code, bench outbuf), cp about 2.2 mW idle (1.82 mA, since the pump runs at twice its earlier current with a follower of ten times its amplifier's current), bias 0.34 mW. The tuning bench (vco_tune) loads the tank with 45 fF a side in place of the buffer and divider, and the band bench (vco_bands) with the real blocks. The band bench at slow after the divider change gives 7.113 to 9.288 GHz with 62.9% overlap.
 
 The bank's switches follow the technique of Sadhu and Harjani, "Capacitor Bank Design for Wide Tuning Range LC VCOs: 850MHz-7.1GHz (157%)", Section IV.a. Each bit's switch is sized so that the oscillator's phase noise at the frequency where the bit switches in (code 2^k at vctrl 0.35 V) stays near the band's worst case, which is code 31 at vctrl 0.85 V. Larger bits switch in at lower frequency, where a MIM's Q is higher for the same switch, so their switches are smaller than proportional. The switches hold 84.0 fF of off capacitance a side against 137.5 fF for proportional switches (8.9 um x 2^k), so 53.5 fF (38.9%) is saved at tt. At slow the figures are 86.3 against 141.4 fF (39.0%), and at fast 81.9 against 134.1 fF (38.9%). Each bit's MIM is corrected for its switch's off capacitance.
 
