@@ -239,36 +239,36 @@ The bank's switches follow the technique of Sadhu and Harjani, "Capacitor Bank D
 
 Bench bank_noise measures each switch-in code and both ends of code 31 with the tank's real loads. Tank Q comes from the AC admittance of the oscillator with the core's conductance taken out, using a replica core at the same bias, so the core's capacitance stays in the tank. Swing and frequency come from a 10 ns transient, read from 4 to 10 ns, and the post tool (`tools/banknoise`) fails if the swing moves by more than 1% within that window. Phase noise is estimated with Leeson's formula, L = 10 log10(2FkT/Psig (f0/(2QΔf))²), with Psig = Vrms²/Rp and Rp = 2π f0 L Q. Between codes F, k, T, Δf and the coil's inductance cancel, which leaves 30 log10 f0 − 10 log10 Q − 20 log10 V. The noise factor is taken as equal at every code. These figures are estimates from simulated tank Q and swing, not simulated phase noise, and stand until the oscillator's simulated phase noise replaces them. Bit replicas with the bank's sizes give each switch's Q and off capacitance.
 
-The figures below are from the schematic (signoff sim, bench bank_noise at tt, slow and fast, commit 85a6f2e, before the output buffer's redesign). Swing is the fundamental of the differential voltage (peak), and switch Q is the on branch's (MIM and switch) at the code's own frequency. Phase noise is the estimate against code 31 at 0.85 V, the noisier end of code 31 at every corner, and against code 0.
+The figures below are from the schematic (signoff sim, bench bank_noise at tt, slow and fast, on the output buffer with its peaked loads). Swing is the fundamental of the differential voltage (peak), and switch Q is the on branch's (MIM and switch) at the code's own frequency. Phase noise is the estimate against code 31 at 0.85 V, the noisier end of code 31 at every corner, and against code 0.
 
 | Corner | Code | vctrl (V) | Bit switched in | f (GHz) | Switch Q | Tank Q | Swing (V) | Against code 31 (dB) | Against code 0 (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 0.35 | 0 | 8.981 | 14.60 | 9.99 | 1.003 | -2.75 | +0.07 |
-| tt | 2 | 0.35 | 1 | 8.914 | 15.04 | 9.80 | 0.993 | -2.68 | +0.14 |
-| tt | 4 | 0.35 | 2 | 8.784 | 11.95 | 9.32 | 0.970 | -2.45 | +0.37 |
-| tt | 8 | 0.35 | 3 | 8.540 | 10.00 | 8.47 | 0.921 | -1.95 | +0.86 |
-| tt | 16 | 0.35 | 4 | 8.097 | 8.99 | 7.31 | 0.830 | -1.10 | +1.72 |
-| tt | 0 | 0.35 | - | 9.049 | - | 10.19 | 1.012 | -2.82 | +0.00 |
-| tt | 31 | 0.35 | - | 7.377 | - | 6.56 | 0.723 | -0.64 | +2.18 |
-| tt | 31 | 0.85 | - | 7.214 | - | 6.09 | 0.674 | +0.00 | +2.82 |
-| slow | 1 | 0.35 | 0 | 9.212 | 9.47 | 9.22 | 0.916 | -6.90 | +0.15 |
-| slow | 2 | 0.35 | 1 | 9.131 | 9.75 | 8.96 | 0.903 | -6.76 | +0.29 |
-| slow | 4 | 0.35 | 2 | 8.980 | 7.77 | 8.32 | 0.869 | -6.32 | +0.73 |
-| slow | 8 | 0.35 | 3 | 8.698 | 6.53 | 7.28 | 0.797 | -5.40 | +1.65 |
-| slow | 16 | 0.35 | 4 | 8.180 | 5.92 | 5.99 | 0.652 | -3.61 | +3.44 |
-| slow | 0 | 0.35 | - | 9.294 | - | 9.53 | 0.930 | -7.05 | +0.00 |
-| slow | 31 | 0.35 | - | 7.320 | - | 5.29 | 0.462 | -1.53 | +5.52 |
-| slow | 31 | 0.85 | - | 7.113 | - | 5.01 | 0.381 | +0.00 | +7.05 |
-| fast | 1 | 0.35 | 0 | 8.741 | 19.73 | 10.81 | 1.034 | -1.84 | +0.04 |
-| fast | 2 | 0.35 | 1 | 8.686 | 20.33 | 10.65 | 1.027 | -1.79 | +0.08 |
-| fast | 4 | 0.35 | 2 | 8.579 | 16.13 | 10.27 | 1.009 | -1.64 | +0.23 |
-| fast | 8 | 0.35 | 3 | 8.374 | 13.44 | 9.55 | 0.972 | -1.32 | +0.55 |
-| fast | 16 | 0.35 | 4 | 7.997 | 12.00 | 8.46 | 0.905 | -0.78 | +1.10 |
-| fast | 0 | 0.35 | - | 8.797 | - | 10.96 | 1.041 | -1.87 | +0.00 |
-| fast | 31 | 0.35 | - | 7.380 | - | 7.68 | 0.827 | -0.62 | +1.25 |
-| fast | 31 | 0.85 | - | 7.237 | - | 7.01 | 0.783 | +0.00 | +1.87 |
+| tt | 1 | 0.35 | 0 | 8.965 | 14.62 | 9.77 | 1.009 | -2.80 | +0.06 |
+| tt | 2 | 0.35 | 1 | 8.898 | 15.06 | 9.59 | 0.999 | -2.73 | +0.13 |
+| tt | 4 | 0.35 | 2 | 8.771 | 11.97 | 9.15 | 0.975 | -2.50 | +0.36 |
+| tt | 8 | 0.35 | 3 | 8.528 | 10.02 | 8.35 | 0.924 | -2.00 | +0.86 |
+| tt | 16 | 0.35 | 4 | 8.087 | 9.00 | 7.23 | 0.830 | -1.13 | +1.73 |
+| tt | 0 | 0.35 | - | 9.033 | - | 9.95 | 1.019 | -2.86 | +0.00 |
+| tt | 31 | 0.35 | - | 7.370 | - | 6.50 | 0.720 | -0.65 | +2.21 |
+| tt | 31 | 0.85 | - | 7.205 | - | 6.04 | 0.670 | +0.00 | +2.86 |
+| slow | 1 | 0.35 | 0 | 9.196 | 9.49 | 9.01 | 0.917 | -7.00 | +0.15 |
+| slow | 2 | 0.35 | 1 | 9.115 | 9.77 | 8.77 | 0.903 | -6.87 | +0.28 |
+| slow | 4 | 0.35 | 2 | 8.965 | 7.78 | 8.17 | 0.869 | -6.44 | +0.71 |
+| slow | 8 | 0.35 | 3 | 8.683 | 6.54 | 7.18 | 0.795 | -5.52 | +1.63 |
+| slow | 16 | 0.35 | 4 | 8.165 | 5.93 | 5.95 | 0.647 | -3.72 | +3.43 |
+| slow | 0 | 0.35 | - | 9.277 | - | 9.29 | 0.931 | -7.15 | +0.00 |
+| slow | 31 | 0.35 | - | 7.307 | - | 5.26 | 0.455 | -1.57 | +5.58 |
+| slow | 31 | 0.85 | - | 7.100 | - | 4.98 | 0.374 | +0.00 | +7.15 |
+| fast | 1 | 0.35 | 0 | 8.723 | 19.77 | 10.43 | 1.048 | -1.89 | +0.04 |
+| fast | 2 | 0.35 | 1 | 8.669 | 20.37 | 10.30 | 1.040 | -1.85 | +0.07 |
+| fast | 4 | 0.35 | 2 | 8.564 | 16.16 | 9.95 | 1.020 | -1.69 | +0.23 |
+| fast | 8 | 0.35 | 3 | 8.362 | 13.46 | 9.29 | 0.982 | -1.37 | +0.56 |
+| fast | 16 | 0.35 | 4 | 7.989 | 12.01 | 8.27 | 0.911 | -0.81 | +1.11 |
+| fast | 0 | 0.35 | - | 8.778 | - | 10.56 | 1.055 | -1.92 | +0.00 |
+| fast | 31 | 0.35 | - | 7.375 | - | 7.54 | 0.829 | -0.63 | +1.29 |
+| fast | 31 | 0.85 | - | 7.233 | - | 6.89 | 0.783 | +0.00 | +1.92 |
 
-At tt the switch-in codes come out 1.1 to 2.8 dB under code 31, at fast 0.8 to 1.8 dB and at slow 3.6 to 6.9 dB. Against code 0 they are 0.07 to 1.72 dB worse at tt and up to 3.44 dB worse at slow. At a fixed swing the same frequencies and tank Q would put every switch-in code within 0.35 dB of code 0 at every corner, and code 31 0.55 to 0.75 dB under code 0. The oscillator's swing falls with tank Q, though (1.01 V at code 0 to 0.67 V at code 31 at tt, 0.93 to 0.38 V at slow), so code 31 is the noisiest code. The bench judges no row, so `signoff run` leaves it out. It takes about 1.3 minutes a corner (`make bench BENCH=bank_noise CORNER=tt`).
+At tt the switch-in codes come out 1.1 to 2.8 dB under code 31, at fast 0.8 to 1.9 dB and at slow 3.7 to 7.0 dB. Against code 0 they are 0.06 to 1.73 dB worse at tt and up to 3.43 dB worse at slow. At a fixed swing the same frequencies and tank Q would put every switch-in code within 0.3 dB of code 0 at every corner, and code 31 0.7 to 0.8 dB under code 0, which is why the earlier statement of the criterion (within 1 dB of code 0) looked true. The oscillator's swing falls with tank Q, though (1.02 V at code 0 to 0.67 V at code 31 at tt, 0.93 to 0.37 V at slow), so code 31 is the noisiest code. The bench judges no row, so `signoff run` leaves it out. It takes about 1.3 minutes a corner (`make bench BENCH=bank_noise CORNER=tt`).
 
 ## Open items
 
