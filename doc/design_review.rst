@@ -199,4 +199,4 @@ After the logic, the model and the two-run loop landed, a clean clone was run th
      - The bank's sizing was documented as keeping phase noise within 1 dB of code 0, which holds only at a fixed swing.
      - moderate
      - The bank and the README state the specification's criterion, phase noise near the worst case (code 31) at each bit's switch-in frequency. Bench bank_noise estimates each switch-in code's phase noise by Leeson from the measured tank Q and the oscillator's own swing and frequency, and prints the off capacitance saved. The estimate stands until the oscillator's simulated phase noise exists.
-     - Bench bank_noise at tt, slow and fast (signoff sim, schematic, it judges no row): the switch-in codes come out 1.1 to 2.8, 3.6 to 6.9 and 0.8 to 1.8 dB under code 31, and 84.0 fF of off capacitance against 137.5 fF is 38.9% saved at tt. Tests of banknoise in make test.
+     - Bench bank_noise at tt, slow and fast (signoff sim, schematic, it judges no row): the switch-in codes come out 1.1 to 2.8, 3.7 to 7.0 and 0.8 to 1.9 dB under code 31 (on the output buffer with its peaked loads), and 84.0 fF of off capacitance against 137.5 fF is 38.9% saved at tt. Tests of banknoise in make test.
