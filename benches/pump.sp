@@ -150,7 +150,9 @@ foreach tag 035 060 085
 end
 
 * The pump sinks, so the ideal source drives current from vctrl to ground as the pump does.
-tran 2p 38n 0 10p
+* pumpmeas reads 30 ns from half a nanosecond before the first ideal pulse (5.9 ns at 250 MHz
+* and 6.0 ns at 242 MHz), so the run stops half a nanosecond after that.
+tran 2p 36.5n 0 10p
 foreach tag 035 060 085
   let vctrl = v(vctrl_$tag)
   let current = i(vprobe_$tag)
