@@ -1,0 +1,3 @@
+* parts
+
+c1 a 0 1p
