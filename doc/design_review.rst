@@ -183,8 +183,8 @@ After the logic, the model and the two-run loop landed, a clean clone was run th
    * - R4-5
      - The output buffer was judged with a drive the tank never gives.
      - serious
-     - Not built yet. It comes next, with the buffer driven at the tank's own swing and common mode.
-     - Not built yet: listed in the open items.
+     - A CML predriver, AC coupled from the tank and self-biased, drives an AC-coupled output pair whose loads are 56 ohm and a 4 nH coil a side under a shared 90 ohm. Bench outbuf hangs the buffer on the oscillator with its bias block and divider load, at the lock code and at code 31 with vctrl 0.85 V, so it sees the tank's own common mode and swing.
+     - Bench outbuf and own row outbuf_swing at every corner: 0.937 and 0.984 V at tt, 0.711 and 0.623 V at slow, 1.026 and 1.083 V at fast (lock code and code 31, peak differential into 120 fF a side, clean-clone CI run on d545da6), with a tank load of 23.0 to 24.2 fF a side. Tests of the bench's duty and load meters on known pulses.
    * - R4-6
      - CI took 59 to 74 minutes before the remaining benches were in.
      - serious

@@ -166,7 +166,7 @@ The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shi
 Bench `loop` (`benches/loop/run loop`) runs the loop at the corner in two runs, as the specification allows where the whole settling on transistors takes over 30 minutes a corner (it took about 34 minutes at tt).
 
 1. The tank runs above give the model's band pick and the tank's law at that band, f(band, vctrl) - 32 fref in 10 mV steps (`model law`).
-2. The settling run (`benches/loop/settle.sp`) has the bias block, reference buffer and ref/4 divider, detector, pump, filter, presets, lock_window, fb/4 divider and varactor on transistors, wired and loaded as in `analog/pll.spice`. The varactor's tank side is held at the oscillating common mode, so its gate feed loads vctrl as in the loop. The oscillator is a phase node whose rate is the tank's law at the varactor's gates (the mean of both), not at vctrl, and fb rises once every 32 of its cycles through 100 ohm with edges of about 50 ps. A pump-off pass gives the alignment. The run starts at the law's lock point, turns the pump on after the first compared pair, runs 8 cycles in lock and then steps the reference 150 ps earlier. `tools/loopmeas` prints the signed start error (fb late positive) and the largest error over the last 10 of 100 cycles. The start offset is read from the oscillator's phase over the four cycles before the step.
+2. The settling run (`benches/loop/settle.sp`) has the bias block, reference buffer and ref/4 divider, detector, pump, filter, presets, lock_window, fb/4 divider and varactor on transistors, wired and loaded as in `analog/pll.spice`. The varactor's tank side is held at the oscillating common mode, so its gate feed loads vctrl as in the loop. The oscillator is a phase node whose rate is the tank's law at the varactor's gates (the mean of both), not at vctrl, and fb rises once every 32 of its cycles through the divider's own output driver (`tspc_div8_driver`), so its edge matches the whole PLL's within 1.6 ps at every corner. A pump-off pass gives the alignment. The run starts at the law's lock point, turns the pump on after the first compared pair, runs 8 cycles in lock and then steps the reference 150 ps earlier. `tools/loopmeas` prints the signed start error (fb late positive) and the largest error over the last 10 of 100 cycles. The start offset is read from the oscillator's phase over the four cycles before the step.
 3. Beside it, up to three pump-off passes of the whole PLL on transistors trim vctrl to within 2 MHz of 32 x fref. Each pass starts the tank at its oscillating common mode and the varactor gates at vctrl, and reads the frequency from 14 to 18 ns. The feedback dividers have no reset, so `benches/loop/state.spice` sets their state with `.ic`, and their first period is 32 oscillator cycles at every corner.
 4. The in-lock run repeats the last pass with the same alignment, pump turn-on and 8 cycles in lock, and then ten cycles after the same 150 ps step. It prints the supply power over the last four cycles before the step, the tank cycles in every fb period from the pump's turn-on (`loopparams count`), and the share of the step corrected by the tenth cycle (`loopmeas --correction`). The model runs beside it from the same start and prints its largest difference over the ten cycles after the step (inlock_model_error_pct), which judges no row. Because the tank law can be several MHz off the transistor oscillator at the trimmed vctrl, this model starts at the law's vctrl for the last pass's measured offset.
 5. The block runs that the model needs go on beside these. `model step` then runs the model over the settling run's own time from its first compared pair: the network at rest at the run's start vctrl, the first fb edge at the run's measured error, the pump off until the run's turn-on, 8 cycles in lock and the same 150 ps step. It prints the largest difference over the 100 cycles from the step as a share of the step (model_error_pct), and its own offset at the step beside the run's.
@@ -275,7 +275,6 @@ At tt the switch-in codes come out 1.1 to 2.8 dB under code 31, at fast 0.8 to 1
 - The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`, together with R3-3, R3-8 and R3-10 of the third review and R4-5 to R4-8 of the fourth.
 - pump_charge is 80.2% at tt, 62.2% at slow and 82.9% at fast against 90%. At the ends of the control range the pump's sources leave saturation, and at fast their drain capacitance on the switched tails takes the rest. Three attempts and the charge accounting are in `doc/failures.rst`. The model takes the measured share, so the loop rows are judged with the charge the pump delivers.
 - model_agreement is 21.0% at slow against 20% (15.7% at tt and 13.2% at fast). The pump's turn-on lifts vctrl about 13 mV within a nanosecond, which the model does not hold, so the settling run is 2.2 to 3.3 MHz off at the step while the model is on target. pump_enable_step (2.1, 0.46 and 2.5 mV) is about as large as the move of the step itself, not small against it.
-- The settling run's lock error is 8 to 19 ps (18.7 ps at fast against 20), because its tail below zero decays more slowly than the model's. The cause has not been found yet.
 - The phase margin at slow is 52.4 deg, above the row's 50 deg but under the plan's aim of 55 deg. C2 went from 0.8 to 0.4 pF for it, at a cost of 2 to 6 points of pump_charge.
 - At slow the tank swings only 0.17 V a side at code 31 and vctrl 0.85 V, and the divider chain needs about 0.25 V there, so the self-test's top tap on code 31 would miscount at slow. It comes with the start-up work of R3-10.
 - The divider's range at slow is 10.44 GHz, 1.3% over its row. The first TSPC stage, fed by the converter's distorted duty near 5.5 GHz, sets that limit.
