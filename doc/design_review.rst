@@ -188,8 +188,8 @@ After the logic, the model and the two-run loop landed, a clean clone was run th
    * - R4-6
      - CI took 59 to 74 minutes before the remaining benches were in.
      - serious
-     - Not built yet. It comes next, with short block measurements for the model.
-     - Not built yet: listed in the open items.
+     - The lock window's search runs on one detector, pump and window in 13 ns trials, the detector bench reads its third cycle, the divider bench runs five fb periods and starts its speed search at the row's limit, the pump's charge run stops after its window, and the pump's transients move out of the mismatch samples into cp_lock. The model and loop benches run at most two ngspice runs at once and take a run whose deck text matches an earlier one from a shared store. Each shortened figure was compared with the long run's at every corner, in the README.
+     - The clean-clone CI run on d13ad2a: 1795 s (29.9 minutes) on 8 cores, exit 0, every row judged as before, with each bench's wall time and the model and loop benches' CPU time in the README. Tests of the run store's key text (tests/run) and of the divider's search loop (tests/fbdiv_search).
    * - R4-7
      - A reference lost during the self-test left counts that span the stop and flagged a good bank.
      - moderate

@@ -15,36 +15,37 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The figures are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit 5b653e1, and the `signoff sim` runs of the same benches on the same sources gave the same figures. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, behavioural oscillator and divider from the tank's fit at the corner), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`, and so are pump_charge and model_agreement at slow.
+Every figure below is from the schematic (no block is drawn yet). The figures are from the clean-clone CI run (`.ci/run`, `signoff run signoff/pll.toml`) on commit d13ad2a (1795 s, exit 0, SIGNOFF OPEN with spec 26 of 35 and both planted faults caught). Where a figure is quoted from a `signoff sim` run instead, the text says so. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, behavioural oscillator and divider from the tank's fit at the corner), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`, and so are pump_charge at every corner and model_agreement at tt and slow.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 3.95 (250 MHz), 4.13 (242.19 MHz) | 4.63, 4.48 | 3.53, 3.65 | model |
-| phase_margin (deg) | at least 50 | 58.2, 57.4 | 52.4, 53.1 | 60.7, 60.3 | model |
-| lock_time: cold start to lock, band search included (us) | at most 110 | | 86.7 (250 MHz), 89.5 (242.19 MHz) | | model |
-| lock_start: signed phase error at the first compared edge after the step (ps) | at least 100 | 142.4 (250 MHz), 143.0 (242.19 MHz) | 145.3 | 144.2 | schematic, loop (settling run) |
-| offset of the settling run at the step (MHz), run and model, printed | | 3.26 and -0.01, 3.02 and 0.03 | 3.08 and 0.02 | 2.18 and 0.01 | schematic and model, loop |
-| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 16.1, 15.5 | 8.3 | 18.7 | schematic, loop (settling run) |
-| power: supply power of every analog block in lock (mW) | at most 36 | 13.49, 13.40 | 10.03 | 16.81 | schematic, loop (in-lock run) |
+| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.32 (250 MHz), 3.98 (242.19 MHz) | 4.33, 4.19 | 3.44, 3.50 | model |
+| phase_margin (deg) | at least 50 | 56.8, 58.0 | 53.9, 54.6 | 60.8, 60.6 | model |
+| lock_time: cold start to lock, band search included (us) | at most 110 | | 90.8 (250 MHz), 93.7 (242.19 MHz) | | model |
+| lock_start: signed phase error at the first compared edge after the step (ps) | at least 100 | 148.0 (250 MHz), 144.2 (242.19 MHz) | 149.3 | 145.8 | schematic, loop (settling run) |
+| offset of the settling run at the step (MHz), run and model, printed | | 1.72 and 0.00, 2.51 and -0.00 | 1.79 and -0.01 | 1.51 and -0.00 | schematic and model, loop |
+| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 6.6, 8.5 | 6.2 | 10.3 | schematic, loop (settling run) |
+| power: supply power of every analog block in lock (mW) | at most 36 | 14.67, 14.60 | 11.39 | 17.68 | schematic, loop (in-lock run) |
 | loop_count: fb periods of other than 32 tank cycles, own row | 0 | 0 of 16, 0 of 16 | 0 of 16 | 0 of 16 | schematic, loop (in-lock run) |
-| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 40.2, 43.3 | 49.4 | 40.0 | schematic, loop (in-lock run) |
-| model_agreement: largest model-settling run difference over the 100 cycles from the step (% of the step) | at most 20 | 15.7, 16.8 | 21.0 (open) | 13.2 | model and schematic, loop |
-| in-lock model difference over the ten cycles after the step (% of the step), printed, judges no row | | 8.0, 10.3 | 6.9 | 9.7 | model and schematic, loop (in-lock run) |
+| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 45.1, 42.9 | 48.7 | 38.5 | schematic, loop (in-lock run) |
+| model_agreement: largest model-settling run difference over the 100 cycles from the step (% of the step) | at most 20 | 25.0 (open), 19.9 | 29.6 (open) | 17.0 | model and schematic, loop |
+| in-lock model difference over the ten cycles after the step (% of the step), printed, judges no row | | 15.4, 8.8 | 15.4 | 8.4 | model and schematic, loop (in-lock run) |
 | logic_bench: failed checks | 0 | 0 | | | logic (RTL) |
 | monitor_accuracy: largest monitor error (counts) | at most 2 | 0 | | | logic (RTL) |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | | logic (RTL) |
-| band_low_edge: code 31 at vctrl 0.85 V (GHz) | at most 7.70 | 7.206 | 7.113 | 7.231 | schematic, vco_bands |
-| band_high_edge: code 0 at vctrl 0.35 V (GHz) | at least 8.05 | 9.042 | 9.288 | 8.790 | schematic, vco_bands |
-| band_overlap: smallest overlap of adjacent codes (%) | at least 30 | 62.4 | 62.9 | 63.4 | schematic, vco_bands |
-| band_order: smallest step between codes (MHz) | at least 0 | 41.6 | 48.7 | 36.3 | schematic, vco_bands |
+| band_low_edge: code 31 at vctrl 0.85 V (GHz) | at most 7.70 | 7.197 | 7.100 | 7.226 | schematic, vco_bands |
+| band_high_edge: code 0 at vctrl 0.35 V (GHz) | at least 8.05 | 9.026 | 9.270 | 8.772 | schematic, vco_bands |
+| band_overlap: smallest overlap of adjacent codes (%) | at least 30 | 62.2 | 63.0 | 62.8 | schematic, vco_bands |
+| band_order: smallest step between codes (MHz) | at least 0 | 41.5 | 48.5 | 36.3 | schematic, vco_bands |
 | fbdiv_range: highest input the chain divides by 32 (GHz), own row | at least 10.3 | above 14 (the sweep's top) | 10.44 | above 14 | schematic, fbdiv |
-| lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.103, 1.107 | 1.375, 1.382 | 0.876, 0.884 | schematic, lock_window |
+| lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.100, 1.102 | 1.373, 1.377 | 0.874, 0.879 | schematic, lock_window |
 | pfd_reset_lag, pfd_reset_lead: detector reset pulse (ns), own rows | 0.25 to 0.5 | 0.361, 0.326 | 0.410, 0.354 | 0.311, 0.291 | schematic, pfd |
 | pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.19 | 0.56 | 0.10 | schematic, cp |
 | pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.29 | | | schematic, cp |
-| pump_enable_step: move of vctrl in the real vctrl network over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 2.07 | 0.46 | 2.45 | schematic, cp |
+| pump_enable_step: move of vctrl in the real vctrl network over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 2.07 | 0.46 | 2.45 | schematic, cp_lock |
 | pump_charge: charge per pulse into the real vctrl network as a share of the pump's own DC current times the error, worst of 0.35, 0.6 and 0.85 V (%), own row | at least 90 | 80.2 (open) | 62.2 (open) | 82.9 (open) | schematic, pump |
 | drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other, kept code half a step plus two counts away (mV), own row | at least 0 | 95.6 | 83.6 | 57.4 | schematic, vco_drift |
+| outbuf_swing: peak differential swing into 120 fF a side, buffer hung on the oscillator, lock code / code 31 at vctrl 0.85 V (V), own row | at least 0.5 | 0.937 / 0.984 | 0.711 / 0.623 | 1.026 / 1.083 | schematic, outbuf |
 
 The pump's charge share at each point (%, 250 MHz, the model interpolates between them):
 
@@ -58,29 +59,29 @@ The phase error at the detector (ps, fb late positive) every 10 reference cycles
 
 | Cycle | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 | 80 | 90 | 99 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 250 MHz | 142.4 | 78.0 | 10.7 | -18.4 | -24.7 | -23.5 | -21.1 | -19.1 | -17.5 | -16.1 | -15.1 |
-| tt, 250 MHz, model | 150.1 | 58.3 | -6.9 | -19.5 | -17.5 | -14.4 | -12.0 | -10.1 | -8.5 | -7.2 | -6.2 |
-| tt, 242.1875 MHz | 143.0 | 73.9 | 5.3 | -21.0 | -24.8 | -22.7 | -20.3 | -18.4 | -16.8 | -15.5 | -14.5 |
-| tt, 242.1875 MHz, model | 150.1 | 51.6 | -11.4 | -19.7 | -16.2 | -13.1 | -10.9 | -9.2 | -7.7 | -6.5 | -5.6 |
-| slow, 250 MHz | 145.3 | 78.1 | 9.4 | -14.4 | -15.2 | -12.5 | -10.9 | -9.9 | -9.1 | -8.3 | -7.7 |
-| slow, 250 MHz, model | 150.1 | 53.7 | -16.9 | -19.7 | -11.6 | -9.0 | -8.3 | -7.5 | -6.6 | -5.7 | -5.1 |
-| fast, 250 MHz | 144.2 | 81.2 | 14.4 | -19.4 | -30.0 | -30.2 | -27.3 | -24.0 | -21.1 | -18.7 | -17.0 |
-| fast, 250 MHz, model | 150.1 | 63.2 | 0.9 | -19.1 | -22.1 | -19.8 | -16.4 | -13.3 | -10.6 | -8.4 | -6.8 |
+| tt, 250 MHz | 148.0 | 81.5 | 11.9 | -13.5 | -15.9 | -13.2 | -10.8 | -9.1 | -7.7 | -6.6 | -5.7 |
+| tt, 250 MHz, model | 150.0 | 47.6 | -15.0 | -19.7 | -15.3 | -12.3 | -10.3 | -8.8 | -7.4 | -6.3 | -5.4 |
+| tt, 242.1875 MHz | 144.2 | 80.4 | 14.5 | -12.3 | -17.2 | -15.6 | -13.3 | -11.4 | -9.8 | -8.5 | -7.5 |
+| tt, 242.1875 MHz, model | 150.1 | 54.5 | -9.1 | -19.6 | -17.0 | -13.9 | -11.5 | -9.7 | -8.1 | -6.8 | -5.8 |
+| slow, 250 MHz | 149.3 | 76.9 | 4.5 | -15.3 | -12.6 | -9.4 | -8.3 | -7.6 | -6.9 | -6.2 | -5.7 |
+| slow, 250 MHz, model | 150.1 | 38.9 | -26.9 | -17.3 | -8.5 | -7.8 | -7.5 | -6.6 | -5.8 | -5.1 | -4.5 |
+| fast, 250 MHz | 145.8 | 90.0 | 27.6 | -6.7 | -19.3 | -21.1 | -18.9 | -15.8 | -12.8 | -10.3 | -8.4 |
+| fast, 250 MHz, model | 150.0 | 67.9 | 5.6 | -17.4 | -22.7 | -21.5 | -18.3 | -14.9 | -11.9 | -9.4 | -7.6 |
 
 The in-lock runs on transistors over the ten cycles after the same step at 250 MHz, and the model started from the same state at the last pump-off pass's measured offset:
 
 | Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 141.1 | 139.9 | 137.0 | 132.2 | 126.0 | 118.7 | 110.6 | 102.1 | 93.3 | 84.4 |
-| tt, model | 152.5 | 151.1 | 146.5 | 139.0 | 129.5 | 118.7 | 107.1 | 95.3 | 83.6 | 72.4 |
-| slow | 137.0 | 134.4 | 130.1 | 124.3 | 116.9 | 108.5 | 99.2 | 89.5 | 79.4 | 69.3 |
-| slow, model | 144.8 | 143.0 | 138.2 | 130.5 | 120.6 | 109.3 | 96.9 | 84.2 | 71.5 | 59.0 |
-| fast | 137.9 | 136.5 | 133.2 | 128.2 | 121.8 | 114.7 | 107.0 | 98.9 | 90.8 | 82.7 |
-| fast, model | 146.8 | 144.6 | 139.2 | 131.2 | 121.5 | 110.9 | 99.9 | 89.0 | 78.3 | 68.1 |
+| tt | 135.2 | 133.2 | 129.6 | 124.4 | 117.6 | 109.9 | 101.4 | 92.5 | 83.4 | 74.3 |
+| tt, model | 143.8 | 141.5 | 135.7 | 126.9 | 115.8 | 103.3 | 90.1 | 76.7 | 63.7 | 51.2 |
+| slow | 147.0 | 144.9 | 140.9 | 134.9 | 127.2 | 118.2 | 108.2 | 97.5 | 86.5 | 75.4 |
+| slow, model | 150.0 | 148.4 | 143.3 | 134.7 | 123.4 | 110.3 | 96.0 | 81.3 | 66.5 | 52.3 |
+| fast | 138.1 | 136.8 | 133.6 | 128.7 | 122.6 | 115.7 | 108.3 | 100.6 | 92.8 | 85.0 |
+| fast, model | 146.8 | 144.8 | 139.7 | 132.2 | 123.1 | 113.1 | 102.7 | 92.3 | 82.1 | 72.4 |
 
 pump_mismatch_samples runs at tt, where signoff draws its samples. Design runs of the same seeds on the final pump gave 1.76% for one sample at slow, over the row's 1.5%, and at most 1.25% over three samples at fast, which no row judges. In two of the eight samples at tt the enable step into the real network is 5.2 and 6.8 mV, over pump_enable_step's 5 mV, which that row judges only on the nominal circuit.
 
-In phase at slow the pump's net charge is +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) at vctrl 0.35, 0.6 and 0.85 V, and its output current at fref is 1.84, 2.23 and 6.54 uA (bench cp).
+In phase at slow the pump's net charge is +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) at vctrl 0.35, 0.6 and 0.85 V, and its output current at fref is 1.84, 2.23 and 6.54 uA (bench cp_lock).
 
 `make loop-long CORNER=tt`, the whole settling on transistors against the model from the same start, has not given figures on the new filter. Its one run was started at low priority beside the CI run and was stopped by the bench's 45-minute time-out while still in its tank and lock window runs, so it judges nothing and no figure of it is given here.
 
@@ -88,7 +89,7 @@ In phase at slow the pump's net charge is +2.48, -0.22 and -0.56 fC a cycle (4.5
 
 ![oscillator bands](doc/tuning.png)
 
-The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model run over the same time from the run's own start (dashed), with the eight cycles in lock before the step. The settling runs leave a slower tail below zero than the model (-8 to -17 ps against -5 to -7 ps by the hundredth cycle), and at slow the model also undershoots further in its first twenty cycles, so model_agreement stays open at slow with 21.0%. The band plot is from the band bench. Both are made by `doc/plots.py` from the traces and logs of the runs named above.
+The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model run over the same time from the run's own start (dashed), with the eight cycles in lock before the step. Since the settling run's fb has the product's edge, its tail follows the model's within 1 ps at tt and within 4 ps at slow and fast from the 40th cycle after the step. The model corrects faster in the first 20 cycles (by up to 37, 44 and 26 ps at tt, slow and fast), so model_agreement stays open at tt and slow. The band plot is from the band bench. Both are made by `doc/plots.py` from the traces and logs of the clean-clone CI run on d13ad2a.
 
 ## Getting started
 
@@ -175,37 +176,48 @@ Bench `loop` (`benches/loop/run loop`) runs the loop at the corner in two runs, 
 
 The arithmetic of both benches (tank frequency and common mode, pump curves, tap resistance, trims, the start alignment) is in `tools/loopparams`, with tests.
 
-Wall times in the clean-clone CI run on 5b653e1, on one ngspice thread a simulation, with every bench and mismatch sample sharing 8 cores:
+### CI time
 
-| Run | model bench | loop bench | tank runs | settling run | in-lock run |
+The clean-clone CI run on d13ad2a (8 cores, one ngspice thread a simulation, every bench, mismatch sample and planted fault sharing them) took 1795 s, 29.9 minutes, against the 40 minutes set for it before the remaining benches come in (the plan's budget for the finished specification is 50 minutes). `signoff run signoff/pll.toml` took 1729 s of it, with 10361 s of user and 46 s of system CPU (signoff and every simulator it waited for): 1375 s for the spec benches and 354 s for the two planted faults, both caught. The build and tests took the rest. The same CI took 67 minutes on 5b653e1, before the shortened measurements, the cp split and the shared runs.
+
+The model and loop benches at a corner repeat the same tank and block runs at both references, so each run is kept in `build/loopcache` under the text of its deck (`benches/loop/run_text.awk` writes the text, with the project's includes spelled out). A bench whose run has the same text takes the kept one and prints `_reused=1` beside its wall and CPU seconds. A run's CPU time is therefore counted in whichever bench ran it first, and a bench waiting on a run that another holds shows wall time with no CPU. At most two ngspice runs of one bench go at once (LOOP_JOBS). Wall times below are from CI's list (first to last file of each run folder). CPU times are the bench's own sum (`loop_total_cpu_s`, `model_total_cpu_s`).
+
+| Run | model bench, wall / CPU | loop bench, wall / CPU | settling run, wall / CPU | in-lock run, wall / CPU | pump-off passes, wall |
 |---|---|---|---|---|---|
-| tt, 250 MHz | 25.7 min | 37.7 min | 16.7 min | 17.7 min | 11.0 min |
-| tt, 242.1875 MHz | 25.4 min | 29.6 min | 13.4 min | 12.0 min | 6.4 min |
-| slow, 250 MHz | 25.7 min | 37.6 min | 16.2 min | 18.0 min | 10.3 min |
-| slow, 242.1875 MHz | 26.1 min | | | | |
-| fast, 250 MHz | 25.5 min | 28.4 min | 13.8 min | 11.5 min | 7.0 min |
-| fast, 242.1875 MHz | 25.8 min | | | | |
+| tt, 250 MHz | 7.8 / 9.5 min | 21.2 / 19.1 min | 12.7 / 8.8 min | 8.5 / 6.1 min | 5.5 min (2 passes) |
+| tt, 242.1875 MHz | 7.8 / 3.5 min | 22.4 / 20.8 min | 12.9 / 9.0 min | 7.8 / 6.1 min | 7.4 min (3) |
+| slow, 250 MHz | 7.6 / 1.4 min | 21.7 / 20.3 min | 13.3 / 9.1 min | 7.7 / 5.5 min | 7.4 min (3) |
+| slow, 242.1875 MHz | 7.6 / 13.2 min | | | | |
+| fast, 250 MHz | 7.1 / 1.6 min | 21.5 / 19.6 min | 12.6 / 8.8 min | 8.7 / 6.3 min | 5.8 min (2) |
+| fast, 242.1875 MHz | 7.7 / 11.7 min | | | | |
 
-The pump's charge run inside every model and loop run took 3.7 to 4.9 min. On a machine running the three corners' loop benches and one model bench at once (`signoff sim`), the loop bench took 23.8 to 25.8 min a corner.
-
-The block benches in the same run:
+The block benches in the same run (wall time; signoff prints no CPU time for a deck bench):
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| cp | 6.6 min, and 4.6 to 6.6 min for each of the 8 mismatch samples | 6.9 min | 7.0 min |
-| pump (both references at once) | 2.3 min | 4.3 min | 2.6 min |
-| fbdiv | 2.4 min | 5.4 min | 2.5 min |
-| lock_window | 8.3 min | 8.3 min | 8.1 min |
-| pfd | 2.2 min | 2.1 min | 2.4 min |
-| vco_bands | 6.5 min | 6.4 min | 6.8 min |
-| vco_drift | 2.3 min | 2.1 min | 2.1 min |
-| logic (no corners) | 0.8 min | | |
+| cp (DC sweeps) | 3 s, and 2 to 3 s for each of the 8 mismatch samples | 2 s | 2 s |
+| cp_lock (transients) | 4.2 min | 4.4 min | 4.0 min |
+| pump (both references) | 2.3 min | 1.7 min | 2.2 min |
+| fbdiv | 2.9 min | 5.2 min | 2.6 min |
+| lock_window | 2.0 min | 2.1 min | 1.9 min |
+| pfd | 0.7 min | 0.8 min | 0.7 min |
+| outbuf | 0.8 min | 0.7 min | 0.7 min |
+| vco_bands | 2.8 min | 2.8 min | 3.3 min |
+| vco_drift | 2.2 min | 2.4 min | 2.9 min |
+| logic (no corners) | 1.2 min | | |
 
-The whole of CI took 67 minutes (4026 s), of which the spec benches took 58 minutes and the two planted faults 8 minutes, both caught. The loop and model benches set that time. CI still runs past its 30-minute aim.
+Each shortened measurement, and what it was checked against:
+
+- lock_window: one detector, pump and window serve the threshold search and the lock-like run, with the up and dn trials in one 13 ns run and eight halvings of a 1.024 ns bracket (4 ps), in place of 20 transients of two detectors and two pumps (about 9 ps). In this run it gives 1.100 and 1.102 ns at tt, 1.373 and 1.377 at slow and 0.874 and 0.879 at fast, against 1.103 and 1.107, 1.375 and 1.382, and 0.876 and 0.884 from the long search (CI on 5b653e1), within the search's resolution at every corner. A 10 ps time step in place of 5 ps moved the thresholds by 0.2 to 0.7 ps at tt, slow and fast (signoff sim).
+- pfd: reads the third cycle and stops at 11 ns, in place of the sixth cycle of a 30 ns run. From the second cycle on the reset pulse repeats within 0.15 ps at tt, slow and fast (signoff sim), and this run gives 0.361 and 0.326, 0.410 and 0.354, and 0.311 and 0.291 ns, the long run's figures to the printed digit.
+- fbdiv: five fb periods at 8 GHz (26 ns in place of 46), and the speed search starts at 10.34 GHz. Every printed figure but the period count stays within 0.05% at tt, slow and fast (signoff sim), and this run gives the long run's delay (0.648, 0.859 and 0.500 ns), first period (31.99, 32.00 and 31.99 cycles) and range (above 14, 10.4375 and above 14 GHz). `tests/fbdiv_search` runs the deck's search loop on known boundaries.
+- pump: the charge run stops at 36.5 ns, half a nanosecond after the 30 ns window that `tools/pumpmeas` reads, in place of 38 ns. Its figures are the long run's (80.2, 62.2 and 82.9% at worst).
+- cp: the DC sweeps stay in cp, and the transients move to cp_lock, so the eight mismatch samples no longer run the transient. At tt every figure of both benches equals the single deck's, and the worst sample is 1.29036% as before.
+- Not shortened: vco_bands, vco_drift and the tank runs of the model and loop benches, which read the oscillator after its swing has settled (see "Frequency measured too early" in the failure notes).
 
 ## Blocks
 
-Each block is one file in `analog/`, with its own bench in `benches/`. Figures are from the block benches at tt, slow and fast (`signoff sim signoff/pll.toml BENCH --corner CORNER`).
+Each block is one file in `analog/`, with its own bench in `benches/`. Figures are from the block benches at tt, slow and fast, in the clean-clone CI run on d13ad2a where the bench is a spec bench, and otherwise from `signoff sim signoff/pll.toml BENCH --corner CORNER` on the same sources (bias, refbuf, vpreset, vctrl_ac, vco_tune, div4).
 
 | Block | Target | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -226,14 +238,14 @@ Each block is one file in `analog/`, with its own bench in `benches/`. Figures a
 | cmldiv2, fbdiv | divides by 32 up to at least 10.3 GHz at the tank's swing (own row fbdiv_range) | above 14 GHz | 10.44 GHz | above 14 GHz | fbdiv |
 | fbdiv | delay from the tank's crossing to fb, first period from the loop's state | 0.648 ns, 31.99 cycles | 0.859 ns, 32.00 | 0.500 ns, 31.99 | fbdiv |
 | cml2cmos | duty 50 ±5% at 4 GHz | 50.5% | 50.6% | 51.3% | fbdiv |
-| lock_window | shortest up and dn pulse flagged, 0.8 to 1.5 ns (own rows) | 1.103, 1.107 ns | 1.375, 1.382 ns | 0.876, 0.884 ns | lock_window |
-| lock_window | reset pulses flagged over 32 lock-like cycles, load on up and dn | 0, 3.6 fF | 0, 3.4 fF | 0, 3.8 fF | lock_window |
+| lock_window | shortest up and dn pulse flagged, 0.8 to 1.5 ns (own rows) | 1.100, 1.102 ns | 1.373, 1.377 ns | 0.874, 0.879 ns | lock_window |
+| lock_window | reset pulses flagged over 16 lock-like cycles, load on up and dn | 0, 3.6 and 3.8 fF | 0, 3.4 and 3.6 fF | 0, 3.8 and 4.0 fF | lock_window |
 | outbuf | 0.5 V peak differential into 120 fF a side, hung on the oscillator at the lock code / code 31 at 0.85 V (own row outbuf_swing) | 0.937 / 0.984 V | 0.711 / 0.623 V | 1.026 / 1.083 V | outbuf |
 | outbuf | tank load at most 25 fF a side, lock code / code 31 | 23.0 / 23.9 fF | 22.9 / 23.5 fF | 23.2 / 24.2 fF | outbuf |
 | outbuf | output drain peak under the kit's 1.6 V (not a row) | 1.29 V | 1.12 V | 1.40 V | outbuf |
 | div4 | ref/4 starts without reset | 62.5 MHz | 62.5 MHz | 62.5 MHz | div4 |
 
-Power at tt from the block benches: vco_core 2.2 mW (a 2 mA tail, which the headroom of two stacked gate-source drops sets), cmldiv2 with cml2cmos 4.6 mW, TSPC dividers 0.48 mW, outbuf 5.86 mW (4.88 mA at the lock code, bench outbuf), cp about 2.2 mW idle (1.82 mA, since the pump runs at twice its earlier current with a follower of ten times its amplifier's current), bias 0.34 mW. The tuning bench (vco_tune) loads the tank with 45 fF a side in place of the buffer and divider, and the band bench (vco_bands) with the real blocks. The band bench at slow after the divider change gives 7.113 to 9.288 GHz with 62.9% overlap.
+Power at tt from the block benches: vco_core 2.2 mW (a 2 mA tail, which the headroom of two stacked gate-source drops sets), cmldiv2 with cml2cmos 4.6 mW, TSPC dividers 0.48 mW, outbuf 5.86 mW (4.88 mA at the lock code, bench outbuf), cp about 2.2 mW idle (1.82 mA, since the pump runs at twice its earlier current with a follower of ten times its amplifier's current), bias 0.34 mW. The tuning bench (vco_tune) loads the tank with 45 fF a side in place of the buffer and divider, and the band bench (vco_bands) with the real blocks. The band bench at slow gives 7.100 to 9.270 GHz with 63.0% overlap (CI on d13ad2a).
 
 The bank's switches follow the technique of Sadhu and Harjani, "Capacitor Bank Design for Wide Tuning Range LC VCOs: 850MHz-7.1GHz (157%)", Section IV.a. Each bit's switch is sized so that the oscillator's phase noise at the frequency where the bit switches in (code 2^k at vctrl 0.35 V) stays near the band's worst case, which is code 31 at vctrl 0.85 V. Larger bits switch in at lower frequency, where a MIM's Q is higher for the same switch, so their switches are smaller than proportional. The switches hold 84.0 fF of off capacitance a side against 137.5 fF for proportional switches (8.9 um x 2^k), so 53.5 fF (38.9%) is saved at tt. At slow the figures are 86.3 against 141.4 fF (39.0%), and at fast 81.9 against 134.1 fF (38.9%). Each bit's MIM is corrected for its switch's off capacitance.
 
@@ -272,15 +284,16 @@ At tt the switch-in codes come out 1.1 to 2.8 dB under code 31, at fast 0.8 to 1
 
 ## Open items
 
-- The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`, together with R3-3, R3-8 and R3-10 of the third review and R4-5 to R4-8 of the fourth.
+- The rows that need the jitter estimate, the spur and buffer benches, the logic's flow and the bank's layout are open, with their reasons, in `signoff/pending`, together with R3-3, R3-8 and R3-10 of the third review.
 - pump_charge is 80.2% at tt, 62.2% at slow and 82.9% at fast against 90%. At the ends of the control range the pump's sources leave saturation, and at fast their drain capacitance on the switched tails takes the rest. Three attempts and the charge accounting are in `doc/failures.rst`. The model takes the measured share, so the loop rows are judged with the charge the pump delivers.
-- model_agreement is 21.0% at slow against 20% (15.7% at tt and 13.2% at fast). The pump's turn-on lifts vctrl about 13 mV within a nanosecond, which the model does not hold, so the settling run is 2.2 to 3.3 MHz off at the step while the model is on target. pump_enable_step (2.1, 0.46 and 2.5 mV) is about as large as the move of the step itself, not small against it.
-- The phase margin at slow is 52.4 deg, above the row's 50 deg but under the plan's aim of 55 deg. C2 went from 0.8 to 0.4 pF for it, at a cost of 2 to 6 points of pump_charge.
+- model_agreement is 25.0% at tt and 29.6% at slow against 20% (17.0% at fast, 19.9% at tt on 242.1875 MHz). Since the settling run's fb has the product's edge, its tail follows the model, and the difference is the model's faster correction in the first 20 cycles after the step. The pump's turn-on lifts vctrl within a nanosecond, which the model does not hold, so the settling run is 1.5 to 2.5 MHz off at the step while the model is on target. pump_enable_step (2.1, 0.46 and 2.5 mV) is about as large as the move of the step itself, not small against it.
+- The phase margin at slow is 53.9 deg, above the row's 50 deg but under the plan's aim of 55 deg. C2 went from 0.8 to 0.4 pF for it, at a cost of 2 to 6 points of pump_charge.
 - At slow the tank swings only 0.17 V a side at code 31 and vctrl 0.85 V, and the divider chain needs about 0.25 V there, so the self-test's top tap on code 31 would miscount at slow. It comes with the start-up work of R3-10.
 - The divider's range at slow is 10.44 GHz, 1.3% over its row. The first TSPC stage, fed by the converter's distorted duty near 5.5 GHz, sets that limit.
 - The oscillator's start-up margin at slow is 1.2 at code 31, against the plan's 2.
 - lock_detect needs 7 windows without pulse_long, not the plan's 4, so an oscillator parked 0.5 MHz off is never called locked at a 1.5 ns threshold. An oscillator parked 0.3 MHz off can still read as locked, and no case of the logic bench holds that.
 - A lost reference leaves the detector's fb flip-flop set, and the pump lifts vctrl to the rail within about 8 ns, long before the watchdog (about 0.5 us) turns the pump off and holds vctrl at mid.
+- The output buffer's drains peak at 1.40 V at fast (bench outbuf), under the kit's 1.6 V, but no row judges it yet; the device-voltage row of R3-3 will.
 - Some figures are still computed in the decks rather than in tested code. They are listed under deck_arithmetic in `signoff/pending`.
 
 ## Files
