@@ -83,7 +83,7 @@ pump_mismatch_samples runs at tt, where signoff draws its samples. Design runs o
 
 In phase at slow the pump's net charge is +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) at vctrl 0.35, 0.6 and 0.85 V, and its output current at fref is 1.84, 2.23 and 6.54 uA (bench cp_lock).
 
-`make loop-long CORNER=tt`, the whole settling on transistors against the model from the same start, has not given figures on the new filter. Its one run was started at low priority beside the CI run and was stopped by the bench's 45-minute time-out while still in its tank and lock window runs, so it judges nothing and no figure of it is given here.
+`make loop-long CORNER=tt` (the whole settling on transistors, 100 compared cycles, against the model from the same start) ran once at 250 MHz on d13ad2a, alone on the machine (`signoff sim ... --corner tt --at fref_mhz=250`, LOOP_FORM=long). It gave model_error_pct 19.5%, a lock error of 7.93 ps, a start error of 135.2 ps and 15.76 mW, with the run 4.9 MHz off at the step against the model's 1.4 MHz. Its lock run took 23.0 min and the bench 30.8 min wall (34.6 CPU-minutes). The long form prints no loop_count or loop_correction, which come from the two-run form's in-lock run, so that run ended with those two rows unmeasured. It judges no row in CI, and its figures stand beside the two-run form's above.
 
 ![phase step of the settling run and of the model](doc/lock.png)
 
@@ -172,7 +172,7 @@ Bench `loop` (`benches/loop/run loop`) runs the loop at the corner in two runs, 
 4. The in-lock run repeats the last pass with the same alignment, pump turn-on and 8 cycles in lock, and then ten cycles after the same 150 ps step. It prints the supply power over the last four cycles before the step, the tank cycles in every fb period from the pump's turn-on (`loopparams count`), and the share of the step corrected by the tenth cycle (`loopmeas --correction`). The model runs beside it from the same start and prints its largest difference over the ten cycles after the step (inlock_model_error_pct), which judges no row. Because the tank law can be several MHz off the transistor oscillator at the trimmed vctrl, this model starts at the law's vctrl for the last pass's measured offset.
 5. The block runs that the model needs go on beside these. `model step` then runs the model over the settling run's own time from its first compared pair: the network at rest at the run's start vctrl, the first fb edge at the run's measured error, the pump off until the run's turn-on, 8 cycles in lock and the same 150 ps step. It prints the largest difference over the 100 cycles from the step as a share of the step (model_error_pct), and its own offset at the step beside the run's.
 
-`LOOP_FORM=long` (`make loop-long`) runs the earlier form instead, with 100 compared cycles of the whole PLL on transistors. It was last run before the two-run form came in, and not since it moved under that switch.
+`LOOP_FORM=long` (`make loop-long`) runs the earlier form instead, with 100 compared cycles of the whole PLL on transistors. Its one run on the current sources is given under Results.
 
 The arithmetic of both benches (tank frequency and common mode, pump curves, tap resistance, trims, the start alignment) is in `tools/loopparams`, with tests.
 
