@@ -152,7 +152,7 @@ Reference loss pulling vctrl to the rail
   The review's estimate was that a lost reference lets the pump drive vctrl out of range in about 15 us. In the model it takes 8 ns: the next fb edge sets the detector's dn, nothing resets it, and the pump's full current lifts vctrl through the filter resistor at once. No logic on either clock can act that fast, so the watchdog now forces the pump off and holds vctrl at the mid tap, and vctrl is back in range within a few us of the stop.
 
 Static offset from the settling run's fb edge
-  With the output buffer's peaked loads the tank law moved, and the settling run's lock error at fast rose from 18.7 to 20.28 ps against 20 (clean-clone CI run on d545da6). Two filter changes were tried first at fast (signoff sim, bench loop): C1 1.3 times larger gave 20.66 ps, and R 1.1 times with C1 1.15 times gave 19.23 ps. R 1.2 times gave 18.09 ps, but the model then put slow's phase margin at 48.6 deg. A fit of the last 40 cycles of the settling run at fast then showed a tail with the model's time constant (218 against 216 ns) about a constant -10.2 ps, which the model does not have. The detector and pump in phase into the real vctrl network charged C1 with only 0.03 uA on average (a short diagnostic run at fast), so the pump was not the cause. The cause was the run's behavioural fb. Through 100 ohm it rose in 71 ps (10 to 90%), against 31 ps in the whole PLL at fast (in-lock run) and 31 ps for ref. The error is read where each edge crosses half supply, and an edge that slow moves the detector's response against that crossing. fb now goes through the divider's own output driver (`tspc_div8_driver`), and its edge is within 1.6 ps of the in-lock run's at tt, slow and fast. The filter is unchanged. At 250 MHz the lock error is 6.6, 6.2 and 10.3 ps at tt, slow and fast (signoff sim, bench loop), and from cycle 45 on the run follows the model within 0.3 ps at tt.
+  With the output buffer's peaked loads the tank law moved, and the settling run's lock error at fast rose from 18.7 to 20.28 ps against 20 (clean-clone CI run on d545da6). Two filter changes were tried first at fast (signoff sim, bench loop): C1 1.3 times larger gave 20.66 ps, and R 1.1 times with C1 1.15 times gave 19.23 ps. R 1.2 times gave 18.09 ps, but the model then put slow's phase margin at 48.6 deg. A fit of the last 40 cycles of the settling run at fast then showed a tail with the model's time constant (218 against 216 ns) about a constant -10.2 ps, which the model does not have. The detector and pump in phase into the real vctrl network charged C1 with only 0.03 uA on average (a short diagnostic run at fast), so the pump was not the cause. The cause was the run's behavioural fb. Through 100 ohm it rose in 71 ps (10 to 90%), against 31 ps in the whole PLL at fast (in-lock run) and 31 ps for ref. The error is read where each edge crosses half supply, and an edge that slow moves the detector's response against that crossing. fb now goes through the divider's own output driver (`tspc_div8_driver`), and its edge is within 1.6 ps of the in-lock run's at tt, slow and fast. The filter is unchanged. At 250 MHz the lock error is 6.6, 6.2 and 10.3 ps at tt, slow and fast (signoff sim, bench loop, and the clean-clone CI run on d13ad2a), and from the 40th cycle after the step the run follows the model within 1 ps at tt and 4 ps at slow and fast.
 
 Logic
 -----

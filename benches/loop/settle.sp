@@ -49,10 +49,10 @@ cphase dphase 0 1n
 rphase dphase 0 1e15
 
 * Divider: fb rises once every 32 tank cycles, the first time at fb_first. Its delay is a
-* constant shift, which the alignment of the reference takes out. The square wave (edges of
-* about 70 ps) drives fb through the divider's own output driver, so fb has the product's edge
-* into its real load. Through 100 ohm alone fb rose in 71 ps (10 to 90%) against 31 ps in the
-* whole PLL at fast, which set a static offset of about 10 ps at the detector.
+* constant shift, which the alignment of the reference takes out. The square wave drives fb
+* through the divider's own output driver, so fb has the product's edge into its real load: a
+* slower edge moves the detector's response against the half-supply crossing where the error
+* is read, and shows as a static offset the product does not have.
 bfb fb_src 0 v = v(vdd)/2*(1 + tanh(20*sin(2*pi*(fref_mhz*1e6*(time - fb_first) + v(dphase)/32))))
 xfbdrv fb_src fb vdd 0 tspc_div8_driver
 
