@@ -115,9 +115,9 @@ end
 echo "lock_code = $&lock_code"
 
 * output at the lock code
-* We read 16 cycles from 7.5 ns, since the gates start at their oscillating average. Against
-* 30 ns runs at slow (nominal and two mismatch samples) the duty moves by less than 0.03% after
-* 7 ns, while the tank's frequency still creeps up by about 5 MHz.
+* We read 16 cycles from 7.5 ns, since the gates start at their oscillating average. In 30 ns
+* runs of this deck at slow (nominal and two mismatch samples) the duty moved by less than 0.03%
+* after 7 ns, while the tank's frequency still crept up by about 7 MHz.
 let t_stop = 10n
 let t_from = 7.5n
 let cycles = 16
