@@ -1,6 +1,11 @@
 * 5-bit switched capacitor bank
 .subckt bank outp outn band0 band1 band2 band3 band4 vdd vss
 
+* off level
+xr_hi_top vdd vhi vss rhigh w=0.5u l=10u
+xr_hi_bottom vhi vss vss rhigh w=0.5u l=40u
+xc_hi vhi vss cap_cmim w=15u l=15u
+
 * Switch sizing
 * Each bit's switch is sized so that phase noise at the frequency where the bit switches in
 * (code 2^k at vctrl 0.35 V) stays near the band's worst case, code 31 at vctrl 0.85 V. The
@@ -27,7 +32,7 @@ xn0_p sw0_p band0 vss vss sg13_lv_nmos w=8.9u l=0.13u ng=4 $ Ron 79, Coff 4.8f, 
 xn0_n sw0_n band0 vss vss sg13_lv_nmos w=8.9u l=0.13u ng=4
 xr0_p sw0_p off0 vss rhigh w=0.5u l=20u
 xr0_n sw0_n off0 vss rhigh w=0.5u l=20u
-xp0_inv off0 band0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp0_inv off0 band0 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn0_inv off0 band0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 1
@@ -37,7 +42,7 @@ xn1_p sw1_p band1 vss vss sg13_lv_nmos w=17.8u l=0.13u ng=8 $ Ron 39, Coff 9.2f,
 xn1_n sw1_n band1 vss vss sg13_lv_nmos w=17.8u l=0.13u ng=8
 xr1_p sw1_p off1 vss rhigh w=0.5u l=20u
 xr1_n sw1_n off1 vss rhigh w=0.5u l=20u
-xp1_inv off1 band1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp1_inv off1 band1 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn1_inv off1 band1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 2
@@ -47,7 +52,7 @@ xn2_p sw2_p band2 vss vss sg13_lv_nmos w=26.7u l=0.13u ng=12 $ Ron 26, Coff 13.5
 xn2_n sw2_n band2 vss vss sg13_lv_nmos w=26.7u l=0.13u ng=12
 xr2_p sw2_p off2 vss rhigh w=0.5u l=20u
 xr2_n sw2_n off2 vss rhigh w=0.5u l=20u
-xp2_inv off2 band2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp2_inv off2 band2 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn2_inv off2 band2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 3
@@ -57,7 +62,7 @@ xn3_p sw3_p band3 vss vss sg13_lv_nmos w=42.2u l=0.13u ng=18 $ Ron 17, Coff 21.2
 xn3_n sw3_n band3 vss vss sg13_lv_nmos w=42.2u l=0.13u ng=18
 xr3_p sw3_p off3 vss rhigh w=0.5u l=20u
 xr3_n sw3_n off3 vss rhigh w=0.5u l=20u
-xp3_inv off3 band3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp3_inv off3 band3 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn3_inv off3 band3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 4
@@ -67,6 +72,6 @@ xn4_p sw4_p band4 vss vss sg13_lv_nmos w=71.1u l=0.13u ng=32 $ Ron 10, Coff 35.3
 xn4_n sw4_n band4 vss vss sg13_lv_nmos w=71.1u l=0.13u ng=32
 xr4_p sw4_p off4 vss rhigh w=0.5u l=20u
 xr4_n sw4_n off4 vss rhigh w=0.5u l=20u
-xp4_inv off4 band4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp4_inv off4 band4 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn4_inv off4 band4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends bank
