@@ -37,8 +37,8 @@ vdrive_n cm_replica drive_n dc 0 ac 0.5
 xreplica drive_p drive_n ib_replica vdd_replica 0 vco_core
 
 * Bit replicas, with the MIM and switch sizes of the bank. Each on branch (MIM and switch to
-* ground, gate at vdd) gives the bit's switch Q, and each off switch, its drain at vdd as in
-* the bank, gives its off capacitance. The proportional switches are 8.9u x 2^k.
+* ground, gate at vdd) gives the bit's switch Q, and each off switch, its drain at the bank's
+* off level (0.8 vdd), gives its off capacitance. The proportional switches are 8.88u x 2^k.
 * The sizes are copied, so they must follow any change to the bank.
 .subckt bit_on drive vdd mim=1u w=1u ng=1
 xc drive sw cap_cmim w={mim} l={mim}
@@ -50,33 +50,33 @@ vbit1 bit1 0 dc 0 ac 1
 vbit2 bit2 0 dc 0 ac 1
 vbit3 bit3 0 dc 0 ac 1
 vbit4 bit4 0 dc 0 ac 1
-xbit0 bit0 vdd bit_on mim=3.27u w=8.9u ng=4
-xbit1 bit1 vdd bit_on mim=4.59u w=17.8u ng=8
-xbit2 bit2 vdd bit_on mim=6.37u w=26.7u ng=12
-xbit3 bit3 vdd bit_on mim=8.91u w=42.2u ng=18
-xbit4 bit4 vdd bit_on mim=12.51u w=71.1u ng=32
+xbit0 bit0 vdd bit_on mim=3.27u w=8.88u ng=4
+xbit1 bit1 vdd bit_on mim=4.59u w=17.76u ng=8
+xbit2 bit2 vdd bit_on mim=6.37u w=26.64u ng=12
+xbit3 bit3 vdd bit_on mim=8.91u w=42.12u ng=18
+xbit4 bit4 vdd bit_on mim=12.55u w=71.04u ng=32
 
-voff0 off0 0 dc {vdd} ac 1
-voff1 off1 0 dc {vdd} ac 1
-voff2 off2 0 dc {vdd} ac 1
-voff3 off3 0 dc {vdd} ac 1
-voff4 off4 0 dc {vdd} ac 1
-xoff0 off0 0 0 0 sg13_lv_nmos w=8.9u l=0.13u ng=4
-xoff1 off1 0 0 0 sg13_lv_nmos w=17.8u l=0.13u ng=8
-xoff2 off2 0 0 0 sg13_lv_nmos w=26.7u l=0.13u ng=12
-xoff3 off3 0 0 0 sg13_lv_nmos w=42.2u l=0.13u ng=18
-xoff4 off4 0 0 0 sg13_lv_nmos w=71.1u l=0.13u ng=32
+voff0 off0 0 dc {0.8*vdd} ac 1
+voff1 off1 0 dc {0.8*vdd} ac 1
+voff2 off2 0 dc {0.8*vdd} ac 1
+voff3 off3 0 dc {0.8*vdd} ac 1
+voff4 off4 0 dc {0.8*vdd} ac 1
+xoff0 off0 0 0 0 sg13_lv_nmos w=8.88u l=0.13u ng=4
+xoff1 off1 0 0 0 sg13_lv_nmos w=17.76u l=0.13u ng=8
+xoff2 off2 0 0 0 sg13_lv_nmos w=26.64u l=0.13u ng=12
+xoff3 off3 0 0 0 sg13_lv_nmos w=42.12u l=0.13u ng=18
+xoff4 off4 0 0 0 sg13_lv_nmos w=71.04u l=0.13u ng=32
 
-vprop0 prop0 0 dc {vdd} ac 1
-vprop1 prop1 0 dc {vdd} ac 1
-vprop2 prop2 0 dc {vdd} ac 1
-vprop3 prop3 0 dc {vdd} ac 1
-vprop4 prop4 0 dc {vdd} ac 1
-xprop0 prop0 0 0 0 sg13_lv_nmos w=8.9u l=0.13u ng=4
-xprop1 prop1 0 0 0 sg13_lv_nmos w=17.8u l=0.13u ng=8
-xprop2 prop2 0 0 0 sg13_lv_nmos w=35.6u l=0.13u ng=16
-xprop3 prop3 0 0 0 sg13_lv_nmos w=71.2u l=0.13u ng=32
-xprop4 prop4 0 0 0 sg13_lv_nmos w=142.4u l=0.13u ng=64
+vprop0 prop0 0 dc {0.8*vdd} ac 1
+vprop1 prop1 0 dc {0.8*vdd} ac 1
+vprop2 prop2 0 dc {0.8*vdd} ac 1
+vprop3 prop3 0 dc {0.8*vdd} ac 1
+vprop4 prop4 0 dc {0.8*vdd} ac 1
+xprop0 prop0 0 0 0 sg13_lv_nmos w=8.88u l=0.13u ng=4
+xprop1 prop1 0 0 0 sg13_lv_nmos w=17.76u l=0.13u ng=8
+xprop2 prop2 0 0 0 sg13_lv_nmos w=35.52u l=0.13u ng=16
+xprop3 prop3 0 0 0 sg13_lv_nmos w=71.04u l=0.13u ng=32
+xprop4 prop4 0 0 0 sg13_lv_nmos w=142.08u l=0.13u ng=64
 
 * 60 mV start about the tank's common mode, read from the operating point
 .param tank_cm=0.75

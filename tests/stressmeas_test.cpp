@@ -117,6 +117,6 @@ int main()
     }, "an empty file fails");
     throws([&] { stressmeas::measure(table_of({{"sw", 0, 0, 0}}), one, 3e-9, 1); }, "a table of zeros fails");
 
-    std::printf("%d passed, %d failed\n", passed, failed);
+    std::printf("stressmeas: %d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }
