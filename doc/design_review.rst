@@ -108,8 +108,8 @@ After the first transistor loop landed, the plan's second edition was read again
    * - R3-3
      - An off bit's drains pulled to vdd take most of the tank swing through the MIM and peak at 1.62 to 1.71 V at fast, over the kit's 1.6 V limits for sg13_lv.
      - serious
-     - Not built yet. It comes with the bank's redesign and layout.
-     - Not built yet: listed in the open items.
+     - The off drains are pulled to vhi, about 0.8 vdd, which a shared rhigh divider with a 340 fF MIM to vss sets. The inverters' PMOS sources sit on vhi and their bodies on vdd. Bit 4's MIM gained 1.5 fF to keep the steps binary at full swing, the switch fingers went onto the 10 nm grid, and the switch sizes were checked again by tank Q on bench bank_noise (codes 1 to 16 stay 1.1 to 2.8 dB under code 31 at tt).
+     - Own row device_stress (stress.vmax_v at most 1.6 V) at every corner, code 0 at vctrl 0.35 V and the lock code, with the bias block and the real loads. It reads 1.420 V at tt, 1.339 V at slow and 1.466 V at fast, each across drain and source of bit 4's switch at code 0 (signoff sim, schematic). The bank pulled to vdd read 1.713 V at fast on the same bench.
    * - R3-4
      - The transistor loop was not a clean step: at slow the preset divider state gave a first period half a cycle short, and the oscillator was read before its varactor gates had settled, so the lock run started 8 to 13 MHz off frequency.
      - serious

@@ -36,6 +36,15 @@ Varactor feed inside the loop
 Kvco above the plan
   The threshold-tracking varactor gave Kvco near 400 MHz/V at tt and up to 570 MHz/V at slow. The varactor was narrowed from 29 to 22 um, which leaves about -360 MHz/V at tt, and ib_cp was cut to 11/16 of its first value (Icp near 235 uA) to hold the loop gain. The wider span also leaves room for temperature drift after calibration.
 
+Off bank drains over the kit's voltage limit
+  An off bit's drains were pulled to vdd by 65k and took most of the tank swing through the MIM. With the oscillator on its bias block and real loads, code 0 at vctrl 0.35 V peaked at 1.713 V at fast across drain and source of bit 4's switch, and the lock code at 1.679 V, against the kit's 1.6 V VDS_MAX and VGD_MAX for sg13_lv (bench stress, signoff sim, schematic). The models carry these limits with their check off, so ngspice gave no warning. The off drains are now pulled to vhi, a shared rhigh divider at 0.8 vdd with a 340 fF MIM, and the same bench reads 1.466 V at fast.
+
+Switch fingers off the 10 nm grid
+  The switches were 8.9 um in 4 fingers and its multiples, 2.225 um a finger, which IHP's PCells draw without contacts. They are now 2.22 um a finger (2.34 um for bit 3), 0.2% narrower.
+
+Bit 3 enlarged with bit 4
+  At the 0.8 vdd off level the carry from code 15 to 16 was 0.25 LSB short at slow and vctrl 0.35 V, in steps of 1/f² against the mean LSB worked out from the frequencies of bench vco_bands (signoff sim, schematic). Enlarging bit 3's MIM by 0.5 fF and bit 4's by 1.5 fF cut that carry to 0.19 LSB but made the step from code 23 to 24 at slow and vctrl 0.85 V 0.26 LSB long. Bit 3 went back to its size. With bit 4 alone the largest step error is 0.21 LSB at slow, 0.11 at tt and 0.13 at fast.
+
 Bias and buffers
 ----------------
 
