@@ -97,6 +97,17 @@ int main()
     auto growing = stressmeas::measure(table_of({{"sw", 1.0, 0.5, 0}}, 0.01), one, 3e-9, 1);
     check(growing.change_pct > 0.1 && growing.change_pct < 1, "a swing growing 1% moves the peak under 1%");
 
+    // frequency of the differential tank, and of the same with the sides swapped
+    near(stressmeas::frequency(cross, "outp", "outn") * 1e-9, 8.0, 1e-6, "an 8 GHz tank reads 8 GHz");
+    near(stressmeas::frequency(cross, "outn", "outp") * 1e-9, 8.0, 1e-6, "the swapped tank reads 8 GHz too");
+    auto slower = table_of({{"outp", 0.6, 0.45, 0}, {"outn", 0.6, 0.45, pi}}, 0, 3e-9);
+    for (auto &value : slower.columns[0])
+        value *= 2;
+    near(stressmeas::frequency(slower, "outp", "outn") * 1e-9, 4.0, 1e-6, "the same table at half the rate reads 4 GHz");
+    throws([&] { stressmeas::frequency(table_of({{"outp", 0.6, 0.45, 0}}, 0, 0.2e-9), "outp", "0"); },
+           "under two cycles fails");
+    throws([&] { stressmeas::frequency(cross, "outp", "other"); }, "a frequency of a missing node fails");
+
     // bad input
     throws([&] { stressmeas::measure(table_of({{"sw", 1.0, 0.5, 0}}, 0, 2e-9), one, 3e-9, 1); },
            "a run cut short at 2 ns fails");

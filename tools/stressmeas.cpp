@@ -51,7 +51,9 @@ int main(int argc, char **argv)
                                                                     {"lock", "the lock code at vctrl 0.6 V"}};
         double worst = 0;
         for (const auto &[tag, words] : conditions) {
-            Result result = measure(read_table(folder + "/stress_" + tag + ".txt"), devices, until_s, settle_pct);
+            Table table = read_table(folder + "/stress_" + tag + ".txt");
+            Result result = measure(table, devices, until_s, settle_pct);
+            std::printf("f_%s_ghz = %.4f\n", tag, frequency(table, "outp", "outn") * 1e-9);
             std::printf("vmax_%s_v = %.4f\n", tag, result.peak.volts);
             std::printf("settle_%s_pct = %.3f\n", tag, result.change_pct);
             std::printf("note: %s peaks at %.4f V across %s of %s at %.4f ns\n", words, result.peak.volts,

@@ -181,6 +181,23 @@ inline Peak largest(const Table &table, const std::vector<Device> &devices, size
     return peak;
 }
 
+// Frequency of v(plus) - v(minus) from its first to its last rising zero crossing
+inline double frequency(const Table &table, const std::string &plus, const std::string &minus)
+{
+    const auto &time = table.columns[0];
+    const auto *a = node_column(table, plus), *b = node_column(table, minus);
+    std::vector<double> crossings;
+    for (size_t row = 1; row < time.size(); ++row) {
+        double before = (a ? (*a)[row - 1] : 0) - (b ? (*b)[row - 1] : 0);
+        double after = (a ? (*a)[row] : 0) - (b ? (*b)[row] : 0);
+        if (before < 0 && after >= 0)
+            crossings.push_back(time[row - 1] + (time[row] - time[row - 1]) * before / (before - after));
+    }
+    if (crossings.size() < 3)
+        throw Failure(table.source + ": fewer than two cycles of v(" + plus + ") - v(" + minus + ")");
+    return (crossings.size() - 1) / (crossings.back() - crossings.front());
+}
+
 struct Result {
     Peak peak;          // over the whole table
     double change_pct;  // between the peaks of the table's two halves, against the larger
