@@ -1,8 +1,9 @@
 Bank steps: differential capacitance of every code, driven at 8 GHz with the oscillator's swing
 
-* Drive per corner, the oscillator's own at the lock code (bench outbuf, schematic): a side
-* swings 0.42 V about 0.75 V at tt (code 14), 0.29 V about 0.69 V at slow (code 16) and
-* 0.46 V about 0.81 V at fast (code 12). The deck tells the corner by its supply.
+* Drive per corner, the oscillator's own at the lock code (bench outbuf, schematic, half its
+* tank_peak_lock_v and its tank_cm_lock_v): a side swings 0.42 V about 0.75 V at tt (code 14),
+* 0.29 V about 0.69 V at slow (code 16) and 0.46 V about 0.81 V at fast (code 12). The deck
+* tells the corner by its supply.
 .param fdrive=8g
 .param swing={vdd < 1.17 ? 0.29 : vdd > 1.23 ? 0.46 : 0.42}
 .param common={vdd < 1.17 ? 0.69 : vdd > 1.23 ? 0.81 : 0.75}
@@ -21,7 +22,8 @@ vband4 band4 0 {vdd*bit4}
 xbank outp outn band0 band1 band2 band3 band4 vdd 0 bank
 
 * 10 ohm a side, small against the bank's 45 ohm a side at code 31. The terminals then swing
-* within 5% of the source at every code, and the steps move by under 0.002 LSB for 20% of swing.
+* within 5% of the source at every code. At tt a swing of 0.30 or 0.50 V in place of 0.42 V
+* moves the carry error by under 0.002 LSB.
 vsrc_p src_p 0 sin({common} {swing} {fdrive} 0 0 0)
 vsrc_n src_n 0 sin({common} {swing} {fdrive} 0 0 180)
 rsrc_p src_p outp 10
