@@ -5,7 +5,20 @@ BIN := build/bin
 CORNER ?= tt
 SIGNOFF := signoff
 
-all: $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/model
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+
+all: build/gds/bank.gds $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/model
+
+# bank layout from IHP's PCells
+build/gds/bank.gds: layout/bank.py
+	@mkdir -p build/gds
+	rm -f $@
+	$(KLAYOUT) -zz -r layout/bank.py
+	@test -s $@ || { echo "make: layout/bank.py wrote no $@" >&2; exit 1; }
+
+bank-png: build/gds/bank.gds layout/bank_png.py
+	$(KLAYOUT) -zz -r layout/bank_png.py
 
 $(BIN)/loopmeas: tools/loopmeas.cpp tools/loopmeas.hpp
 	@mkdir -p $(BIN)
@@ -124,4 +137,4 @@ bench-model: $(BIN)/model
 signoff: all
 	$(SIGNOFF) run signoff/pll.toml
 
-.PHONY: all test loop loop-long bench plots signoff bench-model
+.PHONY: all test bank-png loop loop-long bench plots signoff bench-model

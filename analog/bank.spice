@@ -16,9 +16,16 @@
 * hold 137.5 fF of Coff a side, these hold 84 fF, so 53.5 fF (39%) is saved.
 * MIM sizes include the off capacitance of their own switch and bias parts, and bits 2 to 4
 * carry 1.1, 3.6 and 8.0 fF more to hold binary steps at full swing.
-* An off bit's drains are pulled to vdd by 65k from the bit's own inverter, which lowers
-* Coff and keeps them from floating. Note that they then swing up to about 1.5 V.
+* An off bit's drains are pulled up by 65k from the bit's own inverter, which lowers Coff and
+* keeps them from floating. The inverters' sources sit on vhi, about 0.8 vdd from an rhigh
+* divider, so the drains' peak stays under the kit's 1.6 V limits.
 * The pull-ups are rhigh, so 65k fits in 20 um and adds little capacitance.
+* Divider and decap sizes are placeholders until the off bias is fixed.
+
+* off bias
+xrhi_top vdd vhi vss rhigh w=0.5u l=15u
+xrhi_bot vhi vss vss rhigh w=0.5u l=60u
+xchi vhi vss cap_cmim w=10u l=10u
 
 * bit 0
 xc0_p outp sw0_p cap_cmim w=3.27u l=3.27u $ 16.6 fF
@@ -27,7 +34,7 @@ xn0_p sw0_p band0 vss vss sg13_lv_nmos w=8.9u l=0.13u ng=4 $ Ron 79, Coff 4.8f, 
 xn0_n sw0_n band0 vss vss sg13_lv_nmos w=8.9u l=0.13u ng=4
 xr0_p sw0_p off0 vss rhigh w=0.5u l=20u
 xr0_n sw0_n off0 vss rhigh w=0.5u l=20u
-xp0_inv off0 band0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp0_inv off0 band0 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn0_inv off0 band0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 1
@@ -37,7 +44,7 @@ xn1_p sw1_p band1 vss vss sg13_lv_nmos w=17.8u l=0.13u ng=8 $ Ron 39, Coff 9.2f,
 xn1_n sw1_n band1 vss vss sg13_lv_nmos w=17.8u l=0.13u ng=8
 xr1_p sw1_p off1 vss rhigh w=0.5u l=20u
 xr1_n sw1_n off1 vss rhigh w=0.5u l=20u
-xp1_inv off1 band1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp1_inv off1 band1 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn1_inv off1 band1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 2
@@ -47,7 +54,7 @@ xn2_p sw2_p band2 vss vss sg13_lv_nmos w=26.7u l=0.13u ng=12 $ Ron 26, Coff 13.5
 xn2_n sw2_n band2 vss vss sg13_lv_nmos w=26.7u l=0.13u ng=12
 xr2_p sw2_p off2 vss rhigh w=0.5u l=20u
 xr2_n sw2_n off2 vss rhigh w=0.5u l=20u
-xp2_inv off2 band2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp2_inv off2 band2 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn2_inv off2 band2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 3
@@ -57,7 +64,7 @@ xn3_p sw3_p band3 vss vss sg13_lv_nmos w=42.2u l=0.13u ng=18 $ Ron 17, Coff 21.2
 xn3_n sw3_n band3 vss vss sg13_lv_nmos w=42.2u l=0.13u ng=18
 xr3_p sw3_p off3 vss rhigh w=0.5u l=20u
 xr3_n sw3_n off3 vss rhigh w=0.5u l=20u
-xp3_inv off3 band3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp3_inv off3 band3 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn3_inv off3 band3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 4
@@ -67,6 +74,6 @@ xn4_p sw4_p band4 vss vss sg13_lv_nmos w=71.1u l=0.13u ng=32 $ Ron 10, Coff 35.3
 xn4_n sw4_n band4 vss vss sg13_lv_nmos w=71.1u l=0.13u ng=32
 xr4_p sw4_p off4 vss rhigh w=0.5u l=20u
 xr4_n sw4_n off4 vss rhigh w=0.5u l=20u
-xp4_inv off4 band4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xp4_inv off4 band4 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn4_inv off4 band4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends bank
