@@ -209,3 +209,15 @@ Threshold too long at slow
 
 Search bracket too narrow
   The first short threshold search put its bracket 320 ps below the flag's rise, but the flag rises 0.37 ns after the threshold at tt (0.52 ns at slow), so every trial was flagged and the bench stopped with its error. The bracket now reaches 1.024 ns below the flag's rise.
+
+Bank layout
+-----------
+
+Top inverter off its supplies
+  The first extraction matched all but one inverter. The vdd, vhi and vss spines stopped at the top of the last switch row, while bit 4's PMOS and its well tap sat above it, so that PMOS had a floating source and its own well. The spines now run to the top inverter.
+
+Small pads and no substrate taps near the switches
+  The first DRC run of the bank found 58 shapes under the minimum metal area (M1.d to M4.d) on single vias, switches more than 20 um from a substrate tie (LU.b), a Metal1 notch at the divider's vhi junction (M1.b), pin boxes wider than their wires, and TopMetal1 gaps of 1.535 um to the output spines (TM1.b). The cmim PCell does not inset its TopMetal1 by the same amount at every size, so the 1.5 um we had left was not enough. Every single via now gets 0.4 um pads, each switch has a tap at its source bar, the vhi junction is one Metal1 rectangle, and the spines sit 2 um from the MIMs.
+
+Wiring on the switched nodes not proportional to the bits
+  With the pull-down in a tier below its switch and a Metal2 riser to the drain bar, the capacitance from each sw node to vss in the extracted netlist (signoff extract signoff/bank.toml) was 2.75 fF for bit 0 and 14.37 fF for bit 4. That is 12.9% of bit 0's MIM and switch off capacitance against 5.3% of bit 4's, so the small bits lose more of their step and the major carry grows. The pull-down now sits right above the drain bar and joins the via stack directly, which gives 2.36 to 13.37 fF (11.0% to 4.9%). The rest comes from the drain strips, which scale with the switch and not with the MIM, and from the plate border and via stack, which are the same for every bit. The MIM sizes must be corrected for these figures on the extracted bank.

@@ -24,7 +24,6 @@ DECAP = (10.0, 10.0)
 OUTPUT = "build/gds/bank.gds"
 
 # Layers
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -45,7 +44,6 @@ VDD_X = 1.8
 ROW_GAP = 1.6
 SPINE_W = 2.0           # outp and outn on TopMetal1
 FINGER_PITCH = 0.51
-
 
 
 # KLayout drops the text of sys.exit("..."), so print it and exit with 1
@@ -131,19 +129,18 @@ def mos(kind, size, fingers, x, y, side=1):
 # Switch bank, one row a bit on each side
 rows = []
 y = 0.0
-tier = 0.9 + 1.1 + 0.9      # pull-down, gap, source bar
 for bit, (side_um, width, fingers) in enumerate(BITS):
     finger = round(width / fingers / 0.005) * 0.005
-    drain_y = y + max(tier + finger + 0.75, side_um + 1.0)
-    rows.append((bit, y, drain_y, finger, side_um, width, fingers))
-    y = drain_y + 0.3 + ROW_GAP
+    drain_y = y + max(0.5 + 0.75 + finger + 0.75, side_um + 1.0)
+    rows.append((bit, drain_y, finger, side_um, width, fingers))
+    y = drain_y + 1.3 + 0.5 + ROW_GAP
 bank_top = y - ROW_GAP
 
 largest = max(b[0] for b in BITS)
-mim_right = CENTER + 1.0 + PULL_DOWN[1] + 0.56 + 0.9 + 0.6 + largest
+mim_right = CENTER + 1.0 + PULL_DOWN[1] + 0.56 + 0.6 + largest
 spine_x = mim_right + 2.0 + SPINE_W / 2
 
-for bit, base, drain_y, finger, side_um, width, fingers in rows:
+for bit, drain_y, finger, side_um, width, fingers in rows:
     active_w = fingers * FINGER_PITCH + 0.33
     mim_left = mim_right - side_um
     mim_y = drain_y - 0.3 - side_um
@@ -152,7 +149,7 @@ for bit, base, drain_y, finger, side_um, width, fingers in rows:
     active_y = drain_y - 0.75 - finger
     bar_y = active_y + finger + 0.29
     source_y = active_y - 0.75
-    pull_y = base + 0.45
+    pull_y = drain_y + 1.3
 
     for side in (-1, 1):
         # switch with its gate bar, drain bar and source bar
@@ -170,20 +167,17 @@ for bit, base, drain_y, finger, side_um, width, fingers in rows:
         pcell("ptap1", {"w": "1u", "l": "1u"}, db.DTrans(switch_x - 1.5, source_y - 0.5), side)
         box(METAL1, switch_x + 0.58, drain_y - 0.15, stack_x, drain_y + 0.15, side)
 
-        # drain to the MIM's bottom plate
+        # drain to the MIM's bottom plate and the pull-down right above it
         via_stack("Metal1", "Metal5", stack_x, drain_y, side)
         pcell("cmim", {"w": um(side_um), "l": um(side_um)},
               db.DTrans(mim_left, mim_y), side)
         box(METAL5, stack_x - 0.3, drain_y - 0.3, mim_left, drain_y + 0.3, side)
-
-        # pull-down from the bit's inverter
         inner, outer = rhigh(PULL_DOWN[0], PULL_DOWN[1], stack_x - 0.28 - PULL_DOWN[1], pull_y, side)
-        via_stack("Metal1", "Metal2", outer, pull_y, side, 1, 1)
-        box(METAL2, outer - 0.15, pull_y, outer + 0.15, drain_y, side)
+        box(METAL1, outer - 0.13, drain_y, outer + 0.13, pull_y, side)
+
+        # off, band and vss lines to the centre
         via_stack("Metal1", "Metal2", inner, pull_y, side, 1, 1)
         box(METAL2, 0, pull_y - 0.15, inner, pull_y + 0.15, side)
-
-        # band and vss lines to the centre
         via_stack("Metal1", "Metal2", switch_x - 0.77, bar_y, side, 1, 1)
         box(METAL2, 0, bar_y - 0.15, switch_x - 0.77, bar_y + 0.15, side)
         via_stack("Metal1", "Metal2", switch_x + 0.15, source_y, side, 1, 1)
@@ -196,8 +190,10 @@ for bit, base, drain_y, finger, side_um, width, fingers in rows:
             mim_y + side_um / 2 + strap, side)
 
     # inverter in the centre: nmos under the band line, pmos over it
-    nmos_y = pull_y + 0.8
+    nmos_y = bar_y - 1.0 - INV_NMOS[0]
     pmos_y = bar_y + 0.8
+    if nmos_y < source_y + 0.6:
+        fail("bit %d: fingers of %.3f um leave no room for its inverter" % (bit, finger))
     mos("nmos", INV_NMOS, 1, -0.405, nmos_y)
     mos("pmos", INV_PMOS, 1, -0.405, pmos_y)
     box(NWELL, -0.715, pmos_y - 0.49, VDD_X + 0.74, pmos_y + 0.99)
@@ -206,8 +202,7 @@ for bit, base, drain_y, finger, side_um, width, fingers in rows:
     box(CONT, -0.5, bar_y - 0.08, -0.34, bar_y + 0.08)
     box(METAL1, -0.55, bar_y - 0.145, -0.29, bar_y + 0.145)
     via_stack("Metal1", "Metal2", -0.42, bar_y, 1, 1, 1)
-    box(METAL1, 0.175, pull_y - 0.15, 0.335, pmos_y + INV_PMOS[0])
-    box(METAL1, 0.11, pull_y - 0.15, 0.4, pull_y + 0.15)
+    box(METAL1, 0.175, nmos_y, 0.335, pull_y)
     via_stack("Metal1", "Metal2", 0.255, pull_y, 1, 1, 1)
 
     # inverter supplies
@@ -262,8 +257,8 @@ box(METAL3, VDD_X - 0.3, divider_y, VDD_X + 0.3, column_top)
 for side, name in ((-1, "outp"), (1, "outn")):
     box(TOPMETAL1, spine_x - SPINE_W / 2, 0, spine_x + SPINE_W / 2, bank_top, side)
     label(TOPMETAL1, name, side * spine_x, bank_top / 2)
-label(METAL3, "vdd", VDD_X, bank_top - 0.5)
-label(METAL3, "vss", -VSS_X, bank_top - 0.5)
+label(METAL3, "vdd", VDD_X, 0)
+label(METAL3, "vss", -VSS_X, 0)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
