@@ -18,7 +18,7 @@
 * carry 1.1, 3.6 and 8.0 fF more to hold binary steps at full swing.
 * An off bit's drains are pulled up by 65k from the bit's own inverter, which lowers Coff and
 * keeps them from floating. The inverters' sources sit on vhi, about 0.8 vdd from an rhigh
-* divider, so the drains' peak stays under the kit's 1.6 V limits.
+* divider, to keep the drains' peak under the kit's 1.6 V limits.
 * The pull-ups are rhigh, so 65k fits in 20 um and adds little capacitance.
 * Divider and decap sizes are placeholders until the off bias is fixed.
 
