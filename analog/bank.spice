@@ -29,8 +29,8 @@ xc_hi vhi vss cap_cmim w=15u l=15u $ 340 fF
 * PMOS sources sit on vhi and their bodies on vdd.
 
 * bit 0
-xc0_p outp sw0_p cap_cmim w=3.27u l=3.27u $ 16.6 fF
-xc0_n outn sw0_n cap_cmim w=3.27u l=3.27u
+xc0_p outp sw0_p cap_cmim w=3.33u l=3.33u $ 16.6 fF
+xc0_n outn sw0_n cap_cmim w=3.33u l=3.33u
 xn0_p sw0_p band0 vss vss sg13_lv_nmos w=8.88u l=0.13u ng=4 $ Ron 79, Coff 5.0f, Q 14.6 at 8.95 GHz
 xn0_n sw0_n band0 vss vss sg13_lv_nmos w=8.88u l=0.13u ng=4
 xr0_p sw0_p off0 vss rhigh w=0.5u l=20u
@@ -39,8 +39,8 @@ xp0_inv off0 band0 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn0_inv off0 band0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 1
-xc1_p outp sw1_p cap_cmim w=4.59u l=4.59u $ 32.3 fF
-xc1_n outn sw1_n cap_cmim w=4.59u l=4.59u
+xc1_p outp sw1_p cap_cmim w=4.68u l=4.68u $ 32.3 fF
+xc1_n outn sw1_n cap_cmim w=4.68u l=4.68u
 xn1_p sw1_p band1 vss vss sg13_lv_nmos w=17.76u l=0.13u ng=8 $ Ron 39, Coff 9.6f, Q 15.1 at 8.89 GHz
 xn1_n sw1_n band1 vss vss sg13_lv_nmos w=17.76u l=0.13u ng=8
 xr1_p sw1_p off1 vss rhigh w=0.5u l=20u
@@ -49,8 +49,8 @@ xp1_inv off1 band1 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn1_inv off1 band1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 2
-xc2_p outp sw2_p cap_cmim w=6.37u l=6.37u $ 61.9 fF
-xc2_n outn sw2_n cap_cmim w=6.37u l=6.37u
+xc2_p outp sw2_p cap_cmim w=6.42u l=6.42u $ 61.9 fF
+xc2_n outn sw2_n cap_cmim w=6.42u l=6.42u
 xn2_p sw2_p band2 vss vss sg13_lv_nmos w=26.64u l=0.13u ng=12 $ Ron 26, Coff 14.1f, Q 12.0 at 8.76 GHz, saves 4.6f
 xn2_n sw2_n band2 vss vss sg13_lv_nmos w=26.64u l=0.13u ng=12
 xr2_p sw2_p off2 vss rhigh w=0.5u l=20u
@@ -69,8 +69,8 @@ xp3_inv off3 band3 vhi vdd sg13_lv_pmos w=0.5u l=0.13u
 xn3_inv off3 band3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * bit 4
-xc4_p outp sw4_p cap_cmim w=12.55u l=12.55u $ 238.3 fF
-xc4_n outn sw4_n cap_cmim w=12.55u l=12.55u
+xc4_p outp sw4_p cap_cmim w=12.48u l=12.48u $ 238.3 fF
+xc4_n outn sw4_n cap_cmim w=12.48u l=12.48u
 xn4_p sw4_p band4 vss vss sg13_lv_nmos w=71.04u l=0.13u ng=32 $ Ron 10, Coff 36.9f, Q 9.0 at 8.08 GHz, saves 36.4f
 xn4_n sw4_n band4 vss vss sg13_lv_nmos w=71.04u l=0.13u ng=32
 xr4_p sw4_p off4 vss rhigh w=0.5u l=20u
