@@ -5,7 +5,7 @@ BIN := build/bin
 CORNER ?= tt
 SIGNOFF := signoff
 
-all: $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/model
+all: $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/startmeas $(BIN)/model
 
 $(BIN)/loopmeas: tools/loopmeas.cpp tools/loopmeas.hpp
 	@mkdir -p $(BIN)
@@ -35,11 +35,15 @@ $(BIN)/loopparams: tools/loopparams.cpp tools/loopparams.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
+$(BIN)/startmeas: tools/startmeas.cpp tools/startmeas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
 $(BIN)/%_test: tests/%_test.cpp tools/%.hpp tests/check.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/model_test
+test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/startmeas_test $(BIN)/model_test
 	tests/run
 
 # logic: Verilator lint, a Yosys read with a latch check, and the Icarus reset test

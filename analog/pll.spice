@@ -32,8 +32,6 @@ cw_dn dn vss 4f $ wire
 cw_dnb dnb vss 4f $ wire
 cw_pulse_long pulse_long vss 10f $ wire, lock_window to the logic
 cw_vctrl vctrl vss 15f $ wire, pump, filter and preset to the varactor
-cw_outp outp vss 8f $ wire, tank to outbuf and cmldiv2
-cw_outn outn vss 8f $ wire, tank to outbuf and cmldiv2
 cw_ib_cp ib_cp vss 10f $ wire
 cw_ib_cml ib_cml vss 10f $ wire
 cw_ib_buf ib_buf vss 10f $ wire

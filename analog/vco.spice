@@ -7,4 +7,6 @@ xbank outp outn band0 band1 band2 band3 band4 vdd vss bank
 
 cw_outp outp vss 8f $ wire
 cw_outn outn vss 8f $ wire
+cw_tap_outp outp vss 8f $ wire, tank to outbuf and cmldiv2
+cw_tap_outn outn vss 8f $ wire, tank to outbuf and cmldiv2
 .ends vco

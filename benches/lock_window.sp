@@ -20,10 +20,16 @@ rclear clear_src clear 2k $ about a kit flop's output
 xpfd ref fb up upb dn dnb vdd vss pfd
 xwindow up dn clear pulse_long vdd vss lock_window
 
-* pump as the detector's load, vctrl held at mid range
-iib vdd ib 17.2u
+* pump as the detector's load on its own bias block, vctrl held at mid range
+xbias vdd ib ib_cml ib_buf ib_vco vdd vss bias
 vvc vctrl 0 0.6
 xcp up upb dn dnb vdd ib vctrl vdd vss cp
+cw_ib ib vss 10f $ wire
+
+* stand-ins for the mirror inputs of the other bias outputs
+xdcml ib_cml ib_cml vss vss sg13_lv_nmos w=4u l=0.5u
+xdbuf ib_buf ib_buf vss vss sg13_lv_nmos w=4u l=0.5u
+xdvco ib_vco ib_vco vss vss sg13_lv_nmos w=8u l=0.5u
 cw_up up vss 4f $ wire
 cw_upb upb vss 4f $ wire
 cw_dn dn vss 4f $ wire

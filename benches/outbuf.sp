@@ -24,8 +24,6 @@ xvco outp outn vctrl band0 band1 band2 band3 band4 ib_vco vdd 0 vco
 * the buffer on its own supply, metered at the tank
 vmeas_p outp bufp 0
 vmeas_n outn bufn 0
-cw_bufp bufp 0 5f $ wire
-cw_bufn bufn 0 5f $ wire
 vdd_buf vdd_buf 0 {vdd}
 xdut bufp bufn clk_p clk_n ib_buf vdd_buf 0 outbuf
 
@@ -40,8 +38,6 @@ xcml outp outn div_p div_n ib_cml vdd 0 cmldiv2
 xconv div_p div_n div_out vdd 0 cml2cmos
 cconv div_out 0 5f
 
-cw_outp outp 0 8f $ wire, tank to outbuf and cmldiv2
-cw_outn outn 0 8f $ wire, tank to outbuf and cmldiv2
 cw_ib_cml ib_cml 0 10f $ wire
 cw_ib_buf ib_buf 0 10f $ wire
 cw_ib_vco ib_vco 0 10f $ wire

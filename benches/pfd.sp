@@ -19,13 +19,23 @@ xlag ref_lag fb_lag up_lag upb_lag dn_lag dnb_lag vdd_lag vss pfd
 * fb leading
 xlead ref_lead fb_lead up_lead upb_lead dn_lead dnb_lead vdd vss pfd
 
-* each detector drives a pump, vctrl held at mid range
-iib_lag vdd ib_lag 17.2u
+* each detector drives a pump on its own bias block, vctrl held at mid range
+xbias_lag vdd ib_lag ib_cml_lag ib_buf_lag ib_vco_lag vdd vss bias
 vvc_lag vctrl_lag 0 0.6
 xcp_lag up_lag upb_lag dn_lag dnb_lag vdd ib_lag vctrl_lag vdd vss cp
-iib_lead vdd ib_lead 17.2u
+cw_ib_lag ib_lag vss 10f $ wire
+xbias_lead vdd ib_lead ib_cml_lead ib_buf_lead ib_vco_lead vdd vss bias
 vvc_lead vctrl_lead 0 0.6
 xcp_lead up_lead upb_lead dn_lead dnb_lead vdd ib_lead vctrl_lead vdd vss cp
+cw_ib_lead ib_lead vss 10f $ wire
+
+* stand-ins for the mirror inputs of the other bias outputs
+xdcml_lag ib_cml_lag ib_cml_lag vss vss sg13_lv_nmos w=4u l=0.5u
+xdbuf_lag ib_buf_lag ib_buf_lag vss vss sg13_lv_nmos w=4u l=0.5u
+xdvco_lag ib_vco_lag ib_vco_lag vss vss sg13_lv_nmos w=8u l=0.5u
+xdcml_lead ib_cml_lead ib_cml_lead vss vss sg13_lv_nmos w=4u l=0.5u
+xdbuf_lead ib_buf_lead ib_buf_lead vss vss sg13_lv_nmos w=4u l=0.5u
+xdvco_lead ib_vco_lead ib_vco_lead vss vss sg13_lv_nmos w=8u l=0.5u
 cw_up_lag up_lag vss 4f $ wire
 cw_upb_lag upb_lag vss 4f $ wire
 cw_dn_lag dn_lag vss 4f $ wire

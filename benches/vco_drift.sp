@@ -3,7 +3,7 @@
 .include analog/vco.spice
 
 vdd vdd 0 {vdd}
-iib 0 ib dc 100u
+ven bias_en 0 {vdd}
 vctrl vctrl 0 dc 0.6
 vband0 band0 0 dc 0
 vband1 band1 0 dc 0
@@ -11,11 +11,30 @@ vband2 band2 0 dc 0
 vband3 band3 0 dc 0
 vband4 band4 0 dc 0
 
-xvco outp outn vctrl band0 band1 band2 band3 band4 ib vdd 0 vco
+* bias, with a stand-in for the pump's mirror input
+xbias bias_en ib_cp ib_cml ib_buf ib_vco vdd 0 bias
+xcp_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=5u l=2u
 
-* stand-in load of outbuf and cmldiv2
-cload_outp outp 0 45f
-cload_outn outn 0 45f
+xvco outp outn vctrl band0 band1 band2 band3 band4 ib_vco vdd 0 vco
+
+* the tank's real loads: output buffer into 100 fF plus 20 fF of wire a side, and the first
+* divider into its converter
+xoutbuf outp outn clk_p clk_n ib_buf vdd 0 outbuf
+cload_p clk_p 0 100f
+cload_n clk_n 0 100f
+cw_clk_p clk_p 0 20f $ wire
+cw_clk_n clk_n 0 20f $ wire
+xcml outp outn div_p div_n ib_cml vdd 0 cmldiv2
+xconv div_p div_n div_out vdd 0 cml2cmos
+cconv div_out 0 5f
+
+cw_ib_cml ib_cml 0 10f $ wire
+cw_ib_buf ib_buf 0 10f $ wire
+cw_ib_vco ib_vco 0 10f $ wire
+
+* divider state, as the loop bench sets it
+.ic v(xcml.mp)={vdd} v(xcml.mn)={vdd-0.4} v(div_p)={vdd-0.4} v(div_n)={vdd}
+.ic v(xconv.a0)={vdd/2+0.2} v(xconv.b0)={vdd/2-0.2}
 
 * The tank starts from a 60 mV split about its common mode at the corner's own temperature.
 * The varactor gates start at vctrl and are corrected per run until they average vctrl,

@@ -3,7 +3,7 @@
 .include analog/vco.spice
 
 vdd vdd 0 {vdd}
-iib 0 ib dc 100u
+ven bias_en 0 {vdd}
 vctrl vctrl 0 dc 0.6
 vband0 band0 0 dc 0
 vband1 band1 0 dc 0
@@ -11,11 +11,32 @@ vband2 band2 0 dc 0
 vband3 band3 0 dc 0
 vband4 band4 0 dc 0
 
-xvco outp outn vctrl band0 band1 band2 band3 band4 ib vdd 0 vco
+* bias, with a stand-in for the pump's mirror input
+xbias bias_en ib_cp ib_cml ib_buf ib_vco vdd 0 bias
+xcp_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=5u l=2u
 
-* stand-in load of outbuf and cmldiv2
-cload_outp outp 0 45f
-cload_outn outn 0 45f
+* the oscillator on its own supply, for its current
+vdd_vco vdd_vco 0 {vdd}
+xvco outp outn vctrl band0 band1 band2 band3 band4 ib_vco vdd_vco 0 vco
+
+* the tank's real loads: output buffer into 100 fF plus 20 fF of wire a side, and the first
+* divider into its converter
+xoutbuf outp outn clk_p clk_n ib_buf vdd 0 outbuf
+cload_p clk_p 0 100f
+cload_n clk_n 0 100f
+cw_clk_p clk_p 0 20f $ wire
+cw_clk_n clk_n 0 20f $ wire
+xcml outp outn div_p div_n ib_cml vdd 0 cmldiv2
+xconv div_p div_n div_out vdd 0 cml2cmos
+cconv div_out 0 5f
+
+cw_ib_cml ib_cml 0 10f $ wire
+cw_ib_buf ib_buf 0 10f $ wire
+cw_ib_vco ib_vco 0 10f $ wire
+
+* divider state, as the loop bench sets it
+.ic v(xcml.mp)={vdd} v(xcml.mn)={vdd-0.4} v(div_p)={vdd-0.4} v(div_n)={vdd}
+.ic v(xconv.a0)={vdd/2+0.2} v(xconv.b0)={vdd/2-0.2}
 
 * small-signal probes for the start-up margin, idle in the transient runs
 iprobe_p 0 outp dc 0 ac 0.5
@@ -23,7 +44,10 @@ iprobe_n outn 0 dc 0 ac 0.5
 
 * core replica on its own supply, held at the tank's common mode
 vdd_replica vdd_replica 0 {vdd}
-iib_replica 0 ib_replica dc 100u
+xbias_replica bias_en ib_cp_replica ib_cml_replica ib_buf_replica ib_replica vdd_replica 0 bias
+xcp_diode_replica ib_cp_replica ib_cp_replica 0 0 sg13_lv_nmos w=5u l=2u
+xcml_diode_replica ib_cml_replica ib_cml_replica 0 0 sg13_lv_nmos w=4u l=0.5u
+xbuf_diode_replica ib_buf_replica ib_buf_replica 0 0 sg13_lv_nmos w=4u l=0.5u
 vcm_replica cm_replica 0 dc 0.6
 vdrive_p drive_p cm_replica dc 0 ac 0.5
 vdrive_n cm_replica drive_n dc 0 ac 0.5
@@ -151,7 +175,7 @@ while pass le 2
         let amp_run = -1
         let idd_run = 1
         meas tran amp_run max vd from=2.5n to=3.5n
-        meas tran idd_run avg i(vdd) from=1.5n to=3.5n
+        meas tran idd_run avg i(vdd_vco) from=1.5n to=3.5n
         let amp = amp_run
         let idd = -idd_run*1e3
       end

@@ -31,8 +31,6 @@ xfb_div4 fb fb4 vdd vdd 0 div4
 cfb4 fb4 0 10f
 
 cw_fb fb 0 12f $ wire, fbdiv to pfd and div4
-cw_outp outp 0 8f $ wire, tank to outbuf and cmldiv2
-cw_outn outn 0 8f $ wire, tank to outbuf and cmldiv2
 cw_ib_cml ib_cml 0 10f $ wire
 cw_ib_buf ib_buf 0 10f $ wire
 cw_ib_vco ib_vco 0 10f $ wire
