@@ -133,8 +133,8 @@ After the first transistor loop landed, the plan's second edition was read again
    * - R3-8
      - Benches that judge rows fed blocks from ideal bias currents and loaded the tank with lossless stand-ins, and vco_bands lacked the top level's tank wires.
      - moderate
-     - Not built yet. It comes with the bank's redesign, when the band benches are rebuilt on the extracted bank.
-     - Not built yet: listed in the open items.
+     - The tank's wires to outbuf and cmldiv2 (8 fF a side) are now in vco.spice, so every deck that includes it sees what the loop sees, and the benches that added them by hand (outbuf and the model's tank runs) no longer do. The band, drift, tuning, detector and lock window benches take their currents from the bias block, with a diode for each mirror input that a bench does not hold. The tank drives outbuf into 100 fF plus 20 fF a side and cmldiv2 with cml2cmos, and each detector drives its pump. The pump, charge and divider benches already ran this way.
+     - Rows band_low_edge, band_high_edge, band_overlap, band_order, drift_margin, pfd_reset_lag, pfd_reset_lead, lock_window_up, lock_window_dn and outbuf_swing on the changed benches (signoff sim, schematic). The band bench gives 7.170 to 8.968 GHz at tt, 7.071 to 9.233 at slow and 7.178 to 8.684 at fast, with at least 62.4% overlap (7.197 to 9.026, 7.100 to 9.270 and 7.226 to 8.772 before). drift_margin falls to 67.7 mV at tt and -80.6 mV at fast and rises to 100.7 mV at slow (95.6, 57.4 and 83.6 mV before), because the oscillator's tail now follows the bias block over temperature. Fast misses its row, and the cause is in the failure notes. The detector, window and buffer rows moved by under 0.01 ns and 0.01 V at tt.
    * - R3-9
      - bandmeas passed a log without code 31, loopmeas judged a run with 12 compared edges, the start error lost its sign, drift_margin judged the best case, pump_mismatch had no mismatch samples, and the decks' own arithmetic had no known-answer tests.
      - moderate
@@ -143,8 +143,8 @@ After the first transistor loop landed, the plan's second edition was read again
    * - R3-10
      - The start-up margin of 1.21 at slow, code 31, was taken with a lossless load, and every bench kicks the tank with a 60 mV split.
      - moderate
-     - Not built yet. It comes with the bank's redesign.
-     - Not built yet: listed in the open items.
+     - Bench startup starts the oscillator at code 31 and vctrl 0.85 V, on the bias block with outbuf and cmldiv2 as loads, from about 1 mV on the tank with the varactor gates at vctrl. tools/startmeas reads the envelope of v(outp) - v(outn) and fails on a swing that does not grow or settle.
+     - Own row startup_time (at most 50 ns) at every corner: 2.05 ns at tt, 9.12 ns at slow and 1.28 ns at fast (signoff sim, schematic). With the real loads the small-signal margin at code 31 is 2.00 at tt and 1.17 at slow (bench vco_tune). The final swing at slow is 0.34 V peak differential, 0.170 V a side, so the divider's low swing at code 31 stays open.
 
 Fourth review
 -------------
