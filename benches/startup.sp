@@ -34,12 +34,11 @@ cw_ib_cml ib_cml 0 10f $ wire
 cw_ib_buf ib_buf 0 10f $ wire
 cw_ib_vco ib_vco 0 10f $ wire
 
-* The tank starts 1 mV from rest. A split held across the coil through the operating point
-* drives split/R through its 4 ohm winding, and at the release that current gives about ten times
-* the split as swing, so the held split is 0.1 mV, which starts the tank near 1 mV (the post
-* tool prints its first half cycle). Every other node starts at the operating point, and the
-* divider is left in whatever state that gives, since an .ic on its latches would kick the tank
-* through their input pairs far harder.
+* The tank must start about 1 mV from rest. A split held through the operating point also
+* drives split/R through the coil's 4 ohm winding, and at the release that current rings the
+* tank to about ten times the split, so we hold 0.1 mV (startmeas prints the first half cycle).
+* The divider keeps the state the operating point gives it, because an .ic on its latches would
+* kick the tank through their input pairs far harder.
 .ic v(outp)={tank_cm+0.05m} v(outn)={tank_cm-0.05m}
 .ic v(xvco.xvaractor.gate_p)={vc} v(xvco.xvaractor.gate_n)={vc}
 

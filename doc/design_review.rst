@@ -134,7 +134,7 @@ After the first transistor loop landed, the plan's second edition was read again
      - Benches that judge rows fed blocks from ideal bias currents and loaded the tank with lossless stand-ins, and vco_bands lacked the top level's tank wires.
      - moderate
      - The tank's wires to outbuf and cmldiv2 (8 fF a side) are now in vco.spice, so every deck that includes it sees what the loop sees, and the benches that added them by hand (outbuf and the model's tank runs) no longer do. The band, drift, tuning, detector and lock window benches take their currents from the bias block, with a diode for each mirror input that a bench does not hold. The tank drives outbuf into 100 fF plus 20 fF a side and cmldiv2 with cml2cmos, and each detector drives its pump. The pump, charge and divider benches already ran this way.
-     - Rows band_low_edge, band_high_edge, band_overlap, band_order, drift_margin, pfd_reset_lag, pfd_reset_lead, lock_window_up, lock_window_dn and outbuf_swing on the changed benches (signoff sim, schematic). The band bench gives 7.170 to 8.968 GHz at tt, 7.071 to 9.233 at slow and 7.178 to 8.684 at fast, with at least 62.4% overlap (7.197 to 9.026, 7.100 to 9.270 and 7.226 to 8.772 before). drift_margin falls to 67.7 mV at tt and -80.6 mV at fast and rises to 100.7 mV at slow (95.6, 57.4 and 83.6 mV before), because the oscillator's tail now follows the bias block over temperature. Fast misses its row, and the cause is in the failure notes. The detector, window and buffer rows moved by under 0.01 ns and 0.01 V at tt.
+     - Rows band_low_edge, band_high_edge, band_overlap, band_order, drift_margin, pfd_reset_lag, pfd_reset_lead, lock_window_up, lock_window_dn and outbuf_swing on the changed benches (signoff sim, schematic). The band bench gives 7.170 to 8.968 GHz at tt, 7.071 to 9.233 at slow and 7.178 to 8.684 at fast, with at least 62.4% overlap (7.197 to 9.026, 7.100 to 9.270 and 7.226 to 8.772 before). drift_margin falls to 67.7 mV at tt and -80.6 mV at fast and rises to 100.7 mV at slow (95.6, 57.4 and 83.6 mV before), because the oscillator's tail now follows the bias block over temperature. Fast misses its row, and the cause is in the failure notes. The detector, window and buffer rows moved by under 0.01 ns and 0.01 V at every corner. The buffer bench's own 5 fF of input wire is gone, since the wire in vco.spice covers it, so the buffer's measured tank load reads 18.0 fF a side at the lock code at tt (23.0 fF before).
    * - R3-9
      - bandmeas passed a log without code 31, loopmeas judged a run with 12 compared edges, the start error lost its sign, drift_margin judged the best case, pump_mismatch had no mismatch samples, and the decks' own arithmetic had no known-answer tests.
      - moderate
