@@ -2,7 +2,7 @@ startup: the oscillator from a 1 mV split at code 31 and vctrl 0.85 V, on the bi
 
 .include analog/vco.spice
 
-.param vc=0.85 tank_cm=0.75
+.param vc=0.85 tank_cm=0.75 divider_cm=0.85
 
 vdd vdd 0 {vdd}
 ven bias_en 0 {vdd}
@@ -37,10 +37,12 @@ cw_ib_vco ib_vco 0 10f $ wire
 * The tank must start about 1 mV from rest. A split held through the operating point also
 * drives split/R through the coil's 4 ohm winding, and at the release that current rings the
 * tank to about ten times the split, so we hold 0.1 mV (startmeas prints the first half cycle).
-* The divider keeps the state the operating point gives it, because an .ic on its latches would
-* kick the tank through their input pairs far harder.
 .ic v(outp)={tank_cm+0.05m} v(outn)={tank_cm-0.05m}
 .ic v(xvco.xvaractor.gate_p)={vc} v(xvco.xvaractor.gate_n)={vc}
+
+* The operating point leaves the divider balanced, and a symmetric run keeps it there, so its
+* output is split by 5 mV. The loop bench's full latch state would add about 0.3 mV to the start.
+.ic v(div_p)={divider_cm+2.5m} v(div_n)={divider_cm-2.5m}
 
 .options method=trap
 
@@ -50,12 +52,14 @@ op
 let common = v(outp)
 echo "tank_cm_v = $&common"
 alterparam tank_cm = $&common
+let common = v(div_p)
+alterparam divider_cm = $&common
 reset
 
-save v(outp) v(outn)
+save v(outp) v(outn) v(div_out)
 tran 2.5p 100n 0 2.5p
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(outp) v(outn)
+wrdata startup.txt v(outp) v(outn) v(div_out)
 .endc
 .end

@@ -143,8 +143,8 @@ After the first transistor loop landed, the plan's second edition was read again
    * - R3-10
      - The start-up margin of 1.21 at slow, code 31, was taken with a lossless load, and every bench kicks the tank with a 60 mV split.
      - moderate
-     - Bench startup starts the oscillator at code 31 and vctrl 0.85 V, on the bias block with outbuf and cmldiv2 as loads, from about 1 mV on the tank with the varactor gates at vctrl. tools/startmeas reads the envelope of v(outp) - v(outn) and fails on a swing that does not grow or settle.
-     - Own row startup_time (at most 50 ns) at every corner: 2.05 ns at tt, 9.12 ns at slow and 1.28 ns at fast (signoff sim, schematic). With the real loads the small-signal margin at code 31 is 2.00 at tt and 1.17 at slow (bench vco_tune). The final swing at slow is 0.34 V peak differential, 0.170 V a side, so the divider's low swing at code 31 stays open.
+     - Bench startup starts the oscillator at code 31 and vctrl 0.85 V, on the bias block with outbuf and cmldiv2 with cml2cmos as loads, from about 1 mV on the tank with the varactor gates at vctrl. tools/startmeas reads the envelope of v(outp) - v(outn), fails on a swing that does not grow or settle, and counts the divider's cycles against the tank's.
+     - Own row startup_time (at most 50 ns) at every corner: 2.05 ns at tt, 9.13 ns at slow and 1.28 ns at fast (signoff sim, schematic), from a first half cycle of 0.88, 0.88 and 1.34 mV. With the real loads the small-signal margin at code 31 is 2.00 at tt, 1.17 at slow and 2.92 at fast (bench vco_tune). The final swing at slow is 0.34 V peak differential, 0.170 V a side, and there cmldiv2 does not toggle (no cycle against 70 of the tank's in the last 10 ns, against 36 of 72 at tt and fast), so the divider's low swing at code 31 stays open.
 
 Fourth review
 -------------

@@ -37,7 +37,10 @@ Kvco above the plan
   The threshold-tracking varactor gave Kvco near 400 MHz/V at tt and up to 570 MHz/V at slow. The varactor was narrowed from 29 to 22 um, which leaves about -360 MHz/V at tt, and ib_cp was cut to 11/16 of its first value (Icp near 235 uA) to hold the loop gain. The wider span also leaves room for temperature drift after calibration.
 
 Start-up split charging the coil
-  The start-up bench first held a 1 mV split on the tank through the operating point. At DC the coil's 4 ohm winding carries split/R, about 0.24 mA, and at the release that current rang the tank to 11 mV within its first half cycle, so t90 read 1.41 ns at tt against 2.05 ns from a start near 1 mV. The bench now holds 0.1 mV, which starts the tank at 0.9 to 1.4 mV over the corners, and the post tool prints the first half cycle's peak.
+  The start-up bench first held a 1 mV split on the tank through the operating point. At DC the coil's 4 ohm winding carries split/R, about 0.24 mA, and at the release that current rang the tank to 11 mV within its first half cycle, so t90 read 1.41 ns at tt against 2.05 ns from a start near 1 mV. The bench now holds 0.1 mV, which starts the tank at 0.9 to 1.3 mV over the corners, and the post tool prints the first half cycle's peak.
+
+Divider left balanced in the start-up bench
+  The start-up bench first left cmldiv2 in its balanced operating point (see "Balanced divider in simulation"), so at tt the divider never toggled and loaded the tank as an idle latch. The bench now splits the divider's output by 5 mV about its own level, and startmeas counts the divider's cycles against the tank's in the final window. t90 and the final swing did not move (2.05 ns and 0.659 V at tt).
 
 Drift past the control range at fast on the bias block
   With the oscillator's tail on the bias block and the tank on its real loads, drift_margin at fast fell from 57.4 to -80.6 mV. Calibrated at -40 C and run at 125 C, code 12 needs vctrl 0.80 V, and with the kept code half a step plus two counts from the target it needs 0.93 V. At fast the bias block's ib_vco falls from 107.5 to 99.0 uA over that range, and the core, which is current-limited, runs about 4 MHz lower for each percent more tail current, since its swing and the average capacitance of its devices rise with it. In hand runs of the drift bench's netlist at fast, code 12 at vctrl 0.8 V moved 52.9 MHz from -40 to 125 C on the bias block and 18.8 MHz on a fixed 100 uA with the same loads. The row is open. The smallest fix we see is an ib_vco held within about 2% over temperature at fast (for example a larger PTAT share in the summed branch, which leaves the pump's VGS/R branch as it is), and it has not been tried.
@@ -141,6 +144,9 @@ Converter duty off by 20%
 
 Floating TSPC nodes at the operating point
   With its TSPC state nodes free, the operating point of a bench (and of the whole loop) failed to converge. Every TSPC state node is given an .ic.
+
+First divider idle at slow on code 31
+  In the start-up bench at slow, code 31 and vctrl 0.85 V, the tank settles at 0.170 V a side. cmldiv2, split by 5 mV out of its balanced state, falls back to balance and never toggles: no divider cycle against 70 tank cycles in the last 10 ns (signoff sim, bench startup). The chain needs about 0.25 V a side, so the self-test's top tap on code 31 would miscount at slow. This stays open as the divider's low swing. It needs more tank swing at the top codes or a more sensitive first divider, and neither has been tried.
 
 Loop
 ----

@@ -11,8 +11,10 @@ static void throws(const std::function<void()> &body, const std::string &name)
 }
 
 // 8 GHz about 0.7 V with a logistic envelope from `first` to `final`, time constant `tau`.
-// Side p carries `share_p` of the differential signal and side n the rest.
-static startmeas::Trace growing(double first, double final, double tau, double stop_s, double share_p = 0.5)
+// Side p carries `share_p` of the differential signal and side n the rest. The divider output
+// swings 0 to 1.2 V at the tank's frequency over `ratio`, or sits near 50 mV when `ratio` is 0.
+static startmeas::Trace growing(double first, double final, double tau, double stop_s, double share_p = 0.5,
+                                int ratio = 2)
 {
     startmeas::Trace trace;
     trace.source = "growing";
@@ -24,6 +26,10 @@ static startmeas::Trace growing(double first, double final, double tau, double s
         trace.time.push_back(time);
         trace.outp.push_back(0.7 + share_p * diff);
         trace.outn.push_back(0.7 - (1 - share_p) * diff);
+        if (ratio > 0)
+            trace.divided.push_back(std::sin(2 * M_PI * f / ratio * time + 0.1) > 0 ? 1.2 : 0);
+        else
+            trace.divided.push_back(0.05 + 0.01 * std::cos(2 * M_PI * f * time));
     }
     return trace;
 }
@@ -61,6 +67,14 @@ int main()
     near(result.first_v * 1e3, 1.0, 0.1, "first envelope sample");
     check(result.drift_pct < 0.1 && result.drift_pct > -0.1, "settled envelope drifts under 0.1%");
 
+    // 80 tank cycles in the last 10 ns, and the divider's 40, 80 or none
+    near(result.tank_cycles, 80, 1, "tank cycles in the final window");
+    near(result.divider_cycles, 40, 1, "divider cycles, divide by 2");
+    auto undivided = startmeas::measure(growing(1e-3, 0.6, 2e-9, 60e-9, 0.5, 1), settings(60e-9));
+    near(undivided.divider_cycles, 80, 1, "divider cycles, divide by 1");
+    auto stuck = startmeas::measure(growing(1e-3, 0.6, 2e-9, 60e-9, 0.5, 0), settings(60e-9));
+    check(stuck.divider_cycles == 0, "a divider output stuck near 50 mV has no cycles");
+
     // ten times smaller start: ln(10) tau later
     auto later = startmeas::measure(growing(0.1e-3, 0.6, 2e-9, 60e-9), settings(60e-9));
     near(later.t90_s * 1e9, 2 * std::log(9.0 * 5999), 0.02, "t90 of a 0.1 mV start");
@@ -85,11 +99,13 @@ int main()
 
     // garbled or missing input
     throws([] { parsed(""); }, "empty file");
-    throws([] { parsed("time v(outp)\n0 0.7\n1e-12 0.7\n"); }, "a missing column");
-    throws([] { parsed("time v(outn) v(outp)\n0 0.7 0.7\n1e-12 0.7 0.7\n"); }, "swapped columns");
-    throws([] { parsed("time v(outp) v(outn)\n0 0.7 0.7\n1e-12 0.7 x\n"); }, "a word in place of a number");
-    throws([] { parsed("time v(outp) v(outn)\n0 0.7 0.7\n0 0.7 0.7\n"); }, "time that does not rise");
-    throws([] { parsed("time v(outp) v(outn)\n0 0.7 0.7 0.1\n1e-12 0.7 0.7\n"); }, "an extra value");
+    throws([] { parsed("time v(outp) v(outn)\n0 0.7 0.7\n1e-12 0.7 0.7\n"); }, "a missing column");
+    throws([] { parsed("time v(outn) v(outp) v(div_out)\n0 0.7 0.7 0\n1e-12 0.7 0.7 0\n"); }, "swapped columns");
+    throws([] { parsed("time v(outp) v(outn) v(div_out)\n0 0.7 0.7 0\n1e-12 0.7 x 0\n"); },
+           "a word in place of a number");
+    throws([] { parsed("time v(outp) v(outn) v(div_out)\n0 0.7 0.7 0\n0 0.7 0.7 0\n"); }, "time that does not rise");
+    throws([] { parsed("time v(outp) v(outn) v(div_out)\n0 0.7 0.7 0 0.1\n1e-12 0.7 0.7 0\n"); }, "an extra value");
+    throws([] { parsed("time v(outp) v(outn) v(div_out)\n0 0.7 0.7 0\n1e-12 0.7 0.7\n"); }, "a short row");
     throws([] { startmeas::read_trace("tests/cases/no_such_file.txt"); }, "a missing file");
 
     // a trace on disk for the command-line checks in tests/run
@@ -97,14 +113,14 @@ int main()
     FILE *file = std::fopen("build/startmeas_growing.txt", "w");
     check(file != nullptr, "write the growing trace");
     if (file) {
-        std::fprintf(file, "time v(outp) v(outn)\n");
+        std::fprintf(file, "time v(outp) v(outn) v(div_out)\n");
         for (size_t i = 0; i < trace.time.size(); ++i)
-            std::fprintf(file, "%.6e %.9f %.9f\n", trace.time[i], trace.outp[i], trace.outn[i]);
+            std::fprintf(file, "%.6e %.9f %.9f %.3f\n", trace.time[i], trace.outp[i], trace.outn[i], trace.divided[i]);
         std::fclose(file);
         auto reread = startmeas::measure(startmeas::read_trace("build/startmeas_growing.txt"), settings(60e-9));
         near(reread.t90_s * 1e9, 2 * std::log(9.0 * 599), 0.02, "t90 read back from the file");
     }
 
-    std::printf("%d passed, %d failed\n", passed, failed);
+    std::printf("startmeas: %d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }

@@ -50,6 +50,8 @@ int main(int argc, char **argv)
         std::printf("swing_side_n_v = %.4g\n", result.side_n_v);
         std::printf("swing_side_min_v = %.4g\n", result.side_min_v);
         std::printf("final_drift_pct = %.3g\n", result.drift_pct);
+        std::printf("tank_cycles_final = %zu\n", result.tank_cycles);
+        std::printf("divider_cycles_final = %zu\n", result.divider_cycles);
     } catch (const startmeas::Failure &failure) {
         std::cerr << "startmeas: " << failure.what() << "\n";
         return 1;

@@ -17,7 +17,7 @@ struct Failure : std::runtime_error {
 
 struct Trace {
     std::string source;
-    std::vector<double> time, outp, outn;
+    std::vector<double> time, outp, outn, divided;
 };
 
 struct Settings {
@@ -36,9 +36,11 @@ struct Result {
     double side_min_v = 0;
     double drift_pct = 0;    // envelope change between the halves of the final window
     size_t peaks = 0;
+    size_t tank_cycles = 0;  // rising crossings in the final window, of the tank and the divider
+    size_t divider_cycles = 0;
 };
 
-// ngspice's wrdata with wr_vecnames and wr_singlescale: time, v(outp), v(outn)
+// ngspice's wrdata with wr_vecnames and wr_singlescale: time, v(outp), v(outn), v(div_out)
 inline Trace read_trace(std::istream &in, const std::string &source)
 {
     Trace trace;
@@ -50,8 +52,8 @@ inline Trace read_trace(std::istream &in, const std::string &source)
     std::vector<std::string> names;
     for (std::string name; header >> name;)
         names.push_back(name);
-    if (names != std::vector<std::string>{"time", "v(outp)", "v(outn)"})
-        throw Failure(source + ": the first line must be 'time v(outp) v(outn)'");
+    if (names != std::vector<std::string>{"time", "v(outp)", "v(outn)", "v(div_out)"})
+        throw Failure(source + ": the first line must be 'time v(outp) v(outn) v(div_out)'");
 
     size_t number = 1;
     while (std::getline(in, line)) {
@@ -59,7 +61,7 @@ inline Trace read_trace(std::istream &in, const std::string &source)
         if (line.find_first_not_of(" \t\r") == std::string::npos)
             continue;
         std::istringstream row(line);
-        double values[3];
+        double values[4];
         for (double &value : values) {
             std::string word;
             if (!(row >> word))
@@ -75,12 +77,13 @@ inline Trace read_trace(std::istream &in, const std::string &source)
         }
         std::string extra;
         if (row >> extra)
-            throw Failure(source + ":" + std::to_string(number) + ": more than three values");
+            throw Failure(source + ":" + std::to_string(number) + ": more than four values");
         if (!trace.time.empty() && !(values[0] > trace.time.back()))
             throw Failure(source + ":" + std::to_string(number) + ": time does not rise");
         trace.time.push_back(values[0]);
         trace.outp.push_back(values[1]);
         trace.outn.push_back(values[2]);
+        trace.divided.push_back(values[3]);
     }
     if (trace.time.size() < 2)
         throw Failure(source + ": fewer than two time points");
@@ -119,6 +122,16 @@ inline std::vector<Peak> envelope(const Trace &trace)
         start = i;
     }
     return peaks;
+}
+
+// Rising crossings of a signal through a level from a given time on
+inline size_t rises(const std::vector<double> &time, const std::vector<double> &signal, double level, double from)
+{
+    size_t count = 0;
+    for (size_t i = 1; i < time.size(); ++i)
+        if (time[i] >= from && signal[i - 1] < level && signal[i] >= level)
+            ++count;
+    return count;
 }
 
 inline Result measure(const Trace &trace, const Settings &settings)
@@ -195,6 +208,20 @@ inline Result measure(const Trace &trace, const Settings &settings)
     result.side_p_v = (p_max - p_min) / 2;
     result.side_n_v = (n_max - n_min) / 2;
     result.side_min_v = std::min(result.side_p_v, result.side_n_v);
+
+    // tank and divider cycles, where a divider output that moves under 0.1 V has none
+    std::vector<double> diff(trace.time.size());
+    for (size_t i = 0; i < diff.size(); ++i)
+        diff[i] = trace.outp[i] - trace.outn[i];
+    double divider_low = 1e9, divider_high = -1e9;
+    for (size_t i = 0; i < trace.time.size(); ++i)
+        if (trace.time[i] >= from) {
+            divider_low = std::min(divider_low, trace.divided[i]);
+            divider_high = std::max(divider_high, trace.divided[i]);
+        }
+    double middle_level = (divider_low + divider_high) / 2;
+    result.tank_cycles = rises(trace.time, diff, 0, from);
+    result.divider_cycles = divider_high - divider_low > 0.1 ? rises(trace.time, trace.divided, middle_level, from) : 0;
     return result;
 }
 
