@@ -146,7 +146,7 @@ Floating TSPC nodes at the operating point
   With its TSPC state nodes free, the operating point of a bench (and of the whole loop) failed to converge. Every TSPC state node is given an .ic.
 
 First divider idle at slow on code 31
-  In the start-up bench at slow, code 31 and vctrl 0.85 V, the tank settles at 0.170 V a side. cmldiv2, split by 5 mV out of its balanced state, falls back to balance and never toggles: no divider cycle against 70 tank cycles in the last 10 ns (signoff sim, bench startup). The chain needs about 0.25 V a side, so the self-test's top tap on code 31 would miscount at slow. This stays open as the divider's low swing. It needs more tank swing at the top codes or a more sensitive first divider, and neither has been tried.
+  In the start-up bench at slow, code 31 and vctrl 0.85 V, the tank settles at 0.170 V a side. cmldiv2, split by 5 mV out of its balanced state, falls back to balance and never toggles: no divider cycle against 70 tank cycles in the last 10 ns (signoff sim, bench startup). Started from the loop bench's full latch state instead, it gives two output edges and then none (a hand run of the same netlist). The chain needs about 0.25 V a side, so the self-test's top tap on code 31 would miscount at slow. This stays open as the divider's low swing. It needs more tank swing at the top codes or a more sensitive first divider, and neither has been tried.
 
 Loop
 ----
