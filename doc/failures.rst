@@ -43,7 +43,7 @@ Divider left balanced in the start-up bench
   The start-up bench first left cmldiv2 in its balanced operating point (see "Balanced divider in simulation"), so at tt the divider never toggled and loaded the tank as an idle latch. The bench now splits the divider's output by 5 mV about its own level, and startmeas counts the divider's cycles against the tank's in the final window. t90 and the final swing did not move (2.05 ns and 0.659 V at tt).
 
 Drift past the control range at fast on the bias block
-  With the oscillator's tail on the bias block and the tank on its real loads, drift_margin at fast fell from 57.4 to -80.6 mV. Calibrated at -40 C and run at 125 C, code 12 needs vctrl 0.80 V, and with the kept code half a step plus two counts from the target it needs 0.93 V. At fast the bias block's ib_vco falls from 107.5 to 99.0 uA over that range, and the core, which is current-limited, runs about 4 MHz lower for each percent more tail current, since its swing and the average capacitance of its devices rise with it. In hand runs of the drift bench's netlist at fast, code 12 at vctrl 0.8 V moved 52.9 MHz from -40 to 125 C on the bias block and 18.8 MHz on a fixed 100 uA with the same loads. The row is open. The smallest fix we see is an ib_vco held within about 2% over temperature at fast (for example a larger PTAT share in the summed branch, which leaves the pump's VGS/R branch as it is), and it has not been tried.
+  With the oscillator's tail on the bias block and the tank on its real loads, drift_margin at fast fell from 57.4 to -80.6 mV. Calibrated at -40 C and run at 125 C, code 12 needs vctrl 0.80 V, and with the kept code half a step plus two counts from the target it needs 0.93 V. At fast the bias block's ib_vco falls from 107.5 to 99.0 uA over that range, and the core, which is current-limited, runs about 4 MHz lower for each percent more tail current, since its swing and the average capacitance of its devices rise with it. In hand runs of the drift bench's netlist at fast, code 12 at vctrl 0.8 V moved 52.9 MHz from -40 to 125 C on the bias block and 18.8 MHz on a fixed 100 uA with the same loads. From -40 to 125 C the bias block's ib_vco moves -2.8% at tt, +1.9% at slow and -7.9% at fast, and fast loses most of it above 27 C (107.5 uA at 27 C), so a larger PTAT share would lift fast's hot current but steepen slow's rise (operating points of the bias block with diode loads). The row is open. The fix needs ib_vco held within about 2% over temperature at fast without moving slow, or a core whose frequency follows its tail current less, and neither has been tried.
 
 Bias and buffers
 ----------------
