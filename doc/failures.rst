@@ -45,6 +45,15 @@ Switch fingers off the 10 nm grid
 Bit 3 enlarged with bit 4
   At the 0.8 vdd off level the carry from code 15 to 16 was 0.25 LSB short at slow and vctrl 0.35 V, in steps of 1/f² against the mean LSB worked out from the frequencies of bench vco_bands (signoff sim, schematic). Enlarging bit 3's MIM by 0.5 fF and bit 4's by 1.5 fF cut that carry to 0.19 LSB but made the step from code 23 to 24 at slow and vctrl 0.85 V 0.26 LSB long. Bit 3 went back to its size. With bit 4 alone the largest step error is 0.21 LSB at slow, 0.11 at tt and 0.13 at fast.
 
+Start-up split charging the coil
+  The start-up bench first held a 1 mV split on the tank through the operating point. At DC the coil's 4 ohm winding carries split/R, about 0.24 mA, and at the release that current rang the tank to 11 mV within its first half cycle, so t90 read 1.41 ns at tt against 2.05 ns from a start near 1 mV. The bench now holds 0.1 mV, which starts the tank at 0.9 to 1.3 mV over the corners, and the post tool prints the first half cycle's peak.
+
+Divider left balanced in the start-up bench
+  The start-up bench first left cmldiv2 in its balanced operating point (see "Balanced divider in simulation"), so at tt the divider never toggled and loaded the tank as an idle latch. The bench now splits the divider's output by 5 mV about its own level, and startmeas counts the divider's cycles against the tank's in the final window. t90 and the final swing did not move (2.05 ns and 0.659 V at tt).
+
+Drift past the control range at fast on the bias block
+  With the oscillator's tail on the bias block and the tank on its real loads, drift_margin at fast fell from 57.4 to -80.6 mV. Calibrated at -40 C and run at 125 C, code 12 needs vctrl 0.80 V, and with the kept code half a step plus two counts from the target it needs 0.93 V. At fast the bias block's ib_vco falls from 107.5 to 99.0 uA over that range, and the core, which is current-limited, runs about 4 MHz lower for each percent more tail current, since its swing and the average capacitance of its devices rise with it. In hand runs of the drift bench's netlist at fast, code 12 at vctrl 0.8 V moved 52.9 MHz from -40 to 125 C on the bias block and 18.8 MHz on a fixed 100 uA with the same loads. From -40 to 125 C the bias block's ib_vco moves -2.8% at tt, +1.9% at slow and -7.9% at fast, and fast loses most of it above 27 C (107.5 uA at 27 C), so a larger PTAT share would lift fast's hot current but steepen slow's rise (operating points of the bias block with diode loads). The row is open. The fix needs ib_vco held within about 2% over temperature at fast without moving slow, or a core whose frequency follows its tail current less, and neither has been tried.
+
 Bias and buffers
 ----------------
 
@@ -144,6 +153,9 @@ Converter duty off by 20%
 
 Floating TSPC nodes at the operating point
   With its TSPC state nodes free, the operating point of a bench (and of the whole loop) failed to converge. Every TSPC state node is given an .ic.
+
+First divider idle at slow on code 31
+  In the start-up bench at slow, code 31 and vctrl 0.85 V, the tank settles at 0.170 V a side. cmldiv2, split by 5 mV out of its balanced state, falls back to balance and never toggles: no divider cycle against 70 tank cycles in the last 10 ns (signoff sim, bench startup). Started from the loop bench's full latch state instead, it gives two output edges and then none (a hand run of the same netlist). The chain needs about 0.25 V a side, so the self-test's top tap on code 31 would miscount at slow. This stays open as the divider's low swing. It needs more tank swing at the top codes or a more sensitive first divider, and neither has been tried.
 
 Loop
 ----
