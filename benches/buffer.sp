@@ -25,8 +25,6 @@ xvco outp outn vctrl band0 band1 band2 band3 band4 ib_vco vdd 0 vco
 
 * buffer and its load of 100 fF plus 20 fF of wire a side
 xdut outp outn clk_p clk_n ib_buf vdd 0 outbuf
-cw_bufp outp 0 5f $ wire
-cw_bufn outn 0 5f $ wire
 cload_p clk_p 0 100f
 cload_n clk_n 0 100f
 cw_clk_p clk_p 0 20f $ wire
@@ -37,8 +35,6 @@ xcml outp outn div_p div_n ib_cml vdd 0 cmldiv2
 xconv div_p div_n div_out vdd 0 cml2cmos
 cconv div_out 0 5f
 
-cw_outp outp 0 8f $ wire, tank to outbuf and cmldiv2
-cw_outn outn 0 8f $ wire, tank to outbuf and cmldiv2
 cw_ib_cml ib_cml 0 10f $ wire
 cw_ib_buf ib_buf 0 10f $ wire
 cw_ib_vco ib_vco 0 10f $ wire

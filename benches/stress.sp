@@ -33,8 +33,6 @@ xcml outp outn div_p div_n ib_cml vdd 0 cmldiv2
 xconv div_p div_n div_out vdd 0 cml2cmos
 cconv div_out 0 5f
 
-cw_outp outp 0 8f $ wire, tank to outbuf and cmldiv2
-cw_outn outn 0 8f $ wire, tank to outbuf and cmldiv2
 cw_ib_cml ib_cml 0 10f $ wire
 cw_ib_buf ib_buf 0 10f $ wire
 cw_ib_vco ib_vco 0 10f $ wire
