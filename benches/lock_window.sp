@@ -11,13 +11,13 @@ vref_trial ref_src ref_lock_src pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 5n 0 5
 vfb_trial fb_src fb_lock_src pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0
 + 9n 0 9.05n {vdd} 11n {vdd} 11.05n 0)
 vclear_trial clear_src clear_lock_src pwl(0 {vdd} 4.4n {vdd} 4.5n 0 8n 0 8.1n {vdd} 8.4n {vdd} 8.5n 0)
-vref_lock ref_lock_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
-vfb_lock fb_lock_src 0 pulse(0 {vdd} 0.84n 50p 50p 1.95n 4.02n)
+vref_lock ref_lock_src 0 pulse(0 {vdd} 0.84n 50p 50p 1.95n 4.02n)
+vfb_lock fb_lock_src 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 vclear_lock clear_lock_src 0 pulse(0 {vdd} 3.4n 100p 100p 0.4n 4n)
 rref ref_src ref 50
 rfb fb_src fb 50
 rclear clear_src clear 2k $ about a kit flop's output
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd fb ref up upb dn dnb vdd vss pfd
 xwindow up dn clear pulse_long vdd vss lock_window
 
 * pump as the detector's load on its own bias block, vctrl held at mid range
@@ -56,15 +56,15 @@ set half = "$&half"
 * threshold search
 * Each run has three cycles at 250 MHz. The first is the up trial's pulse with clear held while
 * the detector leaves its power-up state, the second is the up trial, and after a clear the third
-* is the dn trial, fb early. Run 0 tries 1.8 ns on both sides, which must be flagged. A pulse as
+* is the dn trial, ref early. Run 0 tries 1.8 ns on both sides, which must be flagged. A pulse as
 * long as its flag took to rise is surely flagged, so that is the top of each side's bracket. The
 * flag rises about 0.4 ns after the threshold at tt and 0.5 ns at slow, so the bracket reaches
 * 1.024 ns below the top, or to no delay, and eight halvings leave 4 ps.
 * Every tran opens a new plot, so the search keeps its state in the const plot.
 set bracket = 1.024e-9
 set halvings = 8
-alter @vref_lock[pulse] = [ 0 0 1e-9 50e-12 50e-12 1.95e-9 4e-9 ]
-alter @vfb_lock[pulse] = [ 0 0 0.84e-9 50e-12 50e-12 1.95e-9 4.02e-9 ]
+alter @vref_lock[pulse] = [ 0 0 0.84e-9 50e-12 50e-12 1.95e-9 4.02e-9 ]
+alter @vfb_lock[pulse] = [ 0 0 1e-9 50e-12 50e-12 1.95e-9 4e-9 ]
 alter @vclear_lock[pulse] = [ 0 0 3.4e-9 100e-12 100e-12 0.4e-9 4e-9 ]
 setplot const
 compose shape values 0 50e-12 2e-9 2.05e-9
@@ -81,12 +81,12 @@ while run le $halvings
     let const.delay = (low + high) / 2
   end
 
-  * ref leads by the up delay in cycles 1 and 2, fb by the dn delay in cycle 3
+  * fb leads by the up delay in cycles 1 and 2, ref by the dn delay in cycle 3
   compose ref_edges values 1e-9 5e-9 9e-9
   compose fb_edges values 1e-9 5e-9 9e-9
-  let ref_edges[2] = 9e-9 + delay[1]
-  let fb_edges[0] = 1e-9 + delay[0]
-  let fb_edges[1] = 5e-9 + delay[0]
+  let fb_edges[2] = 9e-9 + delay[1]
+  let ref_edges[0] = 1e-9 + delay[0]
+  let ref_edges[1] = 5e-9 + delay[0]
   let ref_wave = vector(26) * 0
   let fb_wave = vector(26) * 0
   let point = 0
@@ -184,8 +184,8 @@ end
 alter @vref_trial[pwl] = [ 0 0 1e-9 0 2e-9 0 3e-9 0 4e-9 0 5e-9 0 6e-9 0 7e-9 0 8e-9 0 9e-9 0 10e-9 0 11e-9 0 12e-9 0 ]
 alter @vfb_trial[pwl] = [ 0 0 1e-9 0 2e-9 0 3e-9 0 4e-9 0 5e-9 0 6e-9 0 7e-9 0 8e-9 0 9e-9 0 10e-9 0 11e-9 0 12e-9 0 ]
 alter @vclear_trial[pwl] = [ 0 0 4.4e-9 0 4.5e-9 0 8e-9 0 8.1e-9 0 8.4e-9 0 ]
-alter @vref_lock[pulse] = [ 0 $supply 1e-9 50e-12 50e-12 1.95e-9 4e-9 ]
-alter @vfb_lock[pulse] = [ 0 $supply 0.84e-9 50e-12 50e-12 1.95e-9 4.02e-9 ]
+alter @vref_lock[pulse] = [ 0 $supply 0.84e-9 50e-12 50e-12 1.95e-9 4.02e-9 ]
+alter @vfb_lock[pulse] = [ 0 $supply 1e-9 50e-12 50e-12 1.95e-9 4e-9 ]
 alter @vclear_lock[pulse] = [ 0 $supply 3.4e-9 100e-12 100e-12 0.4e-9 4e-9 ]
 tran 10p 72n
 let flags = 0
@@ -209,7 +209,7 @@ while cycle lt 18
 end
 echo "reset_flags = $&flags"
 
-* reset pulse with the window on the outputs, fb 100 ps early (cycle 3) and late (cycle 13)
+* reset pulse with the window on the outputs, fb 100 ps late (cycle 3) and early (cycle 13)
 foreach case 3 13
   let up_rise = -1
   let up_fall = -1
@@ -234,9 +234,9 @@ foreach case 3 13
   end
   let reset = (finish - start) * 1e9
   if $case eq 3
-    echo "reset_ns_lead = $&reset"
-  else
     echo "reset_ns_lag = $&reset"
+  else
+    echo "reset_ns_lead = $&reset"
   end
 end
 

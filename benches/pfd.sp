@@ -15,9 +15,9 @@ rfb_lead fb_lead_src fb_lead 50
 
 * fb lagging, with its own supply sense
 vsense vdd vdd_lag 0
-xlag ref_lag fb_lag up_lag upb_lag dn_lag dnb_lag vdd_lag vss pfd
+xlag fb_lag ref_lag up_lag upb_lag dn_lag dnb_lag vdd_lag vss pfd
 * fb leading
-xlead ref_lead fb_lead up_lead upb_lead dn_lead dnb_lead vdd vss pfd
+xlead fb_lead ref_lead up_lead upb_lead dn_lead dnb_lead vdd vss pfd
 
 * each detector drives a pump on its own bias block, vctrl held at mid range
 xbias_lag vdd ib_lag ib_cml_lag ib_buf_lag ib_vco_lag vdd vss bias

@@ -178,7 +178,7 @@ After the logic, the model and the two-run loop landed, a clean clone was run th
    * - R4-4
      - The top level swapped up and dn at the pump's inputs, which undid the detector's make-before-break skew, while every bench wired them straight.
      - moderate
-     - The top level and the settling run feed the detector fb and ref in swapped order and wire its outputs straight into the pump, as every bench does.
+     - The top level and the settling run feed the detector fb and ref in swapped order and wire its outputs straight into the pump, as every bench does. The pfd and lock_window benches drove the detector's first input from their ref source until the real loads went in, which only swapped the labels of their lag and lead cases, and now feed it fb as the product does.
      - The pump rows re-run in that wiring at every corner. In phase at slow the cp bench gives a net charge of +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) and 1.84, 2.23 and 6.54 uA at fref at vctrl 0.35, 0.6 and 0.85 V (signoff sim, bench cp at slow).
    * - R4-5
      - The output buffer was judged with a drive the tank never gives.
