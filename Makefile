@@ -5,7 +5,7 @@ BIN := build/bin
 CORNER ?= tt
 SIGNOFF := signoff
 
-all: $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/model
+all: $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/spurmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/model
 
 $(BIN)/loopmeas: tools/loopmeas.cpp tools/loopmeas.hpp
 	@mkdir -p $(BIN)
@@ -27,6 +27,10 @@ $(BIN)/pumpmeas: tools/pumpmeas.cpp tools/pumpmeas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
+$(BIN)/spurmeas: tools/spurmeas.cpp tools/spurmeas.hpp tools/pumpmeas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
 $(BIN)/banknoise: tools/banknoise.cpp tools/banknoise.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
@@ -35,11 +39,13 @@ $(BIN)/loopparams: tools/loopparams.cpp tools/loopparams.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
+$(BIN)/spurmeas_test: tools/pumpmeas.hpp
+
 $(BIN)/%_test: tests/%_test.cpp tools/%.hpp tests/check.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/model_test
+test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/spurmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/model_test
 	tests/run
 
 # logic: Verilator lint, a Yosys read with a latch check, and the Icarus reset test

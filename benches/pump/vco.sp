@@ -1,0 +1,47 @@
+Oscillator gain at the lock code, with its bias block and real loads
+
+.include analog/vco.spice
+.include analog/fbdiv.spice
+
+.param code=16 vc=0.6 tank_cm=0.75
+.param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)} bit2={floor(code/4) - 2*floor(code/8)}
+.param bit3={floor(code/8) - 2*floor(code/16)} bit4={floor(code/16) - 2*floor(code/32)}
+
+vdd vdd 0 {vdd}
+ven bias_en 0 {vdd}
+vvc vctrl 0 {vc}
+vb0 band0 0 {vdd*bit0}
+vb1 band1 0 {vdd*bit1}
+vb2 band2 0 {vdd*bit2}
+vb3 band3 0 {vdd*bit3}
+vb4 band4 0 {vdd*bit4}
+
+* bias, with the pump's mirror input standing in for the pump
+xbias bias_en ib_cp ib_cml ib_buf ib_vco vdd 0 bias
+xcp_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=5u l=2u
+
+xvco outp outn vctrl band0 band1 band2 band3 band4 ib_vco vdd 0 vco
+xoutbuf outp outn clk_p clk_n ib_buf vdd 0 outbuf
+cpad_p clk_p 0 100f
+cpad_n clk_n 0 100f
+cw_clk_p clk_p 0 20f $ wire
+cw_clk_n clk_n 0 20f $ wire
+xfbdiv outp outn fb ib_cml vdd 0 fbdiv
+
+* fb drives a detector flop and the feedback div4
+xfb_flop fb_q fb_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
+xfb_div4 fb fb4 vdd vdd 0 div4
+cfb4 fb4 0 10f
+
+cw_fb fb 0 12f $ wire, fbdiv to pfd and div4
+cw_outp outp 0 8f $ wire, tank to outbuf and cmldiv2
+cw_outn outn 0 8f $ wire, tank to outbuf and cmldiv2
+cw_ib_cml ib_cml 0 10f $ wire
+cw_ib_buf ib_buf 0 10f $ wire
+cw_ib_vco ib_vco 0 10f $ wire
+
+* gates at their oscillating average and the tank split about its common mode
+.ic v(xvco.xvaractor.gate_p)={vc} v(xvco.xvaractor.gate_n)={vc}
+.ic v(outp)={tank_cm+0.03} v(outn)={tank_cm-0.03}
+
+.options method=trap
