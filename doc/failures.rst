@@ -115,6 +115,15 @@ Pump enable kick in the loop
 Pump bench tables under one name
   The pump bench first wrote its three tables with `wrdata pump_v$tag.txt`, which ngspice reads as a file named pump_v. The variable must be written as `{$tag}`.
 
+Oscillator operating point with the divider latched
+  The spur bench's first oscillator deck began with an operating point, as bench outbuf does, to read the tank's common mode. With the feedback divider on the tank and its latches in the loop's state, gmin and source stepping both failed after about 40 s. Each oscillator run now starts the tank at the common mode that the run before it settled to, and the spur runs hold the varactor's tank side at the common mode read at vctrl 0.6 V.
+
+Drift read from a straight line through vctrl
+  A least-squares line through vctrl over a few whole periods does not give the drift, because a periodic ripple has a slope of its own over a finite window. In a hand-run copy of the spur pass at slow (fb offsets of -30, 0 and 30 ps, not kept), the lock offset moved from -4.2 to +5.2 ps as the window shrank from 12 to 4 periods. The drift is now the slope of the means over whole periods, in which the ripple cancels, and the ripple is detrended with the same line.
+
+Lock offset from runs of two lengths
+  The first spur bench read the passes' drift after 12 periods and the run's after 16. vctrl's mean is still relaxing then, with a time constant of about 14 ns, so the two lengths put the drift on different lines against the offset. With the planted half-size up source at slow the secant then stepped from -229 to -289 to -372 ps and still drifted 42 uV a cycle after three runs. Every spur run now has the same 12 periods and reads its drift over the same last four.
+
 Dividers
 --------
 

@@ -115,6 +115,7 @@ static void offset(const Options &options)
         std::printf("drift_uv_at_%.2f_ps = %.3f\n", point.at, drift * 1e6);
         points.push_back({point.at, drift});
     }
+    std::printf("last_drift_uv = %.3f\n", points.back().second * 1e6);
     std::printf("lock_source_offset_ps = %.3f\n", spurmeas::lock_offset(points));
 }
 

@@ -1,7 +1,7 @@
 Reference spur: detector, pump and the real vctrl network in lock, at fb offsets about the lock point
 
 .param tref={1u/fref_mhz}
-.param tank_cm=0.75 vctrl0=0.6 ref_delay=1n
+.param tank_cm=0.75 ref_delay=1n
 
 vdd vdd 0 {vdd}
 
