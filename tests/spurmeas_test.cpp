@@ -132,6 +132,13 @@ int main()
     near(spurmeas::skew(clock_trace(7e-12, 10), "ref", "fb", 0.6, 5e-9), 7e-12, 0.05e-12, "fb 7 ps late reads +7 ps");
     near(spurmeas::skew(clock_trace(-5e-12, 10), "ref", "fb", 0.6, 5e-9), -5e-12, 0.05e-12, "fb 5 ps early reads -5 ps");
     near(spurmeas::skew(clock_trace(-5e-12, 10), "fb", "ref", 0.6, 5e-9), 5e-12, 0.05e-12, "ref and fb swapped read +5 ps");
+    // the trace ends 0.2 ns before a ref rise, so fb 0.38 ns early rises once more without its ref
+    auto early = clock_trace(-380e-12, 10);
+    for (auto &column : early.columns)
+        column.resize(std::upper_bound(early.columns[0].begin(), early.columns[0].end(), 36.8e-9) - early.columns[0].begin());
+    near(spurmeas::skew(early, "ref", "fb", 0.6, 5e-9), -380e-12, 0.05e-12, "fb 380 ps early reads -380 ps with a lone fb rise at the end");
+    auto late = clock_trace(380e-12, 10);
+    near(spurmeas::skew(late, "ref", "fb", 0.6, 0.5e-9), 380e-12, 0.05e-12, "fb 380 ps late reads +380 ps");
 
     // garbled tables
     std::istringstream garbled("time vctrl\n0 0.6\n1e-12 0.6x\n");

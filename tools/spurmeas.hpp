@@ -193,7 +193,8 @@ inline double spur_dbc(double kvco_hz_per_v, double amplitude_v, double fref_hz)
     return 20 * std::log10(std::fabs(kvco_hz_per_v) * amplitude_v / (2 * fref_hz));
 }
 
-// Mean delay of each fb rise after the last ref rise before it, at half the supply, over the window
+// Mean time of each fb rise from the nearest ref rise, at half the supply, over the window. An
+// fb rise whose ref rise falls outside the trace is left out.
 inline double skew(const Table &table, const std::string &ref, const std::string &fb, double level, double from)
 {
     auto ref_edges = rising(table.columns[0], table.column(ref), level, from);
@@ -204,10 +205,15 @@ inline double skew(const Table &table, const std::string &ref, const std::string
     double sum = 0;
     int count = 0;
     for (double edge : fb_edges) {
-        auto after = std::upper_bound(ref_edges.begin(), ref_edges.end(), edge + period / 2);
-        if (after == ref_edges.begin())
+        auto next = std::lower_bound(ref_edges.begin(), ref_edges.end(), edge);
+        double nearest = 1e300;
+        if (next != ref_edges.end())
+            nearest = *next - edge;
+        if (next != ref_edges.begin() && edge - *(next - 1) < std::fabs(nearest))
+            nearest = *(next - 1) - edge;
+        if (std::fabs(nearest) >= period / 2)
             continue;
-        sum += edge - *(after - 1);
+        sum -= nearest;
         ++count;
     }
     if (count == 0)
