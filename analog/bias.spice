@@ -1,4 +1,4 @@
-* bias: PTAT beta multiplier and VGS/R branch, summed for the blocks, VGS/R alone for the pump
+* bias: PTAT beta multiplier and VGS/R branch, summed for the blocks with a larger PTAT share for the oscillator, VGS/R alone for the pump
 .subckt bias en ib_cp ib_cml ib_buf ib_vco vdd vss
 
 * enable
@@ -40,7 +40,16 @@ xps ps ps vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 * outputs
 xocml ib_cml ps vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 xobuf ib_buf ps vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xovco ib_vco ps vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+
+* oscillator sum
+* The core runs faster when hot and slower with more tail current, so its tail takes a PTAT
+* share near 45% instead of 30%. From -40 to 125 C it rises 2% at fast, 7% at tt and 12% at slow.
+xvp1 vco_src ng vss vss sg13_lv_nmos w=2.64u l=2u
+xvp2 vco_src ng vss vss sg13_lv_nmos w=2.64u l=2u
+xvc vco_src ca vss vss sg13_lv_nmos w=9.78u l=1u ng=3
+xvcas vco_diode cc vco_src vss sg13_lv_nmos w=8u l=0.5u ng=2
+xvps vco_diode vco_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xovco ib_vco vco_diode vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
 * pump bias
 * The pump takes the VGS/R branch alone, whose current falls 16% at slow (hot) and rises 11%
@@ -58,4 +67,5 @@ xoff4 ca enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoff5 cc enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoff6 ps en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xoff7 cp_diode en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoff8 vco_diode en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends
