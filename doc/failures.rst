@@ -52,7 +52,7 @@ Divider left balanced in the start-up bench
   The start-up bench first left cmldiv2 in its balanced operating point (see "Balanced divider in simulation"), so at tt the divider never toggled and loaded the tank as an idle latch. The bench now splits the divider's output by 5 mV about its own level, and startmeas counts the divider's cycles against the tank's in the final window. t90 and the final swing did not move (2.05 ns and 0.659 V at tt).
 
 Drift past the control range at fast on the bias block
-  With the oscillator's tail on the bias block and the tank on its real loads, drift_margin at fast fell from 57.4 to -80.6 mV. Calibrated at -40 C and run at 125 C, code 12 needs vctrl 0.80 V, and with the kept code half a step plus two counts from the target it needs 0.93 V. At fast the bias block's ib_vco falls from 107.5 to 99.0 uA over that range, and the core, which is current-limited, runs about 4 MHz lower for each percent more tail current, since its swing and the average capacitance of its devices rise with it. In hand runs of the drift bench's netlist at fast, code 12 at vctrl 0.8 V moved 52.9 MHz from -40 to 125 C on the bias block and 18.8 MHz on a fixed 100 uA with the same loads. From -40 to 125 C the bias block's ib_vco moves -2.8% at tt, +1.9% at slow and -7.9% at fast, and fast loses most of it above 27 C (107.5 uA at 27 C), so a larger PTAT share would lift fast's hot current but steepen slow's rise (operating points of the bias block with diode loads). With the bank from its extraction the same bench read -70.9 mV at fast and 73.8 mV at tt (signoff sim, bench vco_drift).
+  With the oscillator's tail on the bias block and the tank on its real loads, drift_margin at fast fell from 57.4 to -80.6 mV. Calibrated at -40 C and run at 125 C, code 12 needs vctrl 0.80 V, and with the kept code half a step plus two counts from the target it needs 0.93 V. At fast the bias block's ib_vco falls from 107.5 to 99.0 uA over that range, and the core, which is current-limited, runs about 4 MHz lower for each percent more tail current, since its swing and the average capacitance of its devices rise with it. In hand runs of the drift bench's netlist at fast, code 12 at vctrl 0.8 V moved 52.9 MHz from -40 to 125 C on the bias block and 18.8 MHz on a fixed 100 uA with the same loads. From -40 to 125 C the bias block's ib_vco moves -2.8% at tt, +1.9% at slow and -7.9% at fast, and fast loses most of it above 27 C (107.5 uA at 27 C), so a larger PTAT share would lift fast's hot current but steepen slow's rise (operating points of the bias block with diode loads). With the bank from its extraction the same bench read -70.9 mV at fast, 73.8 mV at tt and 104.3 mV at slow (signoff sim, bench vco_drift).
 
   We then measured the core's own drift and its pull by the tail in hand runs of the drift bench's netlist (bank from its extraction, code 12, vctrl 0.8 V, a fixed tail of 100 and 106 uA, varactor gates started within 5 mV of their average). The core runs faster when hot at every corner, by 7.2 MHz at fast, 7.0 MHz at tt and 13.3 MHz at slow from -40 to 125 C, and each percent more tail current lowers it by 3.5 to 3.0 MHz at fast, 2.9 to 2.3 MHz at tt and 1.8 to 1.3 MHz at slow (cold to hot). So the tail should rise a few percent with temperature at every corner, while the shared sum fell 7.9% at fast. The oscillator now has its own sum in the bias block. Copies of the PTAT core's ng and the CTAT core's ca feed a cascoded diode and a 1:4 output mirror, with a PTAT share near 45% against 30% in the sum that still feeds ib_cml and ib_buf. ib_cp, ib_cml and ib_buf did not move (bench bias at tt, slow and fast), and the supply current rose by the new sum's 25 uA.
 
