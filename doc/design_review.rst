@@ -179,7 +179,7 @@ After the logic, the model and the two-run loop landed, a clean clone was run th
      - The top level swapped up and dn at the pump's inputs, which undid the detector's make-before-break skew, while every bench wired them straight.
      - moderate
      - The top level and the settling run feed the detector fb and ref in swapped order and wire its outputs straight into the pump, as every bench does. The pfd and lock_window benches drove the detector's first input from their ref source until the real loads went in, which only swapped the labels of their lag and lead cases, and now feed it fb as the product does.
-     - The pump rows re-run in that wiring at every corner. In phase at slow the cp bench gives a net charge of +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) and 1.84, 2.23 and 6.54 uA at fref at vctrl 0.35, 0.6 and 0.85 V (signoff sim, bench cp at slow). The spur bench uses the same wiring, with the bias block, reference buffer, lock window, dividers' loads and the real vctrl network, at the lock offset and the lock code's vctrl. Row ref_spur at slow: -59.70 dBc at 250 MHz and -59.55 dBc at 242.1875 MHz, with Kvco of -621 and -631 MHz/V, 0.83 and 0.81 mV of ripple at fref and fb 1.06 ps early at the detector (signoff sim, bench pump, schematic). The planted fault pump_up_source_half (the main up source drawn at its replica's size) reads -38.57 and -38.46 dBc there, with fb 379 ps early (signoff sim on a patched copy).
+     - The pump rows re-run in that wiring at every corner. In phase at slow the cp bench gives a net charge of +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) and 1.84, 2.23 and 6.54 uA at fref at vctrl 0.35, 0.6 and 0.85 V (signoff sim, bench cp at slow). The spur bench uses the same wiring, with the bias block, reference buffer, lock window, dividers' loads and the real vctrl network, at the lock offset and the lock code's vctrl. Row ref_spur at slow: -59.70 dBc at 250 MHz and -59.55 dBc at 242.1875 MHz, with Kvco of -621 and -631 MHz/V, 0.83 and 0.81 mV of ripple at fref and fb 1.06 ps early at the detector (signoff sim, bench pump, schematic). The planted fault pump_sink_half (the main down source drawn at its replica's size) reads -36.57 and -36.86 dBc there on the drawn bank, with fb 429 ps late (signoff sim on a patched copy).
    * - R4-5
      - The output buffer was judged with a drive the tank never gives.
      - serious

@@ -154,6 +154,9 @@ Drift read from a straight line through vctrl
 Lock offset from runs of two lengths
   The first spur bench read the passes' drift after 12 periods and the run's after 16. vctrl's mean is still relaxing then, with a time constant of about 14 ns, so the two lengths put the drift on different lines against the offset. With the planted half-size up source at slow the secant then stepped from -229 to -289 to -372 ps and still drifted 42 uV a cycle after three runs. Every spur run now has the same 12 periods and reads its drift over the same last four.
 
+Planted pump fault at the edge of the limit
+  The first planted fault for the spur row drew the pump's main up source at its replica's size. On the schematic bank it read -38.6 and -38.5 dBc at slow, and on the drawn bank -39.68 dBc at 250 MHz and -38.54 dBc at 242.1875 MHz, 0.3 dB past the -40 dBc limit, so a small move of the oscillator's gain could have left it uncaught. A sink whose length was typed as 1u in place of 4u (about four times the current) gave a lock offset that the spur bench's three secant steps did not reach, so the bench stopped without a figure, and a follower with its inputs swapped read -44.2 dBc and was not caught. The fault now draws the main down source at the replica's size, which reads -36.57 and -36.86 dBc on the drawn bank (signoff sim on patched copies, slow).
+
 Dividers
 --------
 
