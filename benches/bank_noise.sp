@@ -50,11 +50,11 @@ vbit1 bit1 0 dc 0 ac 1
 vbit2 bit2 0 dc 0 ac 1
 vbit3 bit3 0 dc 0 ac 1
 vbit4 bit4 0 dc 0 ac 1
-xbit0 bit0 vdd bit_on mim=3.27u w=8.88u ng=4
-xbit1 bit1 vdd bit_on mim=4.59u w=17.76u ng=8
-xbit2 bit2 vdd bit_on mim=6.37u w=26.64u ng=12
+xbit0 bit0 vdd bit_on mim=3.33u w=8.88u ng=4
+xbit1 bit1 vdd bit_on mim=4.68u w=17.76u ng=8
+xbit2 bit2 vdd bit_on mim=6.42u w=26.64u ng=12
 xbit3 bit3 vdd bit_on mim=8.91u w=42.12u ng=18
-xbit4 bit4 vdd bit_on mim=12.55u w=71.04u ng=32
+xbit4 bit4 vdd bit_on mim=12.48u w=71.04u ng=32
 
 voff0 off0 0 dc {0.8*vdd} ac 1
 voff1 off1 0 dc {0.8*vdd} ac 1

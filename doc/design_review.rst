@@ -108,8 +108,8 @@ After the first transistor loop landed, the plan's second edition was read again
    * - R3-3
      - An off bit's drains pulled to vdd take most of the tank swing through the MIM and peak at 1.62 to 1.71 V at fast, over the kit's 1.6 V limits for sg13_lv.
      - serious
-     - The off drains are pulled to vhi, about 0.8 vdd, which a shared rhigh divider with a 340 fF MIM to vss sets. The inverters' PMOS sources sit on vhi and their bodies on vdd. Bit 4's MIM gained 1.5 fF to keep the steps binary at full swing, the switch fingers went onto the 10 nm grid, and the switch sizes were checked again by tank Q on bench bank_noise (codes 1 to 16 stay 1.1 to 2.8 dB under code 31 at tt).
-     - Own row device_stress (stress.vmax_v at most 1.6 V) at every corner, code 0 at vctrl 0.35 V and the lock code, with the bias block and the real loads. It reads 1.420 V at tt, 1.339 V at slow and 1.466 V at fast, each across drain and source of bit 4's switch at code 0 (signoff sim, schematic). The bank pulled to vdd read 1.713 V at fast on the same bench.
+     - The off drains are pulled to vhi, about 0.8 vdd, which a shared rhigh divider with a 340 fF MIM to vss sets. The inverters' PMOS sources sit on vhi and their bodies on vdd. The switch fingers went onto the 10 nm grid, the switch sizes were checked again by tank Q on bench bank_noise (codes 1 to 16 stay 1.3 to 3.0 dB under code 31 at tt on the drawn bank), and the MIMs were sized again on the drawn bank, where bench bank_steps holds every step within 0.17 LSB of binary.
+     - Own row device_stress (stress.vmax_v at most 1.6 V) at every corner, code 0 at vctrl 0.35 V and the lock code, with the bias block and the real loads. It reads 1.385 V at tt, 1.311 V at slow and 1.426 V at fast, each across drain and source of bit 4's switch at code 0 (CI run on 3224df3, extracted bank). The bank pulled to vdd read 1.713 V at fast on the same bench (signoff sim, schematic).
    * - R3-4
      - The transistor loop was not a clean step: at slow the preset divider state gave a first period half a cycle short, and the oscillator was read before its varactor gates had settled, so the lock run started 8 to 13 MHz off frequency.
      - serious
@@ -134,7 +134,7 @@ After the first transistor loop landed, the plan's second edition was read again
      - Benches that judge rows fed blocks from ideal bias currents and loaded the tank with lossless stand-ins, and vco_bands lacked the top level's tank wires.
      - moderate
      - The tank's wires to outbuf and cmldiv2 (8 fF a side) are now in vco.spice, so every deck that includes it sees what the loop sees, and the benches that added them by hand (outbuf and the model's tank runs) no longer do. The band, drift, tuning, detector and lock window benches take their currents from the bias block, with a diode for each mirror input that a bench does not hold. The tank drives outbuf into 100 fF plus 20 fF a side and cmldiv2 with cml2cmos, and each detector drives its pump. The pump, charge and divider benches already ran this way.
-     - Rows band_low_edge, band_high_edge, band_overlap, band_order, drift_margin, pfd_reset_lag, pfd_reset_lead, lock_window_up, lock_window_dn and outbuf_swing on the changed benches (signoff sim, schematic). The band bench gives 7.170 to 8.968 GHz at tt, 7.071 to 9.233 at slow and 7.178 to 8.684 at fast, with at least 62.4% overlap (7.197 to 9.026, 7.100 to 9.270 and 7.226 to 8.772 before). drift_margin falls to 67.7 mV at tt and -80.6 mV at fast and rises to 100.7 mV at slow (95.6, 57.4 and 83.6 mV before), because the oscillator's tail now follows the bias block over temperature. Fast misses its row, and the cause is in the failure notes. The detector, window and buffer rows moved by under 0.01 ns and 0.01 V at every corner. The buffer bench's own 5 fF of input wire is gone, since the wire in vco.spice covers it, so the buffer's measured tank load reads 18.0 fF a side at the lock code at tt (23.0 fF before).
+     - Rows band_low_edge, band_high_edge, band_overlap, band_order, drift_margin, pfd_reset_lag, pfd_reset_lead, lock_window_up, lock_window_dn and outbuf_swing on the changed benches (signoff sim, schematic). The band bench gives 7.170 to 8.968 GHz at tt, 7.071 to 9.233 at slow and 7.178 to 8.684 at fast, with at least 62.4% overlap (7.197 to 9.026, 7.100 to 9.270 and 7.226 to 8.772 before). drift_margin falls to 67.7 mV at tt and -80.6 mV at fast and rises to 100.7 mV at slow (95.6, 57.4 and 83.6 mV before), because the oscillator's tail now follows the bias block over temperature. Fast missed its row, because the tail current fell 7.9% from -40 to 125 C while the core runs faster when hot. The oscillator's tail now has its own sum in the bias block with a PTAT share near 45%, and drift_margin reads 98.0, 113.6 and 87.8 mV on the extracted bank (CI run on 3224df3). The detector, window and buffer rows moved by under 0.01 ns and 0.01 V at every corner. The buffer bench's own 5 fF of input wire is gone, since the wire in vco.spice covers it, so the buffer's measured tank load reads 18.0 fF a side at the lock code at tt (23.0 fF before). In the CI run on 3224df3, with the bank drawn and the tail's own bias sum, the band bench gives 7.135 to 8.751 GHz at tt, 7.030 to 8.970 at slow and 7.154 to 8.513 at fast, with at least 66.0% overlap.
    * - R3-9
      - bandmeas passed a log without code 31, loopmeas judged a run with 12 compared edges, the start error lost its sign, drift_margin judged the best case, pump_mismatch had no mismatch samples, and the decks' own arithmetic had no known-answer tests.
      - moderate
@@ -144,7 +144,7 @@ After the first transistor loop landed, the plan's second edition was read again
      - The start-up margin of 1.21 at slow, code 31, was taken with a lossless load, and every bench kicks the tank with a 60 mV split.
      - moderate
      - Bench startup starts the oscillator at code 31 and vctrl 0.85 V, on the bias block with outbuf and cmldiv2 with cml2cmos as loads, from about 1 mV on the tank with the varactor gates at vctrl. tools/startmeas reads the envelope of v(outp) - v(outn), fails on a swing that does not grow or settle, and counts the divider's cycles against the tank's.
-     - Own row startup_time (at most 50 ns) at every corner: 2.05 ns at tt, 9.13 ns at slow and 1.28 ns at fast (signoff sim, schematic), from a first half cycle of 0.88, 0.88 and 1.34 mV. With the real loads the small-signal margin at code 31 is 2.00 at tt, 1.17 at slow and 2.92 at fast (bench vco_tune). The final swing at slow is 0.34 V peak differential, 0.170 V a side, and there cmldiv2 does not toggle (no cycle against 70 of the tank's in the last 10 ns, against 36 of 72 at tt and fast), so the divider's low swing at code 31 stays open.
+     - Own row startup_time (at most 50 ns) at every corner: 2.13 ns at tt, 9.40 ns at slow and 1.35 ns at fast (CI run on 3224df3, extracted bank), from a first half cycle of 0.87, 0.87 and 1.37 mV. With the real loads the small-signal margin at code 31 is 2.00 at tt, 1.17 at slow and 2.92 at fast (bench vco_tune). The final swing at slow is 0.34 V peak differential, 0.169 V a side, and there cmldiv2 does not toggle (no cycle against 70 of the tank's in the last 10 ns, against 36 of 72 at tt and fast), so the divider's low swing at code 31 stays open.
 
 Fourth review
 -------------
@@ -179,7 +179,7 @@ After the logic, the model and the two-run loop landed, a clean clone was run th
      - The top level swapped up and dn at the pump's inputs, which undid the detector's make-before-break skew, while every bench wired them straight.
      - moderate
      - The top level and the settling run feed the detector fb and ref in swapped order and wire its outputs straight into the pump, as every bench does. The pfd and lock_window benches drove the detector's first input from their ref source until the real loads went in, which only swapped the labels of their lag and lead cases, and now feed it fb as the product does.
-     - The pump rows re-run in that wiring at every corner. In phase at slow the cp bench gives a net charge of +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) and 1.84, 2.23 and 6.54 uA at fref at vctrl 0.35, 0.6 and 0.85 V (signoff sim, bench cp at slow). The spur bench uses the same wiring, with the bias block, reference buffer, lock window, dividers' loads and the real vctrl network, at the lock offset and the lock code's vctrl. Row ref_spur at slow: -59.70 dBc at 250 MHz and -59.55 dBc at 242.1875 MHz, with Kvco of -621 and -631 MHz/V, 0.83 and 0.81 mV of ripple at fref and fb 1.06 ps early at the detector (signoff sim, bench pump, schematic). The planted fault pump_sink_half (the main down source drawn at its replica's size) reads -36.57 and -36.86 dBc there on the drawn bank, with fb 429 ps late (signoff sim on a patched copy).
+     - The pump rows re-run in that wiring at every corner. In phase at slow the cp bench gives a net charge of +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) and 1.84, 2.23 and 6.54 uA at fref at vctrl 0.35, 0.6 and 0.85 V (signoff sim, bench cp at slow). The spur bench uses the same wiring, with the bias block, reference buffer, lock window, dividers' loads and the real vctrl network, at the lock offset and the lock code's vctrl. Row ref_spur at slow: -61.86 dBc at 250 MHz and -63.99 dBc at 242.1875 MHz, with Kvco of -532 and -566 MHz/V, 0.76 and 0.54 mV of ripple at fref and fb 1.07 and 1.09 ps early at the detector (CI run on 3224df3, bench pump, Kvco on the extracted bank). The planted fault pump_sink_half (the main down source drawn at its replica's size) reads -36.57 and -36.86 dBc there on the drawn bank, with fb 429 ps late (signoff sim on a patched copy).
    * - R4-5
      - The output buffer was judged with a drive the tank never gives.
      - serious

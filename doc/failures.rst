@@ -266,3 +266,6 @@ Small pads and no substrate taps near the switches
 
 Wiring on the switched nodes not proportional to the bits
   With the pull-down in a tier below its switch and a Metal2 riser to the drain bar, the capacitance from each sw node to vss in the extracted netlist (signoff extract signoff/bank.toml) was 2.75 fF for bit 0 and 14.37 fF for bit 4. That is 12.9% of bit 0's MIM and switch off capacitance against 5.3% of bit 4's, so the small bits lose more of their step and the major carry grows. The pull-down now sits right above the drain bar and joins the via stack directly, which gives 2.36 to 13.37 fF (11.0% to 4.9%). The rest comes from the drain strips, which scale with the switch and not with the MIM, and from the plate border and via stack, which are the same for every bit. The MIM sizes must be corrected for these figures on the extracted bank.
+
+Steps of the drawn bank off binary
+  With the bank's off level at 0.8 vdd, the MIMs sized on the schematic gave a largest step error of 0.33, 0.16 and 0.43 LSB on the schematic bank (tt, slow, fast) and 0.49, 0.31 and 0.59 LSB on the drawn bank (bench bank_steps, signoff run signoff/bank.toml), all at the carry from code 15 to 16. On the drawn bank bits 0 and 1 held 0.95 of their binary share at tt and bit 4 1.016, because the wiring on each switched node is a larger share of a small bit. Bits 0 to 2 were enlarged by 0.6 to 1.3 fF and bit 4 made 2.7 fF smaller, which gives 0.070, 0.097 and 0.165 LSB. A bit 4 side of 12.475 um balanced slow and fast better but put the plate's edge off the 5 nm grid (TM1 off-grid in DRC), so it is 12.48 um.

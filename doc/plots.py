@@ -51,7 +51,7 @@ def tuning(out, inputs):
         axes.vlines(codes, [bands[c]["085"] for c in codes], [bands[c]["035"] for c in codes], colour, linewidth=3, alpha=0.6, label=label)
     for level in (7.70, 8.05):
         axes.axhline(level, color="k", linestyle=":", linewidth=0.8)
-    finish(figure, axes, out, "band code", "frequency (GHz), vctrl 0.85 to 0.35 V", "Oscillator bands, schematic, bench vco_bands")
+    finish(figure, axes, out, "band code", "frequency (GHz), vctrl 0.85 to 0.35 V", "Oscillator bands, bank extracted, bench vco_bands")
 
 
 def lock(out, inputs):
@@ -71,7 +71,7 @@ def lock(out, inputs):
         axes.plot(cycles, errors, label=label, linewidth=1.2, color=colour, linestyle="--" if model else "-")
     axes.axhspan(-20, 20, color="0.9")
     finish(figure, axes, out, "reference cycle", "phase error at the detector (ps)",
-           "150 ps step at 250 MHz: settling run (schematic, bench loop) and the model")
+           "150 ps step at 250 MHz: settling run (bench loop) and the model")
 
 
 if len(sys.argv) < 4 or sys.argv[1] not in ("tuning", "lock"):
