@@ -30,6 +30,21 @@ struct Table {
     }
 };
 
+// a whole word as a finite number, or a Failure that names where it came from
+inline double parse_number(const std::string &word, const std::string &where)
+{
+    size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(word, &used);
+    } catch (const std::exception &) {
+        used = 0;
+    }
+    if (used != word.size() || !std::isfinite(value))
+        throw Failure(where + ": '" + word + "' is not a number");
+    return value;
+}
+
 // ngspice's wrdata with wr_vecnames and wr_singlescale: one line of names, then a row a time point
 inline Table read_table(std::istream &in, const std::string &source)
 {
@@ -55,16 +70,7 @@ inline Table read_table(std::istream &in, const std::string &source)
             std::string word;
             if (!(row >> word))
                 throw Failure(source + ":" + std::to_string(number) + ": too few values");
-            size_t used = 0;
-            double value = 0;
-            try {
-                value = std::stod(word, &used);
-            } catch (const std::exception &) {
-                used = 0;
-            }
-            if (used != word.size() || !std::isfinite(value))
-                throw Failure(source + ":" + std::to_string(number) + ": '" + word + "' is not a number");
-            table.columns[i].push_back(value);
+            table.columns[i].push_back(parse_number(word, source + ":" + std::to_string(number)));
         }
         std::string extra;
         if (row >> extra)

@@ -16,20 +16,6 @@ static void usage()
     std::exit(2);
 }
 
-static double number(const std::string &word, const std::string &what)
-{
-    size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception &) {
-        used = 0;
-    }
-    if (used != word.size() || !std::isfinite(value))
-        throw spurmeas::Failure(what + " must be a number, not '" + word + "'");
-    return value;
-}
-
 struct Point {
     double at;
     std::string table, column;
@@ -58,7 +44,7 @@ static Options parse(int argc, char **argv, int point_words)
         if (word == "--point") {
             if (i + point_words >= argc)
                 usage();
-            Point point{number(argv[i + 1], "--point"), argv[i + 2], point_words == 3 ? argv[i + 3] : "tank"};
+            Point point{pumpmeas::parse_number(argv[i + 1], "--point"), argv[i + 2], point_words == 3 ? argv[i + 3] : "tank"};
             options.points.push_back(point);
             i += point_words;
         } else if (word.rfind("--", 0) == 0) {
@@ -67,7 +53,7 @@ static Options parse(int argc, char **argv, int point_words)
             std::string name = word.substr(2);
             if (name != "fref-mhz" && name != "from" && name != "periods" && name != "kvco-mhz-per-v" && name != "vdd")
                 usage();
-            options.values[name] = number(argv[++i], word);
+            options.values[name] = pumpmeas::parse_number(argv[++i], word);
         } else {
             options.tables.push_back(word);
         }
