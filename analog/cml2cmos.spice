@@ -8,11 +8,14 @@ xtail tail nbias vss vss sg13_lv_nmos w=30u l=0.26u ng=6 $ x30
 
 * CML gain stage
 * cmldiv2 gives only about 0.1 V a side at the slow corner and 11 GHz. This stage
-* doubles it, and the inverters below need no headroom from its common mode.
+* more than doubles it, and the inverters below need no headroom from its common mode.
+* Near the chain's limit the inverters' partial swing skews the duty that reaches the
+* TSPC stage (53 to 60% at 10.3 GHz at slow with 1.3 kohm), so the gain here sets that limit.
+* With 1.66 kohm the loads leave 0.58 V at slow and 0.52 V at fast, enough for the pair.
 xpre_p mid_n inp tail vss sg13_lv_nmos w=6u l=0.13u ng=2
 xpre_n mid_p inn tail vss sg13_lv_nmos w=6u l=0.13u ng=2
-xrmid_p vdd mid_p vss rppd w=1u l=4.7u $ 1.3 kohm
-xrmid_n vdd mid_n vss rppd w=1u l=4.7u
+xrmid_p vdd mid_p vss rppd w=1u l=6u $ 1.66 kohm, since 1.3 kohm left the first TSPC stage short of 10.3 GHz at slow
+xrmid_n vdd mid_n vss rppd w=1u l=6u
 
 * AC coupling into inverters held at their own threshold
 * The first inverter of each chain is biased by its feedback resistor, so every

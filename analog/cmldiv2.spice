@@ -1,10 +1,11 @@
 * CML master-slave divide-by-2, clocked from the tank
 .subckt cmldiv2 inp inn outp outn ib vdd vss
 
-* tail mirrors, 24 x ib per latch
+* tail mirrors, 32 x ib per latch
 * The tails sit near 0.1 V, so the mirrors are partly in triode and the clock swing
-* shares in setting the latch current (about 0.8 mA per latch at tt).
-xbias ib ib vss vss sg13_lv_nmos w=2u l=0.26u ng=1
+* shares in setting the latch current. 32 in place of 24 buys back the speed that the
+* wider hold pairs below take.
+xbias ib ib vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1
 xtail_m tail_m ib vss vss sg13_lv_nmos w=48u l=0.26u ng=8
 xtail_s tail_s ib vss vss sg13_lv_nmos w=48u l=0.26u ng=8
 
@@ -19,6 +20,15 @@ xcc_n inn ckn cap_cmim w=6.5u l=6.5u
 xrb_p vck ckp vss rhigh w=0.5u l=14u
 xrb_n vck ckn vss rhigh w=0.5u l=14u
 
+* The hold pairs set where the divider is most sensitive (figures from the divider alone on
+* a sine through 25 ohm, counted against the input). With 6u the latches ran free near
+* 6 GHz at tt and fast and not at all at slow, so the least input swing fell above 10 GHz and
+* 7 GHz took 0.22 to 0.27 V a side, more than the tank gives at code 31 at slow (0.17 V).
+* With 7.5u and the 32 x tails they run free at 4.6, 4.8 and 5.1 GHz at slow, tt and fast,
+* which brings the least swing down into the band: 7 GHz takes 0.12, 0.15 and 0.21 V a side
+* against the tank's 0.17, 0.32 and 0.38 V at code 31, and 9 GHz 0.03 to 0.09 V. 8u took
+* less still at 7 GHz but left the chain 1.3% over its 10.3 GHz at slow, against 3% with 7.5u.
+
 * master, tracks while inp is high
 * Wide clock pairs steer the whole tail current at 11 GHz. With 4u they left half the
 * output swing there at slow.
@@ -26,8 +36,8 @@ xm_clk_t mtrack ckp tail_m vss sg13_lv_nmos w=6u l=0.13u ng=3
 xm_clk_h mhold ckn tail_m vss sg13_lv_nmos w=6u l=0.13u ng=3
 xm_in_p mn outn mtrack vss sg13_lv_nmos w=10u l=0.13u ng=4 $ low current density for gain above 1 at slow
 xm_in_n mp outp mtrack vss sg13_lv_nmos w=10u l=0.13u ng=4
-xm_hold_p mn mp mhold vss sg13_lv_nmos w=6u l=0.13u ng=2
-xm_hold_n mp mn mhold vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm_hold_p mn mp mhold vss sg13_lv_nmos w=7.5u l=0.13u ng=2 $ see the note above
+xm_hold_n mp mn mhold vss sg13_lv_nmos w=7.5u l=0.13u ng=2
 xm_load_p vdd mp vss rppd w=1u l=3u $ 840 ohm, since 760 ohm let the latch run free at 7.1 GHz with a 0.33 V clock
 xm_load_n vdd mn vss rppd w=1u l=3u
 
@@ -36,8 +46,8 @@ xs_clk_t strack ckn tail_s vss sg13_lv_nmos w=6u l=0.13u ng=3
 xs_clk_h shold ckp tail_s vss sg13_lv_nmos w=6u l=0.13u ng=3
 xs_in_p outn mp strack vss sg13_lv_nmos w=10u l=0.13u ng=4
 xs_in_n outp mn strack vss sg13_lv_nmos w=10u l=0.13u ng=4
-xs_hold_p outn outp shold vss sg13_lv_nmos w=6u l=0.13u ng=2
-xs_hold_n outp outn shold vss sg13_lv_nmos w=6u l=0.13u ng=2
+xs_hold_p outn outp shold vss sg13_lv_nmos w=7.5u l=0.13u ng=2
+xs_hold_n outp outn shold vss sg13_lv_nmos w=7.5u l=0.13u ng=2
 xs_load_p vdd outp vss rppd w=1u l=3u
 xs_load_n vdd outn vss rppd w=1u l=3u
 

@@ -104,7 +104,7 @@ After the first transistor loop landed, the plan's second edition was read again
      - At slow the divider chain stopped at 8.5 GHz while code 0 reaches 9.31 GHz, so the search and the self-test would drive it past its range and a dropped pulse makes the loop run away.
      - serious
      - Wider CML clock pairs with 24x tails, a converter AC-coupled from a CML gain stage into inverters, and a faster first TSPC stage. The bench drives the chain at the tank's swing and common mode from the bias block.
-     - Own row fbdiv_range (fbdiv.fmax_ghz at least 10.3) at every corner. The model fails a run that puts the oscillator above the measured range, and the logic bench holds a case with code 0 above it. fmax_ghz is 10.44 at slow and above 14 at tt and fast (bench fbdiv). At slow the tank swings only 0.17 V a side at code 31 and 0.85 V, where the chain needs about 0.25 V, which stays open with R3-10.
+     - Own row fbdiv_range (fbdiv.fmax_ghz at least 10.3) at every corner. The model fails a run that puts the oscillator above the measured range, and the logic bench holds a case with code 0 above it. fmax_ghz is 13.91 at tt, 10.63 at slow and 14 at fast (the sweep's top) (signoff sim, bench fbdiv, after the divider's mend). At slow the tank swings only 0.17 V a side at code 31 and 0.85 V, where the first divider needed about 0.25 V. Its hold pairs and tails now put its least swing in the band (0.12 V at 7 GHz at slow), and own row startup_divider (the divider's period over the tank's at code 31 and 0.85 V, 2 at every corner) guards it: 2 at slow, 2 at tt and 2 at fast (signoff sim, bench startup).
    * - R3-3
      - An off bit's drains pulled to vdd take most of the tank swing through the MIM and peak at 1.62 to 1.71 V at fast, over the kit's 1.6 V limits for sg13_lv.
      - serious
@@ -144,7 +144,7 @@ After the first transistor loop landed, the plan's second edition was read again
      - The start-up margin of 1.21 at slow, code 31, was taken with a lossless load, and every bench kicks the tank with a 60 mV split.
      - moderate
      - Bench startup starts the oscillator at code 31 and vctrl 0.85 V, on the bias block with outbuf and cmldiv2 with cml2cmos as loads, from about 1 mV on the tank with the varactor gates at vctrl. tools/startmeas reads the envelope of v(outp) - v(outn), fails on a swing that does not grow or settle, and counts the divider's cycles against the tank's.
-     - Own row startup_time (at most 50 ns) at every corner: 2.13 ns at tt, 9.40 ns at slow and 1.35 ns at fast (CI run on 3224df3, extracted bank), from a first half cycle of 0.87, 0.87 and 1.37 mV. With the real loads the small-signal margin at code 31 is 2.00 at tt, 1.17 at slow and 2.92 at fast (bench vco_tune). The final swing at slow is 0.34 V peak differential, 0.169 V a side, and there cmldiv2 does not toggle (no cycle against 70 of the tank's in the last 10 ns, against 36 of 72 at tt and fast), so the divider's low swing at code 31 stays open.
+     - Own row startup_time (at most 50 ns) at every corner: 2.13 ns at tt, 9.40 ns at slow and 1.35 ns at fast (CI run on 3224df3, extracted bank), from a first half cycle of 0.87, 0.87 and 1.37 mV. With the real loads the small-signal margin at code 31 is 2.00 at tt, 1.17 at slow and 2.92 at fast (bench vco_tune). The final swing at slow is 0.34 V peak differential, 0.169 V a side, and there cmldiv2 did not toggle (no cycle against 70 of the tank's in the last 10 ns, against 36 of 72 at tt and fast). The divider was mended and is guarded by own row startup_divider (see R3-2).
 
 Fourth review
 -------------

@@ -179,7 +179,10 @@ Floating TSPC nodes at the operating point
   With its TSPC state nodes free, the operating point of a bench (and of the whole loop) failed to converge. Every TSPC state node is given an .ic.
 
 First divider idle at slow on code 31
-  In the start-up bench at slow, code 31 and vctrl 0.85 V, the tank settles at 0.170 V a side. cmldiv2, split by 5 mV out of its balanced state, falls back to balance and never toggles: no divider cycle against 70 tank cycles in the last 10 ns (signoff sim, bench startup). Started from the loop bench's full latch state instead, it gives two output edges and then none (a hand run of the same netlist). The chain needs about 0.25 V a side, so the self-test's top tap on code 31 would miscount at slow. This stays open as the divider's low swing. It needs more tank swing at the top codes or a more sensitive first divider, and neither has been tried.
+  In the start-up bench at slow, code 31 and vctrl 0.85 V, the tank settles at 0.170 V a side. cmldiv2, split by 5 mV out of its balanced state, fell back to balance and never toggled: no divider cycle against 70 tank cycles in the last 10 ns (signoff sim, bench startup). Started from the loop bench's full latch state instead, it gave two output edges and then none.
+  The cause was where the divider was most sensitive. Driven alone by a sine through 25 ohm, its latches with 6 um hold pairs ran free near 6 GHz at tt and fast and not at all at slow, so its least input swing sat above 10 GHz, and at 7 GHz it needed 0.22 V a side at slow and tt and 0.27 V at fast. The tank gives 0.17, 0.32 and 0.38 V there.
+  Wider hold pairs lower the free-running rate and bring the least swing into the band, but they slow the chain's top end. With 8 um the divider needed 0.09 V at 7 GHz at slow, but fbdiv_range fell to 10.06 GHz (signoff sim, bench fbdiv). The first TSPC stage failed there, not the CML latch: the converter's inverters ran at partial swing near 5 GHz and skewed the duty at the TSPC clock from 53 to 60%, leaving too short a low phase. With 7.5 um and the tails at 32 times ib the divider needs 0.12, 0.15 and 0.21 V at 7 GHz at slow, tt and fast. The converter's loads went from 1.3 to 1.66 kohm for more gain, which lifted fbdiv_range from 10.25 to 10.63 GHz at slow (a converter tail 1.33 times wider gave 10.44, and the first three inverters of each chain 1.5 times wider 10.63 at more current).
+  The new own row startup_divider reads the divider's period over the tank's in the start-up run's last 10 ns and must be 2. At slow it reads 2 with 35 divider cycles against 71 tank cycles.
 
 Loop
 ----

@@ -14,7 +14,7 @@ static void throws(const std::function<void()> &body, const std::string &name)
 // Side p carries `share_p` of the differential signal and side n the rest. The divider output
 // swings 0 to 1.2 V at the tank's frequency over `ratio`, or sits near 50 mV when `ratio` is 0.
 static startmeas::Trace growing(double first, double final, double tau, double stop_s, double share_p = 0.5,
-                                int ratio = 2)
+                                double ratio = 2)
 {
     startmeas::Trace trace;
     trace.source = "growing";
@@ -74,6 +74,13 @@ int main()
     near(undivided.divider_cycles, 80, 1, "divider cycles, divide by 1");
     auto stuck = startmeas::measure(growing(1e-3, 0.6, 2e-9, 60e-9, 0.5, 0), settings(60e-9));
     check(stuck.divider_cycles == 0, "a divider output stuck near 50 mV has no cycles");
+    near(result.divider_ratio, 2, 1e-3, "divider ratio, divide by 2");
+    near(undivided.divider_ratio, 1, 1e-3, "divider ratio, divide by 1");
+    check(stuck.divider_ratio == 0, "a divider output stuck near 50 mV has ratio 0");
+    auto free_running = startmeas::measure(growing(1e-3, 0.6, 2e-9, 60e-9, 0.5, 2.4), settings(60e-9));
+    near(free_running.divider_ratio, 2.4, 2e-3, "divider ratio of a divider running free at 8 GHz / 2.4");
+    auto slow_divider = startmeas::measure(growing(1e-3, 0.6, 2e-9, 60e-9, 0.5, 4), settings(60e-9));
+    near(slow_divider.divider_ratio, 4, 2e-3, "divider ratio, divide by 4");
 
     // ten times smaller start: ln(10) tau later
     auto later = startmeas::measure(growing(0.1e-3, 0.6, 2e-9, 60e-9), settings(60e-9));

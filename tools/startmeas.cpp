@@ -52,6 +52,7 @@ int main(int argc, char **argv)
         std::printf("final_drift_pct = %.3g\n", result.drift_pct);
         std::printf("tank_cycles_final = %zu\n", result.tank_cycles);
         std::printf("divider_cycles_final = %zu\n", result.divider_cycles);
+        std::printf("divider_ratio = %.5g\n", result.divider_ratio);
     } catch (const startmeas::Failure &failure) {
         std::cerr << "startmeas: " << failure.what() << "\n";
         return 1;

@@ -38,6 +38,7 @@ struct Result {
     size_t peaks = 0;
     size_t tank_cycles = 0;  // rising crossings in the final window, of the tank and the divider
     size_t divider_cycles = 0;
+    double divider_ratio = 0;  // divider period over tank period in the final window, 0 when it holds still
 };
 
 // ngspice's wrdata with wr_vecnames and wr_singlescale: time, v(outp), v(outn), v(div_out)
@@ -134,6 +135,23 @@ inline size_t rises(const std::vector<double> &time, const std::vector<double> &
     return count;
 }
 
+// times of the rising crossings through `level` from `from` on, interpolated between samples
+inline std::vector<double> rise_times(const std::vector<double> &time, const std::vector<double> &signal, double level,
+                                      double from)
+{
+    std::vector<double> times;
+    for (size_t i = 1; i < time.size(); ++i)
+        if (time[i] >= from && signal[i - 1] < level && signal[i] >= level)
+            times.push_back(time[i - 1] + (time[i] - time[i - 1]) * (level - signal[i - 1]) / (signal[i] - signal[i - 1]));
+    return times;
+}
+
+// mean period from the first to the last crossing
+inline double mean_period(const std::vector<double> &times)
+{
+    return (times.back() - times.front()) / double(times.size() - 1);
+}
+
 inline Result measure(const Trace &trace, const Settings &settings)
 {
     const std::string &source = trace.source;
@@ -222,6 +240,15 @@ inline Result measure(const Trace &trace, const Settings &settings)
     double middle_level = (divider_low + divider_high) / 2;
     result.tank_cycles = rises(trace.time, diff, 0, from);
     result.divider_cycles = divider_high - divider_low > 0.1 ? rises(trace.time, trace.divided, middle_level, from) : 0;
+
+    // A divider that divides by two has exactly twice the tank's period; one that runs free or
+    // slips a cycle in the window does not.
+    auto tank_rises = rise_times(trace.time, diff, 0, from);
+    if (tank_rises.size() < 2)
+        throw Failure(source + ": fewer than two tank cycles in the final window");
+    if (result.divider_cycles >= 2)
+        result.divider_ratio =
+            mean_period(rise_times(trace.time, trace.divided, middle_level, from)) / mean_period(tank_rises);
     return result;
 }
 

@@ -15,7 +15,7 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
-The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 3224df3, which took 3082 s and exited 0. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN, with every row met except those in `signoff/pending` and all three planted faults caught. Where a figure is quoted from a `signoff sim` run instead, the text says so. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate and the logic's flow are open, with their reasons, in `signoff/pending`, and so are pump_charge at every corner and model_agreement at tt and slow.
+The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 3224df3, which took 3082 s and exited 0. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN, with every row met except those in `signoff/pending` and all three planted faults caught. Where a figure is quoted from a `signoff sim` run instead, the text says so. After that run the first divider and its converter were mended for the tank's low swing at code 31 (`doc/failures.rst`, First divider idle at slow on code 31). The rows startup_divider and fbdiv_range quote `signoff sim` runs on the mended divider; the other figures are still those of 3224df3, and the divider's change moves the tank's load, the divider's delay and power a little. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate and the logic's flow are open, with their reasons, in `signoff/pending`, and so are pump_charge at every corner and model_agreement at tt and slow.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
@@ -42,7 +42,8 @@ The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator 
 | duty_cycle: differential output at 8 GHz, 20 fixed-seed mismatch samples (%) | 47 to 53 | | 49.83 to 50.21 | | extracted bank, buffer |
 | device_stress: largest terminal voltage of a bank, core, varactor, divider-input or buffer-input device, code 0 at vctrl 0.35 V and the lock code (V), own row | at most 1.6 | 1.385 | 1.311 | 1.426 | extracted bank, stress |
 | startup_time: from about 1 mV on the tank to 90% of the final swing, code 31 at vctrl 0.85 V (ns), own row | at most 50 | 2.13 | 9.40 | 1.35 | extracted bank, startup |
-| fbdiv_range: highest input the chain divides by 32 (GHz), own row | at least 10.3 | above 14 (the sweep's top) | 10.44 | above 14 | schematic, fbdiv |
+| startup_divider: the first divider's period over the tank's in the start-up run's last 10 ns, code 31 at vctrl 0.85 V, own row | 1.99 to 2.01 | 2 (36 of 71 cycles) | 2 (35 of 71 cycles) | 2 (36 of 71 cycles) | extracted bank, startup (signoff sim after the divider's mend) |
+| fbdiv_range: highest input the chain divides by 32 (GHz), own row | at least 10.3 | 13.91 | 10.63 | 14 (the sweep's top) | schematic, fbdiv (signoff sim after the divider's mend) |
 | lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.100, 1.103 | 1.373, 1.377 | 0.874, 0.879 | schematic, lock_window |
 | pfd_reset_lag, pfd_reset_lead: detector reset pulse, fb lagging and leading (ns), own rows | 0.25 to 0.5 | 0.325, 0.362 | 0.353, 0.410 | 0.290, 0.312 | schematic, pfd |
 | pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.19 | 0.56 | 0.10 | schematic, cp |
@@ -257,7 +258,8 @@ Each block is one file in `analog/`, with its own bench in `benches/`. Figures a
 | varactor | span at least 2.4 LSB at tt, 2.2 at slow (at 8.0 GHz) | 3.40 | 3.84 | 3.14 | vco_tune |
 | varactor | Kvco at 8.0 GHz, over 0.35 to 0.85 V | -342 MHz/V | -464 MHz/V | -292 MHz/V | vco_tune |
 | varactor | Kvco at the lock point, 250 MHz (local slope) | -388 MHz/V | -532 MHz/V | -330 MHz/V | pump |
-| cmldiv2, fbdiv | divides by 32 up to at least 10.3 GHz at the tank's swing (own row fbdiv_range) | above 14 GHz | 10.44 GHz | above 14 GHz | fbdiv |
+| cmldiv2, fbdiv | divides by 32 up to at least 10.3 GHz at the tank's swing (own row fbdiv_range) | 13.91 GHz | 10.63 GHz | 14 GHz (the sweep's top) | fbdiv |
+| cmldiv2 | divides the tank by 2 at its least swing, code 31 at vctrl 0.85 V (own row startup_divider) | 2 | 2 | 2 | startup |
 | fbdiv | delay from the tank's crossing to fb, first period from the loop's state | 0.648 ns, 31.99 cycles | 0.859 ns, 32.00 | 0.500 ns, 31.99 | fbdiv |
 | cml2cmos | duty 50 ±5% at 4 GHz | 50.5% | 50.6% | 51.3% | fbdiv |
 | lock_window | shortest up and dn pulse flagged, 0.8 to 1.5 ns (own rows) | 1.100, 1.102 ns | 1.373, 1.377 ns | 0.874, 0.879 ns | lock_window |
@@ -316,10 +318,10 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 - The rows that need the jitter estimate and the logic's flow are open, with their reasons, in `signoff/pending`.
 - pump_charge is 80.3% at tt, 62.2% at slow and 83.0% at fast against 90%. At the ends of the control range the pump's sources leave saturation, and at fast their drain capacitance on the switched tails takes the rest. Three attempts and the charge accounting are in `doc/failures.rst`. The model takes the measured share, so the loop rows are judged with the charge the pump delivers.
 - model_agreement is 23.1% at tt and 22.3% at slow against 20% (19.0% at fast, 20.1% at tt on 242.1875 MHz). The settling run's tail follows the model, and the difference is the model's faster correction in the first 20 cycles after the step. The pump's turn-on lifts vctrl within a nanosecond, which the model does not hold, so the settling run is 1.4 to 2.8 MHz off at the step while the model is on target.
-- At slow, code 31 and vctrl 0.85 V the tank settles at 0.169 V a side with the real loads (bench startup), and the first divider needs about 0.25 V there. cmldiv2 does not toggle in that run, so the self-test's top tap on code 31 would miscount at slow. It needs more tank swing at the top codes or a more sensitive first divider, and neither has been tried.
 - CI took 51.4 minutes, over the specification's aim of 30 and the plan's budget of 50 (see CI time).
 - The phase margin at slow is 52.8 deg at 250 MHz, above the row's 50 deg but under the plan's aim of 55 deg.
-- The divider's range at slow is 10.44 GHz, 1.3% over its row. The first TSPC stage, fed by the converter's distorted duty near 5.5 GHz, sets that limit.
+- The divider's range at slow is 10.63 GHz, 3% over its row. The first TSPC stage, fed by the converter's skewed duty near 5.3 GHz, sets that limit.
+- The first divider runs free at 4.6 to 5.1 GHz with no clock, as a CML divider centred in its band does, so a dead oscillator would still give counts. The self-test would then read every code alike and flag the bank.
 - The oscillator's start-up margin at slow is 1.17 at code 31 with the real loads, against the plan's 2. It starts in 9.4 ns from about 1 mV (row startup_time).
 - The planted pump fault reads -36.6 and -36.9 dBc against the spur limit of -40 dBc, a margin of about 3 dB.
 - lock_detect needs 7 windows without pulse_long, not the plan's 4, so an oscillator parked 0.5 MHz off is never called locked at a 1.5 ns threshold. An oscillator parked 0.3 MHz off can still read as locked, and no case of the logic bench holds that.
