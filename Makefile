@@ -8,7 +8,7 @@ SIGNOFF := signoff
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-all: build/gds/bank.gds $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/dutymeas $(BIN)/stressmeas $(BIN)/bankstep $(BIN)/startmeas $(BIN)/spurmeas $(BIN)/model
+all: build/gds/bank.gds build/extracted/bank_joined.spice $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/dutymeas $(BIN)/stressmeas $(BIN)/bankstep $(BIN)/startmeas $(BIN)/spurmeas $(BIN)/fingermerge $(BIN)/model
 
 # bank layout from IHP's PCells
 build/gds/bank.gds: layout/bank.py
@@ -16,6 +16,14 @@ build/gds/bank.gds: layout/bank.py
 	rm -f $@
 	$(KLAYOUT) -zz -r layout/bank.py
 	@test -s $@ || { echo "make: layout/bank.py wrote no $@" >&2; exit 1; }
+
+# The bank as the loop simulates it: Magic's capacitance-only extraction from the bank's own
+# configuration, with each switch's fingers joined into one instance of m fingers
+# (tools/fingermerge.hpp). Generated, not committed.
+build/extracted/bank_joined.spice: build/gds/bank.gds $(BIN)/fingermerge signoff/bank.toml
+	rm -rf build/extracted/magic $@
+	$(SIGNOFF) extract signoff/bank.toml bank --to build/extracted/magic --out build/extracted/magic.log
+	$(BIN)/fingermerge build/extracted/magic/bank.spice $@
 
 bank-png: build/gds/bank.gds layout/bank_png.py
 	$(KLAYOUT) -zz -r layout/bank_png.py
@@ -68,13 +76,17 @@ $(BIN)/startmeas: tools/startmeas.cpp tools/startmeas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
+$(BIN)/fingermerge: tools/fingermerge.cpp tools/fingermerge.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
 $(BIN)/spurmeas_test: tools/pumpmeas.hpp
 
 $(BIN)/%_test: tests/%_test.cpp tools/%.hpp tests/check.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/dutymeas_test $(BIN)/stressmeas_test $(BIN)/bankstep_test $(BIN)/startmeas_test $(BIN)/spurmeas_test $(BIN)/model_test
+test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/dutymeas_test $(BIN)/stressmeas_test $(BIN)/bankstep_test $(BIN)/startmeas_test $(BIN)/spurmeas_test $(BIN)/fingermerge_test $(BIN)/model_test
 	tests/run
 
 # logic: Verilator lint, a Yosys read with a latch check, and the Icarus reset test

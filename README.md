@@ -194,7 +194,7 @@ The arithmetic of both benches (tank frequency and common mode, pump curves, tap
 
 The clean-clone CI run on 3224df3 (8 cores, one ngspice thread a simulation, every bench, mismatch sample and planted fault sharing them) took 3082 s, 51.4 minutes. That is over the specification's aim of 30 minutes and just over the plan's budget of 50 minutes for the finished specification, before the jitter estimate and the flow come in. `signoff run signoff/bank.toml` took 97 s. `signoff run signoff/pll.toml` took 2882 s, with 19260 s of user and 67 s of system CPU (signoff and every simulator it waited for), 480 s of it for the three planted faults, all caught. The run on d13ad2a, before the drawn bank and the spur, duty, stress and start-up benches, took 1795 s with 10361 s of CPU.
 
-Most of the growth comes from the drawn bank. Magic extracts every finger of a switch as its own transistor, so the bank holds 148 transistors in place of 10, and the runs that hold the oscillator became 2 to 5 times slower (vco_bands from 2.8 to 9.0 minutes a corner, and vco_drift, which also gained the real loads, from 2.4 to 11.7). The loop bench, which waits for the tank runs and then runs the whole PLL on transistors, is the longest at 31 to 33 minutes a corner. Two ways to bring CI back are open: signing off on our own extraction with the fingers merged (signoff's `extracted` key, which must match the schematic and hold Magic's capacitance), or shorter oscillator reads in vco_drift and vco_bands.
+Most of the growth came from the drawn bank. Magic extracts every finger of a switch as its own transistor, so the bank held 158 transistors in place of the schematic's 20, and the runs that hold the oscillator became 2 to 5 times slower (vco_bands from 2.8 to 9.0 minutes a corner, and vco_drift, which also gained the real loads, from 2.4 to 11.7). The loop bench, which waits for the tank runs and then runs the whole PLL on transistors, is the longest at 31 to 33 minutes a corner. The runs in signoff/pll.toml now take the same extraction with each finger set joined into one instance of m fingers (`tools/fingermerge`, which make runs on the extraction of the bank's own configuration into `build/extracted/bank_joined.spice`, named by the bank's `extracted` key). The joined netlist matches the schematic uniquely in netgen and keeps every capacitor of Magic's, and at 8 GHz its admittance equals the fingers' to ten digits at code 0 and code 31 (an AC run of the bank alone at tt). The bank holds 20 transistors again, and the start-up bench at tt gave the same figures to four digits in 94 s (signoff sim). signoff/bank.toml still simulates Magic's own netlist.
 
 The model and loop benches at a corner repeat the same tank and block runs at both references, so each run is kept in `build/loopcache` under the text of its deck (`benches/loop/run_text.awk` writes the text, with the project's includes spelled out). A bench whose run has the same text takes the kept one and prints `_reused=1` beside its wall and CPU seconds. A run's CPU time is therefore counted in whichever bench ran it first, and a bench waiting on a run that another holds shows wall time with no CPU. At most two ngspice runs of one bench go at once (LOOP_JOBS). Wall times below are from CI's list (first to last file of each run folder). CPU times are the bench's own sum (`loop_total_cpu_s`, `model_total_cpu_s`).
 
@@ -338,7 +338,7 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 | `model/` | the event-driven loop model around the Verilated logic, and the logic bench's cases |
 | `benches/` | block benches, the band, drift, stress, start-up, buffer and bank-step benches, the pump's charge and spur script (`benches/pump/`), the model and loop script (`benches/loop/`), the logic bench and the behavioural stand-ins used to close the loop first |
 | `layout/` | the bank's klayout.db script and its PNG generator |
-| `tools/` | measurement code in C++ (`loopmeas`, `loopparams`, `bandmeas`, `benchmeas`, `driftmeas`, `pumpmeas`, `spurmeas`, `banknoise`, `bankstep`, `dutymeas`, `stressmeas`, `startmeas`), `setup` |
+| `tools/` | measurement code in C++ (`loopmeas`, `loopparams`, `bandmeas`, `benchmeas`, `driftmeas`, `pumpmeas`, `spurmeas`, `banknoise`, `bankstep`, `dutymeas`, `stressmeas`, `startmeas`), the finger join of the extracted bank (`fingermerge`), `setup` |
 | `tests/` | tests of the measurement code, the model and the scripts, own inputs in `tests/cases/`, the Icarus reset test in `tests/logic/`, planted faults in `tests/faults/` |
 | `signoff/` | `pll.toml` and `bank.toml`, the locked `pll.limits.toml` and `bank.limits.toml`, and the open items in `pending` |
 | `doc/` | design review table, design failures, the plots with their generator `plots.py`, and the bank's PNG |
