@@ -20,14 +20,10 @@ xcc_n inn ckn cap_cmim w=6.5u l=6.5u
 xrb_p vck ckp vss rhigh w=0.5u l=14u
 xrb_n vck ckn vss rhigh w=0.5u l=14u
 
-* The hold pairs set where the divider is most sensitive (figures from the divider alone on
-* a sine through 25 ohm, counted against the input). With 6u the latches ran free near
-* 6 GHz at tt and fast and not at all at slow, so the least input swing fell above 10 GHz and
-* 7 GHz took 0.22 to 0.27 V a side, more than the tank gives at code 31 at slow (0.17 V).
-* With 7.5u and the 32 x tails they run free at 4.6, 4.8 and 5.1 GHz at slow, tt and fast,
-* which brings the least swing down into the band: 7 GHz takes 0.12, 0.15 and 0.21 V a side
-* against the tank's 0.17, 0.32 and 0.38 V at code 31, and 9 GHz 0.03 to 0.09 V. 8u took
-* less still at 7 GHz but left the chain 1.3% over its 10.3 GHz at slow, against 3% with 7.5u.
+* The hold pairs set where the divider is most sensitive. With 6u it ran free near 6 GHz and
+* needed 0.22 to 0.27 V a side at 7 GHz, more than the tank gives at code 31 at slow (0.17 V).
+* With 7.5u and 32 x tails it runs free at 4.6 to 5.1 GHz and needs 0.12 to 0.21 V there.
+* 8u needed less but cost the chain most of its margin at 10.3 GHz.
 
 * master, tracks while inp is high
 * Wide clock pairs steer the whole tail current at 11 GHz. With 4u they left half the

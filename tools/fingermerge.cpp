@@ -1,4 +1,4 @@
-// fingermerge: joins the fingers of each transistor in an extracted netlist (see fingermerge.hpp)
+// fingermerge: joins the fingers of an extracted netlist
 #include "fingermerge.hpp"
 
 #include <fstream>

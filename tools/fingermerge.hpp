@@ -1,13 +1,4 @@
-// fingermerge: joins the fingers of each transistor in an extracted netlist into one device
-//
-// Magic extracts every finger of a multi-finger transistor as a device of its own, and the
-// drawn bank's ten switches come out as 148 transistors. A finger set that shares its gate,
-// bulk, width, length and pair of source and drain nets is one transistor of m equal fingers:
-// each finger keeps its width, and its junction areas and perimeters on each net are the
-// set's mean, so that every sum is the extracted one. The kit's model multiplies an instance
-// by m exactly; with ng and the summed areas instead, the off switches read 17% under the
-// fingers' capacitance at 8 GHz (design failures, "Extracted fingers slowing every oscillator
-// run"). Every other line (capacitors, resistors, MIMs, comments) passes unchanged.
+// Joins the fingers of each transistor in an extracted netlist
 #pragma once
 
 #include <cmath>
@@ -131,7 +122,10 @@ struct Result {
     int fingers = 0, devices = 0;
 };
 
-// joins the fingers of one netlist; each joined device takes the place of its first finger
+// Magic gives every finger as its own device. A set that shares gate, bulk, width, length and
+// its pair of source and drain nets becomes one instance of m fingers with the set's mean
+// areas and perimeters on each net. With ng and summed areas instead, the kit's model read
+// the off switches 17% low at 8 GHz, so we use m. Each device takes its first finger's place.
 inline Result merge(std::istream &in, const std::string &source)
 {
     // read, joining continuation lines

@@ -15,7 +15,7 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
-The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 3224df3, which took 3082 s and exited 0. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN, with every row met except those in `signoff/pending` and all three planted faults caught. Where a figure is quoted from a `signoff sim` run instead, the text says so. After that run the first divider and its converter were mended for the tank's low swing at code 31 (`doc/failures.rst`, First divider idle at slow on code 31). The rows startup_divider and fbdiv_range quote `signoff sim` runs on the mended divider; the other figures are still those of 3224df3, and the divider's change moves the tank's load, the divider's delay and power a little. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate and the logic's flow are open, with their reasons, in `signoff/pending`, and so are pump_charge at every corner and model_agreement at tt and slow.
+The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 3224df3, which took 3082 s and exited 0. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN, with every row met except those in `signoff/pending` and all three planted faults caught. Where a figure is quoted from a `signoff sim` run instead, the text says so. After that run the first divider and its converter were mended for the tank's low swing at code 31 (`doc/failures.rst`, First divider idle at slow on code 31). The rows startup_divider and fbdiv_range quote `signoff sim` runs on the mended divider. The clean-clone CI run on 5ab4dcd, with the mended divider and the bank's joined extraction (see CI time), exited 0 in 3306 s. bank.toml ended in SIGNOFF PASS and pll.toml in SIGNOFF OPEN with the three planted faults caught, and every row met on 3224df3 was met again. The figures that moved are drift_margin (99.7, 113.7 and 85.1 mV at tt, slow and fast), lock_corners (7.46, 7.03 and 7.76 ps), the worst phase margin (52.9 deg at slow on 250 MHz), power (14.74 mW), model_agreement (22.6, 22.5 and 18.5%), duty_cycle (49.82 to 50.22%) and ref_spur (-61.95 and -64.02 dBc). The other figures below are those of 3224df3. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate and the logic's flow are open, with their reasons, in `signoff/pending`, and so are pump_charge at every corner and model_agreement at tt and slow.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
@@ -194,7 +194,7 @@ The arithmetic of both benches (tank frequency and common mode, pump curves, tap
 
 The clean-clone CI run on 3224df3 (8 cores, one ngspice thread a simulation, every bench, mismatch sample and planted fault sharing them) took 3082 s, 51.4 minutes. That is over the specification's aim of 30 minutes and just over the plan's budget of 50 minutes for the finished specification, before the jitter estimate and the flow come in. `signoff run signoff/bank.toml` took 97 s. `signoff run signoff/pll.toml` took 2882 s, with 19260 s of user and 67 s of system CPU (signoff and every simulator it waited for), 480 s of it for the three planted faults, all caught. The run on d13ad2a, before the drawn bank and the spur, duty, stress and start-up benches, took 1795 s with 10361 s of CPU.
 
-Most of the growth came from the drawn bank. Magic extracts every finger of a switch as its own transistor, so the bank held 158 transistors in place of the schematic's 20, and the runs that hold the oscillator became 2 to 5 times slower (vco_bands from 2.8 to 9.0 minutes a corner, and vco_drift, which also gained the real loads, from 2.4 to 11.7). The loop bench, which waits for the tank runs and then runs the whole PLL on transistors, is the longest at 31 to 33 minutes a corner. The runs in signoff/pll.toml now take the same extraction with each finger set joined into one instance of m fingers (`tools/fingermerge`, which make runs on the extraction of the bank's own configuration into `build/extracted/bank_joined.spice`, named by the bank's `extracted` key). The joined netlist matches the schematic uniquely in netgen and keeps every capacitor of Magic's, and at 8 GHz its admittance equals the fingers' to ten digits at code 0 and code 31 (an AC run of the bank alone at tt). The bank holds 20 transistors again, and the start-up bench at tt gave the same figures to four digits in 94 s (signoff sim). signoff/bank.toml still simulates Magic's own netlist.
+Most of the growth came from the drawn bank. Magic extracts every finger of a switch as its own transistor, so the bank held 158 transistors in place of the schematic's 20, and the runs that hold the oscillator became 2 to 5 times slower (vco_bands from 2.8 to 9.0 minutes a corner, and vco_drift, which also gained the real loads, from 2.4 to 11.7). The loop bench, which waits for the tank runs and then runs the whole PLL on transistors, is the longest at 31 to 33 minutes a corner. The runs in signoff/pll.toml now take the same extraction with each finger set joined into one instance of m fingers (`tools/fingermerge`, which make runs on the extraction of the bank's own configuration into `build/extracted/bank_joined.spice`, named by the bank's `extracted` key). The joined netlist matches the schematic uniquely in netgen and keeps every capacitor of Magic's, and at 8 GHz its admittance equals the fingers' to ten digits at code 0 and code 31 (an AC run of the bank alone at tt). The bank holds 20 transistors again, and the start-up bench at tt gave the same figures to four digits in 94 s (signoff sim). signoff/bank.toml still simulates Magic's own netlist. In the clean-clone CI run on 5ab4dcd, vco_drift took 558 to 635 s a corner and the loop bench 2241 to 2392 s, and the whole run 3306 s with other work sharing the machine (load average up to 14 on 8 cores). `signoff run signoff/pll.toml` took 3080 s with 17387 s of user CPU, against 19260 s on 3224df3.
 
 The model and loop benches at a corner repeat the same tank and block runs at both references, so each run is kept in `build/loopcache` under the text of its deck (`benches/loop/run_text.awk` writes the text, with the project's includes spelled out). A bench whose run has the same text takes the kept one and prints `_reused=1` beside its wall and CPU seconds. A run's CPU time is therefore counted in whichever bench ran it first, and a bench waiting on a run that another holds shows wall time with no CPU. At most two ngspice runs of one bench go at once (LOOP_JOBS). Wall times below are from CI's list (first to last file of each run folder). CPU times are the bench's own sum (`loop_total_cpu_s`, `model_total_cpu_s`).
 
@@ -317,8 +317,8 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 
 - The rows that need the jitter estimate and the logic's flow are open, with their reasons, in `signoff/pending`.
 - pump_charge is 80.3% at tt, 62.2% at slow and 83.0% at fast against 90%. At the ends of the control range the pump's sources leave saturation, and at fast their drain capacitance on the switched tails takes the rest. Three attempts and the charge accounting are in `doc/failures.rst`. The model takes the measured share, so the loop rows are judged with the charge the pump delivers.
-- model_agreement is 23.1% at tt and 22.3% at slow against 20% (19.0% at fast, 20.1% at tt on 242.1875 MHz). The settling run's tail follows the model, and the difference is the model's faster correction in the first 20 cycles after the step. The pump's turn-on lifts vctrl within a nanosecond, which the model does not hold, so the settling run is 1.4 to 2.8 MHz off at the step while the model is on target.
-- CI took 51.4 minutes, over the specification's aim of 30 and the plan's budget of 50 (see CI time).
+- model_agreement is 22.6% at tt and 22.5% at slow against 20% (18.5% at fast, clean-clone CI run on 5ab4dcd; 23.1, 22.3 and 19.0% on 3224df3). The settling run's tail follows the model, and the difference is the model's faster correction in the first 20 cycles after the step. The pump's turn-on lifts vctrl within a nanosecond, which the model does not hold, so the settling run is 1.4 to 2.8 MHz off at the step while the model is on target.
+- CI took 55.1 minutes on 5ab4dcd with other work sharing the machine, over the specification's aim of 30 and the plan's budget of 50 (see CI time). The loop bench, at 37 to 40 minutes, sets it.
 - The phase margin at slow is 52.8 deg at 250 MHz, above the row's 50 deg but under the plan's aim of 55 deg.
 - The divider's range at slow is 10.63 GHz, 3% over its row. The first TSPC stage, fed by the converter's skewed duty near 5.3 GHz, sets that limit.
 - The first divider runs free at 4.6 to 5.1 GHz with no clock, as a CML divider centred in its band does, so a dead oscillator would still give counts. The self-test would then read every code alike and flag the bank.
