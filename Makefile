@@ -98,6 +98,10 @@ rtl-lint:
 	yosys -l build/logic/yosys.log -p 'read_slang $(RTL) --top pll_logic; synth -top pll_logic; select -assert-none t:$$_DLATCH*; stat' > /dev/null
 	@echo "rtl-lint: Verilator clean, Yosys read and synthesised pll_logic with no latch"
 
+# every block's shortest bench at the crossing corners, outside CI
+crossings: all
+	benches/crossings/run
+
 logic-reset:
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset_tb.vvp -s reset_tb tests/logic/reset_tb.sv $(RTL)
@@ -117,11 +121,13 @@ loop-long: all
 bench: all
 	$(SIGNOFF) sim signoff/pll.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER) -j 1
 
-# plots from the runs of make loop and the band bench at each corner (matplotlib)
+# plots from the runs of make loop and the band bench at each corner (Debian's matplotlib,
+# which tools/setup installs for the system Python)
+PLOT_PYTHON ?= /usr/bin/python3
 RUNS := build/sim
 plots:
-	python3 doc/plots.py tuning doc/tuning.png $(foreach c,tt slow fast,$(c)=$(RUNS)/vco_bands-$(c)/spec/vco_bands/$(c)/run.log)
-	python3 doc/plots.py lock doc/lock.png $(foreach c,tt slow fast,"$(c)=$(wildcard $(RUNS)/loop-$(c)/spec/loop/*_250*/trace.txt)" "$(c) model=$(wildcard $(RUNS)/loop-$(c)/spec/loop/*_250*/model_trace.txt)")
+	$(PLOT_PYTHON) doc/plots.py tuning doc/tuning.png $(foreach c,tt slow fast,$(c)=$(RUNS)/vco_bands-$(c)/spec/vco_bands/$(c)/run.log)
+	$(PLOT_PYTHON) doc/plots.py lock doc/lock.png $(foreach c,tt slow fast,"$(c)=$(wildcard $(RUNS)/loop-$(c)/spec/loop/*_250*/trace.txt)" "$(c) model=$(wildcard $(RUNS)/loop-$(c)/spec/loop/*_250*/model_trace.txt)")
 
 # loop model around the Verilated logic
 LOGIC_SV ?= $(wildcard rtl/*.sv)
@@ -171,4 +177,4 @@ bench-model: $(BIN)/model
 signoff: all
 	$(SIGNOFF) run signoff/pll.toml
 
-.PHONY: all test bank-png loop loop-long bench plots signoff bench-model
+.PHONY: all test bank-png loop loop-long bench plots signoff bench-model crossings
