@@ -275,3 +275,15 @@ Steps of the drawn bank off binary
 
 Extracted fingers slowing every oscillator run
   Magic gives each finger of a switch as its own transistor, so the drawn bank came out with 158 transistors for the schematic's 20, and the runs that hold the oscillator became 2 to 5 times slower (vco_bands from 2.8 to 9.0 minutes a corner, clean-clone CI run on 3224df3). A first join of each finger set into one device with ng set to the count and the junction areas summed read 46.7 fF at code 0 against the fingers' 56.4 fF (an AC run of the bank alone at 8 GHz, tt), The kit's model passes given areas to the device with no adjustment for ng, and where inside the device model the 17% goes was not traced. Each set is now one instance of m fingers with the set's mean areas, which reads 56.401 fF and 237.248 fF at codes 0 and 31, equal to the fingers' to ten digits (tools/fingermerge).
+
+Logic flow
+----------
+
+Unannotated drivers in the sign-off STA
+  The first check of the SPEF's annotation on the routed logic found 130 unannotated drivers: the clock tree's dummy loads (clkload0 to clkload119) and the unused register inputs reg_wdata[15:6]. None of them drives a load, so the session now counts only unannotated drivers that have loads. That count is 0 on the routed logic and 6503 in a session that reads no SPEF.
+
+A port refused as a net's owner
+  The count above first stopped the session with STA-0100 (unsupported object type Port), because get_nets -of_objects in OpenROAD takes pins but not ports. A port's net is now found by its name.
+
+No DRC count on the final database
+  check_drc is not a top-level command in OpenROAD. It is drt::check_drc, which must be given -output_file and prints no count, so flowmeas counts the violations in its report. Its reader was checked on a copy of the final database with two cells moved by half a site, which gave 10 violations (tests/cases/flowmeas_drc_10.rpt).

@@ -15,7 +15,7 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
-The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 3224df3, which took 3082 s and exited 0. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN, with every row met except those in `signoff/pending` and all three planted faults caught. Where a figure is quoted from a `signoff sim` run instead, the text says so. After that run the first divider and its converter were mended for the tank's low swing at code 31 (`doc/failures.rst`, First divider idle at slow on code 31). The rows startup_divider and fbdiv_range quote `signoff sim` runs on the mended divider; the other figures are still those of 3224df3, and the divider's change moves the tank's load, the divider's delay and power a little. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate and the logic's flow are open, with their reasons, in `signoff/pending`, and so are pump_charge at every corner and model_agreement at tt and slow.
+The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 3224df3, which took 3082 s and exited 0. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN, with every row met except those in `signoff/pending` and all three planted faults caught. Where a figure is quoted from a `signoff sim` run instead, the text says so. After that run the first divider and its converter were mended for the tank's low swing at code 31 (`doc/failures.rst`, First divider idle at slow on code 31). The rows startup_divider and fbdiv_range quote `signoff sim` runs on the mended divider; the other figures are still those of 3224df3, and the divider's change moves the tank's load, the divider's delay and power a little. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The logic flow's rows come from a `signoff sim` run of bench `flow` (see Logic flow). The rows that need the jitter estimate are open, with their reasons, in `signoff/pending`, and so are pump_charge at every corner and model_agreement at tt and slow.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and 
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 PDK under `PDK_ROOT`. `signoff run signoff/pll.toml` and `signoff run signoff/bank.toml` are the project's sign-off, and only a last line of SIGNOFF PASS means signed off. Until the whole specification is built it ends in SIGNOFF OPEN, with every open item listed in `signoff/pending`. `tools/setup` installs what the build needs (g++, make, Verilator, Icarus) where it is missing, and checks that ngspice, KLayout and signoff are on the machine.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 PDK under `PDK_ROOT`. `signoff run signoff/pll.toml` and `signoff run signoff/bank.toml` are the project's sign-off, and only a last line of SIGNOFF PASS means signed off. Until the whole specification is built it ends in SIGNOFF OPEN, with every open item listed in `signoff/pending`. `tools/setup` installs what the build needs (g++, make, Verilator, Icarus) where it is missing, and checks that ngspice, KLayout, signoff, OpenROAD, Yosys and the flow scripts under `FLOW_HOME` are on the machine.
 
 ```
 tools/setup && make test      # tests of the measurement code, the model and the scripts
@@ -116,6 +116,7 @@ make bank-png                 # doc/bank.png from the drawn bank
 signoff extract signoff/bank.toml   # the bank's LVS match and extraction, in seconds
 make bench-model              # CPU time of the model's cold start and phase step
 make rtl-lint logic-reset     # Verilator lint, Yosys read, Icarus reset test
+flow/run                      # the logic's OpenROAD flow with its sign-off STA, in build/flow/
 ```
 
 CI (`.ci/run`) builds, runs the tests, runs `signoff run` on every configuration in `signoff/`, prints each bench run's wall time and the open items.
@@ -159,6 +160,36 @@ In the CI run on 3224df3 the model's cold start took 86.7 to 90.8 us over the co
 
 The logic bench (`benches/logic/run`, bench `logic`) runs the Verilated logic inside the loop model on a nominal tt parameter set (`tests/cases/model_nominal.params`), with these cases: cold start at both references; the target one count either side of the carry from code 15 to 16; every band too slow and every band too fast; oscillators parked 0.5, 1, 3 and 10 MHz off either way and a dead pump, each at 0.8 and 1.5 ns of lock_window's threshold; loss of lock and auto_recal; the reference stopped for 20 us; reset in the middle of a search; the self-test on a good bank, a bank with a gap, one with a non-monotonic step and a good bank whose code 0 reaches 9.3 GHz on the 242 MHz reference, each with at most 2 fb4 edges in any logic cycle; the reference stopped during a self-test for 20, 0.3 and 0.1 us (in a count, in a settle, 1 to 5 cycles before a window ends, and across the wrap of the monitor's Gray counter), followed by a clean self-test; code 0 above the divider's range; register reads and writes. It then runs the Icarus reset test (`tests/logic/reset_tb.sv`), which counts X or Z bits on every output after reset. In the CI run it gave 0 failed checks, a largest monitor error of 0 counts and 0 unknown outputs.
 
+## Logic flow
+
+The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, platform ihp-sg13g2) by one script, `flow/run`, which is bench `flow` in `signoff/pll.toml`. It calls the flow's make with `flow/config.mk` and `flow/pll_logic.sdc` in a run folder of its own (`build/flow/run-TIME` by hand, `$SIGNOFF_DIR` under signoff). Yosys reads `rtl/` through its slang front end, and the flow repairs timing at the slow and fast Liberty corners together. We then time `6_final.odb` with the flow's extracted SPEF (the platform has one set of extraction rules, so both corners read the same parasitics) in a fresh OpenROAD session for each corner, with only that corner's Liberty loaded: slow (1.08 V, 125 C), then fast (1.32 V, -40 C). Both are wider than the specification's 1.2 V ±5%. The SDC sets a derate of 0.95 early and 1.05 late on cells and nets, which the flow repairs against too, and the script reads it back from the session's own `write_sdc`. Routing violations are the larger of the detailed router's last report and a DRC check (`drt::check_drc`) of the final database, plus nets that break the antenna rule. The flow's own `make lvs` fails as installed, so the script doesn't call it. `tools/flowmeas` reads every report and stops on a missing or garbled one.
+
+| Clock or port | Constraint |
+|---|---|
+| clk | 16 ns (62.5 MHz, ref/4 at the 250 MHz reference) |
+| fb4 | 12 ns, the feedback chain's top of 10.3 GHz divided by 128, since the band search and the self-test run it wherever the bank reaches |
+| both clocks | uncertainty 0.2 ns for setup and 0.05 ns for hold, propagated after the tree |
+| crossings between clk and fb4 | at most the launching clock's period without clock latency, no hold check |
+| rst_n, pulse_long | asynchronous, at most 16 ns to the first synchroniser flop, no hold check |
+| reg_en, reg_we, reg_addr, reg_wdata | 3.2 ns (20% of clk) before the edge at most, 0 ns at least |
+| every output | 3.2 ns after the edge at most, 0 ns at least, 10 fF |
+| every input | driven by sg13g2_buf_2 |
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| logic_setup_slack: worst setup slack, derated (ns) | at least 0 | 7.766 at slow (8.449 at fast) | signoff sim, bench flow |
+| logic_hold_slack: worst hold slack, derated (ns) | at least 0 | 0.097 at fast (0.300 at slow) | signoff sim, bench flow |
+| logic_route: violations after detailed routing | 0 | 0 (router 0, final DRC 0, antenna nets 0) | signoff sim, bench flow |
+| logic_derate: derate read back (%) | at least 5 | 5 | signoff sim, bench flow |
+| logic_power: routed logic at the typical Liberty corner (mW), stretch | | 9.37 | signoff sim, bench flow |
+| total_power_mw: loop power plus logic power (mW), goal | at most 36 | 24.03 (14.66 + 9.37) | CI run on 3224df3, bench loop, and signoff sim, bench flow |
+
+The worst setup path at slow runs from reg_addr into the REACH register, through the delay cells that the flow put in to hold that port at fast against its 0 ns minimum input delay. The worst hold path at fast is the heartbeat flip-flop's own toggle. The flow synthesises 6215 cells, 1153 of them flip-flops, on a core of 270,000 um² at 40% utilisation, and routes it with no violation after four passes of the detailed router.
+
+Power is figured in lock, with both clocks at 62.5 MHz and the data inputs toggling 0.1 times a clk period, which OpenSTA propagates through the logic. Clock and flip-flop internal power are 82% of the total (the tree 3.56 mW, the flip-flops 4.12 mW), because every flip-flop is clocked every cycle. The self-test's 810 flip-flops, 768 of them its stored counts, draw 2.76 mW without their share of the tree. That is far over the plan's 0.5 mW for the logic, though the total stays under its limit. Gating the self-test's clock outside a self-test would save most of it.
+
+On this machine the flow takes 10.1 minutes wall on 2 cores (17.7 CPU-minutes), and the whole bench 10.5 minutes (signoff sim, bench flow). Detailed routing is 8 of those minutes. The bench uses 2 cores unless FLOW_CORES says otherwise. Its figures are the same in every run with the same sources.
+
 ## Loop model
 
 The model (`model/`) is event driven: reference and feedback edges, pump on and off, and logic clock edges. Between events the vctrl network follows its exact solution for a constant pump current, and the oscillator's phase integrates f(band, v_gate), where v_gate is the varactor feed's capacitor voltage, itself integrated exactly over each sub-step. The Verilated logic runs on the model's clk and fb4 edges. Its parameters are measured at the corner by bench `model` (`benches/loop/run model`):
@@ -192,7 +223,7 @@ The arithmetic of both benches (tank frequency and common mode, pump curves, tap
 
 ### CI time
 
-The clean-clone CI run on 3224df3 (8 cores, one ngspice thread a simulation, every bench, mismatch sample and planted fault sharing them) took 3082 s, 51.4 minutes. That is over the specification's aim of 30 minutes and just over the plan's budget of 50 minutes for the finished specification, before the jitter estimate and the flow come in. `signoff run signoff/bank.toml` took 97 s. `signoff run signoff/pll.toml` took 2882 s, with 19260 s of user and 67 s of system CPU (signoff and every simulator it waited for), 480 s of it for the three planted faults, all caught. The run on d13ad2a, before the drawn bank and the spur, duty, stress and start-up benches, took 1795 s with 10361 s of CPU.
+The clean-clone CI run on 3224df3 (8 cores, one ngspice thread a simulation, every bench, mismatch sample and planted fault sharing them) took 3082 s, 51.4 minutes. That is over the specification's aim of 30 minutes and just over the plan's budget of 50 minutes for the finished specification, before the jitter estimate and the flow come in. The flow bench, which came after that run, takes 10.5 minutes wall on 2 cores (signoff sim, bench flow). `signoff run signoff/bank.toml` took 97 s. `signoff run signoff/pll.toml` took 2882 s, with 19260 s of user and 67 s of system CPU (signoff and every simulator it waited for), 480 s of it for the three planted faults, all caught. The run on d13ad2a, before the drawn bank and the spur, duty, stress and start-up benches, took 1795 s with 10361 s of CPU.
 
 Most of the growth came from the drawn bank. Magic extracts every finger of a switch as its own transistor, so the bank held 158 transistors in place of the schematic's 20, and the runs that hold the oscillator became 2 to 5 times slower (vco_bands from 2.8 to 9.0 minutes a corner, and vco_drift, which also gained the real loads, from 2.4 to 11.7). The loop bench, which waits for the tank runs and then runs the whole PLL on transistors, is the longest at 31 to 33 minutes a corner. The runs in signoff/pll.toml now take the same extraction with each finger set joined into one instance of m fingers (`tools/fingermerge`, which make runs on the extraction of the bank's own configuration into `build/extracted/bank_joined.spice`, named by the bank's `extracted` key). The joined netlist matches the schematic uniquely in netgen and keeps every capacitor of Magic's, and at 8 GHz its admittance equals the fingers' to ten digits at code 0 and code 31 (an AC run of the bank alone at tt). The bank holds 20 transistors again, and the start-up bench at tt gave the same figures to four digits in 94 s (signoff sim). signoff/bank.toml still simulates Magic's own netlist.
 
@@ -315,7 +346,8 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 
 ## Open items
 
-- The rows that need the jitter estimate and the logic's flow are open, with their reasons, in `signoff/pending`.
+- The rows that need the jitter estimate are open, with their reasons, in `signoff/pending`.
+- The routed logic draws 9.37 mW at typical against the plan's 0.5 mW, mostly in the clock tree and the flip-flops' clock pins, and the self-test's stored counts hold 768 of the 1153 flip-flops. The total stays at 24.0 mW against 36.
 - pump_charge is 80.3% at tt, 62.2% at slow and 83.0% at fast against 90%. At the ends of the control range the pump's sources leave saturation, and at fast their drain capacitance on the switched tails takes the rest. Three attempts and the charge accounting are in `doc/failures.rst`. The model takes the measured share, so the loop rows are judged with the charge the pump delivers.
 - model_agreement is 23.1% at tt and 22.3% at slow against 20% (19.0% at fast, 20.1% at tt on 242.1875 MHz). The settling run's tail follows the model, and the difference is the model's faster correction in the first 20 cycles after the step. The pump's turn-on lifts vctrl within a nanosecond, which the model does not hold, so the settling run is 1.4 to 2.8 MHz off at the step while the model is on target.
 - CI took 51.4 minutes, over the specification's aim of 30 and the plan's budget of 50 (see CI time).
@@ -338,7 +370,8 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 | `model/` | the event-driven loop model around the Verilated logic, and the logic bench's cases |
 | `benches/` | block benches, the band, drift, stress, start-up, buffer and bank-step benches, the pump's charge and spur script (`benches/pump/`), the model and loop script (`benches/loop/`), the logic bench and the behavioural stand-ins used to close the loop first |
 | `layout/` | the bank's klayout.db script and its PNG generator |
-| `tools/` | measurement code in C++ (`loopmeas`, `loopparams`, `bandmeas`, `benchmeas`, `driftmeas`, `pumpmeas`, `spurmeas`, `banknoise`, `bankstep`, `dutymeas`, `stressmeas`, `startmeas`), the finger join of the extracted bank (`fingermerge`), `setup` |
+| `flow/` | the logic's OpenROAD flow: `run`, its `config.mk`, the SDC, the track and global-routing settings, and the sign-off STA and DRC sessions (`sta.tcl`, `drc.tcl`) |
+| `tools/` | measurement code in C++ (`loopmeas`, `loopparams`, `bandmeas`, `benchmeas`, `driftmeas`, `pumpmeas`, `spurmeas`, `banknoise`, `bankstep`, `dutymeas`, `stressmeas`, `startmeas`), the flow's report reader (`flowmeas`), the finger join of the extracted bank (`fingermerge`), `setup` |
 | `tests/` | tests of the measurement code, the model and the scripts, own inputs in `tests/cases/`, the Icarus reset test in `tests/logic/`, planted faults in `tests/faults/` |
 | `signoff/` | `pll.toml` and `bank.toml`, the locked `pll.limits.toml` and `bank.limits.toml`, and the open items in `pending` |
 | `doc/` | design review table, design failures, the plots with their generator `plots.py`, and the bank's PNG |
