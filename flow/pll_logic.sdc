@@ -31,16 +31,17 @@ set_input_delay -min 0.0 -clock clk $sync_inputs
 set_output_delay -max [expr {$clk_period * $io_pct}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 
-# rst_n and pulse_long are asynchronous and each enters a two-flop synchroniser. They keep a
-# bound of one clk period to the first flop, with no latency and no hold check.
+# rst_n and pulse_long are asynchronous. rst_n enters a reset synchroniser in each domain and
+# pulse_long a two-flop synchroniser. Each keeps a bound of one clk period to its first flop,
+# with no latency and no hold check.
 set_input_delay 0.0 -clock clk $async_inputs
 set_max_delay -ignore_clock_latency -from $async_inputs $clk_period
 set_false_path -hold -from $async_inputs
 
-# Crossings between clk and fb4: the Gray count and the watchdog's alarm into clk, heartbeat and
-# acknowledge into the watchdog, and its stopped onto the pins. Each is bounded by its launching clock's
-# period without latency, so no more than one Gray bit moves within a sample, and has no hold
-# check because the two clocks are unrelated.
+# Crossings between clk and fb4: the Gray count and the watchdog's alarm into clk, heartbeat
+# and acknowledge into the watchdog, and its stopped onto the pins. Each is bounded by its
+# launching clock's period without latency, so no more than one Gray bit moves within a
+# sample. There is no hold check, because the two clocks are unrelated.
 set_max_delay -ignore_clock_latency -from [get_clocks fb4] -to [get_clocks clk] $fb4_period
 set_max_delay -ignore_clock_latency -from [get_clocks clk] -to [get_clocks fb4] $clk_period
 set_false_path -hold -from [get_clocks fb4] -to [get_clocks clk]
