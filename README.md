@@ -188,7 +188,7 @@ The worst setup path at slow runs from reg_addr into the REACH register, through
 
 Power is figured in lock, with both clocks at 62.5 MHz and the data inputs toggling 0.1 times a clk period, which OpenSTA propagates through the logic. Clock and flip-flop internal power are 82% of the total (the tree 3.56 mW, the flip-flops 4.12 mW), because every flip-flop is clocked every cycle. The self-test's 810 flip-flops, 768 of them its stored counts, draw 2.76 mW without their share of the tree. That is far over the plan's 0.5 mW for the logic, though the total stays under its limit. Gating the self-test's clock outside a self-test would save most of it.
 
-On this machine the flow takes 10.1 minutes wall on 2 cores (17.7 CPU-minutes), and the whole bench 10.5 minutes (signoff sim, bench flow). Detailed routing is 8 of those minutes. The bench uses 2 cores unless FLOW_CORES says otherwise. Its figures are the same in every run with the same sources.
+On this machine the flow takes 10.1 minutes wall on 2 cores, and the whole bench 10.5 minutes with 17.7 CPU-minutes (signoff sim, bench flow). Detailed routing is 8 of those minutes. With FLOW_CORES=4 the flow took 7.5 minutes and the script 7.8 minutes (`flow/run` by hand), with the same figures. The bench uses 2 cores unless FLOW_CORES says otherwise. Its figures are the same in every run with the same sources.
 
 ## Loop model
 
