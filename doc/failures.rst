@@ -274,7 +274,7 @@ Steps of the drawn bank off binary
   With the bank's off level at 0.8 vdd, the MIMs sized on the schematic gave a largest step error of 0.33, 0.16 and 0.43 LSB on the schematic bank (tt, slow, fast) and 0.49, 0.31 and 0.59 LSB on the drawn bank (bench bank_steps, signoff run signoff/bank.toml), all at the carry from code 15 to 16. On the drawn bank bits 0 and 1 held 0.95 of their binary share at tt and bit 4 1.016, because the wiring on each switched node is a larger share of a small bit. Bits 0 to 2 were enlarged by 0.6 to 1.3 fF and bit 4 made 2.7 fF smaller, which gives 0.070, 0.097 and 0.165 LSB. A bit 4 side of 12.475 um balanced slow and fast better but put the plate's edge off the 5 nm grid (TM1 off-grid in DRC), so it is 12.48 um.
 
 Extracted fingers slowing every oscillator run
-  Magic gives each finger of a switch as its own transistor, so the drawn bank came out with 158 transistors for the schematic's 20, and the runs that hold the oscillator became 2 to 5 times slower (vco_bands from 2.8 to 9.0 minutes a corner, clean-clone CI run on 3224df3). A first join of each finger set into one device with ng set to the count and the junction areas summed read 46.7 fF at code 0 against the fingers' 56.4 fF (an AC run of the bank alone at 8 GHz, tt), The kit's model passes given areas to the device with no adjustment for ng, and where inside the device model the 17% goes was not traced. Each set is now one instance of m fingers with the set's mean areas, which reads 56.401 fF and 237.248 fF at codes 0 and 31, equal to the fingers' to ten digits (tools/fingermerge).
+  Magic gives each finger of a switch as its own transistor, so the drawn bank came out with 158 transistors for the schematic's 20, and the runs that hold the oscillator became 2 to 5 times slower (vco_bands from 2.8 to 9.0 minutes a corner, clean-clone CI run on 3224df3). A first join of each finger set into one device with ng set to the count and the junction areas summed read 46.7 fF at code 0 against the fingers' 56.4 fF (an AC run of the bank alone at 8 GHz, tt). The kit's model passes given areas to the device with no adjustment for ng, and where inside the device model the 17% goes was not traced. Each set is now one instance of m fingers with the set's mean areas, which reads 56.401 fF and 237.248 fF at codes 0 and 31, equal to the fingers' to ten digits (tools/fingermerge).
 
 Logic flow
 ----------
