@@ -15,6 +15,8 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
+`doc/datasheet.rst` gives the IP's ports, registers, operating modes and every figure of the specification with the run that made it, and `doc/crossings.rst` the blocks' benches at the crossing corners (`make crossings`, outside CI).
+
 The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 3224df3, which took 3082 s and exited 0. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN, with every row met except those in `signoff/pending` and all three planted faults caught. Where a figure is quoted from a `signoff sim` run instead, the text says so. After that run the first divider and its converter were mended for the tank's low swing at code 31 (`doc/failures.rst`, First divider idle at slow on code 31). The rows startup_divider and fbdiv_range quote `signoff sim` runs on the mended divider. The clean-clone CI run on 5ab4dcd, with the mended divider and the bank's joined extraction (see CI time), exited 0 in 3306 s. bank.toml ended in SIGNOFF PASS and pll.toml in SIGNOFF OPEN with the three planted faults caught, and every row met on 3224df3 was met again. The figures that moved are drift_margin (99.7, 113.7 and 85.1 mV at tt, slow and fast), lock_corners (7.46, 7.03 and 7.76 ps), the worst phase margin (52.9 deg at slow on 250 MHz), power (14.74 mW), model_agreement (22.6, 22.5 and 18.5%), duty_cycle (49.82 to 50.22%) and ref_spur (-61.95 and -64.02 dBc). The other figures below are those of 3224df3. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The logic flow's rows come from a `signoff sim` run of bench `flow` (see Logic flow). The rows that need the jitter estimate are open, with their reasons, in `signoff/pending`, and so are pump_charge at every corner and model_agreement at tt and slow.
 
 | Row | Limit | tt | slow | fast | Source, bench |
@@ -346,6 +348,7 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 
 ## Open items
 
+- Release readiness. `signoff run signoff/bank.toml --release` ends in SIGNOFF PASS. `signoff run signoff/pll.toml --release` was not run in this round, and every item on `signoff/pending` stands in its way: the jitter estimate, pump_charge and model_agreement, the crossing failures and the deck arithmetic still in ngspice.
 - The rows that need the jitter estimate are open, with their reasons, in `signoff/pending`.
 - The routed logic draws 9.37 mW at typical against the plan's 0.5 mW, mostly in the clock tree and the flip-flops' clock pins, and the self-test's stored counts hold 768 of the 1153 flip-flops. The total stays at 24.0 mW against 36.
 - pump_charge is 80.3% at tt, 62.2% at slow and 83.0% at fast against 90%. At the ends of the control range the pump's sources leave saturation, and at fast their drain capacitance on the switched tails takes the rest. Three attempts and the charge accounting are in `doc/failures.rst`. The model takes the measured share, so the loop rows are judged with the charge the pump delivers.
@@ -374,4 +377,4 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 | `tools/` | measurement code in C++ (`loopmeas`, `loopparams`, `bandmeas`, `benchmeas`, `driftmeas`, `pumpmeas`, `spurmeas`, `banknoise`, `bankstep`, `dutymeas`, `stressmeas`, `startmeas`), the flow's report reader (`flowmeas`), the finger join of the extracted bank (`fingermerge`), `setup` |
 | `tests/` | tests of the measurement code, the model and the scripts, own inputs in `tests/cases/`, the Icarus reset test in `tests/logic/`, planted faults in `tests/faults/` |
 | `signoff/` | `pll.toml` and `bank.toml`, the locked `pll.limits.toml` and `bank.limits.toml`, and the open items in `pending` |
-| `doc/` | design review table, design failures, the plots with their generator `plots.py`, and the bank's PNG |
+| `doc/` | the datasheet, the crossing results, design review table, design failures, the plots with their generator `plots.py`, and the bank's PNG |
