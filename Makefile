@@ -86,7 +86,7 @@ $(BIN)/%_test: tests/%_test.cpp tools/%.hpp tests/check.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/dutymeas_test $(BIN)/stressmeas_test $(BIN)/bankstep_test $(BIN)/startmeas_test $(BIN)/spurmeas_test $(BIN)/fingermerge_test $(BIN)/model_test
+test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/dutymeas_test $(BIN)/stressmeas_test $(BIN)/bankstep_test $(BIN)/startmeas_test $(BIN)/spurmeas_test $(BIN)/fingermerge_test $(BIN)/model_test $(BIN)/noise_test
 	tests/run
 
 # logic: Verilator lint, a Yosys read with a latch check, and the Icarus reset test
@@ -128,7 +128,7 @@ LOGIC_SV ?= $(wildcard rtl/*.sv)
 LOGIC_DIR := build/obj_logic
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
 MODEL_HEADERS := $(wildcard model/*.hpp)
-MODEL_OBJECTS := $(patsubst %,build/obj_model/%.o,parameters tank network linear logic loop)
+MODEL_OBJECTS := $(patsubst %,build/obj_model/%.o,parameters tank network linear noise logic loop)
 MODEL_FLAGS := $(CXXFLAGS) -Imodel -I$(LOGIC_DIR) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 LOGIC_LIBS := $(LOGIC_DIR)/libVpll_logic.a $(LOGIC_DIR)/libverilated.a -pthread
 
@@ -148,6 +148,10 @@ $(BIN)/model: build/obj_model/main.o $(MODEL_OBJECTS)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(LOGIC_LIBS)
 
 $(BIN)/model_test: tests/model_test.cpp tests/check.hpp $(MODEL_OBJECTS)
+	@mkdir -p $(BIN)
+	$(CXX) $(MODEL_FLAGS) -o $@ $< $(MODEL_OBJECTS) $(LOGIC_LIBS)
+
+$(BIN)/noise_test: tests/noise_test.cpp tests/check.hpp $(MODEL_OBJECTS)
 	@mkdir -p $(BIN)
 	$(CXX) $(MODEL_FLAGS) -o $@ $< $(MODEL_OBJECTS) $(LOGIC_LIBS)
 
