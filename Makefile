@@ -8,7 +8,7 @@ SIGNOFF := signoff
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-all: build/gds/bank.gds build/extracted/bank_joined.spice $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/dutymeas $(BIN)/stressmeas $(BIN)/bankstep $(BIN)/startmeas $(BIN)/spurmeas $(BIN)/fingermerge $(BIN)/model
+all: build/gds/bank.gds build/extracted/bank_joined.spice $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/dutymeas $(BIN)/stressmeas $(BIN)/bankstep $(BIN)/startmeas $(BIN)/spurmeas $(BIN)/fingermerge $(BIN)/noisemeas $(BIN)/model
 
 # bank layout from IHP's PCells
 build/gds/bank.gds: layout/bank.py
@@ -80,13 +80,17 @@ $(BIN)/fingermerge: tools/fingermerge.cpp tools/fingermerge.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
+$(BIN)/noisemeas: tools/noisemeas.cpp tools/noisemeas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
 $(BIN)/spurmeas_test: tools/pumpmeas.hpp
 
 $(BIN)/%_test: tests/%_test.cpp tools/%.hpp tests/check.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/dutymeas_test $(BIN)/stressmeas_test $(BIN)/bankstep_test $(BIN)/startmeas_test $(BIN)/spurmeas_test $(BIN)/fingermerge_test $(BIN)/model_test $(BIN)/noise_test
+test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/dutymeas_test $(BIN)/stressmeas_test $(BIN)/bankstep_test $(BIN)/startmeas_test $(BIN)/spurmeas_test $(BIN)/fingermerge_test $(BIN)/noisemeas_test $(BIN)/model_test $(BIN)/noise_test
 	tests/run
 
 # logic: Verilator lint, a Yosys read with a latch check, and the Icarus reset test

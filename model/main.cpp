@@ -1,6 +1,7 @@
 // model: cold start, band pick and phase step of the loop model
 #include "linear.hpp"
 #include "loop.hpp"
+#include "noise.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -24,6 +25,7 @@ constexpr double middle_vctrl = 0.6;
     std::cerr << "usage: model analyse PARAMS\n"
                  "       model pick PARAMS\n"
                  "       model law PARAMS --band B\n"
+                 "       model jitter PARAMS NOISE --band B --vctrl V\n"
                  "       model step PARAMS --band B (--vctrl V | --start-offset-mhz F) --pump-on-s T --step-ref-s T --lead-ps L --cycles N --trace FILE [--out FILE]\n";
     std::exit(2);
 }
@@ -127,6 +129,64 @@ int law(const std::string &path, const std::string &option, const std::string &t
         double vctrl = k / 100.0;
         std::printf("%.2f %.1f\n", vctrl, tank.frequency(int(band), vctrl) - parameters.target());
     }
+    return 0;
+}
+
+// Random jitter at a lock point from the measured noise of the blocks. The reference source is
+// noiseless, and the second figure adds a reference floor for the datasheet.
+int jitter(int argc, char **argv)
+{
+    if (argc != 8)
+        usage();
+    std::string path = argv[2], noise_path = argv[3];
+    double band = NAN, vctrl = NAN;
+    for (int i = 4; i + 1 < argc; i += 2) {
+        std::string word = argv[i];
+        if (word == "--band")
+            band = number(argv[i + 1], word);
+        else if (word == "--vctrl")
+            vctrl = number(argv[i + 1], word);
+        else
+            usage();
+    }
+    if (std::isnan(band) || std::isnan(vctrl))
+        usage();
+    if (band != std::floor(band) || band < 0 || band > 31)
+        throw Failure("--band takes a code from 0 to 31");
+
+    auto plant = make_plant(read_parameters(path));
+    auto noise = read_noise_parameters(noise_path);
+    const auto &p = plant.parameters;
+    if (plant.network.branches.empty())
+        throw Failure("the vctrl network's fit has no R-C branch for the filter resistor");
+    const auto &filter = plant.network.branches.front();
+    auto loop = response_of(linear_at(plant, int(band), vctrl), p.fref);
+    auto sources = loop_sources(noise, p.fref, p.reset, filter.resistance, filter.capacitance);
+    auto estimate = estimate_jitter(loop, sources);
+    auto with_floor = sources;
+    with_floor.push_back(reference_floor(-150));
+    auto floored = estimate_jitter(loop, with_floor);
+
+    std::printf("jitter_ps = %.4f\n", estimate.jitter * 1e12);
+    std::printf("jitter_floor_ps = %.4f\n", floored.jitter * 1e12);
+    std::printf("jitter_band = %d\n", int(band));
+    std::printf("jitter_vctrl_v = %.4f\n", vctrl);
+    std::printf("filter_r_kohm = %.3f\n", filter.resistance / 1e3);
+    std::printf("filter_c_pf = %.3f\n", filter.capacitance * 1e12);
+    const char *offsets[] = {"10khz", "100khz", "1mhz", "10mhz", "100mhz"};
+    auto print_source = [&](const std::string &name, double variance, const std::vector<double> &dbc, double total) {
+        std::printf("jitter_%s_ps = %.4f\n", name.c_str(), std::sqrt(variance) / (2 * M_PI * loop.output_frequency) * 1e12);
+        std::printf("jitter_%s_share_pct = %.2f\n", name.c_str(), 100 * variance / total);
+        for (size_t k = 0; k < dbc.size() && k < 5; ++k)
+            std::printf("pn_%s_%s_dbc = %.2f\n", name.c_str(), offsets[k], dbc[k]);
+    };
+    for (const auto &share : estimate.sources)
+        print_source(share.name, share.variance, share.phase_noise_dbc, estimate.variance);
+    print_source("total", estimate.variance, estimate.phase_noise_dbc, estimate.variance);
+    const auto &added = floored.sources.back();
+    print_source(added.name, added.variance, added.phase_noise_dbc, floored.variance);
+    std::printf("note: jitter_ps is an estimate from simulated sensitivities and device noise, with a noiseless reference; "
+                "jitter_floor_ps adds a -150 dBc/Hz reference floor, whose share is of that figure\n");
     return 0;
 }
 
@@ -319,6 +379,8 @@ int main(int argc, char **argv)
             return law(argv[2], argv[3], argv[4]);
         if (command == "step")
             return step(argc, argv);
+        if (command == "jitter")
+            return jitter(argc, argv);
     } catch (const Failure &failure) {
         std::cerr << "model: " << failure.what() << "\n";
         return 1;

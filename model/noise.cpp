@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <fstream>
+#include <map>
 #include <sstream>
 
 namespace model {
@@ -214,6 +216,156 @@ Spectrum resistor_current(double resistance, double capacitance, double temperat
     }
     check_spectrum(out);
     return out;
+}
+
+namespace {
+
+std::vector<double> log_grid(double from, double to, int per_decade)
+{
+    int steps = int(std::ceil(per_decade * std::log10(to / from)));
+    std::vector<double> grid;
+    for (int k = 0; k <= steps; ++k)
+        grid.push_back(k == steps ? to : from * std::pow(to / from, double(k) / steps));
+    return grid;
+}
+
+double parse_number(const std::string &word, const std::string &where)
+{
+    size_t used = 0;
+    double value = NAN;
+    try {
+        value = std::stod(word, &used);
+    } catch (const std::exception &) {
+        used = 0;
+    }
+    if (used != word.size() || !std::isfinite(value))
+        throw Failure(where + ": '" + word + "' is not a number");
+    return value;
+}
+
+Spectrum pairs_of(const std::vector<double> &values, const std::string &where)
+{
+    if (values.size() % 2 != 0 || values.size() < 4)
+        throw Failure(where + ": needs at least two pairs of frequency and density");
+    Spectrum spectrum;
+    for (size_t k = 0; k < values.size(); k += 2) {
+        spectrum.frequency.push_back(values[k]);
+        spectrum.density.push_back(values[k + 1]);
+    }
+    try {
+        check_spectrum(spectrum);
+    } catch (const Failure &failure) {
+        throw Failure(where + ": " + failure.what());
+    }
+    return spectrum;
+}
+
+}
+
+NoiseParameters parse_noise_parameters(const std::string &text, const std::string &source)
+{
+    std::map<std::string, std::vector<double>> keys;
+    std::istringstream in(text);
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        auto hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        std::istringstream words(line);
+        std::string key;
+        if (!(words >> key))
+            continue;
+        std::string where = source + ":" + std::to_string(number);
+        if (keys.count(key))
+            throw Failure(where + ": key '" + key + "' appears twice");
+        std::vector<double> values;
+        for (std::string word; words >> word;)
+            values.push_back(parse_number(word, where));
+        if (values.empty())
+            throw Failure(where + ": key '" + key + "' has no value");
+        keys[key] = values;
+    }
+
+    NoiseParameters noise;
+    noise.source = source;
+    auto take = [&](const std::string &key) {
+        auto found = keys.find(key);
+        if (found == keys.end())
+            throw Failure(source + ": key '" + key + "' is missing");
+        auto values = found->second;
+        keys.erase(found);
+        return values;
+    };
+    auto single = [&](const std::string &key) {
+        auto values = take(key);
+        if (values.size() != 1 || !(values[0] >= 0))
+            throw Failure(source + ": key '" + key + "' takes one number, not negative");
+        return values[0];
+    };
+    noise.temperature = single("temperature_c") + 273.15;
+    noise.oscillator_white = single("oscillator_white");
+    noise.oscillator_flicker = single("oscillator_flicker");
+    if (!(noise.oscillator_white > 0))
+        throw Failure(source + ": key 'oscillator_white' must be positive");
+    noise.pump_current = pairs_of(take("pump_current"), source + ": pump_current");
+    noise.gate_voltage = pairs_of(take("gate_voltage"), source + ": gate_voltage");
+    for (auto it = keys.begin(); it != keys.end();) {
+        if (it->first.rfind("edge_", 0) != 0)
+            throw Failure(source + ": key '" + it->first + "' is not a noise parameter");
+        auto values = it->second;
+        if (!(values[0] > 0))
+            throw Failure(source + ": key '" + it->first + "' must start with a positive slope in V/ns");
+        EdgeNoise edge;
+        edge.name = it->first.substr(5);
+        edge.slope = values[0] * 1e9;
+        edge.voltage = pairs_of(std::vector<double>(values.begin() + 1, values.end()), source + ": " + it->first);
+        noise.edges.push_back(edge);
+        it = keys.erase(it);
+    }
+    if (noise.edges.empty())
+        throw Failure(source + ": no edge_ keys, so no detector, divider or reference buffer noise");
+    return noise;
+}
+
+NoiseParameters read_noise_parameters(const std::string &path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Failure(path + ": cannot open");
+    std::stringstream text;
+    text << in.rdbuf();
+    return parse_noise_parameters(text.str(), path);
+}
+
+std::vector<NoiseSource> loop_sources(const NoiseParameters &noise, double fref, double pump_on_time, double filter_resistance,
+                                      double filter_capacitance)
+{
+    auto grid = log_grid(1e3, 1e9, 20);
+    std::vector<NoiseSource> sources;
+
+    Spectrum oscillator;
+    for (double f : grid) {
+        oscillator.frequency.push_back(f);
+        oscillator.density.push_back(noise.oscillator_white / (f * f) + noise.oscillator_flicker / (f * f * f));
+    }
+    sources.push_back({"oscillator", Entry::oscillator, oscillator});
+    sources.push_back({"pump", Entry::vctrl, gated(noise.pump_current, pump_on_time, 1 / fref)});
+    sources.push_back({"filter_r", Entry::vctrl, resistor_current(filter_resistance, filter_capacitance, noise.temperature, grid)});
+    sources.push_back({"gates", Entry::gate, noise.gate_voltage});
+
+    auto edge_grid = log_grid(1e3, fref / 2, 20);
+    for (const auto &edge : noise.edges) {
+        auto time = edge_time_density(edge.voltage, edge.slope, fref, edge_grid);
+        for (auto &density : time.density)
+            density *= std::pow(2 * M_PI * fref, 2);
+        sources.push_back({"edge_" + edge.name, Entry::reference, time});
+    }
+    return sources;
+}
+
+NoiseSource reference_floor(double dbc_per_hz_level)
+{
+    return {"reference_floor", Entry::reference, Spectrum::flat(phase_density(dbc_per_hz_level), 1e3, 1e9)};
 }
 
 }

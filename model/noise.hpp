@@ -84,4 +84,34 @@ Spectrum gated(const Spectrum &current, double on_time, double period);
 // Thermal noise of a series R-C branch from vctrl to ground, as a current into the node
 Spectrum resistor_current(double resistance, double capacitance, double temperature, const std::vector<double> &at);
 
+// Measured noise of the blocks at one corner
+
+struct EdgeNoise {
+    std::string name;
+    double slope = 0;   // V/s at the crossing
+    Spectrum voltage;   // V^2/Hz at the output, biased at the crossing
+};
+
+struct NoiseParameters {
+    std::string source;
+    double temperature = 0;   // K
+    double oscillator_white = 0;   // rad^2 Hz, S = white / f^2
+    double oscillator_flicker = 0;   // rad^2 Hz^2, S = flicker / f^3
+    Spectrum pump_current;   // A^2/Hz into vctrl, both switches on
+    Spectrum gate_voltage;   // V^2/Hz, the gates' mean against the varactors' channel
+    std::vector<EdgeNoise> edges;
+};
+
+NoiseParameters parse_noise_parameters(const std::string &text, const std::string &source);
+NoiseParameters read_noise_parameters(const std::string &path);
+
+// The loop's sources from the measured noise: the oscillator, the pump on for the detector's
+// reset pulse every reference period, the filter's R in series with its C, the gates, and every
+// edge sampled once a reference period
+std::vector<NoiseSource> loop_sources(const NoiseParameters &noise, double fref, double pump_on_time, double filter_resistance,
+                                      double filter_capacitance);
+
+// A reference phase floor in dBc/Hz, for the datasheet's second figure
+NoiseSource reference_floor(double dbc_per_hz);
+
 }

@@ -1,0 +1,43 @@
+Oscillator kicked by small charges for its impulse sensitivity, with its loads and bias as in the top level
+
+.include analog/vco.spice
+.include analog/fbdiv.spice
+
+.param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)} bit2={floor(code/4) - 2*floor(code/8)}
+.param bit3={floor(code/8) - 2*floor(code/16)} bit4={floor(code/16) - 2*floor(code/32)}
+
+vdd vdd 0 {vdd}
+ven bias_en 0 {vdd}
+vvc vctrl 0 {vc}
+vb0 band0 0 {vdd*bit0}
+vb1 band1 0 {vdd*bit1}
+vb2 band2 0 {vdd*bit2}
+vb3 band3 0 {vdd*bit3}
+vb4 band4 0 {vdd*bit4}
+
+xbias bias_en ib_cp ib_cml ib_buf ib_vco vdd 0 bias
+* the pump's mirror input stands in for the pump
+xcp_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=5u l=2u
+
+xvco outp outn vctrl band0 band1 band2 band3 band4 ib_vco vdd 0 vco
+xoutbuf outp outn clk_p clk_n ib_buf vdd 0 outbuf
+cpad_p clk_p 0 120f
+cpad_n clk_n 0 120f
+xfbdiv outp outn fb ib_cml vdd 0 fbdiv
+
+* fb drives a detector flop and the feedback div4
+xfb_flop fb_q fb_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
+xfb_div4 fb fb4 vdd vdd 0 div4
+cfb4 fb4 0 10f
+
+cw_fb fb 0 12f $ wire, fbdiv to pfd and div4
+cw_ib_cml ib_cml 0 10f $ wire
+cw_ib_buf ib_buf 0 10f $ wire
+cw_ib_vco ib_vco 0 10f $ wire
+
+* The gates start at their oscillating average and the tank split by most of its swing, so the
+* kicks can start after a few ns.
+.ic v(xvco.xvaractor.gate_p)={vc} v(xvco.xvaractor.gate_n)={vc}
+.ic v(outp)={tank_cm+0.25} v(outn)={tank_cm-0.25}
+
+.options method=trap
