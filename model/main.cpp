@@ -9,6 +9,7 @@
 #include <cstring>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <string>
 
@@ -182,6 +183,16 @@ int jitter(int argc, char **argv)
     };
     for (const auto &share : estimate.sources)
         print_source(share.name, share.variance, share.phase_noise_dbc, estimate.variance);
+
+    // edge stages by block, the word after "edge_"
+    std::map<std::string, double> blocks;
+    for (const auto &share : estimate.sources)
+        if (share.name.rfind("edge_", 0) == 0)
+            blocks[share.name.substr(5, share.name.find('_', 5) - 5)] += share.variance;
+    for (const auto &[block, variance] : blocks) {
+        std::printf("jitter_block_%s_ps = %.4f\n", block.c_str(), std::sqrt(variance) / (2 * M_PI * loop.output_frequency) * 1e12);
+        std::printf("jitter_block_%s_share_pct = %.2f\n", block.c_str(), 100 * variance / estimate.variance);
+    }
     print_source("total", estimate.variance, estimate.phase_noise_dbc, estimate.variance);
     const auto &added = floored.sources.back();
     print_source(added.name, added.variance, added.phase_noise_dbc, floored.variance);

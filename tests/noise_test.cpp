@@ -154,6 +154,39 @@ static void edges_pump_and_resistor()
     throws<Failure>([] { resistor_current(0, 65e-12, 300, {1e6}); }, "a resistor of 0 ohm fails");
 }
 
+static void measured_sources()
+{
+    const char *text = "temperature_c 27\n"
+                       "oscillator_white 25\n"
+                       "oscillator_flicker 0\n"
+                       "pump_current 1e3 1e-21 1e9 1e-21\n"
+                       "gate_voltage 1e3 1e-16 1e9 1e-16\n"
+                       "edge_fb 20 1e3 1e-16 1e10 1e-16 1.00000001e10 1e-28 2e10 1e-28\n";
+    auto noise = parse_noise_parameters(text, "text");
+    near(noise.temperature, 300.15, 1e-9, "noise parameters: 27 C is 300.15 K");
+    check(noise.edges.size() == 1 && noise.edges[0].name == "fb", "noise parameters: one edge, named fb");
+    near(noise.edges[0].slope, 20e9, 1, "noise parameters: slope in V/ns");
+
+    double fref = 250e6, reset = 0.33e-9;
+    auto sources = loop_sources(noise, fref, reset, 4.3e3, 65e-12);
+    check(sources.size() == 5, "loop sources: oscillator, pump, filter R, gates and one edge");
+    near(sources[0].density.at(1e6), 25e-12, 1e-15, "loop sources: oscillator of 25 rad^2 Hz over f^2");
+    near(sources[1].density.at(1e6), 1e-21 * reset * fref, 1e-27, "loop sources: pump on for the reset pulse of each period");
+    near(sources[2].density.at(1e8), 4 * 1.380649e-23 * 300.15 / 4.3e3, 1e-3 * 4 * 1.380649e-23 * 300.15 / 4.3e3,
+         "loop sources: filter R at its thermal noise above its corner");
+    double edge = std::pow(2 * M_PI * fref, 2) * 80 * 1e-16 / (20e9 * 20e9);
+    near(sources[4].density.at(1e6), edge, 1e-3 * edge, "loop sources: edge noise as reference phase, (2 pi fref)^2 times its time density");
+    check(sources[4].entry == Entry::reference && sources[1].entry == Entry::vctrl && sources[3].entry == Entry::gate,
+          "loop sources: each at its own entry");
+
+    throws<Failure>([&] { parse_noise_parameters(std::string(text) + "extra 1\n", "text"); }, "noise parameters: an unknown key fails");
+    throws<Failure>([&] { parse_noise_parameters(std::string(text) + "temperature_c 30\n", "text"); }, "noise parameters: a key twice fails");
+    throws<Failure>([&] { parse_noise_parameters("temperature_c 27\n", "text"); }, "noise parameters: missing keys fail");
+    throws<Failure>([] { parse_noise_parameters("temperature_c 27\noscillator_white 25\noscillator_flicker 0\n"
+                                                "pump_current 1e3 1e-21 1e9 1e-21\ngate_voltage 1e3 1e-16 1e9 1e-16\n", "text"); },
+                    "noise parameters: no edge fails");
+}
+
 int main()
 {
     spectra();
@@ -161,6 +194,7 @@ int main()
     first_order_closed_form();
     vctrl_through_linear_loop();
     edges_pump_and_resistor();
+    measured_sources();
     std::printf("noise: %d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }
