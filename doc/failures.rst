@@ -246,6 +246,33 @@ Verilated flops at zero until the first clock
 Two branches short of the measured vctrl node
   C0 with two series R-C branches fitted the measured vctrl admittance only within 5.7% at tt, missing extra conductance above 400 MHz from the pump and preset switches. The model adds a third branch when two leave more than 1%.
 
+Noise estimate
+--------------
+
+Single-ended kicks read through the varactor feed
+  The first kicked run put 4 fC into outp alone at code 16 and vctrl 0.6 V at tt. Part of each kick moved the tank's common mode and, through the coupling MIMs, the varactor gates, which settle through their 8 kohm feed in about 4 ns. The shift read a few cycles after the kick fell from 105 to 52 fs over 14 cycles and had not settled. The kicks are now differential, from outn into outp, which leaves the common mode and the gates' mean alone, and the shift held within 2 fs over four windows.
+
+Drift of the unkicked oscillator read as a shift
+  A line fitted before and after each kick left about 10 fs rms of residual, because the unkicked oscillator's period still drifts by about 0.03% over 20 ns as its bias settles, and each kick also moves the duty of the differential crossings, which settles as slowly as the feed. The shifts then moved by 15% with the order of the drift fit. All crossings are now fitted at once with a sixth-order drift, a rising-falling offset, and a phase step and an offset step at each kick. The residual fell to 1 fs and the rms sensitivity moves by 2% between three and four settling cycles.
+
+No operating point with the divider on the held tank
+  The first noise deck held the tank's nodes at a bias point with the whole top-level load on them. The divider's latches gave ngspice no operating point, and the run spent 5 minutes in gmin and source stepping before it failed. The noise deck leaves the divider out, so its input couplings' noise is left out of the oscillator's.
+
+Notes inside ngspice's printed noise tables
+  ngspice wrote its gmin-stepping notes into the middle of `print all` lines when both went to the log, which broke the table's parse. Every noise table is now appended to its own file with `print all >> osc_noise.out`.
+
+Converter chain with no crossing
+  The converter's inverters hold themselves at their threshold, so we first took the whole converter at its operating point as its edge's bias. Through five inverters the small trip differences drive the output to 0.07 V, with no crossing at all. Each stage is now held alone, its input driven through the stage's own node name and swept until its output crosses vdd/2.
+
+Every edge stage in one deck
+  With all 14 edge stages and their loads in one deck, the 14 DC sweeps took 5 minutes and the noise runs another 3, because every point solved every stage. Each stage now runs as its own deck of the stage and its loads, in about a second.
+
+Kicks bunched by the tank law at slow
+  The kicks were first spaced 6 + 1/20 periods of 32 fref apart, taking the tank law's pick to be on target. At slow and 250 MHz the oscillator at code 15 and vctrl 0.58 V ran at 125.33 ps against 125 ps, so each kick fell 6 degrees short of its place and the 20 kicks left a gap of 138 degrees. A run of the same deck without kicks, 4 ns long, now gives the period that spaces them.
+
+Kicked run started from a large split
+  The first kicked runs started the tank split by 0.25 V a side. Held through the operating point, the split drove current through the coil's winding, which rang the tank to 2.6 V at the release, and at slow and 242.1875 MHz the swing then drifted by 2.4% between 4 and 11 ns, over the 1% the measurement allows. The run now starts from a 30 mV split, as the tank runs do.
+
 Lock window
 -----------
 

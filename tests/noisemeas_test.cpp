@@ -99,6 +99,13 @@ static void impulse_sensitivity()
         bunched.push_back(3e-9 + k * 6 * period);
     auto clumped = extract_isf(kicked(bunched, shape, bunched.back() + 8 * period), bunched, settings);
     throws([&] { check_spread(clumped); }, "isf: kicks all at one phase fail the spread check");
+
+    // the bench's schedule made for a period 0.3% short of the oscillator's, as the tank law gave at slow
+    std::vector<double> off;
+    for (int k = 0; k < 20; ++k)
+        off.push_back(3e-9 + k * (6 + 1.0 / 20) * period * 0.997);
+    auto slipped = extract_isf(kicked(off, shape, off.back() + 8 * period), off, settings);
+    throws([&] { check_spread(slipped); }, "isf: kicks scheduled on a period 0.3% off leave a gap");
 }
 
 static void tables_and_bias()

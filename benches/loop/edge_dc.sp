@@ -54,64 +54,64 @@ xpfd_dn_vco pfd_dn_vco pfd_dn_vco 0 0 sg13_lv_nmos w=8u l=0.5u
 cw_pfd_dn_ib pfd_dn_ib 0 10f $ wire
 cw_pfd_dn pfd_dn_dn 0 4f $ wire
 
-* stage conv_a2: the converter's inverter after a1, into the first TSPC stage
-vconv_a2 xconv_a2.a1 0 {conv_a2}
-xconv_a2 conv_cm conv_cm conv_a2_c2 vdd 0 cml2cmos
-xconv_a2_load conv_a2_c2 conv_a2_c4 vdd 0 tspc_div2
-cw_conv_a2 conv_a2_c2 0 3f $ wire
+* stage fbdiv_conv_a2: the converter's inverter after a1, into the first TSPC stage
+vfbdiv_conv_a2 xfbdiv_conv_a2.a1 0 {fbdiv_conv_a2}
+xfbdiv_conv_a2 conv_cm conv_cm fbdiv_conv_a2_c2 vdd 0 cml2cmos
+xfbdiv_conv_a2_load fbdiv_conv_a2_c2 fbdiv_conv_a2_c4 vdd 0 tspc_div2
+cw_conv_a2 fbdiv_conv_a2_c2 0 3f $ wire
 
-* stage conv_a3: the converter's inverter after a2, into the first TSPC stage
-vconv_a3 xconv_a3.a2 0 {conv_a3}
-xconv_a3 conv_cm conv_cm conv_a3_c2 vdd 0 cml2cmos
-xconv_a3_load conv_a3_c2 conv_a3_c4 vdd 0 tspc_div2
-cw_conv_a3 conv_a3_c2 0 3f $ wire
+* stage fbdiv_conv_a3: the converter's inverter after a2, into the first TSPC stage
+vfbdiv_conv_a3 xfbdiv_conv_a3.a2 0 {fbdiv_conv_a3}
+xfbdiv_conv_a3 conv_cm conv_cm fbdiv_conv_a3_c2 vdd 0 cml2cmos
+xfbdiv_conv_a3_load fbdiv_conv_a3_c2 fbdiv_conv_a3_c4 vdd 0 tspc_div2
+cw_conv_a3 fbdiv_conv_a3_c2 0 3f $ wire
 
-* stage conv_a4: the converter's inverter after a3, into the first TSPC stage
-vconv_a4 xconv_a4.a3 0 {conv_a4}
-xconv_a4 conv_cm conv_cm conv_a4_c2 vdd 0 cml2cmos
-xconv_a4_load conv_a4_c2 conv_a4_c4 vdd 0 tspc_div2
-cw_conv_a4 conv_a4_c2 0 3f $ wire
+* stage fbdiv_conv_a4: the converter's inverter after a3, into the first TSPC stage
+vfbdiv_conv_a4 xfbdiv_conv_a4.a3 0 {fbdiv_conv_a4}
+xfbdiv_conv_a4 conv_cm conv_cm fbdiv_conv_a4_c2 vdd 0 cml2cmos
+xfbdiv_conv_a4_load fbdiv_conv_a4_c2 fbdiv_conv_a4_c4 vdd 0 tspc_div2
+cw_conv_a4 fbdiv_conv_a4_c2 0 3f $ wire
 
-* stage conv_out: the converter's inverter after a4, into the first TSPC stage
-vconv_out xconv_out.a4 0 {conv_out}
-xconv_out conv_cm conv_cm conv_out_c2 vdd 0 cml2cmos
-xconv_out_load conv_out_c2 conv_out_c4 vdd 0 tspc_div2
-cw_conv_out conv_out_c2 0 3f $ wire
+* stage fbdiv_conv_out: the converter's inverter after a4, into the first TSPC stage
+vfbdiv_conv_out xfbdiv_conv_out.a4 0 {fbdiv_conv_out}
+xfbdiv_conv_out conv_cm conv_cm fbdiv_conv_out_c2 vdd 0 cml2cmos
+xfbdiv_conv_out_load fbdiv_conv_out_c2 fbdiv_conv_out_c4 vdd 0 tspc_div2
+cw_conv_out fbdiv_conv_out_c2 0 3f $ wire
 
-* stage tspc1: output inverter of TSPC stage 1, clock held low, into the next stage's clock pin
-vtspc1 xtspc1.q 0 {tspc1}
-xtspc1 low tspc1_out vdd 0 tspc_div2
-xtspc1_load tspc1_out tspc1_next vdd 0 tspc_div2
-cw_tspc1 tspc1_out 0 4f $ wire
+* stage fbdiv_tspc1: output inverter of TSPC stage 1, clock held low, into the next stage's clock pin
+vfbdiv_tspc1 xfbdiv_tspc1.q 0 {fbdiv_tspc1}
+xfbdiv_tspc1 low fbdiv_tspc1_out vdd 0 tspc_div2
+xfbdiv_tspc1_load fbdiv_tspc1_out fbdiv_tspc1_next vdd 0 tspc_div2
+cw_tspc1 fbdiv_tspc1_out 0 4f $ wire
 
-* stage tspc2: output inverter of TSPC stage 2, clock held low, into the next stage's clock pin
-vtspc2 xtspc2.q 0 {tspc2}
-xtspc2 low tspc2_out vdd 0 tspc_div2
-xtspc2_load tspc2_out tspc2_next vdd 0 tspc_div2
-cw_tspc2 tspc2_out 0 2f $ wire
+* stage fbdiv_tspc2: output inverter of TSPC stage 2, clock held low, into the next stage's clock pin
+vfbdiv_tspc2 xfbdiv_tspc2.q 0 {fbdiv_tspc2}
+xfbdiv_tspc2 low fbdiv_tspc2_out vdd 0 tspc_div2
+xfbdiv_tspc2_load fbdiv_tspc2_out fbdiv_tspc2_next vdd 0 tspc_div2
+cw_tspc2 fbdiv_tspc2_out 0 2f $ wire
 
-* stage tspc3: output inverter of TSPC stage 3, clock held low, into the next stage's clock pin
-vtspc3 xtspc3.q 0 {tspc3}
-xtspc3 low tspc3_out vdd 0 tspc_div2
-xtspc3_load tspc3_out tspc3_next vdd 0 tspc_div2
-cw_tspc3 tspc3_out 0 2f $ wire
+* stage fbdiv_tspc3: output inverter of TSPC stage 3, clock held low, into the next stage's clock pin
+vfbdiv_tspc3 xfbdiv_tspc3.q 0 {fbdiv_tspc3}
+xfbdiv_tspc3 low fbdiv_tspc3_out vdd 0 tspc_div2
+xfbdiv_tspc3_load fbdiv_tspc3_out fbdiv_tspc3_next vdd 0 tspc_div2
+cw_tspc3 fbdiv_tspc3_out 0 2f $ wire
 
-* stage tspc4: output inverter of TSPC stage 4, clock held low, into the fb driver
-vtspc4 xtspc4.q 0 {tspc4}
-xtspc4 low tspc4_out vdd 0 tspc_div2
-xtspc4_load tspc4_out tspc4_fb vdd 0 tspc_div8_driver
-ctspc4_fb tspc4_fb 0 20f
+* stage fbdiv_tspc4: output inverter of TSPC stage 4, clock held low, into the fb driver
+vfbdiv_tspc4 xfbdiv_tspc4.q 0 {fbdiv_tspc4}
+xfbdiv_tspc4 low fbdiv_tspc4_out vdd 0 tspc_div2
+xfbdiv_tspc4_load fbdiv_tspc4_out fbdiv_tspc4_fb vdd 0 tspc_div8_driver
+ctspc4_fb fbdiv_tspc4_fb 0 20f
 
-* stage driver_in: the fb driver's first inverter
-vdriver_in driver_in_x 0 {driver_in}
-xdriver_in driver_in_x driver_in_fb vdd 0 tspc_div8_driver
-xdriver_in_ff q3 qn3 driver_in_fb qn3 vdd vdd 0 sg13g2_dfrbp_1
-xdriver_in_div4 driver_in_fb driver_in_fb4 vdd vdd 0 div4
-cw_driver_in driver_in_fb 0 12f $ wire
+* stage fbdiv_driver_in: the fb driver's first inverter
+vfbdiv_driver_in fbdiv_driver_in_x 0 {fbdiv_driver_in}
+xfbdiv_driver_in fbdiv_driver_in_x fbdiv_driver_in_fb vdd 0 tspc_div8_driver
+xfbdiv_driver_in_ff q3 qn3 fbdiv_driver_in_fb qn3 vdd vdd 0 sg13g2_dfrbp_1
+xfbdiv_driver_in_div4 fbdiv_driver_in_fb fbdiv_driver_in_fb4 vdd vdd 0 div4
+cw_driver_in fbdiv_driver_in_fb 0 12f $ wire
 
-* stage driver_out: its output inverter, into a detector flop, div4 and the wire
-vdriver_out xdriver_out.nb 0 {driver_out}
-xdriver_out low driver_out_fb vdd 0 tspc_div8_driver
-xdriver_out_ff q4 qn4 driver_out_fb qn4 vdd vdd 0 sg13g2_dfrbp_1
-xdriver_out_div4 driver_out_fb driver_out_fb4 vdd vdd 0 div4
-cw_driver_out driver_out_fb 0 12f $ wire
+* stage fbdiv_driver_out: its output inverter, into a detector flop, div4 and the wire
+vfbdiv_driver_out xfbdiv_driver_out.nb 0 {fbdiv_driver_out}
+xfbdiv_driver_out low fbdiv_driver_out_fb vdd 0 tspc_div8_driver
+xfbdiv_driver_out_ff q4 qn4 fbdiv_driver_out_fb qn4 vdd vdd 0 sg13g2_dfrbp_1
+xfbdiv_driver_out_div4 fbdiv_driver_out_fb fbdiv_driver_out_fb4 vdd vdd 0 div4
+cw_driver_out fbdiv_driver_out_fb 0 12f $ wire

@@ -35,9 +35,11 @@ cw_ib_cml ib_cml 0 10f $ wire
 cw_ib_buf ib_buf 0 10f $ wire
 cw_ib_vco ib_vco 0 10f $ wire
 
-* The gates start at their oscillating average and the tank split by most of its swing, so the
-* kicks can start after a few ns.
+* The gates start at their oscillating average and the tank from a small split about its common
+* mode. A split held through the operating point drives split/R through the coil's 4 ohm winding,
+* which rings the tank to about ten times the split at the release, so 60 mV starts it near its
+* final swing. A split of 0.5 V rang it to 2.6 V and left the swing drifting by 2% over 20 ns at slow.
 .ic v(xvco.xvaractor.gate_p)={vc} v(xvco.xvaractor.gate_n)={vc}
-.ic v(outp)={tank_cm+0.25} v(outn)={tank_cm-0.25}
+.ic v(outp)={tank_cm+0.03} v(outn)={tank_cm-0.03}
 
 .options method=trap
