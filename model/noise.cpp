@@ -302,7 +302,10 @@ NoiseParameters parse_noise_parameters(const std::string &text, const std::strin
             throw Failure(source + ": key '" + key + "' takes one number, not negative");
         return values[0];
     };
-    noise.temperature = single("temperature_c") + 273.15;
+    auto celsius = take("temperature_c");
+    if (celsius.size() != 1 || !(celsius[0] > -273.15))
+        throw Failure(source + ": key 'temperature_c' takes one temperature above absolute zero");
+    noise.temperature = celsius[0] + 273.15;
     noise.oscillator_white = single("oscillator_white");
     noise.oscillator_flicker = single("oscillator_flicker");
     if (!(noise.oscillator_white > 0))

@@ -179,6 +179,12 @@ static void measured_sources()
     check(sources[4].entry == Entry::reference && sources[1].entry == Entry::vctrl && sources[3].entry == Entry::gate,
           "loop sources: each at its own entry");
 
+    std::string cold = text;
+    cold.replace(cold.find("27"), 2, "-40");
+    near(parse_noise_parameters(cold, "cold").temperature, 233.15, 1e-9, "noise parameters: -40 C is 233.15 K");
+    std::string colder = text;
+    colder.replace(colder.find("27"), 2, "-300");
+    throws<Failure>([&] { parse_noise_parameters(colder, "colder"); }, "noise parameters: below absolute zero fails");
     throws<Failure>([&] { parse_noise_parameters(std::string(text) + "extra 1\n", "text"); }, "noise parameters: an unknown key fails");
     throws<Failure>([&] { parse_noise_parameters(std::string(text) + "temperature_c 30\n", "text"); }, "noise parameters: a key twice fails");
     throws<Failure>([&] { parse_noise_parameters("temperature_c 27\n", "text"); }, "noise parameters: missing keys fail");

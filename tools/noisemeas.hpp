@@ -1,5 +1,4 @@
-// Noise measurements for the jitter estimate: the oscillator's impulse sensitivity from a kicked
-// run, its phase noise from .noise at the cycle's bias points, and device spectra and edge slopes
+// Noise measurements for the jitter estimate
 #pragma once
 
 #include <algorithm>
