@@ -15,12 +15,13 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
-The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 3224df3, which took 3082 s and exited 0. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN, with every row met except those in `signoff/pending` and all three planted faults caught. Where a figure is quoted from a `signoff sim` run instead, the text says so. After that run the first divider and its converter were mended for the tank's low swing at code 31 (`doc/failures.rst`, First divider idle at slow on code 31). The rows startup_divider and fbdiv_range quote `signoff sim` runs on the mended divider; the other figures are still those of 3224df3, and the divider's change moves the tank's load, the divider's delay and power a little. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The rows that need the jitter estimate and the logic's flow are open, with their reasons, in `signoff/pending`, and so are pump_charge at every corner and model_agreement at tt and slow.
+The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 3224df3, which took 3082 s and exited 0. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN, with every row met except those in `signoff/pending` and all three planted faults caught. Where a figure is quoted from a `signoff sim` run instead, the text says so. After that run the first divider and its converter were mended for the tank's low swing at code 31 (`doc/failures.rst`, First divider idle at slow on code 31). The rows startup_divider and fbdiv_range quote `signoff sim` runs on the mended divider; the other figures are still those of 3224df3, and the divider's change moves the tank's load, the divider's delay and power a little. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The jitter rows are quoted from `signoff sim` runs of bench model made after that CI run (see Jitter estimate). The rows that need the logic's flow are open, with their reasons, in `signoff/pending`, and so are pump_charge at every corner and model_agreement at tt and slow.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
 | loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.33 (250 MHz), 4.01 (242.19 MHz) | 4.55, 4.09 | 3.63, 3.61 | model |
 | phase_margin (deg) | at least 50 | 56.7, 57.9 | 52.8, 55.1 | 60.5, 60.4 | model |
+| jitter, jitter_stretch: random jitter from 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise (ps) | at most 1.5 (stretch 1.2) | 0.348 (250 MHz), 0.346 (242.19 MHz) | 0.429, 0.432 (printed) | 0.348, 0.338 (printed) | extracted bank, model (signoff sim) |
 | lock_time: cold start to lock, band search included (us) | at most 110 | | 86.7 (250 MHz), 89.5 (242.19 MHz) | | model |
 | lock_start: signed phase error at the first compared edge after the step (ps) | at least 100 | 146.2 | 144.9 | 146.5 | loop (settling run) |
 | offset of the settling run at the step (MHz), run and model, printed | | 2.23 and 0.00, 2.49 and 0.02 | 2.83 and -0.02 | 1.44 and -0.00 | loop (settling run) and model |
@@ -174,7 +175,7 @@ The model (`model/`) is event driven: reference and feedback edges, pump on and 
 | lock_window threshold | `benches/lock_window.sp` |
 | vpreset taps and their resistance | `benches/loop/preset.sp` |
 
-The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same MHz/V at every code. The network is fitted to the measured admittance as C0 and up to three series R-C branches, and the linear analysis uses the measured samples directly. The varactor's gates see vctrl through their 8 kohm feed, so the oscillator follows a single pole fitted to the measured v(gate)/v(vctrl) (34 MHz at slow, 40 MHz at tt and 48 MHz at fast), and the open-loop gain carries the measured transfer itself. The pump delivers its DC current times the share of its charge that bench pump measures at that vctrl, interpolated between the three points. The open-loop gain is (Icp s/2π) Z(jω) H(jω) 2π|Kvco| / (jω N), with s the charge share and H the feed's transfer, and a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law. A known RC feed must lower the open-loop phase by atan(f/fp) within 0.05 deg at 1 to 15 MHz, and the oscillator must lag a vctrl step by the feed's time constant. An 80% charge share must act as a pump 0.8 times as strong.
+The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same MHz/V at every code. The network is fitted to the measured admittance as C0 and up to three series R-C branches, and the linear analysis uses the measured samples directly. The varactor's gates see vctrl through their 8 kohm feed, so the oscillator follows a single pole fitted to the measured v(gate)/v(vctrl) (34 MHz at slow, 40 MHz at tt and 48 MHz at fast), and the open-loop gain carries the measured transfer itself. The pump delivers its DC current times the share of its charge that bench pump measures at that vctrl, interpolated between the three points. The open-loop gain is (Icp s/2π) Z(jω) H(jω) 2π|Kvco| / (jω N), with s the charge share and H the feed's transfer, and a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks, and the same loop shapes the noise of the jitter estimate. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law. A known RC feed must lower the open-loop phase by atan(f/fp) within 0.05 deg at 1 to 15 MHz, and the oscillator must lag a vctrl step by the feed's time constant. An 80% charge share must act as a pump 0.8 times as strong.
 
 ## The loop bench
 
@@ -234,6 +235,60 @@ Each shortened measurement was checked against its long form on the sources of d
 - pump: the charge run stops at 36.5 ns, half a nanosecond after the 30 ns window that `tools/pumpmeas` reads, in place of 38 ns. Its figures are the long run's (80.2, 62.2 and 82.9% at worst).
 - cp: the DC sweeps stay in cp, and the transients move to cp_lock, so the eight mismatch samples no longer run the transient. At tt every figure of both benches equals the single deck's, and the worst sample is 1.29036% as before.
 - Not shortened: vco_bands, vco_drift and the tank runs of the model and loop benches, which read the oscillator after its swing has settled (see "Frequency measured too early" in the failure notes).
+
+## Jitter estimate
+
+Random jitter is estimated by bench `model` at every corner and both references. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate from simulated sensitivities and device noise, never the jitter of a run. Block runs give each source's noise density, and `model jitter` shapes each density by the linear loop at the lock point of the model's cold start (the loop behind loop_bandwidth and phase_margin) and integrates the output phase from 10 kHz to 100 MHz on a log grid (`model/noise.cpp`). The reference source is taken as noiseless. For the datasheet the bench also prints jitter_floor_ps, the same estimate with a flat -150 dBc/Hz floor on the reference, which judges no row.
+
+| Source | Measured by | Enters the loop |
+|---|---|---|
+| oscillator | 20 differential kicks of 4 fC spread over one cycle in one transient (`benches/loop/isf.sp`, trap at 200 steps a period), at the tank's pick of band and vctrl on the bias block and real loads, and `.noise` of the currents into the tank's nodes with both nodes held at 24 points of the cycle (`benches/loop/osc_noise.sp`) | free-running phase, through 1/(1+G) |
+| pump | `.noise` of its output current with both switches on at the same vctrl (`benches/loop/pump_noise.sp`), weighted by the detector's reset pulse over the reference period | current into vctrl, through Z H 2π Kvco/jω and 1/(1+G) |
+| filter R | 4kTR of the largest R-C branch of the network fitted to the measured vctrl admittance, in series with its C | current into vctrl |
+| varactor gates | `.noise` of the gates' mean against the varactors' shared channel, with the tank at its common mode and vctrl held (feed resistors, channel follower) | 2π Kvco/jω and 1/(1+G) |
+| reference buffer, detector, feedback divider | 14 inverting stages on the edges' paths, each with its input held where its output crosses vdd/2 (`benches/loop/edge_dc.sp`), its output noise over its slope in a transient of the three blocks (`benches/loop/edges.sp`), read once a reference period with every band of the noise folded in | reference phase, through N G/(1+G) |
+
+The oscillator's phase noise follows Hajimiri and Lee. The kicked run gives g(φ), the phase shift per coulomb of a kick from outn into outp, fitted over all crossings at once together with the oscillator's slow drift (`tools/noisemeas`). The white part is S(f) = mean over φ of g(φ)² S_d(φ), over (2πf)², where S_d is the density of (i_p - i_n)/2 at the oscillation frequency from the kit's device noise at each bias point. For flicker we take each MOS device's flicker current at 10 kHz, sign its differential part over the cycle from the correlation of the two nodes, weight it by g and average it, which is the up-conversion through the mean of the weighted sensitivity, and take it as 1/f. The kicks are differential because a single-ended kick moves the varactor gates, which take their feed's 4 ns to settle (see `doc/failures.rst`, Noise estimate), so the common-mode sensitivity is left out. Weighting the pump by its on-time is exact for its white noise and an upper bound for its flicker.
+
+Three parts of the blocks are not in the estimate. The clocked nodes inside the detector's flip-flops and the TSPC stages and the first divider's latches have no DC bias that holds them at a crossing, so only their output inverters are in. The first divider's own noise into the tank is left out, because the held tank gives its latches no operating point. The oscillator's common-mode sensitivity is left out as above.
+
+The estimate by source at tt and 250 MHz, from `signoff sim signoff/pll.toml model --corner tt` (schematic blocks, the bank from its extraction), at the cold start's lock code 13 and vctrl 0.622 V, where the loop's bandwidth is 4.31 MHz:
+
+| Source | rms (ps) | share of the variance (%) |
+|---|---|---|
+| oscillator | 0.191 | 30.3 |
+| pump, on for the reset pulse | 0.202 | 33.6 |
+| filter R | 0.039 | 1.3 |
+| varactor gates (feed resistors, channel follower) | 0.093 | 7.1 |
+| reference buffer, 2 stages | 0.069 | 4.0 |
+| detector, the drivers of upb and dn | 0.080 | 5.3 |
+| feedback divider, 10 stages | 0.149 | 18.5 |
+| total | 0.348 | 100 |
+| with a -150 dBc/Hz reference floor (jitter_floor_ps) | 0.359 | |
+
+Closed-loop phase noise at the output by source, same run (dBc/Hz):
+
+| Source | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
+|---|---|---|---|---|---|
+| total | -90.7 | -100.3 | -105.3 | -117.1 | -148.1 |
+| oscillator | -124.5 | -114.5 | -109.4 | -121.5 | -148.3 |
+| pump | -94.5 | -104.2 | -111.2 | -121.1 | -164.8 |
+| varactor gates | -141.5 | -127.6 | -115.1 | -129.6 | -162.8 |
+| filter R | -161.6 | -141.7 | -126.8 | -132.4 | -178.0 |
+
+Free running, the same oscillator reads -96.1 dBc/Hz at 1 MHz and -124.5 dBc/Hz at 10 MHz, and its flicker meets its white noise near 19 MHz. Of the white part the core holds 78%, the coil 15%, the varactor 4% and the bank 3%. The flicker comes from the tail current, 65% of it from the bias block and 35% from the core's tail mirror. The pair commutes it into the tank, and the measured sensitivity peaks about 30 degrees before the rising zero crossing of v(outp) - v(outn), so part of it lies in phase with the commuted current. That corner moves with code and corner (3 MHz at slow on code 15, 30 MHz at fast on code 10), and the loop takes most of it out below its bandwidth.
+
+| Corner | jitter_ps, 250 / 242.1875 MHz | jitter_floor_ps | lock code | kicked code |
+|---|---|---|---|---|
+| tt | 0.348 / 0.346 | 0.359 / 0.357 | 13 / 19 | 13 / 19 |
+| slow | 0.429 / 0.432 | 0.439 / 0.441 | 15 / 20 | 15 / 19 |
+| fast | 0.348 / 0.338 | 0.358 / 0.348 | 10 / 16 | 10 / 17 |
+
+The rows jitter and jitter_stretch judge tt alone, against 1.5 and 1.2 ps, and both hold at both references. The plan budgeted 0.35 ps for the oscillator, 0.30 for the pump and filter R and 0.30 for the detector, dividers and reference buffer, 0.55 ps in all. The kicked run takes the tank's pick, which can differ by one code from the cold start's lock code (slow and fast at 242.1875 MHz), and the loop is taken at the lock code.
+
+The estimate's code has known-answer tests (`tests/noise_test.cpp`, `tests/noisemeas_test.cpp`). White phase noise must integrate to its closed form, and a white source on each entry through a first-order loop to its own closed form, so a swapped transfer or a factor of 2 fails them. The pump's on-time, the filter R, edge noise folded from a known band and the sensitivity fit on a synthetic oscillator with a drifting frequency and known shifts are checked the same way, and so is a commuted flicker current, which must add under a cosine sensitivity and cancel under a sine.
+
+The new runs take about 6 CPU-minutes a corner over both references (signoff sim with an empty cache, one ngspice run a reference at a time). Each reference takes 122 to 137 s for the kicked run, 8 to 10 s for the run that gives its period and 8 s for the 96 noise analyses of the held tank. Each corner takes 45 to 60 s for the edges' transient and 14 to 20 s for the pump and the 28 stage runs, which both references share. The runs are kept in `build/loopcache` like the other block runs. The kicked runs start once the tank runs have picked the lock code, so they add about 2.5 minutes to the bench's wall time.
 
 ## Blocks
 
@@ -315,7 +370,8 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 
 ## Open items
 
-- The rows that need the jitter estimate and the logic's flow are open, with their reasons, in `signoff/pending`.
+- The rows that need the logic's flow are open, with their reasons, in `signoff/pending`.
+- The jitter estimate leaves out the clocked nodes inside the detector's flip-flops, the TSPC stages and the first divider's latches (only their output inverters are in), the first divider's own noise into the tank and the oscillator's common-mode sensitivity. It takes the pump's flicker over its on-time, an upper bound.
 - pump_charge is 80.3% at tt, 62.2% at slow and 83.0% at fast against 90%. At the ends of the control range the pump's sources leave saturation, and at fast their drain capacitance on the switched tails takes the rest. Three attempts and the charge accounting are in `doc/failures.rst`. The model takes the measured share, so the loop rows are judged with the charge the pump delivers.
 - model_agreement is 23.1% at tt and 22.3% at slow against 20% (19.0% at fast, 20.1% at tt on 242.1875 MHz). The settling run's tail follows the model, and the difference is the model's faster correction in the first 20 cycles after the step. The pump's turn-on lifts vctrl within a nanosecond, which the model does not hold, so the settling run is 1.4 to 2.8 MHz off at the step while the model is on target.
 - CI took 51.4 minutes, over the specification's aim of 30 and the plan's budget of 50 (see CI time).
@@ -338,7 +394,7 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 | `model/` | the event-driven loop model around the Verilated logic, and the logic bench's cases |
 | `benches/` | block benches, the band, drift, stress, start-up, buffer and bank-step benches, the pump's charge and spur script (`benches/pump/`), the model and loop script (`benches/loop/`), the logic bench and the behavioural stand-ins used to close the loop first |
 | `layout/` | the bank's klayout.db script and its PNG generator |
-| `tools/` | measurement code in C++ (`loopmeas`, `loopparams`, `bandmeas`, `benchmeas`, `driftmeas`, `pumpmeas`, `spurmeas`, `banknoise`, `bankstep`, `dutymeas`, `stressmeas`, `startmeas`), the finger join of the extracted bank (`fingermerge`), `setup` |
+| `tools/` | measurement code in C++ (`loopmeas`, `loopparams`, `bandmeas`, `benchmeas`, `driftmeas`, `pumpmeas`, `spurmeas`, `banknoise`, `bankstep`, `dutymeas`, `stressmeas`, `startmeas`, `noisemeas`), the finger join of the extracted bank (`fingermerge`), `setup` |
 | `tests/` | tests of the measurement code, the model and the scripts, own inputs in `tests/cases/`, the Icarus reset test in `tests/logic/`, planted faults in `tests/faults/` |
 | `signoff/` | `pll.toml` and `bank.toml`, the locked `pll.limits.toml` and `bank.limits.toml`, and the open items in `pending` |
 | `doc/` | design review table, design failures, the plots with their generator `plots.py`, and the bank's PNG |
