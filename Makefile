@@ -8,7 +8,7 @@ SIGNOFF := signoff
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-all: build/gds/bank.gds build/extracted/bank_joined.spice $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/dutymeas $(BIN)/stressmeas $(BIN)/bankstep $(BIN)/startmeas $(BIN)/spurmeas $(BIN)/fingermerge $(BIN)/flowmeas $(BIN)/model
+all: build/gds/bank.gds build/extracted/bank_joined.spice $(BIN)/loopmeas $(BIN)/bandmeas $(BIN)/driftmeas $(BIN)/benchmeas $(BIN)/pumpmeas $(BIN)/banknoise $(BIN)/loopparams $(BIN)/dutymeas $(BIN)/stressmeas $(BIN)/bankstep $(BIN)/startmeas $(BIN)/spurmeas $(BIN)/fingermerge $(BIN)/flowmeas $(BIN)/model $(BIN)/noisemeas
 
 # bank layout from IHP's PCells
 build/gds/bank.gds: layout/bank.py
@@ -84,13 +84,17 @@ $(BIN)/flowmeas: tools/flowmeas.cpp tools/flowmeas.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
+$(BIN)/noisemeas: tools/noisemeas.cpp tools/noisemeas.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
 $(BIN)/spurmeas_test: tools/pumpmeas.hpp
 
 $(BIN)/%_test: tests/%_test.cpp tools/%.hpp tests/check.hpp
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/dutymeas_test $(BIN)/stressmeas_test $(BIN)/bankstep_test $(BIN)/startmeas_test $(BIN)/spurmeas_test $(BIN)/fingermerge_test $(BIN)/flowmeas_test $(BIN)/model_test
+test: all $(BIN)/loopmeas_test $(BIN)/bandmeas_test $(BIN)/driftmeas_test $(BIN)/benchmeas_test $(BIN)/pumpmeas_test $(BIN)/banknoise_test $(BIN)/loopparams_test $(BIN)/dutymeas_test $(BIN)/stressmeas_test $(BIN)/bankstep_test $(BIN)/startmeas_test $(BIN)/spurmeas_test $(BIN)/fingermerge_test $(BIN)/flowmeas_test $(BIN)/model_test $(BIN)/noisemeas_test $(BIN)/noise_test
 	tests/run
 
 # logic: Verilator lint, a Yosys read with a latch check, and the Icarus reset test
@@ -138,7 +142,7 @@ LOGIC_SV ?= $(wildcard rtl/*.sv)
 LOGIC_DIR := build/obj_logic
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
 MODEL_HEADERS := $(wildcard model/*.hpp)
-MODEL_OBJECTS := $(patsubst %,build/obj_model/%.o,parameters tank network linear logic loop)
+MODEL_OBJECTS := $(patsubst %,build/obj_model/%.o,parameters tank network linear noise logic loop)
 MODEL_FLAGS := $(CXXFLAGS) -Imodel -I$(LOGIC_DIR) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 LOGIC_LIBS := $(LOGIC_DIR)/libVpll_logic.a $(LOGIC_DIR)/libverilated.a -pthread
 
@@ -158,6 +162,10 @@ $(BIN)/model: build/obj_model/main.o $(MODEL_OBJECTS)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(LOGIC_LIBS)
 
 $(BIN)/model_test: tests/model_test.cpp tests/check.hpp $(MODEL_OBJECTS)
+	@mkdir -p $(BIN)
+	$(CXX) $(MODEL_FLAGS) -o $@ $< $(MODEL_OBJECTS) $(LOGIC_LIBS)
+
+$(BIN)/noise_test: tests/noise_test.cpp tests/check.hpp $(MODEL_OBJECTS)
 	@mkdir -p $(BIN)
 	$(CXX) $(MODEL_FLAGS) -o $@ $< $(MODEL_OBJECTS) $(LOGIC_LIBS)
 
