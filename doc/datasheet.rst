@@ -90,7 +90,7 @@ band_overlap, adjacent codes (%)              at least 30   65.9                
 band_order, smallest step (MHz)               at least 0    36.5                         42.8                         32.9                         extracted, vco_bands
 loop_bandwidth (MHz), 242.19 / 250 MHz        3 to 6        4.01 / 4.31                  4.08 / 4.53                  3.60 / 3.61                  model
 phase_margin (deg), 242.19 / 250 MHz          at least 50   57.9 / 56.8                  55.1 / 52.9                  60.1 / 60.2                  model
-jitter, 10 kHz to 100 MHz (ps rms)            at most 1.5   see Jitter                                                                              model estimate
+jitter, 10 kHz to 100 MHz (ps rms)            at most 1.5   0.348 / 0.346                                                                          model estimate, see Jitter
 lock_time, cold start (us)                    at most 110                                89.5 / 90.8                                               model
 ref_spur (dBc), 242.19 / 250 MHz              at most -40                                -64.0 / -62.0                                             schematic pump, Kvco extracted
 duty_cycle, 20 mismatch samples (%)           47 to 53                                   49.82 to 50.22                                            extracted, buffer
@@ -125,7 +125,31 @@ At tt, from the block benches: vco_core 2.2 mW, cmldiv2 with cml2cmos 4.6 mW (fb
 Jitter
 ------
 
-The jitter estimate is not part of this issue's landed runs yet, so no figure is given here.
+Random jitter from 10 kHz to 100 MHz is an estimate from simulated sensitivities and device noise: the oscillator's impulse sensitivity from 20 kicks in one transient with `.noise` at 24 bias points of its cycle, the pump's current noise over its on-time, the filter resistor, and the output noise of every edge stage over its slope, each shaped by the fitted loop. The reference source is noiseless. The figures are from `signoff sim signoff/pll.toml model` on the merged sources (schematic blocks, extracted bank).
+
+====== ================================ ==========================================
+Corner jitter, 250 / 242.19 MHz (ps rms) with a -150 dBc/Hz reference floor (ps rms)
+====== ================================ ==========================================
+tt     0.348 / 0.346                    0.359 / 0.357
+slow   0.429 / 0.432                    0.439 / 0.441
+fast   0.348 / 0.338                    0.358 / 0.348
+====== ================================ ==========================================
+
+By source at tt and 250 MHz:
+
+===================== ======= =============
+Source                ps rms  share of power
+===================== ======= =============
+pump                  0.202   34%
+oscillator            0.191   30%
+feedback divider      0.149   18.5%
+varactor gates        0.093   7%
+detector              0.080   5%
+reference buffer      0.069   4%
+filter resistor       0.039   1%
+===================== ======= =============
+
+The free-running oscillator reads -96.1 dBc/Hz at 1 MHz and -124.5 dBc/Hz at 10 MHz at tt. The estimate leaves out the clocked internal nodes of the detector, the TSPC stages and the first divider's latches (their output inverters are in), the first divider's own noise into the tank and the oscillator's common-mode sensitivity.
 
 Crossings
 ---------
