@@ -1,4 +1,4 @@
-pump: charge per pulse of detector and pump into the real vctrl network, against an ideal pulse of the pump's own current
+pump: small-signal charge share of detector and pump, from a sustained 30 ps error either way into the real vctrl network
 
 * The varactor's tank side is an AC ground behind its coupling capacitors, so its level only
 * sets their starting charge. A later .param (from the loop bench's measured tank) overrides it.
@@ -7,130 +7,113 @@ pump: charge per pulse of detector and pump into the real vctrl network, against
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* reference through 50 ohm with 50 ps edges
-* fb is in phase at t0, which clears the detector's power-up state, then 150 ps late for
-* three reference edges, then in phase again.
+* reference and fb with 50 ps edges, fb held 30 ps late or early from the first edge
 .param fref_mhz=250
-.param tref={1u/fref_mhz} t0=2n
+.param tref={1u/fref_mhz} t0=0.5n fb_error=30p
+.csparam error_s={fb_error}
+.csparam tref_s={tref}
 vclock clock 0 pulse(0 {vdd} {t0} 50p 50p {tref/2-50p} {tref})
-vclock_late clock_late 0 pulse(0 {vdd} {t0+150p} 50p 50p {tref/2-50p} {tref})
-bfb fb_src 0 v = (time > t0 + 0.75*tref && time < t0 + 3.75*tref) ? v(clock_late) : v(clock)
+vfb_late fb_late 0 pulse(0 {vdd} {t0+fb_error} 50p 50p {tref/2-50p} {tref})
+vfb_early fb_early 0 pulse(0 {vdd} {t0-fb_error} 50p 50p {tref/2-50p} {tref})
 
-* ideal pulse shape, 0 to 1 V over exactly 150 ps, aligned with the detector's dn rise
-.param edge=t0+390p
-vshape shape 0 pwl(0 0 {edge+tref} 0 {edge+tref+10p} 1 {edge+tref+150p} 1 {edge+tref+160p} 0
-+ {edge+2*tref} 0 {edge+2*tref+10p} 1 {edge+2*tref+150p} 1 {edge+2*tref+160p} 0
-+ {edge+3*tref} 0 {edge+3*tref+10p} 1 {edge+3*tref+150p} 1 {edge+3*tref+160p} 0)
+* Detector, pump and the vctrl network as at the top level, each with its own bias block.
+* The pump's output comes out through a port, so the bench can read its current.
+.subckt charge_point ref_src fb_src out vctrl tank_cm vdd vss
+rref ref_src ref 50
+rfb fb_src fb 50
+vclear window_clear vss 0
+xbias vdd ib_cp ib_cml ib_buf ib_vco vdd vss bias
+xpfd fb ref up upb dn dnb vdd vss pfd
+xcp up upb dn dnb vdd ib_cp out vdd vss cp
+xlpf vctrl vss lpf
+xpreset vss vss vss vctrl vdd vss vpreset
+xwindow up dn window_clear pulse_long vdd vss lock_window
+xvaractor tank_cm tank_cm vctrl vdd vss varactor
 
-* pump held sinking, for its DC current at each point
-vhold_on hold_on 0 {vdd}
-vhold_off hold_off 0 0
-xbias_hold vdd ib_hold ib_cml_hold ib_buf_hold ib_vco_hold vdd vss bias
-xcp_hold hold_off hold_on hold_on hold_off vdd ib_hold vctrl_hold vdd vss cp
+* other bias outputs into diodes like their consumers'
+xdcml ib_cml ib_cml vss vss sg13_lv_nmos w=4u l=0.5u
+xdbuf ib_buf ib_buf vss vss sg13_lv_nmos w=4u l=0.5u
+xdvco ib_vco ib_vco vss vss sg13_lv_nmos w=8u l=0.5u
+
+* wires between blocks
+cw_ref ref vss 12f $ wire
+cw_fb fb vss 12f $ wire
+cw_up up vss 4f $ wire
+cw_upb upb vss 4f $ wire
+cw_dn dn vss 4f $ wire
+cw_dnb dnb vss 4f $ wire
+cw_pulse_long pulse_long vss 10f $ wire
+cw_vctrl vctrl vss 15f $ wire
+cw_ib_cp ib_cp vss 10f $ wire
+.ends charge_point
+
+vtank tank_cm 0 {tank_cm}
+
+* The deck is read twice. With held=1 it holds only the held pumps and a spare filter, whose DC
+* sweep sets each network's starting point. With held=0 it holds only the six copies for the
+* transient, so neither part is solved with the other.
+.param held=1
+.param mid_late_035=0.35 mid_early_035=0.35 mid_late_060=0.6 mid_early_060=0.6
+.param mid_late_085=0.85 mid_early_085=0.85
+.if (held == 1)
+
+* pumps held on one side each, for their DC currents at each point
 vhold vctrl_hold 0 0.6
-cw_ib_hold ib_hold vss 10f $ wire
-xdcml_hold ib_cml_hold ib_cml_hold vss vss sg13_lv_nmos w=4u l=0.5u
-xdbuf_hold ib_buf_hold ib_buf_hold vss vss sg13_lv_nmos w=4u l=0.5u
-xdvco_hold ib_vco_hold ib_vco_hold vss vss sg13_lv_nmos w=8u l=0.5u
+vsense_sink vctrl_hold out_sink_hold 0
+vsense_source vctrl_hold out_source_hold 0
+xbias_sink vdd ib_sink ib_cml_sink ib_buf_sink ib_vco_sink vdd vss bias
+xcp_sink vss vdd vdd vss vdd ib_sink out_sink_hold vdd vss cp
+xdcml_sink ib_cml_sink ib_cml_sink vss vss sg13_lv_nmos w=4u l=0.5u
+xdbuf_sink ib_buf_sink ib_buf_sink vss vss sg13_lv_nmos w=4u l=0.5u
+xdvco_sink ib_vco_sink ib_vco_sink vss vss sg13_lv_nmos w=8u l=0.5u
+cw_ib_sink ib_sink vss 10f $ wire
+xbias_source vdd ib_source ib_cml_source ib_buf_source ib_vco_source vdd vss bias
+xcp_source vdd vss vss vdd vdd ib_source out_source_hold vdd vss cp
+xdcml_source ib_cml_source ib_cml_source vss vss sg13_lv_nmos w=4u l=0.5u
+xdbuf_source ib_buf_source ib_buf_source vss vss sg13_lv_nmos w=4u l=0.5u
+xdvco_source ib_vco_source ib_vco_source vss vss sg13_lv_nmos w=8u l=0.5u
+cw_ib_source ib_source vss 10f $ wire
 
-* vctrl 0.35 V: detector and pump on transistors, wired as at the top level
-rref_035 clock ref_035 50
-rfb_035 fb_src fb_035 50
-xbias_035 vdd ib_035 ib_cml_035 ib_buf_035 ib_vco_035 vdd vss bias
-xpfd_035 fb_035 ref_035 up_035 upb_035 dn_035 dnb_035 vdd vss pfd
-xcp_035 up_035 upb_035 dn_035 dnb_035 vdd ib_035 out_035 vdd vss cp
-vprobe_035 out_035 vctrl_035 0
-xlpf_035 vctrl_035 vss lpf
-xpreset_035 vss vss vss vctrl_035 vdd vss vpreset
-xvaractor_035 tank_035 tank_035 vctrl_035 vdd vss varactor
-vtank_035 tank_035 0 {tank_cm}
-cw_up_035 up_035 vss 4f $ wire
-cw_upb_035 upb_035 vss 4f $ wire
-cw_dn_035 dn_035 vss 4f $ wire
-cw_dnb_035 dnb_035 vss 4f $ wire
-cw_vctrl_035 vctrl_035 vss 15f $ wire
-cw_ib_035 ib_035 vss 10f $ wire
-xdcml_035 ib_cml_035 ib_cml_035 vss vss sg13_lv_nmos w=4u l=0.5u
-xdbuf_035 ib_buf_035 ib_buf_035 vss vss sg13_lv_nmos w=4u l=0.5u
-xdvco_035 ib_vco_035 ib_vco_035 vss vss sg13_lv_nmos w=8u l=0.5u
+* a spare filter held at DC across its zero resistor, which sets C1's offset
+xlpf_zero zero_top vss lpf
+vzero_top zero_top 0 0.1
+vzero_mid xlpf_zero.mid 0 0
 
-* vctrl 0.35 V: the same network from an ideal pulse, its gain set from the held pump
-gideal_035 ideal_out_035 0 shape 0 1m
-vprobe_ideal_035 ideal_out_035 vctrl_ideal_035 0
-xlpf_ideal_035 vctrl_ideal_035 vss lpf
-xpreset_ideal_035 vss vss vss vctrl_ideal_035 vdd vss vpreset
-xvaractor_ideal_035 tank_ideal_035 tank_ideal_035 vctrl_ideal_035 vdd vss varactor
-vtank_ideal_035 tank_ideal_035 0 {tank_cm}
-cw_vctrl_ideal_035 vctrl_ideal_035 vss 15f $ wire
+.else
+
+* vctrl 0.35 V
+xlate_035 clock fb_late out_late_035 vctrl_late_035 tank_cm vdd vss charge_point
+vprobe_late_035 out_late_035 vctrl_late_035 0
+xearly_035 clock fb_early out_early_035 vctrl_early_035 tank_cm vdd vss charge_point
+vprobe_early_035 out_early_035 vctrl_early_035 0
 
 * vctrl 0.6 V
-rref_060 clock ref_060 50
-rfb_060 fb_src fb_060 50
-xbias_060 vdd ib_060 ib_cml_060 ib_buf_060 ib_vco_060 vdd vss bias
-xpfd_060 fb_060 ref_060 up_060 upb_060 dn_060 dnb_060 vdd vss pfd
-xcp_060 up_060 upb_060 dn_060 dnb_060 vdd ib_060 out_060 vdd vss cp
-vprobe_060 out_060 vctrl_060 0
-xlpf_060 vctrl_060 vss lpf
-xpreset_060 vss vss vss vctrl_060 vdd vss vpreset
-xvaractor_060 tank_060 tank_060 vctrl_060 vdd vss varactor
-vtank_060 tank_060 0 {tank_cm}
-cw_up_060 up_060 vss 4f $ wire
-cw_upb_060 upb_060 vss 4f $ wire
-cw_dn_060 dn_060 vss 4f $ wire
-cw_dnb_060 dnb_060 vss 4f $ wire
-cw_vctrl_060 vctrl_060 vss 15f $ wire
-cw_ib_060 ib_060 vss 10f $ wire
-xdcml_060 ib_cml_060 ib_cml_060 vss vss sg13_lv_nmos w=4u l=0.5u
-xdbuf_060 ib_buf_060 ib_buf_060 vss vss sg13_lv_nmos w=4u l=0.5u
-xdvco_060 ib_vco_060 ib_vco_060 vss vss sg13_lv_nmos w=8u l=0.5u
-
-gideal_060 ideal_out_060 0 shape 0 1m
-vprobe_ideal_060 ideal_out_060 vctrl_ideal_060 0
-xlpf_ideal_060 vctrl_ideal_060 vss lpf
-xpreset_ideal_060 vss vss vss vctrl_ideal_060 vdd vss vpreset
-xvaractor_ideal_060 tank_ideal_060 tank_ideal_060 vctrl_ideal_060 vdd vss varactor
-vtank_ideal_060 tank_ideal_060 0 {tank_cm}
-cw_vctrl_ideal_060 vctrl_ideal_060 vss 15f $ wire
+xlate_060 clock fb_late out_late_060 vctrl_late_060 tank_cm vdd vss charge_point
+vprobe_late_060 out_late_060 vctrl_late_060 0
+xearly_060 clock fb_early out_early_060 vctrl_early_060 tank_cm vdd vss charge_point
+vprobe_early_060 out_early_060 vctrl_early_060 0
 
 * vctrl 0.85 V
-rref_085 clock ref_085 50
-rfb_085 fb_src fb_085 50
-xbias_085 vdd ib_085 ib_cml_085 ib_buf_085 ib_vco_085 vdd vss bias
-xpfd_085 fb_085 ref_085 up_085 upb_085 dn_085 dnb_085 vdd vss pfd
-xcp_085 up_085 upb_085 dn_085 dnb_085 vdd ib_085 out_085 vdd vss cp
-vprobe_085 out_085 vctrl_085 0
-xlpf_085 vctrl_085 vss lpf
-xpreset_085 vss vss vss vctrl_085 vdd vss vpreset
-xvaractor_085 tank_085 tank_085 vctrl_085 vdd vss varactor
-vtank_085 tank_085 0 {tank_cm}
-cw_up_085 up_085 vss 4f $ wire
-cw_upb_085 upb_085 vss 4f $ wire
-cw_dn_085 dn_085 vss 4f $ wire
-cw_dnb_085 dnb_085 vss 4f $ wire
-cw_vctrl_085 vctrl_085 vss 15f $ wire
-cw_ib_085 ib_085 vss 10f $ wire
-xdcml_085 ib_cml_085 ib_cml_085 vss vss sg13_lv_nmos w=4u l=0.5u
-xdbuf_085 ib_buf_085 ib_buf_085 vss vss sg13_lv_nmos w=4u l=0.5u
-xdvco_085 ib_vco_085 ib_vco_085 vss vss sg13_lv_nmos w=8u l=0.5u
+xlate_085 clock fb_late out_late_085 vctrl_late_085 tank_cm vdd vss charge_point
+vprobe_late_085 out_late_085 vctrl_late_085 0
+xearly_085 clock fb_early out_early_085 vctrl_early_085 tank_cm vdd vss charge_point
+vprobe_early_085 out_early_085 vctrl_early_085 0
 
-gideal_085 ideal_out_085 0 shape 0 1m
-vprobe_ideal_085 ideal_out_085 vctrl_ideal_085 0
-xlpf_ideal_085 vctrl_ideal_085 vss lpf
-xpreset_ideal_085 vss vss vss vctrl_ideal_085 vdd vss vpreset
-xvaractor_ideal_085 tank_ideal_085 tank_ideal_085 vctrl_ideal_085 vdd vss varactor
-vtank_ideal_085 tank_ideal_085 0 {tank_cm}
-cw_vctrl_ideal_085 vctrl_ideal_085 vss 15f $ wire
-
-* every network starts at its point, C1 and the varactor gates too
-.ic v(vctrl_035)=0.35 v(xlpf_035.mid)=0.35 v(xvaractor_035.gate_p)=0.35 v(xvaractor_035.gate_n)=0.35
-.ic v(vctrl_ideal_035)=0.35 v(xlpf_ideal_035.mid)=0.35
-.ic v(xvaractor_ideal_035.gate_p)=0.35 v(xvaractor_ideal_035.gate_n)=0.35
-.ic v(vctrl_060)=0.6 v(xlpf_060.mid)=0.6 v(xvaractor_060.gate_p)=0.6 v(xvaractor_060.gate_n)=0.6
-.ic v(vctrl_ideal_060)=0.6 v(xlpf_ideal_060.mid)=0.6
-.ic v(xvaractor_ideal_060.gate_p)=0.6 v(xvaractor_ideal_060.gate_n)=0.6
-.ic v(vctrl_085)=0.85 v(xlpf_085.mid)=0.85 v(xvaractor_085.gate_p)=0.85 v(xvaractor_085.gate_n)=0.85
-.ic v(vctrl_ideal_085)=0.85 v(xlpf_ideal_085.mid)=0.85
-.ic v(xvaractor_ideal_085.gate_p)=0.85 v(xvaractor_ideal_085.gate_n)=0.85
+* Each network starts at its point, except that C1 starts off by the zero resistor's drop at
+* the pump's mean error current. Without that offset vctrl sits about 20 mV from its point.
+.ic v(vctrl_late_035)=0.35 v(xlate_035.xlpf.mid)={mid_late_035}
+.ic v(xlate_035.xvaractor.gate_p)=0.35 v(xlate_035.xvaractor.gate_n)=0.35
+.ic v(vctrl_early_035)=0.35 v(xearly_035.xlpf.mid)={mid_early_035}
+.ic v(xearly_035.xvaractor.gate_p)=0.35 v(xearly_035.xvaractor.gate_n)=0.35
+.ic v(vctrl_late_060)=0.6 v(xlate_060.xlpf.mid)={mid_late_060}
+.ic v(xlate_060.xvaractor.gate_p)=0.6 v(xlate_060.xvaractor.gate_n)=0.6
+.ic v(vctrl_early_060)=0.6 v(xearly_060.xlpf.mid)={mid_early_060}
+.ic v(xearly_060.xvaractor.gate_p)=0.6 v(xearly_060.xvaractor.gate_n)=0.6
+.ic v(vctrl_late_085)=0.85 v(xlate_085.xlpf.mid)={mid_late_085}
+.ic v(xlate_085.xvaractor.gate_p)=0.85 v(xlate_085.xvaractor.gate_n)=0.85
+.ic v(vctrl_early_085)=0.85 v(xearly_085.xlpf.mid)={mid_early_085}
+.ic v(xearly_085.xvaractor.gate_p)=0.85 v(xearly_085.xvaractor.gate_n)=0.85
+.endif
 
 .control
 set num_threads=1
@@ -138,27 +121,44 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* the held pump's sink current at each point sets that point's ideal source
-foreach tag 035 060 085
-  let volts = $tag / 100
-  alter vhold dc = $&volts
-  op
-  let sink = -i(vhold)
-  let sink_ua = sink * 1e6
-  echo "icp_sink_ua_v$tag = $&sink_ua"
-  alter gideal_$tag gain = $&sink
+dc vhold 0.35 0.85 0.25
+let points = length(v(vctrl_hold))
+if points ne 3
+  echo "error: the held pumps' sweep has $&points points, not 3"
 end
+let sink = i(vsense_sink)
+let source = -i(vsense_source)
+let zero_ohm = -0.1 / i(vzero_top)[0]
+echo "zero_ohm = $&zero_ohm"
 
-* The pump sinks, so the ideal source drives current from vctrl to ground as the pump does.
-* pumpmeas reads 30 ns from half a nanosecond before the first ideal pulse (5.9 ns at 250 MHz
-* and 6.0 ns at 242 MHz), so the run stops half a nanosecond after that.
-tran 2p 36.5n 0 10p
+* Each network's C1 offset. The late copy sinks, so its vctrl sits below C1 and C1 starts high.
+* The early copy is the mirror image.
+echo "* DC current of the held pumps (uA)" > pump_dc.txt
+let k = 0
 foreach tag 035 060 085
-  let vctrl = v(vctrl_$tag)
-  let current = i(vprobe_$tag)
-  let vctrl_ideal = v(vctrl_ideal_$tag)
-  let current_ideal = i(vprobe_ideal_$tag)
-  wrdata pump_v{$tag}.txt vctrl current vctrl_ideal current_ideal
+  let volts = v(vctrl_hold)[k]
+  let sink_ua = sink[k] * 1e6
+  let source_ua = source[k] * 1e6
+  echo "sink_ua_v$tag = $&sink_ua" >> pump_dc.txt
+  echo "source_ua_v$tag = $&source_ua" >> pump_dc.txt
+  let mid_late = volts + sink[k] * error_s / tref_s * zero_ohm
+  let mid_early = volts - source[k] * error_s / tref_s * zero_ohm
+  alterparam mid_late_$tag = $&mid_late
+  alterparam mid_early_$tag = $&mid_early
+  let k = k + 1
+end
+alterparam held = 0
+reset
+
+* pumpmeas reads the sixth to eighth reference cycles, which end by 33.6 ns at 242 MHz. A 25 ps
+* step limit read up to 2.7 points high at tt, while 5 ps read within 0.1 point of 10 ps.
+tran 2p 33.8n 0 10p
+foreach tag 035 060 085
+  let vctrl_late = v(vctrl_late_$tag)
+  let current_late = i(vprobe_late_$tag)
+  let vctrl_early = v(vctrl_early_$tag)
+  let current_early = i(vprobe_early_$tag)
+  wrdata pump_v{$tag}.txt clock fb_late fb_early vctrl_late current_late vctrl_early current_early
 end
 .endc
 .end

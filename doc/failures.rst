@@ -157,6 +157,11 @@ Lock offset from runs of two lengths
 Planted pump fault at the edge of the limit
   The first planted fault for the spur row drew the pump's main up source at its replica's size. On the schematic bank it read -38.6 and -38.5 dBc at slow, and on the drawn bank -39.68 dBc at 250 MHz and -38.54 dBc at 242.1875 MHz, 0.3 dB past the -40 dBc limit, so a small move of the oscillator's gain could have left it uncaught. A sink whose length was typed as 1u in place of 4u (about four times the current) gave a lock offset that the spur bench's three secant steps did not reach, so the bench stopped without a figure, and a follower with its inputs swapped read -44.2 dBc and was not caught. The fault now draws the main down source at the replica's size, which reads -36.57 and -36.86 dBc on the drawn bank (signoff sim on patched copies, slow).
 
+Charge share read away from its vctrl
+  Bench pump first read the share from three 150 ps kicks. They pulled the 0.35 V point down to about 0.29 V (0.19 V in the ideal network, which lacks the pump's own capacitance), where the sink has left saturation, and the figure was a large-signal one while the model takes it as the loop's small-signal gain. The bench now holds fb 30 ps late in one copy and 30 ps early in another from the first edge, each copy with its own detector, pump, bias block and vctrl network, and reads the charge per reference cycle over the sixth to eighth cycles. The share is the slope of that charge against the error, over the mean of the held pump's DC source and sink currents, as the model uses it.
+  A sustained 30 ps error puts about 5 uA through the zero resistor, which would leave vctrl about 20 mV from C1. C1 therefore starts off by that drop, from the held pump's current and the resistor read at DC, and pumpmeas fails a point whose vctrl, averaged over the cycles read, is more than 5 mV from its name. The offset takes the whole DC current, so a side that delivers less leaves its vctrl a few mV off its point (3.3 mV at most in the hand runs).
+  The transient's step limit matters here. With 25 ps the share read up to 2.7 points high at tt, and a tighter truncation tolerance with 40 ps still read 0.6 point high, while 5 ps read within 0.1 point of the 10 ps that the bench keeps.
+
 Dividers
 --------
 

@@ -1,4 +1,4 @@
-// Charge per pulse of the pump into the real vctrl network, against an ideal pulse into the same network
+// Small-signal charge share of detector and pump, from the charge per cycle at a sustained error either way
 #pragma once
 
 #include <algorithm>
@@ -94,6 +94,44 @@ inline Table read_table(const std::string &path)
     return read_table(in, path);
 }
 
+// Lines of "name = value", with blank lines and lines starting with '*' skipped
+inline std::map<std::string, double> read_values(std::istream &in, const std::string &source)
+{
+    std::map<std::string, double> values;
+    std::string line;
+    for (size_t number = 1; std::getline(in, line); ++number) {
+        std::istringstream words(line);
+        std::string name, equals, value, extra;
+        if (!(words >> name) || name[0] == '*')
+            continue;
+        std::string where = source + ":" + std::to_string(number);
+        if (!(words >> equals >> value) || equals != "=" || (words >> extra))
+            throw Failure(where + ": expected 'name = value'");
+        if (values.count(name))
+            throw Failure(where + ": " + name + " given twice");
+        values[name] = parse_number(value, where);
+    }
+    return values;
+}
+
+inline std::map<std::string, double> read_values(const std::string &path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw Failure(path + ": cannot open");
+    return read_values(in, path);
+}
+
+// a number with a fixed count of decimals, for messages
+inline std::string fixed(double value, int decimals)
+{
+    std::ostringstream out;
+    out.setf(std::ios::fixed);
+    out.precision(decimals);
+    out << value;
+    return out.str();
+}
+
 inline double at(const std::vector<double> &time, const std::vector<double> &value, double when)
 {
     auto after = std::upper_bound(time.begin(), time.end(), when);
@@ -124,52 +162,111 @@ inline double integral(const std::vector<double> &time, const std::vector<double
     return sum + 0.5 * (end + last_value) * (to - last_time);
 }
 
+// Times where value rises through the middle of its own range, interpolated between points
+inline std::vector<double> rising_edges(const std::vector<double> &time, const std::vector<double> &value)
+{
+    auto [low, high] = std::minmax_element(value.begin(), value.end());
+    double level = (*low + *high) / 2;
+    std::vector<double> edges;
+    if (!(*high > *low))
+        return edges;
+    for (size_t i = 1; i < value.size(); ++i)
+        if (value[i - 1] < level && value[i] >= level)
+            edges.push_back(time[i - 1] + (level - value[i - 1]) / (value[i] - value[i - 1]) * (time[i] - time[i - 1]));
+    return edges;
+}
+
 struct Settings {
-    double window_s = 30e-9;   // from the first kick
-    double lead_s = 0.5e-9;    // the window opens this far ahead of the ideal pulse's first edge
+    int skip_cycles = 5;              // cycles of held error ahead of those read
+    int read_cycles = 3;
+    double vctrl_tolerance_v = 5e-3;  // vctrl's mean over the cycles read against the named point
+    double min_error_span_s = 10e-12; // late against early fb
+    double settle_share = 0.02;       // spread of a copy's cycles read against the two copies' difference
 };
 
-struct Point {
-    double start_s;
-    double charge_c, charge_ideal_c;   // signed, positive into vctrl
-    double area_vs, area_ideal_vs;     // vctrl's signed area against its value at the start
-    double charge_pct, area_pct, pct;  // pct is the smaller of the two
+// One copy of the bench, with fb held at a fixed error
+struct Side {
+    double error_s = 0;                 // fb's edge after the reference's, over the cycles read
+    double charge_c = 0;                // mean per cycle, positive into vctrl
+    double vctrl_v = 0;                 // mean over the cycles read
+    std::vector<double> cycle_charge_c; // each cycle read
 };
 
-// Columns: vctrl and current (pump into the network), vctrl_ideal and current_ideal
-inline Point measure(const Table &table, const Settings &settings = {})
+// Reference cycles are counted from the clock's rising edges, and a cycle runs from one edge to
+// the next, so the pump's pulse, which follows the edge through the detector, lies inside it.
+inline Side side(const Table &table, const std::string &name, const Settings &settings = {})
 {
     const auto &time = table.columns[0];
-    const auto &vctrl = table.column("vctrl"), &current = table.column("current");
-    const auto &vctrl_ideal = table.column("vctrl_ideal"), &current_ideal = table.column("current_ideal");
+    const auto &clock = table.column("clock"), &fb = table.column("fb_" + name);
+    const auto &vctrl = table.column("vctrl_" + name), &current = table.column("current_" + name);
 
-    double peak = 0;
-    for (double value : current_ideal)
-        peak = std::max(peak, std::fabs(value));
-    if (!(peak > 0))
-        throw Failure(table.source + ": the ideal source gives no pulse");
-    size_t first = 0;
-    while (std::fabs(current_ideal[first]) < 0.5 * peak)
-        ++first;
+    auto clock_edges = rising_edges(time, clock), fb_edges = rising_edges(time, fb);
+    size_t needed = settings.skip_cycles + settings.read_cycles + 1;
+    if (clock_edges.size() < needed)
+        throw Failure(table.source + ": " + std::to_string(clock_edges.size()) +
+                      " reference edges, and the cycles read need " + std::to_string(needed));
+    if (fb_edges.empty())
+        throw Failure(table.source + ": fb_" + name + " has no rising edge");
+
+    Side out;
+    double first = clock_edges[settings.skip_cycles], last = clock_edges[needed - 1];
+    for (size_t k = settings.skip_cycles; k + 1 < needed; ++k) {
+        double edge = clock_edges[k];
+        auto nearest = std::min_element(fb_edges.begin(), fb_edges.end(), [edge](double a, double b) {
+            return std::fabs(a - edge) < std::fabs(b - edge);
+        });
+        out.error_s += (*nearest - edge) / settings.read_cycles;
+        out.cycle_charge_c.push_back(integral(time, current, edge, clock_edges[k + 1]));
+        out.charge_c += out.cycle_charge_c.back() / settings.read_cycles;
+    }
+    out.vctrl_v = integral(time, vctrl, first, last) / (last - first);
+    return out;
+}
+
+struct Point {
+    double named_v = 0;
+    Side late, early;
+    double source_a = 0, sink_a = 0;  // the held pump's DC current, each side positive
+    double slope_a = 0;               // charge per cycle against error, less the sign
+    double zero_error_charge_c = 0;   // charge per cycle at no error, from the line through both
+    double pct = 0;                   // slope against the mean of source and sink
+};
+
+// The pump sinks for a late fb, so the charge per cycle falls as the error grows and the share is
+// the negated slope, taken against the mean of the two sides' DC currents as the loop's gain is.
+inline Point measure(const Table &table, double named_v, double source_a, double sink_a, const Settings &settings = {})
+{
+    if (!(source_a > 0) || !(sink_a > 0))
+        throw Failure(table.source + ": the held pump's currents must both be positive");
 
     Point point;
-    point.start_s = time[first] - settings.lead_s;
-    double end = point.start_s + settings.window_s;
-    if (point.start_s < time.front())
-        throw Failure(table.source + ": the ideal pulse comes before the window's lead");
-    if (end > time.back())
-        throw Failure(table.source + ": the trace ends at " + std::to_string(time.back() * 1e9) +
-                      " ns, before the window's end at " + std::to_string(end * 1e9) + " ns");
+    point.named_v = named_v;
+    point.source_a = source_a;
+    point.sink_a = sink_a;
+    point.late = side(table, "late", settings);
+    point.early = side(table, "early", settings);
 
-    point.charge_c = integral(time, current, point.start_s, end);
-    point.charge_ideal_c = integral(time, current_ideal, point.start_s, end);
-    point.area_vs = integral(time, vctrl, point.start_s, end, at(time, vctrl, point.start_s));
-    point.area_ideal_vs = integral(time, vctrl_ideal, point.start_s, end, at(time, vctrl_ideal, point.start_s));
-    if (point.area_ideal_vs == 0)
-        throw Failure(table.source + ": the ideal pulse leaves vctrl where it was");
-    point.charge_pct = 100 * point.charge_c / point.charge_ideal_c;
-    point.area_pct = 100 * point.area_vs / point.area_ideal_vs;
-    point.pct = std::min(point.charge_pct, point.area_pct);
+    for (const auto &[name, copy] : {std::pair{"late", point.late}, std::pair{"early", point.early}}) {
+        double miss = copy.vctrl_v - named_v;
+        if (std::fabs(miss) > settings.vctrl_tolerance_v)
+            throw Failure(table.source + ": the " + name + " copy's vctrl sat at " + fixed(copy.vctrl_v, 4) + " V, " +
+                          fixed(miss * 1e3, 1) + " mV from its point at " + fixed(named_v, 2) + " V");
+    }
+    double span = point.late.error_s - point.early.error_s;
+    if (!(span >= settings.min_error_span_s))
+        throw Failure(table.source + ": late fb is only " + fixed(span * 1e12, 2) + " ps after early fb");
+
+    double difference = std::fabs(point.early.charge_c - point.late.charge_c);
+    for (const auto &[name, copy] : {std::pair{"late", point.late}, std::pair{"early", point.early}}) {
+        auto [low, high] = std::minmax_element(copy.cycle_charge_c.begin(), copy.cycle_charge_c.end());
+        if (*high - *low > settings.settle_share * difference)
+            throw Failure(table.source + ": the " + name + " copy's charge per cycle still moves by " +
+                          fixed((*high - *low) * 1e15, 3) + " fC over the cycles read, against " +
+                          fixed(difference * 1e15, 3) + " fC between the copies");
+    }
+    point.slope_a = (point.early.charge_c - point.late.charge_c) / span;
+    point.zero_error_charge_c = point.late.charge_c + point.slope_a * point.late.error_s;
+    point.pct = 100 * point.slope_a / ((source_a + sink_a) / 2);
     return point;
 }
 
