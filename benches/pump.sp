@@ -150,9 +150,11 @@ end
 alterparam held = 0
 reset
 
-* pumpmeas reads the sixth to eighth reference cycles, which end by 33.6 ns at 242 MHz. A 25 ps
-* step limit read up to 2.7 points high at tt, while 5 ps read within 0.1 point of 10 ps.
-tran 2p 33.8n 0 10p
+* pumpmeas reads the 13th to 15th reference cycles, which end by 66.6 ns at 242 MHz. The pump
+* settles over about 25 ns under a held error, so at slow and 0.85 V the sixth to eighth cycles
+* read 3 points high. A 25 ps step limit read up to 2.7 points high at tt, while 5 ps read within
+* 0.1 point of 10 ps.
+tran 2p 66.8n 0 10p
 foreach tag 035 060 085
   let vctrl_late = v(vctrl_late_$tag)
   let current_late = i(vprobe_late_$tag)

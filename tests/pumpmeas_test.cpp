@@ -12,15 +12,15 @@ static void throws(const std::function<void()> &body, const std::string &name)
 // A bench trace at 250 MHz with the first reference edge at 2 ns and 1 ps steps. Each copy's pump
 // puts out, 300 ps after every reference edge, a net charge of `zero_c` minus `share` times
 // `mean_a` times its fb error, plus a doublet of no net charge that stands for the tail nodes'
-// charge sharing. The first five cycles carry an extra settling charge and the ninth a stray one,
+// charge sharing. The first 12 cycles carry an extra settling charge and the 16th a stray one,
 // so reading the wrong cycles shows. vctrl ripples by a triangle that averages to nothing over a
 // cycle, about the level given for each copy.
 struct Pump {
     double share = 0.9, mean_a = 650e-6, zero_c = 0;
     double late_s = 30e-12, early_s = -30e-12;
     double vctrl_late = 0.6, vctrl_early = 0.6;
-    double drift_c = 0;  // added to the late copy's charge in every cycle after the fifth
-    double stop_s = 40e-9;
+    double drift_c = 0;  // the late copy's charge grows by this in each cycle after the 12th
+    double stop_s = 70e-9;
 };
 
 static pumpmeas::Table trace(const Pump &pump)
@@ -45,11 +45,11 @@ static pumpmeas::Table trace(const Pump &pump)
         if (k < first)
             return 0.0;
         double charge = pump.zero_c - pump.share * pump.mean_a * error;
-        if (cycle < 5)
+        if (cycle < 12)
             charge += 40e-15;
         else if (error > 0)
-            charge += (cycle - 4) * pump.drift_c;
-        if (cycle == 8)
+            charge += (cycle - 11) * pump.drift_c;
+        if (cycle == 15)
             charge -= 70e-15;
         if (phase >= 300 && phase < 400)
             return charge / 100e-12;
@@ -150,17 +150,17 @@ int main()
 
     // charge per cycle still moving, against the 35.1 fC between the copies
     pump = Pump{};
-    pump.drift_c = 0.3e-15;
-    near(measure(pump).pct, 90 - 100 * 2 * 0.3e-15 / 60e-12 / 650e-6, 0.05, "a drift of 0.6 fC over the cycles read passes");
-    pump.drift_c = 0.4e-15;
-    throws([&] { measure(pump); }, "a drift of 0.8 fC over the cycles read fails");
+    pump.drift_c = 0.15e-15;
+    near(measure(pump).pct, 90 - 100 * 2 * 0.15e-15 / 60e-12 / 650e-6, 0.05, "a drift of 0.3 fC over the cycles read passes");
+    pump.drift_c = 0.2e-15;
+    throws([&] { measure(pump); }, "a drift of 0.4 fC over the cycles read fails");
 
     // bad input
     pump = Pump{};
     pump.early_s = 25e-12;
     throws([&] { measure(pump); }, "late and early fb 5 ps apart fail");
     pump = Pump{};
-    pump.stop_s = 33e-9;
+    pump.stop_s = 61e-9;
     throws([&] { measure(pump); }, "a trace with too few reference cycles fails");
     throws([] { measure(Pump{}, 0, 650e-6); }, "a source current of zero fails");
     throws([] { measure(Pump{}, 650e-6, -650e-6); }, "a negative sink current fails");
