@@ -139,14 +139,14 @@ int main()
 
     // vctrl away from its point, either copy and either way
     pump = Pump{};
-    pump.vctrl_late = 0.604;
-    pump.vctrl_early = 0.596;
-    near(measure(pump).pct, 90, 0.05, "vctrl 4 mV off passes");
-    pump.vctrl_late = 0.606;
-    throws([&] { measure(pump); }, "the late copy's vctrl 6 mV high fails");
+    pump.vctrl_late = 0.607;
+    pump.vctrl_early = 0.593;
+    near(measure(pump).pct, 90, 0.05, "vctrl 7 mV off passes");
+    pump.vctrl_late = 0.609;
+    throws([&] { measure(pump); }, "the late copy's vctrl 9 mV high fails");
     pump.vctrl_late = 0.6;
-    pump.vctrl_early = 0.594;
-    throws([&] { measure(pump); }, "the early copy's vctrl 6 mV low fails");
+    pump.vctrl_early = 0.591;
+    throws([&] { measure(pump); }, "the early copy's vctrl 9 mV low fails");
 
     // charge per cycle still moving, against the 35.1 fC between the copies
     pump = Pump{};

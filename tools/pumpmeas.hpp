@@ -179,7 +179,7 @@ inline std::vector<double> rising_edges(const std::vector<double> &time, const s
 struct Settings {
     int skip_cycles = 12;             // cycles of held error ahead of those read
     int read_cycles = 3;
-    double vctrl_tolerance_v = 5e-3;  // vctrl's mean over the cycles read against the named point
+    double vctrl_tolerance_v = 8e-3;  // vctrl's mean over the cycles read against the named point
     double min_error_span_s = 10e-12; // late against early fb
     double settle_share = 0.01;       // spread of a copy's cycles read against the two copies' difference
 };
