@@ -161,7 +161,7 @@ Charge share read away from its vctrl
   Bench pump first read the share from three 150 ps kicks. They pulled the 0.35 V point down to about 0.29 V (0.19 V in the ideal network, which lacks the pump's own capacitance), where the sink has left saturation, and the figure was a large-signal one while the model takes it as the loop's small-signal gain. The bench now holds fb 30 ps late in one copy and 30 ps early in another from the first edge, each copy with its own detector, pump, bias block and vctrl network, and reads the charge per reference cycle over the sixth to eighth cycles. The share is the slope of that charge against the error, over the mean of the held pump's DC source and sink currents, as the model uses it.
   A sustained 30 ps error puts about 5 uA through the zero resistor, which would leave vctrl about 20 mV from C1. C1 therefore starts off by that drop, from the held pump's current and the resistor read at DC, and pumpmeas fails a point whose vctrl, averaged over the cycles read, is more than 8 mV from its name. The offset takes the whole DC current, while each copy delivers its share of it plus the pump's charge at no error, and C1 drifts by about 4 mV up to the cycles read, so the copies sit up to 5.6 mV off their points (the early copy at fast and 0.85 V). A 5 mV bound failed there. Adding C1's drift to the offset, from a spare filter's capacitance read at 1 kHz, moved the worst copy to the other side (6.3 mV, the late copy at fast and 0.85 V), so it was not kept. An offset from each copy's own charge, read in a short first transient, should hold the copies closer, and was not tried.
   The pump also settles slowly under a held error. In a hand-run copy of the bench at slow over 20 cycles (not kept), the difference between the two copies' charge per cycle at 0.85 V fell by about 0.6% a cycle at the sixth to eighth cycles and by under 0.1% a cycle at the 18th to 20th, almost all of it in the late copy, whose vctrl stayed within 1 mV. The sixth to eighth cycles gave 88.8% there and the 18th to 20th 85.9%. The bench now reads the 13th to 15th cycles, and pumpmeas fails a copy whose charge moves by more than 1% of the two copies' difference over the cycles read.
-  Without the C1 offset the same slow run put the late copy 13 mV below its point and the early one 15 mV above, and read 79 and 76% at 0.35 and 0.85 V, so at slow the share at the ends of the range moves by about half a point a millivolt.
+  A hand-run copy at slow without the C1 offset (not kept) put the late copy 13 mV below its point and the early one 15 mV above, and read about 79 and 76% at 0.35 and 0.85 V over the sixth to eighth cycles, so at slow the share at the ends of the range moves by about half a point a millivolt.
   The transient's step limit matters here. With 25 ps the share read up to 2.7 points high at tt, and a tighter truncation tolerance with 40 ps still read 0.6 point high, while 5 ps read within 0.1 point of the 10 ps that the bench keeps.
   At 250 MHz the bench now reads 89.70, 93.60 and 89.17% at tt, 85.61, 97.95 and 86.42% at slow and 89.03, 91.10 and 90.08% at fast at 0.35, 0.6 and 0.85 V (signoff sim, bench pump), against 80.3, 89.6 and 83.2, 62.2, 90.7 and 72.3 and 83.0, 87.6 and 83.8% from the kicks. pump_charge stays open at every corner. The charge run now takes about 6.5 CPU-minutes at tt and slow and 5 at fast, against about 2 for the kicks, and it sets the bench's wall time.
 
