@@ -1,4 +1,4 @@
-cp_lock: detector and pump pulses in phase, enable step into the real vctrl network, net charge and fref current in lock
+cp_lock: detector and pump pulses in phase, enable step and current after enable into the real vctrl network, net charge and fref current in lock
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -75,6 +75,83 @@ vtank_en tank_en 0 {tank_cm}
 cw_vctrl_en vctrl_en vss 15f $ wire
 .ic v(vctrl_en)=0.6 v(xlpf_en.mid)=0.6 v(xvaractor_en.gate_p)=0.6 v(xvaractor_en.gate_n)=0.6
 
+* Current after enable. fb 200 ps late makes the pump sink and 200 ps early makes it source,
+* so the charge in a reference cycle is the current over the error. Each pump switched on at
+* 4 ns is compared with a copy enabled from the start, in the tenth cycle after en rises.
+vclock_late clock_late 0 pulse(0 {vdd} 1.2n 50p 50p 1.95n 4n)
+
+rref_sink clock_src ref_sink 50
+rfb_sink clock_late fb_sink 50
+xpfd_sink fb_sink ref_sink up_sink upb_sink dn_sink dnb_sink vdd vss pfd
+cw_up_sink up_sink vss 4f $ wire
+cw_upb_sink upb_sink vss 4f $ wire
+cw_dn_sink dn_sink vss 4f $ wire
+cw_dnb_sink dnb_sink vss 4f $ wire
+xbias_sink vdd ib_sink ib_cml_sink ib_buf_sink ib_vco_sink vdd vss bias
+cw_ib_sink ib_sink vss 10f $ wire
+xcp_sink up_sink upb_sink dn_sink dnb_sink en_late ib_sink out_sink vdd vss cp
+vprobe_sink out_sink vctrl_sink 0
+xlpf_sink vctrl_sink vss lpf
+xpreset_sink vss vss vss vctrl_sink vdd vss vpreset
+xvaractor_sink tank_sink tank_sink vctrl_sink vdd vss varactor
+vtank_sink tank_sink 0 {tank_cm}
+cw_vctrl_sink vctrl_sink vss 15f $ wire
+.ic v(vctrl_sink)=0.6 v(xlpf_sink.mid)=0.6 v(xvaractor_sink.gate_p)=0.6 v(xvaractor_sink.gate_n)=0.6
+
+rref_sink_ref clock_src ref_sink_ref 50
+rfb_sink_ref clock_late fb_sink_ref 50
+xpfd_sink_ref fb_sink_ref ref_sink_ref up_sink_ref upb_sink_ref dn_sink_ref dnb_sink_ref vdd vss pfd
+cw_up_sink_ref up_sink_ref vss 4f $ wire
+cw_upb_sink_ref upb_sink_ref vss 4f $ wire
+cw_dn_sink_ref dn_sink_ref vss 4f $ wire
+cw_dnb_sink_ref dnb_sink_ref vss 4f $ wire
+xbias_sink_ref vdd ib_sink_ref ib_cml_sink_ref ib_buf_sink_ref ib_vco_sink_ref vdd vss bias
+cw_ib_sink_ref ib_sink_ref vss 10f $ wire
+xcp_sink_ref up_sink_ref upb_sink_ref dn_sink_ref dnb_sink_ref vdd ib_sink_ref out_sink_ref vdd vss cp
+vprobe_sink_ref out_sink_ref vctrl_sink_ref 0
+xlpf_sink_ref vctrl_sink_ref vss lpf
+xpreset_sink_ref vss vss vss vctrl_sink_ref vdd vss vpreset
+xvaractor_sink_ref tank_sink_ref tank_sink_ref vctrl_sink_ref vdd vss varactor
+vtank_sink_ref tank_sink_ref 0 {tank_cm}
+cw_vctrl_sink_ref vctrl_sink_ref vss 15f $ wire
+.ic v(vctrl_sink_ref)=0.6 v(xlpf_sink_ref.mid)=0.6 v(xvaractor_sink_ref.gate_p)=0.6 v(xvaractor_sink_ref.gate_n)=0.6
+
+rref_source clock_late ref_source 50
+rfb_source clock_src fb_source 50
+xpfd_source fb_source ref_source up_source upb_source dn_source dnb_source vdd vss pfd
+cw_up_source up_source vss 4f $ wire
+cw_upb_source upb_source vss 4f $ wire
+cw_dn_source dn_source vss 4f $ wire
+cw_dnb_source dnb_source vss 4f $ wire
+xbias_source vdd ib_source ib_cml_source ib_buf_source ib_vco_source vdd vss bias
+cw_ib_source ib_source vss 10f $ wire
+xcp_source up_source upb_source dn_source dnb_source en_late ib_source out_source vdd vss cp
+vprobe_source out_source vctrl_source 0
+xlpf_source vctrl_source vss lpf
+xpreset_source vss vss vss vctrl_source vdd vss vpreset
+xvaractor_source tank_source tank_source vctrl_source vdd vss varactor
+vtank_source tank_source 0 {tank_cm}
+cw_vctrl_source vctrl_source vss 15f $ wire
+.ic v(vctrl_source)=0.6 v(xlpf_source.mid)=0.6 v(xvaractor_source.gate_p)=0.6 v(xvaractor_source.gate_n)=0.6
+
+rref_source_ref clock_late ref_source_ref 50
+rfb_source_ref clock_src fb_source_ref 50
+xpfd_source_ref fb_source_ref ref_source_ref up_source_ref upb_source_ref dn_source_ref dnb_source_ref vdd vss pfd
+cw_up_source_ref up_source_ref vss 4f $ wire
+cw_upb_source_ref upb_source_ref vss 4f $ wire
+cw_dn_source_ref dn_source_ref vss 4f $ wire
+cw_dnb_source_ref dnb_source_ref vss 4f $ wire
+xbias_source_ref vdd ib_source_ref ib_cml_source_ref ib_buf_source_ref ib_vco_source_ref vdd vss bias
+cw_ib_source_ref ib_source_ref vss 10f $ wire
+xcp_source_ref up_source_ref upb_source_ref dn_source_ref dnb_source_ref vdd ib_source_ref out_source_ref vdd vss cp
+vprobe_source_ref out_source_ref vctrl_source_ref 0
+xlpf_source_ref vctrl_source_ref vss lpf
+xpreset_source_ref vss vss vss vctrl_source_ref vdd vss vpreset
+xvaractor_source_ref tank_source_ref tank_source_ref vctrl_source_ref vdd vss varactor
+vtank_source_ref tank_source_ref 0 {tank_cm}
+cw_vctrl_source_ref vctrl_source_ref vss 15f $ wire
+.ic v(vctrl_source_ref)=0.6 v(xlpf_source_ref.mid)=0.6 v(xvaractor_source_ref.gate_p)=0.6 v(xvaractor_source_ref.gate_n)=0.6
+
 .control
 * static pump at mid range, up then dn, for the offset of the net charge
 op
@@ -96,7 +173,7 @@ alter vdn dc = 0
 alter vdnb dc = $vsup
 
 * lock-like pulses, charge over the last cycle, and the enabled pump's first ten cycles
-tran 5p 44n
+tran 5p 45n
 let enable_before = -1
 let enable_after = -1
 meas tran enable_before find v(vctrl_en) at=4n
@@ -118,12 +195,19 @@ echo "pulse_dn_ns = $&dn_ns"
 echo "fref_mhz = 250"
 echo "lock_from_s = 28e-9"
 echo "lock_to_s = 44e-9"
+echo "enable_at_s = 4e-9"
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let i_035 = i(vvc_035)
 let i_060 = i(vvc_060)
 let i_085 = i(vvc_085)
-wrdata cp_lock.txt i_035 i_060 i_085
+let i_sink = i(vprobe_sink)
+let i_sink_ref = i(vprobe_sink_ref)
+let i_source = i(vprobe_source)
+let i_source_ref = i(vprobe_source_ref)
+let ib_sink = v(ib_sink)
+let ib_sink_ref = v(ib_sink_ref)
+wrdata cp_lock.txt i_035 i_060 i_085 i_sink i_sink_ref i_source i_source_ref ib_sink ib_sink_ref
 .endc
 .end

@@ -256,6 +256,82 @@ int main()
         throws([&] { benchmeas::ripple(time, current, 250e6, 32e-9, 44e-9, "long"); },
                "a window past the trace fails");
     }
+    // Pump current after enable: 664 uA pulses of 200 ps at every reference edge (1 ns + k 4 ns),
+    // en rising at 4 ns, the late copies scaled cycle by cycle after it
+    {
+        struct Enable {
+            std::function<double(int)> sink = [](int) { return 1.0; }, source = [](int) { return 1.0; };
+            double stop = 45e-9, sink_ref_sign = -1;
+
+            benchmeas::Table table() const
+            {
+                benchmeas::Table result;
+                result.source = "enable";
+                result.names = {"time", "i_sink", "i_sink_ref", "i_source", "i_source_ref", "ib_sink", "ib_sink_ref"};
+                result.columns.resize(result.names.size());
+                for (int k = 0; k * 5e-12 <= stop + 1e-15; ++k) {
+                    double t = k * 5e-12;
+                    int edge = int(std::floor((t - 1e-9) / 4e-9 + 1e-9));
+                    double since = t - 1e-9 - edge * 4e-9;
+                    bool on = edge >= 0 && since >= 0 && since < 200e-12;
+                    int cycle = edge;   // the edge at 5 ns is the first after en rises
+                    double pulse = on ? 664e-6 : 0;
+                    double late_sink = edge >= 1 ? sink(cycle) : 0, late_source = edge >= 1 ? source(cycle) : 0;
+                    double ib = t < 4.1e-9 ? 0.452 : 0.452 - 0.114 * std::exp(-(t - 4.1e-9) / 75e-9);
+                    double row[] = {t, -pulse * late_sink, sink_ref_sign * pulse, pulse * late_source, pulse, ib, 0.452};
+                    for (size_t i = 0; i < result.columns.size(); ++i)
+                        result.columns[i].push_back(row[i]);
+                }
+                return result;
+            }
+        };
+        Enable bench;
+        bench.sink = [](int cycle) { return cycle == 10 ? 0.95 : 0.5; };
+        bench.source = [](int) { return 1.01; };
+        auto found = benchmeas::enable_current(bench.table(), 250e6, 4e-9);
+        near(found.sink_pct, 95, 0.01, "the sink's tenth cycle at 95% reads 95, not its ninth's 50");
+        near(found.source_pct, 101, 0.01, "the source at 101% reads 101");
+        near(found.worst_pct, 95, 1e-9, "the worst is the sink's, further from 100");
+        near(found.ib_before_v, 0.452, 1e-6, "ib before enable");
+        near(found.ib_least_v, 0.338, 1e-4, "ib's least after enable");
+        near(found.ib_tenth_v, 0.452 - 0.114 * std::exp(-39.9 / 75), 1e-4, "ib at the tenth cycle's end");
+        near(found.ib_settled_v, 0.452, 1e-9, "ib of the copy enabled from the start");
+
+        bench.sink = [](int) { return 1.01; };
+        bench.source = [](int cycle) { return cycle == 10 ? 0.95 : 0.5; };
+        near(benchmeas::enable_current(bench.table(), 250e6, 4e-9).worst_pct, 95, 0.01, "the worst is the source's, in the other order");
+        bench.sink = [](int) { return 1.03; };
+        bench.source = [](int) { return 0.985; };
+        near(benchmeas::enable_current(bench.table(), 250e6, 4e-9).worst_pct, 103, 0.01, "a worst above 100");
+        bench.sink = [](int) { return 0.985; };
+        bench.source = [](int) { return 1.03; };
+        near(benchmeas::enable_current(bench.table(), 250e6, 4e-9).worst_pct, 103, 0.01, "a worst above 100, in the other order");
+
+        throws([] {
+            Enable bad;
+            bad.sink_ref_sign = 1;
+            benchmeas::enable_current(bad.table(), 250e6, 4e-9);
+        }, "a reference copy that sources under a late fb fails");
+        throws([] {
+            Enable bad;
+            bad.stop = 43e-9;
+            benchmeas::enable_current(bad.table(), 250e6, 4e-9);
+        }, "a trace that ends before the tenth cycle does fails");
+        throws([] {
+            Enable bad;
+            auto table = bad.table();
+            table.names[4] = "i_source_held";
+            benchmeas::enable_current(table, 250e6, 4e-9);
+        }, "a missing reference column fails");
+        throws([] {
+            Enable bad;
+            auto table = bad.table();
+            for (auto &volts : table.columns[5])
+                volts = -1;
+            benchmeas::enable_current(table, 250e6, 4e-9);
+        }, "a bias node outside the supply fails");
+        throws([] { benchmeas::enable_current(Enable().table(), 250e6, -1); }, "a failed enable time fails");
+    }
     throws([] {
         std::istringstream in("time i_035\n0 1e-6\n5e-12 1e-6x\n");
         benchmeas::read_table(in, "garbled");

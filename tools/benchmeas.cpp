@@ -53,6 +53,15 @@ int main(int argc, char **argv)
                 std::printf("q_net_offset_ps_v%s = %.4g\n", tag.c_str(), found.charge_per_cycle_c / icp_mid * 1e12);
                 std::printf("i_fref_ua_v%s = %.4g\n", tag.c_str(), found.fref_amplitude_a * 1e6);
             }
+
+            auto enable = benchmeas::enable_current(table, fref_hz, log.number("enable_at_s"));
+            std::printf("enable_current_sink_pct = %.4g\n", enable.sink_pct);
+            std::printf("enable_current_source_pct = %.4g\n", enable.source_pct);
+            std::printf("enable_current_pct = %.4g\n", enable.worst_pct);
+            std::printf("ib_before_enable_v = %.4g\n", enable.ib_before_v);
+            std::printf("ib_least_after_enable_v = %.4g\n", enable.ib_least_v);
+            std::printf("ib_tenth_cycle_v = %.4g\n", enable.ib_tenth_v);
+            std::printf("ib_settled_v = %.4g\n", enable.ib_settled_v);
             return 0;
         }
         if (bench == "vco_tune") {

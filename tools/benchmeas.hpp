@@ -222,6 +222,66 @@ inline Ripple ripple(const std::vector<double> &time, const std::vector<double> 
     return {charge / std::round(cycles), 2 / span * std::hypot(cosine, sine)};
 }
 
+// Pump current after enable: charge per reference cycle under a sustained phase error, in the
+// tenth cycle after en rises, against a copy enabled from the start, for the sink (fb late) and
+// the source (fb early). The bias node of the late copy is read beside it.
+constexpr int enable_cycles = 10;
+
+struct EnableCurrent {
+    double sink_pct, source_pct;
+    double worst_pct;   // the one further from 100
+    double ib_before_v, ib_least_v, ib_tenth_v, ib_settled_v;
+};
+
+inline double value_at(const std::vector<double> &time, const std::vector<double> &value, double when)
+{
+    size_t i = std::upper_bound(time.begin(), time.end(), when) - time.begin();
+    if (i == 0)
+        return value.front();
+    if (i == time.size())
+        return value.back();
+    double share = (when - time[i - 1]) / (time[i] - time[i - 1]);
+    return value[i - 1] + share * (value[i] - value[i - 1]);
+}
+
+inline EnableCurrent enable_current(const Table &table, double fref_hz, double enable_s)
+{
+    if (!(fref_hz > 0) || !(enable_s > table.columns[0].front()))
+        throw Failure(table.source + ": the enable time is not inside the trace");
+    const auto &time = table.columns[0];
+    double from = enable_s + (enable_cycles - 1) / fref_hz, to = enable_s + enable_cycles / fref_hz;
+
+    auto charge = [&](const std::string &name) {
+        return ripple(time, table.column(name), fref_hz, from, to, table.source).charge_per_cycle_c;
+    };
+    double sink = charge("i_sink"), sink_ref = charge("i_sink_ref");
+    double source = charge("i_source"), source_ref = charge("i_source_ref");
+    // under 1 fC a cycle the error delivers no charge worth comparing
+    if (!(sink_ref < -1e-15))
+        throw Failure(table.source + ": the copy enabled from the start does not sink under a late fb");
+    if (!(source_ref > 1e-15))
+        throw Failure(table.source + ": the copy enabled from the start does not source under an early fb");
+
+    EnableCurrent result;
+    result.sink_pct = 100 * sink / sink_ref;
+    result.source_pct = 100 * source / source_ref;
+    result.worst_pct = std::fabs(result.sink_pct - 100) >= std::fabs(result.source_pct - 100) ? result.sink_pct : result.source_pct;
+
+    const auto &ib = table.column("ib_sink");
+    const auto &ib_ref = table.column("ib_sink_ref");
+    result.ib_before_v = value_at(time, ib, enable_s);
+    result.ib_least_v = result.ib_before_v;
+    for (size_t i = 0; i < time.size(); ++i)
+        if (time[i] > enable_s && time[i] <= to)
+            result.ib_least_v = std::min(result.ib_least_v, ib[i]);
+    result.ib_tenth_v = value_at(time, ib, to);
+    result.ib_settled_v = value_at(time, ib_ref, to);
+    for (double volts : {result.ib_before_v, result.ib_least_v, result.ib_tenth_v, result.ib_settled_v})
+        if (!(volts > 0 && volts < 1.5))
+            throw Failure(table.source + ": the pump's bias is not a voltage inside the supply");
+    return result;
+}
+
 // Detector: the crossings of up, dn and their complements in one cycle, in seconds
 struct Detector {
     double reset_ns;                      // both outputs high
