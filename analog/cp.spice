@@ -1,38 +1,46 @@
 * current-steering charge pump
 .subckt cp up upb dn dnb en ib vctrl vdd vss
 * enable
-* A low en opens the main sources' foot and head switches only. The bias, the replica servo
-* and the idle follower keep running, so the pump comes on balanced within a cycle.
+* The sources, the replica servo and the idle follower run whether en is high or not, so the
+* sources keep their channels and ib sees no step when the pump comes on. A low en opens the
+* output switches and parks both tails on idle, while the detector may still pulse.
 xen_inv en_b en vdd vss sg13g2_inv_1
 
 * bias from ib
-xib ib ib ib_foot vss sg13_lv_nmos w=10u l=4u ng=2 $ reference diode, 25u at tt, long for output resistance over vctrl and for matching
-xib_on ib_foot vdd vss vss sg13_lv_nmos w=1.5u l=0.13u $ always on, the same drop as the sink's enable switch
-xbias_n vbpb ib vss vss sg13_lv_nmos w=10u l=4u ng=2 $ a copy of ib for the amplifiers' PMOS tails
+xib ib ib vss vss sg13_lv_nmos w=10u l=2u ng=2 $ reference diode, 25u at tt, same length as the sinks
+xbias_n vbpb ib vss vss sg13_lv_nmos w=10u l=2u ng=2 $ a copy of ib for the amplifiers' PMOS tails
 xbias_p vbpb vbpb vdd vdd sg13_lv_pmos w=10u l=1u
 
 * down current, 26.4 x ib
-xdn_src dn_tail ib dn_foot vss sg13_lv_nmos w=264u l=4u ng=48 $ 660u at tt, Vdsat under 0.2 V for vctrl down to 0.35, 4u long for matching
-* The enable switch under the sink cuts its leakage at 125 C from about 0.6 uA to tens of nA.
-xdn_en dn_foot en vss vss sg13_lv_nmos w=40u l=0.13u ng=8 $ wide, a small drop under the sink
-xdn_sw vctrl dn dn_tail vss sg13_lv_nmos w=16u l=0.13u ng=8 $ about 60 mV drop at vctrl 0.35
+* 2u long: at 4u the sink sat 21 mV inside triode at vctrl 0.35 and slow, now 34 mV outside.
+xdn_src dn_tail ib vss vss sg13_lv_nmos w=264u l=2u ng=48
+xdn_sw dn_out dn dn_tail vss sg13_lv_nmos w=16u l=0.13u ng=8 $ 67 mV drop at vctrl 0.35 and slow
 xdn_dump idle dnb dn_tail vss sg13_lv_nmos w=16u l=0.13u ng=8
+* Each output gate is a complementary pair. A lone NMOS gate is near cut-off at vctrl 0.85 and
+* slow (a lone PMOS one at 0.35), and the node behind it then swung with every pulse.
+xdn_on vctrl en dn_out vss sg13_lv_nmos w=64u l=0.13u ng=16 $ 18 mV at vctrl 0.35 and slow
+xdn_onp vctrl en_b dn_out vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xdn_park idle en_b dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * up current, gate set by the replica loop
-xup_en up_head en_b vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16 $ about 10 mV at 750u
-xup_src up_tail vbp up_head vdd sg13_lv_pmos w=128u l=0.5u ng=32 $ sized for 0.29 V of headroom at vctrl 0.85 and slow
-xup_sw vctrl upb up_tail vdd sg13_lv_pmos w=32u l=0.13u ng=16 $ matches the NMOS switch drop
+xup_src up_tail vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 $ 87 mV inside triode at vctrl 0.85 and slow, the servo holds its current
+xup_sw up_out upb up_tail vdd sg13_lv_pmos w=32u l=0.13u ng=16 $ 74 mV drop at vctrl 0.85 and slow
 xup_dump idle up up_tail vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xup_on vctrl en_b up_out vdd sg13_lv_pmos w=128u l=0.13u ng=32 $ 22 mV at vctrl 0.85 and slow
+xup_onn vctrl en up_out vss sg13_lv_nmos w=16u l=0.13u ng=4
+xup_park idle en up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8
 
-* Half-size replica with both switches on. The servo pulls its node to vctrl, so up
+* Half-size replica with its switches on. The servo pulls its node to vctrl, so up
 * matches down at whatever vctrl the loop sits. The replica's sources set most of the pump's
 * mismatch, so it is half the main size rather than a quarter.
-xrep_dn_src rep_dn_tail ib rep_dn_foot vss sg13_lv_nmos w=132u l=4u ng=24
-xrep_dn_on rep_dn_foot vdd vss vss sg13_lv_nmos w=20u l=0.13u ng=4
-xrep_dn_sw replica vdd rep_dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4
-xrep_up_on rep_up_head vss vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8
-xrep_up_src rep_up_tail vbp rep_up_head vdd sg13_lv_pmos w=64u l=0.5u ng=16
-xrep_up_sw replica vss rep_up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xrep_dn_src rep_dn_tail ib vss vss sg13_lv_nmos w=132u l=2u ng=24
+xrep_dn_sw rep_dn_out vdd rep_dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4
+xrep_dn_on replica vdd rep_dn_out vss sg13_lv_nmos w=32u l=0.13u ng=8
+xrep_dn_onp replica vss rep_dn_out vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xrep_up_src rep_up_tail vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+xrep_up_sw rep_up_out vss rep_up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xrep_up_on replica vss rep_up_out vdd sg13_lv_pmos w=64u l=0.13u ng=16
+xrep_up_onn replica vdd rep_up_out vss sg13_lv_nmos w=8u l=0.13u ng=2
 xservo replica vctrl vbp ib vbpb vdd vss cp_amp
 xcomp vbp replica cap_cmim w=26u l=26u $ 1p Miller, splits the poles at vbp and replica
 
