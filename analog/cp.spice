@@ -2,8 +2,8 @@
 .subckt cp up upb dn dnb en ib vctrl vdd vss
 * enable
 * The sources, the replica servo and the idle follower run whether en is high or not, so the
-* sources keep their channels and ib sees no step when the pump comes on. A low en opens the
-* output switches and parks both tails on idle, while the detector may still pulse.
+* sources keep their channels and ib dips by about 3 mV when the pump comes on. A low en opens
+* the output gates and parks both tails on idle, while the detector may still pulse.
 xen_inv en_b en vdd vss sg13g2_inv_1
 
 * bias from ib
