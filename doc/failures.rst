@@ -165,7 +165,7 @@ Charge share read away from its vctrl
   The transient's step limit matters here. With 25 ps the share read up to 2.7 points high at tt, and a tighter truncation tolerance with 40 ps still read 0.6 point high, while 5 ps read within 0.1 point of the 10 ps that the bench keeps.
 
 Pump bias collapsing at enable
-  While cp_en was low the enable switches at the main sink's foot and the source's head were open. The sink's foot floated above its gate, so the 264 x 4 um sink lost its channel, and on enable that charge came out of ib, which fell from 0.452 to 0.338 V at tt and recovered over about 75 ns. In bench cp_lock, with fb held 200 ps late (sink) or early (source) into the real vctrl network, the tenth cycle after enable delivered 52.8% and 57.5% of the charge of a copy enabled from the start at tt, 49.6% and 52.9% at slow and 57.1% and 61.2% at fast (signoff sim, bench cp_lock, row pump_enable_current). The sources now run whether the pump is enabled or not, a low en parks both tails on idle through small switches, and a gate in each output path opens. The detector keeps pulsing during the band search, so the output gates and not the switch drives must block it. The tenth cycle now gives 99.83% and 99.58% at tt, 99.77% and 99.34% at slow and 99.85% and 99.72% at fast, and ib dips by 2.7, 3.0 and 2.6 mV after enable (the same runs).
+  While cp_en was low the enable switches at the main sink's foot and the source's head were open. The sink's foot floated above its gate, so the 264 x 4 um sink lost its channel, and on enable that charge came out of ib, which fell from 0.452 to 0.338 V at tt and recovered over about 75 ns. In bench cp_lock, with fb held 200 ps late (sink) or early (source) into the real vctrl network, the tenth cycle after enable delivered 52.8% and 57.5% of the charge of a copy enabled from the start at tt, 49.6% and 52.9% at slow and 57.1% and 61.2% at fast (signoff sim, bench cp_lock, row pump_enable_current). The sources now run whether the pump is enabled or not, a low en parks both tails on idle through small switches, and a gate in each output path opens. The detector keeps pulsing during the band search, so the output gates and not the switch drives must block it. The tenth cycle now gives 99.83% and 99.58% at tt, 99.77% and 99.34% at slow and 99.85% and 99.72% at fast, and ib dips by 2.7, 3.0 and 2.6 mV after enable (the same runs). While disabled the pump leaks 13.9 nA into vctrl at slow (125 C), against 43.9 nA before (bench cp).
 
 Enable gates in the switch drives
   The first repair passed up, upb, dn and dnb to the switch gates through transmission gates, with pull-ups and pull-downs that held the pump off while disabled. The gates' RC reshaped the drivers' make-before-break edges. In phase at slow the net charge in lock moved from -0.22 to -5.15 fC a cycle at vctrl 0.6 V and from -0.55 to -5.70 fC at 0.85 V (bench cp_lock's figures for the earlier pump, against a hand-run copy of its in-phase pumps into a stiff vctrl, not kept). The enable now sits in series with each output, and the switch gates stay on the detector's drivers.
