@@ -174,7 +174,7 @@ Single-device output gates
   The output gates were first a lone NMOS on the down side and a lone PMOS on the up side. An NMOS gate has about 0.3 V of drive at vctrl 0.85 V and slow, and a PMOS one about 0.35 V at 0.35 V, so the node behind each swung with every pulse. The net charge in lock moved from -0.78 to -5.39 fC a cycle at 0.35 V and tt, and from -0.55 to +3.09 fC at 0.85 V and slow (the same hand-run copy). Each gate is now a complementary pair, which gives 0.43, -0.48 and -0.39 fC at tt, 0.84, -0.65 and 0.16 fC at slow and 1.63, 0.05 and 0.47 fC at fast (vctrl 0.35, 0.6 and 0.85 V, signoff sim, bench cp_lock).
 
 Charge share at the ends of the control range
-  At slow the pump's small-signal share (bench pump) was short of 90% at both ends of the range, with the sink 21 mV inside triode at vctrl 0.35 V and the up source 82 mV inside at 0.85 V. The sinks, their replica and the ib diode are now 2 um long in place of 4 um at the same widths, which leaves the sink 34 mV of headroom at 0.35 V and slow and keeps the DC current within 2.4% at every corner. Bench pump now reads 93.9, 97.5 and 87.1% at 0.35, 0.6 and 0.85 V at slow and 250 MHz, and 93.9, 97.5 and 87.0% at 242.1875 MHz (signoff sim, bench pump, slow), so the 0.85 V point stays open.
+  At slow the pump's small-signal share (bench pump) was short of 90% at both ends of the range, with the sink 21 mV inside triode at vctrl 0.35 V and the up source 82 mV inside at 0.85 V. The sinks, their replica and the ib diode are now 2 um long in place of 4 um at the same widths, which leaves the sink 34 mV of headroom at 0.35 V and slow and keeps the DC current within 2.4% at every corner. Bench pump now reads 93.9, 97.5 and 87.1% at 0.35, 0.6 and 0.85 V at slow and 250 MHz (93.9, 97.5 and 87.0% at 242.1875 MHz), 90.2, 93.5 and 89.2% at tt and 88.6, 91.4 and 90.7% at fast (signoff sim, bench pump, tt and fast at 250 MHz only), against the fifth review's 77.3, 96.0 and 72.2%, 88.3, 93.4 and 87.1% and 87.9, 90.9 and 88.2% for the earlier pump. The 0.85 V point at slow and tt and the 0.35 V point at fast stay open.
   The tries at slow came from a hand-run deck (not kept) with detector, bias and pump into the real vctrl network and fb held 30 ps late or early from the fifth edge, read over the tenth and eleventh cycles. It had no C1 offset, so vctrl drifted 10 to 15 mV off its point and the ends read 4 to 17 points below bench pump, but the tries compare among themselves. The pump with lone output gates and 4 um sinks read 74.3% at 0.35 V and 74.1% at 0.85 V (the earlier pump 74.7% at 0.85 V). With lone gates and 2 um sinks it read 88.4 and 70.1%. With 2 um sinks and the up source twice as wide (256 um) it read 88.0 and 75.0%, and 87.5, 91.3 and 86.7% at fast at 0.35, 0.6 and 0.85 V. With the complementary output gates and 2 um sinks, as built, it read 89.8 and 69.9%.
   What sets the 0.85 V point is the output stage, not the idle follower or the servo. On the earlier pump at 0.85 V an ideal follower read 71.5% and a servo frozen by 1 uF on vbp 66.2%, against 74.7%, and 20 pF on ib moved the pump with lone gates and 2 um sinks from 70.1 to 70.4%. With the enable in the switch drives instead of the outputs, and no head switch, the share rose to 81.4% and to 84.0% with the wider source, but that form loses the drivers' skew (see above). An in-phase copy splits the loss between the sides: with the wider source 76.9% for the sink and 73.2% for the source at 0.85 V. At 0.85 V and slow the NMOS switches have only about 0.3 V of drive above their tail (0.41 V), so both are off through the make-before-break crossing and the tail dips to about 0.3 V on every pulse, while the up source is 87 mV inside triode and its current follows vctrl's kick on every pulse. Meeting 90% there needs more drive on the NMOS switches near the top of the range and a source that stays saturated with 0.29 V to vdd, for example switches that also act as a cascode, which the present drivers can't give.
 
