@@ -179,7 +179,7 @@ Charge share at the ends of the control range
   What sets the 0.85 V point is the output stage, not the idle follower or the servo. On the earlier pump at 0.85 V an ideal follower read 71.5% and a servo frozen by 1 uF on vbp 66.2%, against 74.7%, and 20 pF on ib moved the pump with lone gates and 2 um sinks from 70.1 to 70.4%. With the enable in the switch drives instead of the outputs, and no head switch, the share rose to 81.4% and to 84.0% with the wider source, but that form loses the drivers' skew (see above). An in-phase copy splits the loss between the sides: with the wider source 76.9% for the sink and 73.2% for the source at 0.85 V. At 0.85 V and slow the NMOS switches have only about 0.3 V of drive above their tail (0.41 V), so both are off through the make-before-break crossing and the tail dips to about 0.3 V on every pulse, while the up source is 87 mV inside triode and its current follows vctrl's kick on every pulse. Meeting 90% there needs more drive on the NMOS switches near the top of the range and a source that stays saturated with 0.29 V to vdd, for example switches that also act as a cascode, which the present drivers can't give.
 
 Mismatch samples at 0.85 V and slow
-  With the output gates and 2 um sinks the worst of the eight fixed-seed samples at slow went from 1.06% to 1.82% (sample 2 at 0.85 V, bench cp, against 1.5%). The sinks are not the cause, since 528 x 4 um sinks read 1.74% and 264 x 3 um ones 1.86%. A 256 um source read 1.73%, 256 um up gates 1.75% and both 1.63%, so the source's triode at 0.85 V, where its current follows every millivolt in its drain path, carries the servo's offset and the gates' spread into the mismatch. The row is judged at tt, where the worst sample reads 1.06%, and slow stays open with the 0.85 V share.
+  With the output gates and 2 um sinks the worst of the eight fixed-seed samples at slow went from 1.06% to 1.82% (sample 2 at 0.85 V, bench cp, against 1.5%). The sinks are not the cause, since 528 x 4 um sinks read 1.74% and 264 x 3 um ones 1.86%. A 256 um source read 1.73%, 256 um up gates 1.75% and both 1.63%, so the source's triode at 0.85 V, where its current follows every millivolt in its drain path, carries the servo's offset and the gates' spread into the mismatch. The worst sample reads 1.06% at tt and 0.88% at fast, and slow stays open with the 0.85 V share.
 
 Planted pump fault stopping the charge run
   With the held-error charge run in bench pump, the planted half-size sink (tests/faults/pump_sink_half.patch) no longer reaches the spur figure through the bench. The pump sinks half what it sources, so the late copy's vctrl sits at 0.509 V against its 0.35 V point, pumpmeas fails, and the bench exits before it prints the spur, so ref_spur is not measured. The spur runs of the same bench read -35.27 dBc at 250 MHz and -35.05 dBc at 242.1875 MHz with fb 555 and 533 ps late (signoff sim on a patched copy, slow), against -62.8 and -59.17 dBc for the pump as built.
