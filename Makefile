@@ -177,10 +177,10 @@ $(BIN)/logic_bench: build/obj_model/logic_bench.o $(MODEL_OBJECTS)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(LOGIC_LIBS)
 
 # CPU time of a cold start and of a 100-cycle phase step on the nominal set (a
-# benchmark, not a test: the step runs against a flat trace only for its time)
+# benchmark, not a test: the step runs against a trace that never corrects, only for its time)
 bench-model: $(BIN)/model
 	@mkdir -p build/bench-model
-	awk 'BEGIN { print "cycle ref_edge_ns error_ps"; for (k = 0; k < 108; k++) print k, 20 + 4 * k - (k >= 8 ? 0.15 : 0), 0 }' > build/bench-model/flat_trace.txt
+	awk 'BEGIN { print "cycle ref_edge_ns error_ps"; for (k = 0; k < 108; k++) print k, 20 + 4 * k - (k >= 8 ? 0.15 : 0), (k >= 8 ? 150 : 0) }' > build/bench-model/flat_trace.txt
 	/usr/bin/time -f "model analyse: %U s user, %S s system" $(BIN)/model analyse tests/cases/model_nominal.params
 	$(BIN)/model pick tests/cases/model_nominal.params
 	/usr/bin/time -f "model step: %U s user, %S s system" $(BIN)/model step tests/cases/model_nominal.params \

@@ -46,6 +46,23 @@ Plant make_plant(const Parameters &parameters)
     return plant;
 }
 
+double agreement_pct(const std::vector<double> &model_errors, const std::vector<double> &run_errors, int step_row, int count)
+{
+    if (step_row < 0 || count < 1)
+        throw Failure("the comparison needs a step row and at least one cycle");
+    size_t end = size_t(step_row) + size_t(count);
+    if (model_errors.size() < end || run_errors.size() < end)
+        throw Failure("the comparison has fewer than " + std::to_string(count) + " cycles from the step");
+    double initial = run_errors[step_row];
+    if (!(initial > 0))
+        throw Failure("the run's first error after the step is " + std::to_string(initial * 1e12) +
+                      " ps, so fb is not late and no share of it can be taken");
+    double worst = 0;
+    for (size_t k = step_row; k < end; ++k)
+        worst = std::max(worst, std::fabs(model_errors[k] - run_errors[k]));
+    return 100 * worst / initial;
+}
+
 LinearLoop linear_at(const Plant &plant, int band, double vctrl)
 {
     const auto &p = plant.parameters;

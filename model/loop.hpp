@@ -37,6 +37,11 @@ Plant make_plant(const Parameters &parameters, const NetworkValues &network);
 // The linear loop at a lock point, with the pump's measured charge share there
 LinearLoop linear_at(const Plant &plant, int band, double vctrl);
 
+// Largest difference between the model's and a run's phase errors over count cycles from the
+// step's row, in percent of the run's own error at that row. The run's first error after the
+// step, not the nominal step, is what the loop has to correct.
+double agreement_pct(const std::vector<double> &model_errors, const std::vector<double> &run_errors, int step_row, int count);
+
 // Scenario settings of a run
 
 struct ReferenceStop {

@@ -355,11 +355,13 @@ int step(int argc, char **argv)
         if (std::fabs(edges[k] - first - (rows[k].ref_edge - origin)) > 20e-12)
             throw Failure(trace + ": cycle " + std::to_string(k) + "'s reference edge is off the reference period, so it is not one run's trace");
 
-    double worst = 0;
-    for (int k = step_row; k < compared; ++k)
-        worst = std::max(worst, std::fabs(errors[k] - rows[k].error));
+    std::vector<double> run_errors;
+    for (int k = 0; k < compared; ++k)
+        run_errors.push_back(rows[k].error);
+    double agreement = agreement_pct(errors, run_errors, step_row, count);
     std::printf("model_step_error_ps = %.3f\n", errors[step_row] * 1e12);
-    std::printf("model_error_pct = %.3f\n", 100 * worst / lead);
+    std::printf("run_step_error_ps = %.3f\n", rows[step_row].error * 1e12);
+    std::printf("model_error_pct = %.3f\n", agreement);
     std::printf("compared_cycles = %d\n", count);
 
     if (!out.empty()) {

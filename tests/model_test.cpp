@@ -518,6 +518,31 @@ static void reference_step()
     near(edges.at(11) - edges.at(8), 3 * period, 1e-15, "reference keeps its period after the step");
 }
 
+static void agreement()
+{
+    // a run that starts the step at 145.05 ps, and a model 33.9 ps off at its worst cycle
+    std::vector<double> run = {3e-12, 2e-12, 145.05e-12, 100e-12, 50e-12, 10e-12};
+    std::vector<double> first = run, last = run;
+    first[3] += 33.9e-12;
+    first[5] -= 20e-12;
+    last[3] += 20e-12;
+    last[5] -= 33.9e-12;
+    near(agreement_pct(first, run, 2, 4), 100 * 33.9 / 145.05, 1e-9, "agreement: worst cycle first, of the run's own first error");
+    near(agreement_pct(last, run, 2, 4), 100 * 33.9 / 145.05, 1e-9, "agreement: worst cycle last");
+    near(agreement_pct(run, run, 2, 4), 0, 1e-12, "agreement: a model on the run agrees");
+
+    // the cycles before the step are not compared
+    std::vector<double> before = run;
+    before[1] += 80e-12;
+    near(agreement_pct(before, run, 2, 4), 0, 1e-12, "agreement: cycles before the step left out");
+
+    throws<Failure>([&] { agreement_pct(run, run, 2, 5); }, "agreement: fewer cycles than asked fails");
+    std::vector<double> early = run;
+    early[2] = -145.05e-12;
+    throws<Failure>([&] { agreement_pct(run, early, 2, 4); }, "agreement: an early fb at the step fails");
+    throws<Failure>([&] { agreement_pct(run, run, -1, 4); }, "agreement: no step row fails");
+}
+
 int main()
 {
     linear_textbook();
@@ -536,6 +561,7 @@ int main()
     feed_step_response();
     charge_share();
     reference_step();
+    agreement();
     std::printf("model tests: %d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }
