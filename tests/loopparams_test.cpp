@@ -201,6 +201,26 @@ int main()
     throws([] { count_cycles(divided(8e9, 41e-9), "v(outp)", "v(outn)", "v(fb)", 1.2, 0, 4.5e-9, 32); }, "a window with one fb edge fails");
     throws([] { count_cycles(divided(8e9, 41e-9), "v(outp)", "v(outn)", "v(fb)", 1.2, 0, 60e-9, 32); }, "a count window past the run fails");
 
+    // bias level in a window: 0.45 V, then a sag to 0.35 V that recovers linearly to 0.45 V
+    auto bias = table("time v(ib)\n0 0.45\n10e-9 0.45\n10.1e-9 0.35\n30.1e-9 0.45\n40e-9 0.45\n");
+    near(window_mean(bias, "v(ib)", 2e-9, 8e-9), 0.45, 1e-12, "a steady bias reads its level");
+    near(window_mean(bias, "v(ib)", 15.1e-9, 25.1e-9), 0.40, 1e-12, "a recovering bias reads its mean over the window");
+    throws([&] { window_mean(bias, "v(ib)", 35e-9, 45e-9); }, "a bias window past the run fails");
+
+    // the sink's current against its bias: 100 uA per volt above 0.2 V, pulled by a probe current
+    std::ostringstream sink_text;
+    sink_text << "i(iprobe) v(ib) iout\n";
+    for (int k = 0; k <= 20; ++k)
+        sink_text << (-10 + k) * 1e-6 << " " << 0.3 + 0.01 * k << " " << -100e-6 * (0.1 + 0.01 * k) << "\n";
+    auto sink_sweep = table(sink_text.str());
+    near(bias_share(sink_sweep, "v(ib)", "iout", 0.4, 0.45), 0.2 / 0.25, 1e-9, "a bias 50 mV low gives 80% of the current");
+    near(bias_share(sink_sweep, "v(ib)", "iout", 0.45, 0.4), 0.25 / 0.2, 1e-9, "the same levels the other way round give 125%");
+    near(bias_share(sink_sweep, "v(ib)", "iout", 0.405, 0.405), 1, 1e-12, "a settled bias gives the whole current");
+    throws([&] { bias_share(sink_sweep, "v(ib)", "iout", 0.25, 0.45); }, "a bias below the sweep fails");
+    throws([&] { bias_share(sink_sweep, "v(ib)", "iout", 0.4, 0.55); }, "a settled bias above the sweep fails");
+    auto unmoved = table("i(iprobe) v(ib) iout\n0 0.3 -1e-5\n1e-6 0.4 -1e-5\n2e-6 0.5 -2e-5\n");
+    throws([&] { bias_share(unmoved, "v(ib)", "iout", 0.35, 0.45); }, "a sink current that does not rise with its bias fails");
+
     // tables
     throws([] { table("time v(a)\n0 1\n1e-9 x\n"); }, "a garbled table fails");
     throws([] { table("time v(a)\n0 1\n0 2\n"); }, "a scale that does not rise fails");

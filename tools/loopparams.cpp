@@ -21,6 +21,7 @@ static void usage()
                  "       loopparams trim PARAMS --band B --fref-mhz F --pass VCTRL GHZ [--pass VCTRL GHZ]\n"
                  "       loopparams offset TABLE --phase NAME --from S --to S\n"
                  "       loopparams count TABLE --tank P N --fb NAME --vdd V --from S --to S\n"
+                 "       loopparams bias TABLE SWEEP --node NAME --volts NAME --current NAME --before S S --step S S\n"
                  "       loopparams start TABLE --ref NAME --fb NAME --vdd V --ref-delay S --after S --lead-ps P --step-cycles K --fref-mhz F --cycles N\n";
     std::exit(2);
 }
@@ -48,7 +49,8 @@ static Arguments parse(int argc, char **argv)
     static const std::map<std::string, int> counts = {
         {"--tank", 2}, {"--from", 1}, {"--to", 1}, {"--point", 3}, {"--volts", 1},
         {"--current", 1}, {"--band", 1}, {"--pass", 2}, {"--ref", 1}, {"--fb", 1}, {"--vdd", 1},
-        {"--ref-delay", 1}, {"--after", 1}, {"--lead-ps", 1}, {"--step-cycles", 1}, {"--phase", 1}, {"--fref-mhz", 1}, {"--cycles", 1}};
+        {"--ref-delay", 1}, {"--after", 1}, {"--lead-ps", 1}, {"--step-cycles", 1}, {"--phase", 1}, {"--fref-mhz", 1}, {"--cycles", 1},
+        {"--node", 1}, {"--before", 2}, {"--step", 2}};
     Arguments arguments;
     for (int i = 2; i < argc; ++i) {
         std::string word = argv[i];
@@ -242,6 +244,20 @@ static int run(const std::string &command, const Arguments &arguments)
         std::printf("count_errors = %d\n", count.errors);
         std::printf("count_fewest = %d\n", count.fewest);
         std::printf("count_most = %d\n", count.most);
+        return 0;
+    }
+
+    if (command == "bias") {
+        one_file(arguments, 2);
+        auto run = read_table(arguments.files[0]);
+        auto sweep = read_table(arguments.files[1]);
+        std::string node = arguments.text("--node");
+        double before = window_mean(run, node, arguments.number("--before", 0), arguments.number("--before", 1));
+        double step = window_mean(run, node, arguments.number("--step", 0), arguments.number("--step", 1));
+        double share = bias_share(sweep, arguments.text("--volts"), arguments.text("--current"), step, before);
+        std::printf("bias_before_v = %.5f\n", before);
+        std::printf("bias_step_v = %.5f\n", step);
+        std::printf("pump_share_pct = %.2f\n", 100 * share);
         return 0;
     }
 

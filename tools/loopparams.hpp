@@ -491,6 +491,57 @@ inline double phase_offset(const Table &table, const std::string &phase, double 
     return (at(to) - at(from)) / (to - from);
 }
 
+// Time average of a column over [from, to]
+inline double window_mean(const Table &table, const std::string &name, double from, double to)
+{
+    covers(table, from, to);
+    const auto &time = table.scale(), &value = table.column(name);
+    double area = 0, covered = 0;
+    for (size_t i = 1; i < time.size(); ++i) {
+        double a = std::max(time[i - 1], from), b = std::min(time[i], to);
+        if (b <= a)
+            continue;
+        auto at = [&](double t) { return value[i - 1] + (t - time[i - 1]) / (time[i] - time[i - 1]) * (value[i] - value[i - 1]); };
+        area += 0.5 * (at(a) + at(b)) * (b - a);
+        covered += b - a;
+    }
+    if (!(covered > 0))
+        throw Failure(table.source + ": no point inside the window");
+    return area / covered;
+}
+
+// The pump's current at a level of its bias node as a share of its current at another, from a
+// DC sweep of the sink's current against that node. A sagging bias lowers every source of the
+// pump alike, since the up source follows the sink through the replica servo.
+inline double bias_share(const Table &sweep, const std::string &volts, const std::string &current, double at, double settled)
+{
+    std::vector<std::pair<double, double>> points;
+    const auto &v = sweep.column(volts), &i = sweep.column(current);
+    for (size_t k = 0; k < v.size(); ++k)
+        points.push_back({v[k], std::fabs(i[k])});
+    std::sort(points.begin(), points.end());
+    for (size_t k = 1; k < points.size(); ++k) {
+        if (!(points[k].first > points[k - 1].first))
+            throw Failure(sweep.source + ": the bias node does not move with the sweep");
+        if (!(points[k].second > points[k - 1].second))
+            throw Failure(sweep.source + ": the sink's current does not rise with its bias at " + std::to_string(points[k].first) + " V");
+    }
+    auto current_at = [&](double volts_at) {
+        if (!(volts_at >= points.front().first && volts_at <= points.back().first))
+            throw Failure(sweep.source + ": the bias level " + std::to_string(volts_at) + " V is outside the sweep, " +
+                          std::to_string(points.front().first) + " to " + std::to_string(points.back().first) + " V");
+        auto above = std::lower_bound(points.begin(), points.end(), std::make_pair(volts_at, -1.0));
+        if (above == points.begin())
+            return above->second;
+        auto below = above - 1;
+        return below->second + (volts_at - below->first) / (above->first - below->first) * (above->second - below->second);
+    };
+    double reference = current_at(settled);
+    if (!(reference > 0))
+        throw Failure(sweep.source + ": no sink current at the settled bias");
+    return current_at(at) / reference;
+}
+
 // Tank cycles in each fb period: rising zero crossings of p - n from one rising fb edge up to
 // the next, for the fb edges inside [from, to]
 struct Count {

@@ -12,6 +12,8 @@ vvc vctrl 0 0.6
 xbias bias_en ib_cp ib_cml ib_buf ib_vco vdd 0 bias
 xcp up upb dn dnb cp_en ib_cp vctrl vdd 0 cp
 cw_ib_cp ib_cp 0 10f $ wire
+* test current into the bias node, swept only in the last run
+iprobe 0 ib_cp dc 0
 
 * mirror inputs of the other blocks on the bias outputs
 xcml_diode ib_cml ib_cml 0 0 sg13_lv_nmos w=4u l=0.5u
@@ -40,4 +42,10 @@ alter vdnb dc = 0
 dc vvc 0.35 0.85 0.05
 let iout = i(vvc)
 wrdata pump_sink.txt v(vctrl) iout
+
+* the sink's current at 0.6 V against its bias node, which turns a sagging bias into a share
+* of the current
+dc iprobe -15u 10u 0.25u
+let iout = i(vvc)
+wrdata pump_bias.txt v(ib_cp) iout
 .endc
