@@ -1,6 +1,0 @@
-* charge at 250 MHz
-.include "parts.spice"
-.param coil_q=11 fref_mhz=250
-.param tref={1u/fref_mhz}
-vref ref 0 pulse(0 1 1n 50p 50p {tref/2} {tref})
-.end

@@ -1,3 +1,0 @@
-* parts
-
-c1 a 0 1p
