@@ -60,6 +60,33 @@ static Table divided(double hz, double stop)
     return table(out.str());
 }
 
+// A divider input swept in frequency, f0 + rate t, and an fb that rises every 32 input cycles up
+// to the edge at input cycle miss_after and then every 31 (or stays low after that edge), sampled
+// every 2 ps. fb can lag the input by a divider's delay.
+static Table swept(double f0, double rate, double stop, double miss_after, bool stops, double delay = 0)
+{
+    std::ostringstream out;
+    out.precision(12);
+    out << "time v(sp) v(sn) v(fb)\n";
+    for (double t = 0; t <= stop + 1e-15; t += 2e-12) {
+        double cycles = f0 * t + 0.5 * rate * t * t, half = 0.4 * std::sin(2 * M_PI * cycles);
+        double late = std::max(0.0, t - delay), counted = f0 * late + 0.5 * rate * late * late;
+        double divided = counted < miss_after ? counted / 32 : miss_after / 32 + (counted - miss_after) / 31;
+        double fb = divided - std::floor(divided) < 0.5 ? 1.2 : 0;
+        if (stops && counted >= miss_after + 16)
+            fb = 0;
+        out << t << " " << 0.72 + half << " " << 0.72 - half << " " << fb << "\n";
+    }
+    return table(out.str());
+}
+
+// Mean frequency of the input between cycles a and b of the sweep
+static double mean_hz(double f0, double rate, double a, double b)
+{
+    auto at = [&](double cycles) { return rate == 0 ? cycles / f0 : (-f0 + std::sqrt(f0 * f0 + 2 * rate * cycles)) / rate; };
+    return (b - a) / (at(b) - at(a));
+}
+
 int main()
 {
     // tank frequency and common mode
@@ -220,6 +247,32 @@ int main()
     throws([&] { bias_share(sink_sweep, "v(ib)", "iout", 0.4, 0.55); }, "a settled bias above the sweep fails");
     auto unmoved = table("i(iprobe) v(ib) iout\n0 0.3 -1e-5\n1e-6 0.4 -1e-5\n2e-6 0.5 -2e-5\n");
     throws([&] { bias_share(unmoved, "v(ib)", "iout", 0.35, 0.45); }, "a sink current that does not rise with its bias fails");
+
+    // divider range: fb miscounts from the period after input cycle 320, at about 11.9 GHz
+    double f0 = 8e9, rate = 0.12e18;
+    auto misses = divider_range(swept(f0, rate, 40e-9, 320, false), "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 0, 32);
+    near(misses.fmax_hz / 1e9, mean_hz(f0, rate, 288, 320) / 1e9, 0.005, "range: the last period of 32 cycles before the first miss");
+    check(!misses.top && misses.periods == 8, "range: a miss ends the sweep short of its top");
+    auto stops = divider_range(swept(f0, rate, 40e-9, 320, true), "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 0, 32);
+    near(stops.fmax_hz / 1e9, mean_hz(f0, rate, 288, 320) / 1e9, 0.005, "range: a divider that stops misses there too");
+    check(!stops.top, "range: a stopped divider is not the sweep's top");
+    auto whole = divider_range(swept(f0, rate, 30e-9, 1e9, false), "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 0, 32);
+    check(whole.top, "range: a divider that never misses reaches the sweep's top");
+    near(whole.fmax_hz / 1e9, mean_hz(f0, rate, 32 * std::floor((f0 * 30e-9 + 0.5 * rate * 900e-18) / 32 - 1), 32 * std::floor((f0 * 30e-9 + 0.5 * rate * 900e-18) / 32)) / 1e9,
+         0.005, "range: the top is the last whole period's frequency");
+    auto falling = divider_range(swept(12e9, -0.12e18, 30e-9, 1e9, false), "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 0, 32);
+    near(falling.fmax_hz / 1e9, mean_hz(12e9, -0.12e18, 64, 96) / 1e9, 0.005, "range: a falling sweep takes its first whole period after the start");
+    // fb 0.65 ns behind its input: set back by that delay it divides to the top, and read without
+    // it (or with the delay's sign swapped) its first period holds about a third of a cycle more
+    auto lagging = swept(f0, rate, 40e-9, 1e9, false, 0.65e-9);
+    auto set_back = divider_range(lagging, "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 0.65e-9, 32);
+    check(set_back.top && set_back.periods > 8, "range: an fb set back by its delay divides to the sweep's top");
+    throws([&] { divider_range(lagging, "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 0, 32); }, "range: the same fb read without its delay misses at once");
+    throws([&] { divider_range(lagging, "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, -0.65e-9, 32); }, "range: a delay of the wrong sign misses at once");
+
+    throws([&] { divider_range(swept(f0, rate, 40e-9, 320, false), "v(sp)", "v(nope)", "v(fb)", 1.2, 5e-9, 0, 32); }, "range: a missing column fails");
+    throws([&] { divider_range(swept(f0, rate, 40e-9, 320, false), "v(sp)", "v(sn)", "v(fb)", 1.2, 39e-9, 0, 32); }, "range: fewer than two fb edges fail");
+    throws([&] { divider_range(swept(f0, rate, 40e-9, 40, false), "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 0, 32); }, "range: no good period fails");
 
     // tables
     throws([] { table("time v(a)\n0 1\n1e-9 x\n"); }, "a garbled table fails");

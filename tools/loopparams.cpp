@@ -21,6 +21,7 @@ static void usage()
                  "       loopparams trim PARAMS --band B --fref-mhz F --pass VCTRL GHZ [--pass VCTRL GHZ]\n"
                  "       loopparams offset TABLE --phase NAME --from S --to S\n"
                  "       loopparams count TABLE --tank P N --fb NAME --vdd V --from S --to S\n"
+                 "       loopparams divider LOG TABLE --tank P N --fb NAME --vdd V --from S\n"
                  "       loopparams bias TABLE SWEEP --node NAME --volts NAME --current NAME --before S S --step S S\n"
                  "       loopparams start TABLE --ref NAME --fb NAME --vdd V --ref-delay S --after S --lead-ps P --step-cycles K --fref-mhz F --cycles N\n";
     std::exit(2);
@@ -244,6 +245,22 @@ static int run(const std::string &command, const Arguments &arguments)
         std::printf("count_errors = %d\n", count.errors);
         std::printf("count_fewest = %d\n", count.fewest);
         std::printf("count_most = %d\n", count.most);
+        return 0;
+    }
+
+    if (command == "divider") {
+        one_file(arguments, 2);
+        auto values = read_values(arguments.files[0]);
+        auto table = read_table(arguments.files[1]);
+        double delay_ns = value(values, "delay_ns", arguments.files[0]);
+        if (!(delay_ns > 0 && delay_ns < 4))
+            throw Failure(arguments.files[0] + ": the divider's delay of " + std::to_string(delay_ns) + " ns is not inside one fb period");
+        auto range = divider_range(table, arguments.text("--tank", 0), arguments.text("--tank", 1), arguments.text("--fb"),
+                                   arguments.number("--vdd"), arguments.number("--from"), delay_ns * 1e-9, int(divide));
+        print_line("fbdiv_delay_ns", {delay_ns});
+        print_line("fbdiv_fmax_ghz", {range.fmax_hz / 1e9});
+        if (range.top)
+            std::printf("# the divider divided to the sweep's top\n");
         return 0;
     }
 

@@ -578,4 +578,61 @@ inline Count count_cycles(const Table &table, const std::string &p, const std::s
     return count;
 }
 
+// The divider's range from one sweep of its input frequency: the highest mean input frequency
+// of an fb period that holds divide input cycles within a quarter cycle, up to the first period
+// that does not. Each fb edge is set back by the divider's delay before the input's phase is
+// read there, since a rising input adds cycles over that delay. A divider that stops is a miss
+// once the input has run divide + 8 cycles past its last fb edge. top is set when no period
+// missed before the run's end.
+struct Range {
+    double fmax_hz = 0;
+    int periods = 0;
+    bool top = false;
+};
+
+inline Range divider_range(const Table &table, const std::string &p, const std::string &n, const std::string &fb,
+                           double vdd, double from, double delay, int divide)
+{
+    covers(table, from, table.scale().back());
+    const auto &time = table.scale(), &plus = table.column(p), &minus = table.column(n);
+    std::vector<double> difference(time.size());
+    for (size_t i = 0; i < time.size(); ++i)
+        difference[i] = plus[i] - minus[i];
+    auto input = crossings(time, difference, 0, true);
+    if (input.size() < 2)
+        throw Failure(table.source + ": the input makes no whole cycle");
+    auto phase = [&](double t) {
+        if (t < input.front() || t > input.back())
+            throw Failure(table.source + ": an fb edge at " + std::to_string(t * 1e9) + " ns lies outside the input's cycles");
+        size_t k = std::upper_bound(input.begin(), input.end(), t) - input.begin();
+        k = std::min(std::max<size_t>(k, 1), input.size() - 1);
+        return double(k - 1) + (t - input[k - 1]) / (input[k] - input[k - 1]);
+    };
+    std::vector<double> edges;
+    for (double t : crossings(time, table.column(fb), vdd / 2, true))
+        if (t >= from)
+            edges.push_back(t - delay);
+    if (edges.size() < 2)
+        throw Failure(table.source + ": fewer than two fb edges after " + std::to_string(from * 1e9) + " ns");
+
+    Range range;
+    bool missed = false;
+    for (size_t k = 1; k < edges.size() && !missed; ++k) {
+        double cycles = phase(edges[k]) - phase(edges[k - 1]);
+        if (std::fabs(cycles - divide) < 0.25) {
+            range.fmax_hz = std::max(range.fmax_hz, cycles / (edges[k] - edges[k - 1]));
+            ++range.periods;
+        } else {
+            missed = true;
+        }
+    }
+    if (!missed && double(input.size() - 1) - phase(edges.back()) > divide + 8)
+        missed = true;
+    if (range.periods == 0)
+        throw Failure(table.source + ": no fb period of " + std::to_string(divide) + " input cycles after " +
+                      std::to_string(from * 1e9) + " ns");
+    range.top = !missed;
+    return range;
+}
+
 }  // namespace loopparams
