@@ -1,7 +1,6 @@
 Tank frequency against code and vctrl, with the oscillator's loads and bias as in the top level
 
 .include analog/vco.spice
-.include analog/fbdiv.spice
 
 .param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)} bit2={floor(code/4) - 2*floor(code/8)}
 .param bit3={floor(code/8) - 2*floor(code/16)} bit4={floor(code/16) - 2*floor(code/32)}
@@ -23,14 +22,15 @@ xvco outp outn vctrl band0 band1 band2 band3 band4 ib_vco vdd 0 vco
 xoutbuf outp outn clk_p clk_n ib_buf vdd 0 outbuf
 cpad_p clk_p 0 120f
 cpad_n clk_n 0 120f
-xfbdiv outp outn fb ib_cml vdd 0 fbdiv
+* The first divider and its converter load the tank as in fbdiv. The TSPC stages beyond the
+* converter don't reach the tank (at tt code 0 and 0.35 V read the same to 0.01 MHz without
+* them, in half the time), so a load like their clock input stands in for them.
+xcml outp outn c2p c2n ib_cml vdd 0 cmldiv2
+xconv c2p c2n c2 vdd 0 cml2cmos
+cw_c2p c2p 0 4f $ wire
+cw_c2n c2n 0 4f $ wire
+cload_c2 c2 0 8f $ wire and tspc_div2's clock input
 
-* fb drives a detector flop and the feedback div4
-xfb_flop fb_q fb_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
-xfb_div4 fb fb4 vdd vdd 0 div4
-cfb4 fb4 0 10f
-
-cw_fb fb 0 12f $ wire, fbdiv to pfd and div4
 cw_ib_cml ib_cml 0 10f $ wire
 cw_ib_buf ib_buf 0 10f $ wire
 cw_ib_vco ib_vco 0 10f $ wire
