@@ -229,7 +229,7 @@ Model against the settling run, fourth attempt
   In the slow settling run, though, vctrl moves only about half as far in the 3 ns after a pulse as the measured network predicts (an area of about 58 mV ns against 127). With the pump switched on, the vctrl node's admittance is far from the idle one: 23.0 pF at 10 kHz, and 12.3 kohm at +2.8 deg at 4 MHz against 8.4 kohm at -28.6 deg. The pump's output is therefore active during its pulses, and an ideal current source into the idle network overstates the proportional kick. The next step is to give the model the pump's pulse response into the real vctrl network, measured by a detector and pump bench at the corner, in place of a DC current. model_agreement stays open with these figures.
 
 Model against the settling run, fifth attempt
-  The model now follows the varactor's gate through the measured feed, takes the pump's measured charge share, and runs over the settling run's own time from its first compared pair, with the run's start vctrl, first error, pump turn-on and step. On the landed filter at tt this gave 4.25% (signoff sim, bench loop, 250 MHz). On the re-sized pump and filter it gives 15.7% at tt, 21.0% at slow and 13.2% at fast at 250 MHz, and 16.8% at tt at 242.1875 MHz (signoff sim, bench loop). At slow the run drifts by a few ps in the eight cycles after the pump's turn-on and is 3.1 MHz off at the step, where the model is 0.02 MHz off, since the model has no enable kick. After the step the settling run corrects more slowly than the model in the first twenty cycles and its tail stays about 3 ps further below zero. The in-lock transistor runs agree with the model within 6.9 to 10.3% over their ten cycles after the step when the model starts at the last pass's measured offset. model_agreement stays open at slow with 21.0%. The next step is the pump's turn-on kick, made small or given to the model.
+  The model now follows the varactor's gate through the measured feed, takes the pump's measured charge share, and runs over the settling run's own time from its first compared pair, with the run's start vctrl, first error, pump turn-on and step. On the landed filter at tt this gave 4.25% (signoff sim, bench loop, 250 MHz). On the re-sized pump and filter it gives 15.7% at tt, 21.0% at slow and 13.2% at fast at 250 MHz, and 16.8% at tt at 242.1875 MHz (signoff sim, bench loop). At slow the run drifts by a few ps in the eight cycles after the pump's turn-on and is 3.1 MHz off at the step, where the model is 0.02 MHz off, since the model has no enable kick. After the step the settling run corrects more slowly than the model in the first twenty cycles and its tail stays about 3 ps further below zero. The in-lock transistor runs agree with the model within 6.9 to 10.3% over their ten cycles after the step when the model starts at the last pass's measured offset. model_agreement stays open at slow with 21.0%. We took the turn-on kick, which left the run 2.2 to 2.8 MHz off at the step, for the cause, but a model started from the run's own state at the step still differed by 23.4% at tt (design review, R5-3). The cause was the pump's current at the step (see Pump current short at the step).
 
 Pump enable case started off its voltage at slow
   In the first clean-clone CI run after the pump enable fix, pump_enable_step read 15.45 mV at slow (0.71 mV at tt, within 5 mV at fast): the 1 Gohm hold alone did not set the node, so the disabled pump's leakage put vctrl at 0.93 V, above the 0.85 V that the up source's headroom is sized for. The case now starts vctrl at 0.6 V with an .ic; `signoff sim signoff/pll.toml cp --corner slow` then gave 0.60 mV.
