@@ -210,7 +210,7 @@ Static offset from the settling run's fb edge
   With the output buffer's peaked loads the tank law moved, and the settling run's lock error at fast rose from 18.7 to 20.28 ps against 20 (clean-clone CI run on d545da6). Two filter changes were tried first at fast (signoff sim, bench loop): C1 1.3 times larger gave 20.66 ps, and R 1.1 times with C1 1.15 times gave 19.23 ps. R 1.2 times gave 18.09 ps, but the model then put slow's phase margin at 48.6 deg. A fit of the last 40 cycles of the settling run at fast then showed a tail with the model's time constant (218 against 216 ns) about a constant -10.2 ps, which the model does not have. The detector and pump in phase into the real vctrl network charged C1 with only 0.03 uA on average (a short diagnostic run at fast), so the pump was not the cause. The cause was the run's behavioural fb. Through 100 ohm it rose in 71 ps (10 to 90%), against 31 ps in the whole PLL at fast (in-lock run) and 31 ps for ref. The error is read where each edge crosses half supply, and an edge that slow moves the detector's response against that crossing. fb now goes through the divider's own output driver (`tspc_div8_driver`), and its edge is within 1.6 ps of the in-lock run's at tt, slow and fast. The filter is unchanged. At 250 MHz the lock error is 6.6, 6.2 and 10.3 ps at tt, slow and fast (signoff sim, bench loop, and the clean-clone CI run on d13ad2a), and from the 40th cycle after the step the run follows the model within 1 ps at tt and 4 ps at slow and fast.
 
 Runs shared between the loop and model benches
-  The model and loop benches kept each tank and block run under a key made from its deck's text, and a later bench with the same text took the kept run. The key held neither the kit nor the simulator, and it read `fref_mhz ==` comparisons as assignments and dropped them, so decks that differed only in the reference got one key. In CI the loop bench at tt ran no tank run of its own, and a deck whose operating point fails now and then ran once for four benches. Every bench now runs its own decks. To hold CI's time, the oscillator decks carry the first divider and its converter alone, the tank points read from 9 to 12 ns, the divider's range comes from one run with a swept input, and the lock window run is its threshold search alone. At tt and 250 MHz bench model went from 1987 to 834 CPU seconds, and its rows moved by 0.2% at most (signoff sim, the same sources before and after).
+  The model and loop benches kept each tank and block run under a key made from its deck's text, and a later bench with the same text took the kept run. The key held neither the kit nor the simulator, and it read `fref_mhz ==` comparisons as assignments and dropped them, so decks that differed only in the reference got one key. In CI the loop bench at tt ran no tank run of its own, and a deck whose operating point fails now and then ran once for four benches. Every bench now runs its own decks. To hold CI's time, the oscillator decks carry the first divider and its converter alone, the tank points read from 9 to 12 ns, the divider's range comes from one run with a swept input, and the lock window run is its threshold search alone. With the first three of these, bench model at tt and 250 MHz went from 1987 to 834 CPU seconds, the bandwidth moved by 0.2% and the other rows by less (signoff sim, the same circuits before and after).
 
 Logic
 -----
@@ -255,6 +255,10 @@ Verilated flops at zero until the first clock
 
 Two branches short of the measured vctrl node
   C0 with two series R-C branches fitted the measured vctrl admittance only within 5.7% at tt, missing extra conductance above 400 MHz from the pump and preset switches. The model adds a third branch when two leave more than 1%.
+
+Pump current short at the step
+  The pump's bias sagged when cp_en rose, because the disabled sink lost its channel and took the charge back out of ib_cp on enable. The loop runs stepped the reference eight cycles after cp_en. At tt and 250 MHz both the settling and the in-lock run read ib_cp at 0.369 V over the cycle before the step, against 0.452 V over the cycle before cp_en, which the sink's sweep in the loop bench's pump run puts at 51% of the pump's current (signoff sim, bench loop). The model has the whole current from the first edge, so it corrected faster in the first twenty cycles after the step, and that was all of model_agreement's miss. On the same sources the bench gave 23.7%, and 26.7% once the pump bench measured the small-signal charge share.
+  The pump now keeps its sources running while disabled (Detector and pump). The loop runs print the pump's bias at the step against its level before cp_en and the share of the current that it leaves (pump_share_pct). The cycles in lock before the step are a setting of the bench (LOOP_STEP_CYCLES, 8 by default), and at eight cycles the mended pump gives 99.9% at tt. model_agreement is now the largest difference as a share of the run's own error at the first compared edge after the step, not of the nominal 150 ps, and the in-lock run's model starts from that run's own offset over the four cycles before the step. With these, at 250 MHz, model_agreement is 6.65% at tt (of 140.7 ps), and the in-lock model differs by 3.05% over its ten cycles (signoff sim, bench loop).
 
 Noise estimate
 --------------
