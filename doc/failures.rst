@@ -258,7 +258,7 @@ Two branches short of the measured vctrl node
 
 Pump current short at the step
   The pump's bias sagged when cp_en rose, because the disabled sink lost its channel and took the charge back out of ib_cp on enable. The loop runs stepped the reference eight cycles after cp_en. At tt and 250 MHz both the settling and the in-lock run read ib_cp at 0.369 V over the cycle before the step, against 0.452 V over the cycle before cp_en, which the sink's sweep in the loop bench's pump run puts at 51% of the pump's current (signoff sim, bench loop). The model has the whole current from the first edge, so it corrected faster in the first twenty cycles after the step, and that was all of model_agreement's miss. On the same sources the bench gave 23.7%, and 26.7% once the pump bench measured the small-signal charge share.
-  The pump now keeps its sources running while disabled (Detector and pump). The loop runs print the pump's bias at the step against its level before cp_en and the share of the current that it leaves (pump_share_pct). The cycles in lock before the step are a setting of the bench (LOOP_STEP_CYCLES, 8 by default), and at eight cycles the mended pump gives 99.9% at tt. model_agreement is now the largest difference as a share of the run's own error at the first compared edge after the step, not of the nominal 150 ps, and the in-lock run's model starts from that run's own offset over the four cycles before the step. With these, at 250 MHz, model_agreement is 6.65% at tt (of 140.7 ps), and the in-lock model differs by 3.05% over its ten cycles (signoff sim, bench loop).
+  The pump now keeps its sources running while disabled (Detector and pump). The loop runs print the pump's bias at the step against its level before cp_en and the share of the current that it leaves (pump_share_pct). The cycles in lock before the step are a setting of the bench (LOOP_STEP_CYCLES, 8 by default), and at eight cycles the mended pump gives 99.9% or more at tt, slow and fast. model_agreement is now the largest difference as a share of the run's own error at the first compared edge after the step, not of the nominal 150 ps, and the in-lock run's model starts from that run's own offset over the four cycles before the step. With these, at 250 MHz, model_agreement is 6.65% at tt (of 140.7 ps), 8.77% at slow (of 137.9 ps) and 5.20% at fast (of 142.6 ps), and the in-lock model differs by 3.05, 4.36 and 3.26% over its ten cycles (signoff sim, bench loop).
 
 Noise estimate
 --------------
