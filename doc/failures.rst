@@ -230,6 +230,9 @@ Reference loss pulling vctrl to the rail
 Static offset from the settling run's fb edge
   With the output buffer's peaked loads the tank law moved, and the settling run's lock error at fast rose from 18.7 to 20.28 ps against 20 (clean-clone CI run on d545da6). Two filter changes were tried first at fast (signoff sim, bench loop): C1 1.3 times larger gave 20.66 ps, and R 1.1 times with C1 1.15 times gave 19.23 ps. R 1.2 times gave 18.09 ps, but the model then put slow's phase margin at 48.6 deg. A fit of the last 40 cycles of the settling run at fast then showed a tail with the model's time constant (218 against 216 ns) about a constant -10.2 ps, which the model does not have. The detector and pump in phase into the real vctrl network charged C1 with only 0.03 uA on average (a short diagnostic run at fast), so the pump was not the cause. The cause was the run's behavioural fb. Through 100 ohm it rose in 71 ps (10 to 90%), against 31 ps in the whole PLL at fast (in-lock run) and 31 ps for ref. The error is read where each edge crosses half supply, and an edge that slow moves the detector's response against that crossing. fb now goes through the divider's own output driver (`tspc_div8_driver`), and its edge is within 1.6 ps of the in-lock run's at tt, slow and fast. The filter is unchanged. At 250 MHz the lock error is 6.6, 6.2 and 10.3 ps at tt, slow and fast (signoff sim, bench loop, and the clean-clone CI run on d13ad2a), and from the 40th cycle after the step the run follows the model within 1 ps at tt and 4 ps at slow and fast.
 
+Runs shared between the loop and model benches
+  The model and loop benches kept each tank and block run under a key made from its deck's text, and a later bench with the same text took the kept run. The key held neither the kit nor the simulator, and it read `fref_mhz ==` comparisons as assignments and dropped them, so decks that differed only in the reference got one key. In CI the loop bench at tt ran no tank run of its own, and a deck whose operating point fails now and then ran once for four benches. Every bench now runs its own decks. To hold CI's time, the oscillator decks carry the first divider and its converter alone, the tank points read from 9 to 12 ns, the divider's range comes from one run with a swept input, and the lock window run is its threshold search alone. With the first three of these, bench model at tt and 250 MHz went from 1987 to 834 CPU seconds, the bandwidth moved by 0.2% and the other rows by less (signoff sim, the same circuits before and after).
+
 Logic
 -----
 
@@ -257,7 +260,7 @@ Model against the settling run, fourth attempt
   In the slow settling run, though, vctrl moves only about half as far in the 3 ns after a pulse as the measured network predicts (an area of about 58 mV ns against 127). With the pump switched on, the vctrl node's admittance is far from the idle one: 23.0 pF at 10 kHz, and 12.3 kohm at +2.8 deg at 4 MHz against 8.4 kohm at -28.6 deg. The pump's output is therefore active during its pulses, and an ideal current source into the idle network overstates the proportional kick. The next step is to give the model the pump's pulse response into the real vctrl network, measured by a detector and pump bench at the corner, in place of a DC current. model_agreement stays open with these figures.
 
 Model against the settling run, fifth attempt
-  The model now follows the varactor's gate through the measured feed, takes the pump's measured charge share, and runs over the settling run's own time from its first compared pair, with the run's start vctrl, first error, pump turn-on and step. On the landed filter at tt this gave 4.25% (signoff sim, bench loop, 250 MHz). On the re-sized pump and filter it gives 15.7% at tt, 21.0% at slow and 13.2% at fast at 250 MHz, and 16.8% at tt at 242.1875 MHz (signoff sim, bench loop). At slow the run drifts by a few ps in the eight cycles after the pump's turn-on and is 3.1 MHz off at the step, where the model is 0.02 MHz off, since the model has no enable kick. After the step the settling run corrects more slowly than the model in the first twenty cycles and its tail stays about 3 ps further below zero. The in-lock transistor runs agree with the model within 6.9 to 10.3% over their ten cycles after the step when the model starts at the last pass's measured offset. model_agreement stays open at slow with 21.0%. The next step is the pump's turn-on kick, made small or given to the model.
+  The model now follows the varactor's gate through the measured feed, takes the pump's measured charge share, and runs over the settling run's own time from its first compared pair, with the run's start vctrl, first error, pump turn-on and step. On the landed filter at tt this gave 4.25% (signoff sim, bench loop, 250 MHz). On the re-sized pump and filter it gives 15.7% at tt, 21.0% at slow and 13.2% at fast at 250 MHz, and 16.8% at tt at 242.1875 MHz (signoff sim, bench loop). At slow the run drifts by a few ps in the eight cycles after the pump's turn-on and is 3.1 MHz off at the step, where the model is 0.02 MHz off, since the model has no enable kick. After the step the settling run corrects more slowly than the model in the first twenty cycles and its tail stays about 3 ps further below zero. The in-lock transistor runs agree with the model within 6.9 to 10.3% over their ten cycles after the step when the model starts at the last pass's measured offset. model_agreement stays open at slow with 21.0%. We took the turn-on kick, which left the run 2.2 to 2.8 MHz off at the step, for the cause, but a model started from the run's own state at the step still differed by 23.4% at tt (design review, R5-3). The cause was the pump's current at the step (see Pump current short at the step).
 
 Pump enable case started off its voltage at slow
   In the first clean-clone CI run after the pump enable fix, pump_enable_step read 15.45 mV at slow (0.71 mV at tt, within 5 mV at fast): the 1 Gohm hold alone did not set the node, so the disabled pump's leakage put vctrl at 0.93 V, above the 0.85 V that the up source's headroom is sized for. The case now starts vctrl at 0.6 V with an .ic; `signoff sim signoff/pll.toml cp --corner slow` then gave 0.60 mV.
@@ -273,6 +276,10 @@ Verilated flops at zero until the first clock
 
 Two branches short of the measured vctrl node
   C0 with two series R-C branches fitted the measured vctrl admittance only within 5.7% at tt, missing extra conductance above 400 MHz from the pump and preset switches. The model adds a third branch when two leave more than 1%.
+
+Pump current short at the step
+  The pump's bias sagged when cp_en rose, because the disabled sink lost its channel and took the charge back out of ib_cp on enable. The loop runs stepped the reference eight cycles after cp_en. At tt and 250 MHz both the settling and the in-lock run read ib_cp at 0.369 V over the cycle before the step, against 0.452 V over the cycle before cp_en, which the sink's sweep in the loop bench's pump run puts at 51% of the pump's current (signoff sim, bench loop). The model has the whole current from the first edge, so it corrected faster in the first twenty cycles after the step, and that was all of model_agreement's miss. On the same sources the bench gave 23.7%, and 26.7% once the pump bench measured the small-signal charge share.
+  The pump now keeps its sources running while disabled (Detector and pump). The loop runs print the pump's bias at the step against its level before cp_en and the share of the current that it leaves (pump_share_pct). The cycles in lock before the step are a setting of the bench (LOOP_STEP_CYCLES, 8 by default), and at eight cycles the mended pump gives 99.9% or more at tt, slow and fast. model_agreement is now the largest difference as a share of the run's own error at the first compared edge after the step, not of the nominal 150 ps, and the in-lock run's model starts from that run's own offset over the four cycles before the step. With these, at 250 MHz, model_agreement is 6.65% at tt (of 140.7 ps), 8.77% at slow (of 137.9 ps) and 5.20% at fast (of 142.6 ps), and the in-lock model differs by 3.05, 4.36 and 3.26% over its ten cycles (signoff sim, bench loop).
 
 Noise estimate
 --------------

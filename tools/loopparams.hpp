@@ -491,6 +491,57 @@ inline double phase_offset(const Table &table, const std::string &phase, double 
     return (at(to) - at(from)) / (to - from);
 }
 
+// Time average of a column over [from, to]
+inline double window_mean(const Table &table, const std::string &name, double from, double to)
+{
+    covers(table, from, to);
+    const auto &time = table.scale(), &value = table.column(name);
+    double area = 0, covered = 0;
+    for (size_t i = 1; i < time.size(); ++i) {
+        double a = std::max(time[i - 1], from), b = std::min(time[i], to);
+        if (b <= a)
+            continue;
+        auto at = [&](double t) { return value[i - 1] + (t - time[i - 1]) / (time[i] - time[i - 1]) * (value[i] - value[i - 1]); };
+        area += 0.5 * (at(a) + at(b)) * (b - a);
+        covered += b - a;
+    }
+    if (!(covered > 0))
+        throw Failure(table.source + ": no point inside the window");
+    return area / covered;
+}
+
+// The pump's current at a level of its bias node as a share of its current at another, from a
+// DC sweep of the sink's current against that node. A sagging bias lowers every source of the
+// pump alike, since the up source follows the sink through the replica servo.
+inline double bias_share(const Table &sweep, const std::string &volts, const std::string &current, double at, double settled)
+{
+    std::vector<std::pair<double, double>> points;
+    const auto &v = sweep.column(volts), &i = sweep.column(current);
+    for (size_t k = 0; k < v.size(); ++k)
+        points.push_back({v[k], std::fabs(i[k])});
+    std::sort(points.begin(), points.end());
+    for (size_t k = 1; k < points.size(); ++k) {
+        if (!(points[k].first > points[k - 1].first))
+            throw Failure(sweep.source + ": the bias node does not move with the sweep");
+        if (!(points[k].second > points[k - 1].second))
+            throw Failure(sweep.source + ": the sink's current does not rise with its bias at " + std::to_string(points[k].first) + " V");
+    }
+    auto current_at = [&](double volts_at) {
+        if (!(volts_at >= points.front().first && volts_at <= points.back().first))
+            throw Failure(sweep.source + ": the bias level " + std::to_string(volts_at) + " V is outside the sweep, " +
+                          std::to_string(points.front().first) + " to " + std::to_string(points.back().first) + " V");
+        auto above = std::lower_bound(points.begin(), points.end(), std::make_pair(volts_at, -1.0));
+        if (above == points.begin())
+            return above->second;
+        auto below = above - 1;
+        return below->second + (volts_at - below->first) / (above->first - below->first) * (above->second - below->second);
+    };
+    double reference = current_at(settled);
+    if (!(reference > 0))
+        throw Failure(sweep.source + ": no sink current at the settled bias");
+    return current_at(at) / reference;
+}
+
 // Tank cycles in each fb period: rising zero crossings of p - n from one rising fb edge up to
 // the next, for the fb edges inside [from, to]
 struct Count {
@@ -525,6 +576,63 @@ inline Count count_cycles(const Table &table, const std::string &p, const std::s
         ++count.periods;
     }
     return count;
+}
+
+// The divider's range from one sweep of its input frequency: the highest mean input frequency
+// of an fb period that holds divide input cycles within a quarter cycle, up to the first period
+// that does not. Each fb edge is set back by the divider's delay before the input's phase is
+// read there, since a rising input adds cycles over that delay. A divider that stops is a miss
+// once the input has run divide + 8 cycles past its last fb edge. top is set when no period
+// missed before the run's end.
+struct Range {
+    double fmax_hz = 0;
+    int periods = 0;
+    bool top = false;
+};
+
+inline Range divider_range(const Table &table, const std::string &p, const std::string &n, const std::string &fb,
+                           double vdd, double from, double delay, int divide)
+{
+    covers(table, from, table.scale().back());
+    const auto &time = table.scale(), &plus = table.column(p), &minus = table.column(n);
+    std::vector<double> difference(time.size());
+    for (size_t i = 0; i < time.size(); ++i)
+        difference[i] = plus[i] - minus[i];
+    auto input = crossings(time, difference, 0, true);
+    if (input.size() < 2)
+        throw Failure(table.source + ": the input makes no whole cycle");
+    auto phase = [&](double t) {
+        if (t < input.front() || t > input.back())
+            throw Failure(table.source + ": an fb edge at " + std::to_string(t * 1e9) + " ns lies outside the input's cycles");
+        size_t k = std::upper_bound(input.begin(), input.end(), t) - input.begin();
+        k = std::min(std::max<size_t>(k, 1), input.size() - 1);
+        return double(k - 1) + (t - input[k - 1]) / (input[k] - input[k - 1]);
+    };
+    std::vector<double> edges;
+    for (double t : crossings(time, table.column(fb), vdd / 2, true))
+        if (t >= from)
+            edges.push_back(t - delay);
+    if (edges.size() < 2)
+        throw Failure(table.source + ": fewer than two fb edges after " + std::to_string(from * 1e9) + " ns");
+
+    Range range;
+    bool missed = false;
+    for (size_t k = 1; k < edges.size() && !missed; ++k) {
+        double cycles = phase(edges[k]) - phase(edges[k - 1]);
+        if (std::fabs(cycles - divide) < 0.25) {
+            range.fmax_hz = std::max(range.fmax_hz, cycles / (edges[k] - edges[k - 1]));
+            ++range.periods;
+        } else {
+            missed = true;
+        }
+    }
+    if (!missed && double(input.size() - 1) - phase(edges.back()) > divide + 8)
+        missed = true;
+    if (range.periods == 0)
+        throw Failure(table.source + ": no fb period of " + std::to_string(divide) + " input cycles after " +
+                      std::to_string(from * 1e9) + " ns");
+    range.top = !missed;
+    return range;
 }
 
 }  // namespace loopparams
