@@ -200,3 +200,78 @@ After the logic, the model and the two-run loop landed, a clean clone was run th
      - moderate
      - The bank and the README state the specification's criterion, phase noise near the worst case (code 31) at each bit's switch-in frequency. Bench bank_noise estimates each switch-in code's phase noise by Leeson from the measured tank Q and the oscillator's own swing and frequency, and prints the off capacitance saved. The estimate stands until the oscillator's simulated phase noise exists.
      - Bench bank_noise at tt, slow and fast (signoff sim, schematic, it judges no row): the switch-in codes come out 1.1 to 2.8, 3.7 to 7.0 and 0.8 to 1.9 dB under code 31 (on the output buffer with its peaked loads), and 84.0 fF of off capacitance against 137.5 fF is 38.9% saved at tt. Tests of banknoise in make test.
+
+Fifth review
+------------
+
+After the bank's layout, the flow, the jitter estimate and the crossings landed, a clean clone was run through CI and five reviewers each took one part with short runs of their own: the oscillator's start-up at every state the logic can reach, the loop's start and the model's agreement, an independent linear loop with the pump's charge, the jitter estimate, and the logic in Icarus with the routed database in OpenSTA. Findings still open stand on the pending list under the key named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The core has almost no start-up margin when slow and cold. Negative conductance over tank loss at code 31 and vctrl 0.85 V is 1.007 at slow_cold (ss, 1.14 V, -40 C), 1.16 at slow and 1.94 at tt, because the two stacked gate-source drops take about 1.0 V of 1.14 V and leave the tail 32 mV against its 176 mV saturation voltage. The start-up bench's tank grows only from 0.88 to 1.04 mV in 100 ns there.
+     - serious
+     - Open. The plan's route is a core whose NMOS gates are AC-coupled from the opposite drains and biased apart from the stack, with the PMOS pair DC cross-coupled and the tail as the current limit, for a margin of at least 2 at every corner.
+     - Pending key startup_margin: an own row on the start-up margin at code 31 and vctrl 0.85 V at every corner, and the start-up and band benches at the crossings.
+   * - R5-2
+     - At slow_cold the self-test's high tap visits codes whose tank dies or whose swing the first divider miscounts (code 28 divides by 2.30, code 31 decays to 20 mV in 55 ns while the divider free-runs), so a good part can be flagged non-monotonic.
+     - serious
+     - Open, with R5-1's core.
+     - Pending key crossings: every code at both taps at slow_cold on transistors, recorded with the crossings.
+   * - R5-3
+     - The pump's bias collapsed when cp_en rose. While disabled the main sink's foot floated above its gate, so the 264 x 4 um sink lost its channel, and on enable that charge came out of ib_cp, which fell from 0.452 to 0.338 V and recovered over about 75 ns. At the step the pump gave about half its current, while the model had all of it from the first edge, and that was the whole of model_agreement's miss (22.6% at tt and 22.5% at slow in CI on 06f5b99).
+     - serious
+     - Done. The sources, servo and follower run whether the pump is enabled or not. A low en opens a complementary gate in each output path and parks both tails on idle, so the detector's pulses during the band search reach no node, and the switch gates stay on the detector's drivers with their make-before-break skew. The loop runs print the pump's bias at the step and the current share it leaves (pump_share_pct), the cycles in lock before the step are a setting of the bench, model_agreement divides by the run's own first error after the step, and the in-lock model starts from that run's own offset before the step.
+     - Own row pump_enable_current (bench cp_lock, 98 to 102% of a copy enabled from the start in the tenth cycle after enable, sink and source under a held 200 ps error, every corner): 52.8, 49.6 and 57.1% before the fix, 99.6, 99.3 and 99.7% after (tt, slow and fast, signoff sim). model_agreement at every corner: 6.65, 8.77 and 5.20% at tt, slow and fast (250 MHz, signoff sim, bench loop), with pump_share_pct 99.9% or more at the step. Known-answer tests of the new measure in benchmeas_test and of model step's share in model_test.
+   * - R5-4
+     - The model's oscillator gain is code 0's at every band. At slow the lock bands' slopes are 529 and 569 MHz/V against the model's 428.6 and 408.7, and an independent linear loop with the lock band's slope gives 48.0 and 47.8 deg (250 and 242.1875 MHz).
+     - serious
+     - Open. The law is to be measured at the lock band and the loop re-sized for 55 deg on that gain.
+     - Pending key kvco_lock_band: an own row comparing the model's Kvco at its lock point with the transistor oscillator's at the lock code (within 5%), and phase_margin on the lock band's gain.
+   * - R5-5
+     - The jitter estimate leaves out the oscillator's common-mode path. ±5 uA into ib_vco moves the frequency 2.84 times as far as the differential ISF predicts, and with that term scaled the estimate is 0.583 ps at tt (250 MHz) against the printed 0.348. The pump's slow noise is weighted by its on-time fraction where its square applies.
+     - serious
+     - Open. The estimate is to take the tail's and bias's noise through the measured pushing, and the tail's bias is to be filtered in the circuit.
+     - Pending key jitter_common_mode.
+   * - R5-6
+     - A feedback clock stopped during the self-test goes unseen: 5 us in entry 32 stores 712 counts against about 1025 and flags a good bank with st_done set, and a stop into the next calibration ends in a permanent cal_fail.
+     - serious
+     - Open. A stall detector on the monitor's Gray count is to abort the self-test and fail a calibration with their own status, with auto_recal retrying once fb4 runs again.
+     - Pending key logic_feedback_stall.
+   * - R5-7
+     - Benches shared results through a store of runs keyed by the deck's text. The key held neither the kit nor the simulator and dropped `fref_mhz ==` comparisons, so decks that differed only in the reference got one key, and in CI the loop bench at tt ran no tank run of its own.
+     - serious
+     - Done. The store and its key are gone, and every bench runs its own decks. CI's time is held by shorter runs: the oscillator decks carry the first divider and its converter alone and read the tank from 9 to 12 ns, the divider's range comes from one run with a swept input, and the lock window run is its threshold search alone. Bench model at tt went from 1987 to 834 CPU seconds with the bandwidth 0.2% apart and the other rows closer.
+     - The CI log's bench times, with no run taken from another bench (README, CI time).
+   * - R5-8
+     - Bench pump measured the charge share with three 150 ps kicks, which pulled the 0.35 V point to about 0.29 V, where the sink had left saturation, and gave a large-signal figure that the model took as its small-signal gain. At slow the sink had -21 mV of headroom at 0.35 V and the up source -82 mV at 0.85 V.
+     - moderate
+     - Partly done. Bench pump now holds fb 30 ps late and 30 ps early from the first edge at 0.35, 0.6 and 0.85 V, each copy with its own bias, detector, pump and real vctrl network with C1 started off by the zero resistor's drop, and reads the slope of the charge per cycle over the 13th to 15th cycles against the pump's mean DC current. The model takes that curve. The sinks and the ib diode are 2 um long in place of 4 um, which gives the sink 34 mV of headroom at 0.35 V and slow. The 0.85 V point at slow and tt and the 0.35 V point at fast stay under 90%: at 0.85 V and slow the NMOS switches have about 0.3 V of drive above their tail and the up source is 87 mV inside triode, which needs switches that also act as a cascode.
+     - Row pump_charge at every corner and both references (open, listed with its figures), with three sizing attempts and the analysis in doc/failures.rst (Charge share at the ends of the control range). Known-answer tests of pumpmeas (a pump of known share and current, swapped sign and edge, vctrl off its point, a copy still settling, missing and garbled tables).
+   * - R5-9
+     - The logic takes 9.37 mW against the plan's 2 mW budget, because 768 stored-count flip-flops and a clock tree of 246 buf_16 cells are clocked every cycle.
+     - moderate
+     - Open. The self-test's store and the idle search are to be clock-gated, with smaller tree buffers and the lock power from an activity file.
+     - Pending key logic_power_gating. The goal total_power_mw is met at 24.1 mW meanwhile.
+   * - R5-10
+     - The band benches count 12 zero crossings after a hard split, which a decaying ring also gives, so a dying tank passes (code 31 at slow_cold read 6.978 GHz while collapsing). Bench outbuf's meter miss at slow_cold was the tank dying at code 31.
+     - moderate
+     - Open. The band benches are to require the envelope at the end of the window to be at least that at its start.
+     - Pending key band_envelope, and doc/crossings.rst to be corrected with R5-1's core.
+   * - R5-11
+     - fbdiv_range at slow_cold is 9.97 GHz against 10.3, because the converter's duty reaches 67% at 10.06 GHz and the first TSPC stage has about 66 ps left to precharge.
+     - moderate
+     - Open. The converter is to keep its duty within 50 ±10% to 10.3 GHz at every corner and crossing.
+     - Pending key crossings.
+   * - R5-12
+     - The Icarus reset test watches about 306 cycles after release, so an output that turns unknown at cycle 1027 passes, and flowmeas never checks which Liberty each timing run loaded or that the router's reports are not empty.
+     - moderate
+     - Open. The reset test is to run through a cold start and two monitor windows, and the timing runs are to print their Liberty.
+     - Pending key logic_reset_coverage.
