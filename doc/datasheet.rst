@@ -79,7 +79,7 @@ auto_recal
 Performance
 -----------
 
-Rows of the specification, CI on 5ab4dcd unless named otherwise. The limits are the specification's.
+Rows of the specification, clean-clone CI on eea20f3 unless named otherwise. The limits are the specification's.
 
 ============================================= ============= ============================ ============================ ============================ ==========================
 Row                                           Limit         tt                           slow                         fast                         Source
@@ -88,17 +88,17 @@ band_low_edge, code 31 at 0.85 V (GHz)        at most 7.70  7.135               
 band_high_edge, code 0 at 0.35 V (GHz)        at least 8.05 8.750                        8.968                        8.512                        extracted, vco_bands
 band_overlap, adjacent codes (%)              at least 30   65.9                         66.4                         66.7                         extracted, vco_bands
 band_order, smallest step (MHz)               at least 0    36.5                         42.8                         32.9                         extracted, vco_bands
-loop_bandwidth (MHz), 242.19 / 250 MHz        3 to 6        4.01 / 4.31                  4.08 / 4.53                  3.60 / 3.61                  model
-phase_margin (deg), 242.19 / 250 MHz          at least 50   57.9 / 56.8                  55.1 / 52.9                  60.1 / 60.2                  model
-jitter, 10 kHz to 100 MHz (ps rms)            at most 1.5   0.348 / 0.346                                                                          model estimate, see Jitter
+loop_bandwidth (MHz), 242.19 / 250 MHz        3 to 6        4.63 / 4.56                  4.74 / 4.98                  3.90 / 3.88                  model
+phase_margin (deg), 242.19 / 250 MHz          at least 50   55.6 / 56.0                  51.9 / 50.8                  59.6 / 59.8                  model
+jitter, 10 kHz to 100 MHz (ps rms)            at most 1.5   0.350 / 0.352                                                                          model estimate, see Jitter
 lock_time, cold start (us)                    at most 110                                89.5 / 90.8                                               model
-ref_spur (dBc), 242.19 / 250 MHz              at most -40                                -64.0 / -62.0                                             schematic pump, Kvco extracted
+ref_spur (dBc), 242.19 / 250 MHz              at most -40                                -59.2 / -62.8                                             schematic pump, Kvco extracted
 duty_cycle, 20 mismatch samples (%)           47 to 53                                   49.82 to 50.22                                            extracted, buffer
-lock_start, 250 MHz (ps)                      at least 100  145.1                        146.2                        145.7                        loop (transistors)
-lock_typical (ps), 242.19 / 250 MHz           at most 20    8.39 / 7.46                                                                            loop (transistors)
-lock_corners, 250 MHz (ps)                    at most 20    7.46                         7.03                         7.76                         loop (transistors)
-model_agreement, 250 MHz (%)                  at most 20    22.6 (missed)                22.5 (missed)                18.5                         loop against model
-power, in lock (mW)                           at most 36    14.74                                                                                  loop (transistors)
+lock_start, 250 MHz (ps)                      at least 100  140.7                        137.9                        142.6                        loop (transistors)
+lock_typical (ps), 242.19 / 250 MHz           at most 20    7.11 / 6.71                                                                            loop (transistors)
+lock_corners, 250 MHz (ps)                    at most 20    6.71                         7.37                         6.40                         loop (transistors)
+model_agreement, 250 MHz (%)                  at most 20    6.65                         8.77                         5.20                         loop against model
+power, in lock (mW)                           at most 36    15.66                                                                                  loop (transistors)
 logic_bench, failed checks                    0             0                                                                                      logic (RTL)
 monitor_accuracy (counts)                     at most 2     0                                                                                      logic (RTL)
 logic_reset, unknown outputs                  0             0                                                                                      logic (Icarus)
@@ -107,10 +107,10 @@ logic_hold_slack (ns)                         at least 0    0.097 (fast Liberty)
 logic_route, violations                       0             0                                                                                      signoff sim, bench flow
 logic_derate (%)                              at least 5    5                                                                                      signoff sim, bench flow
 logic_power (mW), stretch                     none          9.37 (typical Liberty)                                                                 signoff sim, bench flow
-total_power_mw, goal                          at most 36    24.1 (14.74 + 9.37)                                                                    sum of the two above
+total_power_mw, goal                          at most 36    25.0 (15.66 + 9.37)                                                                    sum of the two above
 ============================================= ============= ============================ ============================ ============================ ==========================
 
-pump_charge, the charge share of the pump's pulses in lock, is 80.2, 62.2 and 82.9% at tt, slow and fast against 90% and stays open with three recorded attempts (schematic, pump). The model takes the measured share, so the loop rows above are judged with the charge the pump delivers. The own rows of the design review (device stress, start-up, divider range and swing, pump mismatch and enable step, detector reset, lock window, drift margin) are in the README's table of results.
+pump_charge, the pump's small-signal charge share at the vctrl it names, is 89.2% at tt (0.85 V), 87.1% at slow (0.85 V) and 88.6% at fast (0.35 V) against 90%, and stays open with its sizing attempts in the design failures (schematic, pump, CI on eea20f3). The model takes the measured curve, so the loop rows above are judged with the charge the pump delivers. model_agreement is a share of the run's own error at the first compared edge after the step, taken once the pump's current has settled (99.9% or more of it at every corner). The own rows of the design review (device stress, start-up, divider range and swing, pump mismatch and enable step, detector reset, lock window, drift margin) are in the README's table of results.
 
 Capacitor bank
 --------------

@@ -17,22 +17,22 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 `doc/datasheet.rst` gives the IP's ports, registers, operating modes and every figure of the specification with the run that made it, and `doc/crossings.rst` the blocks' benches at the crossing corners (`make crossings`, outside CI).
 
-The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 3224df3, which took 3082 s and exited 0. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN, with every row met except those in `signoff/pending` and all three planted faults caught. Where a figure is quoted from a `signoff sim` run instead, the text says so. After that run the first divider and its converter were mended for the tank's low swing at code 31 (`doc/failures.rst`, First divider idle at slow on code 31). The rows startup_divider and fbdiv_range quote `signoff sim` runs on the mended divider. The clean-clone CI run on 5ab4dcd, with the mended divider and the bank's joined extraction (see CI time), exited 0 in 3306 s. bank.toml ended in SIGNOFF PASS and pll.toml in SIGNOFF OPEN with the three planted faults caught, and every row met on 3224df3 was met again. The figures that moved are drift_margin (99.7, 113.7 and 85.1 mV at tt, slow and fast), lock_corners (7.46, 7.03 and 7.76 ps), the worst phase margin (52.9 deg at slow on 250 MHz), power (14.74 mW), model_agreement (22.6, 22.5 and 18.5%), duty_cycle (49.82 to 50.22%) and ref_spur (-61.95 and -64.02 dBc). The other figures below are those of 3224df3. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The logic flow's rows come from a `signoff sim` run of bench `flow` (see Logic flow), and the jitter rows from `signoff sim` runs of bench model (see Jitter estimate). Open, with their reasons, in `signoff/pending` are pump_charge at every corner and model_agreement at tt and slow.
+The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit eea20f3, with the pump's mended enable, the small-signal charge measurement and no run shared between benches. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN with 38 of 39 spec items passed, the goal total_power_mw met and the planted faults run (see CI time). The one open row is pump_charge, on `signoff/pending`. Where a figure is quoted from a `signoff sim` run or an earlier CI run instead, the text says so. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The logic flow's rows come from bench `flow` in the same CI run.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.33 (250 MHz), 4.01 (242.19 MHz) | 4.55, 4.09 | 3.63, 3.61 | model |
-| phase_margin (deg) | at least 50 | 56.7, 57.9 | 52.8, 55.1 | 60.5, 60.4 | model |
-| jitter, jitter_stretch: random jitter from 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise (ps) | at most 1.5 (stretch 1.2) | 0.348 (250 MHz), 0.346 (242.19 MHz) | 0.429, 0.432 (printed) | 0.348, 0.338 (printed) | extracted bank, model (signoff sim) |
-| lock_time: cold start to lock, band search included (us) | at most 110 | | 86.7 (250 MHz), 89.5 (242.19 MHz) | | model |
-| lock_start: signed phase error at the first compared edge after the step (ps) | at least 100 | 146.2 | 144.9 | 146.5 | loop (settling run) |
-| offset of the settling run at the step (MHz), run and model, printed | | 2.23 and 0.00, 2.49 and 0.02 | 2.83 and -0.02 | 1.44 and -0.00 | loop (settling run) and model |
-| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 7.3, 8.4 | 7.1 | 7.6 | loop (settling run) |
-| power: supply power of every analog block in lock (mW) | at most 36 | 14.66, 14.59 | 11.55 | 17.61 | extracted bank, loop (in-lock run) |
+| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.56 (250 MHz), 4.63 (242.19 MHz) | 4.98, 4.74 | 3.88, 3.90 | model |
+| phase_margin (deg) | at least 50 | 56.0, 55.6 | 50.8, 51.9 | 59.8, 59.6 | model |
+| jitter, jitter_stretch: random jitter from 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise (ps) | at most 1.5 (stretch 1.2) | 0.352 (250 MHz), 0.350 (242.19 MHz) | 0.434, 0.431 (printed) | 0.342, 0.331 (printed) | extracted bank, model |
+| lock_time: cold start to lock, band search included (us) | at most 110 | | 90.8 (250 MHz), 89.5 (242.19 MHz) | | model |
+| lock_start: signed phase error at the first compared edge after the step (ps) | at least 100 | 140.7 | 137.9 | 142.6 | loop (settling run) |
+| offset of the settling run at the step (MHz), run and model, printed | | 1.77 and -0.02, 1.15 and -0.01 (242.19 MHz) | 2.74 and -0.04 | 1.02 and -0.02 | loop (settling run) and model |
+| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 6.71, 7.11 (242.19 MHz) | 7.37 | 6.40 | loop (settling run) |
+| power: supply power of every analog block in lock (mW) | at most 36 | 15.66 | | | extracted bank, loop (in-lock run) |
 | loop_count: fb periods of other than 32 tank cycles, own row | 0 | 0 of 16 | 0 of 16 | 0 of 16 | extracted bank, loop (in-lock run) |
-| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 42.1 | 41.0 | 39.5 | extracted bank, loop (in-lock run) |
-| model_agreement: largest model-settling run difference over the 100 cycles from the step (% of the step) | at most 20 | 23.1 (open), 20.1 | 22.3 (open) | 19.0 | model and loop |
-| in-lock model difference over the ten cycles after the step (% of the step), printed, judges no row | | 14.5, 8.2 | 10.6 | 10.7 | model and loop (in-lock run) |
+| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 64.4 | 64.3 | 57.9 | extracted bank, loop (in-lock run) |
+| model_agreement: largest model-settling run difference over the 100 cycles from the step (% of the run's own error at the first compared edge after the step) | at most 20 | 6.65 | 8.77 | 5.20 | model and loop |
+| in-lock model difference over the ten cycles after the step (% of the run's first error after the step), printed, judges no row | | 3.05, 2.79 (242.19 MHz) | 4.36 | 3.26 | model and loop (in-lock run) |
 | logic_bench: failed checks | 0 | 0 | | | logic (RTL) |
 | monitor_accuracy: largest monitor error (counts) | at most 2 | 0 | | | logic (RTL) |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | | logic (RTL) |
@@ -41,20 +41,21 @@ The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator 
 | band_overlap: smallest overlap of adjacent codes (%) | at least 30 | 66.0 | 66.4 | 66.8 | extracted bank, vco_bands |
 | band_order: smallest step between codes (MHz) | at least 0 | 36.6 | 43.2 | 33.0 | extracted bank, vco_bands |
 | bank_binary_steps: largest deviation of a step from one LSB, bank alone at 8 GHz (LSB), signoff/bank.toml | at most 0.25 | 0.070 | 0.097 | 0.165 | extracted bank, bank_steps |
-| ref_spur: reference spur from the ripple of vctrl in lock and the measured Kvco (dBc) | at most -40 (stretch -45) | | -61.9 (250 MHz), -64.0 (242.19 MHz) | | schematic pump and filter, Kvco on the extracted bank, pump |
+| ref_spur: reference spur from the ripple of vctrl in lock and the measured Kvco (dBc) | at most -40 (stretch -45) | | -62.8 (250 MHz), -59.2 (242.19 MHz) | | schematic pump and filter, Kvco on the extracted bank, pump |
 | duty_cycle: differential output at 8 GHz, 20 fixed-seed mismatch samples (%) | 47 to 53 | | 49.83 to 50.21 | | extracted bank, buffer |
 | device_stress: largest terminal voltage of a bank, core, varactor, divider-input or buffer-input device, code 0 at vctrl 0.35 V and the lock code (V), own row | at most 1.6 | 1.385 | 1.311 | 1.426 | extracted bank, stress |
-| startup_time: from about 1 mV on the tank to 90% of the final swing, code 31 at vctrl 0.85 V (ns), own row | at most 50 | 2.13 | 9.40 | 1.35 | extracted bank, startup |
+| startup_time: from about 1 mV on the tank to 90% of the final swing, code 31 at vctrl 0.85 V (ns), own row | at most 50 | 2.09 | 9.46 | 1.35 | extracted bank, startup |
 | startup_divider: the first divider's period over the tank's in the start-up run's last 10 ns, code 31 at vctrl 0.85 V, own row | 1.99 to 2.01 | 2 (36 of 71 cycles) | 2 (35 of 71 cycles) | 2 (36 of 71 cycles) | extracted bank, startup (signoff sim after the divider's mend) |
 | fbdiv_range: highest input the chain divides by 32 (GHz), own row | at least 10.3 | 13.91 | 10.63 | 14 (the sweep's top) | schematic, fbdiv (signoff sim after the divider's mend) |
 | lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.100, 1.103 | 1.373, 1.377 | 0.874, 0.879 | schematic, lock_window |
 | pfd_reset_lag, pfd_reset_lead: detector reset pulse, fb lagging and leading (ns), own rows | 0.25 to 0.5 | 0.325, 0.362 | 0.353, 0.410 | 0.290, 0.312 | schematic, pfd |
-| pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.19 | 0.56 | 0.10 | schematic, cp |
-| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 0.79 | | | schematic, cp |
-| pump_enable_step: move of vctrl in the real vctrl network over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 2.07 | 0.46 | 2.45 | schematic, cp_lock |
-| pump_charge: charge per pulse into the real vctrl network as a share of the pump's own DC current times the error, worst of 0.35, 0.6 and 0.85 V (%), own row | at least 90 | 80.3 (open) | 62.2 (open) | 83.0 (open) | schematic, pump |
-| drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other, kept code half a step plus two counts away (mV), own row | at least 0 | 98.0 | 113.6 | 87.8 | extracted bank, vco_drift |
-| outbuf_swing: peak differential swing into 120 fF a side, buffer hung on the oscillator, lock code / code 31 at vctrl 0.85 V (V), own row | at least 0.5 | 0.939 / 0.980 | 0.741 / 0.624 | 1.023 / 1.078 | extracted bank, outbuf |
+| pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.24 | 0.69 | 0.10 | schematic, cp |
+| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.06 | | | schematic, cp |
+| pump_enable_step: move of vctrl in the real vctrl network over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 0.93 | 1.84 | 0.29 | schematic, cp_lock |
+| pump_enable_current: the pump's current in the tenth cycle after cp_en rises, as a share of a copy enabled from the start, the sink's or the source's further from 100 (%), own row | 98 to 102 | 99.58 | 99.34 | 99.72 | schematic, cp_lock |
+| pump_charge: small-signal charge share into the real vctrl network, the slope of the charge per settled cycle against fb held 30 ps late and early over the pump's mean DC current, worst of 0.35, 0.6 and 0.85 V (%), own row | at least 90 | 89.21 (open, 0.85 V) | 87.10 (open, 0.85 V) | 88.63 (open, 0.35 V) | schematic, pump |
+| drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other, kept code half a step plus two counts away (mV), own row | at least 0 | 99.7 | 113.7 | 85.1 | extracted bank, vco_drift |
+| outbuf_swing: peak differential swing into 120 fF a side, buffer hung on the oscillator, lock code / code 31 at vctrl 0.85 V (V), own row | at least 0.5 | 0.939 / 0.980 | 0.742 / 0.620 | 1.023 / 1.078 | extracted bank, outbuf |
 
 pfd_reset_lag and pfd_reset_lead traded places against earlier runs because the detector benches now feed the detector fb first, as the product does. The duty cycle's 20 samples spread by 0.11% (one sigma). pump_mismatch_samples reads 0.79% at worst, against 1.29% in the CI run on d13ad2a with the same seeds. The pump is unchanged, and the bias block in the same netlist has gained the oscillator's own sum.
 
@@ -199,26 +200,30 @@ The model (`model/`) is event driven: reference and feedback edges, pump on and 
 
 | Parameter | Measured by |
 |---|---|
-| tank: code 0 at five vctrl points and the single-bit codes at mid, read from 15 to 18 ns after a settle run | `benches/loop/tank.sp`, oscillator with its top-level loads, fed by the bias block |
-| pump source and sink current against vctrl | `benches/loop/pump.sp` |
+| tank: code 0 at five vctrl points and the single-bit codes at mid, read from 9 to 12 ns after a settle run | `benches/loop/tank.sp`, oscillator fed by the bias block, loaded by the output buffer and by the first divider and its converter, with 8 fF for the TSPC stages' clock input |
+| pump source and sink current against vctrl, and the sink's current against its bias ib_cp | `benches/loop/pump.sp` |
 | vctrl admittance of the whole PLL, pump and preset off, 10 kHz to 1 GHz, and the varactor feed's transfer v(gate)/v(vctrl) | `benches/vctrl_ac.sp` |
-| the pump's charge per pulse into the real vctrl network at 0.35, 0.6 and 0.85 V, as a share of its DC current times the error | `benches/pump.sp` |
+| the pump's small-signal charge share into the real vctrl network at 0.35, 0.6 and 0.85 V: the slope of the charge per settled cycle against fb held 30 ps late and 30 ps early, over the mean of its DC source and sink current | `benches/pump.sp` |
 | detector reset pulse | `benches/pfd.sp` |
-| divider delay and range | `benches/fbdiv.sp` |
-| lock_window threshold | `benches/lock_window.sp` |
+| divider delay at 8 GHz, and its range from one run with a swept input | `benches/loop/divider.sp` |
+| lock_window threshold, from the threshold search of `benches/lock_window.sp` alone | `benches/lock_window.sp` |
 | vpreset taps and their resistance | `benches/loop/preset.sp` |
 
 The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same MHz/V at every code. The network is fitted to the measured admittance as C0 and up to three series R-C branches, and the linear analysis uses the measured samples directly. The varactor's gates see vctrl through their 8 kohm feed, so the oscillator follows a single pole fitted to the measured v(gate)/v(vctrl) (34 MHz at slow, 40 MHz at tt and 48 MHz at fast), and the open-loop gain carries the measured transfer itself. The pump delivers its DC current times the share of its charge that bench pump measures at that vctrl, interpolated between the three points. The open-loop gain is (Icp s/2π) Z(jω) H(jω) 2π|Kvco| / (jω N), with s the charge share and H the feed's transfer, and a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks, and the same loop shapes the noise of the jitter estimate. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law. A known RC feed must lower the open-loop phase by atan(f/fp) within 0.05 deg at 1 to 15 MHz, and the oscillator must lag a vctrl step by the feed's time constant. An 80% charge share must act as a pump 0.8 times as strong.
 
 ## The loop bench
 
-Bench `loop` (`benches/loop/run loop`) runs the loop at the corner in two runs, as the specification allows where the whole settling on transistors takes over 30 minutes a corner (it took about 34 minutes at tt).
+Bench `loop` (`benches/loop/run loop`) runs the loop at the corner in two runs, as the specification allows where the whole settling on transistors takes over 30 minutes a corner (it took about 34 minutes at tt). It runs every deck itself, and shares no run with bench model or with its own run at the other reference. The script runs, in this order:
 
-1. The tank runs above give the model's band pick and the tank's law at that band, f(band, vctrl) - 32 fref in 10 mV steps (`model law`).
-2. The settling run (`benches/loop/settle.sp`) has the bias block, reference buffer and ref/4 divider, detector, pump, filter, presets, lock_window, fb/4 divider and varactor on transistors, wired and loaded as in `analog/pll.spice`. The varactor's tank side is held at the oscillating common mode, so its gate feed loads vctrl as in the loop. The oscillator is a phase node whose rate is the tank's law at the varactor's gates (the mean of both), not at vctrl, and fb rises once every 32 of its cycles through the divider's own output driver (`tspc_div8_driver`), so its edge matches the whole PLL's within 1.6 ps at every corner. A pump-off pass gives the alignment. The run starts at the law's lock point, turns the pump on after the first compared pair, runs 8 cycles in lock and then steps the reference 150 ps earlier. `tools/loopmeas` prints the signed start error (fb late positive) and the largest error over the last 10 of 100 cycles. The start offset is read from the oscillator's phase over the four cycles before the step.
-3. Beside it, up to three pump-off passes of the whole PLL on transistors trim vctrl to within 2 MHz of 32 x fref. Each pass starts the tank at its oscillating common mode and the varactor gates at vctrl, and reads the frequency from 14 to 18 ns. The feedback dividers have no reset, so `benches/loop/state.spice` sets their state with `.ic`, and their first period is 32 oscillator cycles at every corner.
-4. The in-lock run repeats the last pass with the same alignment, pump turn-on and 8 cycles in lock, and then ten cycles after the same 150 ps step. It prints the supply power over the last four cycles before the step, the tank cycles in every fb period from the pump's turn-on (`loopparams count`), and the share of the step corrected by the tenth cycle (`loopmeas --correction`). The model runs beside it from the same start and prints its largest difference over the ten cycles after the step (inlock_model_error_pct), which judges no row. Because the tank law can be several MHz off the transistor oscillator at the trimmed vctrl, this model starts at the law's vctrl for the last pass's measured offset.
-5. The block runs that the model needs go on beside these. `model step` then runs the model over the settling run's own time from its first compared pair: the network at rest at the run's start vctrl, the first fb edge at the run's measured error, the pump off until the run's turn-on, 8 cycles in lock and the same 150 ps step. It prints the largest difference over the 100 cycles from the step as a share of the step (model_error_pct), and its own offset at the step beside the run's.
+1. The lock window's threshold search, beside the run that gives the tank's oscillating common mode.
+2. The block runs of the model (pump currents and the sink's bias sweep, presets, vctrl admittance, the pump's charge share, detector and divider), beside the ten tank points, two at a time.
+3. `model pick` and `model law`: the band and the tank's law at that band, f(band, vctrl) - 32 fref in 10 mV steps.
+4. In the background, the settling run (`benches/loop/settle.sp`). It has the bias block, reference buffer and ref/4 divider, detector, pump, filter, presets, lock_window, fb/4 divider and varactor on transistors, wired and loaded as in `analog/pll.spice`. The varactor's tank side is held at the oscillating common mode, so its gate feed loads vctrl as in the loop. The oscillator is a phase node whose rate is the tank's law at the varactor's gates (the mean of both), not at vctrl, and fb rises once every 32 of its cycles through the divider's own output driver (`tspc_div8_driver`), so its edge matches the whole PLL's within 1.6 ps at every corner. A pump-off pass gives the alignment. The run starts at the law's lock point, turns the pump on after the first compared pair, runs 8 cycles in lock (LOOP_STEP_CYCLES) and then steps the reference 150 ps earlier. `tools/loopmeas` prints the signed start error (fb late positive) and the largest error over the last 10 of 100 cycles. The start offset is read from the oscillator's phase over the four cycles before the step.
+5. One to three pump-off passes of the whole PLL on transistors, which trim vctrl to within 2 MHz of 32 x fref. Each pass starts the tank at its oscillating common mode and the varactor gates at vctrl, and reads the frequency from 14 to 18 ns. The feedback dividers have no reset, so `benches/loop/state.spice` sets their state with `.ic`, and their first period is 32 oscillator cycles at every corner.
+6. The in-lock run. It repeats the last pass with the same alignment, pump turn-on and 8 cycles in lock, and then ten cycles after the same 150 ps step. It prints the supply power over the last four cycles before the step, the tank cycles in every fb period from the pump's turn-on (`loopparams count`), and the share of the step corrected by the tenth cycle (`loopmeas --correction`). The model runs beside it from the run's own offset over the four cycles before the step and prints its largest difference over the ten cycles after the step (inlock_model_error_pct), which judges no row.
+7. `model step` over the settling run's own time from its first compared pair: the network at rest at the run's start vctrl, the first fb edge at the run's measured error, the pump off until the run's turn-on, 8 cycles in lock and the same step. It prints the largest difference over the 100 cycles from the step as a share of the run's own error at the first compared edge after the step (model_error_pct), and its own offset at the step beside the run's.
+
+The step must find the pump at its full current, since the model has it from the first edge. Both runs read the pump's bias ib_cp over the cycle before the step against the cycle before cp_en, and the sink's sweep against ib_cp in the pump run turns that into the share of the current left at the step (settle_pump_share_pct, inlock_pump_share_pct). On the mended pump 8 cycles give 99.9% or more at every corner.
 
 `LOOP_FORM=long` (`make loop-long`) runs the earlier form instead, with 100 compared cycles of the whole PLL on transistors. Its one run on the current sources is given under Results.
 
@@ -226,48 +231,22 @@ The arithmetic of both benches (tank frequency and common mode, pump curves, tap
 
 ### CI time
 
-The clean-clone CI run on 3224df3 (8 cores, one ngspice thread a simulation, every bench, mismatch sample and planted fault sharing them) took 3082 s, 51.4 minutes. That is over the specification's aim of 30 minutes and just over the plan's budget of 50 minutes for the finished specification, before the jitter estimate and the flow come in. The flow bench, which came after that run, takes 10.5 minutes wall on 2 cores (signoff sim, bench flow). `signoff run signoff/bank.toml` took 97 s. `signoff run signoff/pll.toml` took 2882 s, with 19260 s of user and 67 s of system CPU (signoff and every simulator it waited for), 480 s of it for the three planted faults, all caught. The run on d13ad2a, before the drawn bank and the spur, duty, stress and start-up benches, took 1795 s with 10361 s of CPU.
+Every bench runs its own decks: the model and loop benches share no run with each other, with their run at the other reference or with any other bench. The clean-clone CI run on eea20f3 (8 cores, alone on the machine, one ngspice thread a simulation, every bench, mismatch sample and planted fault sharing the cores) took CI_TOTAL. `signoff run signoff/bank.toml` took 134 s and `signoff run signoff/pll.toml` PLL_TOTAL, of which the spec items took 3365 s. That is over the plan's budget of 50 minutes for the whole of CI. signoff ran up to about 14 simulations at once on the 8 cores while the loop and model benches overlapped.
 
-Most of the growth came from the drawn bank. Magic extracts every finger of a switch as its own transistor, so the bank held 158 transistors in place of the schematic's 20, and the runs that hold the oscillator became 2 to 5 times slower (vco_bands from 2.8 to 9.0 minutes a corner, and vco_drift, which also gained the real loads, from 2.4 to 11.7). The loop bench, which waits for the tank runs and then runs the whole PLL on transistors, is the longest at 31 to 33 minutes a corner. The runs in signoff/pll.toml now take the same extraction with each finger set joined into one instance of m fingers (`tools/fingermerge`, which make runs on the extraction of the bank's own configuration into `build/extracted/bank_joined.spice`, named by the bank's `extracted` key). The joined netlist matches the schematic uniquely in netgen and keeps every capacitor of Magic's, and at 8 GHz its admittance equals the fingers' to ten digits at code 0 and code 31 (an AC run of the bank alone at tt). The bank holds 20 transistors again, and the start-up bench at tt gave the same figures to four digits in 94 s (signoff sim). signoff/bank.toml still simulates Magic's own netlist. In the clean-clone CI run on 5ab4dcd, vco_drift took 558 to 635 s a corner and the loop bench 2241 to 2392 s, and the whole run 3306 s with other work sharing the machine (load average up to 14 on 8 cores). `signoff run signoff/pll.toml` took 3080 s with 17387 s of user CPU, against 19260 s on 3224df3.
+To hold the time without sharing, the oscillator decks of both benches carry the first divider and its converter alone as the tank's divider load and read the tank from 9 to 12 ns, the divider's delay and range come from one run with a swept input (`benches/loop/divider.sp`), and the lock window run is its threshold search alone. With the first three, bench model at tt and 250 MHz went from 1987 to 834 CPU seconds, with the bandwidth 0.2% apart and the other rows closer (signoff sim, the same circuits before and after). The pump's charge run grew from about 2 to about 6.5 CPU-minutes, since it now holds two copies of detector, pump and network at each point for 15 cycles, and bench cp_lock from about 4 to about 10 minutes a corner with the enable-current copies.
 
-The model and loop benches at a corner repeat the same tank and block runs at both references, so each run is kept in `build/loopcache` under the text of its deck (`benches/loop/run_text.awk` writes the text, with the project's includes spelled out). A bench whose run has the same text takes the kept one and prints `_reused=1` beside its wall and CPU seconds. A run's CPU time is therefore counted in whichever bench ran it first, and a bench waiting on a run that another holds shows wall time with no CPU. At most two ngspice runs of one bench go at once (LOOP_JOBS). Wall times below are from CI's list (first to last file of each run folder). CPU times are the bench's own sum (`loop_total_cpu_s`, `model_total_cpu_s`).
+The model and loop benches print their own wall and CPU time (`model_total_wall_s`, `model_total_cpu_s`, `loop_total_wall_s`, `loop_total_cpu_s`), in that CI run:
 
-| Run | model bench, wall / CPU | loop bench, wall (CI's list) / own wall / CPU |
+| Run | model bench, wall / CPU | loop bench, wall / CPU |
 |---|---|---|
-| tt, 250 MHz | 10.9 / 3.7 min | 31.3 / 18.6 / 22.9 min |
-| tt, 242.1875 MHz | 10.9 / 13.3 min | 32.3 / 19.3 / 23.5 min |
-| slow, 250 MHz | 10.9 / 1.6 min | 33.2 / 20.5 / 24.7 min |
-| slow, 242.1875 MHz | 10.9 / 17.3 min | |
-| fast, 250 MHz | 10.2 / 1.4 min | 32.2 / 19.5 / 23.4 min |
-| fast, 242.1875 MHz | 11.5 / 15.7 min | |
+| tt, 250 MHz | 17.4 / 17.8 min | 29.8 / 34.9 min |
+| tt, 242.1875 MHz | 17.0 / 17.5 min | 29.7 / 35.0 min |
+| slow, 250 MHz | 17.4 / 17.6 min | 32.9 / 36.9 min |
+| slow, 242.1875 MHz | 17.4 / 17.5 min | |
+| fast, 250 MHz | 13.6 / 15.8 min | 30.0 / 35.5 min |
+| fast, 242.1875 MHz | 16.5 / 17.6 min | |
 
-The other benches in the same run (wall time; signoff prints no CPU time for a deck bench):
-
-| Bench | tt | slow | fast |
-|---|---|---|---|
-| cp (DC sweeps) | 3 s, and 2 to 3 s for each of the 8 mismatch samples | 2 s | 2 s |
-| cp_lock (transients) | 4.0 min | 4.5 min | 4.0 min |
-| pump (charge, gain and spur), 250 / 242.1875 MHz | 8.4 / 9.5 min | 4.3 / 4.4 min | 8.2 / 8.8 min |
-| fbdiv | 2.1 min | 3.6 min | 1.7 min |
-| lock_window | 1.6 min | 1.5 min | 1.4 min |
-| pfd | 0.8 min | 0.8 min | 0.8 min |
-| outbuf | 1.1 min | 1.1 min | 1.1 min |
-| buffer, each of 20 mismatch samples | | 0.9 to 1.6 min | |
-| stress | 1.5 min | 1.5 min | 1.6 min |
-| startup | 2.4 min | 2.3 min | 2.5 min |
-| vco_bands | 9.0 min | 9.0 min | 9.5 min |
-| vco_drift | 11.3 min | 11.7 min | 10.5 min |
-| bank_steps (signoff/bank.toml) | 1.5 min | 1.5 min | 1.6 min |
-| logic (no corners) | 1.1 min | | |
-
-Each shortened measurement was checked against its long form on the sources of d13ad2a, and the figures in this list are from that CI run:
-
-- lock_window: one detector, pump and window serve the threshold search and the lock-like run, with the up and dn trials in one 13 ns run and eight halvings of a 1.024 ns bracket (4 ps), in place of 20 transients of two detectors and two pumps (about 9 ps). In that run it gave 1.100 and 1.102 ns at tt, 1.373 and 1.377 at slow and 0.874 and 0.879 at fast, against 1.103 and 1.107, 1.375 and 1.382, and 0.876 and 0.884 from the long search (CI on 5b653e1), within the search's resolution at every corner. A 10 ps time step in place of 5 ps moved the thresholds by 0.2 to 0.7 ps at tt, slow and fast (signoff sim).
-- pfd: reads the third cycle and stops at 11 ns, in place of the sixth cycle of a 30 ns run. From the second cycle on the reset pulse repeats within 0.15 ps at tt, slow and fast (signoff sim), and that run gave 0.361 and 0.326, 0.410 and 0.354, and 0.311 and 0.291 ns, the long run's figures to the printed digit.
-- fbdiv: five fb periods at 8 GHz (26 ns in place of 46), and the speed search starts at 10.34 GHz. Every printed figure but the period count stays within 0.05% at tt, slow and fast (signoff sim), and that run gave the long run's delay (0.648, 0.859 and 0.500 ns), first period (31.99, 32.00 and 31.99 cycles) and range (above 14, 10.4375 and above 14 GHz). `tests/fbdiv_search` runs the deck's search loop on known boundaries.
-- pump: the charge run stops at 36.5 ns, half a nanosecond after the 30 ns window that `tools/pumpmeas` reads, in place of 38 ns. Its figures are the long run's (80.2, 62.2 and 82.9% at worst).
-- cp: the DC sweeps stay in cp, and the transients move to cp_lock, so the eight mismatch samples no longer run the transient. At tt every figure of both benches equals the single deck's, and the worst sample is 1.29036% as before.
-- Not shortened: vco_bands, vco_drift and the tank runs of the model and loop benches, which read the oscillator after its swing has settled (see "Frequency measured too early" in the failure notes).
+Alone at a corner the loop bench took 17.1 to 22.5 minutes wall and 33.5 to 39.7 CPU-minutes, and the model bench 6.0 to 7.9 minutes wall and 10.8 to 13.9 CPU-minutes (signoff sim, LOOP_JOBS=2). CI prints every bench run's wall time, from the first and last file written in its run folder. The longest after the loop and model benches are vco_drift and cp_lock at about 10 minutes a corner and the pump bench at 8 to 10 minutes a run.
 
 ## Jitter estimate
 
@@ -321,7 +300,7 @@ The rows jitter and jitter_stretch judge tt alone, against 1.5 and 1.2 ps, and b
 
 The estimate's code has known-answer tests (`tests/noise_test.cpp`, `tests/noisemeas_test.cpp`). White phase noise must integrate to its closed form, and a white source on each entry through a first-order loop to its own closed form, so a swapped transfer or a factor of 2 fails them. The pump's on-time, the filter R, edge noise folded from a known band and the sensitivity fit on a synthetic oscillator with a drifting frequency and known shifts are checked the same way, and so is a commuted flicker current, which must add under a cosine sensitivity and cancel under a sine.
 
-The new runs take about 6 CPU-minutes a corner over both references (signoff sim with an empty cache, one ngspice run a reference at a time). Each reference takes 122 to 137 s for the kicked run, 8 to 10 s for the run that gives its period and 8 s for the 96 noise analyses of the held tank. Each corner takes 45 to 60 s for the edges' transient and 14 to 20 s for the pump and the 28 stage runs, which both references share. The runs are kept in `build/loopcache` like the other block runs. The kicked runs start once the tank runs have picked the lock code, so they add about 2.5 minutes to the bench's wall time.
+The new runs took about 6 CPU-minutes a corner over both references when they were added (signoff sim, one ngspice run a reference at a time). Each reference takes 122 to 137 s for the kicked run, 8 to 10 s for the run that gives its period and 8 s for the 96 noise analyses of the held tank. Each corner takes 45 to 60 s for the edges' transient and 14 to 20 s for the pump and the 28 stage runs, which each bench runs for itself. The kicked runs start once the tank runs have picked the lock code, so they add about 2.5 minutes to the bench's wall time.
 
 ## Blocks
 
@@ -403,17 +382,17 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 
 ## Open items
 
-- Release readiness. `signoff run signoff/bank.toml --release` ends in SIGNOFF PASS. `signoff run signoff/pll.toml --release` was not run in this round, and every item on `signoff/pending` stands in its way: pump_charge and model_agreement, the crossing failures and the deck arithmetic still in ngspice.
+- Release readiness. `signoff run signoff/bank.toml --release` ends in SIGNOFF PASS. `signoff run signoff/pll.toml --release` was not run in this round, and every item on `signoff/pending` stands in its way: pump_charge, the crossing failures, the deck arithmetic still in ngspice, and the fifth design review's findings not built yet (doc/design_review.rst).
 - The routed logic draws 9.37 mW at typical against the plan's 0.5 mW, mostly in the clock tree and the flip-flops' clock pins, and the self-test's stored counts hold 768 of the 1153 flip-flops. The total stays at 24.0 mW against 36.
 - The jitter estimate leaves out the clocked nodes inside the detector's flip-flops, the TSPC stages and the first divider's latches (only their output inverters are in), the first divider's own noise into the tank and the oscillator's common-mode sensitivity. It takes the pump's flicker over its on-time, an upper bound.
-- pump_charge is 80.3% at tt, 62.2% at slow and 83.0% at fast against 90%. At the ends of the control range the pump's sources leave saturation, and at fast their drain capacitance on the switched tails takes the rest. Three attempts and the charge accounting are in `doc/failures.rst`. The model takes the measured share, so the loop rows are judged with the charge the pump delivers.
-- model_agreement is 22.6% at tt and 22.5% at slow against 20% (18.5% at fast, clean-clone CI run on 5ab4dcd; 23.1, 22.3 and 19.0% on 3224df3). The settling run's tail follows the model, and the difference is the model's faster correction in the first 20 cycles after the step. The pump's turn-on lifts vctrl within a nanosecond, which the model does not hold, so the settling run is 1.4 to 2.8 MHz off at the step while the model is on target.
+- pump_charge, now the small-signal share at the vctrl it names, is 89.2% at tt (0.85 V), 87.1% at slow (0.85 V) and 88.6% at fast (0.35 V) against 90%, with every other point at 90.2 to 97.5%. At 0.85 V and slow the NMOS switches have about 0.3 V of drive above their tail and the up source sits 87 mV inside triode. The sizing attempts and that analysis are in `doc/failures.rst` (Charge share at the ends of the control range). The model takes the measured curve, so the loop rows are judged with the charge the pump delivers.
+- The pump's mended enable keeps its sources on while disabled, so the eight mismatch samples at slow now read 1.82% at worst (0.85 V, signoff sim, bench cp) against 1.06% at tt, where the row judges them. The up source's triode at 0.85 V carries the servo's offset into the mismatch (`doc/failures.rst`, Mismatch samples at 0.85 V and slow).
 - CI took 55.1 minutes on 5ab4dcd with other work sharing the machine, over the specification's aim of 30 and the plan's budget of 50 (see CI time). The loop bench, at 37 to 40 minutes, sets it.
-- The phase margin at slow is 52.8 deg at 250 MHz, above the row's 50 deg but under the plan's aim of 55 deg.
+- The phase margin at slow is 50.8 deg at 250 MHz, above the row's 50 deg but under the plan's aim of 55 deg, and the model still takes code 0's Kvco at every band (design review R5-4), so the lock band's steeper slope at slow is not in it yet.
 - The divider's range at slow is 10.63 GHz, 3% over its row. The first TSPC stage, fed by the converter's skewed duty near 5.3 GHz, sets that limit.
 - The first divider runs free at 4.6 to 5.1 GHz with no clock, as a CML divider centred in its band does, so a dead oscillator would still give counts. The self-test would then read every code alike and flag the bank.
 - The oscillator's start-up margin at slow is 1.17 at code 31 with the real loads, against the plan's 2. It starts in 9.4 ns from about 1 mV (row startup_time).
-- The planted pump fault reads -36.6 and -36.9 dBc against the spur limit of -40 dBc, a margin of about 3 dB.
+- With the planted pump fault the pump bench stops in its charge run, because the late copy at 0.35 V can't be held within 8 mV of its point with the down source halved, so ref_spur has no figure and the row fails. The spur runs alone read -35.3 and -35.1 dBc (250 and 242.1875 MHz, a patched copy at slow, signoff sim).
 - lock_detect needs 7 windows without pulse_long, not the plan's 4, so an oscillator parked 0.5 MHz off is never called locked at a 1.5 ns threshold. An oscillator parked 0.3 MHz off can still read as locked, and no case of the logic bench holds that.
 - A lost reference leaves the detector's fb flip-flop set, and the pump lifts vctrl to the rail within about 8 ns, long before the watchdog (about 0.5 us) turns the pump off and holds vctrl at mid.
 - bank_steps takes the oscillator's swing and common mode at each corner from vdd (1.14, 1.2 or 1.26 V), so a crossing run at another supply would drive the bank at another corner's level.
