@@ -314,8 +314,8 @@ Each block is one file in `analog/`, with its own bench in `benches/`. Figures a
 | refbuf | sharp edges into the detector and div4 | 74.5 ps delay, 25 ps edges | 99.6 ps, 35 ps | 57.3 ps, 19 ps | refbuf |
 | pfd | reset pulse 0.25 to 0.5 ns (own rows) | 0.33 to 0.36 ns | 0.35 to 0.41 ns | 0.29 to 0.31 ns | pfd |
 | cp | Icp over 0.35 to 0.85 V, 26.4 x ib_cp from the bias block | 645 to 669 uA | 534 to 558 uA | 722 to 757 uA | cp |
-| cp | up/down mismatch over 0.35 to 0.85 V under 1.5% (own rows), nominal and worst of 8 mismatch samples | 0.19%, 1.29% | 0.56%, 1.76% (design run) | 0.10%, 1.25% of 3 (design run) | cp |
-| cp | charge per pulse into the real vctrl network, worst of 0.35, 0.6 and 0.85 V (own row pump_charge, at least 90%) | 80.2% | 62.2% | 82.9% | pump |
+| cp | up/down mismatch over 0.35 to 0.85 V under 1.5% (own rows), nominal and worst of 8 mismatch samples | 0.24%, 1.06% | 0.69%, 1.82% (design run) | 0.10%, 0.88% (design run) | cp |
+| cp | small-signal charge share into the real vctrl network, worst of 0.35, 0.6 and 0.85 V (own row pump_charge, at least 90%) | 89.2% | 87.1% | 88.6% | pump |
 | lpf | R 4.25 kohm, C1 65 pF, drawn C2 0.4 pF | 4.30k, 64.9p, 0.404p | 4.81k, 71.4p, 0.444p | 3.84k, 58.4p, 0.365p | vpreset |
 | vctrl node | capacitance of the whole node, pump and preset off, at 10 kHz, 1 MHz and 4 MHz | 67.4, 18.4, 3.76 pF | 74.0, 15.3, 3.56 pF | 60.7, 21.8, 4.05 pF | vctrl_ac |
 | varactor feed | pole of v(gate)/v(vctrl), fitted | 40.4 MHz | 34.2 MHz | 47.7 MHz | vctrl_ac |
