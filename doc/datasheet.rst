@@ -110,7 +110,7 @@ logic_power (mW), stretch                     none          9.37 (typical Libert
 total_power_mw, goal                          at most 36    25.0 (15.66 + 9.37)                                                                    sum of the two above
 ============================================= ============= ============================ ============================ ============================ ==========================
 
-pump_charge, the pump's small-signal charge share at the vctrl it names, is 89.2% at tt (0.85 V), 87.1% at slow (0.85 V) and 88.6% at fast (0.35 V) against 90%, and stays open with its sizing attempts in the design failures (schematic, pump, CI on eea20f3). The model takes the measured curve, so the loop rows above are judged with the charge the pump delivers. model_agreement is a share of the run's own error at the first compared edge after the step, taken once the pump's current has settled (99.9% or more of it at every corner). The own rows of the design review (device stress, start-up, divider range and swing, pump mismatch and enable step, detector reset, lock window, drift margin) are in the README's table of results.
+pump_charge, the pump's small-signal charge share at the vctrl it names, is 89.2% at tt (0.85 V), 87.1% at slow (0.85 V) and 88.6% at fast (0.35 V) against 90%, and stays open with its sizing attempts in the design failures (schematic, bench pump in the CI run on eea20f3, now bench charge). The model takes the measured curve, so the loop rows above are judged with the charge the pump delivers. model_agreement is a share of the run's own error at the first compared edge after the step, taken once the pump's current has settled (99.9% or more of it at every corner). The own rows of the design review (device stress, start-up, divider range and swing, pump mismatch and enable step, detector reset, lock window, drift margin) are in the README's table of results.
 
 Capacitor bank
 --------------

@@ -17,7 +17,7 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 `doc/datasheet.rst` gives the IP's ports, registers, operating modes and every figure of the specification with the run that made it, and `doc/crossings.rst` the blocks' benches at the crossing corners (`make crossings`, outside CI).
 
-The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit eea20f3, with the pump's mended enable, the small-signal charge measurement and no run shared between benches. `signoff run signoff/bank.toml` ended in SIGNOFF PASS, and `signoff run signoff/pll.toml` in SIGNOFF OPEN with 38 of 39 spec items passed, the goal total_power_mw met and the planted faults run (see CI time). The one open row is pump_charge, on `signoff/pending`. Where a figure is quoted from a `signoff sim` run or an earlier CI run instead, the text says so. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The logic flow's rows come from bench `flow` in the same CI run.
+The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit eea20f3, with the pump's mended enable, the small-signal charge measurement and no run shared between benches. That run took 4202 s and exited 1. `signoff run signoff/bank.toml` ended in SIGNOFF PASS. `signoff run signoff/pll.toml` passed 38 of 39 spec items, with pump_charge open on `signoff/pending` and the goal total_power_mw met, but ended in SIGNOFF FAIL because the planted pump fault was not caught by a figure: the pump bench stopped in its charge run, so ref_spur had no value. The charge share has since moved from bench pump into a bench of its own, `charge` (the same deck, `benches/pump.sp`, with `tools/pumpmeas` as its post), so the spur runs stand on their own; see Open items for the run that shows the fault caught. Where a figure is quoted from a `signoff sim` run or an earlier CI run instead, the text says so. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The logic flow's rows come from bench `flow` in the same CI run.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator 
 | pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.06 | | | schematic, cp |
 | pump_enable_step: move of vctrl in the real vctrl network over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 0.93 | 1.84 | 0.29 | schematic, cp_lock |
 | pump_enable_current: the pump's current in the tenth cycle after cp_en rises, as a share of a copy enabled from the start, the sink's or the source's further from 100 (%), own row | 98 to 102 | 99.58 | 99.34 | 99.72 | schematic, cp_lock |
-| pump_charge: small-signal charge share into the real vctrl network, the slope of the charge per settled cycle against fb held 30 ps late and early over the pump's mean DC current, worst of 0.35, 0.6 and 0.85 V (%), own row | at least 90 | 89.21 (open, 0.85 V) | 87.10 (open, 0.85 V) | 88.63 (open, 0.35 V) | schematic, pump |
+| pump_charge: small-signal charge share into the real vctrl network, the slope of the charge per settled cycle against fb held 30 ps late and early over the pump's mean DC current, worst of 0.35, 0.6 and 0.85 V (%), own row | at least 90 | 89.21 (open, 0.85 V) | 87.10 (open, 0.85 V) | 88.63 (open, 0.35 V) | schematic, charge (bench pump in that run) |
 | drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other, kept code half a step plus two counts away (mV), own row | at least 0 | 99.7 | 113.7 | 85.1 | extracted bank, vco_drift |
 | outbuf_swing: peak differential swing into 120 fF a side, buffer hung on the oscillator, lock code / code 31 at vctrl 0.85 V (V), own row | at least 0.5 | 0.939 / 0.980 | 0.742 / 0.620 | 1.023 / 1.078 | extracted bank, outbuf |
 
@@ -231,7 +231,7 @@ The arithmetic of both benches (tank frequency and common mode, pump curves, tap
 
 ### CI time
 
-Every bench runs its own decks: the model and loop benches share no run with each other, with their run at the other reference or with any other bench. The clean-clone CI run on eea20f3 (8 cores, alone on the machine, one ngspice thread a simulation, every bench, mismatch sample and planted fault sharing the cores) took CI_TOTAL. `signoff run signoff/bank.toml` took 134 s and `signoff run signoff/pll.toml` PLL_TOTAL, of which the spec items took 3365 s. That is over the plan's budget of 50 minutes for the whole of CI. signoff ran up to about 14 simulations at once on the 8 cores while the loop and model benches overlapped.
+Every bench runs its own decks: the model and loop benches share no run with each other, with their run at the other reference or with any other bench. The clean-clone CI run on eea20f3 (8 cores, alone on the machine, one ngspice thread a simulation, every bench, mismatch sample and planted fault sharing the cores) took 4202 s (70.0 minutes) and 493.7 CPU-minutes. `signoff run signoff/bank.toml` took 134 s and `signoff run signoff/pll.toml` 3869 s with 28920 s of user CPU, of which the spec items took 3365 s and the three planted faults 504 s. That is over the plan's budget of 50 minutes for the whole of CI. signoff ran up to about 14 simulations at once on the 8 cores while the loop and model benches overlapped.
 
 To hold the time without sharing, the oscillator decks of both benches carry the first divider and its converter alone as the tank's divider load and read the tank from 9 to 12 ns, the divider's delay and range come from one run with a swept input (`benches/loop/divider.sp`), and the lock window run is its threshold search alone. With the first three, bench model at tt and 250 MHz went from 1987 to 834 CPU seconds, with the bandwidth 0.2% apart and the other rows closer (signoff sim, the same circuits before and after). The pump's charge run grew from about 2 to about 6.5 CPU-minutes, since it now holds two copies of detector, pump and network at each point for 15 cycles, and bench cp_lock from about 4 to about 10 minutes a corner with the enable-current copies.
 
@@ -387,7 +387,7 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 - The jitter estimate leaves out the clocked nodes inside the detector's flip-flops, the TSPC stages and the first divider's latches (only their output inverters are in), the first divider's own noise into the tank and the oscillator's common-mode sensitivity. It takes the pump's flicker over its on-time, an upper bound.
 - pump_charge, now the small-signal share at the vctrl it names, is 89.2% at tt (0.85 V), 87.1% at slow (0.85 V) and 88.6% at fast (0.35 V) against 90%, with every other point at 90.2 to 97.5%. At 0.85 V and slow the NMOS switches have about 0.3 V of drive above their tail and the up source sits 87 mV inside triode. The sizing attempts and that analysis are in `doc/failures.rst` (Charge share at the ends of the control range). The model takes the measured curve, so the loop rows are judged with the charge the pump delivers.
 - The pump's mended enable keeps its sources on while disabled, so the eight mismatch samples at slow now read 1.82% at worst (0.85 V, signoff sim, bench cp) against 1.06% at tt, where the row judges them. The up source's triode at 0.85 V carries the servo's offset into the mismatch (`doc/failures.rst`, Mismatch samples at 0.85 V and slow).
-- CI took 55.1 minutes on 5ab4dcd with other work sharing the machine, over the specification's aim of 30 and the plan's budget of 50 (see CI time). The loop bench, at 37 to 40 minutes, sets it.
+- CI took 70.0 minutes on eea20f3 alone on the machine, over the specification's aim of 30 and the plan's budget of 50 (see CI time). With no run shared, the loop bench takes 30 to 33 minutes a run in CI and the model bench 14 to 17, and the pump's charge run and cp_lock have grown with the new measurements.
 - The phase margin at slow is 50.8 deg at 250 MHz, above the row's 50 deg but under the plan's aim of 55 deg, and the model still takes code 0's Kvco at every band (design review R5-4), so the lock band's steeper slope at slow is not in it yet.
 - The divider's range at slow is 10.63 GHz, 3% over its row. The first TSPC stage, fed by the converter's skewed duty near 5.3 GHz, sets that limit.
 - The first divider runs free at 4.6 to 5.1 GHz with no clock, as a CML divider centred in its band does, so a dead oscillator would still give counts. The self-test would then read every code alike and flag the bank.
