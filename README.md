@@ -392,7 +392,7 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 - The divider's range at slow is 10.63 GHz, 3% over its row. The first TSPC stage, fed by the converter's skewed duty near 5.3 GHz, sets that limit.
 - The first divider runs free at 4.6 to 5.1 GHz with no clock, as a CML divider centred in its band does, so a dead oscillator would still give counts. The self-test would then read every code alike and flag the bank.
 - The oscillator's start-up margin at slow is 1.17 at code 31 with the real loads, against the plan's 2. It starts in 9.4 ns from about 1 mV (row startup_time).
-- With the planted pump fault the pump bench stops in its charge run, because the late copy at 0.35 V can't be held within 8 mV of its point with the down source halved, so ref_spur has no figure and the row fails. The spur runs alone read -35.3 and -35.1 dBc (250 and 242.1875 MHz, a patched copy at slow, signoff sim).
+- With the planted pump fault the clean-clone CI run on eea20f3 stopped bench pump in its charge run, so ref_spur had no value and the fault was not counted as caught. The charge share is now bench charge of its own. On a patched copy, bench pump at slow and 250 MHz then reads -35.27 dBc, past the -40 dBc limit (signoff sim), and bench charge on the unpatched tree gives the same pump_charge figures as that CI run (89.21% at tt, signoff sim). CI has not run since the change.
 - lock_detect needs 7 windows without pulse_long, not the plan's 4, so an oscillator parked 0.5 MHz off is never called locked at a 1.5 ns threshold. An oscillator parked 0.3 MHz off can still read as locked, and no case of the logic bench holds that.
 - A lost reference leaves the detector's fb flip-flop set, and the pump lifts vctrl to the rail within about 8 ns, long before the watchdog (about 0.5 us) turns the pump off and holds vctrl at mid.
 - bank_steps takes the oscillator's swing and common mode at each corner from vdd (1.14, 1.2 or 1.26 V), so a crossing run at another supply would drive the bank at another corner's level.
