@@ -23,9 +23,13 @@ xdn_onp vctrl en_b dn_out vdd sg13_lv_pmos w=32u l=0.13u ng=8
 xdn_park idle en_b dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * up current, gate set by the replica loop
-xup_src up_tail vbp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32 $ 87 mV inside triode at vctrl 0.85 and slow, the servo holds its current
-xup_sw up_out upb up_tail vdd sg13_lv_pmos w=32u l=0.13u ng=16 $ 74 mV drop at vctrl 0.85 and slow
-xup_dump idle up up_tail vdd sg13_lv_pmos w=32u l=0.13u ng=16
+* The main source takes vbp through an RC. On vbp itself, its Cgd carried every step of the
+* tail into the servo's node, which cost 2.6 points of charge share at vctrl 0.85 V and slow.
+xup_src up_tail vbp_main vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 $ 23 mV inside triode at vctrl 0.85 and slow, 87 mV at 128u
+xup_gate_r vbp vbp_main vss rppd w=1u l=8u $ 2k
+xup_gate_c vbp_main vdd cap_cmim w=58u l=58u $ 5p
+xup_sw up_out upb up_tail vdd sg13_lv_pmos w=48u l=0.13u ng=24 $ 51 mV drop at vctrl 0.85 and slow
+xup_dump idle up up_tail vdd sg13_lv_pmos w=48u l=0.13u ng=24
 xup_on vctrl en_b up_out vdd sg13_lv_pmos w=128u l=0.13u ng=32 $ 22 mV at vctrl 0.85 and slow
 xup_onn vctrl en up_out vss sg13_lv_nmos w=16u l=0.13u ng=4
 xup_park idle en up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8
@@ -37,8 +41,8 @@ xrep_dn_src rep_dn_tail ib vss vss sg13_lv_nmos w=132u l=2u ng=24
 xrep_dn_sw rep_dn_out vdd rep_dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 xrep_dn_on replica vdd rep_dn_out vss sg13_lv_nmos w=32u l=0.13u ng=8
 xrep_dn_onp replica vss rep_dn_out vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xrep_up_src rep_up_tail vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
-xrep_up_sw rep_up_out vss rep_up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xrep_up_src rep_up_tail vbp vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24
+xrep_up_sw rep_up_out vss rep_up_tail vdd sg13_lv_pmos w=24u l=0.13u ng=12
 xrep_up_on replica vss rep_up_out vdd sg13_lv_pmos w=64u l=0.13u ng=16
 xrep_up_onn replica vdd rep_up_out vss sg13_lv_nmos w=8u l=0.13u ng=2
 xservo replica vctrl vbp ib vbpb vdd vss cp_amp
