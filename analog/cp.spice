@@ -23,8 +23,9 @@ xdn_onp vctrl en_b dn_out vdd sg13_lv_pmos w=32u l=0.13u ng=8
 xdn_park idle en_b dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * up current, gate set by the replica loop
-* The main source takes vbp through an RC. On vbp itself, its Cgd carried every step of the
-* tail into the servo's node, which cost 2.6 points of charge share at vctrl 0.85 V and slow.
+* The main source takes vbp through an RC. On vbp itself its Cgd carried every step of the
+* tail into the servo's node, which cost a 256u source 2.6 points of charge share at vctrl
+* 0.85 V and slow.
 xup_src up_tail vbp_main vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 $ 23 mV inside triode at vctrl 0.85 and slow, 87 mV at 128u
 xup_gate_r vbp vbp_main vss rppd w=1u l=8u $ 2k
 xup_gate_c vbp_main vdd cap_cmim w=58u l=58u $ 5p
