@@ -284,6 +284,28 @@ Pump current short at the step
   The pump's bias sagged when cp_en rose, because the disabled sink lost its channel and took the charge back out of ib_cp on enable. The loop runs stepped the reference eight cycles after cp_en. At tt and 250 MHz both the settling and the in-lock run read ib_cp at 0.369 V over the cycle before the step, against 0.452 V over the cycle before cp_en, which the sink's sweep in the loop bench's pump run puts at 51% of the pump's current (signoff sim, bench loop). The model has the whole current from the first edge, so it corrected faster in the first twenty cycles after the step, and that was all of model_agreement's miss. On the same sources the bench gave 23.7%, and 26.7% once the pump bench measured the small-signal charge share.
   The pump now keeps its sources running while disabled (Detector and pump). The loop runs print the pump's bias at the step against its level before cp_en and the share of the current that it leaves (pump_share_pct). The cycles in lock before the step are a setting of the bench (LOOP_STEP_CYCLES, 8 by default), and at eight cycles the mended pump gives 99.9% or more at tt, slow and fast. model_agreement is now the largest difference as a share of the run's own error at the first compared edge after the step, not of the nominal 150 ps, and the in-lock run's model starts from that run's own offset over the four cycles before the step. With these, at 250 MHz, model_agreement is 6.65% at tt (of 140.7 ps), 8.77% at slow (of 137.9 ps) and 5.20% at fast (of 142.6 ps), and the in-lock model differs by 3.05, 4.36 and 3.26% over its ten cycles (signoff sim, bench loop).
 
+Up source kicking the servo's node
+  The ends of the control range stayed short of 90% (see Charge share at the ends of the control range). We took hand-run copies of bench model's charge deck with the corner's library, one or all three vctrl points a run, read by pumpmeas's own measurement (not kept). They read 87.10% at slow and 0.85 V and 88.63% at fast and 0.35 V for the pump as it was, the same as the CI run.
+  First, ideal parts in the copies split the loss between the sides. At slow and 0.85 V an ideal up source gave 99.0% of the mean DC current and an ideal sink 88.0%. At fast and 0.35 V an ideal sink gave 95.6% and an ideal up source 90.0%, 200 fF more on the sink's tail cost 3.1 points, and the sink's gate on an ideal copy of ib gained 0.2 point. So the up source sets the top of the range and the sink's drain the bottom at fast. In the DC operating point at slow and 0.85 V the up source had 0.194 V across it against a saturation voltage of 0.281 V, and its output conductance was 1.08 mS. The NMOS down switch was already in saturation there (tail 0.40 V, drain 0.74 V) with its gate at vdd.
+  Complementary switches, a PMOS beside each down switch and an NMOS beside each up switch on the detector's existing outputs, read 87.94% at fast and 0.35 V. At slow and 0.85 V the late copy's vctrl sat 28.7 mV above its point, so pumpmeas failed it. The PMOS's channel charge came out at every turn-off (21.7 fC a cycle at no error), and the held sink rose from 564 to 584 uA, since the replica has no PMOS. The detector's NMOS pair crosses high, so the added PMOS pair breaks before it makes.
+  Output gates four times wider on their weak side (a 128 um PMOS in the down gate, a 64 um NMOS in the up gate) read 87.37% and 89.05%.
+  Switches that also act as a cascode did not get past their bias. The down switch at 0.85 V is a cascode already, and at 0.35 V and slow a gate level below vdd takes drive that the switch needs, because the sink has only 34 mV to spare. A level of 0.60 to 0.71 V from a follower over a sink copy and a narrow switch copy, feeding local drivers, left the tail at 0.11 to 0.18 V over the corners and the sink in triode (405 uA in place of 564 uA at slow, DC operating point), since the sink's saturation voltage runs from 0.153 V at fast to 0.231 V at slow. That form was dropped before a transient run. On the up side at 0.85 V and slow only 0.27 V is left for the source and the switch, which is too little for two saturated devices.
+  A wider up source lowers its saturation voltage but adds Cgd on vbp. With a 256 um source and 64 um switches the share read 88.47% at slow and 0.85 V, 89.63% at fast and 0.35 V and 87.47% at fast and 0.85 V. The same pump with the source's gate on an ideal copy of vbp read 91.17% at slow, so every step of the tail reached the servo's node through the source's Cgd and moved the current of the whole pump.
+  The main up source now takes vbp through 2 kohm and a 5 pF MIM to vdd, and the source and its switches are 1.5 times wider (192 um, 48 um switches, with the replica at half). At slow and 0.85 V the source is 23 mV inside triode in place of 87 mV. The RC alone read 89.34% there, and with a 256 um source and 64 um switches 91.06%, but 90.08% at fast and 0.85 V. 64 um switches on the 128 um source read 90.78% at slow, but put the early copy 9.7 mV above its point at fast and 0.85 V. A step of vctrl from 0.8 to 0.85 V on the held source pump settles the servo in 72 ns at slow without ringing, against 66 ns before.
+
+  ========  ========================  ========================
+  Corner    Before, 0.35/0.6/0.85 V   After, 0.35/0.6/0.85 V
+  ========  ========================  ========================
+  tt        90.2, 93.5, 89.2%         92.4, 95.9, 91.3%
+  slow      93.9, 97.5, 87.1%         95.5, 99.8, 91.2%
+  fast      88.6, 91.4, 90.7%         91.2, 94.0, 91.9%
+  ========  ========================  ========================
+
+  The figures after are from `signoff sim signoff/pll.toml model` at 250 MHz, and pump_charge is met at every corner. The same runs read the phase margin at 55.5, 50.1 and 59.5 deg (tt, slow, fast), against 56.0, 50.8 and 59.8 deg in the CI run on 9dc11cb.
+  The pump's other rows stay met (signoff sim, benches cp, cp_lock and pump). pump_mismatch reads 0.21, 0.58 and 0.12% at tt, slow and fast, and the worst of the eight mismatch samples 0.97, 1.24 and 1.07%, so the samples at slow are now within 1.5% as well (see Mismatch samples at 0.85 V and slow). pump_enable_step reads 0.43, 1.42 and 0.32 mV and pump_enable_current 98.96, 98.55 and 99.24%. The net charge in lock at 0.35, 0.6 and 0.85 V is 0.76, -0.72 and 0.15 fC a cycle at tt, 0.91, -1.01 and -1.04 fC at slow and 2.05, -0.30 and 1.13 fC at fast.
+  The wider up switches cost spur. With them the pump's current at fref in lock at slow rose from 2.1, 3.3 and 4.7 uA to 7.0, 8.9 and 12.0 uA at 0.35, 0.6 and 0.85 V (a hand-run copy of cp_lock's in-phase pumps, which gives bench cp_lock's own figures for the new pump), while the RC and the wider source alone leave it where it was. We did not trace the mechanism further. ref_spur at slow reads -52.1 dBc at 250 MHz and -50.7 dBc at 242.1875 MHz, against -62.8 and -59.2 dBc before, still inside the -40 dBc limit and the -45 dBc stretch. The same RC and 192 um source with 32 um switches keep the old fref current and read 90.25% at slow and 0.85 V, 91.39% at tt and 0.85 V and 90.90% at fast and 0.35 V in the hand-run copies, which leaves too little margin at slow to trade for the spur.
+  The planted fault (the main down source at its replica's size) applies to the new pump unchanged and reads -33.1 dBc at slow and 250 MHz, with fb locked about 636 ps late (signoff sim on a patched copy).
+
 Noise estimate
 --------------
 
