@@ -181,6 +181,7 @@ Charge share at the ends of the control range
 
 Mismatch samples at 0.85 V and slow
   With the output gates and 2 um sinks the worst of the eight fixed-seed samples at slow went from 1.06% to 1.82% (sample 2 at 0.85 V, bench cp, against 1.5%). The sinks are not the cause, since 528 x 4 um sinks read 1.74% and 264 x 3 um ones 1.86%. A 256 um source read 1.73%, 256 um up gates 1.75% and both 1.63%, so the source's triode at 0.85 V, where its current follows every millivolt in its drain path, carries the servo's offset and the gates' spread into the mismatch. The worst sample reads 1.06% at tt and 0.88% at fast, and slow stays open with the 0.85 V share.
+  With the main up source on its RC and 192 um wide (see Up source kicking the servo's node), it sits 23 mV inside triode at 0.85 V and slow, and the worst of the eight samples reads 1.24% at slow, 0.97% at tt and 1.07% at fast (signoff sim, bench cp, eight samples a corner).
 
 Planted pump fault stopping the charge run
   With the held-error charge run in bench pump, the planted half-size sink (tests/faults/pump_sink_half.patch) no longer reaches the spur figure through the bench. The pump sinks half what it sources, so the late copy's vctrl sits at 0.509 V against its 0.35 V point, pumpmeas fails, and the bench exits before it prints the spur, so ref_spur is not measured. The spur runs of the same bench read -35.27 dBc at 250 MHz and -35.05 dBc at 242.1875 MHz with fb 555 and 533 ps late (signoff sim on a patched copy, slow), against -62.8 and -59.17 dBc for the pump as built.
