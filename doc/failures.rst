@@ -303,6 +303,7 @@ Up source kicking the servo's node
   ========  ========================  ========================
 
   The figures after are from `signoff sim signoff/pll.toml model` at 250 MHz, and pump_charge is met at every corner. The same runs read the phase margin at 55.5, 50.1 and 59.5 deg (tt, slow, fast), against 56.0, 50.8 and 59.8 deg in the CI run on 9dc11cb. At 242.1875 MHz the bench reads a share of 91.27, 91.23 and 91.18% and a phase margin of 55.1, 51.3 and 59.4 deg, against 55.6, 51.9 and 59.6 deg.
+  The row reads the 13th to 15th cycles, and at 0.85 V and slow the share still falls there by about 0.2 point a cycle. Hand-run copies of the charge deck over 30 cycles on this pump (one vctrl point each, 250 MHz, not kept) settle at 89.8% from the 25th cycle on at slow and 0.85 V, against 91.2% over the cycles read, while tt at 0.85 V settles at 91.0% and fast at 0.35 V at 91.1%. The shortfall at slow stays on signoff/pending (pump_charge_settled).
   The pump's other rows stay met (signoff sim, benches cp, cp_lock and pump). pump_mismatch reads 0.21, 0.58 and 0.12% at tt, slow and fast, and the worst of the eight mismatch samples 0.97, 1.24 and 1.07%, so the samples at slow are now within 1.5% as well (see Mismatch samples at 0.85 V and slow). pump_enable_step reads 0.43, 1.42 and 0.32 mV and pump_enable_current 98.96, 98.55 and 99.24%. The net charge in lock at 0.35, 0.6 and 0.85 V is 0.76, -0.72 and 0.15 fC a cycle at tt, 0.91, -1.01 and -1.04 fC at slow and 2.05, -0.30 and 1.13 fC at fast.
   The wider up switches cost spur. With them the pump's current at fref in lock at slow rose from 2.1, 3.3 and 4.7 uA to 7.0, 8.9 and 12.0 uA at 0.35, 0.6 and 0.85 V (a hand-run copy of cp_lock's in-phase pumps, which gives bench cp_lock's own figures for the new pump), while the RC and the wider source alone leave it where it was. We did not trace the mechanism further. ref_spur at slow reads -52.1 dBc at 250 MHz and -50.7 dBc at 242.1875 MHz, against -62.8 and -59.2 dBc before, still inside the -40 dBc limit and the -45 dBc stretch. The same RC and 192 um source with 32 um switches keep the old fref current and read 90.25% at slow and 0.85 V, 91.39% at tt and 0.85 V and 90.90% at fast and 0.35 V in the hand-run copies, which leaves too little margin at slow to trade for the spur.
   The planted fault (the main down source at its replica's size) applies to the new pump unchanged and reads -33.1 dBc at slow and 250 MHz, with fb locked about 636 ps late (signoff sim on a patched copy).

@@ -17,49 +17,49 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 `doc/datasheet.rst` gives the IP's ports, registers, operating modes and every figure of the specification with the run that made it, and `doc/crossings.rst` the blocks' benches at the crossing corners (`make crossings`, outside CI).
 
-The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 9dc11cb, with the pump's mended enable, the small-signal charge measurement in bench model and no run shared between benches. That run took 3098 s and passed. `signoff run signoff/bank.toml` ended in SIGNOFF PASS. `signoff run signoff/pll.toml` ended in SIGNOFF OPEN: 38 of 39 spec items passed, with pump_charge open on `signoff/pending`, the three planted faults were caught and the goal total_power_mw was met (25.03 mW). Figures that did not change from the CI run on eea20f3 are quoted from either run. Where a figure is quoted from a `signoff sim` run or an earlier CI run instead, the text says so. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The logic flow's rows come from bench `flow` in the same CI run.
+The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 5c86c88, with the pump's up source on its RC filter, the small-signal charge measurement in bench model and no run shared between benches. That run took 3405 s and passed. `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml` both ended in SIGNOFF PASS: all 39 spec items of the PLL passed, the three planted faults were caught and the goal total_power_mw was met (25.20 mW). `signoff/pending` still lists the parts of the specification not built yet, under keys of our own. Where a figure is quoted from a `signoff sim` run or an earlier CI run instead, the text says so. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The logic flow's rows come from bench `flow` in the same CI run.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.56 (250 MHz), 4.63 (242.19 MHz) | 4.98, 4.74 | 3.88, 3.90 | model |
-| phase_margin (deg) | at least 50 | 56.0, 55.6 | 50.8, 51.9 | 59.8, 59.6 | model |
-| jitter, jitter_stretch: random jitter from 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise (ps) | at most 1.5 (stretch 1.2) | 0.352 (250 MHz), 0.350 (242.19 MHz) | 0.434, 0.431 (printed) | 0.342, 0.331 (printed) | extracted bank, model |
+| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.67 (250 MHz), 4.75 (242.19 MHz) | 5.09, 4.84 | 3.98, 3.99 | model |
+| phase_margin (deg) | at least 50 | 55.5, 55.1 | 50.1, 51.3 | 59.5, 59.4 | model |
+| jitter, jitter_stretch: random jitter from 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise (ps) | at most 1.5 (stretch 1.2) | 0.517 (250 MHz), 0.526 (242.19 MHz) | 0.661, 0.658 (printed) | 0.433, 0.428 (printed) | extracted bank, model |
 | lock_time: cold start to lock, band search included (us) | at most 110 | | 90.8 (250 MHz), 89.5 (242.19 MHz) | | model |
-| lock_start: signed phase error at the first compared edge after the step (ps) | at least 100 | 140.7 | 137.9 | 142.6 | loop (settling run) |
-| offset of the settling run at the step (MHz), run and model, printed | | 1.77 and -0.02, 1.15 and -0.01 (242.19 MHz) | 2.74 and -0.04 | 1.02 and -0.02 | loop (settling run) and model |
-| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 6.85, 7.24 (242.19 MHz) | 7.36 | 6.09 | loop (settling run) |
+| lock_start: signed phase error at the first compared edge after the step (ps) | at least 100 | 142.0 | 139.7 | 144.0 | loop (settling run) |
+| offset of the settling run at the step (MHz), run and model, printed | | 1.56 and -0.06, 0.89 and -0.01 (242.19 MHz) | 2.32 and -0.07 | 0.90 and -0.05 | loop (settling run) and model |
+| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 6.53, 6.60 (242.19 MHz) | 7.28 | 5.48 | loop (settling run) |
 | power: supply power of every analog block in lock (mW) | at most 36 | 15.66 | | | extracted bank, loop (in-lock run) |
 | loop_count: fb periods of other than 32 tank cycles, own row | 0 | 0 of 16 | 0 of 16 | 0 of 16 | extracted bank, loop (in-lock run) |
-| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 64.4 | 64.3 | 57.9 | extracted bank, loop (in-lock run) |
-| model_agreement: largest model-settling run difference over the 100 cycles from the step (% of the run's own error at the first compared edge after the step) | at most 20 | 6.60 | 8.72 | 5.12 | model and loop |
-| in-lock model difference over the ten cycles after the step (% of the run's first error after the step), printed, judges no row | | 3.05, 2.79 (242.19 MHz) | 4.36 | 3.26 | model and loop (in-lock run) |
+| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 64.2 | 63.1 | 57.8 | extracted bank, loop (in-lock run) |
+| model_agreement: largest model-settling run difference over the 100 cycles from the step (% of the run's own error at the first compared edge after the step) | at most 20 | 5.66 | 7.42 | 4.15 | model and loop |
+| in-lock model difference over the ten cycles after the step (% of the run's first error after the step), printed, judges no row | | 2.68, 2.39 (242.19 MHz) | 5.26 | 2.72 | model and loop (in-lock run) |
 | logic_bench: failed checks | 0 | 0 | | | logic (RTL) |
 | monitor_accuracy: largest monitor error (counts) | at most 2 | 0 | | | logic (RTL) |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | | logic (RTL) |
-| band_low_edge: code 31 at vctrl 0.85 V (GHz) | at most 7.70 | 7.135 | 7.030 | 7.154 | extracted bank, vco_bands |
-| band_high_edge: code 0 at vctrl 0.35 V (GHz) | at least 8.05 | 8.751 | 8.970 | 8.513 | extracted bank, vco_bands |
-| band_overlap: smallest overlap of adjacent codes (%) | at least 30 | 66.0 | 66.4 | 66.8 | extracted bank, vco_bands |
-| band_order: smallest step between codes (MHz) | at least 0 | 36.6 | 43.2 | 33.0 | extracted bank, vco_bands |
+| band_low_edge: code 31 at vctrl 0.85 V (GHz) | at most 7.70 | 7.135 | 7.033 | 7.154 | extracted bank, vco_bands |
+| band_high_edge: code 0 at vctrl 0.35 V (GHz) | at least 8.05 | 8.750 | 8.968 | 8.512 | extracted bank, vco_bands |
+| band_overlap: smallest overlap of adjacent codes (%) | at least 30 | 65.9 | 66.4 | 66.7 | extracted bank, vco_bands |
+| band_order: smallest step between codes (MHz) | at least 0 | 36.5 | 42.8 | 32.9 | extracted bank, vco_bands |
 | bank_binary_steps: largest deviation of a step from one LSB, bank alone at 8 GHz (LSB), signoff/bank.toml | at most 0.25 | 0.070 | 0.097 | 0.165 | extracted bank, bank_steps |
-| ref_spur: reference spur from the ripple of vctrl in lock and the measured Kvco (dBc) | at most -40 (stretch -45) | | -62.8 (250 MHz), -59.2 (242.19 MHz) | | schematic pump and filter, Kvco on the extracted bank, pump |
-| duty_cycle: differential output at 8 GHz, 20 fixed-seed mismatch samples (%) | 47 to 53 | | 49.83 to 50.21 | | extracted bank, buffer |
-| device_stress: largest terminal voltage of a bank, core, varactor, divider-input or buffer-input device, code 0 at vctrl 0.35 V and the lock code (V), own row | at most 1.6 | 1.385 | 1.311 | 1.426 | extracted bank, stress |
+| ref_spur: reference spur from the ripple of vctrl in lock and the measured Kvco (dBc) | at most -40 (stretch -45) | | -52.1 (250 MHz), -50.7 (242.19 MHz) | | schematic pump and filter, Kvco on the extracted bank, pump |
+| duty_cycle: differential output at 8 GHz, 20 fixed-seed mismatch samples (%) | 47 to 53 | | 49.82 to 50.22 | | extracted bank, buffer |
+| device_stress: largest terminal voltage of a bank, core, varactor, divider-input or buffer-input device, code 0 at vctrl 0.35 V and the lock code (V), own row | at most 1.6 | 1.386 | 1.311 | 1.427 | extracted bank, stress |
 | startup_time: from about 1 mV on the tank to 90% of the final swing, code 31 at vctrl 0.85 V (ns), own row | at most 50 | 2.09 | 9.46 | 1.35 | extracted bank, startup |
 | startup_divider: the first divider's period over the tank's in the start-up run's last 10 ns, code 31 at vctrl 0.85 V, own row | 1.99 to 2.01 | 2 (36 of 71 cycles) | 2 (35 of 71 cycles) | 2 (36 of 71 cycles) | extracted bank, startup (signoff sim after the divider's mend) |
 | fbdiv_range: highest input the chain divides by 32 (GHz), own row | at least 10.3 | 13.91 | 10.63 | 14 (the sweep's top) | schematic, fbdiv (signoff sim after the divider's mend) |
-| lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.100, 1.103 | 1.373, 1.377 | 0.874, 0.879 | schematic, lock_window |
-| pfd_reset_lag, pfd_reset_lead: detector reset pulse, fb lagging and leading (ns), own rows | 0.25 to 0.5 | 0.325, 0.362 | 0.353, 0.410 | 0.290, 0.312 | schematic, pfd |
-| pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.24 | 0.69 | 0.10 | schematic, cp |
-| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.06 | | | schematic, cp |
-| pump_enable_step: move of vctrl in the real vctrl network over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 0.93 | 1.84 | 0.29 | schematic, cp_lock |
-| pump_enable_current: the pump's current in the tenth cycle after cp_en rises, as a share of a copy enabled from the start, the sink's or the source's further from 100 (%), own row | 98 to 102 | 99.58 | 99.34 | 99.72 | schematic, cp_lock |
-| pump_charge: small-signal charge share into the real vctrl network, the slope of the charge per settled cycle against fb held 30 ps late and early over the pump's mean DC current, worst of 0.35, 0.6 and 0.85 V (%), own row | at least 90 | 89.21 (open, 0.85 V) | 87.03 (open, 0.85 V, 242.19 MHz) | 88.52 (open, 0.35 V, 242.19 MHz) | schematic, model |
+| lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.114, 1.103 | 1.395, 1.375 | 0.882, 0.879 | schematic, lock_window |
+| pfd_reset_lag, pfd_reset_lead: detector reset pulse, fb lagging and leading (ns), own rows | 0.25 to 0.5 | 0.312, 0.370 | 0.332, 0.421 | 0.281, 0.318 | schematic, pfd |
+| pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.21 | 0.58 | 0.12 | schematic, cp |
+| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 0.97 | | | schematic, cp |
+| pump_enable_step: move of vctrl in the real vctrl network over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 0.43 | 1.42 | 0.32 | schematic, cp_lock |
+| pump_enable_current: the pump's current in the tenth cycle after cp_en rises, as a share of a copy enabled from the start, the sink's or the source's further from 100 (%), own row | 98 to 102 | 98.96 | 98.55 | 99.24 | schematic, cp_lock |
+| pump_charge: small-signal charge share into the real vctrl network, the slope of the charge per settled cycle against fb held 30 ps late and early over the pump's mean DC current, worst of 0.35, 0.6 and 0.85 V (%), own row | at least 90 | 91.25 (0.85 V) | 91.23 (0.85 V) | 91.18 (0.35 V, 242.19 MHz) | schematic, model |
 | drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other, kept code half a step plus two counts away (mV), own row | at least 0 | 99.7 | 113.7 | 85.1 | extracted bank, vco_drift |
-| outbuf_swing: peak differential swing into 120 fF a side, buffer hung on the oscillator, lock code / code 31 at vctrl 0.85 V (V), own row | at least 0.5 | 0.939 / 0.980 | 0.742 / 0.620 | 1.023 / 1.078 | extracted bank, outbuf |
+| outbuf_swing: peak differential swing into 120 fF a side, buffer hung on the oscillator, lock code / code 31 at vctrl 0.85 V (V), own row | at least 0.5 | 0.935 / 0.980 | 0.742 / 0.620 | 1.024 / 1.078 | extracted bank, outbuf |
 
-pfd_reset_lag and pfd_reset_lead traded places against earlier runs because the detector benches now feed the detector fb first, as the product does. The duty cycle's 20 samples spread by 0.11% (one sigma). pump_mismatch_samples reads 0.79% at worst, against 1.29% in the CI run on d13ad2a with the same seeds. The pump is unchanged, and the bias block in the same netlist has gained the oscillator's own sum.
+pfd_reset_lag and pfd_reset_lead traded places against earlier runs because the detector benches now feed the detector fb first, as the product does. The duty cycle's 20 samples spread by 0.11% (one sigma). pump_mismatch_samples reads 0.97% at worst at tt (sample 7). With the up source on its RC the worst sample at slow is 1.24% and at fast 1.07% (signoff sim, bench cp, eight samples a corner), where no row judges it.
 
-The spur bench locks the detector and pump into the real vctrl network at the offset where the net charge per cycle is zero, and measures the oscillator's gain at the lock code in the same run. At slow it reads a ripple of 0.76 and 0.54 mV at fref, Kvco of -532 and -566 MHz/V at the lock point, and fb 1.07 and 1.09 ps early at the detector (250 and 242.1875 MHz). The spur at the varactor's gates, which the oscillator follows behind its feed, is 17 dB lower (-79.3 and -81.0 dBc). At tt and fast, where no row judges it, the spur is -68.0 and -69.3 dBc at 250 MHz. Harmonics of the ripple are left out.
+The spur bench locks the detector and pump into the real vctrl network at the offset where the net charge per cycle is zero, and measures the oscillator's gain at the lock code in the same run. At slow it reads a ripple of 2.33 and 2.52 mV at fref, Kvco of -530 and -562 MHz/V at the lock point, and fb 1.43 and 1.13 ps early at the detector (250 and 242.1875 MHz). The spur at the varactor's gates, which the oscillator follows behind its feed, is 17 dB lower (-69.6 and -67.7 dBc). The spur is about 10 dB above the earlier pump's (-62.8 and -59.2 dBc in the CI run on 9dc11cb), because the 1.5 times wider up switches raise the pump's in-lock current at fref (bench cp_lock below). Harmonics of the ripple are left out.
 
 The device with the largest voltage is bit 4's switch, across drain and source, at code 0 and vctrl 0.35 V at every corner (1.426 V at fast, 1.400 V at the lock code). With the off drains pulled to vdd, as before the repair, the same bench read 1.713 V at fast (signoff sim, schematic bank).
 
@@ -69,35 +69,37 @@ The pump's charge share at each point (%, 250 MHz, the model interpolates betwee
 
 | vctrl | 0.35 V | 0.6 V | 0.85 V |
 |---|---|---|---|
-| tt | 80.3 | 89.6 | 83.2 |
-| slow | 62.2 | 90.7 | 72.3 |
-| fast | 83.0 | 87.6 | 83.8 |
+| tt | 92.43 | 95.87 | 91.25 |
+| slow | 95.48 | 99.76 | 91.23 |
+| fast | 91.19 | 93.97 | 91.93 |
+
+The share is read over the 13th to 15th cycles of held error. At 0.85 V and slow it still falls there by about 0.2 point a cycle, and a 30-cycle hand run of the same deck settles at 89.8% (see the open items).
 
 The phase error at the detector (ps, fb late positive) every 10 reference cycles from the step of the same settling runs, and of the model run over the same time from the run's own start:
 
 | Cycle | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 | 80 | 90 | 99 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 250 MHz | 146.2 | 82.0 | 14.1 | -12.7 | -16.4 | -14.1 | -11.7 | -9.9 | -8.5 | -7.3 | -6.4 |
-| tt, 250 MHz, model | 150.1 | 51.5 | -12.7 | -19.9 | -15.8 | -12.7 | -10.7 | -9.0 | -7.7 | -6.5 | -5.6 |
-| tt, 242.1875 MHz | 144.3 | 80.4 | 14.4 | -12.5 | -17.2 | -15.5 | -13.1 | -11.2 | -9.6 | -8.4 | -7.4 |
-| tt, 242.1875 MHz, model | 150.1 | 54.3 | -9.5 | -19.8 | -17.0 | -13.8 | -11.5 | -9.6 | -8.1 | -6.8 | -5.8 |
-| slow, 250 MHz | 144.9 | 80.8 | 12.9 | -12.4 | -14.3 | -11.6 | -9.9 | -8.8 | -7.9 | -7.1 | -6.4 |
-| slow, 250 MHz, model | 149.9 | 55.2 | -15.7 | -20.0 | -12.1 | -9.3 | -8.5 | -7.7 | -6.7 | -5.9 | -5.2 |
-| fast, 250 MHz | 146.5 | 86.1 | 21.4 | -10.1 | -18.9 | -18.3 | -15.4 | -12.3 | -9.7 | -7.6 | -6.2 |
-| fast, 250 MHz, model | 150.1 | 60.5 | -1.8 | -19.9 | -21.8 | -19.2 | -15.8 | -12.7 | -10.1 | -8.0 | -6.5 |
+| tt, 250 MHz | 142.0 | 43.0 | -21.0 | -21.0 | -13.8 | -11.3 | -10.0 | -8.7 | -7.5 | -6.5 | -5.7 |
+| tt, 250 MHz, model | 150.0 | 44.2 | -17.3 | -18.8 | -13.5 | -10.9 | -9.3 | -7.9 | -6.7 | -5.7 | -4.9 |
+| tt, 242.1875 MHz | 145.3 | 45.0 | -17.9 | -20.5 | -14.9 | -12.1 | -10.4 | -9.0 | -7.7 | -6.6 | -5.8 |
+| tt, 242.1875 MHz, model | 150.1 | 45.7 | -15.4 | -19.1 | -14.5 | -11.6 | -9.8 | -8.3 | -6.9 | -5.8 | -5.0 |
+| slow, 250 MHz | 139.7 | 37.6 | -30.4 | -19.9 | -9.5 | -9.7 | -10.0 | -8.9 | -8.0 | -7.3 | -6.7 |
+| slow, 250 MHz, model | 150.0 | 41.1 | -25.2 | -17.0 | -8.2 | -7.5 | -7.3 | -6.4 | -5.6 | -4.9 | -4.4 |
+| fast, 250 MHz | 144.0 | 54.9 | -8.6 | -21.6 | -19.2 | -15.0 | -11.7 | -9.2 | -7.1 | -5.5 | -4.3 |
+| fast, 250 MHz, model | 150.0 | 53.8 | -7.6 | -20.8 | -19.8 | -16.5 | -13.3 | -10.6 | -8.5 | -6.8 | -5.5 |
 
 The in-lock runs on transistors over the ten cycles after the same step at 250 MHz, and the model started from the same state at the last pump-off pass's measured offset:
 
 | Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 138.6 | 137.1 | 133.8 | 128.9 | 122.5 | 115.0 | 106.7 | 98.1 | 89.2 | 80.3 |
-| tt, model | 146.9 | 144.8 | 139.4 | 130.9 | 120.4 | 108.4 | 95.8 | 83.1 | 70.5 | 58.5 |
-| slow | 138.7 | 136.5 | 132.9 | 128.0 | 121.9 | 114.9 | 107.1 | 98.9 | 90.5 | 81.9 |
-| slow, model | 149.2 | 147.7 | 143.2 | 135.9 | 126.3 | 115.2 | 103.2 | 90.7 | 78.2 | 65.9 |
-| fast | 140.1 | 138.8 | 135.5 | 130.5 | 124.2 | 117.0 | 109.2 | 101.1 | 92.9 | 84.7 |
-| fast, model | 148.9 | 146.8 | 141.4 | 133.2 | 123.3 | 112.4 | 101.2 | 90.0 | 79.1 | 68.6 |
+| tt | 138.2 | 136.5 | 131.7 | 123.9 | 113.7 | 101.8 | 88.9 | 75.6 | 62.3 | 49.4 |
+| tt, model | 141.9 | 139.3 | 133.2 | 123.9 | 112.3 | 99.4 | 85.8 | 72.1 | 58.8 | 46.1 |
+| slow | 139.6 | 138.0 | 133.5 | 126.1 | 116.2 | 104.7 | 92.0 | 78.6 | 65.0 | 51.5 |
+| slow, model | 141.6 | 139.4 | 133.7 | 124.9 | 113.6 | 100.6 | 86.6 | 72.2 | 57.9 | 44.2 |
+| fast | 139.3 | 137.6 | 132.8 | 125.2 | 115.7 | 104.8 | 93.3 | 81.5 | 69.9 | 58.7 |
+| fast, model | 143.1 | 140.6 | 134.5 | 125.4 | 114.5 | 102.5 | 90.2 | 78.0 | 66.2 | 55.0 |
 
-In phase at slow the pump's net charge is +2.48, -0.22 and -0.56 fC a cycle (4.5, -0.4 and -1.0 ps of offset) at vctrl 0.35, 0.6 and 0.85 V, and its output current at fref is 1.84, 2.23 and 6.54 uA (bench cp_lock).
+In phase at slow the pump's net charge is +0.91, -1.01 and -1.04 fC a cycle (1.6, -1.8 and -1.9 ps of offset) at vctrl 0.35, 0.6 and 0.85 V, and its output current at fref is 7.0, 8.9 and 12.0 uA (bench cp_lock), against 2.1, 3.3 and 4.7 uA before the up source's RC and wider switches.
 
 `make loop-long CORNER=tt` (the whole settling on transistors, 100 compared cycles, against the model from the same start) ran once at 250 MHz on d13ad2a (schematic bank, before the drawn bank and the real loads), alone on the machine (`signoff sim ... --corner tt --at fref_mhz=250`, LOOP_FORM=long). It gave model_error_pct 19.5%, a lock error of 7.93 ps, a start error of 135.2 ps and 15.76 mW, with the run 4.9 MHz off at the step against the model's 1.4 MHz. Its lock run took 23.0 min and the bench 30.8 min wall (34.6 CPU-minutes). The long form prints no loop_count or loop_correction, which come from the two-run form's in-lock run, so that run ended with those two rows unmeasured. It judges no row in CI, and its figures stand beside the two-run form's above.
 
@@ -105,7 +107,7 @@ In phase at slow the pump's net charge is +2.48, -0.22 and -0.56 fC a cycle (4.5
 
 ![oscillator bands](doc/tuning.png)
 
-The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model run over the same time from the run's own start (dashed), with the eight cycles in lock before the step. From the 40th cycle after the step the settling run's tail follows the model's within 1.5 ps at tt, 2.5 ps at slow and 3 ps at fast (read every 10 cycles). The model corrects faster in the first 20 cycles, where the largest differences fall (35, 33 and 29 ps at tt, slow and fast, the model_agreement figures), so model_agreement stays open at tt and slow. The band plot is from the band bench on the extracted bank. Both are made by `doc/plots.py` from the traces and logs of the clean-clone CI run on 3224df3.
+The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model run over the same time from the run's own start (dashed), with the eight cycles in lock before the step. From the 40th cycle after the step the settling run's tail follows the model's within 1.5 ps at tt, 2.5 ps at slow and 3 ps at fast (read every 10 cycles). The plot shows the loop as it stood then, before the pump's enable was mended, when the model corrected faster in the first 20 cycles and model_agreement was open. The tables above are from the CI run on 5c86c88. The band plot is from the band bench on the extracted bank. Both are made by `doc/plots.py` from the traces and logs of the clean-clone CI run on 3224df3.
 
 ## Getting started
 
@@ -181,18 +183,18 @@ The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts unde
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| logic_setup_slack: worst setup slack, derated (ns) | at least 0 | 7.766 at slow (8.449 at fast) | signoff sim, bench flow |
-| logic_hold_slack: worst hold slack, derated (ns) | at least 0 | 0.097 at fast (0.300 at slow) | signoff sim, bench flow |
+| logic_setup_slack: worst setup slack, derated (ns) | at least 0 | 7.817 at slow (8.396 at fast) | CI run on 5c86c88, bench flow |
+| logic_hold_slack: worst hold slack, derated (ns) | at least 0 | 0.102 at fast (0.310 at slow) | CI run on 5c86c88, bench flow |
 | logic_route: violations after detailed routing | 0 | 0 (router 0, final DRC 0, antenna nets 0) | signoff sim, bench flow |
 | logic_derate: derate read back (%) | at least 5 | 5 | signoff sim, bench flow |
-| logic_power: routed logic at the typical Liberty corner (mW), stretch | | 9.37 | signoff sim, bench flow |
-| total_power_mw: loop power plus logic power (mW), goal | at most 36 | 24.03 (14.66 + 9.37) | CI run on 3224df3, bench loop, and signoff sim, bench flow |
+| logic_power: routed logic at the typical Liberty corner (mW), stretch | | 9.54 | CI run on 5c86c88, bench flow |
+| total_power_mw: loop power plus logic power (mW), goal | at most 36 | 25.20 (15.66 + 9.54) | CI run on 5c86c88, benches loop and flow |
 
 The worst setup path at slow runs from reg_addr into the REACH register, through the delay cells that the flow put in to hold that port at fast against its 0 ns minimum input delay. The worst hold path at fast is the heartbeat flip-flop's own toggle. The flow synthesises 6215 cells, 1153 of them flip-flops, on a core of 270,000 um² at 40% utilisation, and routes it with no violation after four passes of the detailed router.
 
 Power is figured in lock, with both clocks at 62.5 MHz and the data inputs toggling 0.1 times a clk period, which OpenSTA propagates through the logic. Clock and flip-flop internal power are 82% of the total (the tree 3.56 mW, the flip-flops 4.12 mW), because every flip-flop is clocked every cycle. The self-test's 810 flip-flops, 768 of them its stored counts, draw 2.76 mW without their share of the tree. That is far over the plan's 0.5 mW for the logic, though the total stays under its limit. Gating the self-test's clock outside a self-test would save most of it.
 
-On this machine the flow takes 10.1 minutes wall on 2 cores, and the whole bench 10.5 minutes with 17.7 CPU-minutes (signoff sim, bench flow). Detailed routing is 8 of those minutes. With FLOW_CORES=4 the flow took 7.5 minutes and the script 7.8 minutes (`flow/run` by hand), with the same figures. The bench uses 2 cores unless FLOW_CORES says otherwise. Its figures are the same in every run with the same sources.
+Since global routing spares Metal2 and placement leaves a free site beside every cell (`doc/failures.rst`, Detailed routing fighting over Metal2), the flow took 335 s alone on 2 cores (signoff sim, bench flow, on f2795c4) and 790 s in the CI run on 5c86c88 among the other benches, against about 20 minutes before. The bench uses 2 cores unless FLOW_CORES says otherwise. Its figures are the same in every run with the same sources.
 
 ## Loop model
 
@@ -231,22 +233,24 @@ The arithmetic of both benches (tank frequency and common mode, pump curves, tap
 
 ### CI time
 
-Every bench runs its own decks: the model and loop benches share no run with each other, with their run at the other reference or with any other bench. The clean-clone CI run on 9dc11cb (8 cores, alone on the machine, one ngspice thread a simulation) took 3098 s (51.6 minutes) and 353.8 CPU-minutes, against 4202 s and 493.7 CPU-minutes on eea20f3. `signoff run signoff/bank.toml` took 116 s and `signoff run signoff/pll.toml` 2837 s with 20663 s of user CPU, of which the three planted faults took 296 s. That is still 1.6 minutes over the plan's budget of 50 minutes for the whole of CI.
+Every bench runs its own decks: the model and loop benches share no run with each other, with their run at the other reference or with any other bench. The clean-clone CI run on 5c86c88 (8 cores, alone on the machine, one ngspice thread a simulation) took 3405 s (56.8 minutes) and 423.6 CPU-minutes, over the plan's budget of 50 minutes. `signoff run signoff/pll.toml` took 3364 s with 25147 s of user CPU, of which the three planted faults took 494 s, and `signoff/bank.toml` ran beside it in 357 s. The build and tests took under two minutes on every core.
 
-The time came from four changes, none of which shares a run. The row pump_charge reads the charge run that bench model makes anyway for the model's curve, so the separate charge bench and its six runs (about 6.5 CPU-minutes each) are gone. In the model and loop benches that run goes beside the other block runs, with three ngspice runs at once (LOOP_JOBS), which cut the fault phase from 504 to 296 s. The settling run steps at most 10 ps (see The loop bench), and cp_lock's transient steps at most 10 ps, which reads the enable rows as 5 ps does at tt and the net charges within 0.04 fC (signoff sim against a run of the same deck).
+The same decks took more CPU in that run than in the run on 9dc11cb (3098 s, 353.8 CPU-minutes), although none of them steps more often. At slow and 250 MHz the loop bench's in-lock run took 594 against 358 CPU seconds over the same 36981 time points, the settling run 454 against 341 and the divider run, which holds no pump, 141 against 124. The pump's change is not the cause: the in-lock deck of that CI run with the earlier pump and with the new one, run side by side on the machine afterwards, took 485 and 443 CPU seconds. The machine's speed varies by that much from run to run, and we estimate that at the speed of the run on 9dc11cb this CI would have taken about 47 minutes.
 
-The model and loop benches print their own wall and CPU time (`model_total_wall_s`, `model_total_cpu_s`, `loop_total_wall_s`, `loop_total_cpu_s`), in that CI run:
+Three changes since the run on 9dc11cb cut time without touching a figure. CI builds and tests on every core. The bank's sign-off runs beside the PLL's, since its three short runs alone leave most cores idle. The charge run solves with KLU, which reads the same shares to 0.01 point at tt, slow and fast in 14% less CPU (that deck run both ways). KLU is not used elsewhere: in the settling and pump-off decks it saved only 5 and 7%, in the divider deck nothing, and it breaks `.noise`. A larger step limit is no way out either, since 20 ps in the charge run read the shares 0.6 to 1.3 points high.
+
+The model and loop benches print their own wall and CPU time (`model_total_wall_s`, `model_total_cpu_s`, `loop_total_wall_s`, `loop_total_cpu_s`), in the CI run on 5c86c88:
 
 | Run | model bench, wall / CPU | loop bench, wall / CPU |
 |---|---|---|
-| tt, 250 MHz | 12.2 / 14.1 min | 22.1 / 28.0 min |
-| tt, 242.1875 MHz | 12.2 / 14.1 min | 22.1 / 28.1 min |
-| slow, 250 MHz | 12.3 / 14.2 min | 23.7 / 29.6 min |
-| slow, 242.1875 MHz | 12.5 / 14.1 min | |
-| fast, 250 MHz | 8.8 / 13.7 min | 22.8 / 28.5 min |
-| fast, 242.1875 MHz | 12.0 / 14.1 min | |
+| tt, 250 MHz | 12.9 / 15.8 min | 27.7 / 35.1 min |
+| tt, 242.1875 MHz | 12.8 / 15.5 min | 28.0 / 35.5 min |
+| slow, 250 MHz | 12.8 / 15.6 min | 30.0 / 37.3 min |
+| slow, 242.1875 MHz | 12.7 / 15.6 min | |
+| fast, 250 MHz | 8.8 / 14.6 min | 28.6 / 35.7 min |
+| fast, 242.1875 MHz | 12.7 / 15.6 min | |
 
-CI prints every bench run's wall time, from the first and last file written in its run folder. After the loop and model benches the longest are the flow (1196 s, 985 CPU seconds of it in detailed routing in the run on eea20f3) and vco_bands at about 700 s a corner. At tt, bench cp_lock took 439, fbdiv 402, vco_drift 347 and vco_bands 259 CPU seconds, and bench pump 530 CPU seconds a reference (signoff sim, five benches at once on 9882cc4).
+CI prints every bench run's wall time, from the first and last file written in its run folder. After the loop and model benches the longest are the flow (845 s, against 1196 s on 9dc11cb before its routing settings changed) and vco_bands at about 770 s a corner. At tt, bench cp_lock took 439, fbdiv 402, vco_drift 347 and vco_bands 259 CPU seconds, and bench pump 530 CPU seconds a reference (signoff sim, five benches at once on 9882cc4).
 
 ## Jitter estimate
 
@@ -264,39 +268,41 @@ The oscillator's phase noise follows Hajimiri and Lee. The kicked run gives g(φ
 
 Three parts of the blocks are not in the estimate. The clocked nodes inside the detector's flip-flops and the TSPC stages and the first divider's latches have no DC bias that holds them at a crossing, so only their output inverters are in. The first divider's own noise into the tank is left out, because the held tank gives its latches no operating point. The oscillator's common-mode sensitivity is left out as above.
 
-The estimate by source at tt and 250 MHz, from `signoff sim signoff/pll.toml model --corner tt` (schematic blocks, the bank from its extraction), at the cold start's lock code 13 and vctrl 0.622 V, where the loop's bandwidth is 4.31 MHz:
+The estimate by source at tt and 250 MHz, from bench model in the CI run on 5c86c88 (schematic blocks, the bank from its extraction), at the cold start's lock code 13 and vctrl 0.621 V, where the loop's bandwidth is 4.67 MHz:
 
 | Source | rms (ps) | share of the variance (%) |
 |---|---|---|
-| oscillator | 0.191 | 30.3 |
-| pump, on for the reset pulse | 0.202 | 33.6 |
-| filter R | 0.039 | 1.3 |
-| varactor gates (feed resistors, channel follower) | 0.093 | 7.1 |
-| reference buffer, 2 stages | 0.069 | 4.0 |
-| detector, the drivers of upb and dn | 0.080 | 5.3 |
-| feedback divider, 10 stages | 0.149 | 18.5 |
-| total | 0.348 | 100 |
-| with a -150 dBc/Hz reference floor (jitter_floor_ps) | 0.359 | |
+| oscillator | 0.181 | 12.2 |
+| pump, on for the reset pulse | 0.435 | 70.9 |
+| filter R | 0.038 | 0.5 |
+| varactor gates (feed resistors, channel follower) | 0.087 | 2.8 |
+| reference buffer, 2 stages | 0.070 | 1.9 |
+| detector, the drivers of upb and dn | 0.091 | 3.1 |
+| feedback divider, 10 stages | 0.152 | 8.6 |
+| total | 0.517 | 100 |
+| with a -150 dBc/Hz reference floor (jitter_floor_ps) | 0.525 | |
 
 Closed-loop phase noise at the output by source, same run (dBc/Hz):
 
 | Source | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|---|
-| total | -90.7 | -100.3 | -105.3 | -117.1 | -148.1 |
-| oscillator | -124.5 | -114.5 | -109.4 | -121.5 | -148.3 |
-| pump | -94.5 | -104.2 | -111.2 | -121.1 | -164.8 |
-| varactor gates | -141.5 | -127.6 | -115.1 | -129.6 | -162.8 |
-| filter R | -161.6 | -141.7 | -126.8 | -132.4 | -178.0 |
+| total | -90.6 | -100.1 | -104.6 | -109.7 | -148.0 |
+| oscillator | -125.2 | -115.3 | -110.2 | -121.2 | -148.3 |
+| pump | -94.6 | -103.7 | -108.1 | -110.3 | -162.6 |
+| varactor gates | -142.2 | -128.3 | -115.9 | -129.3 | -162.8 |
+| filter R | -162.4 | -142.5 | -127.7 | -132.0 | -177.6 |
+
+Against the earlier pump (0.348 ps at tt in a signoff sim on that pump) the pump's term rose by 3 to 11 dB from 1 to 10 MHz while its 10 kHz figure stayed within 0.1 dB, which points at white noise added on the up source's gate (see the open items).
 
 Free running, the same oscillator reads -96.1 dBc/Hz at 1 MHz and -124.5 dBc/Hz at 10 MHz, and its flicker meets its white noise near 19 MHz. Of the white part the core holds 78%, the coil 15%, the varactor 4% and the bank 3%. The flicker comes from the tail current, 65% of it from the bias block and 35% from the core's tail mirror. The pair commutes it into the tank, and the measured sensitivity peaks about 30 degrees before the rising zero crossing of v(outp) - v(outn), so part of it lies in phase with the commuted current. That corner moves with code and corner (3 MHz at slow on code 15, 30 MHz at fast on code 10), and the loop takes most of it out below its bandwidth.
 
 | Corner | jitter_ps, 250 / 242.1875 MHz | jitter_floor_ps | lock code | kicked code |
 |---|---|---|---|---|
-| tt | 0.348 / 0.346 | 0.359 / 0.357 | 13 / 19 | 13 / 19 |
-| slow | 0.429 / 0.432 | 0.439 / 0.441 | 15 / 20 | 15 / 19 |
-| fast | 0.348 / 0.338 | 0.358 / 0.348 | 10 / 16 | 10 / 17 |
+| tt | 0.517 / 0.526 | 0.525 / 0.535 | 13 / 18 | 13 / 19 |
+| slow | 0.661 / 0.658 | 0.668 / 0.666 | 15 / 20 | 15 / 19 |
+| fast | 0.433 / 0.428 | 0.441 / 0.437 | 10 / 16 | 10 / 17 |
 
-The rows jitter and jitter_stretch judge tt alone, against 1.5 and 1.2 ps, and both hold at both references. The plan budgeted 0.35 ps for the oscillator, 0.30 for the pump and filter R and 0.30 for the detector, dividers and reference buffer, 0.55 ps in all. The kicked run takes the tank's pick, which can differ by one code from the cold start's lock code (slow and fast at 242.1875 MHz), and the loop is taken at the lock code.
+The rows jitter and jitter_stretch judge tt alone, against 1.5 and 1.2 ps, and both hold at both references. The plan budgeted 0.35 ps for the oscillator, 0.30 for the pump and filter R and 0.30 for the detector, dividers and reference buffer, 0.55 ps in all. With the up source's RC the pump alone takes 0.435 ps at tt, and the total at slow (0.661 ps) is over that budget. The kicked run takes the tank's pick, which can differ by one code from the cold start's lock code (at 242.1875 MHz at every corner), and the loop is taken at the lock code.
 
 The estimate's code has known-answer tests (`tests/noise_test.cpp`, `tests/noisemeas_test.cpp`). White phase noise must integrate to its closed form, and a white source on each entry through a first-order loop to its own closed form, so a swapped transfer or a factor of 2 fails them. The pump's on-time, the filter R, edge noise folded from a known band and the sensitivity fit on a synthetic oscillator with a drifting frequency and known shifts are checked the same way, and so is a commuted flicker current, which must add under a cosine sensitivity and cancel under a sine.
 
@@ -314,8 +320,8 @@ Each block is one file in `analog/`, with its own bench in `benches/`. Figures a
 | refbuf | sharp edges into the detector and div4 | 74.5 ps delay, 25 ps edges | 99.6 ps, 35 ps | 57.3 ps, 19 ps | refbuf |
 | pfd | reset pulse 0.25 to 0.5 ns (own rows) | 0.33 to 0.36 ns | 0.35 to 0.41 ns | 0.29 to 0.31 ns | pfd |
 | cp | Icp over 0.35 to 0.85 V, 26.4 x ib_cp from the bias block | 645 to 669 uA | 534 to 558 uA | 722 to 757 uA | cp |
-| cp | up/down mismatch over 0.35 to 0.85 V under 1.5% (own rows), nominal and worst of 8 mismatch samples | 0.24%, 1.06% | 0.69%, 1.82% (design run) | 0.10%, 0.88% (design run) | cp |
-| cp | small-signal charge share into the real vctrl network, worst of 0.35, 0.6 and 0.85 V (own row pump_charge, at least 90%) | 89.2% | 87.1% | 88.6% | pump |
+| cp | up/down mismatch over 0.35 to 0.85 V under 1.5% (own rows), nominal and worst of 8 mismatch samples | 0.21%, 0.97% | 0.58%, 1.24% (signoff sim) | 0.12%, 1.07% (signoff sim) | cp |
+| cp | small-signal charge share into the real vctrl network, worst of 0.35, 0.6 and 0.85 V (own row pump_charge, at least 90%) | 91.25% | 91.23% | 91.18% | model |
 | lpf | R 4.25 kohm, C1 65 pF, drawn C2 0.4 pF | 4.30k, 64.9p, 0.404p | 4.81k, 71.4p, 0.444p | 3.84k, 58.4p, 0.365p | vpreset |
 | vctrl node | capacitance of the whole node, pump and preset off, at 10 kHz, 1 MHz and 4 MHz | 67.4, 18.4, 3.76 pF | 74.0, 15.3, 3.56 pF | 60.7, 21.8, 4.05 pF | vctrl_ac |
 | varactor feed | pole of v(gate)/v(vctrl), fitted | 40.4 MHz | 34.2 MHz | 47.7 MHz | vctrl_ac |
@@ -382,17 +388,16 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 
 ## Open items
 
-- Release readiness. `signoff run signoff/bank.toml --release` ends in SIGNOFF PASS. `signoff run signoff/pll.toml --release` was not run in this round, and every item on `signoff/pending` stands in its way: pump_charge, the crossing failures, the deck arithmetic still in ngspice, and the fifth design review's findings not built yet (doc/design_review.rst).
-- The routed logic draws 9.37 mW at typical against the plan's 0.5 mW, mostly in the clock tree and the flip-flops' clock pins, and the self-test's stored counts hold 768 of the 1153 flip-flops. The total stays at 24.0 mW against 36.
+- Release readiness. `signoff run signoff/bank.toml --release` ends in SIGNOFF PASS. `signoff run signoff/pll.toml --release` was not run in this round, and every item on `signoff/pending` stands in its way: the charge share's settled value at 0.85 V and slow, the crossing failures, the deck arithmetic still in ngspice, and the fifth design review's findings not built yet (doc/design_review.rst).
+- The routed logic draws 9.54 mW at typical against the plan's 0.5 mW, mostly in the clock tree and the flip-flops' clock pins, and the self-test's stored counts hold 768 of the 1153 flip-flops. The total stays at 25.2 mW against 36.
 - The jitter estimate leaves out the clocked nodes inside the detector's flip-flops, the TSPC stages and the first divider's latches (only their output inverters are in), the first divider's own noise into the tank and the oscillator's common-mode sensitivity. It takes the pump's flicker over its on-time, an upper bound.
-- pump_charge, now the small-signal share at the vctrl it names, is 89.2% at tt (0.85 V), 87.1% at slow (0.85 V) and 88.6% at fast (0.35 V) against 90%, with every other point at 90.2 to 97.5%. At 0.85 V and slow the NMOS switches have about 0.3 V of drive above their tail and the up source sits 87 mV inside triode. The sizing attempts and that analysis are in `doc/failures.rst` (Charge share at the ends of the control range). The model takes the measured curve, so the loop rows are judged with the charge the pump delivers.
-- The pump's mended enable keeps its sources on while disabled, so the eight mismatch samples at slow now read 1.82% at worst (0.85 V, signoff sim, bench cp) against 1.06% at tt, where the row judges them. The up source's triode at 0.85 V carries the servo's offset into the mismatch (`doc/failures.rst`, Mismatch samples at 0.85 V and slow).
-- CI took 51.6 minutes on 9dc11cb alone on the machine, over the plan's budget of 50 and the specification's aim of 30 (see CI time). After that run the flow's global routing was set to spare Metal2 and placement leaves one free site beside every cell (see `doc/failures.rst`, Detailed routing fighting over Metal2). Bench flow then took 335 s in place of 1196 to 1347 s, with detailed routing at 305 CPU seconds, no violation, setup slack 7.82 ns, hold slack 0.102 ns and 9.541 mW at the typical corner, against 9.370 mW, which puts total_power_mw near 25.2 mW (signoff sim, bench flow, on f2795c4). CI has not run with these settings, so the flow's figures elsewhere in this file are still those of the run on 9dc11cb.
-- The phase margin at slow is 50.8 deg at 250 MHz, above the row's 50 deg but under the plan's aim of 55 deg, and the model still takes code 0's Kvco at every band (design review R5-4), so the lock band's steeper slope at slow is not in it yet.
+- pump_charge is met at every point, corner and reference (91.18 to 99.77%), read over the 13th to 15th cycles of held error. At 0.85 V and slow the share still falls there by about 0.2 point a cycle, and hand-run copies of the charge deck over 30 cycles settle at 89.8% there, against 91.0% at tt and 0.85 V and 91.1% at fast and 0.35 V (pending key pump_charge_settled). The bench does not yet read a settled share.
+- The up source's RC and wider switches raised the jitter estimate from 0.352 to 0.517 ps at tt and 250 MHz (0.434 to 0.661 ps at slow). The pump's share of the variance went from 34% to 71% (0.435 ps at tt), which we put down to the 2 kohm resistor, whose noise reaches the source's gate whole below the RC's corner. No run has yet split the pump's noise by device. A smaller resistor on a larger capacitor should keep the isolation from the tail's steps with less noise, and was not tried. The reference spur rose by about 10 dB to -52.1 and -50.7 dBc at slow with the pump's in-lock current at fref.
+- CI took 56.8 minutes on 5c86c88 alone on the machine, over the plan's budget of 50 and the specification's aim of 30. The same decks ran up to 66% slower than in the run on 9dc11cb (51.6 minutes) with the same time points, so the machine's speed decided the overrun (see CI time).
+- The phase margin at slow is 50.1 deg at 250 MHz, just above the row's 50 deg and under the plan's aim of 55 deg. The pump's higher charge share at slow raised the loop's gain there (bandwidth 5.09 MHz against 4.98), and the model still takes code 0's Kvco at every band (design review R5-4), so the lock band's steeper slope at slow is not in it yet.
 - The divider's range at slow is 10.63 GHz, 3% over its row. The first TSPC stage, fed by the converter's skewed duty near 5.3 GHz, sets that limit.
 - The first divider runs free at 4.6 to 5.1 GHz with no clock, as a CML divider centred in its band does, so a dead oscillator would still give counts. The self-test would then read every code alike and flag the bank.
 - The oscillator's start-up margin at slow is 1.17 at code 31 with the real loads, against the plan's 2. It starts in 9.4 ns from about 1 mV (row startup_time).
-- The charge share at 0.85 V and slow still falls by about 0.3 point a cycle over the cycles read (87.3% in cycle 13 and 86.6% in cycle 16 in the CI run on eea20f3), so the settled figure there is lower than the 87.0% printed.
 - lock_detect needs 7 windows without pulse_long, not the plan's 4, so an oscillator parked 0.5 MHz off is never called locked at a 1.5 ns threshold. An oscillator parked 0.3 MHz off can still read as locked, and no case of the logic bench holds that.
 - A lost reference leaves the detector's fb flip-flop set, and the pump lifts vctrl to the rail within about 8 ns, long before the watchdog (about 0.5 us) turns the pump off and holds vctrl at mid.
 - bank_steps takes the oscillator's swing and common mode at each corner from vdd (1.14, 1.2 or 1.26 V), so a crossing run at another supply would drive the bank at another corner's level.
