@@ -106,16 +106,20 @@ rtl-lint:
 	yosys -l build/logic/yosys.log -p 'read_slang $(RTL) --top pll_logic; synth -top pll_logic; select -assert-none t:$$_DLATCH*; stat' > /dev/null
 	@echo "rtl-lint: Verilator clean, Yosys read and synthesised pll_logic with no latch"
 
-# every block's shortest bench at the crossing corners, outside CI
+# every block's shortest bench at the crossing corners, and the loop model at every crossing of
+# supply and temperature with each device corner, outside CI
 crossings: all
 	benches/crossings/run
+
+crossings-loop: all
+	benches/crossings/run loop
 
 logic-reset:
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/reset_tb.vvp -s reset_tb tests/logic/reset_tb.sv $(RTL)
 	vvp -n build/logic/reset_tb.vvp
 
-.PHONY: rtl-lint logic-reset
+.PHONY: rtl-lint logic-reset crossings-loop
 
 # the loop bench at one corner, both references at tt: the settling and in-lock runs
 loop: all

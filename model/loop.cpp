@@ -83,6 +83,17 @@ Parameters edit_tank(const Parameters &parameters, const TankEdit &edit)
         f *= edit.frequency_scale;
     for (auto &f : edited.tank_bits)
         f *= edit.frequency_scale;
+    for (auto &f : edited.tank_band_curve.y)
+        f *= edit.frequency_scale;
+    for (auto &[code, f] : edited.tank_mid)
+        f *= edit.frequency_scale;
+
+    // A measured band's own curve would no longer match the bits around it
+    bool bits_moved = false;
+    for (int k = 0; k < 5; ++k)
+        bits_moved = bits_moved || edit.bit_scale[k] != 1 || edit.bit_frequency[k] > 0;
+    if (bits_moved && (edited.tank_band >= 0 || !edited.tank_mid.empty()))
+        throw Failure("a tank edit moves the bits of a tank whose codes were measured on their own");
 
     double xmid = Tank(edited).x0(edited.tank_vmid);
     for (int k = 0; k < 5; ++k) {

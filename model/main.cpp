@@ -3,6 +3,7 @@
 #include "loop.hpp"
 #include "noise.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -26,6 +27,8 @@ constexpr double middle_vctrl = 0.6;
     std::cerr << "usage: model analyse PARAMS\n"
                  "       model pick PARAMS\n"
                  "       model law PARAMS --band B\n"
+                 "       model point PARAMS --band B\n"
+                 "       model search PARAMS\n"
                  "       model jitter PARAMS NOISE --band B --vctrl V\n"
                  "       model step PARAMS --band B (--vctrl V | --start-offset-mhz F) --pump-on-s T --step-ref-s T --lead-ps L --cycles N --trace FILE [--out FILE]\n";
     std::exit(2);
@@ -63,6 +66,8 @@ void print_overrun(const Loop &loop, const Plant &plant)
 int analyse(const std::string &path)
 {
     auto plant = make_plant(read_parameters(path));
+    if (plant.tank.measured_band() < 0)
+        throw Failure(path + ": key 'tank_band' is missing, and the loop's gain must come from the lock band's own curve");
     print_plant(plant);
 
     Loop loop(plant);
@@ -94,12 +99,19 @@ int analyse(const std::string &path)
     std::printf("lock_time_us = %.3f\n", lock_time * 1e6);
     std::printf("lock_band = %d\n", band);
     std::printf("lock_vctrl_v = %.4f\n", vctrl);
+    std::printf("law_band = %d\n", plant.tank.measured_band());
+    if (band != plant.tank.measured_band()) {
+        std::fprintf(stderr, "model: the cold start locked at band %d, but the tank's own curve is of band %d; measure band %d\n",
+                     band, plant.tank.measured_band(), band);
+        return 1;
+    }
 
     auto linear = linear_at(plant, band, vctrl);
     auto figures = analyse_linear(linear);
     std::printf("bandwidth_mhz = %.4f\n", figures.bandwidth / 1e6);
     std::printf("phase_margin_deg = %.3f\n", figures.phase_margin);
     std::printf("kvco_mhz_per_v = %.2f\n", linear.kvco / 1e6);
+    std::printf("kvco_code0_shape_mhz_per_v = %.2f\n", -0.5 * std::pow(plant.tank.x0(vctrl), -1.5) * plant.tank.x0_slope(vctrl) / 1e6);
     std::printf("pump_charge_pct = %.2f\n", 100 * plant.parameters.charge_fraction.at(vctrl));
     std::printf("icp_ua = %.2f\n", linear.icp * 1e6);
     return 0;
@@ -130,6 +142,60 @@ int law(const std::string &path, const std::string &option, const std::string &t
         double vctrl = k / 100.0;
         std::printf("%.2f %.1f\n", vctrl, tank.frequency(int(band), vctrl) - parameters.target());
     }
+    return 0;
+}
+
+// The band search's rule on the tank alone: from the top bit down, a bit is kept while the code
+// runs faster than the target at mid vctrl, and the nearer of the code found and the next is
+// kept. The codes that decide it must be measured at mid, since the bits' law can be a step off.
+int search(const std::string &path)
+{
+    auto parameters = read_tank_parameters(path);
+    Tank tank(parameters);
+    const double target = parameters.target();
+    std::vector<int> tried;
+    int code = 0;
+    for (int bit = 4; bit >= 0; --bit) {
+        int next = code | 1 << bit;
+        tried.push_back(next);
+        if (tank.band_frequency(next) > target)
+            code = next;
+    }
+    int lock = code;
+    if (code < 31 && std::fabs(tank.band_frequency(code + 1) - target) < std::fabs(tank.band_frequency(code) - target))
+        lock = code + 1;
+
+    // the last two codes tried, the code found and the next one decide the lock band
+    std::vector<int> deciding = {tried[3], tried[4], code};
+    if (code < 31)
+        deciding.push_back(code + 1);
+    std::sort(deciding.begin(), deciding.end());
+    deciding.erase(std::unique(deciding.begin(), deciding.end()), deciding.end());
+    std::string missing;
+    for (int k : deciding)
+        if (!parameters.tank_mid.count(k))
+            missing += " " + std::to_string(k);
+    std::printf("search_band = %d\n", code);
+    std::printf("lock_band = %d\n", lock);
+    std::printf("lock_vctrl_v = %.4f\n", tank.vctrl_for(lock, target));
+    std::printf("unmeasured_codes =%s\n", missing.empty() ? " none" : missing.c_str());
+    return 0;
+}
+
+// Where the law at one band meets the target, and its slope there
+int point(const std::string &path, const std::string &option, const std::string &text)
+{
+    if (option != "--band")
+        usage();
+    double band = number(text, option);
+    if (band != std::floor(band) || band < 0 || band > 31)
+        throw Failure("--band takes a code from 0 to 31");
+    auto parameters = read_tank_parameters(path);
+    Tank tank(parameters);
+    double vctrl = tank.vctrl_for(int(band), parameters.target());
+    std::printf("point_vctrl_v = %.4f\n", vctrl);
+    std::printf("point_kvco_mhz_per_v = %.2f\n", tank.kvco(int(band), vctrl) / 1e6);
+    std::printf("point_measured = %d\n", tank.measured_band() == int(band) ? 1 : 0);
     return 0;
 }
 
@@ -390,6 +456,10 @@ int main(int argc, char **argv)
             return pick(argv[2]);
         if (command == "law" && argc == 5)
             return law(argv[2], argv[3], argv[4]);
+        if (command == "search" && argc == 3)
+            return search(argv[2]);
+        if (command == "point" && argc == 5)
+            return point(argv[2], argv[3], argv[4]);
         if (command == "step")
             return step(argc, argv);
         if (command == "jitter")

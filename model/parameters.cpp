@@ -93,6 +93,8 @@ public:
         return values;
     }
 
+    bool has(const std::string &key) const { return lines_.count(key) != 0; }
+
     double number(const std::string &key, bool positive = true)
     {
         auto values = numbers(key);
@@ -161,6 +163,44 @@ void read_tank(Reader &reader, Parameters &p)
         if (!(bits[k + 1] > 0))
             reader.fail("tank_bits", "has a frequency that is not positive");
         p.tank_bits[k] = bits[k + 1] * 1e9;
+    }
+
+    // Codes measured at mid, since the bits' law can be a step off near a carry
+    if (reader.has("tank_mid")) {
+        auto values = reader.numbers("tank_mid");
+        if (values.size() < 3 || values.size() % 2 != 1)
+            reader.fail("tank_mid", "takes the mid vctrl and pairs of code and frequency");
+        if (values[0] != p.tank_vmid)
+            reader.fail("tank_mid", "must be measured at the bits' vctrl, " + std::to_string(p.tank_vmid) + " V");
+        for (size_t i = 1; i < values.size(); i += 2) {
+            double code = values[i];
+            if (code != std::floor(code) || code < 0 || code > 31)
+                reader.fail("tank_mid", "has a code that is not from 0 to 31");
+            if (p.tank_mid.count(int(code)))
+                reader.fail("tank_mid", "gives code " + std::to_string(int(code)) + " twice");
+            if (!(values[i + 1] > 0))
+                reader.fail("tank_mid", "has a frequency that is not positive");
+            p.tank_mid[int(code)] = values[i + 1] * 1e9;
+        }
+    }
+
+    // The lock band's own curve, since its shape against vctrl is not code 0's
+    if (reader.has("tank_band")) {
+        auto values = reader.numbers("tank_band");
+        double band = values[0];
+        if (band != std::floor(band) || band < 0 || band > 31)
+            reader.fail("tank_band", "must start with a code from 0 to 31");
+        if (values.size() < 7 || values.size() % 2 != 1)
+            reader.fail("tank_band", "takes a code and at least three pairs of vctrl and frequency");
+        p.tank_band = int(band);
+        for (size_t i = 1; i < values.size(); i += 2) {
+            if (!p.tank_band_curve.x.empty() && !(values[i] > p.tank_band_curve.x.back()))
+                reader.fail("tank_band", "has vctrl that does not rise at " + std::to_string(values[i]));
+            if (!(values[i + 1] > 0))
+                reader.fail("tank_band", "has a frequency that is not positive");
+            p.tank_band_curve.x.push_back(values[i]);
+            p.tank_band_curve.y.push_back(values[i + 1] * 1e9);
+        }
     }
 }
 

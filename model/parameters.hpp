@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -38,6 +39,9 @@ struct Parameters {
     Curve tank_code0;   // V against Hz
     double tank_vmid = 0;
     std::array<double, 5> tank_bits{};   // Hz at codes 1, 2, 4, 8, 16
+    std::map<int, double> tank_mid;   // Hz of the codes measured at tank_vmid, beside the bits' law
+    int tank_band = -1;   // the code whose own curve was measured, -1 for none
+    Curve tank_band_curve;   // V against Hz at that code
     Curve icp_source, icp_sink;   // V against A
     Curve charge_fraction;   // V against the share of Icp times the pulse delivered into vctrl
     double reset = 0, fbdiv_delay = 0;   // s

@@ -170,6 +170,16 @@ int main()
     check(law.slope_ghz_per_volt(16, 0.6) < 0, "frequency falls as vctrl rises");
     near(law.slope_ghz_per_volt(16, 0.5), law.slope_ghz_per_volt(0, 0.5), 1e-9, "the varactor's slope is the same at every code");
     near(law.frequency_ghz(16, 0.35) - law.frequency_ghz(16, 0.6), 8.4 - 8.0, 1e-9, "the varactor's shift adds in frequency");
+    // band 5 measured on its own, twice code 0's slope over 0.35 to 0.6 V
+    std::istringstream measured("tank_code0 0.35 8.4 0.6 8.0 0.85 7.6\ntank_bits 0.6 7.9 7.8 7.6 7.2 6.5\n"
+                                "tank_band 5 0.35 8.5 0.6 7.7 0.85 7.5\n");
+    auto banded = read_tank(measured, "params");
+    near(banded.frequency_ghz(5, 0.35), 8.5, 1e-12, "a measured band at its own point");
+    near(banded.frequency_ghz(5, 0.6), 7.7, 1e-12, "a measured band at mid");
+    near(banded.frequency_ghz(3, 0.6), law.frequency_ghz(3, 0.6), 1e-12, "a measured band leaves the others");
+    check(banded.slope_ghz_per_volt(5, 0.5) < 1.8 * law.slope_ghz_per_volt(5, 0.5), "a measured band takes its own slope");
+    std::istringstream short_band("tank_code0 0.35 8.4 0.6 8.0\ntank_bits 0.6 7.9 7.8 7.6 7.2 6.5\ntank_band 5 0.35 8.5 0.6 7.7\n");
+    throws([&] { read_tank(short_band, "params"); }, "a tank_band of two points fails");
     std::istringstream no_bits("tank_code0 0.35 8.4 0.6 8.0\n");
     throws([&] { read_tank(no_bits, "params"); }, "a parameter file without tank_bits fails");
 

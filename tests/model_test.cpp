@@ -152,6 +152,30 @@ static void tank_law()
     check(flip.band == 7 && std::fabs(flip.vctrl - (0.6 - 0.4 * step)) < 2e-3, "tank pick moves to the next code past half a step");
 }
 
+// Band 9 measured on its own: x is 0.0100 at 0.3 V, 0.0125 at 0.6 V and 0.0200 at 0.9 V, so
+// its slope at mid is steeper than code 0's 0.01 per volt
+static void tank_band_law()
+{
+    Curve code0{{0.3, 0.9}, {10e9, 1e9 / std::sqrt(0.016)}};
+    std::array<double, 5> bits;
+    for (int k = 0; k < 5; ++k)
+        bits[k] = 1e9 / std::sqrt(0.013 + 0.0001 * (1 << k));
+    Curve band9{{0.3, 0.6, 0.9}, {1e9 / std::sqrt(0.0100), 1e9 / std::sqrt(0.0125), 1e9 / std::sqrt(0.0200)}};
+    Tank plain(code0, 0.6, bits);
+    Tank tank(code0, 0.6, bits, 9, band9);
+    check(tank.measured_band() == 9 && plain.measured_band() == -1, "tank band law: the measured band is known");
+    near(tank.frequency(9, 0.3), 1e9 / std::sqrt(0.0100), 1e3, "tank band law at its first point");
+    near(tank.frequency(9, 0.9), 1e9 / std::sqrt(0.0200), 1e3, "tank band law at its last point");
+    near(tank.frequency(8, 0.45), plain.frequency(8, 0.45), 1e-3, "tank band law leaves the other bands");
+    near(tank.kvco(8, 0.6), plain.kvco(0, 0.6), 1e-3, "tank band law leaves the other bands' Kvco");
+    // the Hermite slope at an inner point is the mean of its secants when both rise
+    double f = 1e9 / std::sqrt(0.0125), slope = (0.0025 / 0.3 + 0.0075 / 0.3) / 2 * 1e-18;
+    near(tank.kvco(9, 0.6), -0.5 * f * f * f * slope, 1e3, "tank band law Kvco is the band's own -f^3/2 dx/dv");
+    check(std::fabs(tank.kvco(9, 0.6)) > 1.5 * std::fabs(plain.kvco(9, 0.6)), "tank band law Kvco is steeper than code 0's shape there");
+    near(tank.vctrl_for(9, tank.frequency(9, 0.75)), 0.75, 1e-9, "tank band law inverse");
+    throws<Failure>([&] { Tank(code0, 0.6, bits, 32, band9); }, "tank band law rejects a code above 31");
+}
+
 static void reader()
 {
     auto p = read_parameters(nominal_path);
@@ -173,6 +197,27 @@ static void reader()
     check(fails_with("tests/cases/model_odd_table.params", "key 'icp_sink_ua' has an odd count"), "reader fails on an odd table");
     check(fails_with("tests/cases/model_unsorted.params", "key 'tank_code0' has vctrl that does not rise"), "reader fails on unsorted vctrl");
     check(fails_with("tests/cases/no_such_file.params", "cannot open"), "reader fails on a missing file");
+    check(p.tank_band == -1, "reader: no measured band without tank_band");
+
+    std::ifstream in(nominal_path);
+    std::stringstream text;
+    text << in.rdbuf();
+    auto with = [&](const std::string &line) { return parse_parameters(text.str() + line + "\n", "case"); };
+    auto measured = with("tank_band 14 0.35 8.10 0.6 8.00 0.85 7.85");
+    check(measured.tank_band == 14 && measured.tank_band_curve.x.size() == 3, "reader: tank_band's code and points");
+    near(measured.tank_band_curve.y[1], 8.00e9, 1, "reader: tank_band in Hz");
+    auto band_fails = [&](const std::string &line, const std::string &words) {
+        try {
+            with(line);
+        } catch (const Failure &failure) {
+            return std::string(failure.what()).find(words) != std::string::npos;
+        }
+        return false;
+    };
+    check(band_fails("tank_band 14 0.35 8.10 0.6 8.00 0.85", "at least three pairs"), "reader fails on a tank_band with half a pair");
+    check(band_fails("tank_band 14 0.35 8.10 0.6 8.00", "at least three pairs"), "reader fails on a tank_band of two points");
+    check(band_fails("tank_band 14.5 0.35 8.10 0.6 8.00 0.85 7.85", "code from 0 to 31"), "reader fails on a tank_band without a code");
+    check(band_fails("tank_band 14 0.35 8.10 0.85 8.00 0.6 7.85", "does not rise"), "reader fails on a tank_band out of order");
 }
 
 // The node alone holds the charge: the branches sit behind 1 Gohm
@@ -550,6 +595,7 @@ int main()
     network_fit();
     fit_failure();
     tank_law();
+    tank_band_law();
     reader();
     pump_sign();
     phase_step();

@@ -14,6 +14,8 @@ static void usage()
     std::cerr << "usage: loopparams cm TABLE --tank P N --from S --to S\n"
                  "       loopparams frequency TABLE --tank P N --from S --to S [--fref-mhz F]\n"
                  "       loopparams tank --tank P N --from S --to S --point CODE VCTRL TABLE ...\n"
+                 "       loopparams band --tank P N --from S --to S --point CODE VCTRL TABLE ...\n"
+                 "       loopparams mid --tank P N --from S --to S --point CODE VCTRL TABLE ...\n"
                  "       loopparams pump SOURCE_TABLE SINK_TABLE --volts NAME --current NAME\n"
                  "       loopparams vpreset LO_TABLE MID_TABLE HI_TABLE --volts NAME --current NAME\n"
                  "       loopparams reset LOG | fbdiv LOG | window LOG\n"
@@ -141,6 +143,64 @@ static int run(const std::string &command, const Arguments &arguments)
             line.push_back(point.second);
         }
         print_line("tank_bits", line);
+        return 0;
+    }
+
+    // One code at several vctrl, its own curve for the model's lock band
+    if (command == "band") {
+        one_file(arguments, 0);
+        std::string p = arguments.text("--tank", 0), n = arguments.text("--tank", 1);
+        double from = arguments.number("--from"), to = arguments.number("--to");
+        const auto &points = arguments.options.count("--point") ? arguments.options.at("--point") : std::vector<std::string>{};
+        std::map<double, double> curve;
+        int band = -1;
+        for (size_t k = 0; k < points.size(); k += 3) {
+            double code = parse_number(points[k], "--point code"), volts = parse_number(points[k + 1], "--point vctrl");
+            int whole = int(code);
+            if (whole != code || whole < 0 || whole > 31)
+                throw Failure("--point: code " + points[k] + " is not a 5-bit code");
+            if (band >= 0 && whole != band)
+                throw Failure("--point: codes " + std::to_string(band) + " and " + points[k] + " in one band curve");
+            band = whole;
+            if (curve.count(volts))
+                throw Failure("--point: " + points[k + 1] + " V is given twice");
+            curve[volts] = tank_frequency(read_table(points[k + 2]), p, n, from, to) / 1e9;
+        }
+        if (curve.size() < 3)
+            throw Failure("a band curve needs at least three vctrl points");
+        std::vector<double> line = {double(band)};
+        for (auto [volts, ghz] : curve)
+            line.insert(line.end(), {volts, ghz});
+        print_line("tank_band", line);
+        return 0;
+    }
+
+    // Several codes at one vctrl, the mid frequencies that the band search compares
+    if (command == "mid") {
+        one_file(arguments, 0);
+        std::string p = arguments.text("--tank", 0), n = arguments.text("--tank", 1);
+        double from = arguments.number("--from"), to = arguments.number("--to");
+        const auto &points = arguments.options.count("--point") ? arguments.options.at("--point") : std::vector<std::string>{};
+        std::map<int, double> codes;
+        double mid = NAN;
+        for (size_t k = 0; k < points.size(); k += 3) {
+            double code = parse_number(points[k], "--point code"), volts = parse_number(points[k + 1], "--point vctrl");
+            int whole = int(code);
+            if (whole != code || whole < 0 || whole > 31)
+                throw Failure("--point: code " + points[k] + " is not a 5-bit code");
+            if (!std::isnan(mid) && volts != mid)
+                throw Failure("--point: the mid codes must share one vctrl");
+            mid = volts;
+            if (codes.count(whole))
+                throw Failure("--point: code " + points[k] + " is given twice");
+            codes[whole] = tank_frequency(read_table(points[k + 2]), p, n, from, to) / 1e9;
+        }
+        if (codes.empty())
+            throw Failure("mid takes at least one --point");
+        std::vector<double> line = {mid};
+        for (auto [code, ghz] : codes)
+            line.insert(line.end(), {double(code), ghz});
+        print_line("tank_mid", line);
         return 0;
     }
 

@@ -305,28 +305,36 @@ inline double lock_window_ns(const Values &values, const std::string &source)
 }
 
 // Tank law as the model has it: the bits' capacitance adds up in 1/f^2 at mid vctrl, and the
-// varactor's shift from mid adds in frequency, the same at every code
+// varactor's shift from mid adds in frequency, the same at every code. A band measured on its
+// own follows its own curve.
 struct Tank {
     std::vector<double> volts, ghz;   // code 0
     double mid_volts = 0;
     std::vector<double> bits_ghz;     // codes 1, 2, 4, 8, 16 at mid_volts
+    int band = -1;
+    std::vector<double> band_volts, band_ghz;
 
-    static double inverse_square(double ghz) { return 1 / (ghz * ghz); }
-
-    double code0_inverse_square(double v) const
+    static double interpolate_inverse_square(const std::vector<double> &x, const std::vector<double> &f, double v)
     {
         size_t k = 1;
-        while (k + 1 < volts.size() && v > volts[k])
+        while (k + 1 < x.size() && v > x[k])
             ++k;
-        double share = (v - volts[k - 1]) / (volts[k] - volts[k - 1]);
-        double low = inverse_square(ghz[k - 1]), high = inverse_square(ghz[k]);
+        double share = (v - x[k - 1]) / (x[k] - x[k - 1]);
+        double low = inverse_square(f[k - 1]), high = inverse_square(f[k]);
         return low + share * (high - low);
     }
 
-    double frequency_ghz(int band, double v) const
+    static double inverse_square(double ghz) { return 1 / (ghz * ghz); }
+
+    double code0_inverse_square(double v) const { return interpolate_inverse_square(volts, ghz, v); }
+
+    double frequency_ghz(int code, double v) const
     {
-        if (band < 0 || band > 31)
-            throw Failure("band " + std::to_string(band) + " is not a 5-bit code");
+        if (code < 0 || code > 31)
+            throw Failure("band " + std::to_string(code) + " is not a 5-bit code");
+        if (code == band)
+            return 1 / std::sqrt(interpolate_inverse_square(band_volts, band_ghz, v));
+        int band = code;
         double mid = code0_inverse_square(mid_volts), x = mid;
         for (int bit = 0; bit < 5; ++bit)
             if (band >> bit & 1)
@@ -351,7 +359,7 @@ inline Tank read_tank(std::istream &in, const std::string &source)
         line = line.substr(0, line.find('#'));
         std::istringstream words(line);
         std::string key, word;
-        if (!(words >> key) || (key != "tank_code0" && key != "tank_bits"))
+        if (!(words >> key) || (key != "tank_code0" && key != "tank_bits" && key != "tank_band"))
             continue;
         std::vector<double> numbers;
         while (words >> word)
@@ -366,6 +374,18 @@ inline Tank read_tank(std::istream &in, const std::string &source)
                     throw Failure(source + ": tank_code0's vctrl does not rise");
             }
             code0 = true;
+        } else if (key == "tank_band") {
+            if (numbers.size() < 7 || numbers.size() % 2 != 1 || numbers[0] != std::floor(numbers[0]) || numbers[0] < 0 || numbers[0] > 31)
+                throw Failure(source + ": tank_band needs a code and at least three pairs of vctrl and GHz");
+            tank.band = int(numbers[0]);
+            for (size_t k = 1; k < numbers.size(); k += 2) {
+                if (k > 1 && !(numbers[k] > numbers[k - 2]))
+                    throw Failure(source + ": tank_band's vctrl does not rise");
+                if (!(numbers[k + 1] > 0))
+                    throw Failure(source + ": a tank frequency is not positive");
+                tank.band_volts.push_back(numbers[k]);
+                tank.band_ghz.push_back(numbers[k + 1]);
+            }
         } else {
             if (numbers.size() != 6)
                 throw Failure(source + ": tank_bits needs vctrl and five frequencies");
