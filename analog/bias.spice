@@ -1,4 +1,4 @@
-* bias: PTAT beta multiplier and VGS/R branch, summed for the blocks with a larger PTAT share for the oscillator, VGS/R alone for the pump
+* bias: PTAT beta multiplier and VGS/R branch, summed for the blocks with a larger PTAT share for the oscillator; the pump's from VGS/R and a replica of the oscillator core
 .subckt bias en ib_cp ib_cml ib_buf ib_vco vdd vss
 
 * enable
@@ -52,12 +52,27 @@ xvps vco_diode vco_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xovco ib_vco vco_diode vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
 * pump bias
-* The pump takes the VGS/R branch alone, whose current falls 16% at slow (hot) and rises 11%
-* at fast (cold). That offsets part of Kvco's +30% and -13% over the same corners.
+* The varactor's slope at the lock point rises as the tank's swing falls, and the swing falls
+* where the core's two gate-source drops starve its tail: slow devices, low supply and cold.
+* At ss, 1.14 V and -40 C the lock band's Kvco reached -830 MHz/V against -323 at fast, and a
+* pump on VGS/R alone, which rises when cold, put Icp x Kvco 3.8 times apart over the crossings.
+* So three quarters of ib_cp at tt come from a DC replica of the core, which starves with it,
+* and the spread of Icp x R x Kvco falls to 1.3 times (tank runs at the lock codes).
 xcp_copy cp_src ca vss vss sg13_lv_nmos w=12u l=1u ng=3
 xcp_cas cp_diode cc cp_src vss sg13_lv_nmos w=8u l=0.5u ng=2
 xcp_diode cp_diode cp_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xocp ib_cp cp_diode vdd vdd sg13_lv_pmos w=11.6u l=1u ng=2 $ 25 uA at tt
+xocp ib_cp cp_diode vdd vdd sg13_lv_pmos w=2.2u l=1u $ 5 uA at tt
+
+* core replica
+* Half the core at 1/32, its pairs in their DC state, with the core's tail mirror ratio from a
+* copy of the oscillator's sum. It draws 22.1 uA at tt, 7.6 uA at ss, 1.14 V and -40 C and
+* 30.3 uA at ff, 1.26 V and 125 C, 1/64 of the core's 1.42, 0.50 and 1.94 mA at rest.
+xrep_src rep_ref vco_diode vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xrep_diode rep_ref rep_ref vss vss sg13_lv_nmos w=1u l=0.3u
+xrep_tail rep_s rep_ref vss vss sg13_lv_nmos w=1.25u l=0.3u
+xrep_n rep_d rep_d rep_s vss sg13_lv_nmos w=1.5u l=0.18u
+xrep_p rep_d rep_d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xrep_out ib_cp rep_d vdd vdd sg13_lv_pmos w=2.6u l=0.13u $ 18 uA at tt
 
 * disable
 xoff1 pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u

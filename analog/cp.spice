@@ -7,18 +7,19 @@
 xen_inv en_b en vdd vss sg13g2_inv_1
 
 * bias from ib
-xib ib ib vss vss sg13_lv_nmos w=10u l=2u ng=2 $ reference diode, 25u at tt, same length as the sinks
+xib ib ib vss vss sg13_lv_nmos w=10u l=2u ng=2 $ reference diode, 22.6u at tt, same length as the sinks
 xbias_n vbpb ib vss vss sg13_lv_nmos w=10u l=2u ng=2 $ a copy of ib for the amplifiers' PMOS tails
 xbias_p vbpb vbpb vdd vdd sg13_lv_pmos w=10u l=1u
 
 * down current, 26.4 x ib
-* 2u long: at 4u the sink sat 21 mV inside triode at vctrl 0.35 and slow, now 34 mV outside.
+* Headroom figures are DC operating points at slow with the switch on, 450 uA from the sink.
+* 2u long: at 4u the sink sat 21 mV inside triode at vctrl 0.35 and slow, now 58 mV outside.
 xdn_src dn_tail ib vss vss sg13_lv_nmos w=264u l=2u ng=48
-xdn_sw dn_out dn dn_tail vss sg13_lv_nmos w=16u l=0.13u ng=8 $ 67 mV drop at vctrl 0.35 and slow
+xdn_sw dn_out dn dn_tail vss sg13_lv_nmos w=16u l=0.13u ng=8 $ 58 mV drop at vctrl 0.35 and slow
 xdn_dump idle dnb dn_tail vss sg13_lv_nmos w=16u l=0.13u ng=8
 * Each output gate is a complementary pair. A lone NMOS gate is near cut-off at vctrl 0.85 and
 * slow (a lone PMOS one at 0.35), and the node behind it then swung with every pulse.
-xdn_on vctrl en dn_out vss sg13_lv_nmos w=64u l=0.13u ng=16 $ 18 mV at vctrl 0.35 and slow
+xdn_on vctrl en dn_out vss sg13_lv_nmos w=64u l=0.13u ng=16 $ 15 mV at vctrl 0.35 and slow
 xdn_onp vctrl en_b dn_out vdd sg13_lv_pmos w=32u l=0.13u ng=8
 xdn_park idle en_b dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 
@@ -26,12 +27,12 @@ xdn_park idle en_b dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 * The main source takes vbp through an RC. On vbp itself its Cgd carried every step of the
 * tail into the servo's node, which cost a 256u source 2.6 points of charge share at vctrl
 * 0.85 V and slow.
-xup_src up_tail vbp_main vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 $ 23 mV inside triode at vctrl 0.85 and slow, 87 mV at 128u
+xup_src up_tail vbp_main vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 $ at the edge of triode at vctrl 0.85 and slow, 87 mV inside at 128u and 546 uA
 xup_gate_r vbp vbp_main vss rppd w=1u l=8u $ 2k
 xup_gate_c vbp_main vdd cap_cmim w=58u l=58u $ 5p
-xup_sw up_out upb up_tail vdd sg13_lv_pmos w=48u l=0.13u ng=24 $ 51 mV drop at vctrl 0.85 and slow
+xup_sw up_out upb up_tail vdd sg13_lv_pmos w=48u l=0.13u ng=24 $ 43 mV drop at vctrl 0.85 and slow
 xup_dump idle up up_tail vdd sg13_lv_pmos w=48u l=0.13u ng=24
-xup_on vctrl en_b up_out vdd sg13_lv_pmos w=128u l=0.13u ng=32 $ 22 mV at vctrl 0.85 and slow
+xup_on vctrl en_b up_out vdd sg13_lv_pmos w=128u l=0.13u ng=32 $ 18 mV at vctrl 0.85 and slow
 xup_onn vctrl en up_out vss sg13_lv_nmos w=16u l=0.13u ng=4
 xup_park idle en up_tail vdd sg13_lv_pmos w=16u l=0.13u ng=8
 

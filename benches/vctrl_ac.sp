@@ -44,13 +44,14 @@ vset xpll.vctrl 0 dc 0.6 ac 1
 
 * The bias block has a state with no current, so its nodes start from their running values at
 * tt. Without that hint the operating point falls back on a transient run, which fails. The
-* 1 Gohm from every node is needed as well (at 1 Tohm the operating point still failed now and
-* then). Its 1 nS on vctrl is taken out of G in the table, and elsewhere it is nothing against
+* 100 Mohm from every node is needed as well (at 1 Gohm the operating point failed at ff, 125 C
+* and either supply, at 1 Tohm now and then at the product's corners). Its 10 nS on vctrl is
+* taken out of G in the table, and elsewhere it is nothing against
 * the uS of vctrl.
 .nodeset v(xpll.xbias.pg)=0.822 v(xpll.xbias.ng)=0.384 v(xpll.xbias.ps2)=1.116
 .nodeset v(xpll.xbias.ca)=0.313 v(xpll.xbias.cc)=0.730 v(xpll.xbias.cd)=0.651
 .nodeset v(xpll.xbias.sn)=0.329 v(xpll.xbias.ps)=0.575 v(xpll.xbias.cp_diode)=0.627
-.option rshunt=1e9
+.option rshunt=1e8
 
 .control
 set wr_singlescale
@@ -61,7 +62,7 @@ option numdgt=10
 ac dec 20 10k 1g
 let admittance = -i(vset)
 let hz = real(frequency)
-let g = real(admittance) - 1e-9
+let g = real(admittance) - 1e-8
 let b = imag(admittance)
 wrdata vctrl_ac.txt g b
 

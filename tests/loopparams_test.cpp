@@ -278,6 +278,16 @@ int main()
     auto set_back = divider_range(lagging, "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 0.65e-9, 32);
     check(set_back.top && set_back.periods > 8, "range: an fb set back by its delay divides to the sweep's top");
     throws([&] { divider_range(lagging, "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 0, 32); }, "range: the same fb read without its delay misses at once");
+
+    // delay from the sweep's own count: 0.65 ns, and 1.2 ns, found over 0 to 3 ns, also where the
+    // divider miscounts later on; a sweep that does not rise leaves it open
+    near(divider_delay_fit(lagging, "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 32, 0, 3e-9), 0.65e-9, 10e-12, "delay fit: 0.65 ns");
+    auto longer = swept(f0, rate, 40e-9, 1e9, false, 1.2e-9);
+    near(divider_delay_fit(longer, "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 32, 0, 3e-9), 1.2e-9, 10e-12, "delay fit: 1.2 ns");
+    auto missing = swept(f0, rate, 40e-9, 320, false, 0.65e-9);
+    near(divider_delay_fit(missing, "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 32, 0, 3e-9), 0.65e-9, 10e-12, "delay fit: a later miss leaves it");
+    auto steady = swept(f0, 0, 40e-9, 1e9, false, 0.65e-9);
+    throws([&] { divider_delay_fit(steady, "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, 32, 0, 3e-9); }, "delay fit: a steady input fails");
     throws([&] { divider_range(lagging, "v(sp)", "v(sn)", "v(fb)", 1.2, 5e-9, -0.65e-9, 32); }, "range: a delay of the wrong sign misses at once");
 
     throws([&] { divider_range(swept(f0, rate, 40e-9, 320, false), "v(sp)", "v(nope)", "v(fb)", 1.2, 5e-9, 0, 32); }, "range: a missing column fails");

@@ -1,6 +1,7 @@
 // loopparams: model parameter lines and loop start settings from the bench's own runs
 #include "loopparams.hpp"
 
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>
@@ -315,9 +316,24 @@ static int run(const std::string &command, const Arguments &arguments)
         double delay_ns = value(values, "delay_ns", arguments.files[0]);
         if (!(delay_ns > 0 && delay_ns < 4))
             throw Failure(arguments.files[0] + ": the divider's delay of " + std::to_string(delay_ns) + " ns is not inside one fb period");
-        auto range = divider_range(table, arguments.text("--tank", 0), arguments.text("--tank", 1), arguments.text("--fb"),
-                                   arguments.number("--vdd"), arguments.number("--from"), delay_ns * 1e-9, int(divide));
-        print_line("fbdiv_delay_ns", {delay_ns});
+        // The deck times fb from the input cycle that its start state should make the cause, so a
+        // start that slips the TSPC stages by a CML cycle reads the delay two input cycles long or
+        // short (0.753 against 0.500 ns at fast, 1.181 against 0.681 ns at ss, 1.26 V and -40 C).
+        // The sweep's own count, which reads 30 to 90 ps short of the deck, settles the whole
+        // cycles, and the deck's finer figure is kept. A deck figure near half a CML cycle from
+        // the count's is taken as no answer.
+        std::string p = arguments.text("--tank", 0), n = arguments.text("--tank", 1), fb = arguments.text("--fb");
+        double vdd = arguments.number("--vdd"), from = arguments.number("--from");
+        double fitted_ns = 1e9 * divider_delay_fit(table, p, n, fb, vdd, from, int(divide), 0, 3e-9);
+        const double cml_cycle_ns = 2 / 8.0;
+        double slipped = std::round((delay_ns - fitted_ns) / cml_cycle_ns);
+        double kept_ns = delay_ns - slipped * cml_cycle_ns;
+        if (!(std::fabs(kept_ns - fitted_ns) < 0.11))
+            throw Failure(arguments.files[0] + ": the deck's delay of " + std::to_string(delay_ns) + " ns is no whole number of CML cycles from the " +
+                          std::to_string(fitted_ns) + " ns that the sweep's count gives");
+        auto range = divider_range(table, p, n, fb, vdd, from, kept_ns * 1e-9, int(divide));
+        std::printf("# the deck's delay %.4f ns, the sweep's count %.4f ns, %g CML cycles apart\n", delay_ns, fitted_ns, slipped);
+        print_line("fbdiv_delay_ns", {kept_ns});
         print_line("fbdiv_fmax_ghz", {range.fmax_hz / 1e9});
         if (range.top)
             std::printf("# the divider divided to the sweep's top\n");

@@ -655,4 +655,73 @@ inline Range divider_range(const Table &table, const std::string &p, const std::
     return range;
 }
 
+// The divider's delay from the same sweep: while the input's frequency rises, an fb period holds
+// divide cycles of the input only when its edges are set back by the right delay (0.48 cycles a
+// period for each ns of error at 0.12 GHz/ns and 8 GHz). The delay from lowest to highest, in
+// 1 ps steps, under which the most periods in a row hold divide cycles within a quarter cycle,
+// and among those the smallest mean square error. A divider that miscounts slips a whole cycle,
+// which no change of delay takes out without spoiling the periods before it.
+inline double divider_delay_fit(const Table &table, const std::string &p, const std::string &n, const std::string &fb,
+                                double vdd, double from, int divide, double lowest, double highest)
+{
+    covers(table, from, table.scale().back());
+    const auto &time = table.scale(), &plus = table.column(p), &minus = table.column(n);
+    std::vector<double> difference(time.size());
+    for (size_t i = 0; i < time.size(); ++i)
+        difference[i] = plus[i] - minus[i];
+    auto input = crossings(time, difference, 0, true);
+    if (input.size() < 2)
+        throw Failure(table.source + ": the input makes no whole cycle");
+    std::vector<double> edges;
+    for (double t : crossings(time, table.column(fb), vdd / 2, true))
+        if (t >= from)
+            edges.push_back(t);
+    if (edges.size() < 3)
+        throw Failure(table.source + ": fewer than three fb edges after " + std::to_string(from * 1e9) + " ns");
+    auto phase = [&](double t, bool &inside) {
+        if (t < input.front() || t > input.back()) {
+            inside = false;
+            return 0.0;
+        }
+        size_t k = std::upper_bound(input.begin(), input.end(), t) - input.begin();
+        k = std::min(std::max<size_t>(k, 1), input.size() - 1);
+        return double(k - 1) + (t - input[k - 1]) / (input[k] - input[k - 1]);
+    };
+
+    int best_periods = -1, at_lowest = -1, at_highest = -1;
+    double best_error = INFINITY, best_delay = NAN;
+    for (int step = 0; lowest + step * 1e-12 <= highest + 1e-15; ++step) {
+        double delay = lowest + step * 1e-12, error = 0;
+        int periods = 0;
+        bool inside = true;
+        double last = phase(edges[0] - delay, inside);
+        for (size_t k = 1; k < edges.size() && inside; ++k) {
+            double now = phase(edges[k] - delay, inside);
+            if (!inside)
+                break;
+            double residual = now - last - divide;
+            last = now;
+            if (std::fabs(residual) >= 0.25)
+                break;
+            error += residual * residual;
+            ++periods;
+        }
+        if (step == 0)
+            at_lowest = periods;
+        at_highest = periods;
+        if (periods == 0)
+            continue;
+        error /= periods;
+        if (periods > best_periods || (periods == best_periods && error < best_error))
+            best_periods = periods, best_error = error, best_delay = delay;
+    }
+    if (best_periods < 2)
+        throw Failure(table.source + ": no delay from " + std::to_string(lowest * 1e9) + " to " + std::to_string(highest * 1e9) +
+                      " ns gives two fb periods of " + std::to_string(divide) + " input cycles in a row");
+    if (at_lowest == best_periods && at_highest == best_periods)
+        throw Failure(table.source + ": every delay from " + std::to_string(lowest * 1e9) + " to " + std::to_string(highest * 1e9) +
+                      " ns counts alike, so the sweep does not rise fast enough to set the delay");
+    return best_delay;
+}
+
 }  // namespace loopparams
