@@ -4,8 +4,8 @@ pump: small-signal charge share of detector and pump, from a sustained 30 ps err
 * sets their starting charge. A later .param (from the loop bench's measured tank) overrides it.
 .param tank_cm=0.75
 
-* KLU reads the same shares as the default solver, to 0.01 point at tt, slow and fast, in 14% less CPU
-.options klu
+* The default solver, since KLU, which read the same shares to 0.01 point at tt, slow and fast in
+* 14% less CPU, found no operating point at ss, 1.14 V, -40 C and 250 MHz.
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -189,6 +189,18 @@ Planted pump fault stopping the charge run
 Planted pump fault read as no figure
   In the clean-clone CI run on eea20f3 the planted fault (the main down source at its replica's size) stopped bench pump in its charge run, because the late copy at 0.35 V could not be held within 8 mV of its point, so ref_spur gave no value and signoff did not count the fault as caught. The charge share now runs as bench charge, the same deck with pumpmeas as its post, and bench pump holds only the gain and spur runs, so the fault moves ref_spur itself. The charge run has since moved into bench model, which runs it anyway for the model's curve, and the row pump_charge reads it there, so no bench of its own repeats it.
 
+Loop gain spread over the crossings
+  On the lock band's own slope the loop missed at slow and at the crossings with low supply. Bench model read 6.12 MHz and 44.4 deg at slow and 250 MHz, 6.08 to 6.50 MHz at tt, 1.14 V and -40 C, and 9.87 MHz and 24.7 deg at ss, 1.14 V, -40 C and 242.1875 MHz (the crossing runs of `make crossings-loop` on 3446922). Tank runs at each crossing's lock code (a search and 13 vctrl points, not kept) put the slope at the lock point from -323 MHz/V at ff, 1.26 V and -40 C to -830 MHz/V at ss, 1.14 V and -40 C. The slope goes with the tank's swing, 0.50 to 0.90 V peak there, since a smaller swing sweeps the varactor's C-V step less widely. The swing is smallest where the core's two gate-source drops starve its tail, and the pump's VGS/R current rises when cold, so Icp x R x Kvco spanned 3.8 times against the 2 times that 3 to 6 MHz allows.
+  These were tried in hand runs of those decks before the fix:
+
+  - The pump on a mix of the PTAT and VGS/R branches. On those slopes and the bias block's operating points, the best share (85% PTAT) still leaves Icp x R x Kvco 2.5 times apart, and it widens the spread over tt, slow and fast from 1.7 to about 2.5 times, since slow is hot.
+  - The varactor behind a 150 fF coupling in place of 400 fF, twice as wide, to shrink its swing. Its C-V step is then sharper, and the slope at ss, 1.14 V, -40 C rose from 830 to 850 MHz/V.
+  - The core's NMOS gates AC-coupled and held at an ideal 0.9 V, as the plan's core for R5-1 has them. The slope spread over slow_cold, ss at 1.26 V and -40 C, tt and fast fell from 2.6 to 1.8 times, since the swing at 1.14 V is also held by the PMOS pair's drop.
+  - The same swing at every corner, from an ideal tail current set for 0.65 to 0.70 V at the lock code. The slopes then span 474 to 619 MHz/V (1.3 times, the rest going with temperature), but a detector and amplifier that hold the swing settle over hundreds of ns, well past the 12 ns runs every oscillator bench reads, and did not regulate in them.
+  - A 4 kohm varactor feed for phase margin, which moves the feed's pole from 34 to 68 MHz at slow. The vctrl admittance then loses conductance from 10 to 30 MHz at fast (253 to 232 uS), which no set of up to four R-C branches fits within 5% (6.96%), so the model's network fails.
+
+  The fix is a pump current that starves with the core. Three quarters of ib_cp at tt come from a DC replica of half the core at 1/32, with the core's tail mirror ratio, and a quarter from VGS/R. The replica draws 7.6 uA at ss, 1.14 V, -40 C against 22.1 uA at tt and 30.3 uA at ff, 1.26 V, 125 C, like the core's 0.50, 1.42 and 1.94 mA at rest, and over the same tank runs Icp x R x Kvco spans 1.32 times. The zero resistor went from 4.25 to 3.5 kohm with C1 from 65 to 79 pF, the same R x C1, for phase margin at the top of the range.
+
 Dividers
 --------
 
@@ -307,6 +319,15 @@ Up source kicking the servo's node
   The pump's other rows stay met (signoff sim, benches cp, cp_lock and pump). pump_mismatch reads 0.21, 0.58 and 0.12% at tt, slow and fast, and the worst of the eight mismatch samples 0.97, 1.24 and 1.07%, so the samples at slow are now within 1.5% as well (see Mismatch samples at 0.85 V and slow). pump_enable_step reads 0.43, 1.42 and 0.32 mV and pump_enable_current 98.96, 98.55 and 99.24%. The net charge in lock at 0.35, 0.6 and 0.85 V is 0.76, -0.72 and 0.15 fC a cycle at tt, 0.91, -1.01 and -1.04 fC at slow and 2.05, -0.30 and 1.13 fC at fast.
   The wider up switches cost spur. With them the pump's current at fref in lock at slow rose from 2.1, 3.3 and 4.7 uA to 7.0, 8.9 and 12.0 uA at 0.35, 0.6 and 0.85 V (a hand-run copy of cp_lock's in-phase pumps, which gives bench cp_lock's own figures for the new pump), while the RC and the wider source alone leave it where it was. We did not trace the mechanism further. ref_spur at slow reads -52.1 dBc at 250 MHz and -50.7 dBc at 242.1875 MHz, against -62.8 and -59.2 dBc before, still inside the -40 dBc limit and the -45 dBc stretch. The same RC and 192 um source with 32 um switches keep the old fref current and read 90.25% at slow and 0.85 V, 91.39% at tt and 0.85 V and 90.90% at fast and 0.35 V in the hand-run copies, which leaves too little margin at slow to trade for the spur.
   The planted fault (the main down source at its replica's size) applies to the new pump unchanged and reads -33.1 dBc at slow and 250 MHz, with fb locked about 636 ps late (signoff sim on a patched copy).
+
+Loop gain on code 0's shape
+  The model took every band's slope from code 0's curve, shifted by the bits' steps. At slow and 250 MHz that put the lock at band 15, whose mid frequency the bits' law read 44 MHz high, where tank runs at mid keep band 14. Band 14's own slope at its lock point is -535.6 MHz/V against -455.7 on code 0's shape, and on it the model reads 6.12 MHz and 44.4 deg, not 5.09 MHz and 50.1 deg (signoff sim, bench model). The model bench now runs the codes that decide the band search at mid and the lock band's own curve about its lock point, and model analyse refuses a parameter file without that curve or whose cold start locks elsewhere.
+
+Divider delay read whole CML cycles off
+  The divider deck times fb from the input cycle that its start state should make the cause. At fast, and at ss, 1.26 V and -40 C, the TSPC stages start a CML cycle or two away from that state, so the deck read 0.753 against 0.500 ns and 1.181 against 0.681 ns. Set back by the long figure, every fb period of the swept run held a quarter cycle too few input cycles, the divider's range read 8.04 GHz and the model's cold start stopped at its first band (ss, 1.26 V, -40 C, and also ss and tt at 1.26 V and 125 C). Bench fbdiv's search reads 13.06 GHz there. loopparams now finds the delay that keeps the swept count at 32, which reads 30 to 90 ps under the deck, and takes the deck's figure whole CML cycles from it.
+
+No operating point for vctrl_ac at ff and 125 C
+  With 1 Gohm from every node the vctrl_ac deck found no operating point at ff and 125 C with either supply, with or without its node hints, and an optran start ran 6.6 minutes and failed too. 100 Mohm gives one at both, and at tt the table moves by 0.06% (81.22 against 81.17 pF at 10 kHz).
 
 Noise estimate
 --------------
