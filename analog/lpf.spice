@@ -19,6 +19,6 @@ xc1h mid vss cap_cmim w=81u l=81u
 * The pump's switched tail nodes share charge with vctrl on every switch edge, so the node needs
 * real capacitance of its own. The pump's idle follower adds about 0.5 pF of input capacitance
 * here, and the varactor gates sit behind their 8k feed. Each 0.1 pF more cost about half a
-* degree of phase margin at slow with the zero resistor at 4.25k.
+* degree of phase margin at slow (model runs on the earlier 4.25k and 65p filter).
 xc2 vctrl vss cap_cmim w=16.3u l=16.3u
 .ends lpf

@@ -17,7 +17,8 @@ xfoot foot on vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ matches the header
 
 * tap switches
 * The ladder and switches are twice the first sizes, so a tap with its switch stays well under
-* the filter's 4.25k and its 65p C1 still settles inside the logic's 2.1 us of bias settle.
+* the filter's 3.5k and its 79p C1 still settles inside the logic's 2.1 us of bias settle
+* (1.95 us at slow, bench vpreset).
 xn_hi vctrl hi tap_hi vss sg13_lv_nmos w=32u l=0.13u ng=16
 xp_hi vctrl hi_b tap_hi vdd sg13_lv_pmos w=64u l=0.13u ng=32
 xn_mid vctrl hold tap_mid vss sg13_lv_nmos w=32u l=0.13u ng=16

@@ -233,8 +233,8 @@ After the bank's layout, the flow, the jitter estimate and the crossings landed,
    * - R5-4
      - The model's oscillator gain is code 0's at every band. At slow the lock bands' slopes are 529 and 569 MHz/V against the model's 428.6 and 408.7, and an independent linear loop with the lock band's slope gives 48.0 and 47.8 deg (250 and 242.1875 MHz).
      - serious
-     - Open. The law is to be measured at the lock band and the loop re-sized for 55 deg on that gain.
-     - Pending key kvco_lock_band: an own row comparing the model's Kvco at its lock point with the transistor oscillator's at the lock code (within 5%), and phase_margin on the lock band's gain.
+     - Done. The model takes the lock band's own curve, and the pump's current follows a replica of the core.
+     - Rows loop_bandwidth and phase_margin, also at the supply and temperature crossings (make crossings-loop). Pending key kvco_lock_band: the 5% row.
    * - R5-5
      - The jitter estimate leaves out the oscillator's common-mode path. ±5 uA into ib_vco moves the frequency 2.84 times as far as the differential ISF predicts, and with that term scaled the estimate is 0.583 ps at tt (250 MHz) against the printed 0.348. The pump's slow noise is weighted by its on-time fraction where its square applies.
      - serious

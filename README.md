@@ -203,15 +203,16 @@ The model (`model/`) is event driven: reference and feedback edges, pump on and 
 | Parameter | Measured by |
 |---|---|
 | tank: code 0 at five vctrl points and the single-bit codes at mid, read from 9 to 12 ns after a settle run | `benches/loop/tank.sp`, oscillator fed by the bias block, loaded by the output buffer and by the first divider and its converter, with 8 fF for the TSPC stages' clock input |
+| the codes that decide the band search, at mid, and the lock band at 0.35 and 0.85 V and 25 and 125 mV either side of its lock point | `benches/loop/tank.sp`, as above |
 | pump source and sink current against vctrl, and the sink's current against its bias ib_cp | `benches/loop/pump.sp` |
 | vctrl admittance of the whole PLL, pump and preset off, 10 kHz to 1 GHz, and the varactor feed's transfer v(gate)/v(vctrl) | `benches/vctrl_ac.sp` |
 | the pump's small-signal charge share into the real vctrl network at 0.35, 0.6 and 0.85 V: the slope of the charge per settled cycle against fb held 30 ps late and 30 ps early, over the mean of its DC source and sink current | `benches/pump.sp` |
 | detector reset pulse | `benches/pfd.sp` |
-| divider delay at 8 GHz, and its range from one run with a swept input | `benches/loop/divider.sp` |
+| divider delay at 8 GHz, and its range from one run with a swept input, the delay set whole CML cycles from the one that keeps the swept count at 32 (the deck's start state can slip the TSPC stages, 0.753 against 0.500 ns at fast) | `benches/loop/divider.sp` |
 | lock_window threshold, from the threshold search of `benches/lock_window.sp` alone | `benches/lock_window.sp` |
 | vpreset taps and their resistance | `benches/loop/preset.sp` |
 
-The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same MHz/V at every code. The network is fitted to the measured admittance as C0 and up to three series R-C branches, and the linear analysis uses the measured samples directly. The varactor's gates see vctrl through their 8 kohm feed, so the oscillator follows a single pole fitted to the measured v(gate)/v(vctrl) (34 MHz at slow, 40 MHz at tt and 48 MHz at fast), and the open-loop gain carries the measured transfer itself. The pump delivers its DC current times the share of its charge that the bench's own charge run measures at that vctrl, interpolated between the three points. The open-loop gain is (Icp s/2π) Z(jω) H(jω) 2π|Kvco| / (jω N), with s the charge share and H the feed's transfer, and a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks, and the same loop shapes the noise of the jitter estimate. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law. A known RC feed must lower the open-loop phase by atan(f/fp) within 0.05 deg at 1 to 15 MHz, and the oscillator must lag a vctrl step by the feed's time constant. An 80% charge share must act as a pump 0.8 times as strong.
+The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same span over 0.35 to 0.85 V at every code. The curve's shape is not the same, though, and near a carry the bits' law can be a step off, so the bench applies the band search's rule (`model search`) to codes run at mid, starting from the code-0 law's pick and its neighbours and adding any code that decides the search, and then runs the lock band about its lock point. Those codes take their measured mid frequency and the lock band its own curve. At slow and 250 MHz the code-0 law picked band 15, which runs 44 MHz under its law at mid, and the search on measured codes keeps band 14, whose slope at the lock point is -535.6 MHz/V against -455.7 MHz/V on code 0's shape (signoff sim, bench model, on 3446922). `model analyse` refuses a parameter file without the lock band's curve, and when the cold start locks at another band the bench runs that band and analyses once more. The network is fitted to the measured admittance as C0 and up to three series R-C branches, and the linear analysis uses the measured samples directly. The varactor's gates see vctrl through their 8 kohm feed, so the oscillator follows a single pole fitted to the measured v(gate)/v(vctrl) (34 MHz at slow, 40 MHz at tt and 48 MHz at fast), and the open-loop gain carries the measured transfer itself. The pump delivers its DC current times the share of its charge that the bench's own charge run measures at that vctrl, interpolated between the three points. The open-loop gain is (Icp s/2π) Z(jω) H(jω) 2π|Kvco| / (jω N), with s the charge share and H the feed's transfer, and a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks, and the same loop shapes the noise of the jitter estimate. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law. A known RC feed must lower the open-loop phase by atan(f/fp) within 0.05 deg at 1 to 15 MHz, and the oscillator must lag a vctrl step by the feed's time constant. An 80% charge share must act as a pump 0.8 times as strong.
 
 ## The loop bench
 
@@ -219,7 +220,7 @@ Bench `loop` (`benches/loop/run loop`) runs the loop at the corner in two runs, 
 
 1. The lock window's threshold search, beside the run that gives the tank's oscillating common mode.
 2. The block runs of the model (pump currents and the sink's bias sweep, presets, vctrl admittance, detector and divider), and beside them the pump's charge share, the longest of them, with the ten tank points, three ngspice runs at a time (LOOP_JOBS).
-3. `model pick` and `model law`: the band and the tank's law at that band, f(band, vctrl) - 32 fref in 10 mV steps.
+3. The lock band, from the band search's rule on codes run at mid, its own curve about its lock point, and `model law`: the tank's law at that band, f(band, vctrl) - 32 fref in 10 mV steps.
 4. In the background, the settling run (`benches/loop/settle.sp`). It has the bias block, reference buffer and ref/4 divider, detector, pump, filter, presets, lock_window, fb/4 divider and varactor on transistors, wired and loaded as in `analog/pll.spice`. The varactor's tank side is held at the oscillating common mode, so its gate feed loads vctrl as in the loop. The oscillator is a phase node whose rate is the tank's law at the varactor's gates (the mean of both), not at vctrl, and fb rises once every 32 of its cycles through the divider's own output driver (`tspc_div8_driver`), so its edge matches the whole PLL's within 1.6 ps at every corner. A pump-off pass gives the alignment. The run starts at the law's lock point, turns the pump on after the first compared pair, runs 8 cycles in lock (LOOP_STEP_CYCLES) and then steps the reference 150 ps earlier. `tools/loopmeas` prints the signed start error (fb late positive) and the largest error over the last 10 of 100 cycles. The start offset is read from the oscillator's phase over the four cycles before the step. The run steps at most 10 ps. Against a 5 ps limit that moved every compared edge by at most 0.32 ps at tt and 250 MHz (0.16 ps rms) in 385 instead of 687 CPU seconds, while 20 ps moved them by up to 1.58 ps (the settling deck of the CI run on eea20f3 at tt and 250 MHz, run with each limit).
 5. One to three pump-off passes of the whole PLL on transistors, which trim vctrl to within 2 MHz of 32 x fref. Each pass starts the tank at its oscillating common mode and the varactor gates at vctrl, and reads the frequency from 14 to 18 ns. The feedback dividers have no reset, so `benches/loop/state.spice` sets their state with `.ic`, and their first period is 32 oscillator cycles at every corner.
 6. The in-lock run. It repeats the last pass with the same alignment, pump turn-on and 8 cycles in lock, and then ten cycles after the same 150 ps step. It prints the supply power over the last four cycles before the step, the tank cycles in every fb period from the pump's turn-on (`loopparams count`), and the share of the step corrected by the tenth cycle (`loopmeas --correction`). The model runs beside it from the run's own offset over the four cycles before the step and prints its largest difference over the ten cycles after the step (inlock_model_error_pct), which judges no row.
@@ -237,7 +238,7 @@ Every bench runs its own decks: the model and loop benches share no run with eac
 
 The same decks took more CPU in that run than in the run on 9dc11cb (3098 s, 353.8 CPU-minutes), although none of them steps more often. At slow and 250 MHz the loop bench's in-lock run took 594 against 358 CPU seconds over the same 36981 time points, the settling run 454 against 341 and the divider run, which holds no pump, 141 against 124. The pump's change is not the cause: the in-lock deck of that CI run with the earlier pump and with the new one, run side by side on the machine afterwards, took 485 and 443 CPU seconds. The machine's speed varies by that much from run to run, and we estimate that at the speed of the run on 9dc11cb this CI would have taken about 47 minutes.
 
-Three changes since the run on 9dc11cb cut time without touching a figure. CI builds and tests on every core. The bank's sign-off runs beside the PLL's, since its three short runs alone leave most cores idle. The charge run solves with KLU, which reads the same shares to 0.01 point at tt, slow and fast in 14% less CPU (that deck run both ways). KLU is not used elsewhere: in the settling and pump-off decks it saved only 5 and 7%, in the divider deck nothing, and it breaks `.noise`. A larger step limit is no way out either, since 20 ps in the charge run read the shares 0.6 to 1.3 points high.
+Three changes since the run on 9dc11cb cut time without touching a figure. CI builds and tests on every core. The bank's sign-off runs beside the PLL's, since its three short runs alone leave most cores idle. The charge run solved with KLU, which read the same shares to 0.01 point at tt, slow and fast in 14% less CPU (that deck run both ways), until KLU found no operating point for it at ss, 1.14 V, -40 C and 250 MHz with the replica-biased pump, so it is back on the default solver. KLU is not used elsewhere: in the settling and pump-off decks it saved only 5 and 7%, in the divider deck nothing, and it breaks `.noise`. A larger step limit is no way out either, since 20 ps in the charge run read the shares 0.6 to 1.3 points high.
 
 The model and loop benches print their own wall and CPU time (`model_total_wall_s`, `model_total_cpu_s`, `loop_total_wall_s`, `loop_total_cpu_s`), in the CI run on 5c86c88:
 
