@@ -224,9 +224,12 @@ int jitter(int argc, char **argv)
     auto plant = make_plant(read_parameters(path));
     auto noise = read_noise_parameters(noise_path);
     const auto &p = plant.parameters;
-    if (plant.network.branches.empty())
-        throw Failure("the vctrl network's fit has no R-C branch for the filter resistor");
-    const auto &filter = plant.network.branches.front();
+    if (p.admittance.empty())
+        throw Failure("no vctrl admittance samples, so no filter resistor");
+    double lowest = p.admittance.front().frequency;
+    for (const auto &sample : p.admittance)
+        lowest = std::min(lowest, sample.frequency);
+    const auto &filter = filter_branch(plant.network, lowest);
     auto loop = response_of(linear_at(plant, int(band), vctrl), p.fref);
     auto sources = loop_sources(noise, p.fref, p.reset, filter.resistance, filter.capacitance);
     auto estimate = estimate_jitter(loop, sources);

@@ -140,6 +140,19 @@ double worst_error(const NetworkValues &values, const std::vector<AdmittanceSamp
 
 }
 
+const Branch &filter_branch(const NetworkValues &values, double lowest_frequency)
+{
+    const Branch *found = nullptr;
+    for (const auto &branch : values.branches) {
+        double corner = 1 / (2 * M_PI * branch.resistance * branch.capacitance);
+        if (corner >= lowest_frequency && (!found || branch.capacitance > found->capacitance))
+            found = &branch;
+    }
+    if (!found)
+        throw Failure("the vctrl network's fit has no R-C branch with its corner inside the measured span, for the filter resistor");
+    return *found;
+}
+
 NetworkFit fit_network(const std::vector<AdmittanceSample> &samples, int branch_count)
 {
     if (branch_count < 1 || branch_count > most_branches)

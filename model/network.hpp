@@ -41,6 +41,11 @@ double feed_step(double tau, double gate, double start, double end, double dt);
 
 NetworkFit fit_network(const std::vector<AdmittanceSample> &samples, int branch_count = 2);
 
+// The loop filter's zero resistor and C1: the branch of largest capacitance whose corner,
+// 1/(2 pi R C), lies at or above the lowest measured frequency. A branch whose corner lies below
+// it acts over the measured span as a bare conductance (the node's leakage), however large its C.
+const Branch &filter_branch(const NetworkValues &values, double lowest_frequency);
+
 // Node voltage and each branch capacitor's voltage
 struct NetworkState {
     std::array<double, 1 + most_branches> v{};

@@ -119,6 +119,21 @@ static void fit_failure()
     near(plant.network.branches[2].resistance, 300, 3, "third branch's resistance");
 }
 
+static void filter_branch_pick()
+{
+    // A leakage branch of huge C sorts first, but its corner lies far below the samples
+    NetworkValues values{1.8e-12, {{{4.19e6, 0.479}, {3580, 78.75e-12}, {2183, 0.687e-12}}}};
+    const auto &filter = filter_branch(values, 1e4);
+    near(filter.resistance, 3580, 1e-6, "the filter is the R-C branch with its corner in the span, not the leakage");
+    near(filter.capacitance, 78.75e-12, 1e-18, "the filter's C1");
+    // in the other order too
+    NetworkValues reversed{1.8e-12, {{{2183, 0.687e-12}, {3580, 78.75e-12}, {4.19e6, 0.479}}}};
+    near(filter_branch(reversed, 1e4).resistance, 3580, 1e-6, "the filter found whatever the order");
+    // a node with no branch whose corner is in the span fails
+    NetworkValues leak_only{1.8e-12, {{{4.19e6, 0.479}}}};
+    throws<Failure>([&] { filter_branch(leak_only, 1e4); }, "no filter branch fails");
+}
+
 static void tank_law()
 {
     // x = 1/f^2 is 0.01 at 0.3 V and 0.016 at 0.9 V (GHz), linear between
@@ -593,6 +608,7 @@ int main()
     linear_textbook();
     network_exact();
     network_fit();
+    filter_branch_pick();
     fit_failure();
     tank_law();
     tank_band_law();
