@@ -163,7 +163,7 @@ After the logic, the model and the two-run loop landed, a clean clone was run th
    * - R4-1
      - The pump delivered only 70 to 93% of its DC charge per pulse into the real vctrl node, since vctrl's own capacitance was about 0.57 pF and the pump's switched nodes kept part of each kick. With that share and the feed, the loop sat near 3.3, 4.4 and 2.4 MHz with 54, 49 and 52 deg at tt, slow and fast.
      - serious
-     - The pump runs at twice the current (about 660 uA at tt) with an idle capacitor of 16 pF and a stronger idle follower, the filter is re-sized around it (R 4.25 kohm, C1 65 pF, C2 0.4 pF), and the model takes the charge share that bench pump measures at each vctrl. The share still misses 90% at every corner, most at the ends of the control range, where the sources leave saturation. Three attempts and the charge accounting are in the failure notes.
+     - The pump runs at twice the current (about 660 uA at tt) with an idle capacitor of 16 pF and a stronger idle follower, the filter is re-sized around it (now R 3.5 kohm, C1 79 pF, C2 0.4 pF), and the model takes the charge share that bench pump measures at each vctrl. The share still misses 90% at every corner, most at the ends of the control range, where the sources leave saturation. Three attempts and the charge accounting are in the failure notes.
      - Bench pump and own row pump_charge at every corner (open, with its figures in the open items); rows loop_bandwidth and phase_margin, with the measured share in the model: 3.95 and 4.13 MHz with 58.2 and 57.4 deg at tt (250 and 242.1875 MHz, signoff sim, bench model), and 4.63 and 4.48 MHz with 52.4 and 53.1 deg at slow and 3.53 and 3.65 MHz with 60.7 and 60.3 deg at fast (the model on each corner's block runs with the final vctrl admittance and charge share).
    * - R4-2
      - The varactor's gate feed (a pole near 34 to 48 MHz) was outside the model and the settling run, which cost 7 to 8 deg at the loop's bandwidth.

@@ -201,6 +201,9 @@ Loop gain spread over the crossings
 
   The fix is a pump current that starves with the core. Three quarters of ib_cp at tt come from a DC replica of half the core at 1/32, with the core's tail mirror ratio, and a quarter from VGS/R. The replica draws 7.6 uA at ss, 1.14 V, -40 C against 22.1 uA at tt and 30.3 uA at ff, 1.26 V, 125 C, like the core's 0.50, 1.42 and 1.94 mA at rest, and over the same tank runs Icp x R x Kvco spans 1.32 times. The zero resistor went from 4.25 to 3.5 kohm with C1 from 65 to 79 pF, the same R x C1, for phase margin at the top of the range.
 
+Planted pump fault not applying
+  The patch of the planted pump fault carried the sink's sizing comment as context, and the comment was corrected with the replica bias, so in the CI run on 3d79fed the patch did not apply and the fault errored. The patch now matches the current pump; on a patched copy the spur at slow reads -33.6 and -33.8 dBc (250 and 242.1875 MHz, signoff sim, bench pump).
+
 Dividers
 --------
 
@@ -328,6 +331,15 @@ Divider delay read whole CML cycles off
 
 No operating point for vctrl_ac at ff and 125 C
   With 1 Gohm from every node the vctrl_ac deck found no operating point at ff and 125 C with either supply, with or without its node hints, and an optran start ran 6.6 minutes and failed too. 100 Mohm gives one at both, and at tt the table moves by 0.06% (81.22 against 81.17 pF at 10 kHz).
+
+Filter resistor taken from a leakage branch
+  With C1 at 79 pF, two R-C branches left more than 1% of the vctrl admittance unfitted, and the third branch the fit took at every corner was the node's leakage: 4.19 Mohm with 0.48 F at tt, a conductance over the measured span. The jitter estimate took the branch of largest capacitance as the filter, so it took the leakage, and the 3.58 kohm resistor's noise was left out (0.0012 against 0.040 ps at tt and 250 MHz; `model jitter` on the parameter files of the CI run on 3d79fed). The filter is now the branch of largest capacitance whose corner lies inside the measured span.
+
+Lock band outside the control range
+  With the planted fault that swaps the bank's two top bits, the band search on codes run at mid picked band 23 at slow and 242.1875 MHz, whose lock point lies at 1.07 V. The model bench stopped there, since it ran a band's curve only about a lock point inside 0.35 to 0.85 V, so lock_time had no value where the fault should make it fail, and the CI run on 3d79fed counted the fault as not caught. The bench now runs such a band about the nearest point inside the range and lets the cold start show whether the loop locks. With the fault the cold start there does not lock within its 206.4 us and lock_time fails (signoff sim, bench model, on a patched copy).
+
+Model and loop runs past the tool's time-out
+  With the lock band's tank runs the model bench's runs took 18 to 23 minutes wall and the loop bench's 36 to 38 minutes in the CI run on 3d79fed, beside each other on eight cores, past signoff's default time-out of 30 minutes (the crossing runs, sharing the machine with a CI run, timed out there). signoff/pll.toml now sets patience = 2, which doubles every tool's time-out.
 
 Noise estimate
 --------------
