@@ -79,7 +79,7 @@ auto_recal
 Performance
 -----------
 
-Rows of the specification, clean-clone CI on 5c86c88. The limits are the specification's.
+Rows of the specification, clean-clone CI on 127ca77. The limits are the specification's. The loop rows are the model's, on the lock band's own curve at the lock point of its cold start; the crossings of supply and temperature are under Crossings below.
 
 ============================================= ============= ============================ ============================ ============================ ==========================
 Row                                           Limit         tt                           slow                         fast                         Source
@@ -88,17 +88,17 @@ band_low_edge, code 31 at 0.85 V (GHz)        at most 7.70  7.135               
 band_high_edge, code 0 at 0.35 V (GHz)        at least 8.05 8.750                        8.968                        8.512                        extracted, vco_bands
 band_overlap, adjacent codes (%)              at least 30   65.9                         66.4                         66.7                         extracted, vco_bands
 band_order, smallest step (MHz)               at least 0    36.5                         42.8                         32.9                         extracted, vco_bands
-loop_bandwidth (MHz), 242.19 / 250 MHz        3 to 6        4.75 / 4.67                  4.84 / 5.09                  3.99 / 3.98                  model
-phase_margin (deg), 242.19 / 250 MHz          at least 50   55.1 / 55.5                  51.3 / 50.1                  59.4 / 59.5                  model
-jitter, 10 kHz to 100 MHz (ps rms)            at most 1.5   0.526 / 0.517                                                                          model estimate, see Jitter
-lock_time, cold start (us)                    at most 110                                89.5 / 90.8                                               model
-ref_spur (dBc), 242.19 / 250 MHz              at most -40                                -50.7 / -52.1                                             schematic pump, Kvco extracted
-duty_cycle, 20 mismatch samples (%)           47 to 53                                   49.82 to 50.22                                            extracted, buffer
-lock_start, 250 MHz (ps)                      at least 100  142.0                        139.7                        144.0                        loop (transistors)
-lock_typical (ps), 242.19 / 250 MHz           at most 20    6.60 / 6.53                                                                            loop (transistors)
-lock_corners, 250 MHz (ps)                    at most 20    6.53                         7.28                         5.48                         loop (transistors)
-model_agreement, 250 MHz (%)                  at most 20    5.66                         7.42                         4.15                         loop against model
-power, in lock (mW)                           at most 36    15.66                                                                                  loop (transistors)
+loop_bandwidth (MHz), 242.19 / 250 MHz        3 to 6        4.18 / 3.97                  4.92 / 4.56                  3.91 / 3.73                  model, lock band's curve
+phase_margin (deg), 242.19 / 250 MHz          at least 50   59.9 / 60.8                  54.3 / 56.1                  61.8 / 62.2                  model, lock band's curve
+jitter, 10 kHz to 100 MHz (ps rms)            at most 1.5   0.471 / 0.470                                                                          model estimate, see Jitter
+lock_time, cold start (us)                    at most 110                                93.7 / 86.7                                               model
+ref_spur (dBc), 242.19 / 250 MHz              at most -40                                -51.3 / -52.7                                             schematic pump, Kvco extracted
+duty_cycle, 20 mismatch samples (%)           47 to 53                                   49.75 to 50.25                                            extracted, buffer
+lock_start, 250 MHz (ps)                      at least 100  144.0                        136.8                        144.9                        loop (transistors)
+lock_typical (ps), 242.19 / 250 MHz           at most 20    6.86 / 8.04                                                                            loop (transistors)
+lock_corners, 250 MHz (ps)                    at most 20    8.04                         7.94                         6.45                         loop (transistors)
+model_agreement, 250 MHz (%)                  at most 20    4.17                         9.59                         3.51                         loop against model
+power, in lock (mW)                           at most 36    15.57                                                                                  loop (transistors)
 logic_bench, failed checks                    0             0                                                                                      logic (RTL)
 monitor_accuracy (counts)                     at most 2     0                                                                                      logic (RTL)
 logic_reset, unknown outputs                  0             0                                                                                      logic (Icarus)
@@ -107,10 +107,10 @@ logic_hold_slack (ns)                         at least 0    0.102 (fast Liberty)
 logic_route, violations                       0             0                                                                                      flow                      
 logic_derate (%)                              at least 5    5                                                                                      flow                      
 logic_power (mW), stretch                     none          9.54 (typical Liberty)                                                                 flow                      
-total_power_mw, goal                          at most 36    25.2 (15.66 + 9.54)                                                                    sum of the two above
+total_power_mw, goal                          at most 36    25.1 (15.57 + 9.54)                                                                    sum of the two above
 ============================================= ============= ============================ ============================ ============================ ==========================
 
-pump_charge, the pump's small-signal charge share at the vctrl it names, is at least 91.18% at every point, corner and reference (91.25, 91.23 and 91.18% at worst at tt, slow and fast, schematic, the charge run of bench model). It is read over the 13th to 15th cycles of held error, and at 0.85 V and slow a 30-cycle run settles at 89.8%, which stays open. The model takes the measured curve, so the loop rows above are judged with the charge the pump delivers. model_agreement is a share of the run's own error at the first compared edge after the step, taken once the pump's current has settled (99.9% or more of it at every corner). The own rows of the design review (device stress, start-up, divider range and swing, pump mismatch and enable step, detector reset, lock window, drift margin) are in the README's table of results.
+pump_charge, the pump's small-signal charge share at the vctrl it names, is at least 91.47% at every point, corner and reference (91.60, 92.47 and 91.47% at worst at tt, slow and fast, schematic, the charge run of bench model). It is read over the 13th to 15th cycles of held error; a 30-cycle run at 0.85 V and slow on the earlier VGS/R bias settled at 89.8%, none has been run on the replica bias, and the settled share stays open. The model takes the measured curve, so the loop rows above are judged with the charge the pump delivers. model_agreement is a share of the run's own error at the first compared edge after the step, taken once the pump's current has settled (99.9% or more of it at every corner). The own rows of the design review (device stress, start-up, divider range and swing, pump mismatch and enable step, detector reset, lock window, drift margin) are in the README's table of results.
 
 Capacitor bank
 --------------
@@ -120,19 +120,19 @@ The bank's switches are sized by tank Q (Sadhu and Harjani, "Capacitor Bank Desi
 Power by block
 --------------
 
-At tt, from the block benches: vco_core 2.2 mW, cmldiv2 with cml2cmos 4.6 mW (fbdiv, CI on 5ab4dcd), the TSPC dividers 0.48 mW, outbuf 5.86 mW at the lock code, cp about 2.2 mW idle and bias 0.34 mW. The whole PLL on transistors takes 14.74 mW in lock (loop, CI on 5ab4dcd). The routed logic takes 9.54 mW at the typical Liberty corner, most of it in the clock tree and the flip-flops' clock pins (bench flow, CI on 5c86c88).
+At tt, from the block benches: vco_core 2.2 mW, cmldiv2 with cml2cmos 4.6 mW (fbdiv, CI on 5ab4dcd), the TSPC dividers 0.48 mW, outbuf 5.86 mW at the lock code, cp 1.83 mW idle (cp, CI on 127ca77) and bias 0.45 mW with its core replica (bias, signoff sim on 3d79fed). The whole PLL on transistors takes 15.57 mW in lock (loop, CI on 127ca77). The routed logic takes 9.54 mW at the typical Liberty corner, most of it in the clock tree and the flip-flops' clock pins (bench flow, CI on 5c86c88).
 
 Jitter
 ------
 
-Random jitter from 10 kHz to 100 MHz is an estimate from simulated sensitivities and device noise: the oscillator's impulse sensitivity from 20 kicks in one transient with `.noise` at 24 bias points of its cycle, the pump's current noise over its on-time, the filter resistor, and the output noise of every edge stage over its slope, each shaped by the fitted loop. The reference source is noiseless. The figures are from bench model in the clean-clone CI run on 5c86c88 (schematic blocks, extracted bank).
+Random jitter from 10 kHz to 100 MHz is an estimate from simulated sensitivities and device noise: the oscillator's impulse sensitivity from 20 kicks in one transient with `.noise` at 24 bias points of its cycle, the pump's current noise over its on-time, the filter resistor, and the output noise of every edge stage over its slope, each shaped by the fitted loop. The reference source is noiseless. The figures are from bench model in the clean-clone CI run on 127ca77 (schematic blocks, extracted bank).
 
 ====== ================================ ==========================================
 Corner jitter, 250 / 242.19 MHz (ps rms) with a -150 dBc/Hz reference floor (ps rms)
 ====== ================================ ==========================================
-tt     0.517 / 0.526                    0.525 / 0.535
-slow   0.661 / 0.658                    0.668 / 0.666
-fast   0.433 / 0.428                    0.441 / 0.437
+tt     0.470 / 0.471                    0.477 / 0.479
+slow   0.575 / 0.597                    0.582 / 0.605
+fast   0.424 / 0.420                    0.432 / 0.429
 ====== ================================ ==========================================
 
 By source at tt and 250 MHz:
@@ -140,21 +140,21 @@ By source at tt and 250 MHz:
 ===================== ======= =============
 Source                ps rms  share of power
 ===================== ======= =============
-pump                  0.435   71%
-oscillator            0.181   12%
-feedback divider      0.152   8.6%
-detector              0.091   3.1%
-varactor gates        0.087   2.8%
-reference buffer      0.070   1.9%
-filter resistor       0.038   0.5%
+pump                  0.363   59%
+oscillator            0.207   19%
+feedback divider      0.146   9.7%
+varactor gates        0.106   5.1%
+detector              0.088   3.5%
+reference buffer      0.068   2.1%
+filter resistor       0.040   0.7%
 ===================== ======= =============
 
-The pump's share rose from 34% (0.202 ps) when its up source took its RC filter. We put that down to the filter resistor's noise on the source's gate, which no run has yet split by device. The free-running oscillator reads -96.1 dBc/Hz at 1 MHz and -124.5 dBc/Hz at 10 MHz at tt. The estimate leaves out the clocked internal nodes of the detector, the TSPC stages and the first divider's latches (their output inverters are in), the first divider's own noise into the tank and the oscillator's common-mode sensitivity.
+The pump's share rose from 34% (0.202 ps) when its up source took its RC filter (CI run on 5c86c88). We put that down to the filter resistor's noise on the source's gate, which no run has yet split by device. The free-running oscillator reads -96.1 dBc/Hz at 1 MHz and -124.5 dBc/Hz at 10 MHz at tt. The estimate leaves out the clocked internal nodes of the detector, the TSPC stages and the first divider's latches (their output inverters are in), the first divider's own noise into the tank and the oscillator's common-mode sensitivity.
 
 Crossings
 ---------
 
-Each block's shortest bench was run once at four crossings of the specification's ranges. The results, with the failures, are in the crossing notes (`doc/crossings.rst`).
+Each block's shortest bench was run once at four crossings of the specification's ranges (`make crossings`), and bench model at the twelve crossings of 1.14 and 1.26 V with -40 and 125 C for tt, ss and ff devices and at two crossings of the passives (`make crossings-loop`), both outside CI. On the lock band's own curve the loop's bandwidth runs from 3.47 to 4.92 MHz and its phase margin is at least 54.3 deg at every crossing that gave a figure (model, from the schematic blocks and the extracted bank); before the pump's bias followed the core, ss at 1.14 V and -40 C read 9.87 MHz and 24.7 deg. tt at 1.26 V and 125 C and ss_bcs at 242.1875 MHz give no figure, and pump_charge misses at 0.85 V at four crossings with low supply, heat or fast devices (82.6 to 89.3%). The results, with the failures, are in the crossing notes (`doc/crossings.rst`).
 
 Plots
 -----

@@ -259,7 +259,7 @@ After the bank's layout, the flow, the jitter estimate and the crossings landed,
      - The logic takes 9.37 mW against the plan's 2 mW budget, because 768 stored-count flip-flops and a clock tree of 246 buf_16 cells are clocked every cycle.
      - moderate
      - Open. The self-test's store and the idle search are to be clock-gated, with smaller tree buffers and the lock power from an activity file.
-     - Pending key logic_power_gating. The goal total_power_mw is met at 25.2 mW meanwhile (CI run on 5c86c88).
+     - Pending key logic_power_gating. The goal total_power_mw is met at 25.1 mW meanwhile (CI run on 127ca77).
    * - R5-10
      - The band benches count 12 zero crossings after a hard split, which a decaying ring also gives, so a dying tank passes (code 31 at slow_cold read 6.978 GHz while collapsing). Bench outbuf's meter miss at slow_cold was the tank dying at code 31.
      - moderate

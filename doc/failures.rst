@@ -199,7 +199,7 @@ Loop gain spread over the crossings
   - The same swing at every corner, from an ideal tail current set for 0.65 to 0.70 V at the lock code. The slopes then span 474 to 619 MHz/V (1.3 times, the rest going with temperature), but a detector and amplifier that hold the swing settle over hundreds of ns, well past the 12 ns runs every oscillator bench reads, and did not regulate in them.
   - A 4 kohm varactor feed for phase margin, which moves the feed's pole from 34 to 68 MHz at slow. The vctrl admittance then loses conductance from 10 to 30 MHz at fast (253 to 232 uS), which no set of up to four R-C branches fits within 5% (6.96%), so the model's network fails.
 
-  The fix is a pump current that starves with the core. Three quarters of ib_cp at tt come from a DC replica of half the core at 1/32, with the core's tail mirror ratio, and a quarter from VGS/R. The replica draws 7.6 uA at ss, 1.14 V, -40 C against 22.1 uA at tt and 30.3 uA at ff, 1.26 V, 125 C, like the core's 0.50, 1.42 and 1.94 mA at rest, and over the same tank runs Icp x R x Kvco spans 1.32 times. The zero resistor went from 4.25 to 3.5 kohm with C1 from 65 to 79 pF, the same R x C1, for phase margin at the top of the range.
+  The fix is a pump current that starves with the core. Three quarters of ib_cp at tt come from a DC replica of half the core at 1/32, with the core's tail mirror ratio, and a quarter from VGS/R. The replica draws 7.6 uA at ss, 1.14 V, -40 C against 22.1 uA at tt and 30.3 uA at ff, 1.26 V, 125 C, like the core's 0.50, 1.42 and 1.94 mA at rest, and over the same tank runs Icp x R x Kvco spans 1.32 times. The zero resistor went from 4.25 to 3.5 kohm with C1 from 65 to 79 pF, the same R x C1, for phase margin at the top of the range. Over the crossings that gave a figure the loop now reads 3.47 to 4.92 MHz with at least 54.3 deg, and 4.86 MHz with 54.7 deg at ss, 1.14 V, -40 C and 242.1875 MHz (make crossings-loop, the crossing notes).
 
 Planted pump fault not applying
   The patch of the planted pump fault carried the sink's sizing comment as context, and the comment was corrected with the replica bias, so in the CI run on 3d79fed the patch did not apply and the fault errored. The patch now matches the current pump; on a patched copy the spur at slow reads -33.6 and -33.8 dBc (250 and 242.1875 MHz, signoff sim, bench pump).

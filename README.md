@@ -15,24 +15,24 @@ duiforwardclock is an integer-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 
 
 ## Results
 
-`doc/datasheet.rst` gives the IP's ports, registers, operating modes and every figure of the specification with the run that made it, and `doc/crossings.rst` the blocks' benches at the crossing corners (`make crossings`, outside CI).
+`doc/datasheet.rst` gives the IP's ports, registers, operating modes and every figure of the specification with the run that made it, and `doc/crossings.rst` the blocks' benches at the crossing corners (`make crossings`) and the loop rows at the crossings of supply and temperature (`make crossings-loop`), both outside CI.
 
-The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 5c86c88, with the pump's up source on its RC filter, the small-signal charge measurement in bench model and no run shared between benches. That run took 3405 s and passed. `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml` both ended in SIGNOFF PASS: all 39 spec items of the PLL passed, the three planted faults were caught and the goal total_power_mw was met (25.20 mW). `signoff/pending` still lists the parts of the specification not built yet, under keys of our own. Where a figure is quoted from a `signoff sim` run or an earlier CI run instead, the text says so. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The logic flow's rows come from bench `flow` in the same CI run.
+The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator simulates the bank's capacitance-only extraction. Every other block is simulated from its schematic. The figures are from the clean-clone CI run (`.ci/run`) on commit 127ca77, with the pump's bias on a replica of the oscillator core, the filter at 3.5 kohm and 79 pF, and the model's loop on the lock band's own curve. That run took 6155 s and passed. `signoff run signoff/bank.toml` and `signoff run signoff/pll.toml` both ended in SIGNOFF PASS: all 39 spec items of the PLL passed, the three planted faults were caught and the goal total_power_mw was met (25.11 mW). `signoff/pending` still lists the parts of the specification not built yet, under keys of our own. Where a figure is quoted from a `signoff sim` run or an earlier CI run instead, the text says so. In the Source column, "extracted bank" means the bank from its extraction and the other blocks from their schematics, and "schematic" means that the bench holds no bank. The model's rows come from the C++ loop model fitted, inside bench `model`, to block benches run at the same corner. The loop's lock rows come from its settling run (transistor detector, pump, filter, presets, bias and reference path, with a behavioural oscillator and divider fitted to the tank runs on the extracted bank), and its power, count and correction from ten cycles of the whole PLL on transistors. The logic flow's rows come from bench `flow` in the same CI run.
 
 | Row | Limit | tt | slow | fast | Source, bench |
 |---|---|---|---|---|---|
-| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 4.67 (250 MHz), 4.75 (242.19 MHz) | 5.09, 4.84 | 3.98, 3.99 | model |
-| phase_margin (deg) | at least 50 | 55.5, 55.1 | 50.1, 51.3 | 59.5, 59.4 | model |
-| jitter, jitter_stretch: random jitter from 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise (ps) | at most 1.5 (stretch 1.2) | 0.517 (250 MHz), 0.526 (242.19 MHz) | 0.661, 0.658 (printed) | 0.433, 0.428 (printed) | extracted bank, model |
-| lock_time: cold start to lock, band search included (us) | at most 110 | | 90.8 (250 MHz), 89.5 (242.19 MHz) | | model |
-| lock_start: signed phase error at the first compared edge after the step (ps) | at least 100 | 142.0 | 139.7 | 144.0 | loop (settling run) |
-| offset of the settling run at the step (MHz), run and model, printed | | 1.56 and -0.06, 0.89 and -0.01 (242.19 MHz) | 2.32 and -0.07 | 0.90 and -0.05 | loop (settling run) and model |
-| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 6.53, 6.60 (242.19 MHz) | 7.28 | 5.48 | loop (settling run) |
-| power: supply power of every analog block in lock (mW) | at most 36 | 15.66 | | | extracted bank, loop (in-lock run) |
+| loop_bandwidth: unity-gain frequency at the lock point (MHz) | 3 to 6 | 3.97 (250 MHz), 4.18 (242.19 MHz) | 4.56, 4.92 | 3.73, 3.91 | model, on the lock band's own curve |
+| phase_margin (deg) | at least 50 | 60.8, 59.9 | 56.1, 54.3 | 62.2, 61.8 | model, on the lock band's own curve |
+| jitter, jitter_stretch: random jitter from 10 kHz to 100 MHz, an estimate from simulated sensitivities and device noise (ps) | at most 1.5 (stretch 1.2) | 0.470 (250 MHz), 0.471 (242.19 MHz) | 0.575, 0.597 (printed) | 0.424, 0.420 (printed) | extracted bank, model |
+| lock_time: cold start to lock, band search included (us) | at most 110 | | 86.7 (250 MHz), 93.7 (242.19 MHz) | | model |
+| lock_start: signed phase error at the first compared edge after the step (ps) | at least 100 | 144.0 | 136.8 | 144.9 | loop (settling run) |
+| offset of the settling run at the step (MHz), run and model, printed | | 1.04 and -0.06, 1.33 and -0.01 (242.19 MHz) | 2.70 and -0.04 | 0.62 and -0.05 | loop (settling run) and model |
+| lock_typical, lock_corners: largest phase error over the last 10 of 100 cycles (ps) | at most 20 | 8.04, 6.86 (242.19 MHz) | 7.94 | 6.45 | loop (settling run) |
+| power: supply power of every analog block in lock (mW) | at most 36 | 15.57 | | | extracted bank, loop (in-lock run) |
 | loop_count: fb periods of other than 32 tank cycles, own row | 0 | 0 of 16 | 0 of 16 | 0 of 16 | extracted bank, loop (in-lock run) |
-| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 64.2 | 63.1 | 57.8 | extracted bank, loop (in-lock run) |
-| model_agreement: largest model-settling run difference over the 100 cycles from the step (% of the run's own error at the first compared edge after the step) | at most 20 | 5.66 | 7.42 | 4.15 | model and loop |
-| in-lock model difference over the ten cycles after the step (% of the run's first error after the step), printed, judges no row | | 2.68, 2.39 (242.19 MHz) | 5.26 | 2.72 | model and loop (in-lock run) |
+| loop_correction: share of the 150 ps step corrected in ten cycles (%), own row | at least 10 | 55.1 | 56.6 | 57.2 | extracted bank, loop (in-lock run) |
+| model_agreement: largest model-settling run difference over the 100 cycles from the step (% of the run's own error at the first compared edge after the step) | at most 20 | 4.17 | 9.59 | 3.51 | model and loop |
+| in-lock model difference over the ten cycles after the step (% of the run's first error after the step), printed, judges no row | | 4.55, 6.38 (242.19 MHz) | 8.49 | 4.49 | model and loop (in-lock run) |
 | logic_bench: failed checks | 0 | 0 | | | logic (RTL) |
 | monitor_accuracy: largest monitor error (counts) | at most 2 | 0 | | | logic (RTL) |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 | | | logic (RTL) |
@@ -41,25 +41,25 @@ The bank is drawn (`layout/bank.py`), and every bench that holds the oscillator 
 | band_overlap: smallest overlap of adjacent codes (%) | at least 30 | 65.9 | 66.4 | 66.7 | extracted bank, vco_bands |
 | band_order: smallest step between codes (MHz) | at least 0 | 36.5 | 42.8 | 32.9 | extracted bank, vco_bands |
 | bank_binary_steps: largest deviation of a step from one LSB, bank alone at 8 GHz (LSB), signoff/bank.toml | at most 0.25 | 0.070 | 0.097 | 0.165 | extracted bank, bank_steps |
-| ref_spur: reference spur from the ripple of vctrl in lock and the measured Kvco (dBc) | at most -40 (stretch -45) | | -52.1 (250 MHz), -50.7 (242.19 MHz) | | schematic pump and filter, Kvco on the extracted bank, pump |
-| duty_cycle: differential output at 8 GHz, 20 fixed-seed mismatch samples (%) | 47 to 53 | | 49.82 to 50.22 | | extracted bank, buffer |
+| ref_spur: reference spur from the ripple of vctrl in lock and the measured Kvco (dBc) | at most -40 (stretch -45) | | -52.7 (250 MHz), -51.3 (242.19 MHz) | | schematic pump and filter, Kvco on the extracted bank, pump |
+| duty_cycle: differential output at 8 GHz, 20 fixed-seed mismatch samples (%) | 47 to 53 | | 49.75 to 50.25 | | extracted bank, buffer |
 | device_stress: largest terminal voltage of a bank, core, varactor, divider-input or buffer-input device, code 0 at vctrl 0.35 V and the lock code (V), own row | at most 1.6 | 1.386 | 1.311 | 1.427 | extracted bank, stress |
 | startup_time: from about 1 mV on the tank to 90% of the final swing, code 31 at vctrl 0.85 V (ns), own row | at most 50 | 2.09 | 9.46 | 1.35 | extracted bank, startup |
 | startup_divider: the first divider's period over the tank's in the start-up run's last 10 ns, code 31 at vctrl 0.85 V, own row | 1.99 to 2.01 | 2 (36 of 71 cycles) | 2 (35 of 71 cycles) | 2 (36 of 71 cycles) | extracted bank, startup (signoff sim after the divider's mend) |
 | fbdiv_range: highest input the chain divides by 32 (GHz), own row | at least 10.3 | 13.91 | 10.63 | 14 (the sweep's top) | schematic, fbdiv (signoff sim after the divider's mend) |
 | lock_window_up, lock_window_dn: shortest pulse flagged (ns), own rows | 0.8 to 1.5 | 1.114, 1.103 | 1.395, 1.375 | 0.882, 0.879 | schematic, lock_window |
-| pfd_reset_lag, pfd_reset_lead: detector reset pulse, fb lagging and leading (ns), own rows | 0.25 to 0.5 | 0.312, 0.370 | 0.332, 0.421 | 0.281, 0.318 | schematic, pfd |
-| pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.21 | 0.58 | 0.12 | schematic, cp |
-| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 0.97 | | | schematic, cp |
-| pump_enable_step: move of vctrl in the real vctrl network over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 0.43 | 1.42 | 0.32 | schematic, cp_lock |
-| pump_enable_current: the pump's current in the tenth cycle after cp_en rises, as a share of a copy enabled from the start, the sink's or the source's further from 100 (%), own row | 98 to 102 | 98.96 | 98.55 | 99.24 | schematic, cp_lock |
-| pump_charge: small-signal charge share into the real vctrl network, the slope of the charge per settled cycle against fb held 30 ps late and early over the pump's mean DC current, worst of 0.35, 0.6 and 0.85 V (%), own row | at least 90 | 91.25 (0.85 V) | 91.23 (0.85 V) | 91.18 (0.35 V, 242.19 MHz) | schematic, model |
+| pfd_reset_lag, pfd_reset_lead: detector reset pulse, fb lagging and leading (ns), own rows | 0.25 to 0.5 | 0.312, 0.370 | 0.333, 0.421 | 0.281, 0.318 | schematic, pfd |
+| pump_mismatch: up/down mismatch over 0.35 to 0.85 V (%), own row | at most 1.5 | 0.21 | 0.50 | 0.12 | schematic, cp |
+| pump_mismatch_samples: the same, worst of 8 fixed-seed mismatch samples (%), own row | at most 1.5 | 1.31 | | | schematic, cp |
+| pump_enable_step: move of vctrl in the real vctrl network over the first ten cycles after cp_en rises, detector in phase (mV), own row | at most 5 | 0.03 | 0.72 | 0.47 | schematic, cp_lock |
+| pump_enable_current: the pump's current in the tenth cycle after cp_en rises, as a share of a copy enabled from the start, the sink's or the source's further from 100 (%), own row | 98 to 102 | 99.25 | 98.70 | 99.49 | schematic, cp_lock |
+| pump_charge: small-signal charge share into the real vctrl network, the slope of the charge per settled cycle against fb held 30 ps late and early over the pump's mean DC current, worst of 0.35, 0.6 and 0.85 V (%), own row | at least 90 | 91.60 (0.85 V) | 92.47 (0.85 V) | 91.47 (0.35 V, 242.19 MHz) | schematic, model |
 | drift_margin: vctrl to the range's edge after calibrating at one temperature extreme and running at the other, kept code half a step plus two counts away (mV), own row | at least 0 | 99.7 | 113.7 | 85.1 | extracted bank, vco_drift |
 | outbuf_swing: peak differential swing into 120 fF a side, buffer hung on the oscillator, lock code / code 31 at vctrl 0.85 V (V), own row | at least 0.5 | 0.935 / 0.980 | 0.742 / 0.620 | 1.024 / 1.078 | extracted bank, outbuf |
 
-pfd_reset_lag and pfd_reset_lead traded places against earlier runs because the detector benches now feed the detector fb first, as the product does. The duty cycle's 20 samples spread by 0.11% (one sigma). pump_mismatch_samples reads 0.97% at worst at tt (sample 7). With the up source on its RC the worst sample at slow is 1.24% and at fast 1.07% (signoff sim, bench cp, eight samples a corner), where no row judges it.
+pfd_reset_lag and pfd_reset_lead traded places against earlier runs because the detector benches now feed the detector fb first, as the product does. The duty cycle's 20 samples spread by 0.11% (one sigma). pump_mismatch_samples reads 1.31% at worst at tt (sample 7). The worst sample at slow is 1.60%, over the row's 1.5%, and at fast 1.28% (signoff sim, bench cp, eight samples a corner, on d98b7ba), where no row judges it (see the open items).
 
-The spur bench locks the detector and pump into the real vctrl network at the offset where the net charge per cycle is zero, and measures the oscillator's gain at the lock code in the same run. At slow it reads a ripple of 2.33 and 2.52 mV at fref, Kvco of -530 and -562 MHz/V at the lock point, and fb 1.43 and 1.13 ps early at the detector (250 and 242.1875 MHz). The spur at the varactor's gates, which the oscillator follows behind its feed, is 17 dB lower (-69.6 and -67.7 dBc). The spur is about 10 dB above the earlier pump's (-62.8 and -59.2 dBc in the CI run on 9dc11cb), because the 1.5 times wider up switches raise the pump's in-lock current at fref (bench cp_lock below). Harmonics of the ripple are left out.
+The spur bench locks the detector and pump into the real vctrl network at the offset where the net charge per cycle is zero, and measures the oscillator's gain at the lock code in the same run. At slow it reads a ripple of 2.20 and 2.35 mV at fref, Kvco of -530 and -562 MHz/V at the lock point, and fb 0.81 and 0.60 ps early at the detector (250 and 242.1875 MHz). The spur at the varactor's gates, which the oscillator follows behind its feed, is 17 dB lower (-70.1 and -68.3 dBc). The spur is about 10 dB above the earlier pump's (-62.8 and -59.2 dBc in the CI run on 9dc11cb), because the 1.5 times wider up switches raise the pump's in-lock current at fref (bench cp_lock below). Harmonics of the ripple are left out.
 
 The device with the largest voltage is bit 4's switch, across drain and source, at code 0 and vctrl 0.35 V at every corner (1.426 V at fast, 1.400 V at the lock code). With the off drains pulled to vdd, as before the repair, the same bench read 1.713 V at fast (signoff sim, schematic bank).
 
@@ -69,37 +69,37 @@ The pump's charge share at each point (%, 250 MHz, the model interpolates betwee
 
 | vctrl | 0.35 V | 0.6 V | 0.85 V |
 |---|---|---|---|
-| tt | 92.43 | 95.87 | 91.25 |
-| slow | 95.48 | 99.76 | 91.23 |
-| fast | 91.19 | 93.97 | 91.93 |
+| tt | 92.62 | 95.99 | 91.60 |
+| slow | 96.12 | 99.73 | 92.47 |
+| fast | 91.48 | 94.34 | 92.31 |
 
-The share is read over the 13th to 15th cycles of held error. At 0.85 V and slow it still falls there by about 0.2 point a cycle, and a 30-cycle hand run of the same deck settles at 89.8% (see the open items).
+The share is read over the 13th to 15th cycles of held error. At 0.85 V and slow the late copy's charge still falls there by about 0.3% a cycle; a 30-cycle hand run of the same deck on the earlier VGS/R bias settled at 89.8%, and none has been run on the replica bias (see the open items).
 
 The phase error at the detector (ps, fb late positive) every 10 reference cycles from the step of the same settling runs, and of the model run over the same time from the run's own start:
 
 | Cycle | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 | 80 | 90 | 99 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 250 MHz | 142.0 | 43.0 | -21.0 | -21.0 | -13.8 | -11.3 | -10.0 | -8.7 | -7.5 | -6.5 | -5.7 |
-| tt, 250 MHz, model | 150.0 | 44.2 | -17.3 | -18.8 | -13.5 | -10.9 | -9.3 | -7.9 | -6.7 | -5.7 | -4.9 |
-| tt, 242.1875 MHz | 145.3 | 45.0 | -17.9 | -20.5 | -14.9 | -12.1 | -10.4 | -9.0 | -7.7 | -6.6 | -5.8 |
-| tt, 242.1875 MHz, model | 150.1 | 45.7 | -15.4 | -19.1 | -14.5 | -11.6 | -9.8 | -8.3 | -6.9 | -5.8 | -5.0 |
-| slow, 250 MHz | 139.7 | 37.6 | -30.4 | -19.9 | -9.5 | -9.7 | -10.0 | -8.9 | -8.0 | -7.3 | -6.7 |
-| slow, 250 MHz, model | 150.0 | 41.1 | -25.2 | -17.0 | -8.2 | -7.5 | -7.3 | -6.4 | -5.6 | -4.9 | -4.4 |
-| fast, 250 MHz | 144.0 | 54.9 | -8.6 | -21.6 | -19.2 | -15.0 | -11.7 | -9.2 | -7.1 | -5.5 | -4.3 |
-| fast, 250 MHz, model | 150.0 | 53.8 | -7.6 | -20.8 | -19.8 | -16.5 | -13.3 | -10.6 | -8.5 | -6.8 | -5.5 |
+| tt, 250 MHz | 144.0 | 55.1 | -7.0 | -19.3 | -18.0 | -15.3 | -13.0 | -11.0 | -9.4 | -8.0 | -7.0 |
+| tt, 250 MHz, model | 150.0 | 56.6 | -4.3 | -17.5 | -17.1 | -14.7 | -12.4 | -10.5 | -8.8 | -7.4 | -6.4 |
+| tt, 242.1875 MHz | 141.5 | 44.6 | -13.9 | -19.5 | -16.0 | -13.2 | -11.1 | -9.4 | -8.0 | -6.9 | -6.0 |
+| tt, 242.1875 MHz, model | 150.0 | 45.8 | -10.6 | -17.7 | -15.5 | -12.9 | -10.8 | -9.1 | -7.7 | -6.4 | -5.5 |
+| slow, 250 MHz | 136.8 | 44.8 | -19.9 | -20.8 | -13.7 | -11.6 | -10.9 | -9.8 | -8.8 | -7.9 | -7.3 |
+| slow, 250 MHz, model | 149.9 | 48.2 | -15.0 | -17.3 | -12.1 | -9.9 | -8.8 | -7.8 | -6.8 | -6.0 | -5.3 |
+| fast, 250 MHz | 144.9 | 56.6 | -3.0 | -19.1 | -19.9 | -16.9 | -13.5 | -10.7 | -8.4 | -6.5 | -5.1 |
+| fast, 250 MHz, model | 150.0 | 55.6 | -2.0 | -18.3 | -20.1 | -17.9 | -14.8 | -12.0 | -9.6 | -7.6 | -6.2 |
 
 The in-lock runs on transistors over the ten cycles after the same step at 250 MHz, and the model started from the same state at the last pump-off pass's measured offset:
 
 | Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 138.2 | 136.5 | 131.7 | 123.9 | 113.7 | 101.8 | 88.9 | 75.6 | 62.3 | 49.4 |
-| tt, model | 141.9 | 139.3 | 133.2 | 123.9 | 112.3 | 99.4 | 85.8 | 72.1 | 58.8 | 46.1 |
-| slow | 139.6 | 138.0 | 133.5 | 126.1 | 116.2 | 104.7 | 92.0 | 78.6 | 65.0 | 51.5 |
-| slow, model | 141.6 | 139.4 | 133.7 | 124.9 | 113.6 | 100.6 | 86.6 | 72.2 | 57.9 | 44.2 |
-| fast | 139.3 | 137.6 | 132.8 | 125.2 | 115.7 | 104.8 | 93.3 | 81.5 | 69.9 | 58.7 |
-| fast, model | 143.1 | 140.6 | 134.5 | 125.4 | 114.5 | 102.5 | 90.2 | 78.0 | 66.2 | 55.0 |
+| tt | 137.9 | 136.3 | 131.8 | 124.9 | 116.0 | 105.9 | 95.0 | 83.9 | 72.8 | 62.0 |
+| tt, model | 141.6 | 139.1 | 133.2 | 124.5 | 114.0 | 102.4 | 90.4 | 78.4 | 66.8 | 55.7 |
+| slow | 135.8 | 134.5 | 130.6 | 124.1 | 115.5 | 105.4 | 94.3 | 82.6 | 70.7 | 59.0 |
+| slow, model | 139.9 | 137.5 | 131.7 | 123.0 | 112.0 | 99.6 | 86.4 | 73.1 | 60.0 | 47.4 |
+| fast | 135.2 | 133.0 | 127.9 | 120.2 | 110.8 | 100.4 | 89.5 | 78.6 | 68.0 | 57.9 |
+| fast, model | 140.2 | 137.1 | 130.2 | 120.6 | 109.3 | 97.3 | 85.2 | 73.4 | 62.3 | 51.8 |
 
-In phase at slow the pump's net charge is +0.91, -1.01 and -1.04 fC a cycle (1.6, -1.8 and -1.9 ps of offset) at vctrl 0.35, 0.6 and 0.85 V, and its output current at fref is 7.0, 8.9 and 12.0 uA (bench cp_lock), against 2.1, 3.3 and 4.7 uA before the up source's RC and wider switches.
+In phase at slow the pump's net charge is +0.87, -0.81 and -0.95 fC a cycle (1.9, -1.7 and -2.0 ps of offset) at vctrl 0.35, 0.6 and 0.85 V, and its output current at fref is 6.3, 8.2 and 11.3 uA (bench cp_lock), against 2.1, 3.3 and 4.7 uA before the up source's RC and wider switches.
 
 `make loop-long CORNER=tt` (the whole settling on transistors, 100 compared cycles, against the model from the same start) ran once at 250 MHz on d13ad2a (schematic bank, before the drawn bank and the real loads), alone on the machine (`signoff sim ... --corner tt --at fref_mhz=250`, LOOP_FORM=long). It gave model_error_pct 19.5%, a lock error of 7.93 ps, a start error of 135.2 ps and 15.76 mW, with the run 4.9 MHz off at the step against the model's 1.4 MHz. Its lock run took 23.0 min and the bench 30.8 min wall (34.6 CPU-minutes). The long form prints no loop_count or loop_correction, which come from the two-run form's in-lock run, so that run ended with those two rows unmeasured. It judges no row in CI, and its figures stand beside the two-run form's above.
 
@@ -107,7 +107,7 @@ In phase at slow the pump's net charge is +0.91, -1.01 and -1.04 fC a cycle (1.6
 
 ![oscillator bands](doc/tuning.png)
 
-The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model run over the same time from the run's own start (dashed), with the eight cycles in lock before the step. From the 40th cycle after the step the settling run's tail follows the model's within 1.5 ps at tt, 2.5 ps at slow and 3 ps at fast (read every 10 cycles). The plot shows the loop as it stood then, before the pump's enable was mended, when the model corrected faster in the first 20 cycles and model_agreement was open. The tables above are from the CI run on 5c86c88. The band plot is from the band bench on the extracted bank. Both are made by `doc/plots.py` from the traces and logs of the clean-clone CI run on 3224df3.
+The lock plot shows the 150 ps step at 250 MHz in the settling runs (solid) and in the model run over the same time from the run's own start (dashed), with the eight cycles in lock before the step. From the 40th cycle after the step the settling run's tail follows the model's within 0.9 ps at tt, 2.1 ps at slow and 1.3 ps at fast at 250 MHz (read every 10 cycles). The tables above and both plots are from the CI run on 127ca77, and the plots are made by `doc/plots.py` from its traces and band logs.
 
 ## Getting started
 
@@ -117,6 +117,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 tools/setup && make test      # tests of the measurement code, the model and the scripts
 make loop CORNER=slow         # the loop bench at one corner (settling and in-lock runs)
 make loop-long CORNER=slow    # the whole settling on transistors, outside CI
+make crossings                # each block's shortest bench at the crossing corners, outside CI
+make crossings-loop           # bench model at the crossings of supply and temperature, outside CI
 make bench BENCH=cp CORNER=slow
 make bank-png                 # doc/bank.png from the drawn bank
 signoff extract signoff/bank.toml   # the bank's LVS match and extraction, in seconds
@@ -183,12 +185,12 @@ The logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts unde
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| logic_setup_slack: worst setup slack, derated (ns) | at least 0 | 7.817 at slow (8.396 at fast) | CI run on 5c86c88, bench flow |
-| logic_hold_slack: worst hold slack, derated (ns) | at least 0 | 0.102 at fast (0.310 at slow) | CI run on 5c86c88, bench flow |
+| logic_setup_slack: worst setup slack, derated (ns) | at least 0 | 7.817 at slow (8.396 at fast) | CI run on 127ca77, bench flow |
+| logic_hold_slack: worst hold slack, derated (ns) | at least 0 | 0.102 at fast (0.310 at slow) | CI run on 127ca77, bench flow |
 | logic_route: violations after detailed routing | 0 | 0 (router 0, final DRC 0, antenna nets 0) | signoff sim, bench flow |
 | logic_derate: derate read back (%) | at least 5 | 5 | signoff sim, bench flow |
-| logic_power: routed logic at the typical Liberty corner (mW), stretch | | 9.54 | CI run on 5c86c88, bench flow |
-| total_power_mw: loop power plus logic power (mW), goal | at most 36 | 25.20 (15.66 + 9.54) | CI run on 5c86c88, benches loop and flow |
+| logic_power: routed logic at the typical Liberty corner (mW), stretch | | 9.54 | CI run on 127ca77, bench flow |
+| total_power_mw: loop power plus logic power (mW), goal | at most 36 | 25.11 (15.57 + 9.54) | CI run on 127ca77, benches loop and flow |
 
 The worst setup path at slow runs from reg_addr into the REACH register, through the delay cells that the flow put in to hold that port at fast against its 0 ns minimum input delay. The worst hold path at fast is the heartbeat flip-flop's own toggle. The flow synthesises 6215 cells, 1153 of them flip-flops, on a core of 270,000 um² at 40% utilisation, and routes it with no violation after four passes of the detailed router.
 
@@ -212,7 +214,7 @@ The model (`model/`) is event driven: reference and feedback edges, pump on and 
 | lock_window threshold, from the threshold search of `benches/lock_window.sp` alone | `benches/lock_window.sp` |
 | vpreset taps and their resistance | `benches/loop/preset.sp` |
 
-The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same span over 0.35 to 0.85 V at every code. The curve's shape is not the same, though, and near a carry the bits' law can be a step off, so the bench applies the band search's rule (`model search`) to codes run at mid, starting from the code-0 law's pick and its neighbours and adding any code that decides the search, and then runs the lock band about its lock point. Those codes take their measured mid frequency and the lock band its own curve. At slow and 250 MHz the code-0 law picked band 15, which runs 44 MHz under its law at mid, and the search on measured codes keeps band 14, whose slope at the lock point is -535.6 MHz/V against -455.7 MHz/V on code 0's shape (signoff sim, bench model, on 3446922). `model analyse` refuses a parameter file without the lock band's curve, and when the cold start locks at another band the bench runs that band and analyses once more. The network is fitted to the measured admittance as C0 and up to three series R-C branches, and the linear analysis uses the measured samples directly. The varactor's gates see vctrl through their 8 kohm feed, so the oscillator follows a single pole fitted to the measured v(gate)/v(vctrl) (34 MHz at slow, 40 MHz at tt and 48 MHz at fast), and the open-loop gain carries the measured transfer itself. The pump delivers its DC current times the share of its charge that the bench's own charge run measures at that vctrl, interpolated between the three points. The open-loop gain is (Icp s/2π) Z(jω) H(jω) 2π|Kvco| / (jω N), with s the charge share and H the feed's transfer, and a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks, and the same loop shapes the noise of the jitter estimate. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law. A known RC feed must lower the open-loop phase by atan(f/fp) within 0.05 deg at 1 to 15 MHz, and the oscillator must lag a vctrl step by the feed's time constant. An 80% charge share must act as a pump 0.8 times as strong.
+The bank's bits add a fixed step in 1/f² at mid vctrl, while the varactor's shift is added in frequency, because the band bench shows nearly the same span over 0.35 to 0.85 V at every code. The curve's shape is not the same, though, and near a carry the bits' law can be a step off, so the bench applies the band search's rule (`model search`) to codes run at mid, starting from the code-0 law's pick and its neighbours and adding any code that decides the search, and then runs the lock band about its lock point. Those codes take their measured mid frequency and the lock band its own curve. At slow and 250 MHz the code-0 law picked band 15, which runs 44 MHz under its law at mid, and the search on measured codes keeps band 14, whose slope at the lock point is -535.6 MHz/V against -455.7 MHz/V on code 0's shape (signoff sim, bench model, on 3446922). `model analyse` refuses a parameter file without the lock band's curve, and when the cold start locks at another band the bench runs that band and analyses once more. A band whose lock point lies outside 0.35 to 0.85 V, as with a bank whose codes are out of order, is run about the nearest point inside the range, and the cold start shows whether the loop locks there. The network is fitted to the measured admittance as C0 and up to three series R-C branches, and the linear analysis uses the measured samples directly. The jitter estimate takes the filter resistor from the branch of largest capacitance whose corner lies inside the measured span, since the third branch can be the node's leakage. The varactor's gates see vctrl through their 8 kohm feed, so the oscillator follows a single pole fitted to the measured v(gate)/v(vctrl) (34 MHz at slow, 40 MHz at tt and 48 MHz at fast), and the open-loop gain carries the measured transfer itself. The pump delivers its DC current times the share of its charge that the bench's own charge run measures at that vctrl, interpolated between the three points. The open-loop gain is (Icp s/2π) Z(jω) H(jω) 2π|Kvco| / (jω N), with s the charge share and H the feed's transfer, and a delay of half a reference period (the detector's sampling) and the divider's delay. Bandwidth and margin are taken at the band and vctrl where the cold start with the logic locks, and the same loop shapes the noise of the jitter estimate. The model's tests (`tests/model_test.cpp`) hold it to the closed form of a textbook loop within 1%, a phase step to the continuous loop's response, a count of a known frequency, the network's exact solution and the tank law. A known RC feed must lower the open-loop phase by atan(f/fp) within 0.05 deg at 1 to 15 MHz, and the oscillator must lag a vctrl step by the feed's time constant. An 80% charge share must act as a pump 0.8 times as strong.
 
 ## The loop bench
 
@@ -234,24 +236,24 @@ The arithmetic of both benches (tank frequency and common mode, pump curves, tap
 
 ### CI time
 
-Every bench runs its own decks: the model and loop benches share no run with each other, with their run at the other reference or with any other bench. The clean-clone CI run on 5c86c88 (8 cores, alone on the machine, one ngspice thread a simulation) took 3405 s (56.8 minutes) and 423.6 CPU-minutes, over the plan's budget of 50 minutes. `signoff run signoff/pll.toml` took 3364 s with 25147 s of user CPU, of which the three planted faults took 494 s, and `signoff/bank.toml` ran beside it in 357 s. The build and tests took under two minutes on every core.
+Every bench runs its own decks: the model and loop benches share no run with each other, with their run at the other reference or with any other bench. The clean-clone CI run on 127ca77 (8 cores, one ngspice thread a simulation) took 6155 s (102.6 minutes) and 606.2 CPU-minutes, with one or two crossing corners of bench model (`make crossings-loop`) running beside it for most of that time. `signoff run signoff/pll.toml` took 6075 s with 36175 s of user CPU, of which the three planted faults took 694 s, and `signoff/bank.toml` ran beside it in 637 s. The clean-clone run on 3d79fed, the same circuits and benches but for the faults' fixes and the filter branch of the jitter estimate, ran alone on the machine and took 4779 s (79.7 minutes) and 587.9 CPU-minutes, against the specification's aim of 30 minutes; its model and loop times are in the table below. The build and tests took under two minutes on every core. The run on 5c86c88, before the lock band's tank runs, took 3405 s.
 
-The same decks took more CPU in that run than in the run on 9dc11cb (3098 s, 353.8 CPU-minutes), although none of them steps more often. At slow and 250 MHz the loop bench's in-lock run took 594 against 358 CPU seconds over the same 36981 time points, the settling run 454 against 341 and the divider run, which holds no pump, 141 against 124. The pump's change is not the cause: the in-lock deck of that CI run with the earlier pump and with the new one, run side by side on the machine afterwards, took 485 and 443 CPU seconds. The machine's speed varies by that much from run to run, and we estimate that at the speed of the run on 9dc11cb this CI would have taken about 47 minutes.
+The lock band's search and its own curve add about ten tank runs to every model and loop run, serially before the analysis: about 90 CPU seconds and 200 s wall for the search's mid runs and 130 CPU seconds and 250 to 320 s wall for the band's points in that run. The loop bench's runs took 36 to 38 minutes wall in the run on 3d79fed, past signoff's default time-out of 30 minutes, so `signoff/pll.toml` sets patience = 2, which doubles every tool's time-out.
 
-Three changes since the run on 9dc11cb cut time without touching a figure. CI builds and tests on every core. The bank's sign-off runs beside the PLL's, since its three short runs alone leave most cores idle. The charge run solved with KLU, which read the same shares to 0.01 point at tt, slow and fast in 14% less CPU (that deck run both ways), until KLU found no operating point for it at ss, 1.14 V, -40 C and 250 MHz with the replica-biased pump, so it is back on the default solver. KLU is not used elsewhere: in the settling and pump-off decks it saved only 5 and 7%, in the divider deck nothing, and it breaks `.noise`. A larger step limit is no way out either, since 20 ps in the charge run read the shares 0.6 to 1.3 points high.
+CI builds and tests on every core, and the bank's sign-off runs beside the PLL's, since its three short runs alone leave most cores idle. KLU is not used: in the settling and pump-off decks it saved only 5 and 7%, in the divider deck nothing, it breaks `.noise`, and in the charge deck, where it saved 14%, it found no operating point at ss, 1.14 V, -40 C and 250 MHz with the replica-biased pump. A larger step limit is no way out either, since 20 ps in the charge run read the shares 0.6 to 1.3 points high.
 
-The model and loop benches print their own wall and CPU time (`model_total_wall_s`, `model_total_cpu_s`, `loop_total_wall_s`, `loop_total_cpu_s`), in the CI run on 5c86c88:
+The model and loop benches print their own wall and CPU time (`model_total_wall_s`, `model_total_cpu_s`, `loop_total_wall_s`, `loop_total_cpu_s`), in the CI run on 3d79fed, alone on the machine:
 
 | Run | model bench, wall / CPU | loop bench, wall / CPU |
 |---|---|---|
-| tt, 250 MHz | 12.9 / 15.8 min | 27.7 / 35.1 min |
-| tt, 242.1875 MHz | 12.8 / 15.5 min | 28.0 / 35.5 min |
-| slow, 250 MHz | 12.8 / 15.6 min | 30.0 / 37.3 min |
-| slow, 242.1875 MHz | 12.7 / 15.6 min | |
-| fast, 250 MHz | 8.8 / 14.6 min | 28.6 / 35.7 min |
-| fast, 242.1875 MHz | 12.7 / 15.6 min | |
+| tt, 250 MHz | 22.8 / 27.2 min | 36.4 / 47.9 min |
+| tt, 242.1875 MHz | 22.8 / 27.1 min | 38.2 / 49.3 min |
+| slow, 250 MHz | 22.8 / 26.9 min | 35.8 / 47.6 min |
+| slow, 242.1875 MHz | 22.6 / 26.9 min |  |
+| fast, 250 MHz | 18.1 / 28.1 min | 37.8 / 49.3 min |
+| fast, 242.1875 MHz | 23.1 / 29.6 min |  |
 
-CI prints every bench run's wall time, from the first and last file written in its run folder. After the loop and model benches the longest are the flow (845 s, against 1196 s on 9dc11cb before its routing settings changed) and vco_bands at about 770 s a corner. At tt, bench cp_lock took 439, fbdiv 402, vco_drift 347 and vco_bands 259 CPU seconds, and bench pump 530 CPU seconds a reference (signoff sim, five benches at once on 9882cc4).
+CI prints every bench run's wall time, from the first and last file written in its run folder. After the loop and model benches the longest in the run on 3d79fed were the flow (1212 s), vco_bands (1207 s at most a corner), vco_drift (937 s) and fbdiv (929 s).
 
 ## Jitter estimate
 
@@ -261,7 +263,7 @@ Random jitter is estimated by bench `model` at every corner and both references.
 |---|---|---|
 | oscillator | 20 differential kicks of 4 fC spread over one cycle in one transient (`benches/loop/isf.sp`, trap at 200 steps a period), at the tank's pick of band and vctrl on the bias block and real loads, and `.noise` of the currents into the tank's nodes with both nodes held at 24 points of the cycle (`benches/loop/osc_noise.sp`) | free-running phase, through 1/(1+G) |
 | pump | `.noise` of its output current with both switches on at the same vctrl (`benches/loop/pump_noise.sp`), weighted by the detector's reset pulse over the reference period | current into vctrl, through Z H 2π Kvco/jω and 1/(1+G) |
-| filter R | 4kTR of the largest R-C branch of the network fitted to the measured vctrl admittance, in series with its C | current into vctrl |
+| filter R | 4kTR of the R-C branch of largest capacitance whose corner lies inside the measured span, of the network fitted to the measured vctrl admittance, in series with its C | current into vctrl |
 | varactor gates | `.noise` of the gates' mean against the varactors' shared channel, with the tank at its common mode and vctrl held (feed resistors, channel follower) | 2π Kvco/jω and 1/(1+G) |
 | reference buffer, detector, feedback divider | 14 inverting stages on the edges' paths, each with its input held where its output crosses vdd/2 (`benches/loop/edge_dc.sp`), its output noise over its slope in a transient of the three blocks (`benches/loop/edges.sp`), read once a reference period with every band of the noise folded in | reference phase, through N G/(1+G) |
 
@@ -269,41 +271,41 @@ The oscillator's phase noise follows Hajimiri and Lee. The kicked run gives g(φ
 
 Three parts of the blocks are not in the estimate. The clocked nodes inside the detector's flip-flops and the TSPC stages and the first divider's latches have no DC bias that holds them at a crossing, so only their output inverters are in. The first divider's own noise into the tank is left out, because the held tank gives its latches no operating point. The oscillator's common-mode sensitivity is left out as above.
 
-The estimate by source at tt and 250 MHz, from bench model in the CI run on 5c86c88 (schematic blocks, the bank from its extraction), at the cold start's lock code 13 and vctrl 0.621 V, where the loop's bandwidth is 4.67 MHz:
+The estimate by source at tt and 250 MHz, from bench model in the CI run on 127ca77 (schematic blocks, the bank from its extraction), at the cold start's lock code 13 and vctrl 0.589 V, where the loop's bandwidth is 3.97 MHz:
 
 | Source | rms (ps) | share of the variance (%) |
 |---|---|---|
-| oscillator | 0.181 | 12.2 |
-| pump, on for the reset pulse | 0.435 | 70.9 |
-| filter R | 0.038 | 0.5 |
-| varactor gates (feed resistors, channel follower) | 0.087 | 2.8 |
-| reference buffer, 2 stages | 0.070 | 1.9 |
-| detector, the drivers of upb and dn | 0.091 | 3.1 |
-| feedback divider, 10 stages | 0.152 | 8.6 |
-| total | 0.517 | 100 |
-| with a -150 dBc/Hz reference floor (jitter_floor_ps) | 0.525 | |
+| oscillator | 0.207 | 19.3 |
+| pump, on for the reset pulse | 0.363 | 59.5 |
+| filter R | 0.040 | 0.7 |
+| varactor gates (feed resistors, channel follower) | 0.106 | 5.1 |
+| reference buffer, 2 stages | 0.068 | 2.1 |
+| detector, the drivers of upb and dn | 0.088 | 3.5 |
+| feedback divider, 10 stages | 0.146 | 9.7 |
+| total | 0.470 | 100 |
+| with a -150 dBc/Hz reference floor (jitter_floor_ps) | 0.477 | |
 
 Closed-loop phase noise at the output by source, same run (dBc/Hz):
 
 | Source | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|---|
-| total | -90.6 | -100.1 | -104.6 | -109.7 | -148.0 |
-| oscillator | -125.2 | -115.3 | -110.2 | -121.2 | -148.3 |
-| pump | -94.6 | -103.7 | -108.1 | -110.3 | -162.6 |
-| varactor gates | -142.2 | -128.3 | -115.9 | -129.3 | -162.8 |
-| filter R | -162.4 | -142.5 | -127.7 | -132.0 | -177.6 |
+| total | -90.5 | -99.9 | -103.4 | -112.9 | -148.0 |
+| oscillator | -123.3 | -113.4 | -108.2 | -121.7 | -148.2 |
+| pump | -94.3 | -103.5 | -107.3 | -114.0 | -167.7 |
+| varactor gates | -139.9 | -126.0 | -113.4 | -129.2 | -161.9 |
+| filter R | -160.8 | -140.9 | -126.0 | -132.4 | -176.2 |
 
-Against the earlier pump (0.348 ps at tt in a signoff sim on that pump) the pump's term rose by 3 to 11 dB from 1 to 10 MHz while its 10 kHz figure stayed within 0.1 dB, which points at white noise added on the up source's gate (see the open items).
+When the up source took its RC filter (CI run on 5c86c88, against 0.348 ps at tt in a signoff sim on the earlier pump), the pump's term rose by 3 to 11 dB from 1 to 10 MHz while its 10 kHz figure stayed within 0.1 dB, which points at white noise added on the up source's gate (see the open items).
 
 Free running, the same oscillator reads -96.1 dBc/Hz at 1 MHz and -124.5 dBc/Hz at 10 MHz, and its flicker meets its white noise near 19 MHz. Of the white part the core holds 78%, the coil 15%, the varactor 4% and the bank 3%. The flicker comes from the tail current, 65% of it from the bias block and 35% from the core's tail mirror. The pair commutes it into the tank, and the measured sensitivity peaks about 30 degrees before the rising zero crossing of v(outp) - v(outn), so part of it lies in phase with the commuted current. That corner moves with code and corner (3 MHz at slow on code 15, 30 MHz at fast on code 10), and the loop takes most of it out below its bandwidth.
 
 | Corner | jitter_ps, 250 / 242.1875 MHz | jitter_floor_ps | lock code | kicked code |
 |---|---|---|---|---|
-| tt | 0.517 / 0.526 | 0.525 / 0.535 | 13 / 18 | 13 / 19 |
-| slow | 0.661 / 0.658 | 0.668 / 0.666 | 15 / 20 | 15 / 19 |
-| fast | 0.433 / 0.428 | 0.441 / 0.437 | 10 / 16 | 10 / 17 |
+| tt | 0.470 / 0.471 | 0.477 / 0.479 | 13 / 18 | 13 / 18 |
+| slow | 0.575 / 0.597 | 0.582 / 0.605 | 14 / 19 | 14 / 19 |
+| fast | 0.424 / 0.420 | 0.432 / 0.429 | 10 / 16 | 10 / 17 |
 
-The rows jitter and jitter_stretch judge tt alone, against 1.5 and 1.2 ps, and both hold at both references. The plan budgeted 0.35 ps for the oscillator, 0.30 for the pump and filter R and 0.30 for the detector, dividers and reference buffer, 0.55 ps in all. With the up source's RC the pump alone takes 0.435 ps at tt, and the total at slow (0.661 ps) is over that budget. The kicked run takes the tank's pick, which can differ by one code from the cold start's lock code (at 242.1875 MHz at every corner), and the loop is taken at the lock code.
+The rows jitter and jitter_stretch judge tt alone, against 1.5 and 1.2 ps, and both hold at both references. The plan budgeted 0.35 ps for the oscillator, 0.30 for the pump and filter R and 0.30 for the detector, dividers and reference buffer, 0.55 ps in all. The pump alone takes 0.363 ps at tt, and the total at slow (0.575 and 0.597 ps) is over that budget. The kicked run takes the lock band of the band search on codes run at mid, which can differ by one code from the cold start's lock code (at fast and 242.1875 MHz), and the loop is taken at the lock code.
 
 The estimate's code has known-answer tests (`tests/noise_test.cpp`, `tests/noisemeas_test.cpp`). White phase noise must integrate to its closed form, and a white source on each entry through a first-order loop to its own closed form, so a swapped transfer or a factor of 2 fails them. The pump's on-time, the filter R, edge noise folded from a known band and the sensitivity fit on a synthetic oscillator with a drifting frequency and known shifts are checked the same way, and so is a commuted flicker current, which must add under a cosine sensitivity and cancel under a sine.
 
@@ -311,27 +313,27 @@ The new runs took about 6 CPU-minutes a corner over both references when they we
 
 ## Blocks
 
-Each block is one file in `analog/`, with its own bench in `benches/`. Figures are from the block benches at tt, slow and fast, in the clean-clone CI run on 3224df3 where the bench is a spec bench. The others come from `signoff sim signoff/pll.toml BENCH --corner CORNER`: bias, refbuf, vpreset, vctrl_ac and div4 on the sources of d13ad2a, whose blocks they hold are unchanged but for the oscillator's sum in the bias block, and vco_tune with the real loads on the schematic bank before the MIM correction and the oscillator's own bias sum. Benches that hold the oscillator simulate the extracted bank.
+Each block is one file in `analog/`, with its own bench in `benches/`. Figures are from the block benches at tt, slow and fast, in the clean-clone CI run on 3224df3 where the bench is a spec bench. The others come from `signoff sim signoff/pll.toml BENCH --corner CORNER`: bias, vpreset and vctrl_ac on 3d79fed, refbuf and div4 on the sources of d13ad2a, whose blocks they hold are unchanged but for the bias block's oscillator sum and pump branch, and vco_tune with the real loads on the schematic bank before the MIM correction and the oscillator's own bias sum. Benches that hold the oscillator simulate the extracted bank.
 
 | Block | Target | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| bias | Icp x R over corners, against its design value | 0.988 | 0.933 | 0.981 | bias |
-| bias | ib_cp from the VGS/R branch alone (25 uA at tt), falling at hot | 24.6 uA | 20.8 uA | 27.4 uA | bias |
+| bias | ib_cp, a quarter from VGS/R and three quarters from a replica of half the core at 1/32, which starves with the core | 21.6 uA | 16.5 uA | 27.3 uA | bias |
+| bias | the core replica's current alone, operating points of the bias block (ss, 1.14 V, -40 C / tt / ff, 1.26 V, 125 C, hand runs) | 22.1 uA at tt | 7.6 uA at ss, 1.14 V, -40 C | 30.3 uA at ff, 1.26 V, 125 C | bias block alone |
 | bias | ib_vco from its own sum with a PTAT share near 45%, change from -40 to 125 C (operating points of the bias block into the core's mirror diode, hand runs) | +7.4% | +11.9% | +1.8% | bias block alone |
 | refbuf | sharp edges into the detector and div4 | 74.5 ps delay, 25 ps edges | 99.6 ps, 35 ps | 57.3 ps, 19 ps | refbuf |
 | pfd | reset pulse 0.25 to 0.5 ns (own rows) | 0.33 to 0.36 ns | 0.35 to 0.41 ns | 0.29 to 0.31 ns | pfd |
-| cp | Icp over 0.35 to 0.85 V, 26.4 x ib_cp from the bias block | 645 to 669 uA | 534 to 558 uA | 722 to 757 uA | cp |
-| cp | up/down mismatch over 0.35 to 0.85 V under 1.5% (own rows), nominal and worst of 8 mismatch samples | 0.21%, 0.97% | 0.58%, 1.24% (signoff sim) | 0.12%, 1.07% (signoff sim) | cp |
-| cp | small-signal charge share into the real vctrl network, worst of 0.35, 0.6 and 0.85 V (own row pump_charge, at least 90%) | 91.25% | 91.23% | 91.18% | model |
-| lpf | R 4.25 kohm, C1 65 pF, drawn C2 0.4 pF | 4.30k, 64.9p, 0.404p | 4.81k, 71.4p, 0.444p | 3.84k, 58.4p, 0.365p | vpreset |
-| vctrl node | capacitance of the whole node, pump and preset off, at 10 kHz, 1 MHz and 4 MHz | 67.4, 18.4, 3.76 pF | 74.0, 15.3, 3.56 pF | 60.7, 21.8, 4.05 pF | vctrl_ac |
+| cp | Icp over 0.35 to 0.85 V, 26.4 x ib_cp from the bias block | 591 to 629 uA | 450 to 475 uA | 749 to 809 uA | cp |
+| cp | up/down mismatch over 0.35 to 0.85 V under 1.5% (own rows, samples judged at tt), nominal and worst of 8 mismatch samples | 0.21%, 1.31% | 0.50%, 1.60% (signoff sim, over 1.5) | 0.12%, 1.28% (signoff sim) | cp |
+| cp | small-signal charge share into the real vctrl network, worst of 0.35, 0.6 and 0.85 V (own row pump_charge, at least 90%) | 91.60% | 92.47% | 91.47% | model |
+| lpf | R 3.5 kohm, C1 79 pF, drawn C2 0.4 pF | 3.55k, 78.8p, 0.405p | 3.97k, 86.7p, 0.444p | 3.18k, 70.9p, 0.366p | vpreset |
+| vctrl node | capacitance of the whole node, pump and preset off, at 10 kHz, 1 MHz and 4 MHz | 81.2, 21.7, 3.96 pF | 89.2, 17.8, 3.69 pF | 73.1, 25.8, 4.37 pF | vctrl_ac |
 | varactor feed | pole of v(gate)/v(vctrl), fitted | 40.4 MHz | 34.2 MHz | 47.7 MHz | vctrl_ac |
-| vpreset | taps, and C1 settled to 99% from 0 V within the 2.1 us bias settle (worst tap) | 0.349, 0.599, 0.848 V, 1.51 us | 0.333, 0.568, 0.804 V, 1.88 us | 0.367, 0.630, 0.892 V, 1.21 us | vpreset |
+| vpreset | taps, and C1 settled to 99% from 0 V within the 2.1 us bias settle (worst tap) | 0.349, 0.599, 0.848 V, 1.57 us | 0.333, 0.568, 0.804 V, 1.95 us | 0.367, 0.630, 0.892 V, 1.25 us | vpreset |
 | vco_core | start-up margin 2 at slow, coil Q 10, with the real loads | 4.03 (code 0), 2.00 (code 31) | 2.75 (code 0), 1.17 (code 31) | 5.28, 2.92 | vco_tune |
 | vco_core | time to 90% swing from about 1 mV, code 31 at vctrl 0.85 V (own row startup_time, at most 50 ns) | 2.13 ns | 9.40 ns | 1.35 ns | startup |
 | varactor | span at least 2.4 LSB at tt, 2.2 at slow (at 8.0 GHz) | 3.40 | 3.84 | 3.14 | vco_tune |
 | varactor | Kvco at 8.0 GHz, over 0.35 to 0.85 V | -342 MHz/V | -464 MHz/V | -292 MHz/V | vco_tune |
-| varactor | Kvco at the lock point, 250 MHz (local slope) | -388 MHz/V | -532 MHz/V | -330 MHz/V | pump |
+| varactor | Kvco at the lock point on the lock band's own curve, 250 / 242.19 MHz | -396 / -420 MHz/V | -536 / -580 MHz/V | -325 / -341 MHz/V | model |
 | cmldiv2, fbdiv | divides by 32 up to at least 10.3 GHz at the tank's swing (own row fbdiv_range) | 13.91 GHz | 10.63 GHz | 14 GHz (the sweep's top) | fbdiv |
 | cmldiv2 | divides the tank by 2 at its least swing, code 31 at vctrl 0.85 V (own row startup_divider) | 2 | 2 | 2 | startup |
 | fbdiv | delay from the tank's crossing to fb, first period from the loop's state | 0.648 ns, 31.99 cycles | 0.859 ns, 32.00 | 0.500 ns, 31.99 | fbdiv |
@@ -390,12 +392,13 @@ At tt the switch-in codes come out 1.3 to 3.0 dB under code 31, at fast 0.9 to 2
 ## Open items
 
 - Release readiness. `signoff run signoff/bank.toml --release` ends in SIGNOFF PASS. `signoff run signoff/pll.toml --release` was not run in this round, and every item on `signoff/pending` stands in its way: the charge share's settled value at 0.85 V and slow, the crossing failures, the deck arithmetic still in ngspice, and the fifth design review's findings not built yet (doc/design_review.rst).
-- The routed logic draws 9.54 mW at typical against the plan's 0.5 mW, mostly in the clock tree and the flip-flops' clock pins, and the self-test's stored counts hold 768 of the 1153 flip-flops. The total stays at 25.2 mW against 36.
+- The routed logic draws 9.54 mW at typical against the plan's 0.5 mW, mostly in the clock tree and the flip-flops' clock pins, and the self-test's stored counts hold 768 of the 1153 flip-flops. The total stays at 25.1 mW against 36.
 - The jitter estimate leaves out the clocked nodes inside the detector's flip-flops, the TSPC stages and the first divider's latches (only their output inverters are in), the first divider's own noise into the tank and the oscillator's common-mode sensitivity. It takes the pump's flicker over its on-time, an upper bound.
-- pump_charge is met at every point, corner and reference (91.18 to 99.77%), read over the 13th to 15th cycles of held error. At 0.85 V and slow the share still falls there by about 0.2 point a cycle, and hand-run copies of the charge deck over 30 cycles settle at 89.8% there, against 91.0% at tt and 0.85 V and 91.1% at fast and 0.35 V (pending key pump_charge_settled). The bench does not yet read a settled share.
-- The up source's RC and wider switches raised the jitter estimate from 0.352 to 0.517 ps at tt and 250 MHz (0.434 to 0.661 ps at slow). The pump's share of the variance went from 34% to 71% (0.435 ps at tt), which we put down to the 2 kohm resistor, whose noise reaches the source's gate whole below the RC's corner. No run has yet split the pump's noise by device. A smaller resistor on a larger capacitor should keep the isolation from the tail's steps with less noise, and was not tried. The reference spur rose by about 10 dB to -52.1 and -50.7 dBc at slow with the pump's in-lock current at fref.
-- CI took 56.8 minutes on 5c86c88 alone on the machine, over the plan's budget of 50 and the specification's aim of 30. The same decks ran up to 66% slower than in the run on 9dc11cb (51.6 minutes) with the same time points, so the machine's speed decided the overrun (see CI time).
-- The phase margin at slow is 50.1 deg at 250 MHz, just above the row's 50 deg and under the plan's aim of 55 deg. The pump's higher charge share at slow raised the loop's gain there (bandwidth 5.09 MHz against 4.98), and the model still takes code 0's Kvco at every band (design review R5-4), so the lock band's steeper slope at slow is not in it yet.
+- pump_charge is met at every point, corner and reference (91.47 to 99.75%), read over the 13th to 15th cycles of held error. At 0.85 V and slow the late copy's charge still falls there by about 0.3% a cycle. On the earlier VGS/R bias, hand-run copies of the charge deck over 30 cycles settled at 89.8% there, against 91.0% at tt and 0.85 V and 91.1% at fast and 0.35 V; none has been run on the replica bias (pending key pump_charge_settled). The bench does not yet read a settled share.
+- The pump holds 59% of the jitter estimate's variance at tt and 250 MHz (0.363 ps of 0.470 ps), against 34% before its up source took its RC filter, which we put down to the 2 kohm resistor, whose noise reaches the source's gate whole below the RC's corner. No run has yet split the pump's noise by device. A smaller resistor on a larger capacitor should keep the isolation from the tail's steps with less noise, and was not tried. The reference spur at slow, -52.7 and -51.3 dBc, is about 10 dB above the pump's before that change, with its in-lock current at fref.
+- CI took 79.7 minutes on 3d79fed alone on the machine, over the plan's budget of 50 and the specification's aim of 30. The lock band's search and curve lengthen every model and loop run, and the loop bench's runs now pass signoff's default time-out of 30 minutes (see CI time).
+- On the lock band's own curve the loop rows hold at every crossing of 1.14 and 1.26 V with -40 and 125 C for tt, ss and ff devices that gave a figure: a bandwidth of 3.47 to 4.92 MHz and a phase margin of at least 54.3 deg (`make crossings-loop`, doc/crossings.rst). tt at 1.26 V and 125 C gives no figure, since the divider run's delay fit there is two CML cycles off, nor does ss_bcs at 242.1875 MHz, where the cold start flips between bands 23 and 24, and pump_charge misses at 0.85 V at four crossings with low supply, heat or fast devices (82.6 to 89.3%); neither is mended. The smallest margin at the three signed-off corners is 54.3 deg, at slow and 242.1875 MHz, against the plan's aim of 55 deg. The model's Kvco has no own row against an independent transistor measure yet (pending key kvco_lock_band).
+- The pump's bias now falls where the core starves, so its worst mismatch sample at slow reads 1.60%, over the row's 1.5% (signoff sim, bench cp, on d98b7ba). The row judges its samples at tt, where the worst is 1.31%.
 - The divider's range at slow is 10.63 GHz, 3% over its row. The first TSPC stage, fed by the converter's skewed duty near 5.3 GHz, sets that limit.
 - The first divider runs free at 4.6 to 5.1 GHz with no clock, as a CML divider centred in its band does, so a dead oscillator would still give counts. The self-test would then read every code alike and flag the bank.
 - The oscillator's start-up margin at slow is 1.17 at code 31 with the real loads, against the plan's 2. It starts in 9.4 ns from about 1 mV (row startup_time).
