@@ -127,13 +127,13 @@ Jitter
 
 Random jitter from 10 kHz to 100 MHz is an estimate from simulated sensitivities and device noise: the oscillator's impulse sensitivity from 20 kicks in one transient with `.noise` at 24 bias points of its cycle, the pump's current noise over its on-time, the filter resistor, and the output noise of every edge stage over its slope, each shaped by the fitted loop. The reference source is noiseless. The figures are from bench model in the clean-clone CI run on 127ca77 (schematic blocks, extracted bank).
 
-====== ================================ ==========================================
+====== ================================= ==========================================
 Corner jitter, 250 / 242.19 MHz (ps rms) with a -150 dBc/Hz reference floor (ps rms)
-====== ================================ ==========================================
-tt     0.470 / 0.471                    0.477 / 0.479
-slow   0.575 / 0.597                    0.582 / 0.605
-fast   0.424 / 0.420                    0.432 / 0.429
-====== ================================ ==========================================
+====== ================================= ==========================================
+tt     0.470 / 0.471                     0.477 / 0.479
+slow   0.575 / 0.597                     0.582 / 0.605
+fast   0.424 / 0.420                     0.432 / 0.429
+====== ================================= ==========================================
 
 By source at tt and 250 MHz:
 
